@@ -1,0 +1,46 @@
+# Gelic build and test entry points
+PYTHON_BASE ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+CORNER ?= tt
+
+.PHONY: all venv spice coils lane pulse plots test pytest signoff clean
+
+all: venv spice coils
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+spice: build/spice/.spiceinit
+
+build/spice/.spiceinit: benches/corner.py signoff/gelic.limits.toml | venv
+	$(PY) benches/corner.py build
+
+coils: build/channel_long.sp build/channel_short.sp
+
+build/channel_long.sp build/channel_short.sp &: $(wildcard coil/*.py) | venv
+	$(PY) -m coil write build
+
+lane: all
+	$(PY) benches/lane.py --corner $(CORNER)
+
+pulse: all
+	$(PY) benches/pulse.py --corner ss
+
+plots: all
+	$(PY) -m coil plot doc/plots/channel_loss.png
+
+pytest: all
+	$(PY) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/gelic.toml
+
+test: pytest signoff
+
+clean:
+	rm -rf build

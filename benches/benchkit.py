@@ -1,0 +1,105 @@
+"""Shared set-up of the command benches: where to run, the corner's header and cells, and bench sources."""
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+
+import corner as corner_table  # noqa: E402
+import netcheck  # noqa: E402
+
+LEAVES = ["ser8to4", "ser4to1", "pulse_gen", "coil_driver", "preamp", "ac_couple", "slicer",
+          "delay_line", "rx_divider", "demux1to4", "limiter", "clock_buffer", "clock_wire"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Context:
+    """Files of one bench run, from signoff's environment or, by hand, from build/."""
+
+    def __init__(self, bench, corner_name=None):
+        environ = os.environ
+        if environ.get("SIGNOFF_DIR"):
+            self.corner = environ.get("SIGNOFF_CORNER")
+            self.workdir = pathlib.Path(environ["SIGNOFF_DIR"])
+            self.header = pathlib.Path(environ["SIGNOFF_HEADER"])
+            self.netlist = pathlib.Path(environ["SIGNOFF_NETLIST"])
+            self.spiceinit = pathlib.Path(environ.get("SPICE_USERINIT_DIR", ROOT / "build" / "spice"))
+            if corner_name and corner_name != self.corner:
+                raise BenchError(f"asked for {corner_name} under signoff's {self.corner}")
+        else:
+            self.corner = corner_name or "tt"
+            self.workdir = ROOT / "build" / bench / self.corner
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            self.header = ROOT / "build" / "corners" / f"{self.corner}.spice"
+            self.netlist = self.workdir / "cells.spice"
+            self.netlist.write_text("".join((ROOT / "analog" / f"{name}.sp").read_text() + "\n" for name in LEAVES))
+            self.spiceinit = ROOT / "build" / "spice"
+        for path in (self.header, self.netlist, self.spiceinit / ".spiceinit"):
+            if not path.is_file():
+                raise BenchError(f"missing file {path}")
+        corners = corner_table.load_corners()
+        if self.corner not in corners:
+            raise BenchError(f"unknown corner {self.corner}")
+        self.values = corners[self.corner]
+        self.vdd = float(self.values["vdd"])
+        check_header(self.header.read_text(), self.values)
+
+    def blocks(self, names):
+        return netcheck.check_blocks(self.netlist.read_text(), names)
+
+
+def check_header(text, values):
+    """The header's temperature, supply and model file must be the corner's."""
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.M)
+    model = re.search(r"^\.include\s+\S*7nm_(\w\w)\.pm", text, re.M)
+    if not (temp and vdd and model):
+        raise BenchError("the header lacks .temp, vdd or the device models")
+    if abs(float(temp.group(1)) - float(values["temp"])) > 1e-6:
+        raise BenchError(f"header temperature {temp.group(1)} is not the corner's {values['temp']}")
+    if abs(float(vdd.group(1)) - float(values["vdd"])) > 1e-9:
+        raise BenchError(f"header supply {vdd.group(1)} is not the corner's {values['vdd']}")
+    if model.group(1).lower() != values["process"]:
+        raise BenchError(f"header models {model.group(1)} are not process {values['process']}")
+
+
+def pwl_bits(bits, start, period, edge, high, low=0.0):
+    """PWL points for an NRZ bit stream whose first bit starts at start; edges are centred on the boundaries."""
+    points = [(0.0, high if bits[0] else low)]
+    level = points[0][1]
+    for index, bit in enumerate(bits):
+        target = high if bit else low
+        if target != level:
+            boundary = start + index * period
+            points.append((boundary - edge / 2, level))
+            points.append((boundary + edge / 2, target))
+            level = target
+    return " ".join(f"{time:.4e} {value:.4g}" for time, value in points)
+
+
+def code_bits(value, width):
+    if not 0 <= value < (1 << width):
+        raise BenchError(f"code {value} does not fit {width} bits")
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def sign_magnitude(value, width=6):
+    """Trim code as sign-magnitude bits, LSB first, sign last."""
+    limit = (1 << (width - 1)) - 1
+    if abs(value) > limit:
+        raise BenchError(f"trim {value} is beyond +-{limit}")
+    return code_bits(abs(value), width - 1) + [1 if value < 0 else 0]
+
+
+def figure(name, value):
+    if value is None or not np.isfinite(value):
+        raise BenchError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}")
