@@ -32,7 +32,7 @@ pulse: all
 	$(PY) benches/pulse.py --corner ss
 
 plots: all
-	$(PY) -m coil plot doc/plots/channel_loss.png
+	$(PY) -m coil plot build
 
 pytest: all
 	$(PY) -m pytest -q tests

@@ -1,0 +1,1 @@
+"""Coil model and channel writer for the Gelic coupled coils."""
