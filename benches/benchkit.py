@@ -14,7 +14,7 @@ import corner as corner_table  # noqa: E402
 import netcheck  # noqa: E402
 
 LEAVES = ["ser8to4", "ser4to1", "pulse_gen", "coil_driver", "preamp", "ac_couple", "slicer",
-          "delay_line", "rx_divider", "demux1to4", "limiter", "clock_buffer", "clock_wire"]
+          "delay_line", "delay_input", "rx_divider", "demux1to4", "limiter", "clock_buffer", "clock_wire"]
 
 
 class BenchError(RuntimeError):

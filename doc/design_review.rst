@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading and arithmetic, with no
+circuit simulation. Each finding below keeps its failing case, how severe it is,
+the fix that the design carries and the test or run that covers it. The state
+column says what has been run so far.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - R1
+     - Long stack at ss, 5 mA through about 130 ohm: a 5 to 7 ps lobe behind a
+       15 GHz preamp keeps only its area (80 to 110 mV ps), so the slicer sees
+       11 to 16 mV against the 20 mV row.
+     - blocking
+     - Sized by the area rule: coil R near 35 ohm, bridge at most 30 ohm, at
+       least 7 mA at ss, preamp gain of 4 or more at 15 GHz.
+     - ``pulse`` at ss (``peak_mv``, lobe area and width); lobe area in ``lane``
+       at tt; model check of area against M times I (planned, model bench).
+     - RUN_R1
+   * - R2
+     - The forwarded 1010 gives lobes +, -, -, + and the gap between the two
+       same-sign lobes is under 1 mV, so a plain limiter makes runt edges and
+       an open clock coil lets noise toggle it.
+     - blocking
+     - Limiter with about 4 mV of hysteresis that switches on the trailing
+       lobes; the data slicers sample trailing lobes too.
+     - Far-end edge count in ``lane`` (every 200 ps must hold one rising and
+       one falling edge); ``clockrx`` with 32 seeds and noise (planned);
+       open clock coil logic case (planned).
+     - RUN_R2
+   * - R3
+     - A synchroniser samples a 625 MHz word clock once per 625 MHz ref
+       cycle and sees the same level every time, so every good link flags
+       clock_timeout.
+     - blocking
+     - Gray counter on word_rx synchronised into ref, which must advance at
+       625 MHz within 1 %.
+     - Logic cases at exactly 625 MHz, at several phases, at +-200 ppm and
+       stopped (planned, logic bench).
+     - not built
+   * - R4
+     - Retraining in mission mode has no training frame, and an RX write
+       that lands first trains on old pulses with nothing flagged.
+     - blocking
+     - ``train_start`` instead of reset, a TX mode write returns the frame,
+       the search waits for the marker, a written order, lane valid low
+       while training.
+     - Logic cases: mode change in both write orders, RX-only reset, reset
+       mid-search (planned, logic bench).
+     - not built
+   * - R5
+     - A 40 to 45 mV offset calibrates to code 16 to 18 and the threshold
+       probe runs off the trim range, so the phase lands up to 35 % down the
+       lobe.
+     - major
+     - Probe on the side with more room, signed saturating arithmetic,
+       height_clipped, phase at the centre of a clipped plateau.
+     - Logic cases with calibrated codes 0, +-16, +-25 and +-31 (planned).
+     - not built
+   * - R6
+     - A cal switch behind the 20 fF caps leaves 8 to 25 mV of data on the
+       slicers, so the SAR follows the data.
+     - major
+     - Cal mutes both the preamp outputs and the slicer inputs.
+     - ``offset`` bench with the frame on the coil, 32 seeds (planned);
+       cal leakage from the ac_couple design bench.
+     - RUN_R6
+   * - R7
+     - The divider switches 10 to 20 ps after the edge on which the even
+       slicer fires, and a small input resolves 18 to 60 ps late, so the
+       captured bit depends on amplitude.
+     - major
+     - Each demux retimes its slicer on the opposite phase.
+     - Demux retiming carries every bit of ``lane`` at tt; ``demux`` bench
+       over 2 to 300 mV (planned).
+     - RUN_R7
+   * - R8
+     - 63 steps cannot give 4 ps at ss and 110 ps at ff when the loads are
+       ideal capacitors.
+     - major
+     - 7-bit code, MOS-gate unit loads, at least 16 stages.
+     - ``delay`` bench at every corner (planned); design bench figures in the
+       datasheet.
+     - RUN_R8
+   * - R9
+     - An end-fed 360 um wire gives 25 to 33 ps edges and wire_scale did not
+       reach the ladder.
+     - major
+     - Wire fed at its centre, wire_scale on the ladder's capacitors,
+       far-end edge at most 20 ps at ss.
+     - Far-end rise time in ``lane``; ``clockrx`` (``dcd_ps``) and
+       ``lane2x`` (planned).
+     - RUN_R9
+   * - R10
+     - The CPU budget left out the fault reruns.
+     - minor
+     - Circuit faults go on block benches; about 190 CPU-minutes in all.
+     - The CI run records its wall time.
+     - RUN_R10
+
+Noted without a count: the clock-only path of 100 to 200 ps moves the
+sampling point when the supply moves after training, and an all-zero stream
+passes a self-synchronising PRBS7 check, so the checker also counts ones.
+
+Second review of the plan
+-------------------------
+
+SECOND_REVIEW
