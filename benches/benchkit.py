@@ -17,6 +17,11 @@ LEAVES = ["ser8to4", "ser4to1", "pulse_gen", "coil_driver", "preamp", "ac_couple
           "delay_line", "delay_input", "rx_divider", "demux1to4", "limiter", "clock_buffer", "clock_wire"]
 
 
+# The print step also caps ngspice's internal step. At 2 ps with trapezoidal integration the
+# pulse bench at ss gave 52.9 mV against 53.3 mV from a 0.5 ps gear run, in a third of the time.
+STEP = "2p"
+
+
 class BenchError(RuntimeError):
     pass
 

@@ -91,8 +91,8 @@ def deck_text(ctx, codes, words):
         "Xclk crx_a crx_b word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_crx 0 rx_clock",
         rx_lane_deck(codes),
         "",
-        ".options method=gear reltol=1e-3 rshunt=1e9",
-        f".tran 0.5p {stop:.4e}",
+        ".options method=trap reltol=1e-3 rshunt=1e9 klu",
+        f".tran {benchkit.STEP} {stop:.4e}",
         ".control",
         "run",
         "write lane.raw i(Vtx) i(Vrx) i(Vctx) i(Vcrx) i(Vsense) v(xrx.sl_p) v(xrx.sl_n)"

@@ -1,0 +1,67 @@
+* Forwarded-clock limiter with hysteresis
+.subckt limiter in_p in_n ck ckb vdd vss
+
+* input low-pass
+* The coil rings near 70 GHz after every pulse edge and the preamp passes it at
+* 300 mV at ff, which toggled the limiter twice a lobe. We keep only the lobe band.
+Rinp in_p fp {1.5k*res_scale}
+Rinn in_n fn {1.5k*res_scale}
+Cinp fp vss {3f*cap_scale}
+Cinn fn vss {3f*cap_scale}
+
+* input coupling and hysteresis
+* Cf and Rf return the output to the summing node x1, so the trip point moves by
+* about (Cf/Cc)*vdd differentially, near 4 mV. Rf*Cf matches the self-bias time constant
+* Rb1*Ctot/(1+A1) to hold the same hysteresis from a fresh edge down to DC.
+Cc1p fp x1p {4f*cap_scale}
+Cc1n fn x1n {4f*cap_scale}
+Cfp ck x1p {0.018f*cap_scale}
+Cfn ckb x1n {0.018f*cap_scale}
+Rfp ck x1p {40meg*res_scale}
+Rfn ckb x1n {40meg*res_scale}
+
+* gain stage 1, self-biased at its trip point
+Np1p y1p x1p vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: 22 uA at its trip point at ss, small against the 4 fF input cap
+Nn1p y1p x1p vss vss nmos_slvt l=20n nfin=4 $ matches the pmos, trip near vdd/2
+Np1n y1n x1n vdd vdd pmos_slvt l=20n nfin=4 $ as Np1p
+Nn1n y1n x1n vss vss nmos_slvt l=20n nfin=4 $ as Nn1p
+Rb1p x1p y1p {2meg*res_scale}
+Rb1n x1n y1n {2meg*res_scale}
+
+* gain stage 2
+* Direct coupling keeps the DC part of the hysteresis, which sits on y1.
+* Its own trip offset divides by the gain of stage 1, about 1 mV at the input.
+Np2p y2p y1p vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: copy of stage 1, so both trip at the same level
+Nn2p y2p y1p vss vss nmos_slvt l=20n nfin=4 $ matches the pmos
+Np2n y2n y1n vdd vdd pmos_slvt l=20n nfin=4 $ as Np2p
+Nn2n y2n y1n vss vss nmos_slvt l=20n nfin=4 $ as Nn2p
+
+* squaring stage with a weak latch across the pair
+Np3p z3p y2p vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: three times the latch, which only holds the state
+Nn3p z3p y2p vss vss nmos_lvt l=20n nfin=3 $ matches the pmos
+Np3n z3n y2n vdd vdd pmos_lvt l=20n nfin=3 $ as Np3p
+Nn3n z3n y2n vss vss nmos_lvt l=20n nfin=3 $ as Nn3p
+Nplp z3p z3n vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: holds the state, keeps z3p and z3n apart
+Nnlp z3p z3n vss vss nmos_rvt l=20n nfin=1 $ as Nplp
+Npln z3n z3p vdd vdd pmos_rvt l=20n nfin=1 $ as Nplp
+Nnln z3n z3p vss vss nmos_rvt l=20n nfin=1 $ as Nplp
+
+* output drivers
+Np4p ck z3p vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: FO4 into the 72-fin buffer input
+Nn4p ck z3p vss vss nmos_lvt l=20n nfin=8 $ equal to the pmos, which best centres the duty cycle at ss
+Np4n ckb z3n vdd vdd pmos_lvt l=20n nfin=8 $ as Np4p, equal loads on both sides
+Nn4n ckb z3n vss vss nmos_lvt l=20n nfin=8 $ as Nn4p
+
+Cw_fp fp vss {cwire}
+Cw_fn fn vss {cwire}
+Cw_x1p x1p vss {cwire}
+Cw_x1n x1n vss {cwire}
+Cw_y1p y1p vss {cwire}
+Cw_y1n y1n vss {cwire}
+Cw_y2p y2p vss {cwire}
+Cw_y2n y2n vss {cwire}
+Cw_z3p z3p vss {cwire}
+Cw_z3n z3n vss {cwire}
+Cw_ck ck vss {cwire}
+Cw_ckb ckb vss {cwire}
+.ends limiter

@@ -1,0 +1,166 @@
+Design failures
+===============
+
+Each note gives the run that showed the failure, its cause and the fix. Runs
+are schematic (transistor) simulations unless a note says otherwise.
+
+Coils
+-----
+
+Series resistance above the 35 ohm target
+   The coil script gives 41.2 ohm for the starting geometry (square, 30 um,
+   four 2 um turns, two on M9/M8 above two on M7/M6). M6 and M7 traces are
+   capped at 0.544 um wide, so a 2 um trace is three strips, and every sheet
+   resistance is a minimum-width value. Not fixed: the driver was sized for
+   41 ohm instead (8.47 mA at ss). A wider lower pair made of more strips
+   is the geometry change to try next.
+
+Self-resonance at 25.7 GHz, below the 30 GHz target
+   Turn 4 sits under turn 1 with three quarters of the coil voltage across
+   an 80 nm gap, and that overlap is most of the 47.6 fF across the coil.
+   Not fixed. Winding the lower pair in the upper pair's order, or dropping
+   M7 from the lower pair, would cut it. The dielectric and via height are
+   assumptions, so the figure is uncertain by about 20 %.
+
+Neumann closed form with a reversed segment
+   Coaxial-loop mutuals came out 2 to 15 % above the elliptic-integral
+   result. The closed form for opposed parallel segments swapped the second
+   segment's end points. With the swap removed the three spacings agree
+   within 0.1 %.
+
+Polygon self inductance grew with the side count
+   A 128-sided loop came out 16 % above the round-loop formula because
+   neighbouring segments shorter than the GMD were coupled as bare
+   filaments. The self term is now the mutual inductance between the loop
+   and a copy moved by the GMD, within 0.1 % at 64 to 256 sides.
+
+Transmitter
+-----------
+
+Strobe width alternated between slots
+   Building the strobe from two AOI22 gates sent each phase edge through a
+   different series device, so one slot in four was 6 ps narrower and its
+   coil pulse fell to 5.4 mA (tx_lane_prbs at tt). Every phase now has its
+   own inverter chain and each slot's pulse runs from ph_k at a lead tap to
+   ph_k+2 at a trail tap, so the widths agree within 1 ps.
+
+Floating MOS-cap loads stopped the operating point
+   Width loads built as a switch in series with a gate capacitor left the
+   capacitor node floating. The loads now switch by their channel, with
+   the gate on the delay node and source and drain on the code line.
+
+Width code moved the width by 3 ps instead of 30
+   An NMOS gate load slows only a falling edge through mid-supply, and the
+   first trail loads sat where the pulse-ending edge rose. Moving the loads
+   to nodes whose relevant edge falls gives 22, 32, 41 and 51 ps at tt.
+
+Shortest strobe swallowed by the predriver
+   The break-before-make skew of the predriver absorbs a 22 ps strobe, so
+   width code 0 gives 1.2 mA at tt and nothing at ff. Not fixed: code 0 is
+   not used, and the long-stack code is 1 (32 ps at tt, 51 ps at ss).
+
+Bridge above 30 ohm at ss
+   Unit legs of 44 and 32 fins measured 36.4 ohm at ss and gave 7.66 mA
+   into the 41 ohm coil. Legs of 56 and 40 fins give 27.7 ohm and 8.47 mA
+   at ss.
+
+Operating point failed at ff
+   Clock-gated keepers in the flip-flops left stack nodes without a DC path
+   at -40 C. The keepers became plain feedback inverters, and every deck
+   that holds these blocks sets ``rshunt=1e9`` (1 Gohm from each node to
+   ground).
+
+Coil-terminal current showed false dips
+   A sense source at coil_a also carries the coil's terminal capacitors,
+   which rang with the bridge and made a 4 ps pulse width. The TX benches
+   measure the inductor's own current.
+
+Receiver front end
+------------------
+
+Slicer hysteresis from the output latch load
+   A NAND SR latch straight on the StrongARM nodes loaded the node that
+   repeated the last decision more, and the trim bench found +-17.6 mV of
+   hysteresis at tt. An inverter on each latch node and a NOR latch behind
+   them brought it under the 1 mV resolution of the ramp.
+
+Trim steps differed between the two signs
+   A weakly driven sign switch was kicked by the integration edge, so
+   negative codes stepped 4.6 to 6.2 mV against 3.4 mV. Both switch gates
+   are now driven by inverters and held by 5 fF, and the signs agree within
+   0.5 mV.
+
+Trim range and LSB
+   A trim pair half the input pair's width saturated at -33 and +41 mV. The
+   pair is now twice the input pair, and the gate divider was trimmed to
+   1.9 mV a code, so the largest step is 3.92 mV at ff and the range is
+   about +-80 mV at every corner.
+
+Receive coil rang through the UI
+   Without input damping the receive coil and its capacitance formed a tank
+   near 55 GHz, and rx_front_pulse at tt saw +-340 mV of ringing and 130
+   errors in 130 bits. 500 ohm across the preamp inputs and 1 fF across its
+   outputs damp it.
+
+Calibration mute left 39 mV of data on the slicers
+   Shorting gates alone are no short against 20 fF at 25 GHz, and the pulse
+   bench at ff with cal asserted still showed 39 mV. Series isolation gates
+   that open in cal were added between the caps and the slicer inputs, with
+   the 50 kOhm bias on the cap side. The residue is now 0.27 mV at most.
+
+Coupling loss with the bias behind the isolation gates
+   With the 50 kOhm bias on the slicer side the gates formed a divider with
+   it, for 10 % loss at ss. The bias moved to the cap side and a 500 kOhm
+   hold went on the slicer side, for 3.9 % loss.
+
+Receive clocking
+----------------
+
+Switched unit load left a floating node
+   A series switch into a gate capacitor floated when off. Each unit load is
+   now a 6-fin NMOS with its gate on the stage node and its source and drain
+   driven by its own decoder inverter.
+
+Delay steps of up to 6 ps at the row changes
+   A sweep of all 128 codes at ss gave 5.4 and 6.3 ps steps at codes 16 and
+   32 and a -0.39 ps step at code 112, because the drive holding the off
+   loads changed with the row lines. Each load now has its own gate and
+   inverter, so every off load sees the same drive. Steps at codes 16 and 32
+   fell to 1.08 and 1.23 ps at ss. The whole sweep has not been repeated on
+   this decoder.
+
+Demux capture edge too close to the even lane's data
+   With a ripple divider ck4 rose 70 ps after ck and left 16 ps before the
+   even lane's taps changed. The divide by 4 is now a Johnson counter
+   clocked by ck, and the smallest window in dl_demux is 40 ps at tt, 32 ps
+   at ss and 30 ps at ff.
+
+Coupling caps starved the limiter's gain stages
+   20 fF coupling caps between small self-biased stages gave a gain near 1
+   at 10 GHz. The caps are 4 fF against 4+4-fin SLVT stages.
+
+Limiter hysteresis twice the design value
+   ck and ckb kick both summing nodes, so the differential threshold was
+   twice the single-ended estimate and the limiter missed trailing lobes at
+   ss. The feedback capacitor went from 0.048 to 0.018 fF.
+
+Capacitive hysteresis decayed between edges
+   The kick on the AC-coupled first stage decayed with its 1 ns self-bias, so
+   the threshold fell to +-1.5 mV after an idle period. A 40 Mohm resistor
+   beside each feedback capacitor and a DC-coupled second stage keep +-4 mV
+   after 3 ns idle at ss.
+
+Clock buffer too weak for the wire
+   A 48-fin final stage gave a 52 ps far-end rise at ss. The final stage is
+   now 168 and 128 fins, for 17.7 ps at ss in clk_chain.
+
+Coil ringing toggled the limiter at ff
+   The receive coil rang near 70 GHz after each current edge and the
+   limiter switched on every ring (40 edges in ten periods). A 1.5 kOhm and
+   3 fF low-pass ahead of each coupling capacitor removes the ring.
+
+No operating point for the clock chain
+   Self-biased nodes and TSPC toggle nodes have no firm DC solution. The
+   block benches ramp the supplies with the slow nodes set to mid-supply,
+   and the lane sets ``rshunt=1e9``, with which ngspice's gmin stepping
+   finds the operating point.
