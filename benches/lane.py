@@ -21,7 +21,7 @@ WORD = 8 * UI
 CODES = {
     "drive": txbench.LONG_DRIVE,
     "width": txbench.LONG_WIDTH,
-    "delay": 40,
+    "delay": 26,
     "trim_even": 0,
     "trim_odd": 0,
 }

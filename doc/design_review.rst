@@ -117,4 +117,66 @@ passes a self-synchronising PRBS7 check, so the checker also counts ones.
 Second review of the plan
 -------------------------
 
-SECOND_REVIEW
+The second review read the plan and the specification again, with no
+simulation. Each case was then run where a built part could show it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - S1
+     - Training at 0.735 V and running at 0.665 V slows the clock-only path
+       (limiter, buffer, wire and delay line) more than the data path, so
+       the sampling instant walks down the trailing lobe. The margin monitor
+       only measures in training, so the drift goes unseen.
+     - major
+     - A scheduled margin check in mission mode: the TX sends frames while
+       the RX probes around its current code and recentres. The drift
+       allowed between checks is stated with it, and a model case trains
+       at one supply and temperature and runs at another.
+     - ``drift_supply`` (tt, 25 C, schematic, TX at 0.70 V): with the
+       receive supply moved from 0.735 to 0.665 V the clock-only path grows
+       from 399 to 464 ps, so the sampling point moves 64.6 ps late against
+       a lobe 20 ps wide at half height. The bit's own lobe is gone there
+       (0.2 mV on average, the wrong sign in 12 of 27 bits). The delay line
+       alone is 369 ps of that path at code 40, against the plan's 100 to
+       200 ps for the whole of it.
+     - holds, worse than estimated; still open (mission-mode check with
+       the logic, and a shorter clock-only path)
+   * - S2
+     - Short stack, open TX coil between two data lanes that send the same
+       frame: the cross-die neighbours couple about 4.4 pH each (coil
+       script, k = -0.0061 at 15 um with a 40 um offset), the search finds
+       the lobe of the right polarity and the dead lane reports trained.
+     - major
+     - Alternate data lanes send the reciprocal PRBS7 (x^7 + x + 1) with
+       matching checkers, and the open-coil case runs on both stacks with
+       cross-die neighbour coupling in the model.
+     - Model and logic cases (planned).
+     - not built
+   * - S3
+     - With a large limiter offset one polarity stops switching and clock
+       edges go missing, but a count of edges beyond one per 200 ps reads
+       zero, and a missing edge can cancel an extra one.
+     - major
+     - Every 200 ps period must hold exactly one rising and one falling
+       edge, and each missing or extra edge counts, with no cancelling.
+     - The per-period count is the lane's far-end clock check (tested with
+       a missing and an extra edge); ``clockrx`` over 32 seeds (planned).
+     - S3_STATE
+   * - S4
+     - A lane reset to a default delay code that samples between the lobes
+       never sees the eight-ones marker, so the search never starts and a
+       healthy lane ends in lane_timeout.
+     - major
+     - Step the delay code through its range while hunting for the marker,
+       ignore lock loss caused by the search's own probes, and repeat the
+       search only when lock is absent at the chosen code and threshold.
+     - Logic case with the default code between the lobes (planned).
+     - not built

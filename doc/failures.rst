@@ -164,3 +164,12 @@ No operating point for the clock chain
    block benches ramp the supplies with the slow nodes set to mid-supply,
    and the lane sets ``rshunt=1e9``, with which ngspice's gmin stepping
    finds the operating point.
+
+Sampling point walks off the lobe when the receive supply moves
+   ``drift_supply`` at tt trained the sampling point at 0.735 V and then
+   ran the receivers at 0.665 V. The clock-only path grew by 64.6 ps, most
+   of it in the delay line (369 ps at code 40, 16 % slower), and the slicer
+   ended up on the next bit's leading lobe. Not fixed. The plan counted 100
+   to 200 ps for the whole clock-only path, and the delay line's insertion
+   delay must come down before a mission-mode margin check can hold the
+   lane between checks.

@@ -35,6 +35,7 @@ Cwordb word_ckb 0 {2f*cap_scale}
 * tap loads
 * One delay line at every tap, code 0 (the input stage does not depend on the code).
 .include ../../analog/delay_line.sp
+.include ../../analog/delay_input.sp
 Vload vload 0 PWL(0 0 50p {vdd})
 Xl1 l1 0 0 0 0 0 0 0 dl1 dl1b vload 0 delay_line
 Xl2 l2 0 0 0 0 0 0 0 dl2 dl2b vload 0 delay_line

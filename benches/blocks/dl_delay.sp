@@ -1,8 +1,9 @@
 * Delay line bench: delay against code with slicer, divider and demux loads
-.include /work/main/build/corners/ss.spice
+.include ../../build/corners/ss.spice
 .param wire_scale=1
 .param cwire={0.15f*cap_scale*wire_scale}
 .include ../../analog/delay_line.sp
+.include ../../analog/delay_input.sp
 .include ../../analog/rx_divider.sp
 .include ../../analog/demux1to4.sp
 

@@ -1,5 +1,5 @@
 * Demux bench: slicer-like data into both demux1to4 instances with the rx_divider
-.include /work/main/build/corners/tt.spice
+.include ../../build/corners/tt.spice
 .param wire_scale=1
 .param cwire={0.15f*cap_scale*wire_scale}
 .param tdel=18p
