@@ -31,8 +31,10 @@ lane: all
 pulse: all
 	$(PY) benches/pulse.py --corner ss
 
+# lane plots read the waveforms that `make lane` left in build/lane/tt
 plots: all
 	$(PY) -m coil plot build
+	$(PY) benches/plots.py --corner tt
 
 pytest: all
 	$(PY) -m pytest -q tests

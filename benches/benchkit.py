@@ -17,9 +17,10 @@ LEAVES = ["ser8to4", "ser4to1", "pulse_gen", "coil_driver", "preamp", "ac_couple
           "delay_line", "delay_input", "rx_divider", "demux1to4", "limiter", "clock_buffer", "clock_wire"]
 
 
-# The print step also caps ngspice's internal step. At 2 ps with trapezoidal integration the
-# pulse bench at ss gave 52.9 mV against 53.3 mV from a 0.5 ps gear run, in a third of the time.
-STEP = "2p"
+# The print step also caps ngspice's internal step. At 1 ps with trapezoidal integration the
+# pulse bench at ss gave 53.3 mV, as a 0.5 ps gear run did. At 2 ps the lane stopped at ff
+# with "timestep too small", and so did it with the KLU solver.
+STEP = "1p"
 
 
 class BenchError(RuntimeError):
@@ -29,7 +30,7 @@ class BenchError(RuntimeError):
 class Context:
     """Files of one bench run, from signoff's environment or, by hand, from build/."""
 
-    def __init__(self, bench, corner_name=None):
+    def __init__(self, bench, corner_name=None, workdir=None):
         environ = os.environ
         if environ.get("SIGNOFF_DIR"):
             self.corner = environ.get("SIGNOFF_CORNER")
@@ -41,7 +42,7 @@ class Context:
                 raise BenchError(f"asked for {corner_name} under signoff's {self.corner}")
         else:
             self.corner = corner_name or "tt"
-            self.workdir = ROOT / "build" / bench / self.corner
+            self.workdir = pathlib.Path(workdir) if workdir else ROOT / "build" / bench / self.corner
             self.workdir.mkdir(parents=True, exist_ok=True)
             self.header = ROOT / "build" / "corners" / f"{self.corner}.spice"
             self.netlist = self.workdir / "cells.spice"

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transistor lane: PRBS7 through the long-stack coils with the aggressors switching."""
 import argparse
+import os
 import pathlib
 import sys
 
@@ -8,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import aperture  # noqa: E402
 import benchkit  # noqa: E402
 import lanemeas  # noqa: E402
 import spice  # noqa: E402
@@ -17,14 +19,16 @@ ROOT = benchkit.ROOT
 UI = lanemeas.UI
 WORD = 8 * UI
 
-# bench codes for the long stack at tt
+# Bench codes for the long stack. Until the training logic exists the delay code of each
+# corner is set by hand from a sampling-phase scan of a lane run (doc/plots), between the
+# even and odd slicers' lobe peaks; there is no mismatch, so the trims stay at zero.
 CODES = {
     "drive": txbench.LONG_DRIVE,
     "width": txbench.LONG_WIDTH,
-    "delay": 26,
     "trim_even": 0,
     "trim_odd": 0,
 }
+DELAY_CODE = {"tt": 13, "ss": 33, "ff": 29}
 
 SETTLE_WORDS = 4
 COMPARED_WORDS = 33
@@ -91,7 +95,7 @@ def deck_text(ctx, codes, words):
         "Xclk crx_a crx_b word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_crx 0 rx_clock",
         rx_lane_deck(codes),
         "",
-        ".options method=trap reltol=1e-3 rshunt=1e9 klu",
+        ".options method=trap reltol=1e-3 rshunt=1e9",
         f".tran {benchkit.STEP} {stop:.4e}",
         ".control",
         "run",
@@ -120,15 +124,16 @@ def demux_stream(wave, vdd, start, stop):
     return orders
 
 
-def sampling_instants(wave, vdd, start, stop):
+def sampling_instants(wave, vdd, start, stop, delay=0.0):
+    """Each slicer's clock edge at mid-supply, moved by the slicer's own aperture delay."""
     t = wave["time"]
     even = lanemeas.crossings(t, wave["v(xrx.ck)"], vdd / 2, +1)
     odd = lanemeas.crossings(t, wave["v(xrx.ckb)"], vdd / 2, +1)
-    times = np.sort(np.concatenate([even, odd]))
+    times = np.sort(np.concatenate([even, odd])) + delay
     return times[(times >= start) & (times < stop)]
 
 
-def measure(wave, ctx, data_bits, stop):
+def measure(wave, ctx, data_bits, stop, delay, compared_words=COMPARED_WORDS):
     vdd = ctx.vdd
     t = wave["time"]
     if t[-1] < stop * 0.999:
@@ -139,7 +144,7 @@ def measure(wave, ctx, data_bits, stop):
 
     # compared window
     start = txbench.START + (SETTLE_WORDS + PIPELINE_WORDS) * WORD
-    end = start + (COMPARED_WORDS - 1) * WORD
+    end = start + (compared_words - 1) * WORD
     if end > stop:
         raise benchkit.BenchError("the compared window runs past the end of the run")
 
@@ -153,7 +158,7 @@ def measure(wave, ctx, data_bits, stop):
     # slicer inputs at the sampling instants
     diff = wave["v(xrx.sl_p)"] - wave["v(xrx.sl_n)"]
     window_start = txbench.START + SETTLE_WORDS * WORD
-    instants = sampling_instants(wave, vdd, window_start, window_start + bits * UI)
+    instants = sampling_instants(wave, vdd, window_start, window_start + bits * UI, delay)
     decided = (np.interp(instants, t, diff) > 0).astype(int)
     _, _, lag = lanemeas.compare_bits(pattern, decided)
     expected = lanemeas.expected_bits(pattern, lag, instants.size)
@@ -196,6 +201,7 @@ def measure(wave, ctx, data_bits, stop):
         "data_lane_pj_per_bit": data_energy,
         "clock_lane_pj_per_bit": clock_energy,
         "sampled_bits": instants.size,
+        "aperture_ps": delay * 1e12,
         "far_clock_edge_faults": faults,
         "far_clock_periods": periods,
         "far_clock_rise_ps": float(rise.max()) * 1e12,
@@ -208,20 +214,26 @@ def measure(wave, ctx, data_bits, stop):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--delay", type=int, default=CODES["delay"])
+    parser.add_argument("--delay", type=int, default=None)
+    parser.add_argument("--workdir", default=None, help="run folder, by hand only (default build/lane/CORNER)")
+    parser.add_argument("--words", type=int, default=COMPARED_WORDS, help="compared words, by hand only")
     args = parser.parse_args(argv)
-    ctx = benchkit.Context("lane", args.corner)
+    ctx = benchkit.Context("lane", args.corner, args.workdir)
     ctx.blocks(benchkit.LEAVES)
     for level in ("tx_lane", "rx_lane", "rx_clock"):
         benchkit.netcheck.check_level((ROOT / "analog" / "levels" / f"{level}.sp").read_text(), level)
-    codes = dict(CODES, delay=args.delay)
-    words = SETTLE_WORDS + PIPELINE_WORDS + COMPARED_WORDS + 1
+    codes = dict(CODES, delay=DELAY_CODE[ctx.corner] if args.delay is None else args.delay)
+    if os.environ.get("SIGNOFF_DIR") and args.words != COMPARED_WORDS:
+        raise benchkit.BenchError("the compared length is fixed under signoff")
+    words = SETTLE_WORDS + PIPELINE_WORDS + args.words + 1
+    sample_delay, _, _ = aperture.measure(ctx)
+    (ctx.workdir / "aperture_ps.txt").write_text(f"{sample_delay * 1e12:.3f}\n")
     text, data_bits, stop = deck_text(ctx, codes, words)
     deck = ctx.workdir / "lane.sp"
     deck.write_text(text)
     spice.run(deck, ctx.workdir, ctx.spiceinit)
     wave = spice.read_raw(ctx.workdir / "lane.raw")
-    figures, order = measure(wave, ctx, data_bits, stop)
+    figures, order = measure(wave, ctx, data_bits, stop, sample_delay, args.words)
     print(f"# corner {ctx.corner}, transistors, codes {codes}, demux word order {order}")
     for name, value in figures.items():
         benchkit.figure(name, value)

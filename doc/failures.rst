@@ -165,6 +165,18 @@ No operating point for the clock chain
    and the lane sets ``rshunt=1e9``, with which ngspice's gmin stepping
    finds the operating point.
 
+Even demux lost one bit in eight at the first delay code
+   The first whole lane at tt (delay code 26, ``lane``) gave 32 errors in 256
+   bits, all on the even slicer's outputs, while the odd demux matched the
+   slicer inputs bit for bit. A scan of the sampling phase on the same run
+   showed why: the even slicer's clock sat 8 ps later on its lobe than the
+   odd one's, because ckb rises 94 ps after ck and the forwarded clock's
+   periods alternate 196 and 204 ps (the TX slots differ by up to 4.5 ps).
+   At code 26 the even samples were 0 to 4 ps from the lobe's falling edge.
+   The bench code moved earlier by about 10 ps, between the two slicers'
+   peaks. The skew itself is not fixed and eats into the margin of every
+   lane.
+
 Sampling point walks off the lobe when the receive supply moves
    ``drift_supply`` at tt trained the sampling point at 0.735 V and then
    ran the receivers at 0.665 V. The clock-only path grew by 64.6 ps, most
