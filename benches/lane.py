@@ -28,7 +28,7 @@ CODES = {
     "trim_even": 0,
     "trim_odd": 0,
 }
-DELAY_CODE = {"tt": 13, "ss": 33, "ff": 29}
+DELAY_CODE = {"tt": 17, "ss": 33, "ff": 29}
 
 SETTLE_WORDS = 4
 COMPARED_WORDS = 33
@@ -95,7 +95,7 @@ def deck_text(ctx, codes, words):
         "Xclk crx_a crx_b word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_crx 0 rx_clock",
         rx_lane_deck(codes),
         "",
-        ".options method=trap reltol=1e-3 rshunt=1e9",
+        benchkit.OPTIONS,
         f".tran {benchkit.STEP} {stop:.4e}",
         ".control",
         "run",

@@ -60,7 +60,7 @@ def deck_text(ctx, words):
         "Rsck sck_src sck 100",
         "Rsckb sckb_src sckb 100",
         "",
-        ".options method=trap reltol=1e-3 rshunt=1e9",
+        benchkit.OPTIONS,
         f".tran {benchkit.STEP} {stop:.4e}",
         ".control",
         "run",

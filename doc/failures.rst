@@ -185,3 +185,21 @@ Sampling point walks off the lobe when the receive supply moves
    to 200 ps for the whole clock-only path, and the delay line's insertion
    delay must come down before a mission-mode margin check can hold the
    lane between checks.
+
+Bench numerics
+--------------
+
+Lane stopped at ff with "timestep too small"
+   With a 2 ps print step (which also caps ngspice's internal step) the
+   lane at ff stopped between 0.6 and 2.6 ns, with the trapezoidal and the
+   gear method, and with the KLU solver sooner. A 1 ps step runs through at
+   every corner, so every bench uses it. The pulse bench at ss gives the
+   same peak at 1 ps as at 0.5 ps.
+
+Margin below zero with no bit in error
+   The first lane at ss read the slicer input where the slicer's clock
+   crosses mid-supply and found -44 mV of margin while every bit came
+   through the demultiplexers right. A StrongARM takes its sample a few
+   picoseconds after that crossing. The lane now measures the aperture at
+   each corner (6 ps at tt, 8 ps at ss and 3 ps at ff in the first runs) and
+   reads the slicer input there.

@@ -46,7 +46,24 @@ The project needs these tools on the machine:
 
 ## Lane bench
 
-LANE_SECTION
+`benches/lane.py` is the signoff bench `lane`. It builds one deck at the corner from signoff's header and leaf cells, with the levels in `analog/levels`:
+
+- the data lane's `tx_lane` sending PRBS7 (x^7 + x^6 + 1, `d0` first) and the clock lane's `tx_lane` sending 1010, each on its own supply, with bench clocks and data words through 100 ohm and 15 ps edges,
+- two `channel_long` instances from the coil script; the data channel's two aggressor coils are driven by bench sources with their own PRBS7 phases, as a bridge would drive them (15 ohm a side, 40 ps pulses in step with the victim's),
+- `rx_clock` (preamp, limiter, clock buffer, both wire halves, word-clock dividers) on its own supply, and `rx_lane` on the far tap of the right half, with seven `delay_input` stages hung on each half of the wire for the other lanes.
+
+Before the lane it measures the slicer's aperture at the corner (`benches/aperture.py`): steps through `ac_couple` at known offsets from the slicer's clock show how long after its clock crosses mid-supply the slicer takes its sample. The sampling instant of every bit is that clock edge plus the aperture. The bench then compares the demultiplexer outputs with PRBS7 over 33 words (264 bits) after 8 words of start-up, at the best of every bit offset and of the two even/odd word orders, which stand in for the RX word alignment. It also reads the slicer input at each sampling instant, signed by the bit it should give, for the margin, and integrates the four supply currents over the compared window for the energy (data lane plus one eighth of the clock lane).
+
+The lane runs on codes set by the bench, because the training logic is not built yet:
+
+| code | value | why |
+|---|---|---|
+| driver current `i3..i0` | 1111 | all four legs, 8.47 mA at ss into the 41 ohm coil |
+| strobe width `w1..w0` | 01 | 32 ps at tt; code 00 is swallowed by the predriver |
+| slicer trims | 0 and 0 | the lane has no mismatch |
+| delay code | tt 13, ss 33, ff 29 | from a scan of the sampling phase at each corner, between the even and odd slicers' lobe peaks |
+
+The delay codes are set by hand from lane runs and stand in for the pulse-peak search. The codes that the logic finds on the model replace them when the logic lands, and `margin_agreement` stays open until then.
 
 ## Repository
 
