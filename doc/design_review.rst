@@ -28,7 +28,9 @@ First review of the plan
        least 7 mA at ss, preamp gain of 4 or more at 15 GHz.
      - ``pulse`` at ss (``peak_mv``, lobe area and width); lobe area in ``lane``
        at tt; model check of area against M times I (planned, model bench).
-     - RUN_R1
+     - ``pulse`` at ss: 52.9 mV smallest peak, lobe 1238 mV ps and 23.2 ps
+       wide; ``lane`` at tt: 2100 mV ps median lobe area, 19.6 ps wide.
+       Met. The coil is 41.2 ohm, so the bridge was sized for it.
    * - R2
      - The forwarded 1010 gives lobes +, -, -, + and the gap between the two
        same-sign lobes is under 1 mV, so a plain limiter makes runt edges and
@@ -39,7 +41,8 @@ First review of the plan
      - Far-end edge count in ``lane`` (every 200 ps must hold one rising and
        one falling edge); ``clockrx`` with 32 seeds and noise (planned);
        open clock coil logic case (planned).
-     - RUN_R2
+     - ``lane`` at tt: no missing or extra edge in 127 periods at the far
+       end. The clockrx bench and the logic case are not built.
    * - R3
      - A synchroniser samples a 625 MHz word clock once per 625 MHz ref
        cycle and sees the same level every time, so every good link flags
@@ -76,7 +79,8 @@ First review of the plan
      - Cal mutes both the preamp outputs and the slicer inputs.
      - ``offset`` bench with the frame on the coil, 32 seeds (planned);
        cal leakage from the ac_couple design bench.
-     - RUN_R6
+     - ``rx_front_cal`` at ff (stand-in channel): 0.27 mV of data-signed
+       residue with cal asserted. The offset bench is not built.
    * - R7
      - The divider switches 10 to 20 ps after the edge on which the even
        slicer fires, and a small input resolves 18 to 60 ps late, so the
@@ -85,7 +89,9 @@ First review of the plan
      - Each demux retimes its slicer on the opposite phase.
      - Demux retiming carries every bit of ``lane`` at tt; ``demux`` bench
        over 2 to 300 mV (planned).
-     - RUN_R7
+     - ``lane`` at tt: all 256 bits through both demuxes. ``dl_demux``:
+       40.2, 31.6 and 29.8 ps windows at tt, ss and ff. The demux bench is
+       not built.
    * - R8
      - 63 steps cannot give 4 ps at ss and 110 ps at ff when the loads are
        ideal capacitors.
@@ -93,7 +99,8 @@ First review of the plan
      - 7-bit code, MOS-gate unit loads, at least 16 stages.
      - ``delay`` bench at every corner (planned); design bench figures in the
        datasheet.
-     - RUN_R8
+     - Open. ``dl_delay``: 130.5 ps range at ff; the 128-code sweep at ss
+       on the present decoder has not been run.
    * - R9
      - An end-fed 360 um wire gives 25 to 33 ps edges and wire_scale did not
        reach the ladder.
@@ -102,15 +109,18 @@ First review of the plan
        far-end edge at most 20 ps at ss.
      - Far-end rise time in ``lane``; ``clockrx`` (``dcd_ps``) and
        ``lane2x`` (planned).
-     - RUN_R9
+     - ``lane``: far-end rise 10.2 ps at tt and 17.1 ps at ss. ``clk_chain``:
+       17.7 ps at ss, 0.76 ps duty-cycle error. lane2x and clockrx are not
+       built.
    * - R10
      - The CPU budget left out the fault reruns.
      - minor
      - Circuit faults go on block benches; about 190 CPU-minutes in all.
      - The CI run records its wall time.
-     - RUN_R10
+     - The whole CI run took 2057 s of ``make test`` (34 minutes) on 8
+       cores, set by the lane at tt and ss running side by side.
 
-Noted without a count: the clock-only path of 100 to 200 ps moves the
+Noted without a count: the clock-only path moves the
 sampling point when the supply moves after training, and an all-zero stream
 passes a self-synchronising PRBS7 check, so the checker also counts ones.
 
@@ -169,7 +179,7 @@ simulation. Each case was then run where a built part could show it.
        edge, and each missing or extra edge counts, with no cancelling.
      - The per-period count is the lane's far-end clock check (tested with
        a missing and an extra edge); ``clockrx`` over 32 seeds (planned).
-     - S3_STATE
+     - fixed in the measurement; the clockrx bench is not built
    * - S4
      - A lane reset to a default delay code that samples between the lobes
        never sees the eight-ones marker, so the search never starts and a

@@ -192,9 +192,11 @@ Bench numerics
 Lane stopped at ff with "timestep too small"
    With a 2 ps print step (which also caps ngspice's internal step) the
    lane at ff stopped between 0.6 and 2.6 ns, with the trapezoidal and the
-   gear method, and with the KLU solver sooner. A 1 ps step runs through at
-   every corner, so every bench uses it. The pulse bench at ss gives the
-   same peak at 1 ps as at 0.5 ps.
+   gear method and with or without the KLU solver. A 1 ps step runs through
+   the first 3 ns at ff, but the whole lane at 1 ps was still running after
+   40 minutes at each corner and was stopped. Not fixed: tt and ss run at
+   2 ps with KLU (about 25 minutes each), and ff stays open until the lane
+   runs faster or the stall is found.
 
 Margin below zero with no bit in error
    The first lane at ss read the slicer input where the slicer's clock

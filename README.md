@@ -22,7 +22,25 @@ This release holds the whole lane on first-cut transistors: a PRBS7 stream cross
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from transistors (schematic, ideal passives, 0.15 fF on each local net, no layout) unless the run column says otherwise. The lane and pulse rows come from the whole `signoff run` of the release; the state column says how `signoff` judged the row.
+
+| row | figure | limit | run | state |
+|---|---|---|---|---|
+| `prbs_typical` | 0 errors in 256 PRBS7 bits | 0 errors | `lane`, tt, transistors, delay code 17 | met |
+| `prbs_bits` at tt | 256 bits | at least 254 | `lane`, tt, transistors | met at tt |
+| `prbs_corners`, `prbs_bits` at ss | 0 errors in 264 bits; 23.0 mV margin (aperture 8 ps); 0.404 pJ/bit; far-end rise 17.1 ps | 0 errors, 254 bits | `lane`, ss, transistors, delay code 33 | met at ss (the row stays open for ff) |
+| `prbs_corners`, `prbs_bits` at ff | no figure: the run stops with "timestep too small" | 0 errors, 254 bits | `lane`, ff | open |
+| `energy_typical` | 0.370 pJ/bit (data lane 0.326, clock lane 0.348 / 8) | at most 1.2 pJ/bit | `lane`, tt, transistors | met |
+| `pulse_peak_slow` | 52.9 mV smallest trailing-lobe peak over 63 pulses (lobe 1238 mV ps, 23.2 ps wide) | at least 20 mV | `pulse`, ss, transistors | met |
+| `margin_agreement` | the model is not built | within 20 % | | open |
+| sampling margin | 52.2 mV smallest data-signed slicer input at the sampling instant (aperture 6 ps) | | `lane`, tt, transistors | printed |
+| far-end clock | 0 missing or extra edges in 127 periods of 200 ps; 10.2 ps rise (20-80 %) | one rising and one falling edge a period | `lane`, tt, transistors | printed |
+| trailing lobe at the slicer | 2100 mV ps median area (1835 smallest), 19.6 ps wide at half height | | `lane`, tt, transistors | printed |
+| coils | k 0.136 (15 um), 0.0386 (30 um); 0.718 nH; 41.2 ohm; self-resonance 25.7 GHz | | `coils`, coil script (Neumann integral) | printed |
+
+Every other row of the specification (overload, offset, clock receiver, demux, delay line, model, training, logic, flow and doubled wires) has no bench yet and stands in `signoff/pending` with its reason. The block figures from the design decks are in `doc/datasheet.rst`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.rst`.
+
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, on this 8-core machine) took 34 minutes after the Debian packages were installed: `make test` reported 2057 s, of which the `signoff run` spec check took 2033 s. The benches run side by side, so the lane at tt (34 minutes with its aperture run) sets the time. The lane at ss took 32 minutes, the pulse bench at ss and the coil bench about a minute each, and the lane at ff stopped after 2 minutes.
 
 ## Setting up and running
 
@@ -52,7 +70,7 @@ The project needs these tools on the machine:
 - two `channel_long` instances from the coil script; the data channel's two aggressor coils are driven by bench sources with their own PRBS7 phases, as a bridge would drive them (15 ohm a side, 40 ps pulses in step with the victim's),
 - `rx_clock` (preamp, limiter, clock buffer, both wire halves, word-clock dividers) on its own supply, and `rx_lane` on the far tap of the right half, with seven `delay_input` stages hung on each half of the wire for the other lanes.
 
-Before the lane it measures the slicer's aperture at the corner (`benches/aperture.py`): steps through `ac_couple` at known offsets from the slicer's clock show how long after its clock crosses mid-supply the slicer takes its sample. The sampling instant of every bit is that clock edge plus the aperture. The bench then compares the demultiplexer outputs with PRBS7 over 33 words (264 bits) after 8 words of start-up, at the best of every bit offset and of the two even/odd word orders, which stand in for the RX word alignment. It also reads the slicer input at each sampling instant, signed by the bit it should give, for the margin, and integrates the four supply currents over the compared window for the energy (data lane plus one eighth of the clock lane).
+Before the lane it measures the slicer's aperture at the corner (`benches/aperture.py`): steps through `ac_couple` at known offsets from the slicer's clock show how long after its clock crosses mid-supply the slicer takes its sample. The sampling instant of every bit is that clock edge plus the aperture. The bench then compares the demultiplexer outputs with PRBS7 over the ck4 words that fall in a 33-word window (256 bits at tt) after 8 words of start-up, at the best of every bit offset and of the two even/odd word orders, which stand in for the RX word alignment. It also reads the slicer input at each sampling instant, signed by the bit it should give, for the margin, and integrates the four supply currents over the compared window for the energy (data lane plus one eighth of the clock lane).
 
 The lane runs on codes set by the bench, because the training logic is not built yet:
 
@@ -61,7 +79,7 @@ The lane runs on codes set by the bench, because the training logic is not built
 | driver current `i3..i0` | 1111 | all four legs, 8.47 mA at ss into the 41 ohm coil |
 | strobe width `w1..w0` | 01 | 32 ps at tt; code 00 is swallowed by the predriver |
 | slicer trims | 0 and 0 | the lane has no mismatch |
-| delay code | tt 13, ss 33, ff 29 | from a scan of the sampling phase at each corner, between the even and odd slicers' lobe peaks |
+| delay code | tt 17, ss 33, ff 29 | from a scan of the sampling phase of an earlier lane run at each corner, between the even and odd slicers' lobe peaks |
 
 The delay codes are set by hand from lane runs and stand in for the pulse-peak search. The codes that the logic finds on the model replace them when the logic lands, and `margin_agreement` stays open until then.
 
