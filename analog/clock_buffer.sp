@@ -8,11 +8,12 @@ Npbp out mid vdd vdd pmos_lvt l=20n nfin=168 $ 168 fins: about 60 ohm into 100 f
 Nnbp out mid vss vss nmos_lvt l=20n nfin=128 $ 128 fins: equal rise and fall at ss
 
 * complement, kept off the wire
-* outb only serves the word-clock divider next to the buffer, because every delay line
-* takes ck_in single ended. The first stage copies the wire side so ck and ckb see equal loads.
+* outb clocks the word-clock divider next to the buffer, whose 24 fins of clock gates are its load.
+* Left with only its wire load, this node ran away at ff and stopped the lane. The first stage
+* copies the wire side so ck and ckb see equal loads.
 Npan midb ckb vdd vdd pmos_lvt l=20n nfin=40 $ same load on ckb as on ck
 Nnan midb ckb vss vss nmos_lvt l=20n nfin=32 $ as Nnap
-Npbn outb midb vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: drives only the divider input
+Npbn outb midb vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: FO3 into the divider's clock gates
 Nnbn outb midb vss vss nmos_lvt l=20n nfin=8 $ as Npbn
 
 Cw_mid mid vss {cwire}

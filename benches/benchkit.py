@@ -11,7 +11,9 @@ ROOT = HERE.parent
 sys.path.insert(0, str(HERE))
 
 import corner as corner_table  # noqa: E402
+import lanemeas  # noqa: E402
 import netcheck  # noqa: E402
+import spice  # noqa: E402
 
 LEAVES = ["ser8to4", "ser4to1", "pulse_gen", "coil_driver", "preamp", "ac_couple", "slicer",
           "delay_line", "delay_input", "rx_divider", "demux1to4", "limiter", "clock_buffer", "clock_wire"]
@@ -31,7 +33,7 @@ class BenchError(RuntimeError):
 class Context:
     """Files of one bench run, from signoff's environment or, by hand, from build/."""
 
-    def __init__(self, bench, corner_name=None, workdir=None):
+    def __init__(self, bench, corner_name=None, workdir=None, cells=None):
         environ = os.environ
         if environ.get("SIGNOFF_DIR"):
             self.corner = environ.get("SIGNOFF_CORNER")
@@ -43,11 +45,12 @@ class Context:
                 raise BenchError(f"asked for {corner_name} under signoff's {self.corner}")
         else:
             self.corner = corner_name or "tt"
-            self.workdir = pathlib.Path(workdir) if workdir else ROOT / "build" / bench / self.corner
+            self.workdir = pathlib.Path(workdir).resolve() if workdir else ROOT / "build" / bench / self.corner
             self.workdir.mkdir(parents=True, exist_ok=True)
             self.header = ROOT / "build" / "corners" / f"{self.corner}.spice"
             self.netlist = self.workdir / "cells.spice"
-            self.netlist.write_text("".join((ROOT / "analog" / f"{name}.sp").read_text() + "\n" for name in LEAVES))
+            names = LEAVES if cells is None else cells
+            self.netlist.write_text("".join((ROOT / "analog" / f"{name}.sp").read_text() + "\n" for name in names))
             self.spiceinit = ROOT / "build" / "spice"
         for path in (self.header, self.netlist, self.spiceinit / ".spiceinit"):
             if not path.is_file():
@@ -61,6 +64,34 @@ class Context:
 
     def blocks(self, names):
         return netcheck.check_blocks(self.netlist.read_text(), names)
+
+    def run_deck(self, name, text, folder=None):
+        """Write NAME.sp, run it in its own folder and return the waveforms of NAME.raw."""
+        folder = pathlib.Path(folder) if folder else self.workdir
+        folder.mkdir(parents=True, exist_ok=True)
+        deck = folder / f"{name}.sp"
+        deck.write_text(text)
+        spice.run(deck, folder, self.spiceinit)
+        return spice.read_raw(folder / f"{name}.raw")
+
+
+ERRORS = (BenchError, lanemeas.MeasurementError, spice.SimulationError, netcheck.NetlistError)
+
+
+def report(note, figures):
+    """Print a comment line and then every figure as name = value."""
+    print(f"# {note}")
+    for name, value in figures.items():
+        figure(name, value)
+
+
+def guard(bench, main):
+    """Run a bench's main; a project error ends it with its message and exit code 1."""
+    try:
+        return main()
+    except ERRORS as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
 
 
 def check_header(text, values):
@@ -96,6 +127,27 @@ def code_bits(value, width):
     if not 0 <= value < (1 << width):
         raise BenchError(f"code {value} does not fit {width} bits")
     return [(value >> index) & 1 for index in range(width)]
+
+
+def thermometer(code, count=127):
+    """Delay-line enables e1..e_count for a code: e_k is on when k <= code."""
+    if not 0 <= code <= count:
+        raise BenchError(f"delay code {code} is outside 0 to {count}")
+    return [1 if k <= code else 0 for k in range(1, count + 1)]
+
+
+def skew_bits(value):
+    """Odd-slicer skew trim k0..k3, two's complement from -8 to +7, LSB first."""
+    if not -8 <= value <= 7:
+        raise BenchError(f"skew {value} is outside -8 to +7")
+    return code_bits(value & 0xF, 4)
+
+
+def static_levels(prefix, nets, bits, supply, ohms=1000):
+    """Register outputs as static levels: each net tied to the supply or ground through its own resistor."""
+    if len(nets) != len(bits):
+        raise BenchError(f"{len(nets)} nets for {len(bits)} bits")
+    return "\n".join(f"R{prefix}_{net} {net} {supply if bit else 0} {ohms}" for net, bit in zip(nets, bits))
 
 
 def sign_magnitude(value, width=6):

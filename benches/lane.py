@@ -12,7 +12,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import aperture  # noqa: E402
 import benchkit  # noqa: E402
 import lanemeas  # noqa: E402
-import spice  # noqa: E402
 import txbench  # noqa: E402
 
 ROOT = benchkit.ROOT
@@ -27,6 +26,7 @@ CODES = {
     "width": txbench.LONG_WIDTH,
     "trim_even": 0,
     "trim_odd": 0,
+    "skew": 0,
 }
 DELAY_CODE = {"tt": 17, "ss": 33, "ff": 29}
 
@@ -37,15 +37,19 @@ DUMMY_TAPS = ["1", "1", "2", "2", "3", "3", "4"]
 
 
 def rx_lane_deck(codes):
-    delay = benchkit.code_bits(codes["delay"], 7)
-    even = benchkit.sign_magnitude(codes["trim_even"])
-    odd = benchkit.sign_magnitude(codes["trim_odd"])
-    level = lambda bit: "vdd_rx" if bit else "0"  # noqa: E731
-    ports = ["rx_a", "rx_b", "r4", "0"]
-    ports += [level(b) for b in delay] + [level(b) for b in even] + [level(b) for b in odd]
-    ports += ["e0", "e1", "e2", "e3", "o0", "o1", "o2", "o3", "vdd_rx", "0"]
+    enables = [f"en{k}" for k in range(1, 128)]
+    skew = [f"skew{k}" for k in range(4)]
+    even = [f"trim_e{k}" for k in range(6)]
+    odd = [f"trim_o{k}" for k in range(6)]
+    ports = ["rx_a", "rx_b", "r4", "0"] + enables + skew + even + odd
+    ports += [f"even{k}" for k in range(4)] + [f"odd{k}" for k in range(4)] + ["vdd_rx", "0"]
     lines = ["* data receiver on the far end of the right half of the clock wire",
-             "Xrx " + " ".join(ports) + " rx_lane"]
+             "Xrx " + " ".join(ports) + " rx_lane",
+             "* register outputs as static levels",
+             benchkit.static_levels("en", enables, benchkit.thermometer(codes["delay"]), "vdd_rx"),
+             benchkit.static_levels("skew", skew, benchkit.skew_bits(codes["skew"]), "vdd_rx"),
+             benchkit.static_levels("trim", even + odd, benchkit.sign_magnitude(codes["trim_even"])
+                                    + benchkit.sign_magnitude(codes["trim_odd"]), "vdd_rx")]
     lines.append("* delay-line input stages of the other lanes")
     for side in ("l", "r"):
         for index, tap in enumerate(DUMMY_TAPS):
@@ -101,7 +105,7 @@ def deck_text(ctx, codes, words):
         "run",
         "write lane.raw i(Vtx) i(Vrx) i(Vctx) i(Vcrx) i(Vsense) v(xrx.sl_p) v(xrx.sl_n)"
         " v(xrx.ck) v(xrx.ckb) v(xrx.ck4) v(r4) v(xtxd.strobe)"
-        " v(e0) v(e1) v(e2) v(e3) v(o0) v(o1) v(o2) v(o3)",
+        " v(even0) v(even1) v(even2) v(even3) v(odd0) v(odd1) v(odd2) v(odd3)",
         ".endc",
         ".end",
     ]
@@ -115,8 +119,8 @@ def demux_stream(wave, vdd, start, stop):
     samples = edges[(edges >= start) & (edges + WORD / 2 < stop)] + WORD / 2
     if samples.size < 2:
         raise benchkit.BenchError("ck4 has too few edges in the window")
-    even = np.array([np.interp(samples, t, wave[f"v(e{k})"]) > vdd / 2 for k in range(4)]).T.astype(int)
-    odd = np.array([np.interp(samples, t, wave[f"v(o{k})"]) > vdd / 2 for k in range(4)]).T.astype(int)
+    even = np.array([np.interp(samples, t, wave[f"v(even{k})"]) > vdd / 2 for k in range(4)]).T.astype(int)
+    odd = np.array([np.interp(samples, t, wave[f"v(odd{k})"]) > vdd / 2 for k in range(4)]).T.astype(int)
     orders = {
         "even first": np.stack([even, odd], axis=2).reshape(-1),
         "odd first": np.stack([odd, even], axis=2).reshape(-1),
@@ -229,21 +233,11 @@ def main(argv=None):
     sample_delay, _, _ = aperture.measure(ctx)
     (ctx.workdir / "aperture_ps.txt").write_text(f"{sample_delay * 1e12:.3f}\n")
     text, data_bits, stop = deck_text(ctx, codes, words)
-    deck = ctx.workdir / "lane.sp"
-    deck.write_text(text)
-    spice.run(deck, ctx.workdir, ctx.spiceinit)
-    wave = spice.read_raw(ctx.workdir / "lane.raw")
+    wave = ctx.run_deck("lane", text)
     figures, order = measure(wave, ctx, data_bits, stop, sample_delay, args.words)
-    print(f"# corner {ctx.corner}, transistors, codes {codes}, demux word order {order}")
-    for name, value in figures.items():
-        benchkit.figure(name, value)
+    benchkit.report(f"corner {ctx.corner}, transistors, codes {codes}, demux word order {order}", figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (benchkit.BenchError, lanemeas.MeasurementError, spice.SimulationError,
-            benchkit.netcheck.NetlistError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(benchkit.guard("lane", main))

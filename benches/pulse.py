@@ -10,7 +10,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import benchkit  # noqa: E402
 import lanemeas  # noqa: E402
-import spice  # noqa: E402
 import txbench  # noqa: E402
 
 ROOT = benchkit.ROOT
@@ -139,21 +138,11 @@ def main(argv=None):
     ctx.blocks(CELLS)
     benchkit.netcheck.check_level((ROOT / "analog" / "levels" / "tx_lane.sp").read_text(), "tx_lane")
     text, data_bits, stop = deck_text(ctx, SETTLE_WORDS + BURST_WORDS + 1)
-    deck = ctx.workdir / "pulse.sp"
-    deck.write_text(text)
-    spice.run(deck, ctx.workdir, ctx.spiceinit)
-    wave = spice.read_raw(ctx.workdir / "pulse.raw")
+    wave = ctx.run_deck("pulse", text)
     figures = measure(wave, ctx, data_bits, stop)
-    print(f"# corner {ctx.corner}, transistors, drive {txbench.LONG_DRIVE}, width {txbench.LONG_WIDTH}")
-    for name, value in figures.items():
-        benchkit.figure(name, value)
+    benchkit.report(f"corner {ctx.corner}, transistors, drive {txbench.LONG_DRIVE}, width {txbench.LONG_WIDTH}", figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (benchkit.BenchError, lanemeas.MeasurementError, spice.SimulationError,
-            benchkit.netcheck.NetlistError) as error:
-        print(f"pulse: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(benchkit.guard("pulse", main))

@@ -36,7 +36,8 @@ def check_log(text):
 
 def run(deck, workdir, spiceinit_dir, timeout=3600):
     """Run one deck in batch mode with its own folder; return the log text."""
-    workdir = pathlib.Path(workdir)
+    workdir = pathlib.Path(workdir).resolve()
+    deck = pathlib.Path(deck).resolve()
     env = dict(os.environ)
     env["SPICE_USERINIT_DIR"] = str(spiceinit_dir)
     env["OMP_NUM_THREADS"] = "1"

@@ -12,8 +12,9 @@ Xleft centre l1 l2 l3 l4 vss clock_wire
 Xright centre r1 r2 r3 r4 vss clock_wire
 
 * word clock, 625 MHz
-* The first divider takes 5 GHz from the centre down to 1.25 GHz on ck4. The second
-* halves that again on its ck2, so word_ck is the 5 GHz clock divided by 8.
-Xdivide4 centre centreb half_ck half_ckb quarter_ck quarter_ckb vdd vss rx_divider
+* The first divider takes the buffer's complement output down to 1.25 GHz on ck4, which keeps
+* its clock gates off the wire. The second halves that again on its ck2, so word_ck is the
+* 5 GHz clock divided by 8.
+Xdivide4 centreb centre half_ck half_ckb quarter_ck quarter_ckb vdd vss rx_divider
 Xdivide8 quarter_ck quarter_ckb word_ck word_ckb eighth_ck eighth_ckb vdd vss rx_divider
 .ends rx_clock
