@@ -3,8 +3,9 @@ PYTHON_BASE ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 CORNER ?= tt
+JOBS ?= 4
 
-.PHONY: all venv spice coils lane pulse plots test pytest signoff clean
+.PHONY: all venv spice coils lane pulse crossed plots test pytest signoff clean
 
 all: venv spice coils
 
@@ -30,6 +31,10 @@ lane: all
 
 pulse: all
 	$(PY) benches/pulse.py --corner ss
+
+# block benches at the crossed corners, outside CI; results in build/crossed/results.md
+crossed: all
+	$(PY) benches/crossed.py --jobs $(JOBS)
 
 # lane plots read the waveforms that `make lane` left in build/lane/tt
 plots: all

@@ -55,7 +55,7 @@ class Context:
         for path in (self.header, self.netlist, self.spiceinit / ".spiceinit"):
             if not path.is_file():
                 raise BenchError(f"missing file {path}")
-        corners = corner_table.load_corners()
+        corners = corner_table.load_corners(crossed=not environ.get("SIGNOFF_DIR"))
         if self.corner not in corners:
             raise BenchError(f"unknown corner {self.corner}")
         self.values = corners[self.corner]
