@@ -71,15 +71,21 @@ class Context:
         folder.mkdir(parents=True, exist_ok=True)
         deck = folder / f"{name}.sp"
         deck.write_text(text)
+        raw = folder / f"{name}.raw"
+        raw.unlink(missing_ok=True)
         spice.run(deck, folder, self.spiceinit)
-        return spice.read_raw(folder / f"{name}.raw")
+        if not raw.is_file():
+            raise spice.SimulationError(f"the run of {deck} wrote no {raw.name}")
+        return spice.read_raw(raw)
 
 
 ERRORS = (BenchError, lanemeas.MeasurementError, spice.SimulationError, netcheck.NetlistError)
 
 
 def report(note, figures):
-    """Print a comment line and then every figure as name = value."""
+    """Print a comment line and then every figure as name = value; a missing value prints nothing."""
+    for name, value in figures.items():
+        check_figure(name, value)
     print(f"# {note}")
     for name, value in figures.items():
         figure(name, value)
@@ -111,6 +117,8 @@ def check_header(text, values):
 
 def pwl_bits(bits, start, period, edge, high, low=0.0):
     """PWL points for an NRZ bit stream whose first bit starts at start; edges are centred on the boundaries."""
+    if len(bits) == 0:
+        raise BenchError("a PWL stream needs at least one bit")
     points = [(0.0, high if bits[0] else low)]
     level = points[0][1]
     for index, bit in enumerate(bits):
@@ -147,6 +155,8 @@ def static_levels(prefix, nets, bits, supply, ohms=1000):
     """Register outputs as static levels: each net tied to the supply or ground through its own resistor."""
     if len(nets) != len(bits):
         raise BenchError(f"{len(nets)} nets for {len(bits)} bits")
+    if any(bit not in (0, 1) for bit in bits):
+        raise BenchError("a static level is neither 0 nor 1")
     return "\n".join(f"R{prefix}_{net} {net} {supply if bit else 0} {ohms}" for net, bit in zip(nets, bits))
 
 
@@ -158,7 +168,11 @@ def sign_magnitude(value, width=6):
     return code_bits(abs(value), width - 1) + [1 if value < 0 else 0]
 
 
-def figure(name, value):
-    if value is None or not np.isfinite(value):
+def check_figure(name, value):
+    if not isinstance(value, (int, float, np.integer, np.floating)) or not np.isfinite(value):
         raise BenchError(f"figure {name} has no value")
+
+
+def figure(name, value):
+    check_figure(name, value)
     print(f"{name} = {value:.6g}")

@@ -34,6 +34,7 @@ SETTLE_WORDS = 4
 COMPARED_WORDS = 33
 PIPELINE_WORDS = 4
 DUMMY_TAPS = ["1", "1", "2", "2", "3", "3", "4"]
+APERTURE_MOVE = 1e-12
 
 
 def rx_lane_deck(codes):
@@ -57,11 +58,12 @@ def rx_lane_deck(codes):
     return "\n".join(lines)
 
 
-def deck_text(ctx, codes, words):
+def deck_text(ctx, codes, words, timing):
+    """The lane deck; timing is the victim's (phase, latency) from its own TX at the corner."""
+    phase, latency = timing
     stop = (words + 1) * WORD + txbench.START
     data_bits = lanemeas.prbs7(8 * words, state=0x7F)
-    aggressor1 = lanemeas.prbs7(8 * words + 8, state=0x35)
-    aggressor2 = lanemeas.prbs7(8 * words + 8, state=0x4A)
+    aggressors = [txbench.aggressor_bits(8 * words + 8, seed) for seed in txbench.AGGRESSOR_SEEDS]
     levels = ROOT / "analog" / "levels"
     parts = [
         "* Gelic lane: data and clock lanes through the long-stack coils",
@@ -92,8 +94,8 @@ def deck_text(ctx, codes, words):
         "Rcag1b cag1_b 0 {15*res_scale}",
         "Rcag2a cag2_a 0 {15*res_scale}",
         "Rcag2b cag2_b 0 {15*res_scale}",
-        txbench.aggressor_sources("ag1", aggressor1),
-        txbench.aggressor_sources("ag2", aggressor2),
+        txbench.aggressor_sources("ag1", aggressors[0], phase, latency),
+        txbench.aggressor_sources("ag2", aggressors[1], phase, latency),
         "",
         "* clock receiver and data receiver",
         "Xclk crx_a crx_b word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_crx 0 rx_clock",
@@ -109,42 +111,105 @@ def deck_text(ctx, codes, words):
         ".endc",
         ".end",
     ]
-    return "\n".join(parts) + "\n", data_bits, stop
+    return "\n".join(parts) + "\n", data_bits, aggressors, stop
+
+
+def traces(wave, names):
+    """Time and the named vectors, checked: present, finite, of one length, time never running backwards."""
+    if "time" not in wave:
+        raise benchkit.BenchError("the run has no time vector")
+    t = np.asarray(wave["time"], dtype=float)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)):
+        raise benchkit.BenchError("the time vector is garbled")
+    if np.any(np.diff(t) < 0):
+        raise benchkit.BenchError("time runs backwards in the run")
+    found = {}
+    for name in names:
+        if name not in wave:
+            raise benchkit.BenchError(f"the run has no vector {name}")
+        values = np.asarray(wave[name], dtype=float)
+        if values.shape != t.shape or not np.all(np.isfinite(values)):
+            raise benchkit.BenchError(f"vector {name} is garbled")
+        found[name] = values
+    return t, found
 
 
 def demux_stream(wave, vdd, start, stop):
-    """Bits from both demuxes, sampled half a word after each rising edge of ck4."""
-    t = wave["time"]
-    edges = lanemeas.crossings(t, wave["v(xrx.ck4)"], vdd / 2, +1)
+    """Bits from both demuxes, sampled half a word after each rising edge of ck4, in both word orders."""
+    outputs = [f"v(even{k})" for k in range(4)] + [f"v(odd{k})" for k in range(4)]
+    t, vectors = traces(wave, ["v(xrx.ck4)"] + outputs)
+    edges = lanemeas.crossings(t, vectors["v(xrx.ck4)"], vdd / 2, +1)
     samples = edges[(edges >= start) & (edges + WORD / 2 < stop)] + WORD / 2
     if samples.size < 2:
         raise benchkit.BenchError("ck4 has too few edges in the window")
-    even = np.array([np.interp(samples, t, wave[f"v(even{k})"]) > vdd / 2 for k in range(4)]).T.astype(int)
-    odd = np.array([np.interp(samples, t, wave[f"v(odd{k})"]) > vdd / 2 for k in range(4)]).T.astype(int)
-    orders = {
+    if samples[-1] > t[-1]:
+        raise benchkit.BenchError("the run ends before the last demux word")
+    even = np.array([np.interp(samples, t, vectors[f"v(even{k})"]) > vdd / 2 for k in range(4)]).T.astype(int)
+    odd = np.array([np.interp(samples, t, vectors[f"v(odd{k})"]) > vdd / 2 for k in range(4)]).T.astype(int)
+    return {
         "even first": np.stack([even, odd], axis=2).reshape(-1),
         "odd first": np.stack([odd, even], axis=2).reshape(-1),
     }
-    return orders
 
 
 def sampling_instants(wave, vdd, start, stop, delay=0.0):
-    """Each slicer's clock edge at mid-supply, moved by the slicer's own aperture delay."""
-    t = wave["time"]
-    even = lanemeas.crossings(t, wave["v(xrx.ck)"], vdd / 2, +1)
-    odd = lanemeas.crossings(t, wave["v(xrx.ckb)"], vdd / 2, +1)
-    times = np.sort(np.concatenate([even, odd])) + delay
-    return times[(times >= start) & (times < stop)]
+    """Each slicer's clock edge at mid-supply, moved by that slicer's aperture.
+
+    delay is one aperture for both slicers or a pair (even, odd); the even slicer fires on ck, the odd on ckb.
+    """
+    even_delay, odd_delay = (delay, delay) if np.isscalar(delay) else delay
+    t, vectors = traces(wave, ["v(xrx.ck)", "v(xrx.ckb)"])
+    even = lanemeas.crossings(t, vectors["v(xrx.ck)"], vdd / 2, +1) + even_delay
+    odd = lanemeas.crossings(t, vectors["v(xrx.ckb)"], vdd / 2, +1) + odd_delay
+    times = np.sort(np.concatenate([even, odd]))
+    times = times[(times >= start) & (times < stop)]
+    if times.size == 0:
+        raise benchkit.BenchError("no slicer clock edge in the window")
+    return times
 
 
-def measure(wave, ctx, data_bits, stop, delay, compared_words=COMPARED_WORDS):
+def far_clock(t, far, vdd, window_start, bits):
+    """Missing or extra edges of the far-end clock and its rise times over the compared bits.
+
+    Each 200 ps period of the count starts half a UI before a rising edge, so both edges sit half
+    a UI from its ends and a few picoseconds of duty-cycle error cannot move an edge across.
+    """
+    rising, falling = lanemeas.edges(t, far, 0.3 * vdd, 0.7 * vdd)
+    first = rising[rising >= window_start]
+    if first.size == 0:
+        raise benchkit.BenchError("no clock edge at the far end of the wire")
+    start = first[0] - UI / 2
+    faults, periods = lanemeas.edge_faults(rising, falling, 2 * UI, start, start + (bits // 2 - 1) * 2 * UI)
+    rise = lanemeas.transition_times(t, far, 0.2 * vdd, 0.8 * vdd, window_start, window_start + bits * UI)
+    return faults, periods, rise
+
+
+def victim_bits(instants, lag, phase, latency):
+    """Index of the victim's bit behind each sampling instant.
+
+    The bit is known modulo the PRBS7 period from the comparison lag, and the instant's time
+    picks the period: bit k leaves the TX at START + (k + latency) UI + phase and reaches the
+    slicer well within the UI that follows.
+    """
+    estimate = (np.asarray(instants) - txbench.START - phase) / UI - latency - 0.5
+    residue = (lag + np.arange(len(instants))) % 127
+    return residue + 127 * np.round((estimate - residue) / 127).astype(int)
+
+
+def measure(wave, ctx, data_bits, stop, delay, compared_words=COMPARED_WORDS, aggressors=None):
+    """Figures of a lane run. delay is the slicers' aperture, one value or (even, odd).
+
+    aggressors, when given, is (stream 1, stream 2, phase, latency) as the deck placed them.
+    """
     vdd = ctx.vdd
-    t = wave["time"]
+    names = ["v(xrx.sl_p)", "v(xrx.sl_n)", "v(r4)"] + [f"i({name})" for name in ("vtx", "vrx", "vctx", "vcrx")]
+    t, vectors = traces(wave, names)
     if t[-1] < stop * 0.999:
         raise benchkit.BenchError(f"the run stopped at {t[-1]:.3e} s of {stop:.3e} s")
     pattern = lanemeas.prbs7(127, state=0x7F)
     if not np.array_equal(data_bits[:127], pattern):
         raise benchkit.BenchError("the bench stream is not the PRBS7 pattern")
+    even_delay, odd_delay = (delay, delay) if np.isscalar(delay) else delay
 
     # compared window
     start = txbench.START + (SETTLE_WORDS + PIPELINE_WORDS) * WORD
@@ -152,22 +217,27 @@ def measure(wave, ctx, data_bits, stop, delay, compared_words=COMPARED_WORDS):
     if end > stop:
         raise benchkit.BenchError("the compared window runs past the end of the run")
 
-    # bits through the demuxes
+    # bits through the demuxes, at the better word order
     results = {}
     for name, stream in demux_stream(wave, vdd, start, end + WORD).items():
         results[name] = lanemeas.compare_bits(pattern, stream)
     order = min(results, key=lambda key: results[key][0])
     errors, bits, _ = results[order]
 
-    # slicer inputs at the sampling instants
-    diff = wave["v(xrx.sl_p)"] - wave["v(xrx.sl_n)"]
+    # slicer inputs at the sampling instants, at the aperture and 1 ps either side
+    diff = vectors["v(xrx.sl_p)"] - vectors["v(xrx.sl_n)"]
     window_start = txbench.START + SETTLE_WORDS * WORD
-    instants = sampling_instants(wave, vdd, window_start, window_start + bits * UI, delay)
+    window = (window_start, window_start + bits * UI)
+    instants = sampling_instants(wave, vdd, *window, (even_delay, odd_delay))
     decided = (np.interp(instants, t, diff) > 0).astype(int)
     _, _, lag = lanemeas.compare_bits(pattern, decided)
     expected = lanemeas.expected_bits(pattern, lag, instants.size)
-    signed = lanemeas.signed_samples(t, diff, instants, expected)
-    margin = float(signed.min())
+    margins = {}
+    for name, move in (("margin_mv", 0.0), ("margin_early_mv", -APERTURE_MOVE), ("margin_late_mv", APERTURE_MOVE)):
+        moved = sampling_instants(wave, vdd, window[0] + move, window[1] + move, (even_delay + move, odd_delay + move))
+        if moved.size != instants.size:
+            raise benchkit.BenchError("moving the sampling instants changed their count")
+        margins[name] = float(lanemeas.signed_samples(t, diff, moved, expected).min()) * 1e3
 
     # trailing lobes at the sampling instants
     areas, widths = [], []
@@ -182,37 +252,43 @@ def measure(wave, ctx, data_bits, stop, delay, compared_words=COMPARED_WORDS):
         raise benchkit.BenchError("fewer than half the samples sit on a lobe of the right sign")
 
     # energy over the compared window
-    energy_window = (window_start, window_start + bits * UI)
-    data_energy = sum(lanemeas.energy_pj_per_bit(t, -wave[f"i({name})"], vdd, *energy_window, bits)
+    data_energy = sum(lanemeas.energy_pj_per_bit(t, -vectors[f"i({name})"], vdd, *window, bits)
                       for name in ("vtx", "vrx"))
-    clock_energy = sum(lanemeas.energy_pj_per_bit(t, -wave[f"i({name})"], vdd, *energy_window, bits)
+    clock_energy = sum(lanemeas.energy_pj_per_bit(t, -vectors[f"i({name})"], vdd, *window, bits)
                        for name in ("vctx", "vcrx"))
 
     # far-end clock
-    far = wave["v(r4)"]
-    rising, falling = lanemeas.edges(t, far, 0.3 * vdd, 0.7 * vdd)
-    first = rising[rising >= window_start]
-    if first.size == 0:
-        raise benchkit.BenchError("no clock edge at the far end of the wire")
-    faults, periods = lanemeas.edge_faults(rising, falling, 2 * UI, first[0] - UI, first[0] - UI + (bits // 2 - 1) * 2 * UI)
-    rise = lanemeas.transition_times(t, far, 0.2 * vdd, 0.8 * vdd, window_start, window_start + bits * UI)
+    faults, periods, rise = far_clock(t, vectors["v(r4)"], vdd, window_start, bits)
 
-    return {
+    figures = {
         "errors": errors,
         "bits": bits,
         "energy_pj_per_bit": data_energy + clock_energy / 8,
-        "margin_mv": margin * 1e3,
+        **margins,
         "data_lane_pj_per_bit": data_energy,
         "clock_lane_pj_per_bit": clock_energy,
         "sampled_bits": instants.size,
-        "aperture_ps": delay * 1e12,
+        "aperture_ps": even_delay * 1e12,
+        "aperture_odd_ps": odd_delay * 1e12,
         "far_clock_edge_faults": faults,
         "far_clock_periods": periods,
         "far_clock_rise_ps": float(rise.max()) * 1e12,
         "lobe_area_mv_ps": float(np.median(areas)) * 1e15,
         "lobe_area_min_mv_ps": float(np.min(areas)) * 1e15,
         "lobe_width_ps": float(np.median(widths)) * 1e12,
-    }, order
+    }
+
+    # aggressor polarities on the sampled victim bits
+    if aggressors is not None:
+        first, second, phase, latency = aggressors
+        indices = victim_bits(instants, lag, phase, latency)
+        if np.any(np.diff(indices) != 1):
+            raise benchkit.BenchError("the sampled victim bits are not consecutive")
+        combinations = txbench.polarity_combinations(data_bits, first, second, int(indices[0]), indices.size)
+        if len(combinations) != 8:
+            raise benchkit.BenchError(f"only {len(combinations)} of the 8 victim and aggressor polarities were sampled")
+        figures["aggressor_polarities"] = len(combinations)
+    return figures, order
 
 
 def main(argv=None):
@@ -230,11 +306,22 @@ def main(argv=None):
     if os.environ.get("SIGNOFF_DIR") and args.words != COMPARED_WORDS:
         raise benchkit.BenchError("the compared length is fixed under signoff")
     words = SETTLE_WORDS + PIPELINE_WORDS + args.words + 1
-    sample_delay, _, _ = aperture.measure(ctx)
-    (ctx.workdir / "aperture_ps.txt").write_text(f"{sample_delay * 1e12:.3f}\n")
-    text, data_bits, stop = deck_text(ctx, codes, words)
+
+    # victim timing and slicer aperture at the corner
+    phase, latency = txbench.victim_timing(ctx, codes)
+    slicers = aperture.measure(ctx)
+    delay = (slicers["even"], slicers["odd"])
+    (ctx.workdir / "aperture_ps.txt").write_text(f"{delay[0] * 1e12:.3f} {delay[1] * 1e12:.3f}\n")
+
+    text, data_bits, aggressors, stop = deck_text(ctx, codes, words, (phase, latency))
     wave = ctx.run_deck("lane", text)
-    figures, order = measure(wave, ctx, data_bits, stop, sample_delay, args.words)
+    figures, order = measure(wave, ctx, data_bits, stop, delay, args.words, (*aggressors, phase, latency))
+    figures.update({
+        "victim_phase_ps": phase * 1e12,
+        "victim_latency_bits": latency,
+        "slicer_clock_rise_ps": slicers["ck_rise"] * 1e12,
+        "slicer_clockb_rise_ps": slicers["ckb_rise"] * 1e12,
+    })
     benchkit.report(f"corner {ctx.corner}, transistors, codes {codes}, demux word order {order}", figures)
     return 0
 

@@ -79,7 +79,8 @@ def edge_faults(rising, falling, period, start, stop):
     rising = np.asarray(rising, dtype=float)
     falling = np.asarray(falling, dtype=float)
     faults = 0
-    periods = int((stop - start) // period)
+    # A window of exactly n periods can come out a hair short in floating point, so the count is rounded.
+    periods = int(np.floor((stop - start) / period + 1e-6))
     for index in range(periods):
         left = start + index * period
         right = left + period

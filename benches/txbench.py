@@ -1,5 +1,8 @@
 """Bench sources for the transmit side: clocks, PRBS words, codes and the aggressor coils."""
+import numpy as np
+
 import benchkit
+import lanemeas
 
 UI = 100e-12
 WORD = 8 * UI
@@ -16,10 +19,16 @@ LONG_DRIVE = 15
 LONG_WIDTH = 1
 
 # aggressor coils: bridge-like drive, pulses centred where the victim's strobe is
+# AGGRESSOR_PHASE is a fixed default; benches take the phase from victim_timing at their corner.
 AGGRESSOR_PHASE = 90e-12
 AGGRESSOR_OHMS = 15
 AGGRESSOR_WIDTH = 40e-12
 AGGRESSOR_EDGE = 10e-12
+AGGRESSOR_SEEDS = (2711, 5309)
+
+# victim timing run: the victim TX alone at the corner, sending a marker after zeros
+TIMING_MARKER = [1, 1, 0, 1]
+TIMING_LATENCY_MAX = 11
 
 
 def clock_sources():
@@ -71,11 +80,24 @@ def tx_instance(prefix, supply, sources, codes, coil_a, coil_b):
     return "\n".join(lines)
 
 
-def aggressor_sources(name, bits, latency_bits=0):
-    """Two PWL sources drive an aggressor coil with one bipolar pulse a bit, as a bridge would."""
+def aggressor_bits(count, seed):
+    """An aggressor's data: a seeded random stream, independent of the victim's PRBS7."""
+    if count <= 0:
+        raise benchkit.BenchError("an aggressor stream needs at least one bit")
+    return np.random.default_rng(seed).integers(0, 2, size=count)
+
+
+def aggressor_sources(name, bits, phase=AGGRESSOR_PHASE, latency_bits=0):
+    """Two PWL sources drive an aggressor coil with one bipolar pulse a bit, as a bridge would.
+
+    Bit i is centred at START + (i + latency_bits) UI + phase, which is where the victim's
+    strobe for its own bit i sits when phase and latency_bits come from victim_timing.
+    """
+    if not 0 <= phase < UI:
+        raise benchkit.BenchError(f"aggressor phase {phase:.3e} s is outside one UI")
     high, low = [(0.0, 0.0)], [(0.0, 0.0)]
     for index, bit in enumerate(bits):
-        centre = START + (index + latency_bits) * UI + AGGRESSOR_PHASE
+        centre = START + (index + latency_bits) * UI + phase
         begin = centre - AGGRESSOR_WIDTH / 2
         end = centre + AGGRESSOR_WIDTH / 2
         pulse = [(begin - AGGRESSOR_EDGE / 2, 0.0), (begin + AGGRESSOR_EDGE / 2, 1.0),
@@ -85,9 +107,121 @@ def aggressor_sources(name, bits, latency_bits=0):
         (low if bit else high).extend(quiet)
     text = lambda points: " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)  # noqa: E731
     return "\n".join([
-        f"* aggressor {name}, its own PRBS",
+        f"* aggressor {name}, its own data",
         f"V{name}_a {name}_a_src 0 PWL({text(high)})",
         f"V{name}_b {name}_b_src 0 PWL({text(low)})",
         f"R{name}_a {name}_a_src {name}_a {{{AGGRESSOR_OHMS}*res_scale}}",
         f"R{name}_b {name}_b_src {name}_b {{{AGGRESSOR_OHMS}*res_scale}}",
     ])
+
+
+def polarity_combinations(victim, aggressor1, aggressor2, first, count):
+    """The (victim, aggressor 1, aggressor 2) bit triples that share a victim slot, for victim bits first..first+count-1.
+
+    The aggressor streams are indexed as aggressor_sources places them with the victim's latency,
+    so aggressor bit k fires with victim bit k.
+    """
+    stop = first + count
+    if first < 0 or count <= 0 or stop > min(len(victim), len(aggressor1), len(aggressor2)):
+        raise benchkit.BenchError("the compared victim bits lie outside the streams")
+    triples = zip(victim[first:stop], aggressor1[first:stop], aggressor2[first:stop])
+    return {(int(v), int(a), int(b)) for v, a, b in triples}
+
+
+# victim timing
+def timing_deck(ctx, codes):
+    bits = list(TIMING_MARKER) + [0] * 4
+    stop = START + (TIMING_LATENCY_MAX + len(TIMING_MARKER) + 1) * UI + 20e-12
+    parts = [
+        "* Gelic victim timing: the data TX alone, a marker after zeros",
+        f".include {ctx.header}",
+        ".param wire_scale=1",
+        ".param cwire={0.15f*cap_scale*wire_scale}",
+        f".include {ctx.netlist}",
+        f".include {benchkit.ROOT / 'analog' / 'levels' / 'tx_lane.sp'}",
+        f".include {benchkit.ROOT / 'build' / 'channel_long.sp'}",
+        "Vtx vdd_tx 0 {vdd}",
+        clock_sources(),
+        tx_instance("txd", "vdd_tx", word_sources("txd", bits), codes, "dtx_a", "dtx_b"),
+        "Xcoils dtx_a dtx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
+        "* quiet coils terminated as an idle bridge would hold them",
+        "Rrxa rx_a 0 {15*res_scale}",
+        "Rrxb rx_b 0 {15*res_scale}",
+        "Rag1a ag1_a 0 {15*res_scale}",
+        "Rag1b ag1_b 0 {15*res_scale}",
+        "Rag2a ag2_a 0 {15*res_scale}",
+        "Rag2b ag2_b 0 {15*res_scale}",
+        "* KLU lost the operating point of this deck at ss, so the default solver is kept.",
+        ".options method=trap reltol=1e-3 rshunt=1e9",
+        f".tran {benchkit.STEP} {stop:.4e}",
+        ".control",
+        "run",
+        "write timing.raw v(xtxd.strobe) v(xtxd.data)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(parts) + "\n", stop
+
+
+def strobe_timing(wave, vdd, stop):
+    """Phase within the UI of the strobe centres and the slot of the marker's first bit.
+
+    A strobe's bit is the serialiser output at its centre, where the driver holds it. Slot n is
+    the strobe centred at START + n UI + phase, so the marker's first slot is the latency in bits.
+    """
+    for name in ("time", "v(xtxd.strobe)", "v(xtxd.data)"):
+        if name not in wave:
+            raise benchkit.BenchError(f"the timing run has no vector {name}")
+    t = wave["time"]
+    if t[-1] < stop * 0.999:
+        raise benchkit.BenchError(f"the timing run stopped at {t[-1]:.3e} s of {stop:.3e} s")
+    strobe, data = wave["v(xtxd.strobe)"], wave["v(xtxd.data)"]
+    if not np.all(np.isfinite(data)):
+        raise benchkit.BenchError("the serialiser output holds a value that is not finite")
+    rising = lanemeas.crossings(t, strobe, vdd / 2, +1)
+    falling = lanemeas.crossings(t, strobe, vdd / 2, -1)
+    centres = []
+    for begin in rising[rising >= START]:
+        later = falling[falling > begin]
+        if later.size and later[0] - begin < UI:
+            centres.append(0.5 * (begin + later[0]))
+    centres = np.array(centres)
+    if centres.size < len(TIMING_MARKER) + 4:
+        raise benchkit.BenchError(f"only {centres.size} strobes after the clocks settled")
+    if np.any(np.abs(np.diff(centres) - UI) > 0.2 * UI):
+        raise benchkit.BenchError("the strobes are not one a UI")
+
+    # phase as a circular mean, because the four slots can sit either side of a UI boundary
+    angles = 2 * np.pi * (centres - START) / UI
+    phase = (np.angle(np.mean(np.exp(1j * angles))) / (2 * np.pi) % 1.0) * UI
+    if phase >= UI - 1e-15:
+        phase = 0.0
+    slots = np.round((centres - START - phase) / UI).astype(int)
+    spread = np.abs(centres - START - phase - slots * UI)
+    if spread.max() > 0.1 * UI:
+        raise benchkit.BenchError(f"the strobe slots spread by {spread.max() * 1e12:.1f} ps")
+
+    # marker after zeros
+    # Start-up states of the serialiser can reach the first strobes, so the marker must follow three zeros.
+    sent = (np.interp(centres, t, data) > vdd / 2).astype(int)
+    marker = np.array(TIMING_MARKER)
+    found = [index for index in range(3, sent.size - marker.size + 1)
+             if not sent[index - 3:index].any() and np.array_equal(sent[index:index + marker.size], marker)]
+    if len(found) != 1:
+        raise benchkit.BenchError(f"the marker reached the driver {len(found)} times after zeros, not once")
+    latency = int(slots[found[0]])
+    if not 0 <= latency <= TIMING_LATENCY_MAX:
+        raise benchkit.BenchError(f"victim latency {latency} bits is outside 0 to {TIMING_LATENCY_MAX}")
+    return float(phase), latency
+
+
+def victim_timing(ctx, codes, folder=None):
+    """Strobe phase within the UI and the latency in bits of the victim TX at the corner.
+
+    The victim's bit k is centred at START + (k + latency) UI + phase, so aggressor_sources
+    with the same phase and latency fires aggressor bit k together with victim bit k.
+    """
+    text, stop = timing_deck(ctx, codes)
+    folder = folder or ctx.workdir / "timing"
+    wave = ctx.run_deck("timing", text, folder)
+    return strobe_timing(wave, ctx.vdd, stop)

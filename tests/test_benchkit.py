@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import benchkit
@@ -45,3 +46,123 @@ def test_figure_rejects_missing_value(capsys):
     assert capsys.readouterr().out == "errors = 0\n"
     with pytest.raises(benchkit.BenchError):
         benchkit.figure("errors", float("nan"))
+
+
+# register codes
+@pytest.mark.parametrize("code, ones", [(0, 0), (1, 1), (64, 64), (127, 127)])
+def test_thermometer_codes(code, ones):
+    bits = benchkit.thermometer(code)
+    assert len(bits) == 127
+    assert sum(bits) == ones
+    assert bits == [1] * ones + [0] * (127 - ones)
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_thermometer_out_of_range(code):
+    with pytest.raises(benchkit.BenchError):
+        benchkit.thermometer(code)
+
+
+@pytest.mark.parametrize("value, bits", [(0, [0, 0, 0, 0]), (1, [1, 0, 0, 0]), (7, [1, 1, 1, 0]),
+                                         (-1, [1, 1, 1, 1]), (-8, [0, 0, 0, 1]), (-3, [1, 0, 1, 1])])
+def test_skew_bits_twos_complement_lsb_first(value, bits):
+    assert benchkit.skew_bits(value) == bits
+
+
+@pytest.mark.parametrize("value", [-9, 8])
+def test_skew_bits_out_of_range(value):
+    with pytest.raises(benchkit.BenchError):
+        benchkit.skew_bits(value)
+
+
+def test_static_levels_tie_each_net_through_its_own_resistor():
+    text = benchkit.static_levels("en", ["en1", "en2", "en3"], [1, 0, 1], "vdd_rx")
+    assert text.splitlines() == ["Ren_en1 en1 vdd_rx 1000", "Ren_en2 en2 0 1000", "Ren_en3 en3 vdd_rx 1000"]
+
+
+@pytest.mark.parametrize("nets, bits", [(["a", "b"], [1]), (["a"], [2])])
+def test_static_levels_reject_mismatched_or_odd_bits(nets, bits):
+    with pytest.raises(benchkit.BenchError):
+        benchkit.static_levels("x", nets, bits, "vdd")
+
+
+def test_pwl_bits_rejects_an_empty_stream():
+    with pytest.raises(benchkit.BenchError):
+        benchkit.pwl_bits([], 0.0, 100e-12, 10e-12, 0.7)
+
+
+# report and guard
+def test_report_prints_every_figure(capsys):
+    benchkit.report("corner tt", {"errors": 0, "margin_mv": 23.456789})
+    assert capsys.readouterr().out == "# corner tt\nerrors = 0\nmargin_mv = 23.4568\n"
+
+
+@pytest.mark.parametrize("value", [float("nan"), None, float("inf"), "12"])
+def test_report_prints_nothing_when_a_figure_is_missing(capsys, value):
+    with pytest.raises(benchkit.BenchError):
+        benchkit.report("corner tt", {"errors": 0, "margin_mv": value})
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("error", [
+    benchkit.BenchError("bench"),
+    benchkit.lanemeas.MeasurementError("measure"),
+    benchkit.spice.SimulationError("spice"),
+    benchkit.netcheck.NetlistError("netlist"),
+])
+def test_guard_turns_project_errors_into_exit_code_one(capsys, error):
+    def main():
+        raise error
+
+    assert benchkit.guard("lane", main) == 1
+    assert capsys.readouterr().err == f"lane: {error}\n"
+
+
+def test_guard_passes_the_exit_code_and_other_errors():
+    assert benchkit.guard("lane", lambda: 0) == 0
+
+    def broken():
+        raise KeyError("v(x)")
+
+    with pytest.raises(KeyError):
+        benchkit.guard("lane", broken)
+
+
+# runs
+RC_DECK = """* rc
+V1 a 0 pwl(0 0 1p 1)
+R1 a b 1k
+C1 b 0 1p
+.tran 1p 1n
+.control
+run
+{write}
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def context(tmp_path):
+    return benchkit.Context("unit", "tt", tmp_path, cells=[])
+
+
+def test_run_deck_reads_its_own_raw(context):
+    wave = context.run_deck("rc", RC_DECK.format(write="write rc.raw v(b)"))
+    assert wave["v(b)"][-1] == pytest.approx(1 - np.exp(-1), abs=0.01)
+
+
+def test_run_deck_without_raw_is_a_simulation_error(context):
+    with pytest.raises(benchkit.spice.SimulationError):
+        context.run_deck("rc", RC_DECK.format(write="print v(b)[10]"))
+
+
+def test_run_deck_does_not_read_a_raw_left_by_an_earlier_run(context):
+    context.run_deck("rc", RC_DECK.format(write="write rc.raw v(b)"))
+    with pytest.raises(benchkit.spice.SimulationError):
+        context.run_deck("rc", RC_DECK.format(write="print v(b)[10]"))
+
+
+def test_run_deck_with_a_failing_deck(context):
+    with pytest.raises(benchkit.spice.SimulationError):
+        context.run_deck("bad", "* bad\nX1 a b nosuchcell\n.tran 1p 1n\n.end\n")

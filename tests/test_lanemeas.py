@@ -70,6 +70,14 @@ def test_edge_faults_count_missing_and_extra_without_cancelling():
     assert clean == 1
 
 
+def test_edge_faults_count_whole_periods_despite_rounding():
+    rising = 4.05e-9 + np.arange(50) * 200e-12
+    falling = rising + 100e-12
+    start = 4.05e-9 - 50e-12
+    faults, periods = m.edge_faults(rising, falling, 200e-12, start, start + 47 * 200e-12)
+    assert (faults, periods) == (0, 47)
+
+
 def test_edge_faults_reject_short_window():
     with pytest.raises(m.MeasurementError):
         m.edge_faults([], [], 200e-12, 0.0, 100e-12)

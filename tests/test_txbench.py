@@ -1,0 +1,172 @@
+import numpy as np
+import pytest
+
+import benchkit
+import lane
+import lanemeas
+import txbench
+
+VDD = 0.7
+UI = txbench.UI
+START = txbench.START
+WORDS = lane.SETTLE_WORDS + lane.PIPELINE_WORDS + lane.COMPARED_WORDS + 1
+SMALLEST_COMPARED = 254
+
+
+def lane_streams(aggressor1, aggressor2):
+    return lanemeas.prbs7(8 * WORDS, state=0x7F), aggressor1, aggressor2
+
+
+def every_window_sees_all_polarities(victim, aggressor1, aggressor2):
+    """Wherever the RX latency puts the lane's compared bits, all eight polarities must land on them."""
+    last_first = 8 * (lane.SETTLE_WORDS + lane.PIPELINE_WORDS)
+    for first in range(0, last_first + 1):
+        if len(txbench.polarity_combinations(victim, aggressor1, aggressor2, first, SMALLEST_COMPARED)) != 8:
+            return False
+    return True
+
+
+# aggressor data
+def test_aggressor_bits_are_seeded_and_independent():
+    first = txbench.aggressor_bits(400, txbench.AGGRESSOR_SEEDS[0])
+    assert np.array_equal(first, txbench.aggressor_bits(400, txbench.AGGRESSOR_SEEDS[0]))
+    second = txbench.aggressor_bits(400, txbench.AGGRESSOR_SEEDS[1])
+    assert np.count_nonzero(first != second) > 150
+    assert set(np.unique(first)) == {0, 1}
+    assert 150 < first.sum() < 250
+    with pytest.raises(benchkit.BenchError):
+        txbench.aggressor_bits(0, 1)
+
+
+def test_lane_aggressors_reach_all_eight_polarities_on_compared_bits():
+    count = 8 * WORDS + 8
+    streams = lane_streams(*(txbench.aggressor_bits(count, seed) for seed in txbench.AGGRESSOR_SEEDS))
+    assert every_window_sees_all_polarities(*streams)
+
+
+def test_old_prbs_seeds_never_reach_all_eight_polarities():
+    # 0x35 ^ 0x4A is the victim's state, so victim ^ aggressor 1 ^ aggressor 2 is constant
+    count = 8 * WORDS + 8
+    streams = lane_streams(lanemeas.prbs7(count, state=0x35), lanemeas.prbs7(count, state=0x4A))
+    assert not every_window_sees_all_polarities(*streams)
+    found = txbench.polarity_combinations(*streams, 40, SMALLEST_COMPARED)
+    assert len(found) == 4
+    assert {v ^ a ^ b for v, a, b in found} == {0}
+
+
+def test_polarity_combinations_known_answer_and_range():
+    victim = np.array([0, 0, 1, 1, 0, 1])
+    first = np.array([0, 1, 0, 1, 1, 1])
+    second = np.array([1, 1, 0, 0, 0, 1])
+    assert txbench.polarity_combinations(victim, first, second, 1, 4) == {(0, 1, 1), (1, 0, 0), (1, 1, 0), (0, 1, 0)}
+    with pytest.raises(benchkit.BenchError):
+        txbench.polarity_combinations(victim, first, second, 3, 4)
+    with pytest.raises(benchkit.BenchError):
+        txbench.polarity_combinations(victim, first, second, -1, 2)
+
+
+# aggressor sources
+def pulse_centres(text, source):
+    line = next(row for row in text.splitlines() if row.startswith(source + " "))
+    values = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    times = np.array([float(x) for x in values[0::2]])
+    levels = np.array([1.0 if "{1.0*vdd}" == x else 0.0 for x in values[1::2]])
+    wave_t = np.linspace(0, times[-1] + 1e-10, 200001)
+    wave = np.interp(wave_t, times, levels)
+    rising = lanemeas.crossings(wave_t, wave, 0.5, +1)
+    falling = lanemeas.crossings(wave_t, wave, 0.5, -1)
+    return 0.5 * (rising + falling)
+
+
+def test_aggressor_pulses_sit_on_the_victim_slots():
+    bits = [1, 0, 0, 1, 1]
+    text = txbench.aggressor_sources("ag1", bits, 37e-12, 8)
+    ones = pulse_centres(text, "Vag1_a")
+    zeros = pulse_centres(text, "Vag1_b")
+    slot = lambda k: START + (k + 8) * UI + 37e-12  # noqa: E731
+    assert ones == pytest.approx([slot(0), slot(3), slot(4)], abs=0.01e-12)
+    assert zeros == pytest.approx([slot(1), slot(2)], abs=0.01e-12)
+    assert "{15*res_scale}" in text
+
+
+def test_aggressor_sources_keep_the_old_call():
+    text = txbench.aggressor_sources("ag2", [1, 0])
+    assert pulse_centres(text, "Vag2_a") == pytest.approx([START + txbench.AGGRESSOR_PHASE], abs=0.01e-12)
+
+
+@pytest.mark.parametrize("phase", [-1e-12, UI])
+def test_aggressor_phase_outside_a_ui_fails(phase):
+    with pytest.raises(benchkit.BenchError):
+        txbench.aggressor_sources("ag1", [1], phase, 8)
+
+
+# victim timing from the TX run
+def timing_run(phase, latency, spread=(0.0, 1.5e-12, -1.5e-12, 0.8e-12), garbage=(1, 1, 0), stop=None, width=30e-12):
+    stop = stop or START + 17 * UI
+    t = np.arange(0, stop + 0.05e-12, 0.1e-12)
+    slots = np.arange(-6, 18)
+    centres = START + slots * UI + phase + np.array([spread[s % 4] for s in slots])
+    corners_s = [(0.0, 0.0)]
+    for centre in centres:
+        half = width / 2
+        corners_s += [(centre - half - 2e-12, 0.0), (centre - half + 2e-12, VDD), (centre + half - 2e-12, VDD),
+                      (centre + half + 2e-12, 0.0)]
+    sent = {slot: 0 for slot in slots}
+    for index, bit in enumerate(txbench.TIMING_MARKER):
+        sent[latency + index] = bit
+    for index, bit in enumerate(garbage):
+        sent[-6 + index] = bit
+    corners_d = [(0.0, 0.0)]
+    for slot, centre in zip(slots, centres):
+        level = VDD * sent[slot]
+        corners_d += [(centre - 45e-12, corners_d[-1][1]), (centre - 40e-12, level)]
+    strobe = np.interp(t, *zip(*corners_s))
+    data = np.interp(t, *zip(*corners_d))
+    return {"time": t, "v(xtxd.strobe)": strobe, "v(xtxd.data)": data}, stop
+
+
+@pytest.mark.parametrize("phase, latency, width", [(36e-12, 8, 30e-12), (71e-12, 9, 52e-12), (3e-12, 10, 21e-12)])
+def test_strobe_timing_known_answer(phase, latency, width):
+    wave, stop = timing_run(phase, latency, width=width)
+    found_phase, found_latency = txbench.strobe_timing(wave, VDD, stop)
+    assert found_phase == pytest.approx(phase + 0.2e-12, abs=0.05e-12)
+    assert found_latency == latency
+
+
+def test_strobe_timing_across_the_ui_boundary():
+    # slots that straddle the boundary must not average to the middle of the UI
+    wave, stop = timing_run(99.5e-12, 8, spread=(0.0, 1.5e-12, -1.5e-12, 1.0e-12))
+    phase, latency = txbench.strobe_timing(wave, VDD, stop)
+    assert phase == pytest.approx(99.75e-12, abs=0.05e-12)
+    assert latency == 8
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "stopped", "no marker", "two markers", "no strobes"])
+def test_strobe_timing_rejects_garbled_runs(garble):
+    wave, stop = timing_run(36e-12, 8)
+    if garble == "missing":
+        del wave["v(xtxd.data)"]
+    elif garble == "nan":
+        wave["v(xtxd.data)"][2000] = np.nan
+    elif garble == "stopped":
+        keep = int(0.8 * wave["time"].size)
+        wave = {name: values[:keep] for name, values in wave.items()}
+    elif garble == "no marker":
+        wave["v(xtxd.data)"] = np.zeros_like(wave["time"])
+    elif garble == "two markers":
+        wave, stop = timing_run(36e-12, 10, garbage=(0,) * 9 + (1, 1, 0, 1))
+    else:
+        wave["v(xtxd.strobe)"] = np.zeros_like(wave["time"])
+    with pytest.raises(benchkit.BenchError):
+        txbench.strobe_timing(wave, VDD, stop)
+
+
+def test_timing_deck_runs_the_victim_tx_long_enough():
+    class Stub:
+        header = "header.spice"
+        netlist = "cells.spice"
+
+    text, stop = txbench.timing_deck(Stub(), {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH})
+    assert stop >= START + (txbench.TIMING_LATENCY_MAX + len(txbench.TIMING_MARKER)) * UI + UI / 2
+    assert "write timing.raw v(xtxd.strobe) v(xtxd.data)" in text
+    assert " tx_lane" in text and "channel_long" in text
