@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Pulse height at the slicer input: driver at long codes, long coils with aggressors, preamp, coupling, slicers."""
+"""Pulse height at the slicer input, strobe timing at the driver and the strobe width of every code."""
 import argparse
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -9,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import benchkit  # noqa: E402
+import frontnoise  # noqa: E402
 import lanemeas  # noqa: E402
 import txbench  # noqa: E402
 
@@ -16,27 +18,64 @@ ROOT = benchkit.ROOT
 UI = lanemeas.UI
 WORD = 8 * UI
 CELLS = ["ser8to4", "ser4to1", "pulse_gen", "coil_driver", "preamp", "ac_couple", "slicer"]
-SETTLE_WORDS = 3
-BURST_WORDS = 6
+SETTLE_WORDS = 2
+BURST_WORDS = 4
 
 # a one gives a positive trailing lobe at the slicer input, because the preamp inverts
 POLARITY = +1
-SLICER_CLOCK_DELAY = 26e-12
+
+# The slicers are load only. Their clocks sit near the trailing-lobe peak, where the lane samples,
+# so their kickback lands where it does in the lane.
+SLICER_CLOCK_DELAY = 20e-12
+
+# At ff the coil's flyback in the bridge's dead time (coil_a at -0.45 V) stopped the pulse run at
+# the shared 2 ps step with "timestep too small" at 495 ps, so the fast corner takes 1 ps.
+PULSE_STEP = {"ff": "1p"}
+
+PULSE_VECTORS = ["time", "v(sl_p)", "v(sl_n)", "v(xtxd.strobe)", "v(xtxd.data)", "v(xtxd.xdriver.held)",
+                 "v(xdata_coils.tx_m)", "v(dtx_b)", "i(vtx)"]
+
+# width run: ser4to1 sends 1010 into pulse_gen, the driver and the TX coil while the width
+# code steps through its values, one segment of four strobes each
+WIDTH_CODES = [0, 1, 2, 3]
+WIDTH_PATTERN = [1, 0, 1, 0]
+WIDTH_FIRST = 400e-12
+WIDTH_SEGMENT = 500e-12
+WIDTH_SKIP = 100e-12
+BRIDGE_STOP = 400e-12
+COIL_OHMS = 41.2263
+COIL = "i(icoil)"
+LEGS = [f"leg{k}{side}" for k in range(4) for side in "ab"]
+
+# A width code is usable when the coil carries every bit, its current reaches half the bridge's
+# settled current, and the latched bit settles at least 5 ps before the strobe rises.
+FULL_FRACTION = 0.5
+SETUP_MARGIN = 5e-12
 
 
-def deck_text(ctx, words):
-    stop = (words + 1) * WORD + txbench.START
-    data_bits = lanemeas.prbs7(8 * words, state=0x7F)
-    aggressor1 = lanemeas.prbs7(8 * words + 8, state=0x35)
-    aggressor2 = lanemeas.prbs7(8 * words + 8, state=0x4A)
-    codes = {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH}
-    clock_phase = txbench.START + txbench.AGGRESSOR_PHASE + SLICER_CLOCK_DELAY
-    parts = [
-        "* Gelic pulse: long-stack coils into preamp, coupling and both slicers",
+def header(ctx, title):
+    return [
+        title,
         f".include {ctx.header}",
         ".param wire_scale=1",
         ".param cwire={0.15f*cap_scale*wire_scale}",
         f".include {ctx.netlist}",
+    ]
+
+
+# pulse run
+def aggressor_streams(words):
+    return [txbench.aggressor_bits(8 * words + 8, seed) for seed in txbench.AGGRESSOR_SEEDS]
+
+
+def deck_text(ctx, words, phase):
+    """The pulse deck; phase is the victim's coil-pulse centre within the UI, from the width run."""
+    stop = (words + 1) * WORD + txbench.START
+    data_bits = lanemeas.prbs7(8 * words, state=0x7F)
+    aggressor1, aggressor2 = aggressor_streams(words)
+    codes = {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH}
+    clock_phase = txbench.START + phase + SLICER_CLOCK_DELAY
+    parts = header(ctx, "* Gelic pulse: long-stack coils into preamp, coupling and both slicers") + [
         f".include {ROOT / 'analog' / 'levels' / 'tx_lane.sp'}",
         f".include {ROOT / 'build' / 'channel_long.sp'}",
         "",
@@ -45,8 +84,8 @@ def deck_text(ctx, words):
         txbench.clock_sources(),
         txbench.tx_instance("txd", "vdd_tx", txbench.word_sources("txd", data_bits), codes, "dtx_a", "dtx_b"),
         "Xdata_coils dtx_a dtx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
-        txbench.aggressor_sources("ag1", aggressor1),
-        txbench.aggressor_sources("ag2", aggressor2),
+        txbench.aggressor_sources("ag1", aggressor1, phase),
+        txbench.aggressor_sources("ag2", aggressor2, phase),
         "",
         "* receiver: preamp, coupling and both slicers as its load",
         "Xpreamp rx_a rx_b pre_p pre_n vdd_rx 0 preamp",
@@ -60,10 +99,10 @@ def deck_text(ctx, words):
         "Rsckb sckb_src sckb 100",
         "",
         benchkit.OPTIONS,
-        f".tran {benchkit.STEP} {stop:.4e}",
+        f".tran {PULSE_STEP.get(ctx.corner, benchkit.STEP)} {stop:.4e}",
         ".control",
         "run",
-        "write pulse.raw v(sl_p) v(sl_n) v(xtxd.strobe) v(xdata_coils.tx_m) v(dtx_b)",
+        "write pulse.raw " + " ".join(PULSE_VECTORS[1:]),
         ".endc",
         ".end",
     ]
@@ -82,8 +121,44 @@ def strobe_centres(t, strobe, vdd):
     return np.array(centres), np.array(ends)
 
 
+def strobe_pulses(t, strobe, vdd, start, stop):
+    """Rise and fall times of every strobe pulse that rises in [start, stop)."""
+    rising = lanemeas.crossings(t, strobe, vdd / 2, +1)
+    falling = lanemeas.crossings(t, strobe, vdd / 2, -1)
+    pulses = []
+    for begin in rising[(rising >= start) & (rising < stop)]:
+        later = falling[falling > begin]
+        if later.size == 0:
+            raise lanemeas.MeasurementError("a strobe pulse has no falling edge")
+        if later[0] - begin >= UI:
+            raise lanemeas.MeasurementError(f"a strobe pulse lasts {(later[0] - begin) * 1e12:.1f} ps")
+        pulses.append((begin, later[0]))
+    if not pulses:
+        raise lanemeas.MeasurementError("no strobe pulse in the window")
+    return np.array(pulses)
+
+
+def strobe_timing(t, strobe, data, vdd, start, stop):
+    """Smallest hold (strobe fall to the next data change) and setup (last data change to strobe rise).
+
+    A data change while the strobe is high gives a negative hold.
+    """
+    pulses = strobe_pulses(t, strobe, vdd, start, stop)
+    changes = np.sort(np.concatenate([lanemeas.crossings(t, data, vdd / 2, +1),
+                                      lanemeas.crossings(t, data, vdd / 2, -1)]))
+    holds, setups = [], []
+    for rise, fall in pulses:
+        after = changes[changes > rise]
+        before = changes[changes <= rise]
+        if after.size == 0 or before.size == 0:
+            raise lanemeas.MeasurementError("the data does not change on both sides of a strobe")
+        holds.append(after[0] - fall)
+        setups.append(rise - before[-1])
+    return float(np.min(holds)), float(np.min(setups))
+
+
 def trailing_lobes(t, diff, centres, bits, polarity=POLARITY):
-    """Peak, area and width of the trailing lobe after each pulse centre, signed by its bit."""
+    """Peak, area and width of the trailing lobe after each coil-pulse centre, signed by its bit."""
     lobes = []
     for centre, bit in zip(centres, bits):
         sign = polarity * (2 * int(bit) - 1)
@@ -99,48 +174,306 @@ def trailing_lobes(t, diff, centres, bits, polarity=POLARITY):
     return np.array(lobes)
 
 
-def measure(wave, ctx, data_bits, stop):
+def require(wave, names):
+    missing = [name for name in names if name not in wave]
+    if missing:
+        raise benchkit.BenchError(f"the run has no vector {', '.join(missing)}")
+
+
+def measure(wave, ctx, data_bits, stop, delay, phase, words):
+    """Figures of the pulse run; delay is the driver's strobe-to-coil-pulse time, phase the aggressors'."""
+    require(wave, PULSE_VECTORS)
     t = wave["time"]
     if t[-1] < stop * 0.999:
         raise benchkit.BenchError(f"the run stopped at {t[-1]:.3e} s of {stop:.3e} s")
-    centres, ends = strobe_centres(t, wave["v(xtxd.strobe)"], ctx.vdd)
+    strobe = wave["v(xtxd.strobe)"]
+    centres, _ = strobe_centres(t, strobe, ctx.vdd)
     start = txbench.START + SETTLE_WORDS * WORD
-    keep = (centres >= start) & (centres < stop - UI)
-    centres, ends = centres[keep], ends[keep]
+    centres = centres[(centres >= start) & (centres < stop - UI - delay)] + delay
     if centres.size < 16:
         raise benchkit.BenchError(f"only {centres.size} strobes in the burst")
 
     # bits as the coil current carried them, checked against the stream
     coil = wave["v(xdata_coils.tx_m)"] - wave["v(dtx_b)"]
-    sent = (np.interp(ends, t, coil) > 0).astype(int)
+    sent = (np.interp(centres, t, coil) > 0).astype(int)
     pattern = lanemeas.prbs7(127, state=0x7F)
     errors, _, _ = lanemeas.compare_bits(pattern, sent)
     if errors:
         raise benchkit.BenchError(f"the driver sent {errors} bits against the stream")
+    combinations = aggressor_combinations(centres, sent, aggressor_streams(words), phase)
+    if combinations < 8:
+        raise benchkit.BenchError(f"only {combinations} of the 8 polarity combinations reach a victim pulse")
 
     diff = wave["v(sl_p)"] - wave["v(sl_n)"]
     lobes = trailing_lobes(t, diff, centres, sent)
     worst = int(np.argmin(lobes[:, 0]))
+
+    # strobe against data, at the latch and at the driver's input
+    window = (start - UI / 2, stop - 2 * UI)
+    hold, setup = strobe_timing(t, strobe, wave["v(xtxd.xdriver.held)"], ctx.vdd, *window)
+    hold_input, setup_input = strobe_timing(t, strobe, wave["v(xtxd.data)"], ctx.vdd, *window)
+
+    # TX supply energy over the whole bits of the burst
+    bits = int((stop - UI - start) // UI)
+    energy = lanemeas.energy_pj_per_bit(t, -wave["i(vtx)"], ctx.vdd, start, start + bits * UI, bits)
     return {
         "peak_mv": lobes[worst, 0] * 1e3,
         "lobe_area_mv_ps": lobes[worst, 1] * 1e15,
         "lobe_width_ps": lobes[worst, 2] * 1e12,
         "peak_median_mv": float(np.median(lobes[:, 0])) * 1e3,
         "pulses": centres.size,
+        "aggressor_combinations": combinations,
+        "hold_ps": hold * 1e12,
+        "setup_ps": setup * 1e12,
+        "hold_input_ps": hold_input * 1e12,
+        "setup_input_ps": setup_input * 1e12,
+        "tx_energy_pj_per_bit": energy,
     }
+
+
+def aggressor_combinations(centres, bits, aggressors, phase):
+    """Distinct (victim, aggressor 1, aggressor 2) bit triples over the victim's coil pulses.
+
+    Aggressor bit i is centred at START + i UI + phase, so the one that fires with a victim
+    pulse is the nearest.
+    """
+    slots = np.round((np.asarray(centres) - txbench.START - phase) / UI).astype(int)
+    if slots.min() < 0 or any(slots.max() >= len(stream) for stream in aggressors):
+        raise benchkit.BenchError("a victim pulse lies outside the aggressor streams")
+    return len({(int(bit), int(aggressors[0][slot]), int(aggressors[1][slot])) for bit, slot in zip(bits, slots)})
+
+
+# width run
+def width_segments():
+    """Start and end of each code's segment; the first leaves the serialiser a phase cycle to fill."""
+    return [(WIDTH_FIRST + code * WIDTH_SEGMENT, WIDTH_FIRST + (code + 1) * WIDTH_SEGMENT) for code in WIDTH_CODES]
+
+
+def code_levels(name, bit):
+    """PWL level of one width bit that steps through the codes at the segment boundaries."""
+    points = [(0.0, (WIDTH_CODES[0] >> bit) & 1)]
+    for code, (start, _) in zip(WIDTH_CODES[1:], width_segments()[1:]):
+        level = (code >> bit) & 1
+        if level != points[-1][1]:
+            points += [(start - txbench.EDGE / 2, points[-1][1]), (start + txbench.EDGE / 2, level)]
+    text = " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)
+    return f"V{name} {name}_src 0 PWL({text})\nR{name} {name}_src {name} {txbench.SOURCE_OHMS}"
+
+
+def side_probes():
+    """Channel currents of every output device; a PMOS's is negative while it sources current."""
+    return [f"@n.xdriver.n{leg}{end}[ids]" for leg in LEGS for end in ("hi", "lo")]
+
+
+def width_deck(ctx, drive=txbench.LONG_DRIVE):
+    legs = benchkit.code_bits(drive, 4)
+    probes = " ".join(side_probes())
+    stop = width_segments()[-1][1] + 2 * UI
+    parts = header(ctx, "* Gelic strobe width: 1010 from ser4to1 into the driver and TX coil, every width code") + [
+        f".include {ROOT / 'build' / 'channel_long.sp'}",
+        "",
+        "Vdd vdd 0 {vdd}",
+        txbench.clock_sources(),
+        *(f"R{name} {name}_src {name} {txbench.SOURCE_OHMS}" for name in ("ph0", "ph1", "ph2", "ph3")),
+        benchkit.static_levels("q", ["q0", "q1", "q2", "q3"], WIDTH_PATTERN, "vdd", txbench.SOURCE_OHMS),
+        benchkit.static_levels("i", ["i0", "i1", "i2", "i3"], legs, "vdd", txbench.SOURCE_OHMS),
+        "* width code, one segment each",
+        code_levels("w0", 0),
+        code_levels("w1", 1),
+        "Xser4 q0 q1 q2 q3 ph0 ph1 ph2 ph3 data vdd 0 ser4to1",
+        "Xpulse ph0 ph1 ph2 ph3 w0 w1 strobe vdd 0 pulse_gen",
+        "Xdriver data strobe i0 i1 i2 i3 coil_a coil_b vdd 0 coil_driver",
+        "Xcoil coil_a coil_b rx_a rx_b 0 0 0 0 0 channel_long",
+        "Rrx_a rx_a 0 1g",
+        "Rrx_b rx_b 0 1g",
+        "",
+        benchkit.OPTIONS,
+        f".save v(strobe) v(data) v(xdriver.held) @l.xcoil.ltx[i] {probes}",
+        f".tran {benchkit.STEP} {stop:.4e}",
+        ".control",
+        "run",
+        "let icoil = @l.xcoil.ltx[i]",
+        f"write width.raw v(strobe) v(data) v(xdriver.held) icoil {probes}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(parts) + "\n", stop
+
+
+def bridge_deck(ctx):
+    """Strobe held high on a one at full drive, long enough for the coil current to settle."""
+    parts = header(ctx, "* Gelic bridge: settled coil current at full drive") + [
+        f".include {ROOT / 'build' / 'channel_long.sp'}",
+        "",
+        "Vdd vdd 0 {vdd}",
+        f"Vstrobe strobe_src 0 PWL(0 0 {100e-12:.4e} 0 {115e-12:.4e} {{vdd}})",
+        f"Rstrobe strobe_src strobe {txbench.SOURCE_OHMS}",
+        benchkit.static_levels("d", ["data"], [1], "vdd", txbench.SOURCE_OHMS),
+        benchkit.static_levels("i", ["i0", "i1", "i2", "i3"], [1, 1, 1, 1], "vdd", txbench.SOURCE_OHMS),
+        "Xdriver data strobe i0 i1 i2 i3 coil_a coil_b vdd 0 coil_driver",
+        "Xcoil coil_a coil_b rx_a rx_b 0 0 0 0 0 channel_long",
+        "Rrx_a rx_a 0 1g",
+        "Rrx_b rx_b 0 1g",
+        "",
+        benchkit.OPTIONS,
+        ".save @l.xcoil.ltx[i]",
+        f".tran {benchkit.STEP} {BRIDGE_STOP:.4e}",
+        ".control",
+        "run",
+        "let icoil = @l.xcoil.ltx[i]",
+        "write bridge.raw icoil",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def settled_current(wave, stop=BRIDGE_STOP):
+    require(wave, ["time", COIL])
+    t = wave["time"]
+    if t[-1] < stop * 0.999:
+        raise benchkit.BenchError(f"the bridge run stopped at {t[-1]:.3e} s of {stop:.3e} s")
+    tail = t >= stop - 50e-12
+    current = wave[COIL][tail]
+    if current.mean() <= 0 or np.ptp(current) > 0.01 * current.mean():
+        raise benchkit.BenchError("the bridge current has not settled to a positive value")
+    return float(current.mean())
+
+
+def shoot_through(wave, start, stop, legs=LEGS):
+    """Largest current that the high and low side of one leg carry at the same time."""
+    t = wave["time"]
+    window = (t >= start) & (t < stop)
+    worst = 0.0
+    for leg in legs:
+        high = -wave[f"i(@n.xdriver.n{leg}hi[ids])"][window]
+        low = wave[f"i(@n.xdriver.n{leg}lo[ids])"][window]
+        worst = max(worst, float(np.max(np.minimum(high, low))))
+    return worst
+
+
+def width_figures(wave, vdd, start, stop):
+    """Strobe width, peak coil current, latch timing and the gap to the next strobe for pulses rising in [start, stop)."""
+    require(wave, ["time", "v(strobe)", "v(xdriver.held)", COIL] + [f"i({probe})" for probe in side_probes()])
+    t = wave["time"]
+    strobe = wave["v(strobe)"]
+    pulses = strobe_pulses(t, strobe, vdd, start, stop)
+    if pulses.shape[0] < 4:
+        raise benchkit.BenchError(f"only {pulses.shape[0]} strobes in a width segment")
+    rising = lanemeas.crossings(t, strobe, vdd / 2, +1)
+    following = [rising[rising > fall] for _, fall in pulses]
+    if any(later.size == 0 for later in following):
+        raise benchkit.BenchError("a width segment's last strobe has no successor")
+    gaps = [later[0] - fall for later, (_, fall) in zip(following, pulses)]
+
+    # the coil must carry 1010 as the latch holds it
+    current = wave[COIL]
+    held = wave["v(xdriver.held)"]
+    # The window skips the previous bit's pulse, which the driver's delay puts early in the UI.
+    peaks, signs, bits, centres = [], [], [], []
+    for rise, fall in pulses:
+        inside = (t >= rise + 0.4 * UI) & (t < rise + 1.4 * UI)
+        index = np.nonzero(inside)[0][np.argmax(np.abs(current[inside]))]
+        peaks.append(abs(float(current[index])))
+        signs.append(int(current[index] > 0))
+        bits.append(int(np.interp(0.5 * (rise + fall), t, held) > vdd / 2))
+        around = np.abs(t - t[index]) <= 0.5 * UI
+        centres.append(pulse_centre(t[around], np.abs(current[around])))
+    alternate = all(a != b for a, b in zip(bits, bits[1:])) and signs == bits
+    hold, setup = strobe_timing(t, strobe, held, vdd, start, stop)
+    return {
+        "width": float(np.mean(pulses[:, 1] - pulses[:, 0])),
+        "width_spread": float(np.ptp(pulses[:, 1] - pulses[:, 0])),
+        "current": float(np.min(peaks)),
+        "gap": float(np.min(gaps)),
+        "hold": hold,
+        "setup": setup,
+        "correct": alternate,
+        "shoot_through": shoot_through(wave, start, stop + UI),
+        "phase": phase_in_ui(np.array(centres) - txbench.START),
+        "delay": float(np.mean(np.array(centres) - pulses.mean(axis=1))),
+    }
+
+
+def pulse_centre(t, magnitude):
+    """Midpoint of the half-height crossings around the largest value of a single pulse."""
+    peak = int(np.argmax(magnitude))
+    half = 0.5 * magnitude[peak]
+    rise = lanemeas.crossings(t[:peak + 1], magnitude[:peak + 1], half, +1)
+    fall = lanemeas.crossings(t[peak:], magnitude[peak:], half, -1)
+    if rise.size == 0 or fall.size == 0:
+        raise lanemeas.MeasurementError("a coil pulse has no half-height crossings")
+    return 0.5 * (rise[-1] + fall[0])
+
+
+def phase_in_ui(times):
+    """Circular mean of times within the UI, in [0, UI)."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise lanemeas.MeasurementError("no times to take a phase from")
+    angle = np.angle(np.mean(np.exp(2j * np.pi * times / UI)))
+    return float((angle / (2 * np.pi)) % 1.0 * UI) % UI
+
+
+def usable(found, settled):
+    return (found["correct"] and found["current"] >= FULL_FRACTION * settled
+            and found["setup"] >= SETUP_MARGIN and found["gap"] > 0)
+
+
+def width_runs(ctx):
+    """Figures of the bridge and width runs, and the victim's coil-pulse timing at the long-stack code."""
+    settled = settled_current(ctx.run_deck("bridge", bridge_deck(ctx)))
+    r_coil = COIL_OHMS * float(ctx.values["params"]["res_scale"])
+    figures = {"bridge_ohms": ctx.vdd / settled - r_coil, "settled_ma": settled * 1e3}
+    text, stop = width_deck(ctx)
+    wave = ctx.run_deck("width", text)
+    if wave["time"][-1] < stop * 0.999:
+        raise benchkit.BenchError(f"the width run stopped at {wave['time'][-1]:.3e} s of {stop:.3e} s")
+    through = []
+    for code, (start, end) in zip(WIDTH_CODES, width_segments()):
+        found = width_figures(wave, ctx.vdd, start + WIDTH_SKIP, end)
+        figures[f"width_ps_{code}"] = found["width"] * 1e12
+        figures[f"width_current_ma_{code}"] = found["current"] * 1e3
+        figures[f"width_setup_ps_{code}"] = found["setup"] * 1e12
+        figures[f"width_usable_{code}"] = int(usable(found, settled))
+        through.append(found["shoot_through"])
+        if code == txbench.LONG_WIDTH:
+            timing = {"phase": found["phase"], "delay": found["delay"]}
+            figures["coil_phase_ps"] = found["phase"] * 1e12
+            figures["driver_delay_ps"] = found["delay"] * 1e12
+    figures["shoot_through_ma"] = max(through) * 1e3
+    widths = [figures[f"width_ps_{code}"] for code in WIDTH_CODES]
+    figures["width_step_min_ps"] = float(np.min(np.diff(widths)))
+    figures["width_usable_codes"] = sum(figures[f"width_usable_{code}"] for code in WIDTH_CODES)
+    return figures, timing
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--workdir", default=None, help="run folder, by hand only (default build/pulse/CORNER)")
     args = parser.parse_args(argv)
-    ctx = benchkit.Context("pulse", args.corner)
+    ctx = benchkit.Context("pulse", args.corner, args.workdir, cells=CELLS)
     ctx.blocks(CELLS)
     benchkit.netcheck.check_level((ROOT / "analog" / "levels" / "tx_lane.sp").read_text(), "tx_lane")
-    text, data_bits, stop = deck_text(ctx, SETTLE_WORDS + BURST_WORDS + 1)
-    wave = ctx.run_deck("pulse", text)
-    figures = measure(wave, ctx, data_bits, stop)
-    benchkit.report(f"corner {ctx.corner}, transistors, drive {txbench.LONG_DRIVE}, width {txbench.LONG_WIDTH}", figures)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # strobe widths and the victim's coil-pulse timing
+    figures, timing = width_runs(ctx)
+
+    # pulse height with the aggressors on the victim's coil pulse
+    words = SETTLE_WORDS + BURST_WORDS + 1
+    text, data_bits, stop = deck_text(ctx, words, timing["phase"])
+    figures.update(measure(ctx.run_deck("pulse", text), ctx, data_bits, stop, timing["delay"], timing["phase"], words))
+
+    # front-end noise and mismatch seeds
+    figures.update(frontnoise.measure(ctx))
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    note = (f"corner {ctx.corner}, transistors, drive {txbench.LONG_DRIVE}, width {txbench.LONG_WIDTH}, "
+            f"hold and setup at the driver's latch, ngspice {cpu:.0f} CPU-s")
+    benchkit.report(note, figures)
     return 0
 
 
