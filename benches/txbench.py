@@ -143,7 +143,8 @@ def timing_deck(ctx, codes):
         "Vtx vdd_tx 0 {vdd}",
         clock_sources(),
         tx_instance("txd", "vdd_tx", word_sources("txd", bits), codes, "dtx_a", "dtx_b"),
-        "Xcoils dtx_a dtx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
+        "Vsense dtx_a dtx_as 0",
+        "Xcoils dtx_as dtx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
         "* quiet coils terminated as an idle bridge would hold them",
         "Rrxa rx_a 0 {15*res_scale}",
         "Rrxb rx_b 0 {15*res_scale}",
@@ -156,7 +157,7 @@ def timing_deck(ctx, codes):
         f".tran {benchkit.STEP} {stop:.4e}",
         ".control",
         "run",
-        "write timing.raw v(xtxd.strobe) v(xtxd.data)",
+        "write timing.raw v(xtxd.strobe) v(xtxd.data) i(vsense)",
         ".endc",
         ".end",
     ]
@@ -215,13 +216,52 @@ def strobe_timing(wave, vdd, stop):
     return float(phase), latency
 
 
-def victim_timing(ctx, codes, folder=None):
-    """Strobe phase within the UI and the latency in bits of the victim TX at the corner.
+def coil_delay(wave, vdd, stop):
+    """Mean time from each strobe centre to the centre of the coil-current pulse that it fires."""
+    if "i(vsense)" not in wave:
+        raise benchkit.BenchError("the timing run has no vector i(vsense)")
+    t = wave["time"]
+    current = np.abs(wave["i(vsense)"])
+    if not np.all(np.isfinite(current)):
+        raise benchkit.BenchError("the coil current holds a value that is not finite")
+    strobe = wave["v(xtxd.strobe)"]
+    rising = lanemeas.crossings(t, strobe, vdd / 2, +1)
+    falling = lanemeas.crossings(t, strobe, vdd / 2, -1)
+    delays = []
+    for begin in rising[rising >= START]:
+        later = falling[falling > begin]
+        if not later.size or later[0] - begin >= UI:
+            continue
+        centre = 0.5 * (begin + later[0])
+        if centre + UI > min(stop, t[-1]):
+            continue
+        window = (t >= centre - 0.2 * UI) & (t <= centre + UI)
+        if np.count_nonzero(window) < 4:
+            continue
+        tw, cw = t[window], current[window]
+        peak = int(np.argmax(cw))
+        half = 0.5 * cw[peak]
+        rise = lanemeas.crossings(tw[:peak + 1], cw[:peak + 1], half, +1)
+        fall = lanemeas.crossings(tw[peak:], cw[peak:], half, -1)
+        if rise.size and fall.size:
+            delays.append(0.5 * (rise[-1] + fall[0]) - centre)
+    if len(delays) < 4:
+        raise benchkit.BenchError(f"only {len(delays)} coil pulses follow a strobe")
+    delays = np.array(delays)
+    if np.ptp(delays) > 0.1 * UI:
+        raise benchkit.BenchError(f"the strobe-to-coil delay spreads by {np.ptp(delays) * 1e12:.1f} ps")
+    return float(np.mean(delays))
 
-    The victim's bit k is centred at START + (k + latency) UI + phase, so aggressor_sources
-    with the same phase and latency fires aggressor bit k together with victim bit k.
+
+def victim_timing(ctx, codes, folder=None):
+    """Coil-pulse phase within the UI and the latency in bits of the victim TX at the corner.
+
+    The victim's bit k drives its coil current centred at START + (k + latency) UI + phase, so
+    aggressor_sources with the same phase and latency fires aggressor bit k together with it.
     """
     text, stop = timing_deck(ctx, codes)
     folder = folder or ctx.workdir / "timing"
     wave = ctx.run_deck("timing", text, folder)
-    return strobe_timing(wave, ctx.vdd, stop)
+    phase, latency = strobe_timing(wave, ctx.vdd, stop)
+    total = phase + coil_delay(wave, ctx.vdd, stop)
+    return float(total % UI), latency + int(total // UI)

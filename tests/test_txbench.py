@@ -170,3 +170,37 @@ def test_timing_deck_runs_the_victim_tx_long_enough():
     assert stop >= START + (txbench.TIMING_LATENCY_MAX + len(txbench.TIMING_MARKER)) * UI + UI / 2
     assert "write timing.raw v(xtxd.strobe) v(xtxd.data)" in text
     assert " tx_lane" in text and "channel_long" in text
+
+
+def strobe_and_current(delay, count=8, width=30e-12, step=0.5e-12):
+    t = np.arange(0, txbench.START + (count + 2) * txbench.UI, step)
+    strobe = np.zeros_like(t)
+    current = np.zeros_like(t)
+    for index in range(count):
+        centre = txbench.START + (index + 0.4) * txbench.UI
+        strobe[np.abs(t - centre) < width / 2] = 0.7
+        sign = 1 if index % 2 else -1
+        current += sign * 0.01 * np.exp(-0.5 * ((t - centre - delay) / 8e-12) ** 2)
+    return {"time": t, "v(xtxd.strobe)": strobe, "i(vsense)": current}
+
+
+def test_coil_delay_known_answer():
+    wave = strobe_and_current(60e-12)
+    stop = wave["time"][-1]
+    assert txbench.coil_delay(wave, 0.7, stop) == pytest.approx(60e-12, abs=0.5e-12)
+    wave = strobe_and_current(25e-12)
+    assert txbench.coil_delay(wave, 0.7, stop) == pytest.approx(25e-12, abs=0.5e-12)
+
+
+def test_coil_delay_needs_the_current():
+    wave = strobe_and_current(60e-12)
+    del wave["i(vsense)"]
+    with pytest.raises(benchkit.BenchError):
+        txbench.coil_delay(wave, 0.7, wave["time"][-1])
+
+
+def test_coil_delay_rejects_a_garbled_current():
+    wave = strobe_and_current(60e-12)
+    wave["i(vsense)"][100] = np.nan
+    with pytest.raises(benchkit.BenchError):
+        txbench.coil_delay(wave, 0.7, wave["time"][-1])
