@@ -55,9 +55,40 @@ Width code moved the width by 3 ps instead of 30
    to nodes whose relevant edge falls gives 22, 32, 41 and 51 ps at tt.
 
 Shortest strobe swallowed by the predriver
-   The break-before-make skew of the predriver absorbs a 22 ps strobe, so
-   width code 0 gives 1.2 mA at tt and nothing at ff. Not fixed: code 0 is
-   not used, and the long-stack code is 1 (32 ps at tt, 51 ps at ss).
+   The predriver's skew absorbed a 22 ps strobe, so width code 0 gave
+   1.2 mA at tt and nothing at ff, while codes 10 and 11 overlapped the next
+   bit at ss. The strobe now runs from ph_k at a lead tap to the same edge a
+   few stages later, and the width loads sit on one 1-fin stage. Every code
+   is usable at every corner in ``pulse`` (29 to 41 ps at tt, 42 to 56 ps at
+   ss, 21 to 32 ps at ff).
+
+Strobe fall reached the next bit's data at ss
+   At ss the strobe's fall came 2.2 ps after the next data edge. The driver
+   now holds its data in a latch that is transparent while the strobe is
+   low. A first latch with a 2-fin pass gate reached only mid-supply before
+   the strobe rose at ss and was kicked to the wrong value; a 4-fin pass
+   gate on a faster clock fixed it. ``pulse`` gives 28.7 ps of hold at the
+   latch at ss.
+
+Predriver conducted from supply to ground
+   Both devices of a side carried 3.4 mA at turn-on and 7.1 mA at turn-off,
+   though the comments said the predriver broke before it made. Each side is
+   now interlocked by an SLVT sense device on the other gate (an RVT sense
+   still let 3.0 mA through at tt). The first interlock put the low side's
+   turn-off into the high side's turn-on path and swallowed a 32 ps strobe
+   (0.27 mA at tt). The high sides now fire two stages after the low sides.
+   The worst leg carries 0.07 mA through both devices at once.
+
+Strobe ahead of the data at ss
+   With an unloaded lead tap the strobe rose 38 ps after ph_k at ss, before
+   the data at 45 ps, so the latch held the previous bit. A fixed 32-fin
+   MOS load on a centring stage keeps the strobe 42 to 49 ps behind the data.
+
+Coil flyback in the bridge's dead time at ff
+   The interlock's dead time leaves the coil current no path for a few
+   picoseconds, which drives coil_a to -0.45 V at ff. At a 2 ps step this
+   stopped the pulse bench with "timestep too small", so the benches that
+   hold the driver take a 1 ps step at ff.
 
 Bridge above 30 ohm at ss
    Unit legs of 44 and 32 fins measured 36.4 ohm at ss and gave 7.66 mA
@@ -95,6 +126,23 @@ Trim range and LSB
    pair is now twice the input pair, and the gate divider was trimmed to
    1.9 mV a code, so the largest step is 3.92 mV at ff and the range is
    about +-80 mV at every corner.
+
+Preamp multiplied its own mismatch
+   The coil ties the two inverter gates together at DC, so in the
+   front-end noise runs at ss the old preamp left 141 mV across its outputs
+   on one of 8 seeds, and a die with 3 sigma of mismatch kept 75 % of its
+   gain with 222 mV of output offset. Each gate is now fed through its own
+   100 fF cap and biased from its own output through 100 kOhm, so the
+   smallest seed keeps 98.4 % and the 3 sigma die 99.5 %. The caps left the
+   coil with no DC level, so the 500 ohm damping became two 250 ohm halves to
+   ground. Their Miller load costs 5 to 7 % of the gain.
+
+Front-end noise above the plan's figure
+   On the script's coil from 0.1 to 100 GHz the front end gives 5.1 mV rms at
+   the slicer input at ss (3.5 mV in the plan's figure, which came from the
+   stand-in coil). The ac_couple isolation gates give about 45 % of the noise
+   power, as much as the preamp, mostly above 30 GHz. Not fixed: wider gates
+   would lower it and load the slicer inputs more.
 
 Receive coil rang through the UI
    Without input damping the receive coil and its capacitance formed a tank
@@ -186,8 +234,25 @@ Sampling point walks off the lobe when the receive supply moves
    delay must come down before a mission-mode margin check can hold the
    lane between checks.
 
+Replica ring lost its operating point at 125 C
+   A divide-by-8 of three TSPC toggles has dynamic nodes that float while
+   the ring is held, and ``drift`` found no operating point at 125 C. The
+   ring divides by 4 with two toggles.
+
+Drift bench timed the limiter from a fresh state
+   One lobe from the operating point gave a limiter delay 14 ps short,
+   because the hysteresis had no state yet. The bench sets the limiter's
+   state with ``.ic`` (``.nodeset`` did not hold it at 0.735 V) and times
+   the second of two lobes.
+
 Bench numerics
 --------------
+
+An instance line past its 100th word lost its supply
+   ngspice turns a word that is also a parameter name (``vdd``) into that
+   parameter once an instance line passes its 100th word, and the net is
+   left unconnected. The delay line's 127 enables push its supply past that
+   point, so the receive level names its supply ``vdd_rx``.
 
 Lane stopped at ff with "timestep too small"
    With a 2 ps print step (which also caps ngspice's internal step) the
