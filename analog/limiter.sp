@@ -9,18 +9,19 @@ Rinn in_n fn {1.5k*res_scale}
 Cinp fp vss {3f*cap_scale}
 Cinn fn vss {3f*cap_scale}
 
-* input coupling and hysteresis
-* Cf and Rf return the output to the summing node x1, so the trip point moves by
+* stage 1 with the hysteresis
+* Cf and Rf return the latch state to the summing node x1, so the trip point moves by
 * about (Cf/Cc)*vdd differentially, near 4 mV. Rf*Cf matches the self-bias time constant
 * Rb1*Ctot/(1+A1) to hold the same hysteresis from a fresh edge down to DC.
+* The feedback is taken from the latch, three inversions on, and crossed over. The differential
+* loop is then positive and the common-mode loop negative. Taken from ck and ckb, both loops were
+* positive and the AC-coupled chain settled with both outputs high.
 Cc1p fp x1p {4f*cap_scale}
 Cc1n fn x1n {4f*cap_scale}
-Cfp ck x1p {0.018f*cap_scale}
-Cfn ckb x1n {0.018f*cap_scale}
-Rfp ck x1p {40meg*res_scale}
-Rfn ckb x1n {40meg*res_scale}
-
-* gain stage 1, self-biased at its trip point
+Cfp z3n x1p {0.026f*cap_scale}
+Cfn z3p x1n {0.026f*cap_scale}
+Rfp z3n x1p {28meg*res_scale}
+Rfn z3p x1n {28meg*res_scale}
 Np1p y1p x1p vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: 22 uA at its trip point at ss, small against the 4 fF input cap
 Nn1p y1p x1p vss vss nmos_slvt l=20n nfin=4 $ matches the pmos, trip near vdd/2
 Np1n y1n x1n vdd vdd pmos_slvt l=20n nfin=4 $ as Np1p
@@ -28,19 +29,28 @@ Nn1n y1n x1n vss vss nmos_slvt l=20n nfin=4 $ as Nn1p
 Rb1p x1p y1p {2meg*res_scale}
 Rb1n x1n y1n {2meg*res_scale}
 
-* gain stage 2
-* Direct coupling keeps the DC part of the hysteresis, which sits on y1.
-* Its own trip offset divides by the gain of stage 1, about 1 mV at the input.
-Np2p y2p y1p vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: copy of stage 1, so both trip at the same level
-Nn2p y2p y1p vss vss nmos_slvt l=20n nfin=4 $ matches the pmos
-Np2n y2n y1n vdd vdd pmos_slvt l=20n nfin=4 $ as Np2p
-Nn2n y2n y1n vss vss nmos_slvt l=20n nfin=4 $ as Nn2p
+* stage 2
+* Every stage is AC coupled and biased at its own trip point, so its offset does not move the
+* edges. The hysteresis that stage 1 holds must still reach the latch after an idle gap, so this
+* stage and the next are biased through 100 Mohm, about 45 ns at ss against a 200 ps period.
+Cc2p y1p x2p {4f*cap_scale}
+Cc2n y1n x2n {4f*cap_scale}
+Np2p y2p x2p vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: copy of stage 1, so its gate loads stage 1 lightly
+Nn2p y2p x2p vss vss nmos_slvt l=20n nfin=4 $ matches the pmos
+Np2n y2n x2n vdd vdd pmos_slvt l=20n nfin=4 $ as Np2p
+Nn2n y2n x2n vss vss nmos_slvt l=20n nfin=4 $ as Nn2p
+Rb2p x2p y2p {100meg*res_scale}
+Rb2n x2n y2n {100meg*res_scale}
 
 * squaring stage with a weak latch across the pair
-Np3p z3p y2p vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: three times the latch, which only holds the state
-Nn3p z3p y2p vss vss nmos_lvt l=20n nfin=3 $ matches the pmos
-Np3n z3n y2n vdd vdd pmos_lvt l=20n nfin=3 $ as Np3p
-Nn3n z3n y2n vss vss nmos_lvt l=20n nfin=3 $ as Nn3p
+Cc3p y2p x3p {4f*cap_scale}
+Cc3n y2n x3n {4f*cap_scale}
+Np3p z3p x3p vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: three times the latch, which only holds the state
+Nn3p z3p x3p vss vss nmos_lvt l=20n nfin=3 $ matches the pmos
+Np3n z3n x3n vdd vdd pmos_lvt l=20n nfin=3 $ as Np3p
+Nn3n z3n x3n vss vss nmos_lvt l=20n nfin=3 $ as Nn3p
+Rb3p x3p z3p {100meg*res_scale}
+Rb3n x3n z3n {100meg*res_scale}
 Nplp z3p z3n vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: holds the state, keeps z3p and z3n apart
 Nnlp z3p z3n vss vss nmos_rvt l=20n nfin=1 $ as Nplp
 Npln z3n z3p vdd vdd pmos_rvt l=20n nfin=1 $ as Nplp
@@ -58,8 +68,12 @@ Cw_x1p x1p vss {cwire}
 Cw_x1n x1n vss {cwire}
 Cw_y1p y1p vss {cwire}
 Cw_y1n y1n vss {cwire}
+Cw_x2p x2p vss {cwire}
+Cw_x2n x2n vss {cwire}
 Cw_y2p y2p vss {cwire}
 Cw_y2n y2n vss {cwire}
+Cw_x3p x3p vss {cwire}
+Cw_x3n x3n vss {cwire}
 Cw_z3p z3p vss {cwire}
 Cw_z3n z3n vss {cwire}
 Cw_ck ck vss {cwire}

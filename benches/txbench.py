@@ -18,6 +18,11 @@ START = 550e-12
 LONG_DRIVE = 15
 LONG_WIDTH = 1
 
+# short-stack driver codes of the distance mode: two legs of fifteen and the narrowest strobe
+# give about a third of the long-stack current, against 3.5 times the coupling
+SHORT_DRIVE = 2
+SHORT_WIDTH = 0
+
 # aggressor coils: bridge-like drive, pulses centred where the victim's strobe is
 # AGGRESSOR_PHASE is a fixed default; benches take the phase from victim_timing at their corner.
 AGGRESSOR_PHASE = 90e-12

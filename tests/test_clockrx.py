@@ -1,0 +1,236 @@
+import numpy as np
+import pytest
+
+import clockrx as c
+import lanemeas as m
+
+PS = 1e-12
+
+
+def clock(highs, lows, first=120 * PS, edge=10 * PS, step=0.2 * PS, vdd=0.7, tail=300 * PS):
+    """A clock whose k-th period is highs[k] high and lows[k] low, with linear edges."""
+    times, levels = [0.0], [0.0]
+    now = first
+    for high, low in zip(highs, lows):
+        times += [now - edge / 2, now + edge / 2]
+        levels += [0.0, vdd]
+        now += high
+        times += [now - edge / 2, now + edge / 2]
+        levels += [vdd, 0.0]
+        now += low
+    times.append(now + tail)
+    levels.append(0.0)
+    t = np.arange(0.0, times[-1], step)
+    return t, np.interp(t, times, levels)
+
+
+def steady(count, high=100, low=100):
+    return [high * PS] * count, [low * PS] * count
+
+
+# window
+def test_window_starts_half_a_ui_before_the_first_rising_edge():
+    rising = np.array([60, 260, 460]) * PS
+    assert c.window_start(rising, 100 * PS) == pytest.approx(210 * PS)
+    assert c.window_start(rising, 60 * PS) == pytest.approx(10 * PS)
+
+
+def test_window_follows_rising_not_falling_edges():
+    t, v = clock(*steady(10), first=150 * PS)
+    result = c.far_end(t, v, 0.7, 100 * PS, 6)
+    assert result["start"] == pytest.approx(100 * PS, abs=0.5 * PS)
+    assert result["stop"] == pytest.approx(1300 * PS, abs=0.5 * PS)
+
+
+def test_window_without_a_rising_edge_fails():
+    with pytest.raises(m.MeasurementError):
+        c.window_start(np.array([10 * PS]), 100 * PS)
+
+
+# edge faults over the window
+def test_clean_clock_has_no_faults():
+    t, v = clock(*steady(10))
+    assert c.far_end(t, v, 0.7, 50 * PS, 6)["faults"] == 0
+
+
+def test_missing_pulse_counts_both_edges():
+    highs, lows = steady(10)
+    highs[3], lows[3] = 100 * PS, 300 * PS
+    highs, lows = highs[:4] + highs[5:], lows[:4] + lows[5:]
+    t, v = clock(highs, lows)
+    assert c.far_end(t, v, 0.7, 50 * PS, 6)["faults"] == 2
+
+
+def test_runt_pulse_counts_two_extra_edges():
+    highs, lows = steady(10)
+    highs[2:3], lows[2:3] = [50 * PS, 30 * PS], [20 * PS, 100 * PS]
+    t, v = clock(highs, lows)
+    assert c.far_end(t, v, 0.7, 50 * PS, 6)["faults"] == 2
+
+
+def test_dead_clock_counts_every_edge():
+    t = np.arange(0.0, 2e-9, 1 * PS)
+    result = c.far_end(t, np.full_like(t, 0.7), 0.7, 100 * PS, 6)
+    assert result["faults"] == 12
+    assert np.isnan(result["dcd"])
+
+
+def test_window_past_the_run_fails():
+    t, v = clock(*steady(4))
+    with pytest.raises(m.MeasurementError):
+        c.far_end(t, v, 0.7, 50 * PS, 6)
+
+
+# duty cycle
+def test_duty_error_is_half_the_high_low_difference():
+    t, v = clock(*steady(10, high=106, low=94))
+    result = c.far_end(t, v, 0.7, 50 * PS, 6)
+    assert result["dcd"] == pytest.approx(6 * PS, abs=0.1 * PS)
+    assert result["dcd_period"] == pytest.approx(6 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("high, low", [(106, 94), (94, 106)])
+def test_duty_error_has_no_sign(high, low):
+    rising = np.arange(6) * 200 * PS
+    falling = rising[:-1] + high * PS
+    result = c.duty_error(rising, falling, -1 * PS, 1100 * PS)
+    assert result["dcd"] == pytest.approx(abs(high - low) / 2 * PS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_period_in_either_order(order):
+    highs = np.array([98, 104, 100, 92, 100])[::order] * PS
+    rising = np.arange(6) * 200 * PS
+    falling = rising[:-1] + highs
+    result = c.duty_error(rising, falling, 0.0, 1100 * PS)
+    assert result["dcd_period"] == pytest.approx(8 * PS)
+    assert result["dcd"] == pytest.approx(abs(np.mean(highs) - 100 * PS))
+
+
+def test_alternating_periods_average_out():
+    rising = np.cumsum([0, 196, 204, 196, 204]) * PS
+    falling = rising[:-1] + np.array([101, 99, 101, 99]) * PS
+    result = c.duty_error(rising, falling, 0.0, 1000 * PS)
+    assert result["dcd"] == pytest.approx(0.0, abs=1e-15)
+    assert result["dcd_period"] == pytest.approx(3 * PS)
+
+
+def test_duty_error_rejects_garbled_edges():
+    rising = np.arange(4) * 200 * PS
+    with pytest.raises(m.MeasurementError):
+        c.duty_error(rising, rising[:2] + 100 * PS, 0.0, 800 * PS)
+    with pytest.raises(m.MeasurementError):
+        c.duty_error(rising, np.sort(np.concatenate([rising + 50 * PS, rising + 100 * PS])), 0.0, 800 * PS)
+    with pytest.raises(m.MeasurementError):
+        c.duty_error(rising[:1], [], 0.0, 800 * PS)
+
+
+# worst case over cases
+@pytest.mark.parametrize("first, second", [(1.5, 3.0), (3.0, 1.5)])
+def test_worst_case_in_either_order(first, second):
+    results = {"a": {"dcd": first * PS}, "b": {"dcd": second * PS}, "c": {"dcd": np.nan}}
+    value, name = c.worst(results, "dcd")
+    assert value == pytest.approx(3.0 * PS)
+    assert name == ("b" if second > first else "a")
+
+
+def test_worst_case_without_values_fails():
+    with pytest.raises(m.MeasurementError):
+        c.worst({"a": {"dcd": np.nan}}, "dcd")
+
+
+# noise sizing
+def pwl_spectrum(freq, sigma, step, gain):
+    return gain * np.sqrt(2 * step * sigma ** 2 * np.sinc(freq * step) ** 4)
+
+
+def test_noise_sigma_recovers_a_pwl_source():
+    freq = np.logspace(7, 13, 4000)
+    step, sigma, gain = 20 * PS, 1.3e-3, 4.0
+    onoise = pwl_spectrum(freq, sigma, step, gain)
+    found, output = c.noise_sigma(freq, onoise, onoise / gain, step)
+    assert found == pytest.approx(sigma, rel=1e-3)
+    assert output == pytest.approx(gain * sigma * np.sqrt(2 / 3), rel=1e-3)
+
+
+def test_noise_sigma_follows_the_gain_shape():
+    freq = np.logspace(8, 12, 2000)
+    step = 10 * PS
+    density = 3e-9
+    gain = 4.0 / (1 + (freq / 20e9) ** 2)
+    found, output = c.noise_sigma(freq, density * gain, np.full_like(freq, density), step)
+    expected = np.sqrt(np.trapezoid((density * gain) ** 2, freq)
+                       / np.trapezoid(2 * step * np.sinc(freq * step) ** 4 * gain ** 2, freq))
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert output == pytest.approx(np.sqrt(np.trapezoid((density * gain) ** 2, freq)), rel=1e-9)
+
+
+@pytest.mark.parametrize("case", ["short", "mismatch", "negative", "falling", "nan"])
+def test_noise_sigma_rejects_garbled_spectra(case):
+    freq = np.logspace(8, 11, 100)
+    onoise = np.full_like(freq, 1e-8)
+    inoise = np.full_like(freq, 2e-9)
+    if case == "short":
+        freq, onoise, inoise = freq[:5], onoise[:5], inoise[:5]
+    elif case == "mismatch":
+        inoise = inoise[:-1]
+    elif case == "negative":
+        inoise[3] = -1e-9
+    elif case == "falling":
+        freq = freq[::-1]
+    else:
+        onoise[7] = np.nan
+    with pytest.raises(m.MeasurementError):
+        c.noise_sigma(freq, onoise, inoise, 20 * PS)
+
+
+# recorded drive
+def drive_wave(t):
+    return 0.1 + 0.3 * np.cos(2 * np.pi * t / c.PATTERN + 0.4) + 0.05 * np.sin(2 * np.pi * 3 * t / c.PATTERN)
+
+
+def test_fourier_series_of_a_known_wave():
+    t = np.arange(0.0, 2e-9, 0.25 * PS)
+    amplitude, phase = c.fourier_series(t, drive_wave(t), 1.3e-9, c.PATTERN, 8)
+    assert amplitude[0] == pytest.approx(0.1, abs=1e-4)
+    assert amplitude[1] == pytest.approx(0.3, rel=1e-3)
+    assert amplitude[3] == pytest.approx(0.05, rel=1e-3)
+    assert amplitude[2] == pytest.approx(0.0, abs=1e-4)
+    later = np.linspace(1.5e-9, 1.9e-9, 50)
+    assert np.allclose(c.series_value(later, amplitude, phase, c.PATTERN), drive_wave(later), atol=1e-3)
+
+
+def test_fourier_series_rejects_a_drive_that_has_not_settled():
+    t = np.arange(0.0, 2e-9, 0.25 * PS)
+    growing = drive_wave(t) * (1 + t / 1e-9)
+    with pytest.raises(m.MeasurementError):
+        c.fourier_series(t, growing, 1.3e-9, c.PATTERN, 8)
+
+
+def test_fourier_series_needs_two_periods():
+    t = np.arange(0.0, 0.6e-9, 0.25 * PS)
+    with pytest.raises(m.MeasurementError):
+        c.fourier_series(t, drive_wave(t), 0.3e-9, c.PATTERN, 8)
+
+
+# hysteresis bisection
+@pytest.mark.parametrize("threshold", [0.7e-3, 4.1e-3, 7.9e-3])
+def test_bisection_finds_the_threshold(threshold):
+    found = c.bisect_threshold(lambda step: step >= threshold, 0.0, 8e-3, 6)
+    assert abs(found - threshold) <= 8e-3 / 2 ** 7
+
+
+def test_bisection_fails_when_the_largest_step_does_not_flip():
+    with pytest.raises(m.MeasurementError):
+        c.bisect_threshold(lambda step: False, 0.0, 8e-3, 5)
+
+
+# mismatch
+def test_alter_lines_name_each_device_of_each_stack():
+    lines = c.alter_lines(["l", "s"], ["xlimiter.nn1p", "xpreamp.np_p"], [0.012, -0.003])
+    assert lines == [
+        "alter @n.xlclk.xlimiter.nn1p[delvtrand]=1.200000e-02",
+        "alter @n.xlclk.xpreamp.np_p[delvtrand]=-3.000000e-03",
+        "alter @n.xsclk.xlimiter.nn1p[delvtrand]=1.200000e-02",
+        "alter @n.xsclk.xpreamp.np_p[delvtrand]=-3.000000e-03",
+    ]
