@@ -35,57 +35,52 @@ Nnor_qb_pa stack_qb set vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: series pair driv
 Nnor_qb_pb qb q stack_qb vdd pmos_lvt l=20n nfin=3 $ 3 fins: series pair
 
 * trim pair
-* Twice the width of the input pair, so 1.9 mV on its gates moves the threshold by about 3.4 mV near code 0.
-Naux_ref drain_ref gate_ref tail vss nmos_slvt l=20n nfin=8 $ 8 fins: twice the input pair, fixed gate
-Naux_trim drain_trim gate_trim tail vss nmos_slvt l=20n nfin=8 $ 8 fins: twice the input pair, DAC gate
-Nsign_ref_p int_p sign_b drain_ref vss nmos_lvt l=20n nfin=4 $ 4 fins: sign steering, low drop
-Nsign_ref_n int_n sign drain_ref vss nmos_lvt l=20n nfin=4 $ 4 fins: sign steering
-Nsign_trim_n int_n sign_b drain_trim vss nmos_lvt l=20n nfin=4 $ 4 fins: sign steering
-Nsign_trim_p int_p sign drain_trim vss nmos_lvt l=20n nfin=4 $ 4 fins: sign steering
+* A positive code raises the threshold: with t5 clear the DAC drives gate_n, so the in_n side discharges faster.
+* Each trim device stays on its own side, and the sign only chooses which gate gets the DAC voltage. A pair
+* that swapped sides with the sign would put its own mismatch, twice over, into the step between codes +0 and -0.
+Ntail_trim tail_trim ck vss vss nmos_lvt l=20n nfin=4 $ 4 fins: own tail, so the trim pair starts with the input pair at every gate level
+Ntrim_p int_p gate_p tail_trim vss nmos_slvt l=20n nfin=2 $ 2 fins: half the input pair, so its mismatch adds little
+Ntrim_n int_n gate_n tail_trim vss nmos_slvt l=20n nfin=2 $ 2 fins: mirror of trim_p
+
+* sign steering
 Nsign_inv_n sign_b t5 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
 Nsign_inv_p sign_b t5 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
-Nsign_buf_n sign sign_b vss vss nmos_rvt l=20n nfin=1 $ 1 fin: static control
-Nsign_buf_p sign sign_b vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: static control
-* Both switch gates are driven alike and held by caps. A weakly driven gate is kicked down by the integration edge,
-* and that sign then steers less current than the other.
-Cfilter_sign sign vss {5f*cap_scale}
-Cfilter_sign_b sign_b vss {5f*cap_scale}
+Npass_dac_p_n gate_p t5 gate_dac vss nmos_slvt l=20n nfin=1 $ 1 fin: passes the DAC level to gate_p when t5 is set
+Npass_dac_p_p gate_p sign_b gate_dac vdd pmos_slvt l=20n nfin=1 $ 1 fin: upper half of the DAC range
+Npass_ref_p gate_p sign_b gate_ref vss nmos_slvt l=20n nfin=1 $ 1 fin: the reference stays near 0.3 V, so an nmos alone passes it
+Npass_dac_n_n gate_n sign_b gate_dac vss nmos_slvt l=20n nfin=1 $ 1 fin: passes the DAC level to gate_n when t5 is clear
+Npass_dac_n_p gate_n t5 gate_dac vdd pmos_slvt l=20n nfin=1 $ 1 fin: upper half of the DAC range
+Npass_ref_n gate_n t5 gate_ref vss nmos_slvt l=20n nfin=1 $ 1 fin: mirror of pass_ref_p
+* Both trim gates are held by equal caps, so the integration edge kicks them alike whichever way the sign points.
+Cfilter_p gate_p vss {1f*cap_scale}
+Cfilter_n gate_n vss {1f*cap_scale}
 
 * magnitude DAC
-* The R-2R ladder is driven by inverted bits and terminated to vdd, so code 0 gives exactly vdd and gate_trim then matches gate_ref.
-Nbit0_n bit0_b t0 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives 200 kOhm
-Nbit0_p bit0_b t0 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives 200 kOhm
-Nbit1_n bit1_b t1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives 200 kOhm
-Nbit1_p bit1_b t1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives 200 kOhm
-Nbit2_n bit2_b t2 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives 200 kOhm
-Nbit2_p bit2_b t2 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives 200 kOhm
-Nbit3_n bit3_b t3 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives 200 kOhm
-Nbit3_p bit3_b t3 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives 200 kOhm
-Nbit4_n bit4_b t4 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: drives 200 kOhm
-Nbit4_p bit4_b t4 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: drives 200 kOhm
-Rterm ladder0 vdd {200k*res_scale}
-Rleg0 bit0_b ladder0 {200k*res_scale}
-Rleg1 bit1_b ladder1 {200k*res_scale}
-Rleg2 bit2_b ladder2 {200k*res_scale}
-Rleg3 bit3_b ladder3 {200k*res_scale}
-Rleg4 bit4_b ladder4 {200k*res_scale}
-Rrung0 ladder0 ladder1 {100k*res_scale}
-Rrung1 ladder1 ladder2 {100k*res_scale}
-Rrung2 ladder2 ladder3 {100k*res_scale}
-Rrung3 ladder3 ladder4 {100k*res_scale}
+* The trim register drives the R-2R ladder directly, and its last node is the DAC output, vdd*code/32 behind 50 kOhm
+* before the divider.
+Rterm ladder0 vss {100k*res_scale}
+Rleg0 t0 ladder0 {100k*res_scale}
+Rleg1 t1 ladder1 {100k*res_scale}
+Rleg2 t2 ladder2 {100k*res_scale}
+Rleg3 t3 ladder3 {100k*res_scale}
+Rleg4 t4 gate_dac {100k*res_scale}
+Rrung0 ladder0 ladder1 {50k*res_scale}
+Rrung1 ladder1 ladder2 {50k*res_scale}
+Rrung2 ladder2 ladder3 {50k*res_scale}
+Rrung3 ladder3 gate_dac {50k*res_scale}
 
 * gate dividers
-* Both gates sit near 0.48 V at code 0 and gate_trim falls by about 1.9 mV a code.
-Rscale ladder4 gate_trim {479k*res_scale}
-Rup_trim gate_trim vdd {83.4k*res_scale}
-Rdown_trim gate_trim vss {159k*res_scale}
-Rscale_ref vdd gate_ref {579k*res_scale}
-Rup_ref gate_ref vdd {83.4k*res_scale}
-Rdown_ref gate_ref vss {159k*res_scale}
-Cfilter_trim gate_trim vss {10f*cap_scale}
-Cfilter_ref gate_ref vss {10f*cap_scale}
+* The trim gate runs from 0.43 to 0.675 of vdd (0.30 to 0.47 V at tt), where the slvt current is nearly linear in
+* its gate, so the steps stay even. The reference copies the divider with the ladder at code 0, so both gates
+* sit at the same level and behind the same resistance at codes +0 and -0.
+Rup_dac gate_dac vdd {29.7k*res_scale}
+Rdown_dac gate_dac vss {40.1k*res_scale}
+Rladder_ref gate_ref vss {50k*res_scale}
+Rup_ref gate_ref vdd {29.7k*res_scale}
+Rdown_ref gate_ref vss {40.1k*res_scale}
 
 Cw_tail tail vss {cwire}
+Cw_tail_trim tail_trim vss {cwire}
 Cw_int_p int_p vss {cwire}
 Cw_int_n int_n vss {cwire}
 Cw_lat_n lat_n vss {cwire}
@@ -96,20 +91,13 @@ Cw_stack_q stack_q vss {cwire}
 Cw_stack_qb stack_qb vss {cwire}
 Cw_set set vss {cwire}
 Cw_reset reset vss {cwire}
-Cw_drain_ref drain_ref vss {cwire}
-Cw_drain_trim drain_trim vss {cwire}
-Cw_sign sign vss {cwire}
 Cw_sign_b sign_b vss {cwire}
+Cw_gate_p gate_p vss {cwire}
+Cw_gate_n gate_n vss {cwire}
+Cw_gate_dac gate_dac vss {cwire}
 Cw_gate_ref gate_ref vss {cwire}
-Cw_gate_trim gate_trim vss {cwire}
-Cw_bit0_b bit0_b vss {cwire}
-Cw_bit1_b bit1_b vss {cwire}
-Cw_bit2_b bit2_b vss {cwire}
-Cw_bit3_b bit3_b vss {cwire}
-Cw_bit4_b bit4_b vss {cwire}
 Cw_ladder0 ladder0 vss {cwire}
 Cw_ladder1 ladder1 vss {cwire}
 Cw_ladder2 ladder2 vss {cwire}
 Cw_ladder3 ladder3 vss {cwire}
-Cw_ladder4 ladder4 vss {cwire}
 .ends slicer
