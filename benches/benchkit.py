@@ -23,6 +23,16 @@ LEAVES = ["ser8to4", "ser4to1", "pulse_gen", "coil_driver", "preamp", "ac_couple
 # the KLU solver the pulse bench at ss gave 52.9 mV against 53.3 mV from a 0.5 ps gear run,
 # in a third of the time. At ff this step stops the lane with "timestep too small".
 STEP = "2p"
+
+# The coil driver's dead time drives the coil terminal to -0.45 V at the fast process, and at
+# a 2 ps cap the step that meets that edge cannot recover. A 1.5 ps cap runs through and costs
+# little more, because the lane averages about 1.4 ps steps anyway.
+FAST_STEP = "1.5p"
+
+
+def step_for(values):
+    """Largest time step for decks that hold the coil driver, by the corner's process."""
+    return FAST_STEP if values["process"] == "ff" else STEP
 OPTIONS = ".options method=trap reltol=1e-3 rshunt=1e9 klu"
 
 

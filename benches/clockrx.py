@@ -29,28 +29,39 @@ SIGMA_VT = 12e-3
 SEEDS = tuple(range(1, 33))
 REAL_TX_SEED = 1000
 
-# Only the long stack runs behind the real transmitter. The seeds replay its coil drive, the
-# steady 400 ps pattern of the two terminal voltages, as a Fourier series to 160 GHz in a
-# behavioural source. That keeps the 520 TX devices out of 32 runs (about 70 % of their time),
-# and a PWL replay would put a breakpoint every few picoseconds, each of which cuts the step
-# to a tenth. Both channel models carry the same TX coil, and the receive coil loads it by
-# under 2 % (k squared), so the same drive serves the short stack.
+# Each stack runs once behind a real transmitter on its own distance-mode codes. The seeds
+# replay that coil drive, the steady 400 ps pattern of the two terminal voltages, as a Fourier
+# series to 160 GHz in a behavioural source at the bench's input, ahead of the coils. That keeps
+# the 520 TX devices out of 32 runs, and a PWL replay would put a breakpoint every few
+# picoseconds, each of which cuts the step to a tenth.
+# The short stack runs on drive code 1 and width code 1. At tt, drive code 2 put 190 mV lobes at
+# the preamp output, half again the long stack's 125 mV, and the ring 20 ps after each trailing
+# lobe (about 45 % of it, against 17 % on the long stack) toggled the limiter. Code 1 gives
+# 109 mV at tt but 38 mV at ss and 229 mV at ff, where the ring toggles it again.
+SHORT_CODES = {"drive": 1, "width": 1}
+CODES = {"long": {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH}, "short": SHORT_CODES}
 PATTERN = 4 * UI
 HARMONICS = 64
 RECORD_SAMPLES = 512
 
 # windows
-TX_SETTLE = 1000e-12
+# The TX drive repeats within 2 % from about 600 ps, and its start-up edges end near 750 ps.
+# The replay is shifted in time so that its first rising edge after the settling time falls one
+# UI after it, where the real run's did. The seeds' window then starts half a UI before that
+# edge, so a missing first edge counts as a fault.
+TX_SETTLE = 800e-12
 TX_RAMP = 100e-12
 TX_STEP_FAST = "1p"
 REPLAY_SETTLE = 150e-12
+REPLAY_EDGE = REPLAY_SETTLE + UI
 PERIODS = 6
 
-# Noise is one PWL source in series with the coil's rx_a end, fresh Gaussian samples every
+# Noise is one source in series with the coil's rx_a end, fresh Gaussian samples every
 # NOISE_STEP, linearly interpolated, with the sigma that gives the .noise rms at the preamp
-# output over the band. Every PWL point is a breakpoint that cuts the next step to a tenth, so
-# a 10 ps grid cost 70 % more steps than no noise and 20 ps costs about 35 %. The coarser grid
-# moves the injected power below about 15 GHz, where the limiter still decides.
+# output over the band. The source is a behavioural pwl() rather than a PWL source, because
+# every point of a PWL source is a breakpoint that cuts the next step to a tenth (25 % more
+# steps at a 20 ps grid). The 20 ps grid moves the injected power below about 15 GHz, where
+# the limiter still decides.
 NOISE_STEP = 20e-12
 NOISE_START = 100e6
 NOISE_STOP = 50e9
@@ -75,15 +86,19 @@ def window_start(rising, settle):
     return float(later[0]) - UI / 2
 
 
-def far_end(t, v, vdd, settle, periods):
-    """Missing or extra edges and duty cycle over a fixed count of periods at one far-end tap."""
+def far_end(t, v, vdd, settle, periods, start=None):
+    """Missing or extra edges and duty cycle over a fixed count of periods at one far-end tap.
+
+    Without start, the window starts from the first rising edge after settle.
+    """
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
     rising, falling = lanemeas.edges(t, v, 0.3 * vdd, 0.7 * vdd)
-    try:
-        start = window_start(rising, settle)
-    except lanemeas.MeasurementError:
-        # a dead clock still gets its periods counted, all of them faulty
-        start = settle
+    if start is None:
+        try:
+            start = window_start(rising, settle)
+        except lanemeas.MeasurementError:
+            # a dead clock still gets its periods counted, all of them faulty
+            start = settle
     stop = start + periods * PERIOD
     if stop > t[-1]:
         raise lanemeas.MeasurementError(f"the window ends at {stop:.4e} s, after the run")
@@ -195,6 +210,40 @@ def series_value(t, amplitude, phase, period):
     return np.sum(amplitude * np.cos(2 * np.pi * k * t / period + phase), axis=1)
 
 
+def advanced(phase, shift, period):
+    """Phases of the series that gives at time t what the original gives at t + shift."""
+    phase = np.asarray(phase, dtype=float)
+    return np.mod(phase + 2 * np.pi * np.arange(phase.size) * shift / period, 2 * np.pi)
+
+
+def replay_shift(first_rising, edge, period):
+    """Time advance of the replay that moves a rising edge at first_rising to edge, modulo one period."""
+    if not (np.isfinite(first_rising) and np.isfinite(edge)) or period <= 0:
+        raise lanemeas.MeasurementError("the replay shift needs finite edge times and a period")
+    return float(np.mod(first_rising - edge, period))
+
+
+def nodesets(values, prefixes):
+    """.nodeset lines for every node voltage inside the given receiver instances, from a run's first point.
+
+    The word-clock dividers' nodes get .ic instead. A TSPC node with both of its devices off has
+    only leakage to set it, and with mismatch in the limiter ngspice at ss found no operating
+    point until those nodes were held. Their starting state does not matter to the clock.
+    """
+    lines = []
+    for name, value in values.items():
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        if node.startswith(tuple(f"x{prefix}clk." for prefix in prefixes)) and "#" not in node:
+            value = np.ravel(value)
+            if value.size == 0 or not np.isfinite(value[0]):
+                raise lanemeas.MeasurementError(f"the operating point of {node} is not a finite value")
+            card = ".ic" if ".xdivide" in node else ".nodeset"
+            lines.append(f"{card} v({node})={value[0]:.6e}")
+    if not lines:
+        raise lanemeas.MeasurementError("the operating point holds no receiver node")
+    return lines
+
+
 # decks
 
 def deck_head(ctx, title, extra):
@@ -218,7 +267,7 @@ def receiver(prefix, stack, tx_a, tx_b, noise_pwl):
              f"X{p}coils {tx_a} {tx_b} {p}rx_a {p}rx_b {p}ag1_a {p}ag1_b {p}ag2_a {p}ag2_b 0 channel_{stack}"]
     for port in ("ag1_a", "ag1_b", "ag2_a", "ag2_b"):
         lines.append(f"R{p}{port} {p}{port} 0 {{15*res_scale}}")
-    lines.append(f"V{p}noise {p}in_a {p}rx_a PWL({noise_pwl})")
+    lines.append(f"B{p}noise {p}in_a {p}rx_a V=pwl(time,{noise_pwl})")
     taps = " ".join(f"{p}{side}{k}" for side in "lr" for k in range(1, 5))
     lines.append(f"X{p}clk {p}in_a {p}rx_b {p}word_ck {p}word_ckb {taps} vdd_crx 0 rx_clock")
     for side in "lr":
@@ -231,7 +280,7 @@ def noise_points(rng, sigma, stop):
     times = np.arange(0.0, stop + 2 * NOISE_STEP, NOISE_STEP)
     values = rng.normal(0.0, sigma, times.size)
     values[0] = 0.0
-    return " ".join(f"{time:.4e} {value:.4e}" for time, value in zip(times, values))
+    return ",".join(f"{time:.4e},{value:.4e}" for time, value in zip(times, values))
 
 
 def mismatch_devices(ctx):
@@ -315,28 +364,34 @@ def hysteresis_deck(ctx, name, sign, step):
     return "\n".join(parts) + "\n", start, stop
 
 
-def real_tx_deck(ctx, noise_pwl, stop):
-    codes = {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH}
+def real_tx_deck(ctx, noise, stop, nodeset):
+    """One clock-lane transmitter for each stack on its own distance-mode codes, into its receiver."""
     # At ff the TX stops with "timestep too small" at the house 2 ps step, as the lane does.
     step = TX_STEP_FAST if ctx.corner == "ff" else benchkit.STEP
     parts = [
-        deck_head(ctx, "Gelic clockrx: clock-lane transmitter into the long stack",
-                  [ROOT / "analog" / "levels" / "tx_lane.sp", channel_path("long")]),
+        deck_head(ctx, "Gelic clockrx: clock-lane transmitters into both stacks",
+                  [ROOT / "analog" / "levels" / "tx_lane.sp"] + [channel_path(stack) for stack in STACKS]),
         "",
         "* The TX supply ramps up from zero, because at ff ngspice finds no operating point for the",
-        "* powered TX and the receiver together. The TX has a nanosecond to start before the count.",
+        "* powered TX and the receiver together.",
         f"Vctx vdd_ctx 0 PWL(0 0 {TX_RAMP:.3e} {{vdd}})",
         "Vcrx vdd_crx 0 {vdd}",
         txbench.clock_sources(),
-        txbench.tx_instance("txc", "vdd_ctx", txbench.clock_lane_words("txc"), codes, "tx_a", "tx_b"),
+    ]
+    for stack in STACKS:
+        p = stack[0]
+        parts += ["", txbench.tx_instance(f"tx{p}", "vdd_ctx", txbench.clock_lane_words(f"tx{p}"), CODES[stack],
+                                          f"{p}tx_a", f"{p}tx_b"),
+                  receiver(p, stack, f"{p}tx_a", f"{p}tx_b", noise[stack])]
+    probes = [f"v({p}tx_a) v({p}tx_b) v({p}r4) v(x{p}clk.pre_p) v(x{p}clk.pre_n)" for p in (s[0] for s in STACKS)]
+    parts += [
         "",
-        receiver("l", "long", "tx_a", "tx_b", noise_pwl),
-        "",
+        *nodeset,
         benchkit.OPTIONS,
         f".tran {step} {stop:.4e}",
         ".control",
         "run",
-        "write real_tx.raw v(tx_a) v(tx_b) v(lr4) v(lrx_a) v(lrx_b)",
+        "write real_tx.raw " + " ".join(probes),
         ".endc",
         ".end",
     ]
@@ -350,24 +405,32 @@ def replay_source(name, node, amplitude, phase):
     return f"B{name} {node} 0 V={'+'.join(terms)}"
 
 
-def seed_deck(ctx, seed, drive, noise, alters, stop):
+def seed_deck(ctx, seed, drive, noise, alters, stop, nodeset):
+    """Both stacks, each on the replay of its own transmitter; with stop None, one step from the operating point."""
+    title = f"seed {seed}" if alters else "no mismatch"
     parts = [
-        deck_head(ctx, f"Gelic clockrx: seed {seed}, both stacks on the recorded clock-lane drive",
+        deck_head(ctx, f"Gelic clockrx: {title}, both stacks on their recorded clock-lane drive",
                   [channel_path(stack) for stack in STACKS]),
         "",
         "Vcrx vdd_crx 0 {vdd}",
-        "* recorded transmitter drive",
-        replay_source("drive_a", "tx_a", *drive["a"]),
-        replay_source("drive_b", "tx_b", *drive["b"]),
-        "",
-        *[receiver(stack[0], stack, "tx_a", "tx_b", noise[stack]) for stack in STACKS],
+    ]
+    for stack in STACKS:
+        p = stack[0]
+        parts += ["", f"* recorded transmitter drive, {stack}-stack codes, standing for the TX die",
+                  replay_source(f"{p}drive_a", f"{p}tx_a", *drive[stack]["a"]),
+                  replay_source(f"{p}drive_b", f"{p}tx_b", *drive[stack]["b"]),
+                  receiver(p, stack, f"{p}tx_a", f"{p}tx_b", noise[stack])]
+    if stop is None:
+        control = ["run", "write op.raw all"]
+    else:
+        control = [*alters, "run", f"write seed{seed}.raw " + " ".join(f"v({stack[0]}r4)" for stack in STACKS)]
+        parts += ["", *nodeset]
+    parts += [
         "",
         benchkit.OPTIONS,
-        f".tran {benchkit.STEP} {stop:.4e}",
+        f".tran {benchkit.STEP} {stop or 2e-12:.4e}",
         ".control",
-        *alters,
-        "run",
-        f"write seed{seed}.raw " + " ".join(f"v({stack[0]}r4)" for stack in STACKS),
+        *control,
         ".endc",
         ".end",
     ]
@@ -406,6 +469,15 @@ def hysteresis(ctx, sign):
     return bisect_threshold(flips, *STEP_RANGE, BISECTIONS)
 
 
+def preamp_peak(t, v, start):
+    """Largest differential swing at the preamp output over one pattern from start."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    inside = (t >= start) & (t <= start + PATTERN)
+    if np.count_nonzero(inside) < 10 or not np.all(np.isfinite(v[inside])):
+        raise lanemeas.MeasurementError("the preamp output holds too few or garbled points over the pattern")
+    return float(np.max(np.abs(v[inside])))
+
+
 def checked(wave, stop, name):
     if wave["time"][-1] < stop * 0.999:
         raise benchkit.BenchError(f"{name} stopped at {wave['time'][-1]:.4e} s of {stop:.4e} s")
@@ -433,27 +505,44 @@ def main(argv=None):
     sizing = {stack: run_noise(ctx, stack) for stack in STACKS}
     thresholds = [hysteresis(ctx, sign) for sign in (+1, -1)]
 
-    # real transmitter, long stack
+    # operating point without mismatch, the starting guess of every seeded run
+    placeholder = {stack: {side: (np.zeros(1), np.zeros(1)) for side in "ab"} for stack in STACKS}
+    quiet = {stack: "0,0,1e-9,0" for stack in STACKS}
+    wave = ctx.run_deck("op", seed_deck(ctx, 0, placeholder, quiet, [], None, []), ctx.workdir / "op")
+    nodeset = nodesets(wave, [stack[0] for stack in STACKS])
+
+    # real transmitters
     results = {}
     tx_stop = TX_SETTLE + PERIOD + PERIODS * PERIOD + UI
     rng = np.random.default_rng(REAL_TX_SEED)
-    wave = ctx.run_deck("real_tx", real_tx_deck(ctx, noise_points(rng, sizing["long"][0], tx_stop), tx_stop))
+    noise = {stack: noise_points(rng, sizing[stack][0], tx_stop) for stack in STACKS}
+    wave = ctx.run_deck("real_tx", real_tx_deck(ctx, noise, tx_stop, nodeset))
     t = checked(wave, tx_stop, "the real-TX run")["time"]
-    results["long, real TX"] = far_end(t, wave["v(lr4)"], ctx.vdd, TX_SETTLE, PERIODS)
-    drive = {side: fourier_series(t, wave[f"v(tx_{side})"], t[-1] - PATTERN, PATTERN, HARMONICS) for side in "ab"}
+    drive, lobes = {}, {}
+    for stack in STACKS:
+        p = stack[0]
+        result = far_end(t, wave[f"v({p}r4)"], ctx.vdd, TX_SETTLE, PERIODS)
+        results[f"{stack}, real TX"] = result
+        shift = replay_shift(result["start"] + UI / 2, REPLAY_EDGE, PERIOD)
+        drive[stack] = {}
+        for side in "ab":
+            amplitude, phase = fourier_series(t, wave[f"v({p}tx_{side})"], t[-1] - PATTERN, PATTERN, HARMONICS)
+            drive[stack][side] = (amplitude, advanced(phase, shift, PATTERN))
+        lobes[stack] = preamp_peak(t, wave[f"v(x{p}clk.pre_p)"] - wave[f"v(x{p}clk.pre_n)"], t[-1] - PATTERN)
 
     # mismatch seeds on the replayed drive
-    stop = REPLAY_SETTLE + PERIOD + PERIODS * PERIOD + UI
+    stop = REPLAY_EDGE + PERIODS * PERIOD + UI / 4
     for seed in SEEDS[:args.seeds]:
         rng = np.random.default_rng(seed)
         shifts = rng.normal(0.0, SIGMA_VT, len(devices))
         noise = {stack: noise_points(rng, sizing[stack][0], stop) for stack in STACKS}
         alters = alter_lines([stack[0] for stack in STACKS], devices, shifts)
-        wave = ctx.run_deck(f"seed{seed}", seed_deck(ctx, seed, drive, noise, alters, stop), ctx.workdir / "seeds")
+        text = seed_deck(ctx, seed, drive, noise, alters, stop, nodeset)
+        wave = ctx.run_deck(f"seed{seed}", text, ctx.workdir / "seeds")
         checked(wave, stop, f"seed {seed}")
         for stack in STACKS:
             results[f"{stack}, seed {seed}"] = far_end(wave["time"], wave[f"v({stack[0]}r4)"], ctx.vdd,
-                                                       REPLAY_SETTLE, PERIODS)
+                                                       REPLAY_SETTLE, PERIODS, start=REPLAY_EDGE - UI / 2)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu_before
     for name, result in results.items():
@@ -471,6 +560,8 @@ def main(argv=None):
         "noise_out_mv": sizing["long"][1] * 1e3,
         "hysteresis_mv": min(thresholds) * 1e3,
         "hysteresis_max_mv": max(thresholds) * 1e3,
+        "preamp_peak_long_mv": lobes["long"] * 1e3,
+        "preamp_peak_short_mv": lobes["short"] * 1e3,
     }
     benchkit.report(f"corner {ctx.corner}, transistors, largest dcd in {dcd_case}, {cpu:.0f} CPU-seconds", figures)
     return 0

@@ -20,30 +20,82 @@ SOURCE_OHMS = 100
 CELLS = ["ac_couple", "slicer", "delay_input", "delay_line", "rx_divider", "demux1to4"]
 
 DELAY_CODE = 64
-DELAY_PORTS = ["ck_in"] + [f"e{k}" for k in range(1, 128)] + ["k0", "k1", "k2", "k3", "ck_out", "ck_outb", "vdd", "vss"]
+ENABLES = [f"e{k}" for k in range(1, 128)]
+TRIMS = [f"k{k}" for k in range(4)]
+DELAY_PORTS = ["ck_in"] + ENABLES + TRIMS + ["ck_out", "ck_outb", "vdd", "vss"]
 SKEW_ENDS = (-8, 7)
 FIRST_CLOCK = 100e-12
-PHASE_RUN = 1.0e-9
-PHASE_FROM = 0.5e-9
-SETTLE = 0.6e-9
+PHASE_RUN = 0.85e-9
+PHASE_FROM = 0.3e-9
+SETTLE = 0.5e-9
 TAIL = 0.4e-9
 RAMP = 100e-12
 
+# A 4 ps print step lets ngspice take steps of up to 4 ps between edges. At tt it moved the
+# windows and clock-to-q figures by at most 1.2 ps against the house 2 ps step and cut the CPU
+# time by about 40 %, which the delay line's 442 devices make the lever. At ff the delay line
+# stops with "timestep too small" at 3 and 4 ps, with or without the supply ramp, so ff runs at
+# 2.5 ps, which moved no figure by more than 0.4 ps against 2 ps.
+STEPS = {"ff": "2.5p"}
+STEP = "4p"
+
+# The deck's supply is vdd_rx, never vdd. Past the hundredth word of an instance line ngspice
+# takes a word that names a parameter for that parameter, and the corner header defines vdd,
+# so the delay line would be left without a supply.
+SUPPLY = "vdd_rx"
+
 # Slicer inputs, one value a sample. Every value has the other sign from the one before it, so
-# each decision moves q and times a clock-to-q, and each amplitude meets both directions.
+# each decision moves q and times a clock-to-q, and each amplitude meets both directions. Seven
+# values are the fewest that always leave one whole word of sampled decisions.
 PREAMBLE = [0.3, -0.3]
-EVEN_LEVELS = [0.002, -0.3, 0.3, -0.002, 0.02, -0.02, 0.002, -0.002]
+EVEN_LEVELS = [0.002, -0.3, 0.3, -0.002, 0.02, -0.02, 0.002]
 ODD_LEVELS = [-v for v in EVEN_LEVELS]
 SMALL = 0.002
 LARGE = 0.3
 
-# Register stages of one demux: the flop, its data net and the pair of the demux's own delayed
-# clocks whose difference rises at the capture.
-RETIME = ("ckbd", "ckd")
-SHIFT = ("ckd", "ckbd")
-STAGES = [("r0", "d", RETIME), ("h1", "r0", SHIFT), ("r1", "h1", RETIME), ("h2", "r1", SHIFT),
-          ("r2", "h2", RETIME), ("h3", "r2", SHIFT), ("r3", "h3", RETIME)]
-TAPS = ["r0", "r1", "r2", "r3"]
+# Flops of one demux in the order the data passes them: the retime flop, the shift register and
+# the word register. Each flop's data and clocks are read from the demux netlist, so the window
+# is timed against the clocks that its transfer gates really see.
+RETIME = ["r0"]
+SHIFT = ["h1", "r1", "h2", "r2", "h3", "r3"]
+WORD_FLOPS = ["o0", "o1", "o2", "o3"]
+FLOPS = RETIME + SHIFT + WORD_FLOPS
+
+
+def limiting(windows):
+    """The window record with the smallest setup or hold, and which of the two it is."""
+    if not windows:
+        raise lanemeas.MeasurementError("no window was measured")
+    for window in windows:
+        if not (np.isfinite(window["setup"]) and np.isfinite(window["hold"])):
+            raise lanemeas.MeasurementError(f"flop {window.get('flop')} has a window that is not finite")
+    worst = min(windows, key=lambda window: min(window["setup"], window["hold"]))
+    return dict(worst, side="setup" if worst["setup"] <= worst["hold"] else "hold")
+
+
+def flop_wiring(elements, flop):
+    """Data input, opening clock and closing clock of a master-slave flop in a demux netlist.
+
+    The master's nmos transfer gate closes the flop on its gate's falling edge and the slave's nmos
+    gate opens it on the rising edge, so a capture is where opening - closing rises through zero.
+    """
+    devices = {}
+    for line in elements:
+        words = line.split()
+        if len(words) >= 5:
+            devices[words[0].lower()] = words
+    master = devices.get(f"nn{flop}m")
+    slave = devices.get(f"nn{flop}s")
+    if master is None or slave is None:
+        raise benchkit.BenchError(f"the demux has no master and slave nmos for flop {flop}")
+    data, closing, opening = master[3], master[2], slave[2]
+    if opening == closing:
+        raise benchkit.BenchError(f"flop {flop} has its master and slave on the same clock {opening}")
+    return data, opening, closing
+
+
+def demux_flops(elements):
+    return {flop: flop_wiring(elements, flop) for flop in FLOPS}
 
 
 def capture_window(changes, edges):
@@ -67,6 +119,17 @@ def capture_window(changes, edges):
     if not setups or not holds:
         raise lanemeas.MeasurementError("the data changes do not lie between capturing edges")
     return float(min(setups)), float(min(holds))
+
+
+def between_edges(changes, edges):
+    """The changes that have a capturing edge on either side."""
+    changes = np.asarray(changes, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise lanemeas.MeasurementError("fewer than two capturing edges")
+    if not (np.all(np.isfinite(changes)) and np.all(np.isfinite(edges))):
+        raise lanemeas.MeasurementError("a change or an edge time is not finite")
+    return changes[(changes > edges.min()) & (changes < edges.max())]
 
 
 def clock_to_q(clock_edges, q_changes, period=PERIOD):
@@ -123,44 +186,34 @@ def input_points(rise, levels_even, levels_odd):
     return points
 
 
-def clock_path(skew, stand_in):
-    if stand_in:
-        return stand_in_clock(skew)
-    lines = [
+def wrapped(words, width=96):
+    rows, row = [], ""
+    for word in words:
+        if row and len(row) + 1 + len(word) > width:
+            rows.append(row)
+            row = "+ " + word
+        else:
+            row = f"{row} {word}" if row else word
+    rows.append(row)
+    return "\n".join(rows)
+
+
+def clock_path(skew):
+    return "\n".join([
         "* 5 GHz bench clock through 100 ohm into the delay line's input stage",
         f"Vclk clk_src 0 PULSE(0 {{vdd}} {FIRST_CLOCK - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
         f"{UI - EDGE:.4e} {PERIOD:.4e})",
         f"Rclk clk_src clk {SOURCE_OHMS}",
-        "Xinput clk dl_in vdd 0 delay_input",
-    ]
-    enables = [f"e{k}" for k in range(1, 128)]
-    trims = [f"k{k}" for k in range(4)]
-    lines.append("Xdelay dl_in " + " ".join(enables + trims) + " ck ckb vdd 0 delay_line")
-    lines.append("* register outputs as static levels")
-    lines.append(benchkit.static_levels("en", enables, benchkit.thermometer(DELAY_CODE), "vdd"))
-    lines.append(benchkit.static_levels("skew", trims, benchkit.skew_bits(skew), "vdd"))
-    return "\n".join(lines)
+        f"Xinput clk dl_in {SUPPLY} 0 delay_input",
+        "Xdelay " + wrapped(["dl_in"] + ENABLES + TRIMS + ["ck", "ckb", SUPPLY, "0", "delay_line"]),
+        "",
+        f"* register outputs as static levels, delay code {DELAY_CODE} and skew {skew:+d}",
+        benchkit.static_levels("en", ENABLES, benchkit.thermometer(DELAY_CODE), SUPPLY),
+        benchkit.static_levels("skew", TRIMS, benchkit.skew_bits(skew), SUPPLY),
+    ])
 
 
-def stand_in_clock(skew):
-    # The skew code moves ckb by 1.5 ps a step, close to the delay line's own trim.
-    late = skew * 1.5e-12
-    lines = ["* stand-in clocks: bench pair through 100 ohm and two inverters each"]
-    for net, level, shift in (("ck", 0, 0.0), ("ckb", 1, late)):
-        low, high = ("0", "{vdd}") if level == 0 else ("{vdd}", "0")
-        delay = FIRST_CLOCK + 200e-12 - EDGE / 2 + shift
-        lines += [f"V{net} {net}_src 0 PULSE({low} {high} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {UI - EDGE:.4e} {PERIOD:.4e})",
-                  f"R{net} {net}_src {net}_in {SOURCE_OHMS}",
-                  f"N{net}_n1 {net}_mid {net}_in 0 0 nmos_rvt l=20n nfin=4",
-                  f"N{net}_p1 {net}_mid {net}_in vdd vdd pmos_rvt l=20n nfin=4",
-                  f"N{net}_n2 {net} {net}_mid 0 0 nmos_rvt l=20n nfin=8",
-                  f"N{net}_p2 {net} {net}_mid vdd vdd pmos_rvt l=20n nfin=8",
-                  f"C{net}_mid {net}_mid 0 {{cwire}}",
-                  f"C{net}_out {net} 0 {{cwire}}"]
-    return "\n".join(lines)
-
-
-def deck_text(ctx, name, skew, points, stop, saves, stand_in=False):
+def deck_text(ctx, name, skew, points, stop, saves):
     text = lambda pts: " ".join(f"{t:.5e} {v:.5g}" for t, v in pts)  # noqa: E731
     parts = [
         f"* Gelic demux window, skew trim {skew:+d}",
@@ -170,8 +223,8 @@ def deck_text(ctx, name, skew, points, stop, saves, stand_in=False):
         f".include {ctx.netlist}",
         "",
         "* The supply ramps from zero because the dynamic flops leave no operating point at ss.",
-        f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})",
-        clock_path(skew, stand_in),
+        f"Vdd {SUPPLY} 0 PWL(0 0 {RAMP:.3e} {{vdd}})",
+        clock_path(skew),
         "",
         "* slicer inputs through 100 ohm a side, about the coupling network's replica common mode,",
         "* whose 100 fF decoupling cap would take nanoseconds to charge on the ramped supply",
@@ -184,11 +237,11 @@ def deck_text(ctx, name, skew, points, stop, saves, stand_in=False):
         f"Rin_n src_n sl_n {SOURCE_OHMS}",
         "",
         "* slicers, divider and demuxes as in the receive lane",
-        "Xeven sl_p sl_n ck 0 0 0 0 0 0 qe qeb vdd 0 slicer",
-        "Xodd sl_p sl_n ckb 0 0 0 0 0 0 qo qob vdd 0 slicer",
-        "Xdivider ck ckb ck2 ck2b ck4 ck4b vdd 0 rx_divider",
-        "Xdemux_even qe ck ckb ck2 ck4 even0 even1 even2 even3 vdd 0 demux1to4",
-        "Xdemux_odd qo ckb ck ck2 ck4 odd0 odd1 odd2 odd3 vdd 0 demux1to4",
+        f"Xeven sl_p sl_n ck 0 0 0 0 0 0 qe qeb {SUPPLY} 0 slicer",
+        f"Xodd sl_p sl_n ckb 0 0 0 0 0 0 qo qob {SUPPLY} 0 slicer",
+        f"Xdivider ck ckb ck2 ck2b ck4 ck4b {SUPPLY} 0 rx_divider",
+        f"Xdemux_even qe ck ckb ck2 ck4 even0 even1 even2 even3 {SUPPLY} 0 demux1to4",
+        f"Xdemux_odd qo ckb ck ck2 ck4 odd0 odd1 odd2 odd3 {SUPPLY} 0 demux1to4",
         "",
         "* lane logic inputs",
     ]
@@ -197,7 +250,7 @@ def deck_text(ctx, name, skew, points, stop, saves, stand_in=False):
     parts += [
         "",
         benchkit.OPTIONS,
-        f".tran {benchkit.STEP} {stop:.4e}",
+        f".tran {STEPS.get(ctx.corner, STEP)} {stop:.4e}",
         ".control",
         "run",
         f"write {name}.raw " + " ".join(f"v({net})" for net in saves),
@@ -207,11 +260,11 @@ def deck_text(ctx, name, skew, points, stop, saves, stand_in=False):
     return "\n".join(parts) + "\n"
 
 
-def node_names():
+def node_names(flops):
     names = ["ck", "ckb", "ck4", "sl_p", "sl_n", "qe", "qo"]
+    local = sorted({net for wiring in flops.values() for net in wiring} - {"d"})
     for demux in ("xdemux_even", "xdemux_odd"):
-        names += [f"{demux}.{flop}" for flop, _, _ in STAGES]
-        names += [f"{demux}.{net}" for net in ("ckd", "ckbd", "cap", "capb")]
+        names += [f"{demux}.{net}" for net in local]
     names += [f"even{k}" for k in range(4)] + [f"odd{k}" for k in range(4)]
     return names
 
@@ -222,11 +275,11 @@ def check_run(wave, stop):
         raise benchkit.BenchError(f"the run stopped at {t[-1]:.3e} s of {stop:.3e} s")
 
 
-def clock_phase(ctx, stand_in):
+def clock_phase(ctx):
     """Rising edges of ck settle after a few periods; return the last one before the input starts."""
     stop = PHASE_RUN
     points = [(0.0, LARGE)]
-    wave = ctx.run_deck("phase", deck_text(ctx, "phase", 0, points, stop, ["ck", "ckb"], stand_in))
+    wave = ctx.run_deck("phase", deck_text(ctx, "phase", 0, points, stop, ["ck", "ckb"]))
     check_run(wave, stop)
     t = wave["time"]
     rises = lanemeas.crossings(t, wave["v(ck)"], ctx.vdd / 2, +1)
@@ -243,7 +296,7 @@ def sign_bits(levels):
     return (np.asarray(levels) > 0).astype(int)
 
 
-def measure(wave, vdd, start, stop, levels):
+def measure(wave, vdd, start, stop, levels, flops):
     """Windows of every register stage, slicer clock-to-q and the words, from start on."""
     t = wave["time"]
     check_run(wave, stop)
@@ -255,7 +308,8 @@ def measure(wave, vdd, start, stop, levels):
     def captures(first, second):
         return keep(capture_edges(t, wave[f"v({first})"], wave[f"v({second})"]))
 
-    windows = {"retime": [], "shift": [], "capture": []}
+    windows = []
+    idle = []
     delays = {SMALL: [], LARGE: []}
     errors = 0
     for side in ("even", "odd"):
@@ -278,14 +332,22 @@ def measure(wave, vdd, start, stop, levels):
         for size in delays:
             delays[size] += list(taken[np.isclose(np.abs(sent[lead:]), size)])
 
-        # every register stage against its own capturing edge
-        for flop, data, (opening, closing) in STAGES:
+        # every flop against its own capturing edge
+        # A flop whose data never moves inside the run has nothing to time. That happens only when
+        # a flop before it has failed, so it is counted and printed rather than ending the run.
+        for flop, (data, opening, closing) in flops.items():
             net = q if data == "d" else f"{demux}.{data}"
-            window = capture_window(changes(net), captures(f"{demux}.{opening}", f"{demux}.{closing}"))
-            windows["retime" if flop == "r0" else "shift"].append(window)
-        word_edges = captures(f"{demux}.cap", f"{demux}.capb")
-        for tap in TAPS:
-            windows["capture"].append(capture_window(changes(f"{demux}.{tap}"), word_edges))
+            edges_here = captures(f"{demux}.{opening}", f"{demux}.{closing}")
+            moved = changes(net)
+            if between_edges(moved, edges_here).size == 0:
+                if flop in RETIME:
+                    raise benchkit.BenchError(f"the {side} slicer output never changed between retime edges")
+                idle.append(f"{side} {flop}")
+                continue
+            setup, hold = capture_window(moved, edges_here)
+            windows.append({"demux": side, "flop": flop, "setup": setup, "hold": hold})
+        _, opening, closing = flops[WORD_FLOPS[0]]
+        word_edges = captures(f"{demux}.{opening}", f"{demux}.{closing}")
 
         # the words must carry the decisions, o0 oldest
         inside = (word_edges > edges[0] + WORD + UI) & (word_edges < edges[-1] + UI + PERIOD / 2)
@@ -299,59 +361,66 @@ def measure(wave, vdd, start, stop, levels):
     for size in delays:
         if not delays[size]:
             raise benchkit.BenchError(f"no sample of {size * 1e3:g} mV was timed")
-    return windows, {size: np.array(values) for size, values in delays.items()}, errors
+    return windows, {size: np.array(values) for size, values in delays.items()}, errors, idle
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--stand-in-clock", action="store_true",
-                        help="clock the slicers from two inverters instead of the delay line")
+    parser.add_argument("--workdir", default=None, help="run folder for a run by hand")
     args = parser.parse_args(argv)
-    cells = [c for c in CELLS if not (args.stand_in_clock and c.startswith("delay"))]
-    ctx = benchkit.Context("demux", args.corner, cells=cells)
-    blocks = ctx.blocks(cells)
-    if not args.stand_in_clock and blocks["delay_line"]["ports"] != DELAY_PORTS:
+    workdir = pathlib.Path(args.workdir) / (args.corner or "tt") if args.workdir else None
+    ctx = benchkit.Context("demux", args.corner, workdir=workdir, cells=CELLS)
+    blocks = ctx.blocks(CELLS)
+    if blocks["delay_line"]["ports"] != DELAY_PORTS:
         raise benchkit.BenchError("delay_line lacks the ports ck_in e1..e127 k0..k3 ck_out ck_outb vdd vss")
+    flops = demux_flops(blocks["demux1to4"]["elements"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # input timing from the clock's settled phase
-    rise = clock_phase(ctx, args.stand_in_clock)
+    rise = clock_phase(ctx)
     first = rise + np.ceil((SETTLE - rise) / PERIOD) * PERIOD
     levels = {"even": PREAMBLE + EVEN_LEVELS, "odd": [-v for v in PREAMBLE] + ODD_LEVELS}
     points = input_points(first, levels["even"], levels["odd"])
     stop = first + len(levels["even"]) * PERIOD + TAIL
 
-    windows = {"retime": [], "shift": [], "capture": []}
+    windows = []
+    idle = []
     delays = {SMALL: [], LARGE: []}
     errors = 0
     for skew in SKEW_ENDS:
         name = f"skew{skew:+d}".replace("+", "p").replace("-", "m")
-        wave = ctx.run_deck(name, deck_text(ctx, name, skew, points, stop, node_names(), args.stand_in_clock))
-        found, taken, wrong = measure(wave, ctx.vdd, first, stop, levels)
-        for key in windows:
-            windows[key] += found[key]
+        wave = ctx.run_deck(name, deck_text(ctx, name, skew, points, stop, node_names(flops)))
+        found, taken, wrong, stuck = measure(wave, ctx.vdd, first, stop, levels, flops)
+        windows += [dict(window, skew=skew) for window in found]
+        idle += [f"{flop} at skew {skew:+d}" for flop in stuck]
         for size in delays:
             delays[size] += list(taken[size])
         errors += wrong
 
-    smallest = lambda key, side: min(w[side] for w in windows[key]) * 1e12  # noqa: E731
-    figures = {
-        "window_min_ps": min(min(w) for key in windows for w in windows[key]) * 1e12,
-        "retime_setup_ps": smallest("retime", 0),
-        "retime_hold_ps": smallest("retime", 1),
-        "shift_window_ps": min(smallest("shift", 0), smallest("shift", 1)),
-        "capture_setup_ps": smallest("capture", 0),
-        "capture_hold_ps": smallest("capture", 1),
+    worst = limiting(windows)
+    figures = {"window_min_ps": worst[worst["side"]] * 1e12}
+    groups = [("retime_setup_ps", RETIME, ("setup",)), ("retime_hold_ps", RETIME, ("hold",)),
+              ("shift_window_ps", SHIFT, ("setup", "hold")), ("capture_setup_ps", WORD_FLOPS, ("setup",)),
+              ("capture_hold_ps", WORD_FLOPS, ("hold",))]
+    for name, group, sides in groups:
+        values = [w[side] for w in windows if w["flop"] in group for side in sides]
+        # a group whose flops were all idle has no figure, and idle_flops says so
+        if values:
+            figures[name] = min(values) * 1e12
+    figures.update({
         "clock_to_q_2mv_ps": max(delays[SMALL]) * 1e12,
         "clock_to_q_300mv_ps": min(delays[LARGE]) * 1e12,
         "demux_errors": errors,
-    }
+        "idle_flops": len(idle),
+    })
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    clock = "a stand-in inverter pair" if args.stand_in_clock else f"the delay line at code {DELAY_CODE}"
-    benchkit.report(f"corner {ctx.corner}, transistors, slicers through {SOURCE_OHMS} ohm, clocked by {clock}, "
-                    f"skew {SKEW_ENDS[0]} and {SKEW_ENDS[1]}, ngspice {cpu:.0f} CPU-s", figures)
+    benchkit.report(f"corner {ctx.corner}, transistors, slicers through {SOURCE_OHMS} ohm, clocked by the delay line "
+                    f"at code {DELAY_CODE}, skew {SKEW_ENDS[0]} and {SKEW_ENDS[1]}; window set by the {worst['side']} "
+                    f"of {worst['demux']} flop {worst['flop']} at skew {worst['skew']:+d}; "
+                    f"idle flops: {', '.join(idle) or 'none'}; ngspice {cpu:.0f} CPU-s",
+                    figures)
     return 0
 
 

@@ -102,7 +102,7 @@ def deck_text(ctx, codes, words, timing):
         rx_lane_deck(codes),
         "",
         benchkit.OPTIONS,
-        f".tran {benchkit.STEP} {stop:.4e}",
+        f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
         "run",
         "write lane.raw i(Vtx) i(Vrx) i(Vctx) i(Vcrx) i(Vsense) v(xrx.sl_p) v(xrx.sl_n)"

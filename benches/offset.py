@@ -44,8 +44,10 @@ INPUT_WINDOW = 12e-12
 STOP = 100e-9
 
 # At 4 ps two seeds took exactly the decisions of a 2 ps run, in 60 % of the CPU time. At ff a 4 ps step
-# stopped the run with a time step too small during a slicer's regeneration, so ff runs at 3 ps.
-STEP = {"tt": "4p", "ss": "4p", "ff": "3p"}
+# stopped the run with a time step too small during a slicer's regeneration, and at 3 ps the worst seed's
+# untrimmed offset came out 12 mV larger than at 2 and 1.5 ps, which agreed within 0.1 mV. ff runs at 2 ps,
+# in about the CPU time of the 3 ps run.
+STEP = {"tt": "4p", "ss": "4p", "ff": "2p"}
 
 # offset search at the slicer input, cal off and frame off
 # The search source holds the input still between the even and odd trials. Through 1 and 3 kOhm, nearer the
@@ -395,6 +397,7 @@ class Bench:
     def __init__(self, ctx, deck, folder, name, shifts):
         self.vdd = ctx.vdd
         self.corner = ctx.corner
+        self.process = ctx.values["process"]
         self.name = name
         self.folder = pathlib.Path(folder)
         self.session = Session(deck, folder, ctx.spiceinit, f"{name}.log")
@@ -432,7 +435,7 @@ class Bench:
 
     def advance(self, until):
         """Run on to until, then read the waveforms so far."""
-        run = "resume" if self.started else f"tran {STEP[self.corner]} {STOP:.6e}"
+        run = "resume" if self.started else f"tran {STEP[self.process]} {STOP:.6e}"
         self.session.command(f"stop when time = {until:.6e}\n{run}")
         self.started = True
         self.session.command(f"write {self.name}.raw v(qe) v(qo) v(sl_p) v(sl_n)")

@@ -159,7 +159,7 @@ def timing_deck(ctx, codes):
         "Rag2b ag2_b 0 {15*res_scale}",
         "* KLU lost the operating point of this deck at ss, so the default solver is kept.",
         ".options method=trap reltol=1e-3 rshunt=1e9",
-        f".tran {benchkit.STEP} {stop:.4e}",
+        f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
         "run",
         "write timing.raw v(xtxd.strobe) v(xtxd.data) i(vsense)",
@@ -238,16 +238,18 @@ def coil_delay(wave, vdd, stop):
         if not later.size or later[0] - begin >= UI:
             continue
         centre = 0.5 * (begin + later[0])
-        if centre + UI > min(stop, t[-1]):
+        if centre + 1.5 * UI > min(stop, t[-1]):
             continue
-        window = (t >= centre - 0.2 * UI) & (t <= centre + UI)
-        if np.count_nonzero(window) < 4:
+        after = (t >= centre) & (t <= centre + UI)
+        if np.count_nonzero(after) < 4:
             continue
-        tw, cw = t[window], current[window]
-        peak = int(np.argmax(cw))
-        half = 0.5 * cw[peak]
-        rise = lanemeas.crossings(tw[:peak + 1], cw[:peak + 1], half, +1)
-        fall = lanemeas.crossings(tw[peak:], cw[peak:], half, -1)
+        peak = t[after][int(np.argmax(current[after]))]
+        around = np.abs(t - peak) <= 0.5 * UI
+        tw, cw = t[around], current[around]
+        top = int(np.argmax(cw))
+        half = 0.5 * cw[top]
+        rise = lanemeas.crossings(tw[:top + 1], cw[:top + 1], half, +1)
+        fall = lanemeas.crossings(tw[top:], cw[top:], half, -1)
         if rise.size and fall.size:
             delays.append(0.5 * (rise[-1] + fall[0]) - centre)
     if len(delays) < 4:

@@ -166,3 +166,9 @@ def test_run_deck_does_not_read_a_raw_left_by_an_earlier_run(context):
 def test_run_deck_with_a_failing_deck(context):
     with pytest.raises(benchkit.spice.SimulationError):
         context.run_deck("bad", "* bad\nX1 a b nosuchcell\n.tran 1p 1n\n.end\n")
+
+
+def test_fast_process_takes_the_smaller_step():
+    assert benchkit.step_for({"process": "ff"}) == "1.5p"
+    assert benchkit.step_for({"process": "ss"}) == "2p"
+    assert benchkit.step_for({"process": "tt"}) == "2p"

@@ -370,6 +370,7 @@ class Stub:
     header = "corner.spice"
     netlist = "cells.spice"
     vdd = VDD
+    values = {"process": "tt"}
 
 
 def late_parameter_names(text, names=("vdd", "cap_scale", "res_scale", "wire_scale", "cwire")):

@@ -165,11 +165,13 @@ def test_timing_deck_runs_the_victim_tx_long_enough():
     class Stub:
         header = "header.spice"
         netlist = "cells.spice"
+        values = {"process": "ff"}
 
     text, stop = txbench.timing_deck(Stub(), {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH})
     assert stop >= START + (txbench.TIMING_LATENCY_MAX + len(txbench.TIMING_MARKER)) * UI + UI / 2
     assert "write timing.raw v(xtxd.strobe) v(xtxd.data)" in text
     assert " tx_lane" in text and "channel_long" in text
+    assert ".tran 1.5p " in text
 
 
 def strobe_and_current(delay, count=8, width=30e-12, step=0.5e-12):
