@@ -99,7 +99,7 @@ def deck_text(ctx, words, phase):
         "Rsckb sckb_src sckb 100",
         "",
         benchkit.OPTIONS,
-        f".tran {PULSE_STEP.get(ctx.values["process"], benchkit.STEP)} {stop:.4e}",
+        f".tran {PULSE_STEP.get(ctx.values['process'], benchkit.STEP)} {stop:.4e}",
         ".control",
         "run",
         "write pulse.raw " + " ".join(PULSE_VECTORS[1:]),
