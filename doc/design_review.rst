@@ -190,3 +190,178 @@ simulation. Each case was then run where a built part could show it.
        search only when lock is absent at the chosen code and threshold.
      - Logic case with the default code between the lobes (planned).
      - not built
+
+Review of the first lane
+------------------------
+
+Four reviewers read the first transistor lane (netlists, benches, measurement
+code and the waveforms of a CI run) and ran short single-block decks at one
+corner each. A final reviewer read the revised plan and worked its cases by
+arithmetic (L15 to L19).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - L1
+     - Trained at 0.735 V and run at 0.665 V, the sampling point moved 63 ps
+       (58 ps from -40 to 125 C), 95 % of it in the 32-stage delay line,
+       against a lobe 20 ps wide.
+     - blocking
+     - At most 16 stages; a replica ring of the line's own stage cell counted
+       against ``ref``; the tracking rule moves the code in mission mode.
+     - ``drift`` (project row ``drift_tracked``, at most 6 ps); the rule's
+       known answers in ``tests/cases/tracking_cases.json``.
+     - ``drift`` (tt devices, transistors): 26.1 ps untracked and 3.8 ps
+       tracked, worst of codes 0, 64 and 127 over the supply step and a
+       100 C move. Met. The ring tracks the path within 5 % at code 64 but
+       only within 20 % at code 0 and 13 % at code 127.
+   * - L2
+     - At ff the unloaded ``outb`` of the clock buffer ran away and the lane
+       stopped with "timestep too small".
+     - blocking
+     - ``outb`` clocks the word-clock divider, whose clock gates are its
+       load.
+     - ``lane`` at ff (``prbs_corners``).
+     - A lane run at ff on the first blocks now runs through at the 2 ps
+       step. The lane at ff on the repaired blocks: see the README.
+   * - L3
+     - The delay line's decoder was 844 of its 1299 devices; the lane deck
+       had 2906 devices and took 25 to 45 CPU-minutes a corner.
+     - major
+     - Thermometer enables from the RTL, no decoder in the block, at most
+       16 stages; each bench's time limit from a measured run.
+     - Device count and CPU time of ``lane`` in the README.
+     - The delay line has 442 devices and the lane deck 1981. The lane
+       still takes about 50 CPU-minutes at tt on a loaded machine, over the
+       15-minute cap (open, in the pending list).
+   * - L4
+     - The even and odd slicers sat 8 ps apart on their lobes, and a 3 sigma
+       offset in the limiter's DC-coupled stage moved the duty cycle by 8 to
+       11 ps.
+     - major
+     - Skew trim on the odd slicer's clock (4-bit signed); every limiter
+       stage self-biased.
+     - ``delay`` prints the skew range and step; ``clockrx`` prints
+       ``dcd_ps`` over 32 seeds.
+     - ``clockrx`` at tt: 3.3 ps largest duty-cycle error over 32 seeds.
+       Skew figures: see the datasheet.
+   * - L5
+     - With the trim pair twice the input pair, 12 mV a device gave about
+       38 mV of untrimmed sigma against +-80 mV of range.
+     - blocking
+     - Trim pair half the input pair on its own clocked tail, range from a
+       wider gate swing.
+     - ``offset``, 32 seeds at every corner.
+     - ``offset``: untrimmed sigma 18.8 to 20.8 mV, range at least 89 mV,
+       largest residual 6.2 mV (tt), 4.7 mV (ss), 6.2 mV (ff).
+   * - L6
+     - The coil ties the preamp's inputs together at DC, so 12 mV on one
+       device put 45 mV across the outputs and a 3 sigma die lost 36 % of its
+       gain.
+     - major
+     - Each side self-biased through its own series cap.
+     - ``pulse`` prints the smallest gain ratio and peak over 8 seeds.
+     - Smallest gain ratio over 8 seeds 0.984 (ss); a 3 sigma die keeps
+       99.5 % of its gain.
+   * - L7
+     - The preamp's noise was 8 times the budget.
+     - major
+     - ``.noise`` of the front end at every corner, in the model and the
+       budgets.
+     - ``pulse`` prints ``noise_mv``.
+     - 4.8 mV (tt), 5.1 mV (ss), 4.4 mV (ff) rms at the slicer input on the
+       script's coil. The model that uses it is not built.
+   * - L8
+     - At ss the strobe's fall came 2.2 ps after the next data edge.
+     - major
+     - Data latch in the driver, transparent while the strobe is low.
+     - ``pulse`` prints the smallest hold at the latch.
+     - 42.3 ps (tt), 28.7 ps (ss), 54.8 ps (ff).
+   * - L9
+     - Only width code 01 worked at every corner.
+     - major
+     - Distinct usable widths at every corner, listed in the datasheet.
+     - ``pulse`` prints the width and current of every code.
+     - All four codes usable at tt, ss and ff (29 to 41 ps at tt).
+   * - L10
+     - The predriver made before it broke, up to 7.1 mA through a side.
+     - minor
+     - Both sides of each leg interlocked.
+     - ``pulse`` prints the shoot-through current.
+     - At most 0.065 mA (ss).
+   * - L11
+     - The aggressors' PRBS7 states XOR to the victim's, so the worst
+       crosstalk never occurred, and their pulses sat at a fixed 90 ps.
+     - major
+     - Seeded random aggressor data; aggressor pulses on the victim's
+       measured coil pulse at the corner.
+     - ``tests/test_txbench.py`` (all eight polarity combinations land, the
+       old seeds fail); ``pulse`` and ``lane`` fail unless all eight land.
+     - Met in ``pulse`` at every corner.
+   * - L12
+     - The aperture was measured with a 9 ps clock edge against the lane's
+       13 ps, and the edge-fault window started on falling edges.
+     - major
+     - Aperture with the lane's own slicer clock on a 0.5 ps grid; margin at
+       the aperture and +-1 ps; window half a UI before the first rising
+       edge.
+     - ``tests/test_aperture.py``, ``tests/test_lane.py``.
+     - Done; both tests pass.
+   * - L13
+     - The functions that decide the figures had no tests.
+     - major
+     - Known-answer tests, both orders, garbled input failing with the
+       project's own error.
+     - pytest.
+     - Done (``tests/test_lane.py``, ``test_aperture.py``, ``test_pulse.py``).
+   * - L14
+     - Documents claimed more than the runs showed.
+     - minor
+     - Rerun on the script's coil, mark stand-ins, say how each code was
+       chosen.
+     - Datasheet and README.
+     - Preamp table rerun on the script's coil; bench codes and their scan
+       in the README.
+   * - L15
+     - At ff codes 2 and 117 both reach the peak; tracking from code 2 asks
+       for -13.
+     - blocking
+     - The rule saturates at 0 and 127 and flags it; the search keeps the
+       code nearer 64.
+     - ``tests/test_tracking.py``; logic case (planned).
+     - Rule and tests done; the RTL tracker is not built.
+   * - L16
+     - The drift row did not fit a 15 % ring budget or one step per 2 us.
+     - major
+     - Ring within 10 %; move when half a step off, by the whole
+       difference.
+     - ``drift`` at codes 0, 64 and 127; model drift case (planned).
+     - ``drift`` met (3.8 ps). The ring misses 10 % at codes 0 and 127.
+   * - L17
+     - The next update undid a recentre or a mode change.
+     - major
+     - Every delay-code write takes f0 again with the new c0.
+     - Logic case (planned).
+     - not built
+   * - L18
+     - Sixteen stages do not give a 200 ps path.
+     - major
+     - Budget 250 ps; droop sensitivity 0.6 ps per mV.
+     - ``delay`` prints the insertion delay; ``drift``.
+     - ``drift``: 233 ps at code 0, 296 ps at code 64 and 360 ps at code 127
+       (tt), so the path at code 64 is 46 ps over the 250 ps budget and K is
+       234 steps, not 120.
+   * - L19
+     - The CPU budget summed to 340 CPU-minutes.
+     - major
+     - Caps: lane 15, block benches 3, 32-seed benches 8 CPU-minutes a
+       corner.
+     - Every bench's CPU time in the README.
+     - Over the caps: see the README's CPU table and the pending list.
