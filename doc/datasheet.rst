@@ -4,17 +4,17 @@ Gelic datasheet
 Gelic is one transmit and receive slice of an inductive-coupling link between
 stacked dies, on ASAP7 at 0.7 V. Each of nine coil pairs (eight data lanes and
 a forwarded clock) carries 10 Gb/s as one bipolar current pulse a bit. This
-sheet gives the figures of the first-cut transistor blocks. Every figure
-names the bench and corner that made it, and all of them are schematic
-(transistor) simulations with ideal passives and 0.15 fF on every local net.
-Nothing here is from a layout.
+sheet gives the figures of the transistor blocks. Every figure names the bench
+and corner that made it, and all of them are schematic (transistor)
+simulations with ideal passives and 0.15 fF on every local net. Nothing here
+is from a layout.
 
-The lane figures of the release are in the README's results table and come
-from the signoff benches ``lane`` and ``pulse``. The figures below come from
-the design decks in ``benches/blocks/`` and were run once each while the
-blocks were sized. Some receive decks ran on the stand-in channel in
-``tests/standins/`` (0.9 nH, 35 ohm, k = 0.03) before the coil script wrote
-its own; those rows say so.
+Most figures come from the signoff block benches (``pulse``, ``delay``,
+``offset``, ``clockrx``, ``demux``, ``overload``, ``drift``) run by hand at
+each corner. The lane figures of the release are in the README's results
+table. A few older figures come from the design decks in ``benches/blocks/``,
+some of which ran on the stand-in channel in ``tests/standins/`` (0.9 nH,
+35 ohm, k = 0.03); those rows say so.
 
 Operating conditions
 --------------------
@@ -80,34 +80,54 @@ Transmitter
 
 The serialiser takes eight bits at 1.25 GHz (``d0`` first) and sends them at
 10 Gb/s on four quarter-rate phases. ``pulse_gen`` makes a strobe centred in
-each bit and the H-bridge drives the coil while it is high. Width code 0 is
-swallowed by the predriver's break-before-make skew and is not used.
+each bit. Each slot's strobe runs from ph_k at a lead tap to the same edge a
+few stages later, so the four slots get the same width, and the width code
+loads one weak stage. The H-bridge drives the coil while the strobe is high.
+Its data is held in a latch that is transparent while the strobe is low, so
+the bit cannot change under a pulse. Each side of each leg is interlocked: a
+high side turns on only once the gate of its low side is below the threshold
+of an SLVT sense device, and a low side only once its high side's gate is
+back near vdd. The high sides take their fire line two stages after the low
+sides, so the coil pulse keeps the strobe's width. Both low sides are on
+between pulses.
 
-.. list-table:: Long-stack codes (drive 15, width 1), ``tx_lane_prbs``, 40 PRBS7 bits
+.. list-table:: Long-stack codes (drive 15, width 01), ``pulse``, transistors
    :header-rows: 1
 
    * - corner
-     - peak coil current
-     - pulse width at half height
-     - bridge resistance
+     - peak at the slicer input
+     - lobe area, width
+     - settled current, bridge
+     - strobe to coil pulse
+     - hold at the latch
+     - shoot-through, worst leg
      - TX energy
    * - tt
-     - 10.4 mA
-     - 30.4 ps
-     - 18.4 ohm
-     - 0.269 pJ/bit
+     - 150.9 mV
+     - 2394 mV ps, 16.8 ps
+     - 11.92 mA, 17.5 ohm
+     - 67 ps
+     - 42.3 ps
+     - 0.042 mA
+     - 0.241 pJ/bit
    * - ss
-     - 8.47 mA
-     - 42.1 ps
-     - 27.7 ohm
-     - 0.313 pJ/bit
+     - 71.1 mV
+     - 1479 mV ps, 21.1 ps
+     - 8.75 mA, 26.6 ohm
+     - 89 ps
+     - 28.7 ps
+     - 0.065 mA
+     - 0.247 pJ/bit
    * - ff
-     - 10.2 mA
-     - 22.0 ps
-     - not measured
-     - 0.224 pJ/bit
+     - 186.9 mV
+     - 2842 mV ps, 15.5 ps
+     - 16.16 mA, 12.5 ohm
+     - 53 ps
+     - 54.8 ps
+     - 0.033 mA
+     - 0.237 pJ/bit
 
-.. list-table:: Strobe width and peak current by width code, full drive, ``tx_pulse_gen``
+.. list-table:: Strobe width and peak coil current by width code, full drive, ``pulse``
    :header-rows: 1
 
    * - code (w1 w0)
@@ -115,89 +135,124 @@ swallowed by the predriver's break-before-make skew and is not used.
      - ss
      - ff
    * - 00
-     - 21.8 ps, 1.2 mA
-     - 39.5 ps, 8.2 mA
-     - 8.9 ps, 0 mA
+     - 29.2 ps, 8.46 mA
+     - 42.0 ps, 7.43 mA
+     - 21.1 ps, 8.32 mA
    * - 01
-     - 32.0 ps, 10.4 mA
-     - 50.8 ps, 8.5 mA
-     - 20.8 ps, 10.2 mA
+     - 33.1 ps, 9.85 mA
+     - 46.7 ps, 8.13 mA
+     - 25.1 ps, 10.97 mA
    * - 10
-     - 41.0 ps, 11.1 mA
-     - 62.3 ps, 8.5 mA
-     - 29.8 ps, 13.2 mA
+     - 36.8 ps, 10.51 mA
+     - 50.9 ps, 8.38 mA
+     - 28.4 ps, 12.23 mA
    * - 11
-     - 50.6 ps, 11.4 mA
-     - 76.8 ps, 8.5 mA
-     - 39.2 ps, 14.4 mA
+     - 40.5 ps, 10.91 mA
+     - 56.0 ps, 8.52 mA
+     - 32.0 ps, 13.11 mA
+
+Every code is usable at every corner: each bit arrives right, the peak current
+is at least half the bridge's settled current, and the latched bit settles at
+least 5 ps before the strobe rises. The thinnest cases are code 00 at ff
+(51.5 % of the settled current) and code 11 at ss (8.4 ps of setup). The
+distance mode uses drive 15 with width 01 on the long stack and drive 2 with
+width 00 on the short stack.
 
 Receiver front end
 ------------------
 
-The preamp is a pair of self-biased 28-fin SLVT inverters with a resistive
-load across the outputs and 500 ohm across the inputs to damp the coil. It
-inverts, so a one gives a positive trailing lobe at the slicer input.
+The preamp is two 28-fin SLVT inverters. Each gate is fed from the coil
+through its own 100 fF cap and biased from its own output through 100 kOhm,
+so each side sits at its own trip point and a device offset is not multiplied
+by the open-loop gain. 10 kOhm and 1 fF across the outputs set the band, and
+250 ohm from each input to ground damp the coil and give it a DC level. The
+preamp inverts, so a one gives a positive trailing lobe at the slicer input.
 
-.. list-table:: Preamp and coupling into both slicers, ``rx_preamp_ac``
+.. list-table:: Front end on the script's coil into ac_couple and both slicers, ``pulse`` (front-end noise runs)
    :header-rows: 1
 
    * - corner
-     - gain, with coupling
+     - gain at 5 GHz from the coil terminals
      - coupling loss
      - -3 dB from the coil
+     - peaking
      - current
+     - noise at the slicer input
+     - input noise at 5 GHz
+     - smallest gain ratio, 8 seeds
    * - tt
-     - 7.26
-     - 4.4 %
-     - 27.2 GHz
+     - 7.99
+     - 4.2 %
+     - 30.6 GHz
+     - 1.7 dB
      - 0.545 mA
+     - 4.77 mV rms
+     - 3.16 nV/rtHz
+     - 0.987
    * - ss
-     - 5.61
+     - 6.13
      - 3.9 %
-     - 19.8 GHz
-     - 0.40 mA
+     - 26.2 GHz
+     - 0.3 dB
+     - 0.402 mA
+     - 5.13 mV rms
+     - 4.70 nV/rtHz
+     - 0.984
    * - ff
-     - 8.05
-     - 5.6 %
-     - 37.8 GHz
-     - 0.80 mA
+     - 8.85
+     - 5.0 %
+     - 35.9 GHz
+     - 2.9 dB
+     - 0.800 mA
+     - 4.43 mV rms
+     - 2.35 nV/rtHz
+     - 0.985
 
-.. list-table:: Slicer trim, ``rx_slicer_trim`` (code 0 to +1 and to -1, range at +-31)
+The noise is integrated from 0.1 to 100 GHz. The input noise is referred to
+the voltage induced in the receive coil. A die shifted by 3 sigma along the
+preamp's offset sensitivity keeps 99.5 % of its gain with about 32 mV across
+the preamp outputs. The ac_couple isolation gates give about 45 % of the noise
+power at ss, as much as the preamp, mostly above 30 GHz.
+
+Each slicer has a 6-bit sign-magnitude offset trim (t5 is the sign, t0 the
+LSB). A positive code raises the threshold. The trim pair is half the width of
+the input pair and has its own clocked tail. The sign chooses which trim gate
+the R-2R DAC drives, so codes +0 and -0 give the same threshold. Training sets
+the code with the offset SAR from +0 with the cal mute on. The DAC draws about
+27 uA per slicer.
+
+.. list-table:: Slicer trim and offset, ``offset``, 32 seeds of 12 mV a device
    :header-rows: 1
 
    * - corner
-     - first steps
-     - range
+     - first steps + / -
+     - largest measured step
+     - range (smaller side)
+     - untrimmed sigma
+     - largest residual
    * - tt
-     - 3.27 / 3.60 mV
-     - -81.3 / +81.4 mV
+     - 2.67 / 2.67 mV
+     - 2.91 mV
+     - 91.5 mV
+     - 18.8 mV
+     - 6.2 mV
    * - ss
-     - 3.09 / 3.42 mV
-     - -80.4 / +79.6 mV
+     - 2.31 / 2.30 mV
+     - 3.06 mV
+     - 89.0 mV
+     - 18.9 mV
+     - 4.7 mV
    * - ff
-     - 3.59 / 3.92 mV
-     - -84.0 / +83.2 mV
+     - 3.03 / 2.66 mV
+     - 2.90 mV
+     - 93.9 mV
+     - 18.8 mV
+     - 6.2 mV
 
-.. list-table:: Slicer clock to q, rising / falling, ``rx_slicer_delay``
-   :header-rows: 1
-
-   * - corner
-     - 2 mV input
-     - 300 mV input
-   * - tt
-     - 40.7 / 33.7 ps
-     - 31.2 / 23.8 ps
-   * - ss
-     - 56.9 / 46.6 ps
-     - 42.8 / 31.9 ps
-   * - ff
-     - 30.4 / 25.5 ps
-     - 23.7 / 18.5 ps
-
-With cal asserted at ff and the pulse train running on the stand-in channel
-(``rx_front_cal``), the largest data-signed residue at the slicer inputs is
-0.27 mV. The slicers' own clock kickback adds a 3.1 mV spike 20 ps after each
-edge, which does not depend on the data.
+The range is measured at +-31 without mismatch. The largest step is taken next
+to codes 0, 15/16 and 30/31 only; the full 63-code sweep has not been run.
+With cal asserted the data left on the slicer inputs was at most 0.2 mV in the
+offset runs.
 
 Receive clocking
 ----------------
