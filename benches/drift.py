@@ -227,6 +227,7 @@ def path_deck(name, header, netlist, codes, vdd):
     for side in ("l", "r"):
         for index, tap in enumerate(DUMMY_TAPS):
             lines.append(f"Xload_{side}{index} {side}{tap} load_{side}{index} vdd_rx 0 delay_input")
+            lines.append(f"Cload_{side}{index} load_{side}{index} 0 {{3f*cap_scale}}")
     lines += [
         "",
         "* slicer inputs held apart, as a settled data bit",

@@ -52,9 +52,12 @@ def rx_lane_deck(codes):
              benchkit.static_levels("trim", even + odd, benchkit.sign_magnitude(codes["trim_even"])
                                     + benchkit.sign_magnitude(codes["trim_odd"]), "vdd_rx")]
     lines.append("* delay-line input stages of the other lanes")
+    lines.append("* Each drives 3 fF, about the 61 fins of gate on the first node of its own line. With only its")
+    lines.append("* wire load the output ran away at ss and the operating point failed.")
     for side in ("l", "r"):
         for index, tap in enumerate(DUMMY_TAPS):
             lines.append(f"Xload_{side}{index} {side}{tap} load_{side}{index} vdd_crx 0 delay_input")
+            lines.append(f"Cload_{side}{index} load_{side}{index} 0 {{3f*cap_scale}}")
     return "\n".join(lines)
 
 
