@@ -34,8 +34,8 @@ RAMP = 100e-12
 # A 4 ps print step lets ngspice take steps of up to 4 ps between edges. At tt it moved the
 # windows and clock-to-q figures by at most 1.2 ps against the house 2 ps step and cut the CPU
 # time by about 40 %, which the delay line's 442 devices make the lever. At ff the delay line
-# stops with "timestep too small" at 3 and 4 ps, with or without the supply ramp, so ff runs at
-# 2.5 ps, which moved no figure by more than 0.4 ps against 2 ps.
+# stops with "timestep too small" at 3 and 4 ps, with or without the supply ramp, so the fast
+# process runs at 2.5 ps, which moved no figure by more than 0.4 ps against 2 ps.
 STEPS = {"ff": "2.5p"}
 STEP = "4p"
 
@@ -250,7 +250,7 @@ def deck_text(ctx, name, skew, points, stop, saves):
     parts += [
         "",
         benchkit.OPTIONS,
-        f".tran {STEPS.get(ctx.corner, STEP)} {stop:.4e}",
+        f".tran {STEPS.get(ctx.values['process'], STEP)} {stop:.4e}",
         ".control",
         "run",
         f"write {name}.raw " + " ".join(f"v({net})" for net in saves),

@@ -123,3 +123,109 @@ def test_input_points_centre_each_value_on_its_clock_edge():
         assert np.interp(when, times, values) == pytest.approx(level)
         assert np.interp(when + 0.4 * demux.UI, times, values) == pytest.approx(level)
     assert np.all(np.diff(times) > 0)
+
+
+# flop wiring from the demux netlist
+RETIME_FLOP = [
+    "Nnr0m r0_m ckd d vss nmos_rvt l=20n nfin=2",
+    "Npr0m r0_m ckbd d vdd pmos_rvt l=20n nfin=2",
+    "Nnr0s r0_s ckbd r0_mb vss nmos_rvt l=20n nfin=1",
+    "Npr0s r0_s ckd r0_mb vdd pmos_rvt l=20n nfin=1",
+]
+
+
+def test_flop_wiring_reads_data_and_clocks():
+    assert demux.flop_wiring(RETIME_FLOP, "r0") == ("d", "ckbd", "ckd")
+
+
+def test_flop_wiring_follows_swapped_clocks():
+    swapped = [line.replace("ckbd", "tmp").replace("ckd", "ckbd").replace("tmp", "ckd") for line in RETIME_FLOP]
+    assert demux.flop_wiring(swapped, "r0") == ("d", "ckd", "ckbd")
+
+
+def test_flop_wiring_of_the_project_demux():
+    blocks = demux.benchkit.netcheck.subcircuits((demux.benchkit.ROOT / "analog" / "demux1to4.sp").read_text())
+    flops = demux.demux_flops(blocks["demux1to4"]["elements"])
+    assert flops["r0"] == ("d", "ckbd", "ckd")
+    assert flops["h1"] == ("r0", "ckd", "ckbd")
+    assert flops["o0"] == ("r3", "cap", "capb")
+    assert flops["o3"] == ("r0", "cap", "capb")
+
+
+@pytest.mark.parametrize("elements", [
+    RETIME_FLOP[:2],
+    RETIME_FLOP[2:],
+    [line.replace("ckbd", "ckd") for line in RETIME_FLOP],
+])
+def test_flop_wiring_rejects_a_missing_or_clockless_flop(elements):
+    with pytest.raises(demux.benchkit.BenchError):
+        demux.flop_wiring(elements, "r0")
+
+
+# the limiting window
+def window(flop, setup, hold):
+    return {"demux": "even", "flop": flop, "setup": setup * PS, "hold": hold * PS, "skew": -8}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_limiting_window_in_either_order(reverse):
+    windows = [window("r0", 80, 60), window("o3", 45, 38), window("h1", 70, 90)]
+    worst = demux.limiting(windows[::-1] if reverse else windows)
+    assert worst["flop"] == "o3"
+    assert worst["side"] == "hold"
+    assert worst["hold"] == pytest.approx(38 * PS)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_limiting_window_tells_setup(reverse):
+    windows = [window("r0", 12, 60), window("o3", 45, 38)]
+    worst = demux.limiting(windows[::-1] if reverse else windows)
+    assert (worst["flop"], worst["side"]) == ("r0", "setup")
+
+
+@pytest.mark.parametrize("windows", [[], [window("r0", np.nan, 50)], [window("r0", 40, np.inf)]])
+def test_limiting_window_rejects_no_or_garbled_windows(windows):
+    with pytest.raises(lanemeas.MeasurementError):
+        demux.limiting(windows)
+
+
+# deck
+def test_delay_line_instance_keeps_its_supply_clear_of_parameter_names():
+    text = demux.clock_path(-8)
+    lines = demux.benchkit.netcheck.logical_lines(text)
+    instance = next(line for line in lines if line.lower().startswith("xdelay"))
+    words = instance.split()
+    assert len(words) == len(demux.DELAY_PORTS) + 2
+    assert words[-3] == demux.SUPPLY != "vdd"
+    assert "vdd" not in [word.lower() for word in words]
+
+
+@pytest.mark.parametrize("skew, high", [(-8, {"k3"}), (7, {"k0", "k1", "k2"})])
+def test_skew_ends_as_static_levels(skew, high):
+    lines = demux.clock_path(skew).splitlines()
+    tied = {line.split()[1]: line.split()[2] for line in lines if line.startswith("Rskew_")}
+    assert set(tied) == {"k0", "k1", "k2", "k3"}
+    assert {net for net, supply in tied.items() if supply == demux.SUPPLY} == high
+
+
+# changes that can be timed on both sides
+def test_between_edges_keeps_inner_changes():
+    edges = np.array([100, 300, 500]) * PS
+    changes = np.array([50, 150, 420, 560]) * PS
+    assert np.allclose(demux.between_edges(changes, edges), np.array([150, 420]) * PS)
+
+
+@pytest.mark.parametrize("order", [[120, 80], [80, 120]])
+def test_between_edges_in_either_order_of_edges(order):
+    inner = demux.between_edges(np.array([100, 200]) * PS, np.array(order) * PS)
+    assert np.allclose(inner, np.array([100]) * PS)
+
+
+def test_between_edges_may_leave_nothing():
+    assert demux.between_edges(np.array([816]) * PS, np.array([865, 1665]) * PS).size == 0
+
+
+@pytest.mark.parametrize("changes, edges", [([50], [0]), ([np.nan], [0, 200]), ([50], [0, np.inf])])
+def test_between_edges_rejects_garbled_input(changes, edges):
+    with pytest.raises(lanemeas.MeasurementError):
+        demux.between_edges(np.array(changes, dtype=float) * PS, np.array(edges, dtype=float) * PS)
