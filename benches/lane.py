@@ -30,6 +30,10 @@ CODES = {
 }
 DELAY_CODE = {"tt": 17, "ss": 33, "ff": 29}
 
+# The whole lane's operating point failed at ss with 1 Gohm shunts, among the demux's dynamic
+# nodes and the TSPC dividers; 100 Mohm from every node to ground lets source stepping finish.
+OPTIONS = benchkit.OPTIONS.replace("rshunt=1e9", "rshunt=1e8")
+
 SETTLE_WORDS = 2
 COMPARED_WORDS = 32
 PIPELINE_WORDS = 3
@@ -104,7 +108,7 @@ def deck_text(ctx, codes, words, timing):
         "Xclk crx_a crx_b word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_crx 0 rx_clock",
         rx_lane_deck(codes),
         "",
-        benchkit.OPTIONS,
+        OPTIONS,
         f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
         "run",
