@@ -121,11 +121,24 @@ Trim steps differed between the two signs
    are now driven by inverters and held by 5 fF, and the signs agree within
    0.5 mV.
 
-Trim range and LSB
-   A trim pair half the input pair's width saturated at -33 and +41 mV. The
-   pair is now twice the input pair, and the gate divider was trimmed to
-   1.9 mV a code, so the largest step is 3.92 mV at ff and the range is
-   about +-80 mV at every corner.
+Trim pair made the offset larger than its range
+   With the trim pair twice the input pair, 12 mV a device gave about 38 mV
+   of untrimmed sigma against +-80 mV of range. A trim pair half the input
+   pair on the shared tail then gave 1.1 mV steps and +-35 mV, because the
+   tail precharges above the trim gates and the pair conducted only late in
+   each decision. Raising the gates to 0.45 to 0.68 V gave +-212 mV but
+   steps of up to 9 mV. The trim pair now has its own clocked 4-fin tail
+   (2 fins saturated the range at 76 mV) and the gate tops out at 0.675 of
+   the supply (0.70 gave a 3.92 mV step). ``offset`` gives an untrimmed
+   sigma of 18.8 to 20.8 mV and at least 89 mV of range.
+
+Offset residual at ff read 12.4 mV at a 3 ps step
+   The first ``offset`` run at ff took a 3 ps step, because 4 ps stopped
+   during a slicer's regeneration, and its worst seed left 12.4 mV after
+   calibration. At 2 and 1.5 ps the same seed's untrimmed offset agreed
+   within 0.1 mV and 12 mV lower, so the step was at fault. Holding the
+   slicer inputs at the common mode in cal (three versions) only moved the
+   residual to 9.4 mV at 3 ps. ff now runs at 2 ps and gives 6.2 mV.
 
 Preamp multiplied its own mismatch
    The coil ties the two inverter gates together at DC, so in the
@@ -201,6 +214,53 @@ Capacitive hysteresis decayed between edges
 Clock buffer too weak for the wire
    A 48-fin final stage gave a 52 ps far-end rise at ss. The final stage is
    now 168 and 128 fins, for 17.7 ps at ss in clk_chain.
+
+Limiter outputs stuck high
+   With the hysteresis fed back from ck and ckb, the common-mode loop of the
+   self-biased stages was positive as well as the differential one, and
+   with only noise at the input both outputs stuck high. The feedback now
+   comes from the latch nodes, crossed over, so the common-mode loop is
+   negative.
+
+Limiter hysteresis fell with idle time
+   At ss the hysteresis read 2.75 mV and fell to 1.75 mV after 20 ns idle.
+   The feedback capacitor went from 0.018 to 0.026 fF and its resistor from
+   40 to 28 Mohm, for +-3.9 mV at tt and +-4.1 mV at ss and ff 3 ns after the
+   last edge. It still decays with about 45 ns at ss.
+
+Short-stack ring flipped the limiter
+   On the short stack with long-stack driver codes the preamp output rings
+   to about 45 % of the trailing lobe 20 ps after it (17 % on the long
+   stack), and ``clockrx`` counted extra edges. A 28 ps filter ahead of the
+   squaring stage removed them but added +-20 ps of jitter, and a 5 fF input
+   cap fixed tt but let the long stack's 50 mV lobes jitter at ss. The
+   distance mode's short-stack codes lower the drive, and with drive 1 one
+   leg alone held the coil between pulses, which left it under-damped.
+
+Clock receiver found no operating point with mismatch at ss
+   With the limiter's mismatch the seeded ``clockrx`` runs produced NaN at
+   every node. The word-clock dividers' TSPC nodes are set only by leakage
+   once mismatch moves the clock levels. The bench holds those nodes with
+   ``.ic`` and sets the other receiver nodes from a seedless run.
+
+Demux lost its operating point without keepers
+   The demux flops are dynamic, and with the clocks stopped their nodes
+   float, so the demux bench found no operating point at ss. The demux and
+   overload benches ramp the digital supply from zero, and the whole lane
+   runs with 100 Mohm node shunts instead of 1 Gohm.
+
+Demux capture edge too early
+   The first demux without keepers captured 10 ps after ck4, for a 21.9 ps
+   window at tt. A chain of alternating 1-fin and 8-fin SLVT inverters puts
+   the capture about 64 ps after ck4 and slows only 1.31 times from tt to
+   ss, so it tracks the data. ``demux`` gives at least 36.3 ps at every
+   corner.
+
+Dummy input stages ran away at ss
+   The lane hangs seven delay-line input stages on each half of the clock
+   wire. With only their wire load the outputs ran to 1e44 V at ss and the
+   operating point failed. Each now drives 3 fF, about the first node of its
+   own line.
 
 Coil ringing toggled the limiter at ff
    The receive coil rang near 70 GHz after each current edge and the
