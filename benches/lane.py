@@ -30,15 +30,42 @@ CODES = {
 }
 DELAY_CODE = {"tt": 17, "ss": 33, "ff": 29}
 
-# The whole lane's operating point failed at ss with 1 Gohm shunts, among the demux's dynamic
-# nodes and the TSPC dividers; 100 Mohm from every node to ground lets source stepping finish.
-OPTIONS = benchkit.OPTIONS.replace("rshunt=1e9", "rshunt=1e8")
+# The whole lane found no operating point at ss and ff with 1 Gohm node shunts, among the demux's
+# dynamic nodes and the TSPC dividers. A first solve with 1 Mohm shunts converges at once, and its
+# node voltages as .nodeset lines let the run itself converge with 1 Gohm.
+OPTIONS = benchkit.OPTIONS
+OP_OPTIONS = benchkit.OPTIONS.replace("rshunt=1e9", "rshunt=1e6")
 
 SETTLE_WORDS = 2
 COMPARED_WORDS = 32
 PIPELINE_WORDS = 3
 DUMMY_TAPS = ["1", "1", "2", "2", "3", "3", "4"]
 APERTURE_MOVE = 1e-12
+
+
+def nodesets(wave):
+    """.nodeset lines for every node voltage of a run's first point."""
+    lines = []
+    for name, values in wave.items():
+        if not (name.startswith("v(") and name.endswith(")")) or "#" in name:
+            continue
+        if not np.isfinite(values[0]):
+            raise benchkit.BenchError(f"the operating point of {name} is not a finite value")
+        lines.append(f".nodeset {name}={values[0]:.6e}")
+    if not lines:
+        raise benchkit.BenchError("the operating-point run holds no node voltage")
+    return "\n".join(lines)
+
+
+def run_lane(ctx, text, name="lane"):
+    """Solve the operating point with firm shunts first, then run the deck from it."""
+    if text.count(OPTIONS + "\n") != 1 or text.count("\n.tran ") != 1:
+        raise benchkit.BenchError("the lane deck has no single options and .tran line")
+    head, tail = text.split("\n.tran ", 1)
+    op_text = head.replace(OPTIONS, OP_OPTIONS) + "\n.tran 0.1p 0.2p\n.control\nrun\nwrite op.raw all\n.endc\n.end\n"
+    start = ctx.run_deck("op", op_text, ctx.workdir / "op")
+    text = head.replace(OPTIONS, OPTIONS + "\n" + nodesets(start)) + "\n.tran " + tail
+    return ctx.run_deck(name, text)
 
 
 def rx_lane_deck(codes):
@@ -321,7 +348,7 @@ def main(argv=None):
     (ctx.workdir / "aperture_ps.txt").write_text(f"{delay[0] * 1e12:.3f} {delay[1] * 1e12:.3f}\n")
 
     text, data_bits, aggressors, stop = deck_text(ctx, codes, words, (phase, latency))
-    wave = ctx.run_deck("lane", text)
+    wave = run_lane(ctx, text)
     figures, order = measure(wave, ctx, data_bits, stop, delay, args.words, (*aggressors, phase, latency))
     figures.update({
         "victim_phase_ps": phase * 1e12,

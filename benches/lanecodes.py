@@ -75,7 +75,7 @@ def main(argv=None):
     slicers = aperture.measure(ctx)
     words = lane.SETTLE_WORDS + args.words + 1
     text, _, _, stop = lane.deck_text(ctx, codes, words, (phase, latency))
-    wave = ctx.run_deck("lane", text)
+    wave = lane.run_lane(ctx, text)
     t, vectors = lane.traces(wave, ["v(xrx.sl_p)", "v(xrx.sl_n)", "v(xrx.ck)", "v(xrx.ckb)"])
     if t[-1] < stop * 0.999:
         raise benchkit.BenchError(f"the scan stopped at {t[-1]:.3e} s of {stop:.3e} s")

@@ -411,3 +411,23 @@ def test_aperture_clock_deck_drives_the_delay_line_at_mid_code():
     assert nets[-4:] == ["ck", "ckb", "vdd_rx", "0"]
     assert "Ren_en64 en64 vdd_rx 1000" in text and "Ren_en65 en65 0 1000" in text
     assert late_parameter_names(text) == []
+
+
+def test_nodesets_from_the_first_point():
+    wave = {"time": np.array([0.0, 1e-13]), "v(a)": np.array([0.35, 0.4]), "v(n.x#t)": np.array([1.0, 1.0]),
+            "i(v1)": np.array([1e-3, 1e-3]), "v(x.b)": np.array([0.7, 0.0])}
+    assert lane.nodesets(wave).splitlines() == [".nodeset v(a)=3.500000e-01", ".nodeset v(x.b)=7.000000e-01"]
+
+
+def test_nodesets_reject_a_bad_point():
+    with pytest.raises(benchkit.BenchError):
+        lane.nodesets({"time": np.array([0.0, 1.0]), "v(a)": np.array([np.nan, 0.0])})
+    with pytest.raises(benchkit.BenchError):
+        lane.nodesets({"time": np.array([0.0, 1.0]), "i(v1)": np.array([0.0, 0.0])})
+
+
+def test_run_lane_needs_one_options_and_tran_line():
+    with pytest.raises(benchkit.BenchError):
+        lane.run_lane(Stub(), "* deck\n.tran 2p 1n\n.end\n")
+    with pytest.raises(benchkit.BenchError):
+        lane.run_lane(Stub(), f"* deck\n{lane.OPTIONS}\n.end\n")
