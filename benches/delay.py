@@ -29,11 +29,10 @@ EARLY = 0.35
 HOP_LIMIT = 90e-12
 SOURCE_OHMS = 1000
 
-# A 3 ps step keeps code steps within 0.1 ps of a 1 ps run and cuts the CPU time of the 2 ps
-# house step by a third. At ff a 4 ps step stops with "timestep too small" 20 ps into the run,
-# and gear stops where the trapezoidal rule runs.
-STEP = "3p"
-OPTIONS = benchkit.OPTIONS
+# A 2.5 ps step keeps code steps within 0.1 ps of a 1 ps run and cuts the CPU time of the
+# 2 ps house step by a fifth. At ff, 3 ps stopped the sweep with "timestep too small" at 2.6 ns
+# and 4 ps stopped 20 ps into the run; gear stops where the trapezoidal rule runs.
+STEP = "2.5p"
 RAMP = 20e-12
 
 TAPS = [f"xdl.x{stage}" for stage in range(1, STAGES + 1)]
@@ -118,7 +117,7 @@ def deck(ctx, name, title, enable_sources, skew_sources, stop):
           f"Cmux{index}_{net} mux{index}_{net} 0 {{cwire}}"
           for index in (0, 1) for net in ("ck", "ckb")],
         "",
-        OPTIONS,
+        benchkit.OPTIONS,
         f".tran {STEP} {stop:.5e}",
         ".control",
         "run",
