@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import aperture  # noqa: E402
 import benchkit  # noqa: E402
 import lanemeas  # noqa: E402
+import spice  # noqa: E402
 import txbench  # noqa: E402
 
 ROOT = benchkit.ROOT
@@ -31,10 +32,11 @@ CODES = {
 DELAY_CODE = {"tt": 17, "ss": 33, "ff": 29}
 
 # The whole lane found no operating point at ss and ff with 1 Gohm node shunts, among the demux's
-# dynamic nodes and the TSPC dividers. A first solve with 1 Mohm shunts converges at once, and its
-# node voltages as .nodeset lines let the run itself converge with 1 Gohm.
+# dynamic nodes and the TSPC dividers. A first solve with firmer shunts converges, and its node
+# voltages as .nodeset lines let the run itself converge with 1 Gohm. Which shunt converges first
+# differs by corner (1 Mohm failed at tt), so they are tried in a fixed order.
 OPTIONS = benchkit.OPTIONS
-OP_OPTIONS = benchkit.OPTIONS.replace("rshunt=1e9", "rshunt=1e6")
+OP_SHUNTS = ("1e6", "1e8", "1e7")
 
 SETTLE_WORDS = 2
 COMPARED_WORDS = 32
@@ -62,10 +64,18 @@ def run_lane(ctx, text, name="lane"):
     if text.count(OPTIONS + "\n") != 1 or text.count("\n.tran ") != 1:
         raise benchkit.BenchError("the lane deck has no single options and .tran line")
     head, tail = text.split("\n.tran ", 1)
-    op_text = head.replace(OPTIONS, OP_OPTIONS) + "\n.tran 0.1p 0.2p\n.control\nrun\nwrite op.raw all\n.endc\n.end\n"
-    start = ctx.run_deck("op", op_text, ctx.workdir / "op")
-    text = head.replace(OPTIONS, OPTIONS + "\n" + nodesets(start)) + "\n.tran " + tail
-    return ctx.run_deck(name, text)
+    failures = []
+    for shunt in OP_SHUNTS:
+        options = OPTIONS.replace("rshunt=1e9", f"rshunt={shunt}")
+        op_text = head.replace(OPTIONS, options) + "\n.tran 0.1p 0.2p\n.control\nrun\nwrite op.raw all\n.endc\n.end\n"
+        try:
+            start = ctx.run_deck("op", op_text, ctx.workdir / f"op_{shunt}")
+        except spice.SimulationError as error:
+            failures.append(f"{shunt} ohm: {error}")
+            continue
+        text = head.replace(OPTIONS, OPTIONS + "\n" + nodesets(start)) + "\n.tran " + tail
+        return ctx.run_deck(name, text)
+    raise benchkit.BenchError("no operating point with any shunt: " + "; ".join(failures))
 
 
 def rx_lane_deck(codes):
