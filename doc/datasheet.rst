@@ -257,41 +257,185 @@ offset runs.
 Receive clocking
 ----------------
 
-The limiter switches on the trailing lobes with about +-4 mV of hysteresis
-(+-3.5 to 4.5 mV at ss in ``clk_hysteresis``). The clock buffer drives the
-centre of the wire, and each half is a four-section RC ladder of 160 um.
+The limiter squares the forwarded clock after the clock lane's preamp. Its
+three stages are AC coupled and each is biased at its own trip point, so a
+device offset does not move the clock edges. A weak latch holds the state, and
+its complement returns to the first stage through 28 MOhm and 0.026 fF, which
+gives +-3.9 mV of hysteresis at tt and +-4.1 mV at ss and ff 3 ns after the
+last edge. The hysteresis decays with about 45 ns at ss, so it does not hold
+over long idle periods. The clock buffer drives the centre of the wire, and
+each half is a four-section RC ladder of 160 um. Its complement output clocks
+the word-clock dividers, whose clock gates are its load.
 
-.. list-table:: Clock chain on the stand-in channel, ``clk_chain``
+``clockrx`` runs the clock lane's TX (its own driver codes for each stack)
+into both coil models, the preamp, limiter, clock buffer and the loaded wire,
+over 32 mismatch seeds of 12 mV a device with seeded noise at the preamp
+input sized from a ``.noise`` run, and counts every missing or extra edge in
+each 200 ps period at the far end of the wire, from half a UI before the
+first rising edge. The seeds replay the TX coil drive as a Fourier series at
+the bench's input, ahead of the coils. CLOCKRX_FIGURES
+
+The delay line is sixteen SLVT inverter stages (2-fin nmos, 3-fin pmos), the
+first of them the ``delay_input`` block that every lane also hangs on the
+clock wire. 127 unit loads (7-fin SLVT nmos gates) sit on the stage nodes,
+load k on stage (k - 1) mod 16 + 1, so neighbouring codes alternate between
+rising and falling stages. Each load's source and drain are driven by its own
+1-fin inverter from its thermometer enable ``e_k``, which the lane's registers
+drive (``e_k`` high for every k up to the code). The line ends in a buffer, a
+phase splitter and a two-stage driver on each clock. The odd clock's 4-bit
+signed skew trim (v = -8 k3 + 4 k2 + 2 k1 + k0) puts binary-weighted loads on
+both of its driver nodes, a pmos half on the node that rises with the
+sampling edge and an nmos half on the node that falls, and the weight-8 load
+is on while k3 is low, so v = 0 sits mid-range. The line has 453 devices.
+
+.. list-table:: Delay line with the slicer, divider and demux clock loads, all 128 codes and 16 skew codes, ``delay``
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - largest step
+     - 1.77 ps
+     - 1.53 ps
+     - 1.79 ps
+   * - smallest step
+     - 0.20 ps
+     - 0.58 ps
+     - 0.076 ps
+   * - range
+     - 125.9 ps
+     - 140.0 ps
+     - 121.2 ps
+   * - ck_in to ck_out at codes 0 / 64 / 127
+     - 199.6 / 261.7 / 325.4 ps
+     - 260.9 / 331.0 / 400.9 ps
+     - 157.0 / 216.1 / 278.2 ps
+   * - skew trim at -8 / +7
+     - -14.3 / +11.8 ps
+     - -15.6 / +12.1 ps
+     - -13.6 / +11.4 ps
+   * - skew step, largest / smallest
+     - 1.91 / 1.54 ps
+     - 2.11 / 1.54 ps
+     - 1.90 / 1.52 ps
+   * - even and odd rising edges at v = 0
+     - 0.7 ps apart
+     - 1.6 ps apart
+     - 2.5 ps apart
+   * - slowest tap edge (20-80 %)
+     - 22.8 ps
+     - 27.7 ps
+     - 20.5 ps
+
+Each sampling edge alternates light and heavy steps (about 0.4 and 1.5 ps at
+tt), so two codes move the phase by about 1.9 ps. The skew trim reaches +12 ps
+only at ss (11.8 ps at tt, 11.4 ps at ff) and its largest step at ss is
+2.11 ps, both a little short of the plan's +-12 ps and 2 ps. An off unit load
+keeps most of its gate capacitance, so the loads that give 110 ps of range at
+ff also add about 100 ps at code 0. The whole clock-only path, which
+``drift`` times from the limiter's input, is 295.5 ps at code 64 at tt, not
+the 250 ps of the plan.
+
+The replica ring is eleven stages of the delay line's own cell (an enable
+NAND and ten stage inverters), each stage node loaded by eight unit loads
+with their hold inverters, four on and four off as the line is at code 64. Two
+TSPC toggles divide it by four for the ring counter. ``drift`` (tt devices)
+gives these frequencies at ring_out.
+
+.. list-table:: Replica ring, ``drift``, tt devices
+   :header-rows: 1
+
+   * - supply, temperature
+     - ring_out
+   * - 0.735 V, 25 C
+     - 903.7 MHz
+   * - 0.70 V, 25 C
+     - 875.9 MHz
+   * - 0.665 V, 25 C
+     - 844.5 MHz
+   * - 0.70 V, 125 C
+     - 814.3 MHz
+
+In mission mode the delay code follows c1 = (K + c0) f1/f0 - K with K = 234
+steps, measured from the path at codes 0 and 127. ``drift`` times the
+clock-only path (limiter input to the even slicer's clock, with the buffer,
+one wire half and its dummy inputs, and three lanes at codes 0, 64 and 127 on
+its far tap) at both ends of each move and applies the rule to the ring's
+frequencies. The path at 0.70 V and 25 C is 233.2 ps at code 0, 295.5 ps at
+code 64 and 359.6 ps at code 127, against the 250 ps that the plan budgeted
+at code 64.
+
+.. list-table:: Sampling-point move, ``drift``, tt devices (untracked / tracked, ps, code after tracking)
+   :header-rows: 1
+
+   * - move
+     - code 0
+     - code 64
+     - code 127
+   * - 0.735 to 0.665 V, 25 C
+     - +18.90 / clipped
+     - +20.84 / +0.76 (44)
+     - +22.12 / -2.88 (103)
+   * - 0.665 to 0.735 V, 25 C
+     - -18.90 / -3.83 (16)
+     - -20.84 / +0.01 (85)
+     - -22.12 / clipped
+   * - 25 to 125 C, 0.70 V
+     - +17.75 / clipped
+     - +22.00 / -0.15 (43)
+     - +26.14 / -1.28 (102)
+   * - 125 to 25 C, 0.70 V
+     - -17.75 / -0.52 (18)
+     - -22.00 / +1.10 (87)
+     - -26.14 / clipped
+
+The tracked move stays within 3.8 ps, against 26.1 ps untracked. A code at
+the end of the range saturates and sets ``track_clipped`` when the path moves
+away from it, which asks for a retrain. The ring tracks the path within 5 % of
+its drift at code 64, but within 20 % at code 0 and 13 % at code 127, because
+the fixed part of the path (limiter, buffer and wire) moves less with the
+supply than the line's own stages. A fast supply droop still moves the
+sampling point by the path's sensitivity, about 0.3 ps per mV at code 64
+(20.8 ps over 70 mV).
+
+The demultiplexer retimes each slicer's output on the phase opposite its
+clock, using local copies of ck and ckb delayed by about 40 ps at tt. It
+shifts bits through a 5 GHz chain whose stages alternate phases and loads four
+at a time into a word register on a capture edge about 64 ps after ck4. The
+flops are dynamic, and no node floats for more than 400 ps.
+
+.. list-table:: Demux window on the delay line, code 64, skew -8 and +7, inputs 2 to 300 mV, ``demux``
    :header-rows: 1
 
    * - corner
-     - far-end 20-80 % rise
-     - duty-cycle error
-     - TX pulse to far-end edge
-     - receiver current
+     - smallest window
+     - where
+     - slicer clock to q, 2 mV
+     - slicer clock to q, 300 mV
    * - tt
-     - 10.6 ps
-     - 0.11 ps
-     - 61 ps
-     - 1.12 mA
+     - 40.6 ps
+     - hold, even word register
+     - 40.3 ps
+     - 18.7 ps
    * - ss
-     - 17.7 ps
-     - 0.76 ps
-     - 92 ps
-     - 1.00 mA
+     - 36.3 ps
+     - hold, even word register
+     - 58.2 ps
+     - 26.0 ps
    * - ff
-     - 6.6 ps
-     - 0.16 ps
-     - 48 ps
-     - 1.41 mA
+     - 39.5 ps
+     - setup, odd word register
+     - 29.7 ps
+     - 13.6 ps
 
-The delay line has 32 inverter stages with 127 switched MOS-gate loads and a
-row and column thermometer decoder. At tt its insertion delay is 351 ps at
-code 0 and it steps about 1.1 ps a code (``dl_delay``, codes 0, 16 and 24).
-Its range at ff is 130.5 ps. The sweep of all 128 codes on the present
-decoder has not been run, so the step and monotonic rows stay open.
+The retime flop itself has 55 to 93 ps of window. With the retime flop clocked
+on its own slicer's phase (the planted fault) the window falls to 0.8 ps
+(tt), 2.4 ps (ss) and 0.003 ps (ff).
 
-The demultiplexer retimes each slicer on the opposite phase and captures four
-bits on a delayed ck4 edge. In ``dl_demux`` every data change stayed at least
-40.2 ps (tt), 31.6 ps (ss) and 29.8 ps (ff) from its capturing edge, for
-slicer delays of 18 and 60 ps.
+Overload
+--------
+
+With the driver at long-stack codes on the short-stack coils at ff the slicer
+input swings to 498 mV, and ``overload`` compared 264 PRBS7 bits through both
+demuxes with no error (bench clock at the trailing-lobe peak).
