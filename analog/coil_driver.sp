@@ -30,16 +30,16 @@ Ngate_bp2 fire_b_b held_b vdd vdd pmos_rvt l=20n nfin=4 $ parallel pull-up
 * the interlock spends turning the low side off, so the bridge pulse keeps the strobe's width.
 Nbuf_a1n fire_a fire_a_b vss vss nmos_rvt l=20n nfin=12 $ 12 fins: taper
 Nbuf_a1p fire_a fire_a_b vdd vdd pmos_rvt l=20n nfin=12 $ 12 fins: taper
-Nbuf_a2n fire_a_bb fire_a vss vss nmos_rvt l=20n nfin=32 $ 32 fins: low-side NAND3 inputs, 15 units
-Nbuf_a2p fire_a_bb fire_a vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: low-side NAND3 inputs, 15 units
+Nbuf_a2n fire_a_bb fire_a vss vss nmos_rvt l=20n nfin=32 $ 32 fins: low-side NAND2 inputs, 15 units
+Nbuf_a2p fire_a_bb fire_a vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: low-side NAND2 inputs, 15 units
 Nbuf_a3n fire_a_d fire_a_bb vss vss nmos_rvt l=20n nfin=8 $ 8 fins: taper
 Nbuf_a3p fire_a_d fire_a_bb vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: taper
 Nbuf_a4n fire_a_dd fire_a_d vss vss nmos_rvt l=20n nfin=24 $ 24 fins: high-side NOR3 inputs, 15 units
 Nbuf_a4p fire_a_dd fire_a_d vdd vdd pmos_rvt l=20n nfin=24 $ 24 fins: high-side NOR3 inputs, 15 units
 Nbuf_b1n fire_b fire_b_b vss vss nmos_rvt l=20n nfin=12 $ 12 fins: taper
 Nbuf_b1p fire_b fire_b_b vdd vdd pmos_rvt l=20n nfin=12 $ 12 fins: taper
-Nbuf_b2n fire_b_bb fire_b vss vss nmos_rvt l=20n nfin=32 $ 32 fins: low-side NAND3 inputs, 15 units
-Nbuf_b2p fire_b_bb fire_b vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: low-side NAND3 inputs, 15 units
+Nbuf_b2n fire_b_bb fire_b vss vss nmos_rvt l=20n nfin=32 $ 32 fins: low-side NAND2 inputs, 15 units
+Nbuf_b2p fire_b_bb fire_b vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: low-side NAND2 inputs, 15 units
 Nbuf_b3n fire_b_d fire_b_bb vss vss nmos_rvt l=20n nfin=8 $ 8 fins: taper
 Nbuf_b3p fire_b_d fire_b_bb vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: taper
 Nbuf_b4n fire_b_dd fire_b_d vss vss nmos_rvt l=20n nfin=24 $ 24 fins: high-side NOR3 inputs, 15 units
@@ -58,6 +58,11 @@ Nen3p i3_b i3 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum
 * Each high side turns on only once the low side of its own leg and side is below threshold,
 * and each low side only once the high side's gate is back near vdd, so no leg conducts
 * from supply to ground. The gate that closes the interlock sits next to the output.
+* Only the high sides take the leg enable. Every low side holds the coil between pulses at
+* any drive code, because one small leg alone left it under-damped and its ring reached the
+* clock receiver at the short stack.
+* The low-side stacks are sized for the trailing lobe, not by binary weight. A stronger
+* stack turns the low side on sooner after the pulse and takes about 3 % off the lobe area.
 * leg 0 side A
 Nleg0au1 l0aup_x1 fire_a_dd vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: three in series, weight 1
 Nleg0au2 l0aup_x2 i0_b l0aup_x1 vdd pmos_rvt l=20n nfin=8 $ series stack
@@ -67,14 +72,12 @@ Nleg0au5 leg0a_up_b i0_b vss vss nmos_rvt l=20n nfin=1 $ static, minimum
 Nleg0au6 leg0a_up_b leg0a_down vss vss nmos_slvt l=20n nfin=3 $ SLVT: holds until the low side is off
 Nleg0au7 leg0a_up leg0a_up_b vss vss nmos_rvt l=20n nfin=5 $ 5 fins: turns the high side on
 Nleg0au8 leg0a_up leg0a_up_b vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: turns the high side off
-Nleg0ad1 l0adn_x1 fire_a_bb vss vss nmos_rvt l=20n nfin=4 $ 4 fins: three in series, weight 1
-Nleg0ad2 l0adn_x2 i0 l0adn_x1 vss nmos_rvt l=20n nfin=4 $ series stack
-Nleg0ad3 leg0a_down_b leg0a_up l0adn_x2 vss nmos_rvt l=20n nfin=4 $ series stack, interlock
-Nleg0ad4 leg0a_down_b fire_a_bb vdd vdd pmos_rvt l=20n nfin=3 $ parallel pull-up
-Nleg0ad5 leg0a_down_b i0 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum
-Nleg0ad6 leg0a_down_b leg0a_up vdd vdd pmos_slvt l=20n nfin=3 $ SLVT: holds until the high side is off
-Nleg0ad7 leg0a_down leg0a_down_b vss vss nmos_rvt l=20n nfin=8 $ 8 fins: turns the low side off
-Nleg0ad8 leg0a_down leg0a_down_b vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: turns the low side on
+Nleg0ad1 l0adn_x1 fire_a_bb vss vss nmos_rvt l=20n nfin=3 $ 3 fins: two in series, weight 1, sets the trailing edge
+Nleg0ad2 leg0a_down_b leg0a_up l0adn_x1 vss nmos_rvt l=20n nfin=3 $ series stack, interlock
+Nleg0ad3 leg0a_down_b fire_a_bb vdd vdd pmos_rvt l=20n nfin=3 $ parallel pull-up
+Nleg0ad4 leg0a_down_b leg0a_up vdd vdd pmos_slvt l=20n nfin=3 $ SLVT: holds until the high side is off
+Nleg0ad5 leg0a_down leg0a_down_b vss vss nmos_rvt l=20n nfin=8 $ 8 fins: turns the low side off
+Nleg0ad6 leg0a_down leg0a_down_b vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: turns the low side on
 Nleg0ahi coil_a leg0a_up vdd vdd pmos_lvt l=20n nfin=60 $ 60 fins LVT: weight 1 of the high side
 Nleg0alo coil_a leg0a_down vss vss nmos_lvt l=20n nfin=44 $ 44 fins LVT: weight 1 of the low side
 * leg 0 side B
@@ -86,14 +89,12 @@ Nleg0bu5 leg0b_up_b i0_b vss vss nmos_rvt l=20n nfin=1 $ static, minimum
 Nleg0bu6 leg0b_up_b leg0b_down vss vss nmos_slvt l=20n nfin=3 $ SLVT: holds until the low side is off
 Nleg0bu7 leg0b_up leg0b_up_b vss vss nmos_rvt l=20n nfin=5 $ 5 fins: turns the high side on
 Nleg0bu8 leg0b_up leg0b_up_b vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: turns the high side off
-Nleg0bd1 l0bdn_x1 fire_b_bb vss vss nmos_rvt l=20n nfin=4 $ 4 fins: three in series, weight 1
-Nleg0bd2 l0bdn_x2 i0 l0bdn_x1 vss nmos_rvt l=20n nfin=4 $ series stack
-Nleg0bd3 leg0b_down_b leg0b_up l0bdn_x2 vss nmos_rvt l=20n nfin=4 $ series stack, interlock
-Nleg0bd4 leg0b_down_b fire_b_bb vdd vdd pmos_rvt l=20n nfin=3 $ parallel pull-up
-Nleg0bd5 leg0b_down_b i0 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum
-Nleg0bd6 leg0b_down_b leg0b_up vdd vdd pmos_slvt l=20n nfin=3 $ SLVT: holds until the high side is off
-Nleg0bd7 leg0b_down leg0b_down_b vss vss nmos_rvt l=20n nfin=8 $ 8 fins: turns the low side off
-Nleg0bd8 leg0b_down leg0b_down_b vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: turns the low side on
+Nleg0bd1 l0bdn_x1 fire_b_bb vss vss nmos_rvt l=20n nfin=3 $ 3 fins: two in series, weight 1, sets the trailing edge
+Nleg0bd2 leg0b_down_b leg0b_up l0bdn_x1 vss nmos_rvt l=20n nfin=3 $ series stack, interlock
+Nleg0bd3 leg0b_down_b fire_b_bb vdd vdd pmos_rvt l=20n nfin=3 $ parallel pull-up
+Nleg0bd4 leg0b_down_b leg0b_up vdd vdd pmos_slvt l=20n nfin=3 $ SLVT: holds until the high side is off
+Nleg0bd5 leg0b_down leg0b_down_b vss vss nmos_rvt l=20n nfin=8 $ 8 fins: turns the low side off
+Nleg0bd6 leg0b_down leg0b_down_b vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: turns the low side on
 Nleg0bhi coil_b leg0b_up vdd vdd pmos_lvt l=20n nfin=60 $ 60 fins LVT: weight 1 of the high side
 Nleg0blo coil_b leg0b_down vss vss nmos_lvt l=20n nfin=44 $ 44 fins LVT: weight 1 of the low side
 
@@ -106,14 +107,12 @@ Nleg1au5 leg1a_up_b i1_b vss vss nmos_rvt l=20n nfin=1 $ static, minimum
 Nleg1au6 leg1a_up_b leg1a_down vss vss nmos_slvt l=20n nfin=6 $ SLVT: holds until the low side is off
 Nleg1au7 leg1a_up leg1a_up_b vss vss nmos_rvt l=20n nfin=10 $ 10 fins: turns the high side on
 Nleg1au8 leg1a_up leg1a_up_b vdd vdd pmos_rvt l=20n nfin=16 $ 16 fins: turns the high side off
-Nleg1ad1 l1adn_x1 fire_a_bb vss vss nmos_rvt l=20n nfin=8 $ 8 fins: three in series, weight 2
-Nleg1ad2 l1adn_x2 i1 l1adn_x1 vss nmos_rvt l=20n nfin=8 $ series stack
-Nleg1ad3 leg1a_down_b leg1a_up l1adn_x2 vss nmos_rvt l=20n nfin=8 $ series stack, interlock
-Nleg1ad4 leg1a_down_b fire_a_bb vdd vdd pmos_rvt l=20n nfin=6 $ parallel pull-up
-Nleg1ad5 leg1a_down_b i1 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum
-Nleg1ad6 leg1a_down_b leg1a_up vdd vdd pmos_slvt l=20n nfin=6 $ SLVT: holds until the high side is off
-Nleg1ad7 leg1a_down leg1a_down_b vss vss nmos_rvt l=20n nfin=16 $ 16 fins: turns the low side off
-Nleg1ad8 leg1a_down leg1a_down_b vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: turns the low side on
+Nleg1ad1 l1adn_x1 fire_a_bb vss vss nmos_rvt l=20n nfin=5 $ 5 fins: two in series, weight 2, sets the trailing edge
+Nleg1ad2 leg1a_down_b leg1a_up l1adn_x1 vss nmos_rvt l=20n nfin=5 $ series stack, interlock
+Nleg1ad3 leg1a_down_b fire_a_bb vdd vdd pmos_rvt l=20n nfin=6 $ parallel pull-up
+Nleg1ad4 leg1a_down_b leg1a_up vdd vdd pmos_slvt l=20n nfin=6 $ SLVT: holds until the high side is off
+Nleg1ad5 leg1a_down leg1a_down_b vss vss nmos_rvt l=20n nfin=16 $ 16 fins: turns the low side off
+Nleg1ad6 leg1a_down leg1a_down_b vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: turns the low side on
 Nleg1ahi coil_a leg1a_up vdd vdd pmos_lvt l=20n nfin=120 $ 120 fins LVT: weight 2 of the high side
 Nleg1alo coil_a leg1a_down vss vss nmos_lvt l=20n nfin=88 $ 88 fins LVT: weight 2 of the low side
 * leg 1 side B
@@ -125,14 +124,12 @@ Nleg1bu5 leg1b_up_b i1_b vss vss nmos_rvt l=20n nfin=1 $ static, minimum
 Nleg1bu6 leg1b_up_b leg1b_down vss vss nmos_slvt l=20n nfin=6 $ SLVT: holds until the low side is off
 Nleg1bu7 leg1b_up leg1b_up_b vss vss nmos_rvt l=20n nfin=10 $ 10 fins: turns the high side on
 Nleg1bu8 leg1b_up leg1b_up_b vdd vdd pmos_rvt l=20n nfin=16 $ 16 fins: turns the high side off
-Nleg1bd1 l1bdn_x1 fire_b_bb vss vss nmos_rvt l=20n nfin=8 $ 8 fins: three in series, weight 2
-Nleg1bd2 l1bdn_x2 i1 l1bdn_x1 vss nmos_rvt l=20n nfin=8 $ series stack
-Nleg1bd3 leg1b_down_b leg1b_up l1bdn_x2 vss nmos_rvt l=20n nfin=8 $ series stack, interlock
-Nleg1bd4 leg1b_down_b fire_b_bb vdd vdd pmos_rvt l=20n nfin=6 $ parallel pull-up
-Nleg1bd5 leg1b_down_b i1 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum
-Nleg1bd6 leg1b_down_b leg1b_up vdd vdd pmos_slvt l=20n nfin=6 $ SLVT: holds until the high side is off
-Nleg1bd7 leg1b_down leg1b_down_b vss vss nmos_rvt l=20n nfin=16 $ 16 fins: turns the low side off
-Nleg1bd8 leg1b_down leg1b_down_b vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: turns the low side on
+Nleg1bd1 l1bdn_x1 fire_b_bb vss vss nmos_rvt l=20n nfin=5 $ 5 fins: two in series, weight 2, sets the trailing edge
+Nleg1bd2 leg1b_down_b leg1b_up l1bdn_x1 vss nmos_rvt l=20n nfin=5 $ series stack, interlock
+Nleg1bd3 leg1b_down_b fire_b_bb vdd vdd pmos_rvt l=20n nfin=6 $ parallel pull-up
+Nleg1bd4 leg1b_down_b leg1b_up vdd vdd pmos_slvt l=20n nfin=6 $ SLVT: holds until the high side is off
+Nleg1bd5 leg1b_down leg1b_down_b vss vss nmos_rvt l=20n nfin=16 $ 16 fins: turns the low side off
+Nleg1bd6 leg1b_down leg1b_down_b vdd vdd pmos_rvt l=20n nfin=8 $ 8 fins: turns the low side on
 Nleg1bhi coil_b leg1b_up vdd vdd pmos_lvt l=20n nfin=120 $ 120 fins LVT: weight 2 of the high side
 Nleg1blo coil_b leg1b_down vss vss nmos_lvt l=20n nfin=88 $ 88 fins LVT: weight 2 of the low side
 
@@ -145,14 +142,12 @@ Nleg2au5 leg2a_up_b i2_b vss vss nmos_rvt l=20n nfin=1 $ static, minimum
 Nleg2au6 leg2a_up_b leg2a_down vss vss nmos_slvt l=20n nfin=12 $ SLVT: holds until the low side is off
 Nleg2au7 leg2a_up leg2a_up_b vss vss nmos_rvt l=20n nfin=20 $ 20 fins: turns the high side on
 Nleg2au8 leg2a_up leg2a_up_b vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: turns the high side off
-Nleg2ad1 l2adn_x1 fire_a_bb vss vss nmos_rvt l=20n nfin=16 $ 16 fins: three in series, weight 4
-Nleg2ad2 l2adn_x2 i2 l2adn_x1 vss nmos_rvt l=20n nfin=16 $ series stack
-Nleg2ad3 leg2a_down_b leg2a_up l2adn_x2 vss nmos_rvt l=20n nfin=16 $ series stack, interlock
-Nleg2ad4 leg2a_down_b fire_a_bb vdd vdd pmos_rvt l=20n nfin=12 $ parallel pull-up
-Nleg2ad5 leg2a_down_b i2 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum
-Nleg2ad6 leg2a_down_b leg2a_up vdd vdd pmos_slvt l=20n nfin=12 $ SLVT: holds until the high side is off
-Nleg2ad7 leg2a_down leg2a_down_b vss vss nmos_rvt l=20n nfin=32 $ 32 fins: turns the low side off
-Nleg2ad8 leg2a_down leg2a_down_b vdd vdd pmos_rvt l=20n nfin=16 $ 16 fins: turns the low side on
+Nleg2ad1 l2adn_x1 fire_a_bb vss vss nmos_rvt l=20n nfin=11 $ 11 fins: two in series, weight 4, sets the trailing edge
+Nleg2ad2 leg2a_down_b leg2a_up l2adn_x1 vss nmos_rvt l=20n nfin=11 $ series stack, interlock
+Nleg2ad3 leg2a_down_b fire_a_bb vdd vdd pmos_rvt l=20n nfin=12 $ parallel pull-up
+Nleg2ad4 leg2a_down_b leg2a_up vdd vdd pmos_slvt l=20n nfin=12 $ SLVT: holds until the high side is off
+Nleg2ad5 leg2a_down leg2a_down_b vss vss nmos_rvt l=20n nfin=32 $ 32 fins: turns the low side off
+Nleg2ad6 leg2a_down leg2a_down_b vdd vdd pmos_rvt l=20n nfin=16 $ 16 fins: turns the low side on
 Nleg2ahi coil_a leg2a_up vdd vdd pmos_lvt l=20n nfin=240 $ 240 fins LVT: weight 4 of the high side
 Nleg2alo coil_a leg2a_down vss vss nmos_lvt l=20n nfin=176 $ 176 fins LVT: weight 4 of the low side
 * leg 2 side B
@@ -164,14 +159,12 @@ Nleg2bu5 leg2b_up_b i2_b vss vss nmos_rvt l=20n nfin=1 $ static, minimum
 Nleg2bu6 leg2b_up_b leg2b_down vss vss nmos_slvt l=20n nfin=12 $ SLVT: holds until the low side is off
 Nleg2bu7 leg2b_up leg2b_up_b vss vss nmos_rvt l=20n nfin=20 $ 20 fins: turns the high side on
 Nleg2bu8 leg2b_up leg2b_up_b vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: turns the high side off
-Nleg2bd1 l2bdn_x1 fire_b_bb vss vss nmos_rvt l=20n nfin=16 $ 16 fins: three in series, weight 4
-Nleg2bd2 l2bdn_x2 i2 l2bdn_x1 vss nmos_rvt l=20n nfin=16 $ series stack
-Nleg2bd3 leg2b_down_b leg2b_up l2bdn_x2 vss nmos_rvt l=20n nfin=16 $ series stack, interlock
-Nleg2bd4 leg2b_down_b fire_b_bb vdd vdd pmos_rvt l=20n nfin=12 $ parallel pull-up
-Nleg2bd5 leg2b_down_b i2 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum
-Nleg2bd6 leg2b_down_b leg2b_up vdd vdd pmos_slvt l=20n nfin=12 $ SLVT: holds until the high side is off
-Nleg2bd7 leg2b_down leg2b_down_b vss vss nmos_rvt l=20n nfin=32 $ 32 fins: turns the low side off
-Nleg2bd8 leg2b_down leg2b_down_b vdd vdd pmos_rvt l=20n nfin=16 $ 16 fins: turns the low side on
+Nleg2bd1 l2bdn_x1 fire_b_bb vss vss nmos_rvt l=20n nfin=11 $ 11 fins: two in series, weight 4, sets the trailing edge
+Nleg2bd2 leg2b_down_b leg2b_up l2bdn_x1 vss nmos_rvt l=20n nfin=11 $ series stack, interlock
+Nleg2bd3 leg2b_down_b fire_b_bb vdd vdd pmos_rvt l=20n nfin=12 $ parallel pull-up
+Nleg2bd4 leg2b_down_b leg2b_up vdd vdd pmos_slvt l=20n nfin=12 $ SLVT: holds until the high side is off
+Nleg2bd5 leg2b_down leg2b_down_b vss vss nmos_rvt l=20n nfin=32 $ 32 fins: turns the low side off
+Nleg2bd6 leg2b_down leg2b_down_b vdd vdd pmos_rvt l=20n nfin=16 $ 16 fins: turns the low side on
 Nleg2bhi coil_b leg2b_up vdd vdd pmos_lvt l=20n nfin=240 $ 240 fins LVT: weight 4 of the high side
 Nleg2blo coil_b leg2b_down vss vss nmos_lvt l=20n nfin=176 $ 176 fins LVT: weight 4 of the low side
 
@@ -184,14 +177,12 @@ Nleg3au5 leg3a_up_b i3_b vss vss nmos_rvt l=20n nfin=1 $ static, minimum
 Nleg3au6 leg3a_up_b leg3a_down vss vss nmos_slvt l=20n nfin=24 $ SLVT: holds until the low side is off
 Nleg3au7 leg3a_up leg3a_up_b vss vss nmos_rvt l=20n nfin=40 $ 40 fins: turns the high side on
 Nleg3au8 leg3a_up leg3a_up_b vdd vdd pmos_rvt l=20n nfin=64 $ 64 fins: turns the high side off
-Nleg3ad1 l3adn_x1 fire_a_bb vss vss nmos_rvt l=20n nfin=32 $ 32 fins: three in series, weight 8
-Nleg3ad2 l3adn_x2 i3 l3adn_x1 vss nmos_rvt l=20n nfin=32 $ series stack
-Nleg3ad3 leg3a_down_b leg3a_up l3adn_x2 vss nmos_rvt l=20n nfin=32 $ series stack, interlock
-Nleg3ad4 leg3a_down_b fire_a_bb vdd vdd pmos_rvt l=20n nfin=24 $ parallel pull-up
-Nleg3ad5 leg3a_down_b i3 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum
-Nleg3ad6 leg3a_down_b leg3a_up vdd vdd pmos_slvt l=20n nfin=24 $ SLVT: holds until the high side is off
-Nleg3ad7 leg3a_down leg3a_down_b vss vss nmos_rvt l=20n nfin=64 $ 64 fins: turns the low side off
-Nleg3ad8 leg3a_down leg3a_down_b vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: turns the low side on
+Nleg3ad1 l3adn_x1 fire_a_bb vss vss nmos_rvt l=20n nfin=21 $ 21 fins: two in series, weight 8, sets the trailing edge
+Nleg3ad2 leg3a_down_b leg3a_up l3adn_x1 vss nmos_rvt l=20n nfin=21 $ series stack, interlock
+Nleg3ad3 leg3a_down_b fire_a_bb vdd vdd pmos_rvt l=20n nfin=24 $ parallel pull-up
+Nleg3ad4 leg3a_down_b leg3a_up vdd vdd pmos_slvt l=20n nfin=24 $ SLVT: holds until the high side is off
+Nleg3ad5 leg3a_down leg3a_down_b vss vss nmos_rvt l=20n nfin=64 $ 64 fins: turns the low side off
+Nleg3ad6 leg3a_down leg3a_down_b vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: turns the low side on
 Nleg3ahi coil_a leg3a_up vdd vdd pmos_lvt l=20n nfin=480 $ 480 fins LVT: weight 8 of the high side
 Nleg3alo coil_a leg3a_down vss vss nmos_lvt l=20n nfin=352 $ 352 fins LVT: weight 8 of the low side
 * leg 3 side B
@@ -203,14 +194,12 @@ Nleg3bu5 leg3b_up_b i3_b vss vss nmos_rvt l=20n nfin=1 $ static, minimum
 Nleg3bu6 leg3b_up_b leg3b_down vss vss nmos_slvt l=20n nfin=24 $ SLVT: holds until the low side is off
 Nleg3bu7 leg3b_up leg3b_up_b vss vss nmos_rvt l=20n nfin=40 $ 40 fins: turns the high side on
 Nleg3bu8 leg3b_up leg3b_up_b vdd vdd pmos_rvt l=20n nfin=64 $ 64 fins: turns the high side off
-Nleg3bd1 l3bdn_x1 fire_b_bb vss vss nmos_rvt l=20n nfin=32 $ 32 fins: three in series, weight 8
-Nleg3bd2 l3bdn_x2 i3 l3bdn_x1 vss nmos_rvt l=20n nfin=32 $ series stack
-Nleg3bd3 leg3b_down_b leg3b_up l3bdn_x2 vss nmos_rvt l=20n nfin=32 $ series stack, interlock
-Nleg3bd4 leg3b_down_b fire_b_bb vdd vdd pmos_rvt l=20n nfin=24 $ parallel pull-up
-Nleg3bd5 leg3b_down_b i3 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum
-Nleg3bd6 leg3b_down_b leg3b_up vdd vdd pmos_slvt l=20n nfin=24 $ SLVT: holds until the high side is off
-Nleg3bd7 leg3b_down leg3b_down_b vss vss nmos_rvt l=20n nfin=64 $ 64 fins: turns the low side off
-Nleg3bd8 leg3b_down leg3b_down_b vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: turns the low side on
+Nleg3bd1 l3bdn_x1 fire_b_bb vss vss nmos_rvt l=20n nfin=21 $ 21 fins: two in series, weight 8, sets the trailing edge
+Nleg3bd2 leg3b_down_b leg3b_up l3bdn_x1 vss nmos_rvt l=20n nfin=21 $ series stack, interlock
+Nleg3bd3 leg3b_down_b fire_b_bb vdd vdd pmos_rvt l=20n nfin=24 $ parallel pull-up
+Nleg3bd4 leg3b_down_b leg3b_up vdd vdd pmos_slvt l=20n nfin=24 $ SLVT: holds until the high side is off
+Nleg3bd5 leg3b_down leg3b_down_b vss vss nmos_rvt l=20n nfin=64 $ 64 fins: turns the low side off
+Nleg3bd6 leg3b_down leg3b_down_b vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: turns the low side on
 Nleg3bhi coil_b leg3b_up vdd vdd pmos_lvt l=20n nfin=480 $ 480 fins LVT: weight 8 of the high side
 Nleg3blo coil_b leg3b_down vss vss nmos_lvt l=20n nfin=352 $ 352 fins LVT: weight 8 of the low side
 
@@ -240,7 +229,6 @@ Cw_l0aup_x2 l0aup_x2 vss {cwire}
 Cw_leg0a_up_b leg0a_up_b vss {cwire}
 Cw_leg0a_up leg0a_up vss {cwire}
 Cw_l0adn_x1 l0adn_x1 vss {cwire}
-Cw_l0adn_x2 l0adn_x2 vss {cwire}
 Cw_leg0a_down_b leg0a_down_b vss {cwire}
 Cw_leg0a_down leg0a_down vss {cwire}
 Cw_l0bup_x1 l0bup_x1 vss {cwire}
@@ -248,7 +236,6 @@ Cw_l0bup_x2 l0bup_x2 vss {cwire}
 Cw_leg0b_up_b leg0b_up_b vss {cwire}
 Cw_leg0b_up leg0b_up vss {cwire}
 Cw_l0bdn_x1 l0bdn_x1 vss {cwire}
-Cw_l0bdn_x2 l0bdn_x2 vss {cwire}
 Cw_leg0b_down_b leg0b_down_b vss {cwire}
 Cw_leg0b_down leg0b_down vss {cwire}
 Cw_l1aup_x1 l1aup_x1 vss {cwire}
@@ -256,7 +243,6 @@ Cw_l1aup_x2 l1aup_x2 vss {cwire}
 Cw_leg1a_up_b leg1a_up_b vss {cwire}
 Cw_leg1a_up leg1a_up vss {cwire}
 Cw_l1adn_x1 l1adn_x1 vss {cwire}
-Cw_l1adn_x2 l1adn_x2 vss {cwire}
 Cw_leg1a_down_b leg1a_down_b vss {cwire}
 Cw_leg1a_down leg1a_down vss {cwire}
 Cw_l1bup_x1 l1bup_x1 vss {cwire}
@@ -264,7 +250,6 @@ Cw_l1bup_x2 l1bup_x2 vss {cwire}
 Cw_leg1b_up_b leg1b_up_b vss {cwire}
 Cw_leg1b_up leg1b_up vss {cwire}
 Cw_l1bdn_x1 l1bdn_x1 vss {cwire}
-Cw_l1bdn_x2 l1bdn_x2 vss {cwire}
 Cw_leg1b_down_b leg1b_down_b vss {cwire}
 Cw_leg1b_down leg1b_down vss {cwire}
 Cw_l2aup_x1 l2aup_x1 vss {cwire}
@@ -272,7 +257,6 @@ Cw_l2aup_x2 l2aup_x2 vss {cwire}
 Cw_leg2a_up_b leg2a_up_b vss {cwire}
 Cw_leg2a_up leg2a_up vss {cwire}
 Cw_l2adn_x1 l2adn_x1 vss {cwire}
-Cw_l2adn_x2 l2adn_x2 vss {cwire}
 Cw_leg2a_down_b leg2a_down_b vss {cwire}
 Cw_leg2a_down leg2a_down vss {cwire}
 Cw_l2bup_x1 l2bup_x1 vss {cwire}
@@ -280,7 +264,6 @@ Cw_l2bup_x2 l2bup_x2 vss {cwire}
 Cw_leg2b_up_b leg2b_up_b vss {cwire}
 Cw_leg2b_up leg2b_up vss {cwire}
 Cw_l2bdn_x1 l2bdn_x1 vss {cwire}
-Cw_l2bdn_x2 l2bdn_x2 vss {cwire}
 Cw_leg2b_down_b leg2b_down_b vss {cwire}
 Cw_leg2b_down leg2b_down vss {cwire}
 Cw_l3aup_x1 l3aup_x1 vss {cwire}
@@ -288,7 +271,6 @@ Cw_l3aup_x2 l3aup_x2 vss {cwire}
 Cw_leg3a_up_b leg3a_up_b vss {cwire}
 Cw_leg3a_up leg3a_up vss {cwire}
 Cw_l3adn_x1 l3adn_x1 vss {cwire}
-Cw_l3adn_x2 l3adn_x2 vss {cwire}
 Cw_leg3a_down_b leg3a_down_b vss {cwire}
 Cw_leg3a_down leg3a_down vss {cwire}
 Cw_l3bup_x1 l3bup_x1 vss {cwire}
@@ -296,7 +278,6 @@ Cw_l3bup_x2 l3bup_x2 vss {cwire}
 Cw_leg3b_up_b leg3b_up_b vss {cwire}
 Cw_leg3b_up leg3b_up vss {cwire}
 Cw_l3bdn_x1 l3bdn_x1 vss {cwire}
-Cw_l3bdn_x2 l3bdn_x2 vss {cwire}
 Cw_leg3b_down_b leg3b_down_b vss {cwire}
 Cw_leg3b_down leg3b_down vss {cwire}
 Cw_coil_a coil_a vss {cwire}

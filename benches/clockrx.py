@@ -32,13 +32,9 @@ REAL_TX_SEED = 1000
 # Each stack runs once behind a real transmitter on its own distance-mode codes. The seeds
 # replay that coil drive, the steady 400 ps pattern of the two terminal voltages, as a Fourier
 # series to 160 GHz in a behavioural source at the bench's input, ahead of the coils. That keeps
-# the 520 TX devices out of 32 runs, and a PWL replay would put a breakpoint every few
+# the 506 TX devices out of 32 runs, and a PWL replay would put a breakpoint every few
 # picoseconds, each of which cuts the step to a tenth.
-# The short stack runs on drive code 1 and width code 1. At tt, drive code 2 put 190 mV lobes at
-# the preamp output, half again the long stack's 125 mV, and the ring 20 ps after each trailing
-# lobe (about 45 % of it, against 17 % on the long stack) toggled the limiter. Code 1 gives
-# 109 mV at tt but 38 mV at ss and 229 mV at ff, where the ring toggles it again.
-SHORT_CODES = {"drive": 1, "width": 1}
+SHORT_CODES = {"drive": txbench.SHORT_DRIVE, "width": txbench.SHORT_WIDTH}
 CODES = {"long": {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH}, "short": SHORT_CODES}
 PATTERN = 4 * UI
 HARMONICS = 64

@@ -18,10 +18,12 @@ START = 550e-12
 LONG_DRIVE = 15
 LONG_WIDTH = 1
 
-# short-stack driver codes of the distance mode: two legs of fifteen and the narrowest strobe
-# give about a third of the long-stack current, against 3.5 times the coupling
-SHORT_DRIVE = 2
-SHORT_WIDTH = 0
+# short-stack driver codes of the distance mode: three units of fifteen at the long stack's
+# width, against 3.5 times the coupling. Code 2 gave 56 mV at the clock preamp output at ss,
+# and one mismatch seed of the clock receiver then added edges. Code 3 gives 77, 178 and
+# 301 mV at ss, tt and ff, against 61, 125 and 182 mV on the long stack.
+SHORT_DRIVE = 3
+SHORT_WIDTH = 1
 
 # aggressor coils: bridge-like drive, pulses centred where the victim's strobe is
 # AGGRESSOR_PHASE is a fixed default; benches take the phase from victim_timing at their corner.

@@ -3,6 +3,7 @@ import pytest
 
 import clockrx as c
 import lanemeas as m
+import txbench
 
 PS = 1e-12
 
@@ -234,3 +235,114 @@ def test_alter_lines_name_each_device_of_each_stack():
         "alter @n.xsclk.xlimiter.nn1p[delvtrand]=1.200000e-02",
         "alter @n.xsclk.xpreamp.np_p[delvtrand]=-3.000000e-03",
     ]
+
+
+# replay shift
+def test_advanced_series_gives_the_later_value():
+    amplitude = np.array([0.1, 0.3, 0.0, 0.05])
+    phase = np.array([0.0, 0.4, 0.0, 1.1])
+    t = np.linspace(0.0, c.PATTERN, 40)
+    shift = 37 * PS
+    moved = c.advanced(phase, shift, c.PATTERN)
+    assert np.allclose(c.series_value(t, amplitude, moved, c.PATTERN),
+                       c.series_value(t + shift, amplitude, phase, c.PATTERN), atol=1e-12)
+
+
+def test_quarter_period_advance_turns_a_cosine_into_minus_sine():
+    moved = c.advanced(np.zeros(2), c.PATTERN / 4, c.PATTERN)
+    assert moved[0] == pytest.approx(0.0)
+    assert moved[1] == pytest.approx(np.pi / 2)
+
+
+@pytest.mark.parametrize("first, expected", [(330, 80), (230, 180), (250, 0)])
+def test_replay_shift_moves_the_edge_forward_or_back(first, expected):
+    shift = c.replay_shift(first * PS, 250 * PS, 200 * PS)
+    assert shift == pytest.approx(expected * PS, abs=1e-3 * PS)
+
+
+def test_replay_shift_puts_a_real_edge_on_the_target():
+    first, edge = 887 * PS, c.REPLAY_EDGE
+    shift = c.replay_shift(first, edge, c.PERIOD)
+    assert np.mod(first - shift - edge + c.PERIOD / 2, c.PERIOD) == pytest.approx(c.PERIOD / 2)
+
+
+def test_replay_shift_rejects_a_missing_edge():
+    with pytest.raises(m.MeasurementError):
+        c.replay_shift(np.nan, 250 * PS, 200 * PS)
+
+
+# operating point
+def test_nodesets_take_receiver_nodes_only():
+    values = {"v(xlclk.xlimiter.x1p)": np.array([0.334]), "xsclk.pre_p": np.array([0.351]),
+              "v(lr4)": np.array([0.1]), "xlclk.xpreamp.vx#branch": np.array([1e-6]),
+              "l.xlcoils.ltx#branch": np.array([2e-6])}
+    assert c.nodesets(values, ["l", "s"]) == [".nodeset v(xlclk.xlimiter.x1p)=3.340000e-01",
+                                              ".nodeset v(xsclk.pre_p)=3.510000e-01"]
+
+
+def test_nodesets_hold_the_divider_nodes():
+    values = {"v(xlclk.xdivide4.n1)": np.array([0.2]), "v(xlclk.xlimiter.x1p)": np.array([0.3])}
+    assert c.nodesets(values, ["l"]) == [".ic v(xlclk.xdivide4.n1)=2.000000e-01",
+                                         ".nodeset v(xlclk.xlimiter.x1p)=3.000000e-01"]
+
+
+def test_nodesets_take_the_first_point():
+    assert c.nodesets({"v(xsclk.ck)": np.array([0.2, 0.4])}, ["s"]) == [".nodeset v(xsclk.ck)=2.000000e-01"]
+
+
+@pytest.mark.parametrize("values", [{"v(lr4)": np.array([0.1])}, {"v(xlclk.ck)": np.array([np.nan, 0.1])},
+                                    {"v(xlclk.ck)": np.array([])}])
+def test_nodesets_reject_a_missing_or_garbled_point(values):
+    with pytest.raises(m.MeasurementError):
+        c.nodesets(values, ["l", "s"])
+
+
+# preamp output
+@pytest.mark.parametrize("sign", [1, -1])
+def test_preamp_peak_takes_either_sign(sign):
+    t = np.arange(0.0, 1e-9, 0.5 * PS)
+    v = 0.03 * np.sin(2 * np.pi * t / c.PATTERN) + sign * 0.09 * np.exp(-((t - 0.6e-9) / 5e-12) ** 2)
+    assert c.preamp_peak(t, v, 0.5e-9) == pytest.approx(0.09, rel=1e-3)
+
+
+def test_preamp_peak_ignores_what_lies_outside_the_pattern():
+    t = np.arange(0.0, 1e-9, 0.5 * PS)
+    v = np.where(t < 0.4e-9, 0.5, 0.02)
+    assert c.preamp_peak(t, v, 0.5e-9) == pytest.approx(0.02)
+
+
+def test_preamp_peak_rejects_a_short_record():
+    t = np.arange(0.0, 1e-9, 100 * PS)
+    with pytest.raises(m.MeasurementError):
+        c.preamp_peak(t, np.zeros_like(t), 0.5e-9)
+
+
+# noise source
+def test_noise_points_are_time_value_pairs_from_zero():
+    words = c.noise_points(np.random.default_rng(3), 1e-3, 100 * PS).split(",")
+    times = np.array(words[0::2], dtype=float)
+    values = np.array(words[1::2], dtype=float)
+    assert times[0] == 0.0 and values[0] == 0.0
+    assert np.allclose(np.diff(times), c.NOISE_STEP)
+    assert times[-1] >= 100 * PS
+
+
+def test_fixed_window_counts_a_missing_first_edge():
+    highs, lows = steady(10)
+    t, v = clock(highs, lows, first=120 * PS)
+    assert c.far_end(t, v, 0.7, 50 * PS, 6, start=70 * PS)["faults"] == 0
+    v[(t > 100 * PS) & (t < 330 * PS)] = 0.0
+    assert c.far_end(t, v, 0.7, 50 * PS, 6, start=70 * PS)["faults"] == 2
+    assert c.far_end(t, v, 0.7, 50 * PS, 6)["faults"] == 0
+
+
+# distance-mode codes
+def test_each_stack_runs_on_its_distance_mode_codes():
+    assert c.CODES["short"] == {"drive": txbench.SHORT_DRIVE, "width": txbench.SHORT_WIDTH}
+    assert c.CODES["long"] == {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH}
+
+
+@pytest.mark.parametrize("stack", c.STACKS)
+def test_codes_fit_their_fields(stack):
+    assert 1 <= c.CODES[stack]["drive"] <= 15
+    assert 0 <= c.CODES[stack]["width"] <= 3
