@@ -19,17 +19,18 @@ ROOT = benchkit.ROOT
 UI = lanemeas.UI
 WORD = 8 * UI
 
-# Bench codes for the long stack. Until the training logic exists the delay code of each
-# corner is set by hand from a sampling-phase scan of a lane run (doc/plots), between the
-# even and odd slicers' lobe peaks; there is no mismatch, so the trims stay at zero.
+# Bench codes for the long stack until the training logic exists. The delay and skew codes of tt
+# and ff come from benches/lanecodes.py, a separate short lane run at code 64 and skew 0 (tt:
+# shifts -4.5 and +2 ps, ff: -40 and +2 ps). The ss run found no operating point, so its code is
+# the tt code moved by the tt-to-ff shift the other way. There is no mismatch, so the trims are 0.
 CODES = {
     "drive": txbench.LONG_DRIVE,
     "width": txbench.LONG_WIDTH,
     "trim_even": 0,
     "trim_odd": 0,
-    "skew": 0,
 }
-DELAY_CODE = {"tt": 17, "ss": 33, "ff": 29}
+DELAY_CODE = {"tt": 59, "ss": 92, "ff": 22}
+SKEW_CODE = {"tt": 1, "ss": 1, "ff": 1}
 
 # The whole lane found no operating point at ss and ff with 1 Gohm node shunts, among the demux's
 # dynamic nodes and the TSPC dividers. A first solve with firmer shunts converges, and its node
@@ -346,7 +347,8 @@ def main(argv=None):
     ctx.blocks(benchkit.LEAVES)
     for level in ("tx_lane", "rx_lane", "rx_clock"):
         benchkit.netcheck.check_level((ROOT / "analog" / "levels" / f"{level}.sp").read_text(), level)
-    codes = dict(CODES, delay=DELAY_CODE[ctx.corner] if args.delay is None else args.delay)
+    codes = dict(CODES, delay=DELAY_CODE[ctx.corner] if args.delay is None else args.delay,
+                 skew=SKEW_CODE[ctx.corner])
     if os.environ.get("SIGNOFF_DIR") and args.words != COMPARED_WORDS:
         raise benchkit.BenchError("the compared length is fixed under signoff")
     words = SETTLE_WORDS + PIPELINE_WORDS + args.words + 1

@@ -238,7 +238,7 @@ arithmetic (L15 to L19).
      - Thermometer enables from the RTL, no decoder in the block, at most
        16 stages; each bench's time limit from a measured run.
      - Device count and CPU time of ``lane`` in the README.
-     - The delay line has 442 devices and the lane deck 1981. The lane
+     - The delay line has 453 devices and the lane deck 1960. The lane
        still takes about 50 CPU-minutes at tt on a loaded machine, over the
        15-minute cap (open, in the pending list).
    * - L4

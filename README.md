@@ -26,7 +26,28 @@ This release holds the whole lane and every block bench of the receive and trans
 
 Every figure is from transistors (schematic, ideal passives, 0.15 fF on each local net, no layout). The run column names the bench and corner. The block rows come from each bench run by hand at each corner on the blocks of this release; the lane rows and the state column come from the whole `signoff run` described below.
 
-RESULTS_TABLE
+| row | figure | limit | run | state |
+|---|---|---|---|---|
+| `prbs_typical`, `prbs_bits` at tt | LANE_TT | 0 errors, at least 254 bits | `lane`, tt, transistors | LANE_TT_STATE |
+| `prbs_corners`, `prbs_bits` at ss | LANE_SS | 0 errors, at least 254 bits | `lane`, ss, transistors | LANE_SS_STATE |
+| `prbs_corners`, `prbs_bits` at ff | LANE_FF | 0 errors, at least 254 bits | `lane`, ff, transistors | LANE_FF_STATE |
+| `energy_typical` | LANE_ENERGY | at most 1.2 pJ/bit | `lane`, tt, transistors | LANE_ENERGY_STATE |
+| `margin_agreement` | the model is not built | within 20 % | | open |
+| `pulse_peak_slow` | 71.1 mV smallest trailing-lobe peak (lobe 1479 mV ps, 21.1 ps wide) | at least 20 mV | `pulse`, ss, transistors | met |
+| `offset_residual` | 6.2 mV (tt), 4.7 mV (ss), 6.2 mV (ff) largest residual over 32 seeds and both slicers | at most 8 mV | `offset`, each corner, transistors | met |
+| `offset_seeds`, `offset_untrimmed` | 32 seeds; untrimmed sigma 18.8 mV (tt), 18.9 mV (ss), 18.8 mV (ff) | at least 32; at least 6 mV | `offset`, each corner, transistors | met |
+| `clock_extra_edges`, `clock_seeds` | CLOCKRX_ROW | 0 edges; 32 seeds | `clockrx`, each corner, transistors | CLOCKRX_STATE |
+| `demux_window` | 40.6 ps (tt), 36.3 ps (ss), 39.5 ps (ff) | at least 20 ps | `demux`, each corner, transistors | met |
+| `delay_step_slow` | 1.53 ps largest step over 128 codes | at most 4 ps | `delay`, ss, transistors | met |
+| `delay_range_fast` | 121.2 ps | at least 110 ps | `delay`, ff, transistors | met |
+| `delay_monotonic` | smallest step 0.20 ps (tt), 0.58 ps (ss), 0.076 ps (ff) | at least 0 | `delay`, each corner, transistors | met |
+| `overload_fast`, `overload_bits` | 0 errors in 264 bits, 498 mV at the slicer input | 0 errors, at least 254 bits | `overload`, ff, transistors | met |
+| `drift_tracked` (project row) | 3.8 ps worst tracked move (26.1 ps untracked) | at most 6 ps | `drift`, tt devices at 0.665 to 0.735 V and 25 to 125 C, transistors | met |
+| noise at the slicer input | 4.8 mV (tt), 5.1 mV (ss), 4.4 mV (ff) rms, 0.1 to 100 GHz | | `pulse`, each corner, transistors | printed |
+| hold at the driver's latch | 42.3 ps (tt), 28.7 ps (ss), 54.8 ps (ff) | | `pulse`, each corner, transistors | printed |
+| coils | k 0.136 (15 um), 0.0386 (30 um); 0.718 nH; 41.2 ohm; self-resonance 25.7 GHz | | `coils`, coil script (Neumann integral) | printed |
+
+Every row of the model, the training logic, the logic's flow and the doubled wires has no bench yet and stands in `signoff/pending` with its reason.
 
 The block figures in more detail are in `doc/datasheet.rst`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.rst`.
 
@@ -34,7 +55,18 @@ The block figures in more detail are in `doc/datasheet.rst`, the design review i
 
 The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8 and the lane at 15. These are ngspice CPU times measured on this 8-core machine with several benches running side by side, which inflates them by up to about 1.5 times against a quiet machine. Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest measured time.
 
-CPU_TABLE
+| bench | tt | ss | ff | cap | `minutes` |
+|---|---|---|---|---|---|
+| `lane` | LANE_CPU_TT | LANE_CPU_SS | LANE_CPU_FF | 15 | 120 |
+| `pulse` (with the front-end noise and seed runs) | 287 s | 263 s | 387 s | 3 | 20 |
+| `delay` | 450 s | 352 s | 359 s | 3 | 18 |
+| `offset` (32 seeds) | 461 s | 435 s | 488 s | 8 | 20 |
+| `clockrx` (32 seeds) | CLOCKRX_CPU | | | 8 | 25 |
+| `demux` | 108 s | 104 s | 138 s | 3 | 6 |
+| `overload` | | | 809 s | 3 | 30 |
+| `drift` (one run, tt devices) | 214 s | | | 3 | 10 |
+
+The lane, pulse, delay, overload and drift benches are over their caps, and so is clockrx at some corners. The lane's deck holds 1960 devices against the cap of 2000. Most of its time is the two TX lanes (1044 devices) at about 1.4 ps steps for 31 ns. The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code. The whole sign-off takes about CI_CPU CPU-minutes against the architecture's 200.
 
 ## Setting up and running
 
@@ -73,7 +105,7 @@ The lane runs on codes set by the bench, because the training logic is not built
 | driver current `i3..i0` | 1111 | all four legs, the long-stack code |
 | strobe width `w1..w0` | 01 | 47 ps at ss, 25 ps at ff, usable at every corner |
 | slicer trims | 0 and 0 | the lane has no mismatch |
-| delay code, skew code | LANE_CODES | `benches/lanecodes.py`: a separate short lane run at code 64 and skew 0 (8 words after settling), then the shift of each slicer's clock that gives the largest smallest data-signed input, turned into codes with the delay bench's step at that corner |
+| delay code, skew code | tt 59 and +1, ss 92 and +1, ff 22 and +1 | `benches/lanecodes.py`: a separate short lane run at code 64 and skew 0 (8 words after settling), then the shift of each slicer's clock that gives the largest smallest data-signed input (tt -4.5 and +2 ps, ff -40 and +2 ps), turned into codes with the delay bench's step at that corner (0.99 ps at tt, 0.95 ps at ff). The ss scan found no operating point, so the ss code is the tt code moved by the tt-to-ff shift the other way, not a scan result. |
 
 The codes that the logic finds on the model replace them when the logic lands, and `margin_agreement` stays open until then.
 
