@@ -387,7 +387,7 @@ def late_parameter_names(text, names=("vdd", "cap_scale", "res_scale", "wire_sca
 
 
 def test_lane_deck_wires_rx_lane_port_for_port():
-    text, data_bits, aggressors, stop = lane.deck_text(Stub(), dict(lane.CODES, delay=17), WORDS, (36e-12, 8))
+    text, data_bits, aggressors, stop = lane.deck_text(Stub(), dict(lane.CODES, delay=17, skew=1), WORDS, (36e-12, 8))
     ports = benchkit.netcheck.subcircuits((benchkit.ROOT / "analog" / "levels" / "rx_lane.sp").read_text())["rx_lane"]["ports"]
     line = next(row for row in benchkit.netcheck.logical_lines(text) if row.startswith("Xrx "))
     nets = line.split()[1:-1]
