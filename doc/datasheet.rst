@@ -273,7 +273,33 @@ over 32 mismatch seeds of 12 mV a device with seeded noise at the preamp
 input sized from a ``.noise`` run, and counts every missing or extra edge in
 each 200 ps period at the far end of the wire, from half a UI before the
 first rising edge. The seeds replay the TX coil drive as a Fourier series at
-the bench's input, ahead of the coils. CLOCKRX_FIGURES
+the bench's input, ahead of the coils. The long stack runs on drive 15 and
+width 01, the short stack on drive 3 and width 01.
+
+.. list-table:: Forwarded clock at the far end of the wire, 32 seeds and both stacks, ``clockrx``
+   :header-rows: 1
+
+   * - corner
+     - missing or extra edges
+     - largest duty-cycle error
+     - preamp output peak, long / short stack
+   * - tt
+     - 0
+     - 4.0 ps
+     - 125 / 178 mV
+   * - ss
+     - 0
+     - 21.9 ps
+     - 61 / 77 mV
+   * - ff
+     - 12, all on the short stack
+     - 1.9 ps
+     - 182 / 301 mV
+
+At ff three seeds add edges on the short stack at every short-stack code
+tried, with preamp peaks from 150 to 301 mV, so the cause is not the drive
+level alone; the long stack is clean at every corner. At ss the duty-cycle
+error reaches 21.9 ps, more than the odd slicer's skew trim can take out.
 
 The delay line is sixteen SLVT inverter stages (2-fin nmos, 3-fin pmos), the
 first of them the ``delay_input`` block that every lane also hangs on the

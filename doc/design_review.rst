@@ -41,8 +41,9 @@ First review of the plan
      - Far-end edge count in ``lane`` (every 200 ps must hold one rising and
        one falling edge); ``clockrx`` with 32 seeds and noise (planned);
        open clock coil logic case (planned).
-     - ``lane`` at tt: no missing or extra edge in 127 periods at the far
-       end. The clockrx bench and the logic case are not built.
+     - ``clockrx`` over 32 seeds and both stacks: no missing or extra edge at
+       tt and ss, 12 at ff on the short stack (open). The logic case is not
+       built.
    * - R3
      - A synchroniser samples a 625 MHz word clock once per 625 MHz ref
        cycle and sees the same level every time, so every good link flags
@@ -79,8 +80,8 @@ First review of the plan
      - Cal mutes both the preamp outputs and the slicer inputs.
      - ``offset`` bench with the frame on the coil, 32 seeds (planned);
        cal leakage from the ac_couple design bench.
-     - ``rx_front_cal`` at ff (stand-in channel): 0.27 mV of data-signed
-       residue with cal asserted. The offset bench is not built.
+     - ``offset`` with the frame on the long coils during the SAR, 32 seeds:
+       largest residual 6.2 mV (tt), 4.7 mV (ss), 6.2 mV (ff). Met.
    * - R7
      - The divider switches 10 to 20 ps after the edge on which the even
        slicer fires, and a small input resolves 18 to 60 ps late, so the
@@ -89,9 +90,9 @@ First review of the plan
      - Each demux retimes its slicer on the opposite phase.
      - Demux retiming carries every bit of ``lane`` at tt; ``demux`` bench
        over 2 to 300 mV (planned).
-     - ``lane`` at tt: all 256 bits through both demuxes. ``dl_demux``:
-       40.2, 31.6 and 29.8 ps windows at tt, ss and ff. The demux bench is
-       not built.
+     - ``demux`` on the delay line, 2 to 300 mV: 40.6, 36.3 and 39.5 ps at
+       tt, ss and ff. Met. The planted fault (retime on the slicer's own
+       phase) falls to 0.8, 2.4 and 0.003 ps.
    * - R8
      - 63 steps cannot give 4 ps at ss and 110 ps at ff when the loads are
        ideal capacitors.
@@ -99,8 +100,8 @@ First review of the plan
      - 7-bit code, MOS-gate unit loads, at least 16 stages.
      - ``delay`` bench at every corner (planned); design bench figures in the
        datasheet.
-     - Open. ``dl_delay``: 130.5 ps range at ff; the 128-code sweep at ss
-       on the present decoder has not been run.
+     - ``delay`` over all 128 codes: largest step 1.53 ps at ss, range
+       121.2 ps at ff, smallest step 0.076 ps (ff). Met.
    * - R9
      - An end-fed 360 um wire gives 25 to 33 ps edges and wire_scale did not
        reach the ladder.
@@ -109,9 +110,8 @@ First review of the plan
        far-end edge at most 20 ps at ss.
      - Far-end rise time in ``lane``; ``clockrx`` (``dcd_ps``) and
        ``lane2x`` (planned).
-     - ``lane``: far-end rise 10.2 ps at tt and 17.1 ps at ss. ``clk_chain``:
-       17.7 ps at ss, 0.76 ps duty-cycle error. lane2x and clockrx are not
-       built.
+     - ``clockrx``: largest duty-cycle error 4.0 ps (tt), 21.9 ps (ss),
+       1.9 ps (ff) over 32 seeds. lane2x is not built.
    * - R10
      - The CPU budget left out the fault reruns.
      - minor
@@ -179,7 +179,8 @@ simulation. Each case was then run where a built part could show it.
        edge, and each missing or extra edge counts, with no cancelling.
      - The per-period count is the lane's far-end clock check (tested with
        a missing and an extra edge); ``clockrx`` over 32 seeds (planned).
-     - fixed in the measurement; the clockrx bench is not built
+     - fixed in the measurement and used by ``clockrx`` (32 seeds, both
+       stacks): 0 at tt and ss, 12 at ff (open)
    * - S4
      - A lane reset to a default delay code that samples between the lobes
        never sees the eight-ones marker, so the search never starts and a
@@ -218,7 +219,7 @@ arithmetic (L15 to L19).
        against ``ref``; the tracking rule moves the code in mission mode.
      - ``drift`` (project row ``drift_tracked``, at most 6 ps); the rule's
        known answers in ``tests/cases/tracking_cases.json``.
-     - ``drift`` (tt devices, transistors): 26.1 ps untracked and 3.8 ps
+     - ``drift`` (tt devices, transistors): 27.0 ps untracked and 3.8 ps
        tracked, worst of codes 0, 64 and 127 over the supply step and a
        100 C move. Met. The ring tracks the path within 5 % at code 64 but
        only within 20 % at code 0 and 13 % at code 127.
@@ -229,8 +230,9 @@ arithmetic (L15 to L19).
      - ``outb`` clocks the word-clock divider, whose clock gates are its
        load.
      - ``lane`` at ff (``prbs_corners``).
-     - A lane run at ff on the first blocks now runs through at the 2 ps
-       step. The lane at ff on the repaired blocks: see the README.
+     - ``lane`` at ff on the repaired blocks (1.5 ps step, because of the
+       driver's dead-time flyback): 0 errors in 256 bits, 165 mV margin. Met
+       at ff; ss is still open.
    * - L3
      - The delay line's decoder was 844 of its 1299 devices; the lane deck
        had 2906 devices and took 25 to 45 CPU-minutes a corner.
@@ -239,8 +241,8 @@ arithmetic (L15 to L19).
        16 stages; each bench's time limit from a measured run.
      - Device count and CPU time of ``lane`` in the README.
      - The delay line has 453 devices and the lane deck 1960. The lane
-       still takes about 50 CPU-minutes at tt on a loaded machine, over the
-       15-minute cap (open, in the pending list).
+       still takes about 48 CPU-minutes at tt and 58 at ff in the whole
+       signoff run, over the 15-minute cap (open, in the pending list).
    * - L4
      - The even and odd slicers sat 8 ps apart on their lobes, and a 3 sigma
        offset in the limiter's DC-coupled stage moved the duty cycle by 8 to
@@ -250,8 +252,10 @@ arithmetic (L15 to L19).
        stage self-biased.
      - ``delay`` prints the skew range and step; ``clockrx`` prints
        ``dcd_ps`` over 32 seeds.
-     - ``clockrx`` at tt: 3.3 ps largest duty-cycle error over 32 seeds.
-       Skew figures: see the datasheet.
+     - ``clockrx``: 4.0 ps (tt), 21.9 ps (ss), 1.9 ps (ff) largest duty-cycle
+       error. ``delay``: skew trim -15.6 to +12.1 ps at ss, largest step
+       2.11 ps. The ss duty-cycle error is more than the trim can take out
+       (open).
    * - L5
      - With the trim pair twice the input pair, 12 mV a device gave about
        38 mV of untrimmed sigma against +-80 mV of range.

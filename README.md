@@ -24,25 +24,25 @@ This release holds the whole lane and every block bench of the receive and trans
 
 ## Results
 
-Every figure is from transistors (schematic, ideal passives, 0.15 fF on each local net, no layout). The run column names the bench and corner. The block rows come from each bench run by hand at each corner on the blocks of this release; the lane rows and the state column come from the whole `signoff run` described below.
+Every figure is from transistors (schematic, ideal passives, 0.15 fF on each local net, no layout). The run column names the bench and corner. The block rows come from each bench run by hand at each corner on the blocks of this release; the lane rows and the state column come from the whole `signoff run` of the CI run described below, whose block figures agree with the runs by hand.
 
 | row | figure | limit | run | state |
 |---|---|---|---|---|
-| `prbs_typical`, `prbs_bits` at tt | LANE_TT | 0 errors, at least 254 bits | `lane`, tt, transistors | LANE_TT_STATE |
-| `prbs_corners`, `prbs_bits` at ss | LANE_SS | 0 errors, at least 254 bits | `lane`, ss, transistors | LANE_SS_STATE |
-| `prbs_corners`, `prbs_bits` at ff | LANE_FF | 0 errors, at least 254 bits | `lane`, ff, transistors | LANE_FF_STATE |
-| `energy_typical` | LANE_ENERGY | at most 1.2 pJ/bit | `lane`, tt, transistors | LANE_ENERGY_STATE |
+| `prbs_typical`, `prbs_bits` at tt | 0 errors in 256 PRBS7 bits; 69.9 mV margin (58.2 mV 1 ps early, 84.4 mV 1 ps late); far-end clock 0 edge faults in 127 periods | 0 errors, at least 254 bits | `lane`, tt, transistors, delay 59, skew +1 | met |
+| `prbs_corners`, `prbs_bits` at ss | no figure: the TX timing run at ss finds no operating point | 0 errors, at least 254 bits | `lane`, ss | open |
+| `prbs_corners`, `prbs_bits` at ff | 0 errors in 256 PRBS7 bits; 165.0 mV margin (159.3 mV 1 ps early, 156.3 mV 1 ps late); 0.379 pJ/bit | 0 errors, at least 254 bits | `lane`, ff, transistors, delay 22, skew +1 | met at ff (the row stays open for ss) |
+| `energy_typical` | 0.351 pJ/bit (data lane 0.309, clock lane 0.331 / 8) | at most 1.2 pJ/bit | `lane`, tt, transistors | met |
 | `margin_agreement` | the model is not built | within 20 % | | open |
-| `pulse_peak_slow` | 71.1 mV smallest trailing-lobe peak (lobe 1479 mV ps, 21.1 ps wide) | at least 20 mV | `pulse`, ss, transistors | met |
+| `pulse_peak_slow` | 71.4 mV smallest trailing-lobe peak (lobe 1485 mV ps, 21.1 ps wide) | at least 20 mV | `pulse`, ss, transistors | met |
 | `offset_residual` | 6.2 mV (tt), 4.7 mV (ss), 6.2 mV (ff) largest residual over 32 seeds and both slicers | at most 8 mV | `offset`, each corner, transistors | met |
 | `offset_seeds`, `offset_untrimmed` | 32 seeds; untrimmed sigma 18.8 mV (tt), 18.9 mV (ss), 18.8 mV (ff) | at least 32; at least 6 mV | `offset`, each corner, transistors | met |
-| `clock_extra_edges`, `clock_seeds` | CLOCKRX_ROW | 0 edges; 32 seeds | `clockrx`, each corner, transistors | CLOCKRX_STATE |
+| `clock_extra_edges`, `clock_seeds` | 0 (tt), 0 (ss), 12 (ff, all on the short stack) missing or extra edges over 32 seeds and both stacks; duty-cycle error 4.0 ps (tt), 21.9 ps (ss), 1.9 ps (ff) | 0 edges; 32 seeds | `clockrx`, each corner, transistors | seeds met; edges open at ff |
 | `demux_window` | 40.6 ps (tt), 36.3 ps (ss), 39.5 ps (ff) | at least 20 ps | `demux`, each corner, transistors | met |
 | `delay_step_slow` | 1.53 ps largest step over 128 codes | at most 4 ps | `delay`, ss, transistors | met |
 | `delay_range_fast` | 121.2 ps | at least 110 ps | `delay`, ff, transistors | met |
 | `delay_monotonic` | smallest step 0.20 ps (tt), 0.58 ps (ss), 0.076 ps (ff) | at least 0 | `delay`, each corner, transistors | met |
-| `overload_fast`, `overload_bits` | 0 errors in 264 bits, 498 mV at the slicer input | 0 errors, at least 254 bits | `overload`, ff, transistors | met |
-| `drift_tracked` (project row) | 3.8 ps worst tracked move (26.1 ps untracked) | at most 6 ps | `drift`, tt devices at 0.665 to 0.735 V and 25 to 125 C, transistors | met |
+| `overload_fast`, `overload_bits` | 0 errors in 264 bits, 497 mV at the slicer input | 0 errors, at least 254 bits | `overload`, ff, transistors | met |
+| `drift_tracked` (project row) | 3.8 ps worst tracked move (27.0 ps untracked) | at most 6 ps | `drift`, tt devices at 0.665 to 0.735 V and 25 to 125 C, transistors | met |
 | noise at the slicer input | 4.8 mV (tt), 5.1 mV (ss), 4.4 mV (ff) rms, 0.1 to 100 GHz | | `pulse`, each corner, transistors | printed |
 | hold at the driver's latch | 42.3 ps (tt), 28.7 ps (ss), 54.8 ps (ff) | | `pulse`, each corner, transistors | printed |
 | coils | k 0.136 (15 um), 0.0386 (30 um); 0.718 nH; 41.2 ohm; self-resonance 25.7 GHz | | `coils`, coil script (Neumann integral) | printed |
@@ -53,20 +53,20 @@ The block figures in more detail are in `doc/datasheet.rst`, the design review i
 
 ### CPU time of each bench
 
-The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8 and the lane at 15. These are ngspice CPU times measured on this 8-core machine with several benches running side by side, which inflates them by up to about 1.5 times against a quiet machine. Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest measured time.
+The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8 and the lane at 15. These are the ngspice CPU times of the whole `signoff run` on this 8-core machine, with up to eight benches running side by side, which inflates them by up to about 1.5 times against a quiet machine. Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest measured time.
 
 | bench | tt | ss | ff | cap | `minutes` |
 |---|---|---|---|---|---|
-| `lane` | LANE_CPU_TT | LANE_CPU_SS | LANE_CPU_FF | 15 | 120 |
-| `pulse` (with the front-end noise and seed runs) | 287 s | 263 s | 387 s | 3 | 20 |
-| `delay` | 450 s | 352 s | 359 s | 3 | 18 |
-| `offset` (32 seeds) | 461 s | 435 s | 488 s | 8 | 20 |
-| `clockrx` (32 seeds) | CLOCKRX_CPU | | | 8 | 25 |
-| `demux` | 108 s | 104 s | 138 s | 3 | 6 |
-| `overload` | | | 809 s | 3 | 30 |
-| `drift` (one run, tt devices) | 214 s | | | 3 | 10 |
+| `lane` | about 48 min | stops in its first minutes | about 58 min (1.5 ps step) | 15 | 120 |
+| `pulse` (with the front-end noise and seed runs; rows at ss only) | | 222 s | | 3 | 20 |
+| `delay` | 478 s | 488 s | 501 s | 3 | 18 |
+| `offset` (32 seeds) | 427 s | 420 s | 553 s | 8 | 20 |
+| `clockrx` (32 seeds, both stacks) | 518 s | 512 s | 602 s | 8 | 25 |
+| `demux` | 103 s | 104 s | 147 s | 3 | 6 |
+| `overload` (rows at ff only) | | | 680 s | 3 | 30 |
+| `drift` (one run, tt devices) | 206 s | | | 3 | 10 |
 
-The lane, pulse, delay, overload and drift benches are over their caps, and so is clockrx at some corners. The lane's deck holds 1960 devices against the cap of 2000. Most of its time is the two TX lanes (1044 devices) at about 1.4 ps steps for 31 ns. The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code. The whole sign-off takes about CI_CPU CPU-minutes against the architecture's 200.
+The lane, pulse, delay, clockrx, overload and drift benches are over their caps, and offset is over at ff. The lane's deck holds 1960 devices against the cap of 2000. More than half of its devices are the two TX lanes (1012 devices), and it runs 31 ns at about 1.4 ps steps. The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code. The whole sign-off took about 215 CPU-minutes, fault included, against the architecture's 200, before the model, the logic and the flow are in. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 59 minutes (3549 s) on this 8-core machine and ended SIGNOFF OPEN: every failing row is on the pending list, and the planted demux fault was caught.
 
 ## Setting up and running
 
