@@ -125,6 +125,22 @@ def check_header(text, values):
         raise BenchError(f"header models {model.group(1)} are not process {values['process']}")
 
 
+def wrapped(words, width=96):
+    """Words of a deck line folded into continuation lines of at most width characters."""
+    words = list(words)
+    if not words:
+        raise BenchError("a deck line needs at least one word")
+    rows, row = [], ""
+    for word in words:
+        if row and len(row) + 1 + len(word) > width:
+            rows.append(row)
+            row = "+ " + word
+        else:
+            row = f"{row} {word}" if row else word
+    rows.append(row)
+    return "\n".join(rows)
+
+
 def pwl_bits(bits, start, period, edge, high, low=0.0):
     """PWL points for an NRZ bit stream whose first bit starts at start; edges are centred on the boundaries."""
     if len(bits) == 0:

@@ -54,18 +54,6 @@ def loads_before(code, stage):
     return sum(1 for load in range(1, code + 1) if stage_of(load) <= stage)
 
 
-def wrapped(words, width=96):
-    rows, row = [], ""
-    for word in words:
-        if row and len(row) + 1 + len(word) > width:
-            rows.append(row)
-            row = "+ " + word
-        else:
-            row = f"{row} {word}" if row else word
-    rows.append(row)
-    return "\n".join(rows)
-
-
 def pwl(times_levels, high):
     """PWL points for a logic level that switches at the given instants with a short ramp."""
     first = times_levels[0][1]
@@ -101,7 +89,7 @@ def deck(ctx, name, title, enable_sources, skew_sources, stop):
         enable_sources,
         skew_sources,
         "",
-        "Xdl " + wrapped(["ck_in"] + ENABLES + SKEW_BITS + ["ck", "ckb", "vdd_dl", "0", "delay_line"]),
+        "Xdl " + benchkit.wrapped(["ck_in"] + ENABLES + SKEW_BITS + ["ck", "ckb", "vdd_dl", "0", "delay_line"]),
         "",
         "* loads: both slicers with static inputs and trims, the lane divider, the demux clock inputs",
         "Vin_p in_p 0 {0.65*vdd+0.02}",

@@ -186,18 +186,6 @@ def input_points(rise, levels_even, levels_odd):
     return points
 
 
-def wrapped(words, width=96):
-    rows, row = [], ""
-    for word in words:
-        if row and len(row) + 1 + len(word) > width:
-            rows.append(row)
-            row = "+ " + word
-        else:
-            row = f"{row} {word}" if row else word
-    rows.append(row)
-    return "\n".join(rows)
-
-
 def clock_path(skew):
     return "\n".join([
         "* 5 GHz bench clock through 100 ohm into the delay line's input stage",
@@ -205,7 +193,7 @@ def clock_path(skew):
         f"{UI - EDGE:.4e} {PERIOD:.4e})",
         f"Rclk clk_src clk {SOURCE_OHMS}",
         f"Xinput clk dl_in {SUPPLY} 0 delay_input",
-        "Xdelay " + wrapped(["dl_in"] + ENABLES + TRIMS + ["ck", "ckb", SUPPLY, "0", "delay_line"]),
+        "Xdelay " + benchkit.wrapped(["dl_in"] + ENABLES + TRIMS + ["ck", "ckb", SUPPLY, "0", "delay_line"]),
         "",
         f"* register outputs as static levels, delay code {DELAY_CODE} and skew {skew:+d}",
         benchkit.static_levels("en", ENABLES, benchkit.thermometer(DELAY_CODE), SUPPLY),

@@ -172,3 +172,23 @@ def test_fast_process_takes_the_smaller_step():
     assert benchkit.step_for({"process": "ff"}) == "1.5p"
     assert benchkit.step_for({"process": "ss"}) == "2p"
     assert benchkit.step_for({"process": "tt"}) == "2p"
+
+
+def test_wrapped_folds_words_in_order():
+    words = ["x1"] + [f"e{k}" for k in range(1, 40)] + ["delay_line"]
+    text = benchkit.wrapped(words, width=30)
+    rows = text.split("\n")
+    assert rows[0].startswith("x1 e1 ")
+    assert all(row.startswith("+ ") for row in rows[1:])
+    assert all(len(row) <= 30 for row in rows)
+    assert " ".join(row.removeprefix("+ ") for row in rows).split() == words
+    assert benchkit.wrapped(["a", "b"], width=30) == "a b"
+
+
+def test_wrapped_keeps_a_long_word_on_its_own_row():
+    assert benchkit.wrapped(["a", "b" * 12, "c"], width=10) == "a\n+ bbbbbbbbbbbb\n+ c"
+
+
+def test_wrapped_needs_words():
+    with pytest.raises(benchkit.BenchError):
+        benchkit.wrapped([])
