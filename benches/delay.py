@@ -35,6 +35,10 @@ SOURCE_OHMS = 1000
 STEP = "2.5p"
 RAMP = 20e-12
 
+# Every source is a behavioural one with clipped ramps, so the run holds no breakpoints. Each
+# breakpoint cut the step to a tenth and the integration order to one, which cost a sixth of
+# the time points.
+
 TAPS = [f"xdl.x{stage}" for stage in range(1, STAGES + 1)]
 TRUE_PATH = TAPS + ["xdl.fork", "xdl.p", "xdl.n", "ck"]
 COMPLEMENT_PATH = TAPS + ["xdl.fork", "xdl.q", "xdl.m", "ckb"]
@@ -54,21 +58,30 @@ def loads_before(code, stage):
     return sum(1 for load in range(1, code + 1) if stage_of(load) <= stage)
 
 
-def pwl(times_levels, high):
-    """PWL points for a logic level that switches at the given instants with a short ramp."""
-    first = times_levels[0][1]
-    points = [(0.0, first * high)]
-    level = first
+def ramp(time):
+    return f"min(1, max(0, (time-{time:.5e})/{RAMP:.3e}+0.5))"
+
+
+def ramps(times_levels, high):
+    """Source expression of a logic level that switches at the given instants with a short ramp."""
+    level = times_levels[0][1]
+    terms = [f"{level * high:.4g}"]
     for time, new in times_levels[1:]:
         if new != level:
-            points.append((time - RAMP / 2, level * high))
-            points.append((time + RAMP / 2, new * high))
+            terms.append(f"{(new - level) * high:+.4g}*{ramp(time)}")
             level = new
-    return " ".join(f"{time:.5e} {value:.4g}" for time, value in points)
+    return "".join(terms)
+
+
+def clock():
+    """Clock source expression: a clipped sine whose crossings and edge rate are those of a 15 ps ramp."""
+    gain = PERIOD / (2 * np.pi * EDGE)
+    wave = f"min(1, max(0, 0.5+{gain:.5f}*sin({2 * np.pi / PERIOD:.10e}*(time-{FIRST:.5e}))))"
+    return f"time < {FIRST - PERIOD / 4:.5e} ? 0 : {{vdd}}*{wave}"
 
 
 def deck(ctx, name, title, enable_sources, skew_sources, stop):
-    """One transient of the line and its loads; the sources are PWL lines for e1..e127 and k0..k3."""
+    """One transient of the line and its loads; the sources drive e1..e127 and k0..k3."""
     # The supply net is not called vdd: ngspice takes a node past the hundredth on an instance
     # line for the parameter of the same name, and the corner header defines vdd.
     parts = [
@@ -81,8 +94,7 @@ def deck(ctx, name, title, enable_sources, skew_sources, stop):
         "Vsupply vdd_dl 0 {vdd}",
         "",
         "* forwarded clock, 5 GHz through 100 ohm with 15 ps edges",
-        f"Vck ck_src 0 PULSE(0 {{vdd}} {FIRST - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} "
-        f"{PERIOD / 2 - EDGE:.4e} {PERIOD:.4e})",
+        f"Bck ck_src 0 V = {clock()}",
         "Rck ck_src ck_in 100",
         "",
         "* register outputs through their source resistance",
@@ -105,7 +117,8 @@ def deck(ctx, name, title, enable_sources, skew_sources, stop):
           f"Cmux{index}_{net} mux{index}_{net} 0 {{cwire}}"
           for index in (0, 1) for net in ("ck", "ckb")],
         "",
-        benchkit.OPTIONS,
+        benchkit.TIMING_OPTIONS,
+        ".save " + " ".join(f"v({node})" for node in SAVED),
         f".tran {STEP} {stop:.5e}",
         ".control",
         "run",
@@ -119,7 +132,7 @@ def deck(ctx, name, title, enable_sources, skew_sources, stop):
 def sources(prefix, nets, levels_per_net, high):
     lines = []
     for net, levels in zip(nets, levels_per_net):
-        lines.append(f"V{prefix}_{net} {prefix}_{net} 0 PWL({pwl(levels, high)})")
+        lines.append(f"B{prefix}_{net} {prefix}_{net} 0 V = {ramps(levels, high)}")
         lines.append(f"R{prefix}_{net} {prefix}_{net} {net} {SOURCE_OHMS}")
     return "\n".join(lines)
 

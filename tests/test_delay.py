@@ -226,12 +226,42 @@ def test_skew_bits_change_after_the_odd_edge_and_follow_twos_complement():
             assert right - time >= 100e-12
 
 
-def test_pwl_ramps_between_levels():
-    text = delay.pwl([(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], VDD)
-    values = [float(word) for word in text.split()]
-    times, levels = values[0::2], values[1::2]
-    assert times == sorted(times)
-    assert levels == [0, 0, VDD, VDD, 0]
+def level(expression, time):
+    return eval(expression, {"min": min, "max": max, "time": time})
+
+
+def test_ramps_switch_at_the_given_instants():
+    text = delay.ramps([(0.0, 0), (1e-9, 1), (2e-9, 1), (3e-9, 0)], VDD)
+    assert text.count("time") == 2
+    assert level(text, 0.5e-9) == 0
+    assert level(text, 1e-9) == pytest.approx(VDD / 2)
+    assert level(text, 1e-9 + delay.RAMP / 2) == pytest.approx(VDD)
+    assert level(text, 2.5e-9) == pytest.approx(VDD)
+    assert level(text, 3e-9 - delay.RAMP / 4) == pytest.approx(0.75 * VDD)
+    assert level(text, 4e-9) == pytest.approx(0)
+
+
+def test_ramps_start_high():
+    text = delay.ramps([(0.0, 1), (1e-9, 0)], VDD)
+    assert level(text, 0.0) == pytest.approx(VDD)
+    assert level(text, 2e-9) == pytest.approx(0)
+
+
+def test_clock_crosses_mid_supply_on_the_schedule_with_the_ramp_rate():
+    condition, wave = delay.clock().split(" ? 0 : ")
+    start = float(condition.split("<")[1])
+    wave = wave.replace("{vdd}", str(VDD)).replace("sin(", "np.sin(")
+
+    def at(time):
+        return 0.0 if time < start else eval(wave, {"min": min, "max": max, "np": np, "time": time})
+
+    assert at(0.0) == 0 and at(start + 1e-15) == pytest.approx(0, abs=1e-12)
+    for slot in (0, 5):
+        rise, fall = delay.input_edges(slot)
+        assert at(rise) == pytest.approx(VDD / 2)
+        assert at(fall) == pytest.approx(VDD / 2)
+        assert at(rise + delay.EDGE / 4) - at(rise - delay.EDGE / 4) == pytest.approx(VDD / 2, rel=0.01)
+        assert at(rise + delay.EDGE) == VDD and at(fall + delay.EDGE) == 0
 
 
 def test_no_parameter_name_past_the_hundredth_node_of_the_line_instance():
