@@ -448,15 +448,17 @@ Ndriveb_p ck_outb m vdd vdd pmos_slvt l=20n nfin=6 $ odd slicer and demux clock 
 * skew trim
 * The odd clock's edge rises on q and falls on m. Each bit loads both nodes in the same
 * ratio, a pmos on q and an nmos on m, so the binary weights hold at every corner although
-* the two kinds of load move differently with it.
-Nskew_q0 skew_p0 q skew_p0 vdd pmos_slvt l=20n nfin=8 $ weight 1, pmos half
-Nskew_m0 skew_n0 m skew_n0 vss nmos_slvt l=20n nfin=3 $ weight 1, nmos half
-Nskew_q1 skew_p1 q skew_p1 vdd pmos_slvt l=20n nfin=16 $ weight 2, pmos half
-Nskew_m1 skew_n1 m skew_n1 vss nmos_slvt l=20n nfin=7 $ weight 2, nmos half
-Nskew_q2 skew_p2 q skew_p2 vdd pmos_slvt l=20n nfin=32 $ weight 4, pmos half
-Nskew_m2 skew_n2 m skew_n2 vss nmos_slvt l=20n nfin=14 $ weight 4, nmos half
-Nskew_q3 skew_n3 q skew_n3 vdd pmos_slvt l=20n nfin=64 $ weight 8, pmos half, on while k3 is low
-Nskew_m3 skew_p3 m skew_p3 vss nmos_slvt l=20n nfin=28 $ weight 8, nmos half, on while k3 is low
+* the two kinds of load move differently with it. The fins are exactly binary. A pmos
+* unit gives less as the trim load grows, most at ss, and an nmos unit grows most from ff
+* to ss, so 9 and 4 fins a weight hold +-12 ps at every corner with steps near 2.2 ps at ss.
+Nskew_q0 skew_p0 q skew_p0 vdd pmos_slvt l=20n nfin=9 $ weight 1, pmos half
+Nskew_m0 skew_n0 m skew_n0 vss nmos_slvt l=20n nfin=4 $ weight 1, nmos half
+Nskew_q1 skew_p1 q skew_p1 vdd pmos_slvt l=20n nfin=18 $ weight 2, pmos half
+Nskew_m1 skew_n1 m skew_n1 vss nmos_slvt l=20n nfin=8 $ weight 2, nmos half
+Nskew_q2 skew_p2 q skew_p2 vdd pmos_slvt l=20n nfin=36 $ weight 4, pmos half
+Nskew_m2 skew_n2 m skew_n2 vss nmos_slvt l=20n nfin=16 $ weight 4, nmos half
+Nskew_q3 skew_n3 q skew_n3 vdd pmos_slvt l=20n nfin=72 $ weight 8, pmos half, on while k3 is low
+Nskew_m3 skew_p3 m skew_p3 vss nmos_slvt l=20n nfin=32 $ weight 8, nmos half, on while k3 is low
 Nskew_inv_n0 skew_n0 k0 vss vss nmos_rvt l=20n nfin=1 $ static, scaled with its loads
 Nskew_inv_p0 skew_n0 k0 vdd vdd pmos_rvt l=20n nfin=1 $ static, scaled with its loads
 Nskew_buf_n0 skew_p0 skew_n0 vss vss nmos_rvt l=20n nfin=1 $ static, scaled with its loads
