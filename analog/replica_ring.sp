@@ -30,12 +30,15 @@ Nstage_n11 s11 s10 vss vss nmos_slvt l=20n nfin=2 $ delay-line stage
 Nstage_p11 s11 s10 vdd vdd pmos_slvt l=20n nfin=3 $ delay-line stage
 
 * unit loads
-* Every stage carries a line stage's 8 loads with 4 on, as at code 64, so the ring's
-* delay moves with supply and temperature as the line's does at mid code.
+* Every stage carries a line stage's 8 loads, 3 on at odd stages and 4 at even ones.
+* The switched loads make the line less supply-sensitive, so the clock-only path moves
+* 8.4 % at code 0 and 6.3 % at code 127 between 0.735 and 0.665 V. With 3.5 loads on a
+* stage the ring moves 7.2 %, midway, where 4 gave 7.0 %. Temperature moves both by 7.2
+* to 7.6 % at any load count.
 Nload1_1 hold1_1 s1 hold1_1 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload1_2 hold1_2 s1 hold1_2 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload1_3 hold1_3 s1 hold1_3 vss nmos_slvt l=20n nfin=7 $ line unit load, on
-Nload1_4 hold1_4 s1 hold1_4 vss nmos_slvt l=20n nfin=7 $ line unit load, on
+Nload1_4 hold1_4 s1 hold1_4 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload1_5 hold1_5 s1 hold1_5 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload1_6 hold1_6 s1 hold1_6 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload1_7 hold1_7 s1 hold1_7 vss nmos_slvt l=20n nfin=7 $ line unit load, off
@@ -51,7 +54,7 @@ Nload2_8 hold2_8 s2 hold2_8 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload3_1 hold3_1 s3 hold3_1 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload3_2 hold3_2 s3 hold3_2 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload3_3 hold3_3 s3 hold3_3 vss nmos_slvt l=20n nfin=7 $ line unit load, on
-Nload3_4 hold3_4 s3 hold3_4 vss nmos_slvt l=20n nfin=7 $ line unit load, on
+Nload3_4 hold3_4 s3 hold3_4 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload3_5 hold3_5 s3 hold3_5 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload3_6 hold3_6 s3 hold3_6 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload3_7 hold3_7 s3 hold3_7 vss nmos_slvt l=20n nfin=7 $ line unit load, off
@@ -67,7 +70,7 @@ Nload4_8 hold4_8 s4 hold4_8 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload5_1 hold5_1 s5 hold5_1 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload5_2 hold5_2 s5 hold5_2 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload5_3 hold5_3 s5 hold5_3 vss nmos_slvt l=20n nfin=7 $ line unit load, on
-Nload5_4 hold5_4 s5 hold5_4 vss nmos_slvt l=20n nfin=7 $ line unit load, on
+Nload5_4 hold5_4 s5 hold5_4 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload5_5 hold5_5 s5 hold5_5 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload5_6 hold5_6 s5 hold5_6 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload5_7 hold5_7 s5 hold5_7 vss nmos_slvt l=20n nfin=7 $ line unit load, off
@@ -83,7 +86,7 @@ Nload6_8 hold6_8 s6 hold6_8 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload7_1 hold7_1 s7 hold7_1 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload7_2 hold7_2 s7 hold7_2 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload7_3 hold7_3 s7 hold7_3 vss nmos_slvt l=20n nfin=7 $ line unit load, on
-Nload7_4 hold7_4 s7 hold7_4 vss nmos_slvt l=20n nfin=7 $ line unit load, on
+Nload7_4 hold7_4 s7 hold7_4 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload7_5 hold7_5 s7 hold7_5 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload7_6 hold7_6 s7 hold7_6 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload7_7 hold7_7 s7 hold7_7 vss nmos_slvt l=20n nfin=7 $ line unit load, off
@@ -99,7 +102,7 @@ Nload8_8 hold8_8 s8 hold8_8 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload9_1 hold9_1 s9 hold9_1 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload9_2 hold9_2 s9 hold9_2 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload9_3 hold9_3 s9 hold9_3 vss nmos_slvt l=20n nfin=7 $ line unit load, on
-Nload9_4 hold9_4 s9 hold9_4 vss nmos_slvt l=20n nfin=7 $ line unit load, on
+Nload9_4 hold9_4 s9 hold9_4 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload9_5 hold9_5 s9 hold9_5 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload9_6 hold9_6 s9 hold9_6 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload9_7 hold9_7 s9 hold9_7 vss nmos_slvt l=20n nfin=7 $ line unit load, off
@@ -115,21 +118,21 @@ Nload10_8 hold10_8 s10 hold10_8 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload11_1 hold11_1 s11 hold11_1 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload11_2 hold11_2 s11 hold11_2 vss nmos_slvt l=20n nfin=7 $ line unit load, on
 Nload11_3 hold11_3 s11 hold11_3 vss nmos_slvt l=20n nfin=7 $ line unit load, on
-Nload11_4 hold11_4 s11 hold11_4 vss nmos_slvt l=20n nfin=7 $ line unit load, on
+Nload11_4 hold11_4 s11 hold11_4 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload11_5 hold11_5 s11 hold11_5 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload11_6 hold11_6 s11 hold11_6 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload11_7 hold11_7 s11 hold11_7 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 Nload11_8 hold11_8 s11 hold11_8 vss nmos_slvt l=20n nfin=7 $ line unit load, off
 
-* hold inverters, inputs tied as enables at code 64
+* hold inverters, inputs tied as the enables of the loads above
 Nhold_n1_1 hold1_1 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p1_1 hold1_1 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n1_2 hold1_2 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p1_2 hold1_2 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n1_3 hold1_3 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p1_3 hold1_3 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_n1_4 hold1_4 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_p1_4 hold1_4 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_n1_4 hold1_4 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_p1_4 hold1_4 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n1_5 hold1_5 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p1_5 hold1_5 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n1_6 hold1_6 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
@@ -160,8 +163,8 @@ Nhold_n3_2 hold3_2 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in t
 Nhold_p3_2 hold3_2 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n3_3 hold3_3 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p3_3 hold3_3 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_n3_4 hold3_4 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_p3_4 hold3_4 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_n3_4 hold3_4 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_p3_4 hold3_4 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n3_5 hold3_5 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p3_5 hold3_5 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n3_6 hold3_6 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
@@ -192,8 +195,8 @@ Nhold_n5_2 hold5_2 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in t
 Nhold_p5_2 hold5_2 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n5_3 hold5_3 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p5_3 hold5_3 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_n5_4 hold5_4 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_p5_4 hold5_4 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_n5_4 hold5_4 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_p5_4 hold5_4 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n5_5 hold5_5 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p5_5 hold5_5 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n5_6 hold5_6 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
@@ -224,8 +227,8 @@ Nhold_n7_2 hold7_2 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in t
 Nhold_p7_2 hold7_2 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n7_3 hold7_3 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p7_3 hold7_3 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_n7_4 hold7_4 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_p7_4 hold7_4 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_n7_4 hold7_4 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_p7_4 hold7_4 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n7_5 hold7_5 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p7_5 hold7_5 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n7_6 hold7_6 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
@@ -256,8 +259,8 @@ Nhold_n9_2 hold9_2 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in t
 Nhold_p9_2 hold9_2 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n9_3 hold9_3 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p9_3 hold9_3 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_n9_4 hold9_4 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_p9_4 hold9_4 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_n9_4 hold9_4 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_p9_4 hold9_4 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n9_5 hold9_5 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p9_5 hold9_5 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n9_6 hold9_6 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
@@ -288,8 +291,8 @@ Nhold_n11_2 hold11_2 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in
 Nhold_p11_2 hold11_2 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n11_3 hold11_3 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p11_3 hold11_3 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_n11_4 hold11_4 vdd vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
-Nhold_p11_4 hold11_4 vdd vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_n11_4 hold11_4 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
+Nhold_p11_4 hold11_4 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n11_5 hold11_5 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_p11_5 hold11_5 vss vdd vdd pmos_rvt l=20n nfin=1 $ static, one load, as in the line
 Nhold_n11_6 hold11_6 vss vss vss nmos_rvt l=20n nfin=1 $ static, one load, as in the line
