@@ -56,6 +56,10 @@ PATH_STOP = TIMED_START + 415e-12
 # register outputs through their source resistance
 LEVEL_OHMS = 1000
 
+# Every move and the tracked residuals from a 2.5 ps step lie within 0.05 ps of the 2 ps house
+# step, for a sixth fewer time points. The paths themselves come out 0.3 ps longer.
+STEP = "2.5p"
+
 # replica ring
 # Each point's deck runs the ring beside the lanes and times it at the node that closes the
 # loop, where the first and third edges after the enable are a whole steady period apart.
@@ -243,8 +247,9 @@ def path_deck(name, header, netlist, codes, vdd):
     saved = ["v(pre_p)", "v(pre_n)"] + [f"v({lane}_ck)" for lane in lanes] + [f"v({RING_TAP})", f"v({RING_HALF})"]
     lines += ring_lines() + [
         "",
-        benchkit.OPTIONS,
-        f".tran {benchkit.STEP} {PATH_STOP:.4e}",
+        benchkit.TIMING_OPTIONS,
+        f".save {' '.join(saved)}",
+        f".tran {STEP} {PATH_STOP:.4e}",
         ".control",
         "run",
         f"write {name}.raw {' '.join(saved)}",
