@@ -35,10 +35,6 @@ def step_for(values):
     return FAST_STEP if values["process"] == "ff" else STEP
 OPTIONS = ".options method=trap reltol=1e-3 rshunt=1e9 klu"
 
-# Timing decks of many small devices converge in a seventh fewer iterations with looser node
-# and current tolerances, and no delay moves by 0.01 ps.
-TIMING_OPTIONS = OPTIONS + " vntol=1e-4 abstol=1e-8"
-
 
 class BenchError(RuntimeError):
     pass

@@ -117,7 +117,7 @@ def deck(ctx, name, title, enable_sources, skew_sources, stop):
           f"Cmux{index}_{net} mux{index}_{net} 0 {{cwire}}"
           for index in (0, 1) for net in ("ck", "ckb")],
         "",
-        benchkit.TIMING_OPTIONS,
+        benchkit.OPTIONS,
         ".save " + " ".join(f"v({node})" for node in SAVED),
         f".tran {STEP} {stop:.5e}",
         ".control",
@@ -209,6 +209,9 @@ def schedule():
     slots = [{"code": 0, "skew": 0, "role": None}]
     slots += [{"code": code, "skew": 0, "role": ("code", code)} for code in range(0, SKEW_CODE + 1)]
     slots += [{"code": SKEW_CODE, "skew": value, "role": ("skew", value)} for value in SKEW_VALUES]
+    # The trim falls from +7 to 0 here, three bits at once, and at ss the odd edge of the next
+    # slot still came 0.6 ps late, so code 65 waits a period.
+    slots += [{"code": SKEW_CODE, "skew": 0, "role": None}]
     slots += [{"code": code, "skew": 0, "role": ("code", code)} for code in range(SKEW_CODE + 1, LOADS + 1)]
     return slots
 
@@ -301,16 +304,15 @@ def main(argv=None):
     skew_odd = np.full(len(SKEW_VALUES), np.nan)
     followed = {node: [] for node in SAVED}
     odd_edges = {node: [] for node in SKEW_NODES}
-    for index, slot in enumerate(slots):
-        if slot["role"] is None:
-            continue
+    for index, slot in enumerate(slots[1:], start=1):
         even_delay, odd_delay, edges = slot_delays(waves, index)
-        kind, value = slot["role"]
-        if kind == "code":
-            even[value], odd[value] = even_delay, odd_delay
-        else:
-            skew_even[SKEW_VALUES.index(value)] = even_delay
-            skew_odd[SKEW_VALUES.index(value)] = odd_delay
+        if slot["role"] is not None:
+            kind, value = slot["role"]
+            if kind == "code":
+                even[value], odd[value] = even_delay, odd_delay
+            else:
+                skew_even[SKEW_VALUES.index(value)] = even_delay
+                skew_odd[SKEW_VALUES.index(value)] = odd_delay
         for edge in edges.values():
             followed["ck_in"].append(edge["start"])
             for node, time in zip(TRUE_PATH, edge["true"]):

@@ -247,7 +247,7 @@ def path_deck(name, header, netlist, codes, vdd):
     saved = ["v(pre_p)", "v(pre_n)"] + [f"v({lane}_ck)" for lane in lanes] + [f"v({RING_TAP})", f"v({RING_HALF})"]
     lines += ring_lines() + [
         "",
-        benchkit.TIMING_OPTIONS,
+        benchkit.OPTIONS,
         f".save {' '.join(saved)}",
         f".tran {STEP} {PATH_STOP:.4e}",
         ".control",
