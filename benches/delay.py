@@ -39,6 +39,11 @@ RAMP = 20e-12
 # breakpoint cut the step to a tenth and the integration order to one, which cost a sixth of
 # the time points.
 
+# The unit and trim loads are MOS capacitors with source and drain on one node, and at ff the
+# hold and trim nodes went singular and stopped the sweep with "timestep too small" at 13.3 ns.
+# 10 nS from every node to ground carries it through and moves the delays by 0.02 ps.
+OPTIONS = benchkit.OPTIONS.replace("rshunt=1e9", "rshunt=1e8")
+
 TAPS = [f"xdl.x{stage}" for stage in range(1, STAGES + 1)]
 TRUE_PATH = TAPS + ["xdl.fork", "xdl.p", "xdl.n", "ck"]
 COMPLEMENT_PATH = TAPS + ["xdl.fork", "xdl.q", "xdl.m", "ckb"]
@@ -117,7 +122,7 @@ def deck(ctx, name, title, enable_sources, skew_sources, stop):
           f"Cmux{index}_{net} mux{index}_{net} 0 {{cwire}}"
           for index in (0, 1) for net in ("ck", "ckb")],
         "",
-        benchkit.OPTIONS,
+        OPTIONS,
         ".save " + " ".join(f"v({node})" for node in SAVED),
         f".tran {STEP} {stop:.5e}",
         ".control",

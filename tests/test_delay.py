@@ -270,3 +270,9 @@ def test_no_parameter_name_past_the_hundredth_node_of_the_line_instance():
     words = next(line for line in joined.splitlines() if line.startswith("Xdl ")).split()
     assert len(words) > 100
     assert not {"vdd", "res_scale", "cap_scale", "cwire", "wire_scale"} & set(words[100:])
+
+
+def test_deck_shunts_every_node_with_100_megohm():
+    text = delay.deck(type("Ctx", (), {"header": "h", "netlist": "n"})(), "x", "t", "", "", 1e-9)
+    options = [line for line in text.splitlines() if line.startswith(".options")]
+    assert len(options) == 1 and "rshunt=1e8" in options[0].split()
