@@ -37,7 +37,10 @@ RAMP = 20e-12
 
 # Every source is a behavioural one with clipped ramps, so the run holds no breakpoints. Each
 # breakpoint cut the step to a tenth and the integration order to one, which cost a sixth of
-# the time points.
+# the time points. Nothing then resets the trapezoidal rule, and a node on a small resistor and
+# a few gates rang from step to step until ff stopped with "timestep too small". The clock
+# therefore drives ck_in directly, without the 100 ohm, and every register output carries 3 fF
+# of wire. Both leave the delays within 0.01 ps.
 
 # The unit and trim loads are MOS capacitors with source and drain on one node, and at ff the
 # hold and trim nodes went singular and stopped the sweep with "timestep too small" at 13.3 ns.
@@ -98,13 +101,13 @@ def deck(ctx, name, title, enable_sources, skew_sources, stop):
         "",
         "Vsupply vdd_dl 0 {vdd}",
         "",
-        "* forwarded clock, 5 GHz through 100 ohm with 15 ps edges",
-        f"Bck ck_src 0 V = {clock()}",
-        "Rck ck_src ck_in 100",
+        "* forwarded clock, 5 GHz with 15 ps edges",
+        f"Bck ck_in 0 V = {clock()}",
         "",
-        "* register outputs through their source resistance",
+        "* register outputs through their source resistance and wire",
         enable_sources,
         skew_sources,
+        *[f"Cw_{net} {net} 0 {{3f*cap_scale}}" for net in ENABLES + SKEW_BITS],
         "",
         "Xdl " + benchkit.wrapped(["ck_in"] + ENABLES + SKEW_BITS + ["ck", "ckb", "vdd_dl", "0", "delay_line"]),
         "",
