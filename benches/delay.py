@@ -42,9 +42,9 @@ RAMP = 20e-12
 # therefore drives ck_in directly, without the 100 ohm, and every register output carries 3 fF
 # of wire. Both leave the delays within 0.01 ps.
 
-# The unit and trim loads are MOS capacitors with source and drain on one node, and at ff the
-# hold and trim nodes went singular and stopped the sweep with "timestep too small" at 13.3 ns.
-# 10 nS from every node to ground carries it through and moves the delays by 0.02 ps.
+# The unit and trim loads are MOS capacitors with source and drain on one node, and at ff
+# ngspice found the hold and trim nodes singular just before a run stopped with "timestep too
+# small". 10 nS from every node to ground keeps them regular and moves the delays by 0.02 ps.
 OPTIONS = benchkit.OPTIONS.replace("rshunt=1e9", "rshunt=1e8")
 
 TAPS = [f"xdl.x{stage}" for stage in range(1, STAGES + 1)]
