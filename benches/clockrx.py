@@ -47,7 +47,6 @@ RECORD_SAMPLES = 512
 # edge, so a missing first edge counts as a fault.
 TX_SETTLE = 800e-12
 TX_RAMP = 100e-12
-TX_STEP_FAST = "1p"
 REPLAY_SETTLE = 150e-12
 REPLAY_EDGE = REPLAY_SETTLE + UI
 PERIODS = 6
@@ -220,23 +219,29 @@ def replay_shift(first_rising, edge, period):
 
 
 def nodesets(values, prefixes):
-    """.nodeset lines for every node voltage inside the given receiver instances, from a run's first point.
+    """.nodeset lines for every node voltage of the given stacks, from a run's first point.
+
+    A node belongs to a stack when its name starts with the stack's prefix, at the top level or
+    inside an instance. The wire taps, loads and coils are held as well as the receiver, because
+    with the receiver alone every seeded run fell back on gmin stepping, which took 40 % of its
+    CPU time.
 
     The word-clock dividers' nodes get .ic instead. A TSPC node with both of its devices off has
     only leakage to set it, and with mismatch in the limiter ngspice at ss found no operating
     point until those nodes were held. Their starting state does not matter to the clock.
     """
+    stacks = tuple(prefixes) + tuple(f"x{prefix}" for prefix in prefixes)
     lines = []
     for name, value in values.items():
         node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-        if node.startswith(tuple(f"x{prefix}clk." for prefix in prefixes)) and "#" not in node:
+        if node.startswith(stacks) and "#" not in node:
             value = np.ravel(value)
             if value.size == 0 or not np.isfinite(value[0]):
                 raise lanemeas.MeasurementError(f"the operating point of {node} is not a finite value")
             card = ".ic" if ".xdivide" in node else ".nodeset"
             lines.append(f"{card} v({node})={value[0]:.6e}")
     if not lines:
-        raise lanemeas.MeasurementError("the operating point holds no receiver node")
+        raise lanemeas.MeasurementError("the operating point holds no node of the stacks")
     return lines
 
 
@@ -362,8 +367,6 @@ def hysteresis_deck(ctx, name, sign, step):
 
 def real_tx_deck(ctx, noise, stop, nodeset):
     """One clock-lane transmitter for each stack on its own distance-mode codes, into its receiver."""
-    # At ff the TX stops with "timestep too small" at the house 2 ps step, as the lane does.
-    step = TX_STEP_FAST if ctx.corner == "ff" else benchkit.STEP
     parts = [
         deck_head(ctx, "Gelic clockrx: clock-lane transmitters into both stacks",
                   [ROOT / "analog" / "levels" / "tx_lane.sp"] + [channel_path(stack) for stack in STACKS]),
@@ -379,15 +382,17 @@ def real_tx_deck(ctx, noise, stop, nodeset):
         parts += ["", txbench.tx_instance(f"tx{p}", "vdd_ctx", txbench.clock_lane_words(f"tx{p}"), CODES[stack],
                                           f"{p}tx_a", f"{p}tx_b"),
                   receiver(p, stack, f"{p}tx_a", f"{p}tx_b", noise[stack])]
-    probes = [f"v({p}tx_a) v({p}tx_b) v({p}r4) v(x{p}clk.pre_p) v(x{p}clk.pre_n)" for p in (s[0] for s in STACKS)]
+    probes = " ".join(f"v({p}tx_a) v({p}tx_b) v({p}r4) v(x{p}clk.pre_p) v(x{p}clk.pre_n)"
+                      for p in (stack[0] for stack in STACKS))
     parts += [
         "",
         *nodeset,
+        f".save {probes}",
         benchkit.OPTIONS,
-        f".tran {step} {stop:.4e}",
+        f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
         "run",
-        "write real_tx.raw " + " ".join(probes),
+        f"write real_tx.raw {probes}",
         ".endc",
         ".end",
     ]
@@ -419,8 +424,9 @@ def seed_deck(ctx, seed, drive, noise, alters, stop, nodeset):
     if stop is None:
         control = ["run", "write op.raw all"]
     else:
-        control = [*alters, "run", f"write seed{seed}.raw " + " ".join(f"v({stack[0]}r4)" for stack in STACKS)]
-        parts += ["", *nodeset]
+        taps = " ".join(f"v({stack[0]}r4)" for stack in STACKS)
+        control = [*alters, "run", f"write seed{seed}.raw {taps}"]
+        parts += ["", *nodeset, f".save {taps}"]
     parts += [
         "",
         benchkit.OPTIONS,

@@ -272,12 +272,17 @@ def test_replay_shift_rejects_a_missing_edge():
 
 
 # operating point
-def test_nodesets_take_receiver_nodes_only():
+def test_nodesets_take_the_nodes_of_each_stack():
     values = {"v(xlclk.xlimiter.x1p)": np.array([0.334]), "xsclk.pre_p": np.array([0.351]),
               "v(lr4)": np.array([0.1]), "xlclk.xpreamp.vx#branch": np.array([1e-6]),
-              "l.xlcoils.ltx#branch": np.array([2e-6])}
+              "l.xlcoils.ltx#branch": np.array([2e-6]), "v(vdd_crx)": np.array([0.7]),
+              "v(xlcoils.tx_m)": np.array([0.02]), "v(sr4)": np.array([0.3])}
     assert c.nodesets(values, ["l", "s"]) == [".nodeset v(xlclk.xlimiter.x1p)=3.340000e-01",
-                                              ".nodeset v(xsclk.pre_p)=3.510000e-01"]
+                                              ".nodeset v(xsclk.pre_p)=3.510000e-01",
+                                              ".nodeset v(lr4)=1.000000e-01",
+                                              ".nodeset v(xlcoils.tx_m)=2.000000e-02",
+                                              ".nodeset v(sr4)=3.000000e-01"]
+    assert c.nodesets(values, ["s"]) == [".nodeset v(xsclk.pre_p)=3.510000e-01", ".nodeset v(sr4)=3.000000e-01"]
 
 
 def test_nodesets_hold_the_divider_nodes():
@@ -290,7 +295,7 @@ def test_nodesets_take_the_first_point():
     assert c.nodesets({"v(xsclk.ck)": np.array([0.2, 0.4])}, ["s"]) == [".nodeset v(xsclk.ck)=2.000000e-01"]
 
 
-@pytest.mark.parametrize("values", [{"v(lr4)": np.array([0.1])}, {"v(xlclk.ck)": np.array([np.nan, 0.1])},
+@pytest.mark.parametrize("values", [{"v(vdd_crx)": np.array([0.7])}, {"v(xlclk.ck)": np.array([np.nan, 0.1])},
                                     {"v(xlclk.ck)": np.array([])}])
 def test_nodesets_reject_a_missing_or_garbled_point(values):
     with pytest.raises(m.MeasurementError):
