@@ -4,24 +4,29 @@
 * input low-pass
 * The coil rings near 70 GHz after every pulse edge and the preamp passes it at
 * 300 mV at ff, which toggled the limiter twice a lobe. We keep only the lobe band.
-Rinp in_p fp {1.5k*res_scale}
-Rinn in_n fn {1.5k*res_scale}
+* At 1.5 kOhm it also took 40 % off a weak trailing lobe at ss, so we use 500 Ohm and
+* let the hysteresis below reject what rings through.
+Rinp in_p fp {500*res_scale}
+Rinn in_n fn {500*res_scale}
 Cinp fp vss {3f*cap_scale}
 Cinn fn vss {3f*cap_scale}
 
 * stage 1 with the hysteresis
 * Cf and Rf return the latch state to the summing node x1, so the trip point moves by
-* about (Cf/Cc)*vdd differentially, near 4 mV. Rf*Cf matches the self-bias time constant
+* about (Cf/Cc)*vdd differentially, near 11 mV. Rf*Cf matches the self-bias time constant
 * Rb1*Ctot/(1+A1) to hold the same hysteresis from a fresh edge down to DC.
+* The window is narrow. At ff the coil driver puts a small kick of the other sign just ahead
+* of every pulse, and on the short stack its lobe flipped the limiter in the gap between two
+* same-sign lobes below about 10 mV. Above about 12 mV the long stack's lobes at ss are missed.
 * The feedback is taken from the latch, three inversions on, and crossed over. The differential
 * loop is then positive and the common-mode loop negative. Taken from ck and ckb, both loops were
 * positive and the AC-coupled chain settled with both outputs high.
 Cc1p fp x1p {4f*cap_scale}
 Cc1n fn x1n {4f*cap_scale}
-Cfp z3n x1p {0.026f*cap_scale}
-Cfn z3p x1n {0.026f*cap_scale}
-Rfp z3n x1p {28meg*res_scale}
-Rfn z3p x1n {28meg*res_scale}
+Cfp z3n x1p {0.065f*cap_scale}
+Cfn z3p x1n {0.065f*cap_scale}
+Rfp z3n x1p {11.2meg*res_scale}
+Rfn z3p x1n {11.2meg*res_scale}
 Np1p y1p x1p vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: 22 uA at its trip point at ss, small against the 4 fF input cap
 Nn1p y1p x1p vss vss nmos_slvt l=20n nfin=4 $ matches the pmos, trip near vdd/2
 Np1n y1n x1n vdd vdd pmos_slvt l=20n nfin=4 $ as Np1p

@@ -18,11 +18,13 @@ START = 550e-12
 LONG_DRIVE = 15
 LONG_WIDTH = 1
 
-# short-stack driver codes of the distance mode: three units of fifteen at the long stack's
-# width, against 3.5 times the coupling. Code 2 gave 56 mV at the clock preamp output at ss,
-# and one mismatch seed of the clock receiver then added edges. Code 3 gives 77, 178 and
-# 301 mV at ss, tt and ff, against 61, 125 and 182 mV on the long stack.
-SHORT_DRIVE = 3
+# short-stack driver codes of the distance mode: seven units of fifteen at the long stack's
+# width, against 3.5 times the coupling. At code 3 (77 mV at the clock preamp output at ss) the
+# limiter caught the weak trailing lobes in some half periods and the next lobe in others, which
+# gave 22 ps of duty-cycle error at ss, and at ff it needed more hysteresis than the long stack
+# allows at ss. Code 7 gives 131, 266 and 407 mV at ss, tt and ff, against 58, 122 and 183 mV
+# on the long stack.
+SHORT_DRIVE = 7
 SHORT_WIDTH = 1
 
 # aggressor coils: bridge-like drive, pulses centred where the victim's strobe is
