@@ -288,8 +288,9 @@ def slot_delays(waves, slot):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
+    parser.add_argument("--workdir", default=None, help="run folder, by hand only (default build/delay/CORNER)")
     args = parser.parse_args(argv)
-    ctx = benchkit.Context("delay", args.corner, cells=CELLS)
+    ctx = benchkit.Context("delay", args.corner, args.workdir, cells=CELLS)
     ctx.blocks(CELLS)
 
     # static codes 0 and 127, which also time the enables of the sweep

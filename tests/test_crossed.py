@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import pytest
 
 import benchkit
@@ -38,3 +41,11 @@ def test_locked_rows_are_loaded_with_their_bench(tmp_path):
                     '[[spec]]\nname = "b"\nfigure = "delay.x"\nstretch = true\nmin = 1\n')
     assert crossed.load_rows([path]) == [
         {"row": "a", "bench": "delay", "figure": "step_max_ps", "min": None, "max": 4}]
+
+
+@pytest.mark.parametrize("bench", sorted(crossed.BENCHES))
+def test_every_bench_takes_the_run_folder(bench):
+    result = subprocess.run([sys.executable, str(crossed.ROOT / crossed.BENCHES[bench]), "--help"],
+                            capture_output=True, text=True, check=True)
+    assert "--workdir" in result.stdout
+    assert "--corner" in result.stdout
