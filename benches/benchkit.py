@@ -125,8 +125,8 @@ def check_header(text, values):
         raise BenchError(f"header models {model.group(1)} are not process {values['process']}")
 
 
-def pwl_bits(bits, start, period, edge, high, low=0.0):
-    """PWL points for an NRZ bit stream whose first bit starts at start; edges are centred on the boundaries."""
+def bit_points(bits, start, period, edge, high, low=0.0):
+    """(time, level) corners of an NRZ bit stream whose first bit starts at start; edges are centred on the boundaries."""
     if len(bits) == 0:
         raise BenchError("a PWL stream needs at least one bit")
     points = [(0.0, high if bits[0] else low)]
@@ -138,7 +138,12 @@ def pwl_bits(bits, start, period, edge, high, low=0.0):
             points.append((boundary - edge / 2, level))
             points.append((boundary + edge / 2, target))
             level = target
-    return " ".join(f"{time:.4e} {value:.4g}" for time, value in points)
+    return points
+
+
+def pwl_bits(bits, start, period, edge, high, low=0.0):
+    """PWL points for an NRZ bit stream whose first bit starts at start; edges are centred on the boundaries."""
+    return " ".join(f"{time:.4e} {value:.4g}" for time, value in bit_points(bits, start, period, edge, high, low))
 
 
 def code_bits(value, width):

@@ -43,6 +43,8 @@ SETTLE_WORDS = 2
 COMPARED_WORDS = 32
 PIPELINE_WORDS = 3
 DUMMY_TAPS = ["1", "1", "2", "2", "3", "3", "4"]
+SAVED = ("i(Vtx) i(Vrx) i(Vctx) i(Vcrx) i(Vsense) v(xrx.sl_p) v(xrx.sl_n) v(xrx.ck) v(xrx.ckb) v(xrx.ck4)"
+         " v(r4) v(xtxd.strobe) v(even0) v(even1) v(even2) v(even3) v(odd0) v(odd1) v(odd2) v(odd3)")
 APERTURE_MOVE = 1e-12
 
 
@@ -106,7 +108,7 @@ def rx_lane_deck(codes):
 def deck_text(ctx, codes, words, timing):
     """The lane deck; timing is the victim's (phase, latency) from its own TX at the corner."""
     phase, latency = timing
-    stop = (words + 1) * WORD + txbench.START
+    stop = words * WORD + txbench.START
     data_bits = lanemeas.prbs7(8 * words, state=0x7F)
     aggressors = [txbench.aggressor_bits(8 * words + 8, seed) for seed in txbench.AGGRESSOR_SEEDS]
     levels = ROOT / "analog" / "levels"
@@ -127,8 +129,9 @@ def deck_text(ctx, codes, words, timing):
         "Vctx vdd_ctx 0 {vdd}",
         "Vcrx vdd_crx 0 {vdd}",
         "",
-        txbench.clock_sources(),
-        txbench.tx_instance("txd", "vdd_tx", txbench.word_sources("txd", data_bits), codes, "dtx_a", "dtx_b"),
+        txbench.clock_sources(until=stop),
+        txbench.tx_instance("txd", "vdd_tx", txbench.word_sources("txd", data_bits, behavioural=True), codes,
+                            "dtx_a", "dtx_b"),
         txbench.tx_instance("txc", "vdd_ctx", txbench.clock_lane_words("txc"), codes, "ctx_a", "ctx_b"),
         "",
         "* coils",
@@ -139,8 +142,8 @@ def deck_text(ctx, codes, words, timing):
         "Rcag1b cag1_b 0 {15*res_scale}",
         "Rcag2a cag2_a 0 {15*res_scale}",
         "Rcag2b cag2_b 0 {15*res_scale}",
-        txbench.aggressor_sources("ag1", aggressors[0], phase, latency),
-        txbench.aggressor_sources("ag2", aggressors[1], phase, latency),
+        txbench.aggressor_sources("ag1", aggressors[0], phase, latency, behavioural=True),
+        txbench.aggressor_sources("ag2", aggressors[1], phase, latency, behavioural=True),
         "",
         "* clock receiver and data receiver",
         "Xclk crx_a crx_b word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_crx 0 rx_clock",
@@ -149,10 +152,9 @@ def deck_text(ctx, codes, words, timing):
         OPTIONS,
         f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
+        f"save {SAVED}",
         "run",
-        "write lane.raw i(Vtx) i(Vrx) i(Vctx) i(Vcrx) i(Vsense) v(xrx.sl_p) v(xrx.sl_n)"
-        " v(xrx.ck) v(xrx.ckb) v(xrx.ck4) v(r4) v(xtxd.strobe)"
-        " v(even0) v(even1) v(even2) v(even3) v(odd0) v(odd1) v(odd2) v(odd3)",
+        f"write lane.raw {SAVED}",
         ".endc",
         ".end",
     ]

@@ -33,12 +33,52 @@ AGGRESSOR_WIDTH = 40e-12
 AGGRESSOR_EDGE = 10e-12
 AGGRESSOR_SEEDS = (2711, 5309)
 
+# flat end of every behavioural source
+TAIL = 1e-6
+
 # victim timing run: the victim TX alone at the corner, sending a marker after zeros
 TIMING_MARKER = [1, 1, 0, 1]
 TIMING_LATENCY_MAX = 11
 
 
-def clock_sources():
+def pulse_points(delay, period, until, inverted=False):
+    """(time, level) corners of a 50 % clock with EDGE ramps, as PULSE would make it, up to until."""
+    if until <= 0:
+        raise benchkit.BenchError("a clock needs a positive stop time")
+    low, high = (1.0, 0.0) if inverted else (0.0, 1.0)
+    points = [(0.0, low)]
+    begin = delay
+    while begin < until:
+        points += [(begin, low), (begin + EDGE, high), (begin + period / 2, high), (begin + period / 2 + EDGE, low)]
+        begin += period
+    return points
+
+
+def behavioural_source(name, node, points):
+    """A source of (time, fraction of vdd) points that sets no breakpoints.
+
+    ngspice cuts the step to a tenth after every PWL or PULSE corner. The lane's clocks, words and
+    aggressors put a corner about every 15 ps, so the lane takes its sources in this form.
+    """
+    if len(points) < 2 or any(later[0] < earlier[0] for earlier, later in zip(points, points[1:])):
+        raise benchkit.BenchError(f"source {name} needs at least two points in time order")
+    # pwl() carries its last slope on past the last point, so a flat point ends every source.
+    points = list(points) + [(points[-1][0] + TAIL, points[-1][1])]
+    pairs = ", ".join(f"{time:.4e}, {level:.4g}" for time, level in points)
+    return f"B{name} {node} 0 V=vdd*pwl(time, {pairs})"
+
+
+def clock_sources(until=None):
+    """Bench clocks; with until, behavioural sources up to that time."""
+    if until is not None:
+        lines = ["* bench clocks through 100 ohm with 15 ps edges, without breakpoints"]
+        for phase in range(4):
+            delay = PHASE0 + phase * UI - EDGE / 2
+            lines.append(behavioural_source(f"ph{phase}", f"ph{phase}_src", pulse_points(delay, 4 * UI, until)))
+        delay = CK_RISE - EDGE / 2
+        lines.append(behavioural_source("ck", "ck_src", pulse_points(delay, WORD, until)))
+        lines.append(behavioural_source("ckb", "ckb_src", pulse_points(delay, WORD, until, inverted=True)))
+        return "\n".join(lines)
     lines = ["* bench clocks through 100 ohm with 15 ps edges"]
     for phase in range(4):
         delay = PHASE0 + phase * UI - EDGE / 2
@@ -50,11 +90,15 @@ def clock_sources():
     return "\n".join(lines)
 
 
-def word_sources(prefix, bits):
+def word_sources(prefix, bits, behavioural=False):
     """Eight PWL sources; word n holds bits 8n..8n+7 on d0..d7 from START + n WORD."""
     lines = [f"* {prefix} words, d0 sent first"]
     for lane in range(8):
         stream = [0] + list(bits[lane::8])
+        if behavioural:
+            points = benchkit.bit_points(stream, START - WORD, WORD, EDGE, 1.0)
+            lines.append(behavioural_source(f"{prefix}_d{lane}", f"{prefix}_d{lane}_src", points))
+            continue
         pwl = benchkit.pwl_bits(stream, START - WORD, WORD, EDGE, 1.0)
         scaled = " ".join(f"{t} {{{v}*vdd}}" for t, v in zip(pwl.split()[0::2], pwl.split()[1::2]))
         lines.append(f"V{prefix}_d{lane} {prefix}_d{lane}_src 0 PWL({scaled})")
@@ -94,7 +138,7 @@ def aggressor_bits(count, seed):
     return np.random.default_rng(seed).integers(0, 2, size=count)
 
 
-def aggressor_sources(name, bits, phase=AGGRESSOR_PHASE, latency_bits=0):
+def aggressor_sources(name, bits, phase=AGGRESSOR_PHASE, latency_bits=0, behavioural=False):
     """Two PWL sources drive an aggressor coil with one bipolar pulse a bit, as a bridge would.
 
     Bit i is centred at START + (i + latency_bits) UI + phase, which is where the victim's
@@ -109,14 +153,19 @@ def aggressor_sources(name, bits, phase=AGGRESSOR_PHASE, latency_bits=0):
         end = centre + AGGRESSOR_WIDTH / 2
         pulse = [(begin - AGGRESSOR_EDGE / 2, 0.0), (begin + AGGRESSOR_EDGE / 2, 1.0),
                  (end - AGGRESSOR_EDGE / 2, 1.0), (end + AGGRESSOR_EDGE / 2, 0.0)]
-        quiet = [(p[0], 0.0) for p in pulse]
         (high if bit else low).extend(pulse)
-        (low if bit else high).extend(quiet)
-    text = lambda points: " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)  # noqa: E731
+        # the PWL form keeps the quiet side's corners that the other benches were run with
+        if not behavioural:
+            (low if bit else high).extend((p[0], 0.0) for p in pulse)
+    if behavioural:
+        sources = [behavioural_source(f"{name}_a", f"{name}_a_src", high),
+                   behavioural_source(f"{name}_b", f"{name}_b_src", low)]
+    else:
+        text = lambda points: " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)  # noqa: E731
+        sources = [f"V{name}_a {name}_a_src 0 PWL({text(high)})", f"V{name}_b {name}_b_src 0 PWL({text(low)})"]
     return "\n".join([
         f"* aggressor {name}, its own data",
-        f"V{name}_a {name}_a_src 0 PWL({text(high)})",
-        f"V{name}_b {name}_b_src 0 PWL({text(low)})",
+        *sources,
         f"R{name}_a {name}_a_src {name}_a {{{AGGRESSOR_OHMS}*res_scale}}",
         f"R{name}_b {name}_b_src {name}_b {{{AGGRESSOR_OHMS}*res_scale}}",
     ])

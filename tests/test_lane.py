@@ -15,7 +15,7 @@ UI = lane.UI
 WORD = lane.WORD
 COMPARED = 12
 WORDS = lane.SETTLE_WORDS + lane.PIPELINE_WORDS + COMPARED + 1
-STOP = (WORDS + 1) * WORD + txbench.START
+STOP = WORDS * WORD + txbench.START
 STEP = 0.5e-12
 PATTERN = lanemeas.prbs7(127)
 
@@ -399,6 +399,17 @@ def test_lane_deck_wires_rx_lane_port_for_port():
     assert late_parameter_names(text) == []
     assert len(aggressors) == 2 and all(len(bits) == 8 * WORDS + 8 for bits in aggressors)
     assert stop == pytest.approx(STOP)
+
+
+def test_lane_deck_sources_set_no_breakpoints():
+    text, data_bits, _, stop = lane.deck_text(Stub(), dict(lane.CODES, delay=17, skew=1), WORDS, (36e-12, 8))
+    assert "PULSE(" not in text and "PWL(" not in text
+    assert text.count(" tx_lane\n") == 2
+    line = next(row for row in text.splitlines() if row.startswith("Bph3 "))
+    assert float(line[line.index("pwl(time,") + 9:].split(",")[-2]) > stop
+    saved = next(row for row in text.splitlines() if row.startswith("save ")).split()[1:]
+    written = next(row for row in text.splitlines() if row.startswith("write ")).split()[2:]
+    assert saved == written and "v(xrx.sl_p)" in saved and "i(Vsense)" in saved
 
 
 def test_aperture_clock_deck_drives_the_delay_line_at_mid_code():

@@ -9,6 +9,7 @@ import txbench
 VDD = 0.7
 UI = txbench.UI
 START = txbench.START
+WORD = txbench.WORD
 WORDS = lane.SETTLE_WORDS + lane.PIPELINE_WORDS + lane.COMPARED_WORDS + 1
 SMALLEST_COMPARED = 254
 
@@ -92,6 +93,31 @@ def test_aggressor_pulses_sit_on_the_victim_slots():
 def test_aggressor_sources_keep_the_old_call():
     text = txbench.aggressor_sources("ag2", [1, 0])
     assert pulse_centres(text, "Vag2_a") == pytest.approx([START + txbench.AGGRESSOR_PHASE], abs=0.01e-12)
+
+
+def behavioural_points(text, source):
+    line = next(row for row in text.splitlines() if row.startswith(source + " "))
+    assert line.split()[1:3] == [source[1:] + "_src", "0"]
+    values = [float(x) for x in line[line.index("pwl(time,") + 9:line.rindex(")")].split(",")]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def crossings_of(times, levels, sign):
+    wave_t = np.linspace(0, times[-2] + 1e-10, 400001)
+    return lanemeas.crossings(wave_t, np.interp(wave_t, times, levels), 0.5, sign)
+
+
+def test_behavioural_aggressor_pulses_sit_on_the_victim_slots():
+    bits = [1, 0, 0, 1, 1]
+    text = txbench.aggressor_sources("ag1", bits, 37e-12, 8, behavioural=True)
+    assert "PWL" not in text
+    slot = lambda k: START + (k + 8) * UI + 37e-12  # noqa: E731
+    for source, slots in (("Bag1_a", [0, 3, 4]), ("Bag1_b", [1, 2])):
+        times, levels = behavioural_points(text, source)
+        rising, falling = crossings_of(times, levels, +1), crossings_of(times, levels, -1)
+        assert 0.5 * (rising + falling) == pytest.approx([slot(k) for k in slots], abs=0.01e-12)
+        assert falling - rising == pytest.approx([txbench.AGGRESSOR_WIDTH] * len(slots), abs=0.01e-12)
+    assert "{15*res_scale}" in text
 
 
 @pytest.mark.parametrize("phase", [-1e-12, UI])
@@ -206,3 +232,45 @@ def test_coil_delay_rejects_a_garbled_current():
     wave["i(vsense)"][100] = np.nan
     with pytest.raises(benchkit.BenchError):
         txbench.coil_delay(wave, 0.7, wave["time"][-1])
+
+
+# behavioural bench sources
+def test_behavioural_clocks_keep_the_pulse_timing():
+    until = 3e-9
+    text = txbench.clock_sources(until=until)
+    assert "PULSE" not in text
+    for phase in range(4):
+        times, levels = behavioural_points(text, f"Bph{phase}")
+        rising = crossings_of(times, levels, +1)
+        falling = crossings_of(times, levels, -1)
+        first = txbench.PHASE0 + phase * UI
+        assert rising[:3] == pytest.approx([first, first + 4 * UI, first + 8 * UI], abs=0.01e-12)
+        assert falling[0] == pytest.approx(first + 2 * UI, abs=0.01e-12)
+        assert rising[-1] >= until - 4 * UI
+        assert np.diff(times[1:3]) == pytest.approx([txbench.EDGE])
+    ck = behavioural_points(text, "Bck")
+    ckb = behavioural_points(text, "Bckb")
+    assert crossings_of(*ck, +1)[:2] == pytest.approx([txbench.CK_RISE, txbench.CK_RISE + WORD], abs=0.01e-12)
+    assert np.array_equal(ck[0], ckb[0]) and np.allclose(ck[1] + ckb[1], 1.0)
+
+
+def test_behavioural_words_hold_each_bit_for_a_word():
+    bits = lanemeas.prbs7(8 * 6, state=0x7F)
+    text = txbench.word_sources("txd", bits, behavioural=True)
+    assert "PWL" not in text
+    middles = START + (np.arange(6) + 0.5) * WORD
+    for lane_index in (0, 5):
+        times, levels = behavioural_points(text, f"Btxd_d{lane_index}")
+        assert np.array_equal(np.interp(middles, times, levels), bits[lane_index::8])
+        assert np.interp(START - WORD / 2, times, levels) == 0
+        assert levels[-1] == levels[-2] and times[-1] - times[-2] >= 1e-6
+
+
+def test_behavioural_source_rejects_points_out_of_order():
+    with pytest.raises(benchkit.BenchError):
+        txbench.behavioural_source("x", "x_src", [(0.0, 0.0), (2e-12, 1.0), (1e-12, 0.0)])
+    with pytest.raises(benchkit.BenchError):
+        txbench.behavioural_source("x", "x_src", [(0.0, 0.0)])
+    with pytest.raises(benchkit.BenchError):
+        txbench.pulse_points(1e-12, 4 * UI, 0.0)
+
