@@ -305,6 +305,50 @@ Drift bench timed the limiter from a fresh state
    state with ``.ic`` (``.nodeset`` did not hold it at 0.735 V) and times
    the second of two lobes.
 
+Extra clock edges at ff on the short stack
+   ``clockrx`` at ff counted 12 extra edges, all on the short stack (seeds
+   13, 14 and 16). At ff the driver terminal that is about to fire dips by
+   about 40 mV for 15 ps just ahead of every pulse. On the short stack this
+   put a 35 to 40 mV lobe at the preamp output in the gap between two
+   same-sign lobes, with the sign of the coming decision, and it beat the
+   +-4 mV hysteresis while the preamp's baseline was still settling. With
+   the dip removed from the replayed drive, seed 13 ran clean. The limiter's
+   input resistors went from 1.5 kOhm to 500 Ohm, the hysteresis from 4 to
+   11 mV (Cf 0.065 fF, Rf 11.2 MOhm, the same time constant) and the clock
+   lane's short-stack drive code from 3 to 7. The three corners then showed
+   no extra edge over 32 seeds. The window is narrow: at 8.7 mV seed 13 at
+   ff fails again, and at 12.8 mV the long stack at ss misses lobes. The
+   dip belongs to the coil driver and is not fixed there yet.
+
+Duty-cycle error of 22 ps at ss
+   At drive code 3 the short stack's trailing lobes at ss reached only
+   42 mV at the preamp output (26 mV after the limiter's input filter),
+   beside leading lobes of -75 and +44 mV. The limiter resolved them late
+   or switched on the next lobe, 60 to 70 ps on. Code 7 brought the short
+   stack to 6 ps or less, but the larger hysteresis now makes the long
+   stack at ss switch late in some half periods (26.6 ps, seed 20). No
+   limiter setting was found that helps both stacks.
+
+Skew trim short of +12 ps, and over 2 ps a step at ss
+   The trim's NMOS halves were 3, 7, 14 and 28 fins, so the carry steps were
+   uneven, and the unit was small. The units are now exactly binary, 9 PMOS
+   and 4 NMOS fins, and the trim spans at least -15 and +12.6 ps at every
+   corner. Its largest step at ss is still 2.21 ps, because the PMOS half's
+   step falls by about 20 % across the trim at ss. Eleven splits of PMOS and
+   NMOS fins and two threshold flavours were tried in short decks: every
+   split that keeps +12 ps at ff steps more than 2 ps at ss (8/4: 2.10 ps,
+   9/4: 2.21 ps, lvt: 2.00 ps but 10.8 ps at ff). Not fixed.
+
+Replica ring off by 16 % at code 0
+   The clock-only path's supply sensitivity falls with the code (8.4 % at
+   code 0, 6.3 % at code 127 for 0.735 to 0.665 V), because the switched
+   loads are less supply-sensitive than the stages. The tracking rule scales
+   K plus the code by one ratio, so no ring can be within 10 % at both ends.
+   The ring with four of eight loads on sat near the code-127 end (-16 %
+   at code 0). With three loads on at odd stages and four at even ones it
+   sits midway (-13.9 % and +13.6 %), and ``drift_tracked_ps`` fell from 3.83
+   to 3.02 ps. Reaching 10 % needs the rule to scale K and the code apart.
+
 Bench numerics
 --------------
 
@@ -317,11 +361,10 @@ An instance line past its 100th word lost its supply
 Lane stopped at ff with "timestep too small"
    With a 2 ps print step (which also caps ngspice's internal step) the
    lane at ff stopped between 0.6 and 2.6 ns, with the trapezoidal and the
-   gear method and with or without the KLU solver. A 1 ps step runs through
-   the first 3 ns at ff, but the whole lane at 1 ps was still running after
-   40 minutes at each corner and was stopped. Not fixed: tt and ss run at
-   2 ps with KLU (about 25 minutes each), and ff stays open until the lane
-   runs faster or the stall is found.
+   gear method and with or without the KLU solver. The coil driver's dead
+   time drives a coil terminal to -0.45 V at the fast process, and at a 2 ps
+   cap the step that meets that edge cannot recover. Decks that hold the
+   driver run at a 1.5 ps cap at the fast process.
 
 Margin below zero with no bit in error
    The first lane at ss read the slicer input where the slicer's clock
@@ -330,3 +373,46 @@ Margin below zero with no bit in error
    picoseconds after that crossing. The lane now measures the aperture at
    each corner (6 ps at tt, 8 ps at ss and 3 ps at ff in the first runs) and
    reads the slicer input there.
+
+Lane over its CPU cap
+   The lane cost about 48 CPU-minutes at tt and 58 at ff. Nine tenths of
+   that is device evaluation, about 20 ms a Newton iteration for 1960
+   devices, at about 4 iterations a point. Every corner of the bench's PWL
+   sources was a breakpoint, after which ngspice cuts the next step to a
+   tenth, so the step averaged 1.49 ps under the 2 ps cap. Three attempts:
+   behavioural ``pwl(time, ...)`` sources with the same corners and only the
+   measured vectors saved, which hold the step at the cap (31.9 CPU-minutes
+   at tt, 41.1 at ff, sampling instants within 0.4 ps and the slicer input
+   within 2.7 mV of the old deck); a 3 or 4 ps cap at tt, which stopped with
+   "timestep too small" at 0.4 to 0.6 ns; looser ``vntol`` and ``abstol``,
+   which saved 5 % and were left out. The clock lane's TX without its
+   ser8to4 (static 1010 words) saved 2 % and found no operating point at ff.
+   At a 2 ps cap over 29 ns the run needs at least 14,500 points, about
+   19 CPU-minutes at tt on this machine, so the 15-minute cap is out of
+   reach without a larger step or cheaper device evaluation.
+
+Behavioural sources ran past their last point
+   A B-source ``pwl()`` keeps the last segment's slope after its last
+   point. The first breakpoint-free lane deck let its data inputs ramp away
+   after the last word, so the TX sent ones and then zeros, and at ff the
+   run stopped at ``txd_d0``. Every behavioural source now ends on a flat
+   point 1 us after its last corner, and a test checks it.
+
+Delay sweep stopped at ff once its breakpoints were gone
+   Without breakpoints nothing restarted the trapezoidal rule, and the
+   1 kOhm register-output nodes and ``ck_in`` rang from step to step until
+   ff stopped with "timestep too small" at ``e14``. The delay decks drive
+   ``ck_in`` directly and give each register output 3 fF of wire (delays
+   move under 0.01 ps), and a 100 MOhm shunt on every node clears the
+   singular hold and trim nodes. Looser tolerances also stopped the ff
+   sweep and were taken back.
+
+Delay and drift benches over their CPU cap
+   The delay sweep holds each of its 128 codes for a whole clock period, so
+   both sampling edges see it, and sits at the 2.5 ps step cap (11,968
+   points against a floor of 11,880), with device evaluation 91 % of the
+   time. Breakpoint-free sources cut iterations by 20 % (delay) and 15 %
+   (drift). A 4 ps cap moved the code-0 delay by 1.7 ps and a 5 ps cap
+   failed, gear was 1.2 ps off, and parallel copies of the line cost as
+   much as they save. The 3-minute cap needs fewer devices in the sweep or
+   another measurement. Not fixed.
