@@ -141,6 +141,30 @@ def pwl_bits(bits, start, period, edge, high, low=0.0):
     return " ".join(f"{time:.4e} {value:.4g}" for time, value in points)
 
 
+# Every corner of a PULSE or PWL source is a breakpoint, and ngspice cuts the step after each
+# one to a tenth of the gap to the next. The behavioural sources below give the same
+# waveforms and set none, which took a third of the time points out of the pulse run.
+def pulse_source(name, node, low, high, delay, rise, fall, width, period):
+    """A behavioural source with PULSE's waveform: low until delay, then a trapezoid every period."""
+    if min(rise, fall) <= 0 or width < 0 or rise + width + fall > period:
+        raise BenchError(f"pulse {name} does not fit its period")
+    since = f"(time-{delay:.6e})"
+    phase = f"({since}-{period:.6e}*floor({since}/{period:.6e}))"
+    shape = f"max(0,min(1,min({phase}/{rise:.4e},({rise + width + fall:.6e}-{phase})/{fall:.4e})))"
+    return f"B{name} {node} 0 V={low}+({high}-({low}))*u({since})*{shape}"
+
+
+def pwl_source(name, node, points):
+    """A behavioural source with the waveform of PWL text 'time value time value ...'."""
+    words = points.split()
+    if len(words) < 2 or len(words) % 2:
+        raise BenchError(f"PWL text of {name} does not hold time and value pairs")
+    # pwl() carries its last slope on past the last point, so the last value is held to 1 s
+    pairs = list(zip(words[0::2], words[1::2])) + [("1", words[-1])]
+    text = ", ".join(f"{time}, {value}" for time, value in pairs)
+    return f"B{name} {node} 0 V=pwl(time, {text})"
+
+
 def code_bits(value, width):
     if not 0 <= value < (1 << width):
         raise BenchError(f"code {value} does not fit {width} bits")

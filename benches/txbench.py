@@ -38,26 +38,34 @@ TIMING_MARKER = [1, 1, 0, 1]
 TIMING_LATENCY_MAX = 11
 
 
-def clock_sources():
+def clock_sources(behavioural=False):
+    """Phase clocks and the word clock; behavioural ones set no breakpoints."""
     lines = ["* bench clocks through 100 ohm with 15 ps edges"]
-    for phase in range(4):
-        delay = PHASE0 + phase * UI - EDGE / 2
-        lines.append(f"Vph{phase} ph{phase}_src 0 PULSE(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{2 * UI - EDGE:.4e} {4 * UI:.4e})")
+    sources = [(f"ph{phase}", "0", "{vdd}", PHASE0 + phase * UI - EDGE / 2, 2 * UI - EDGE, 4 * UI)
+               for phase in range(4)]
     delay = CK_RISE - EDGE / 2
-    lines.append(f"Vck ck_src 0 PULSE(0 {{vdd}} {delay:.4e} {EDGE:.3e} {EDGE:.3e} {WORD / 2 - EDGE:.4e} {WORD:.4e})")
-    lines.append(f"Vckb ckb_src 0 PULSE({{vdd}} 0 {delay:.4e} {EDGE:.3e} {EDGE:.3e} {WORD / 2 - EDGE:.4e} {WORD:.4e})")
+    sources += [("ck", "0", "{vdd}", delay, WORD / 2 - EDGE, WORD), ("ckb", "{vdd}", "0", delay, WORD / 2 - EDGE, WORD)]
+    for name, low, high, delay, width, period in sources:
+        if behavioural:
+            lines.append(benchkit.pulse_source(name, f"{name}_src", low, high, delay, EDGE, EDGE, width, period))
+        else:
+            lines.append(f"V{name} {name}_src 0 PULSE({low} {high} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+                         f"{width:.4e} {period:.4e})")
     return "\n".join(lines)
 
 
-def word_sources(prefix, bits):
+def word_sources(prefix, bits, behavioural=False):
     """Eight PWL sources; word n holds bits 8n..8n+7 on d0..d7 from START + n WORD."""
     lines = [f"* {prefix} words, d0 sent first"]
     for lane in range(8):
         stream = [0] + list(bits[lane::8])
         pwl = benchkit.pwl_bits(stream, START - WORD, WORD, EDGE, 1.0)
         scaled = " ".join(f"{t} {{{v}*vdd}}" for t, v in zip(pwl.split()[0::2], pwl.split()[1::2]))
-        lines.append(f"V{prefix}_d{lane} {prefix}_d{lane}_src 0 PWL({scaled})")
+        name = f"{prefix}_d{lane}"
+        if behavioural:
+            lines.append(benchkit.pwl_source(name, f"{name}_src", scaled))
+        else:
+            lines.append(f"V{name} {name}_src 0 PWL({scaled})")
     return "\n".join(lines)
 
 
@@ -94,7 +102,7 @@ def aggressor_bits(count, seed):
     return np.random.default_rng(seed).integers(0, 2, size=count)
 
 
-def aggressor_sources(name, bits, phase=AGGRESSOR_PHASE, latency_bits=0):
+def aggressor_sources(name, bits, phase=AGGRESSOR_PHASE, latency_bits=0, behavioural=False):
     """Two PWL sources drive an aggressor coil with one bipolar pulse a bit, as a bridge would.
 
     Bit i is centred at START + (i + latency_bits) UI + phase, which is where the victim's
@@ -113,10 +121,15 @@ def aggressor_sources(name, bits, phase=AGGRESSOR_PHASE, latency_bits=0):
         (high if bit else low).extend(pulse)
         (low if bit else high).extend(quiet)
     text = lambda points: " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)  # noqa: E731
+    sources = []
+    for side, points in (("a", high), ("b", low)):
+        if behavioural:
+            sources.append(benchkit.pwl_source(f"{name}_{side}", f"{name}_{side}_src", text(points)))
+        else:
+            sources.append(f"V{name}_{side} {name}_{side}_src 0 PWL({text(points)})")
     return "\n".join([
         f"* aggressor {name}, its own data",
-        f"V{name}_a {name}_a_src 0 PWL({text(high)})",
-        f"V{name}_b {name}_b_src 0 PWL({text(low)})",
+        *sources,
         f"R{name}_a {name}_a_src {name}_a {{{AGGRESSOR_OHMS}*res_scale}}",
         f"R{name}_b {name}_b_src {name}_b {{{AGGRESSOR_OHMS}*res_scale}}",
     ])

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import benchkit
+from behavioural import evaluate
 
 TT = {"name": "tt", "process": "tt", "vdd": 0.70, "temp": 25}
 
@@ -172,3 +173,40 @@ def test_fast_process_takes_the_smaller_step():
     assert benchkit.step_for({"process": "ff"}) == "1.5p"
     assert benchkit.step_for({"process": "ss"}) == "2p"
     assert benchkit.step_for({"process": "tt"}) == "2p"
+
+
+# behavioural sources
+def trapezoids(t, low, high, delay, rise, fall, width, period):
+    corners = [0.0, rise, rise + width, rise + width + fall, period]
+    phase = np.mod(t - delay, period)
+    shape = np.interp(phase, corners, [0, 1, 1, 0, 0])
+    return np.where(t < delay, low, low + (high - low) * shape)
+
+
+@pytest.mark.parametrize("low, high", [(0, "{vdd}"), ("{vdd}", 0)])
+def test_pulse_source_matches_pulse(low, high):
+    t = np.linspace(0, 1.2e-9, 24001)
+    line = benchkit.pulse_source("ck", "ck_src", low, high, 92.5e-12, 15e-12, 10e-12, 85e-12, 200e-12)
+    level = lambda value: 0.7 if value == "{vdd}" else 0.0  # noqa: E731
+    expected = trapezoids(t, level(low), level(high), 92.5e-12, 15e-12, 10e-12, 85e-12, 200e-12)
+    assert line.startswith("Bck ck_src 0 V=")
+    assert evaluate(line, t) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("rise, width, period", [(0.0, 85e-12, 200e-12), (15e-12, 180e-12, 200e-12)])
+def test_pulse_source_rejects_a_pulse_that_does_not_fit(rise, width, period):
+    with pytest.raises(benchkit.BenchError):
+        benchkit.pulse_source("ck", "ck_src", 0, 1, 0.0, rise, 15e-12, width, period)
+
+
+def test_pwl_source_holds_the_last_value():
+    points = "0 {0*vdd} 1.0e-10 {0*vdd} 1.1e-10 {1*vdd} 3.0e-10 {1*vdd} 3.1e-10 {0.5*vdd}"
+    line = benchkit.pwl_source("data", "data_src", points)
+    t = np.array([0.0, 105e-12, 200e-12, 305e-12, 310e-12, 500e-12, 2e-9])
+    assert evaluate(line, t) == pytest.approx([0.0, 0.35, 0.7, 0.525, 0.35, 0.35, 0.35], abs=1e-9)
+
+
+@pytest.mark.parametrize("points", ["", "0 1 2e-10"])
+def test_pwl_source_rejects_unpaired_points(points):
+    with pytest.raises(benchkit.BenchError):
+        benchkit.pwl_source("data", "data_src", points)

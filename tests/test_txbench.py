@@ -5,6 +5,7 @@ import benchkit
 import lane
 import lanemeas
 import txbench
+from behavioural import evaluate
 
 VDD = 0.7
 UI = txbench.UI
@@ -206,3 +207,46 @@ def test_coil_delay_rejects_a_garbled_current():
     wave["i(vsense)"][100] = np.nan
     with pytest.raises(benchkit.BenchError):
         txbench.coil_delay(wave, 0.7, wave["time"][-1])
+
+
+# behavioural sources
+def source_lines(text, prefix):
+    return {line.split()[0][1:]: line for line in text.splitlines() if line.startswith(prefix)}
+
+
+def spice_level(word, vdd=VDD):
+    return eval(word.strip("{}"), {"vdd": vdd}) if "vdd" in word else float(word)
+
+
+def pwl_wave(line, t):
+    values = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    return np.interp(t, [float(x) for x in values[0::2]], [spice_level(x) for x in values[1::2]])
+
+
+def pulse_wave(line, t):
+    low, high, delay, rise, fall, width, period = line[line.index("PULSE(") + 6:line.rindex(")")].split()
+    low, high = spice_level(low), spice_level(high)
+    delay, rise, fall, width, period = (float(x) for x in (delay, rise, fall, width, period))
+    shape = np.interp(np.mod(t - delay, period), [0, rise, rise + width, rise + width + fall, period], [0, 1, 1, 0, 0])
+    return np.where(t < delay, low, low + (high - low) * shape)
+
+
+def test_behavioural_clocks_match_the_pulse_sources():
+    t = np.linspace(0, 2e-9, 40001)
+    plain = source_lines(txbench.clock_sources(), "V")
+    behavioural = source_lines(txbench.clock_sources(behavioural=True), "B")
+    assert sorted(plain) == sorted(behavioural) == ["ck", "ckb", "ph0", "ph1", "ph2", "ph3"]
+    for name in plain:
+        assert evaluate(behavioural[name], t, VDD) == pytest.approx(pulse_wave(plain[name], t), abs=1e-9), name
+
+
+def test_behavioural_words_and_aggressors_match_the_pwl_sources():
+    t = np.linspace(0, 8e-9, 80001)
+    bits = lanemeas.prbs7(48, state=0x7F)
+    for text, behavioural in ((txbench.word_sources("txd", bits), txbench.word_sources("txd", bits, behavioural=True)),
+                              (txbench.aggressor_sources("ag1", bits[:20], 37e-12, 2),
+                               txbench.aggressor_sources("ag1", bits[:20], 37e-12, 2, behavioural=True))):
+        plain, smooth = source_lines(text, "V"), source_lines(behavioural, "B")
+        assert sorted(plain) == sorted(smooth) and plain
+        for name in plain:
+            assert evaluate(smooth[name], t, VDD) == pytest.approx(pwl_wave(plain[name], t), abs=1e-9), name
