@@ -49,6 +49,12 @@ STOP = 100e-9
 # in about the CPU time of the 3 ps run.
 STEP = {"tt": "4p", "ss": "4p", "ff": "2p"}
 
+# The frame and the search select are behavioural sources at ff, which took a third of the CPU
+# time out with the same residual and spread. Their breakpoints stay at tt and ss, where the 4 ps
+# step does not resolve the frame's 10 ps edges without them: there the worst residual came out
+# 10.4 mV against 6.2 mV.
+BEHAVIOURAL = {"ff"}
+
 # offset search at the slicer input, cal off and frame off
 # The search source holds the input still between the even and odd trials. Through 1 and 3 kOhm, nearer the
 # coupling network's own impedance, one threshold moved by 0.3 and 1.1 mV.
@@ -229,7 +235,7 @@ def frame_bits():
     return victim, neighbour
 
 
-def bridge_source(name, bits, centre0, node_a, node_b):
+def bridge_source(name, bits, centre0, node_a, node_b, behavioural=False):
     """Bridge-like drive of one TX coil, one bipolar pulse a bit from centre0 on, then both sides low.
 
     We drive the victim coil this way too, not from the coil driver, whose 130 transistors would more than
@@ -243,10 +249,15 @@ def bridge_source(name, bits, centre0, node_a, node_b):
         pulse = [(begin - edge / 2, 0.0), (begin + edge / 2, 1.0), (end - edge / 2, 1.0), (end + edge / 2, 0.0)]
         (high if bit else low).extend(pulse)
     text = lambda points: " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)  # noqa: E731
+    sources = []
+    for side, points in (("a", high), ("b", low)):
+        if behavioural:
+            sources.append(benchkit.pwl_source(f"{name}_{side}", f"{name}_{side}_src", text(points)))
+        else:
+            sources.append(f"V{name}_{side} {name}_{side}_src 0 PWL({text(points)})")
     return "\n".join([
         f"* {name}: one bipolar pulse a bit through {txbench.AGGRESSOR_OHMS} ohm a side",
-        f"V{name}_a {name}_a_src 0 PWL({text(high)})",
-        f"V{name}_b {name}_b_src 0 PWL({text(low)})",
+        *sources,
         f"R{name}_a {name}_a_src {node_a} {{{txbench.AGGRESSOR_OHMS}*res_scale}}",
         f"R{name}_b {name}_b_src {node_b} {{{txbench.AGGRESSOR_OHMS}*res_scale}}",
     ])
@@ -272,7 +283,12 @@ def deck_text(ctx, frame=True):
     """The bench deck; with frame the coils carry the training frame through calibration, then rest."""
     victim, neighbour = frame_bits()
     centre0 = FIRST_EDGE - SLICER_CLOCK_DELAY
+    behavioural = ctx.values["process"] in BEHAVIOURAL
     count = frame_length() if frame else 0
+    if behavioural:
+        select = benchkit.pulse_source("select", "select", 0, 1, FIRST_EDGE + 17e-12, 10e-12, 10e-12, 90e-12, PERIOD)
+    else:
+        select = f"Vselect select 0 PULSE(0 1 {FIRST_EDGE + 17e-12:.4e} 10p 10p 90p {PERIOD:.4e})"
     trims = []
     for slicer in SLICERS:
         for bit in range(6):
@@ -290,9 +306,9 @@ def deck_text(ctx, frame=True):
         "Vrx vdd_rx 0 {vdd}",
         "",
         "* training frame on the victim and both neighbours",
-        bridge_source("frame", victim[:count], centre0, "tx_a", "tx_b"),
-        bridge_source("ag1", neighbour[:count], centre0, "ag1_a", "ag1_b"),
-        bridge_source("ag2", np.roll(neighbour, 37)[:count], centre0, "ag2_a", "ag2_b"),
+        bridge_source("frame", victim[:count], centre0, "tx_a", "tx_b", behavioural),
+        bridge_source("ag1", neighbour[:count], centre0, "ag1_a", "ag1_b", behavioural),
+        bridge_source("ag2", np.roll(neighbour, 37)[:count], centre0, "ag2_a", "ag2_b", behavioural),
         "Xcoils tx_a tx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
         "",
         "* receiver",
@@ -323,7 +339,7 @@ def deck_text(ctx, frame=True):
         "* Each trial value is changed at a pause while the other slicer's value is selected.",
         "Vtrial_even trial_even 0 0",
         "Vtrial_odd trial_odd 0 0",
-        f"Vselect select 0 PULSE(0 1 {FIRST_EDGE + 17e-12:.4e} 10p 10p 90p {PERIOD:.4e})",
+        select,
         "Bsearch_p search_p 0 V = v(xcouple.vcm) + 0.5*(v(trial_even)*(1 - v(select)) + v(trial_odd)*v(select))",
         "Bsearch_n search_n 0 V = v(xcouple.vcm) - 0.5*(v(trial_even)*(1 - v(select)) + v(trial_odd)*v(select))",
         "* The source connects through a conductance that ramps in over about 20 ps. Switching a resistor in at a",

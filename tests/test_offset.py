@@ -1,3 +1,5 @@
+import types
+
 import numpy as np
 import pytest
 
@@ -207,3 +209,14 @@ def test_frame_reaches_the_last_calibration_sample_and_stops_before_cal_ends():
     assert first + (count - 1) * UI + offset.SLICER_CLOCK_DELAY == pytest.approx(last_edge)
     cal_off = offset.Bench.edge(0, sar.STEPS * offset.SAMPLES)
     assert first + (count - 1) * UI + offset.txbench.AGGRESSOR_WIDTH / 2 < cal_off
+
+
+@pytest.mark.parametrize("process, behavioural", [("tt", False), ("ss", False), ("ff", True)])
+def test_frame_sets_breakpoints_except_at_ff(process, behavioural):
+    ctx = types.SimpleNamespace(header="corner.spice", netlist="cells.spice", values={"process": process})
+    lines = offset.deck_text(ctx).splitlines()
+    names = {line.split()[0] for line in lines if line.startswith(("V", "B"))}
+    sources = {"frame_a", "frame_b", "ag1_a", "ag1_b", "ag2_a", "ag2_b", "select"}
+    assert {("B" if behavioural else "V") + name for name in sources} <= names
+    assert not {("V" if behavioural else "B") + name for name in sources} & names
+    assert {"Vsck", "Vsckb"} <= names
