@@ -272,11 +272,12 @@ def spot_commands(tag):
 
 
 def circuit_text(ctx):
-    tx = txbench.aggressor_sources("tx", BURST, latency_bits=LATENCY_BITS)
-    drive = "Vtx_a tx_a_src 0 PWL("
+    # The AC and noise input sits in series with the behavioural drive of the tx_a side.
+    tx = txbench.aggressor_sources("tx", BURST, latency_bits=LATENCY_BITS, behavioural=True)
+    drive = "Btx_a tx_a_src 0 V=pwl("
     if drive not in tx:
         raise benchkit.BenchError("the bridge-like source no longer has the expected form")
-    tx = tx.replace(drive, "Vtx_a tx_a_src 0 dc 0 ac 1 PWL(")
+    tx = tx.replace(drive, "Vtx_a tx_a_src tx_a_drive dc 0 ac 1\nBtx_a tx_a_drive 0 V=pwl(")
     quiet = [f"R{coil}_{side} {coil}_{side} 0 {{{txbench.AGGRESSOR_OHMS}*res_scale}}"
              for coil in ("ag1", "ag2") for side in ("a", "b")]
     parts = [

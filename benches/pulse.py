@@ -28,10 +28,6 @@ POLARITY = +1
 # so their kickback lands where it does in the lane.
 SLICER_CLOCK_DELAY = 20e-12
 
-# At ff the coil's flyback in the bridge's dead time (coil_a at -0.45 V) stopped the pulse run at
-# the shared 2 ps step with "timestep too small" at 495 ps, so the fast corner takes 1 ps.
-PULSE_STEP = {"ff": "1p"}
-
 PULSE_VECTORS = ["time", "v(sl_p)", "v(sl_n)", "v(xtxd.strobe)", "v(xtxd.data)", "v(xtxd.xdriver.held)",
                  "v(xdata_coils.tx_m)", "v(dtx_b)", "i(vtx)"]
 
@@ -81,11 +77,12 @@ def deck_text(ctx, words, phase):
         "",
         "Vtx vdd_tx 0 {vdd}",
         "Vrx vdd_rx 0 {vdd}",
-        txbench.clock_sources(),
-        txbench.tx_instance("txd", "vdd_tx", txbench.word_sources("txd", data_bits), codes, "dtx_a", "dtx_b"),
+        txbench.clock_sources(behavioural=True),
+        txbench.tx_instance("txd", "vdd_tx", txbench.word_sources("txd", data_bits, behavioural=True), codes,
+                            "dtx_a", "dtx_b"),
         "Xdata_coils dtx_a dtx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
-        txbench.aggressor_sources("ag1", aggressor1, phase),
-        txbench.aggressor_sources("ag2", aggressor2, phase),
+        txbench.aggressor_sources("ag1", aggressor1, phase, behavioural=True),
+        txbench.aggressor_sources("ag2", aggressor2, phase, behavioural=True),
         "",
         "* receiver: preamp, coupling and both slicers as its load",
         "Xpreamp rx_a rx_b pre_p pre_n vdd_rx 0 preamp",
@@ -93,13 +90,19 @@ def deck_text(ctx, words, phase):
         "Xeven sl_p sl_n sck 0 0 0 0 0 0 qe qeb vdd_rx 0 slicer",
         "Xodd sl_p sl_n sckb 0 0 0 0 0 0 qo qob vdd_rx 0 slicer",
         "* slicer clocks at 5 GHz through 100 ohm, near the trailing-lobe peak",
-        f"Vsck sck_src 0 PULSE(0 {{vdd}} {clock_phase - 7.5e-12:.4e} 15p 15p 85p 200p)",
-        f"Vsckb sckb_src 0 PULSE(0 {{vdd}} {clock_phase + UI - 7.5e-12:.4e} 15p 15p 85p 200p)",
+        benchkit.pulse_source("sck", "sck_src", 0, "{vdd}", clock_phase - 7.5e-12, 15e-12, 15e-12, 85e-12, 200e-12),
+        benchkit.pulse_source("sckb", "sckb_src", 0, "{vdd}", clock_phase + UI - 7.5e-12, 15e-12, 15e-12, 85e-12,
+                              200e-12),
         "Rsck sck_src sck 100",
         "Rsckb sckb_src sckb 100",
         "",
         benchkit.OPTIONS,
-        f".tran {PULSE_STEP.get(ctx.values['process'], benchkit.STEP)} {stop:.4e}",
+        ".save " + " ".join(PULSE_VECTORS[1:]),
+        # At ff the coil's flyback in the bridge's dead time (coil_a at -0.45 V) stopped this run at
+        # 2 ps with "timestep too small" at 495 ps. With the behavioural sources the fast step of
+        # 1.5 ps runs through, and the peak came out 194.3 mV against 191.1 mV at 1 ps. A 3 ps cap
+        # at tt stopped it at 4.4 ns.
+        f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
         "run",
         "write pulse.raw " + " ".join(PULSE_VECTORS[1:]),
@@ -287,9 +290,12 @@ def width_deck(ctx, drive=txbench.LONG_DRIVE):
         "Rrx_a rx_a 0 1g",
         "Rrx_b rx_b 0 1g",
         "",
-        benchkit.OPTIONS,
+        # Both gmin searches fail on this operating point and source stepping finds it, so the deck
+        # goes straight to source stepping, which saves a third of the run. At ff the run stopped
+        # with a time step too small near 1 ns at 2 ps, so the fast corner takes the fast step.
+        benchkit.OPTIONS + " gminsteps=0",
         f".save v(strobe) v(data) v(xdriver.held) @l.xcoil.ltx[i] {probes}",
-        f".tran {benchkit.STEP} {stop:.4e}",
+        f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
         "run",
         "let icoil = @l.xcoil.ltx[i]",
