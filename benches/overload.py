@@ -35,7 +35,9 @@ FIRST_BIT = 600e-12
 STROBE_WIDTH = 32e-12
 PHASE_BITS = 12
 COMPARED_WORDS = 32
-PIPELINE = 2.4e-9
+# The demuxes' words are compared from PIPELINE after the first bit; at ff the words were
+# already free of errors from 0.4 ns on.
+PIPELINE = 1.2e-9
 RAMP = 100e-12
 
 # At ff the trapezoidal rule stops with "timestep too small" when the first strobe ends and the
@@ -53,11 +55,13 @@ def supply():
     # at every corner, so their supply starts from zero and ramps. The preamp and the coupling
     # bias themselves through 100 kOhm and 50 kOhm, far too slowly for a ramp, and keep a steady
     # supply whose operating point is solved.
+    # The ramp stays a PWL source. As a behavioural one it stopped the run at ff with a time step
+    # too small at 0.43 ns, when no breakpoint cut the integration order at the ramp's end.
     return "\n".join(["Vfront vdd_front 0 {vdd}", f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})"])
 
 
 def tail(name, stop, saves):
-    return ["", OPTIONS, f".tran {benchkit.STEP} {stop:.4e}", ".control", "run",
+    return ["", OPTIONS, ".save " + " ".join(saves), f".tran {benchkit.STEP} {stop:.4e}", ".control", "run",
             f"write {name}.raw " + " ".join(saves), ".endc", ".end"]
 
 
@@ -78,6 +82,24 @@ def lobe_phase(t, diff, centres, bits, polarity=POLARITY):
             raise lanemeas.MeasurementError(f"no trailing lobe of the bit's sign after {centre:.4e} s")
         delays.append(t[window][index] - centre)
     return float(np.median(delays))
+
+
+def coil_bits(t, coil, strobes):
+    """Sign of the coil current at its largest magnitude within a UI after each strobe centre.
+
+    The pulse runs 30 to 90 ps after the strobe centre, later at the slow corners, so a sample at
+    a fixed time saw the tail of the previous bit at tt.
+    """
+    t, coil, strobes = np.asarray(t, dtype=float), np.asarray(coil, dtype=float), np.asarray(strobes, dtype=float)
+    if t.ndim != 1 or t.shape != coil.shape or strobes.size == 0 or not np.all(np.isfinite(coil)):
+        raise lanemeas.MeasurementError("coil bits need matching, finite time and value arrays and a strobe")
+    bits = []
+    for centre in strobes:
+        window = (t > centre) & (t <= centre + UI)
+        if np.count_nonzero(window) < 3:
+            raise lanemeas.MeasurementError(f"too few samples after the strobe at {centre:.4e} s")
+        bits.append(int(coil[window][np.argmax(np.abs(coil[window]))] > 0))
+    return np.array(bits)
 
 
 def word_streams(t, ck4, even, odd, level, start, stop):
@@ -115,9 +137,11 @@ def driver_sources(bits, width):
         raise benchkit.BenchError(f"a strobe of {width * 1e12:.1f} ps is shorter than its edges")
     rise = FIRST_BIT - width / 2 - EDGE / 2
     drive = benchkit.code_bits(txbench.LONG_DRIVE, 4)
+    # The strobe stays a PULSE source. As a behavioural one it stopped the run at ff with a time
+    # step too small where the first strobe ends and the coil rings, as a 3 ps step cap did.
     return "\n".join([
         "* driver inputs from the bench",
-        f"Vdata data_src 0 PWL({scaled})",
+        benchkit.pwl_source("data", "data_src", scaled),
         f"Vstrobe strobe_src 0 PULSE(0 {{vdd}} {rise:.4e} {EDGE:.3e} {EDGE:.3e} {plateau:.4e} {UI:.4e})",
         f"Rdata data_src data {SOURCE_OHMS}",
         f"Rstrobe strobe_src strobe {SOURCE_OHMS}",
@@ -138,9 +162,8 @@ def driver_sources(bits, width):
 def clock_sources(rise):
     lines = ["* 5 GHz bench clocks through 100 ohm with 15 ps edges, ck rising at the even bits' lobe peaks"]
     for net, low, high in (("ck", "0", "{vdd}"), ("ckb", "{vdd}", "0")):
-        delay = rise - EDGE / 2
-        lines.append(f"V{net} {net}_src 0 PULSE({low} {high} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
-                     f"{UI - EDGE:.4e} {PERIOD:.4e})")
+        lines.append(benchkit.pulse_source(net, f"{net}_src", low, high, rise - EDGE / 2, EDGE, EDGE, UI - EDGE,
+                                           PERIOD))
         lines.append(f"R{net} {net}_src {net} {SOURCE_OHMS}")
     return "\n".join(lines)
 
@@ -214,8 +237,7 @@ def main(argv=None):
     # the coil must carry the stream
     strobes = FIRST_BIT + UI * np.arange(bits.size)
     strobes = strobes[strobes + UI < stop]
-    coil = wave["v(xcoils.tx_m)"] - wave["v(tx_b)"]
-    sent = (np.interp(strobes + 0.3 * width, t, coil) > 0).astype(int)
+    sent = coil_bits(t, wave["v(xcoils.tx_m)"] - wave["v(tx_b)"], strobes)
     pattern = lanemeas.prbs7(127, state=0x7F)
     wrong, _, _ = lanemeas.compare_bits(pattern, sent[2:])
     if wrong:

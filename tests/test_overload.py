@@ -97,3 +97,33 @@ def test_word_streams_reject_missing_outputs():
         overload.word_streams(t, np.zeros_like(t), even_v, odd_v, 0.35, 0.0, t[-1])
     with pytest.raises(lanemeas.MeasurementError):
         overload.best_order(lanemeas.prbs7(127), {})
+
+
+# coil bits
+def coil_pulses(bits, first, delay, tail=0.3, step=0.5e-12):
+    """Coil drop with one pulse of the bit's sign delay after each strobe centre and a tail of the
+    other sign that runs into the next strobe."""
+    t = np.arange(0, first + (len(bits) + 1) * UI, step)
+    v = np.zeros_like(t)
+    for index, bit in enumerate(bits):
+        sign = 2 * bit - 1
+        centre = first + index * UI + delay
+        v += sign * 0.4 * np.exp(-((t - centre) / (12 * PS)) ** 2)
+        v -= sign * tail * 0.4 * np.exp(-((t - centre - 45 * PS) / (15 * PS)) ** 2)
+    return t, v
+
+
+@pytest.mark.parametrize("delay", [35 * PS, 70 * PS])
+def test_coil_bits_follow_the_pulse_not_the_tail(delay):
+    bits = [1, 0, 0, 1, 0, 1, 1, 1, 0]
+    t, v = coil_pulses(bits, 200 * PS, delay)
+    strobes = 200 * PS + UI * np.arange(len(bits))
+    assert overload.coil_bits(t, v, strobes).tolist() == bits
+    assert overload.coil_bits(t, -v, strobes).tolist() == [1 - bit for bit in bits]
+
+
+@pytest.mark.parametrize("strobes", [[], [1e-9]])
+def test_coil_bits_reject_missing_strobes_or_samples(strobes):
+    t, v = coil_pulses([1, 0], 200 * PS, 50 * PS)
+    with pytest.raises(lanemeas.MeasurementError):
+        overload.coil_bits(t, v, strobes)
