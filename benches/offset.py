@@ -49,10 +49,10 @@ STOP = 100e-9
 # in about the CPU time of the 3 ps run.
 STEP = {"tt": "4p", "ss": "4p", "ff": "2p"}
 
-# The frame and the search select are behavioural sources at ff, which took a third of the CPU
-# time out with the same residual and spread. Their breakpoints stay at tt and ss, where the 4 ps
-# step does not resolve the frame's 10 ps edges without them: there the worst residual came out
-# 10.4 mV against 6.2 mV.
+# The frame and the search select are behavioural sources at ff, which took a sixth of the CPU
+# time out (380 against 457 s, run side by side) with the same residual and spread. Their
+# breakpoints stay at tt and ss, where the 4 ps step does not resolve the frame's 10 ps edges
+# without them: there the worst residual came out 10.4 mV against 6.2 mV.
 BEHAVIOURAL = {"ff"}
 
 # offset search at the slicer input, cal off and frame off
