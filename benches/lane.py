@@ -129,7 +129,7 @@ def deck_text(ctx, codes, words, timing):
         "Vctx vdd_ctx 0 {vdd}",
         "Vcrx vdd_crx 0 {vdd}",
         "",
-        txbench.clock_sources(until=stop),
+        txbench.clock_sources(behavioural=True),
         txbench.tx_instance("txd", "vdd_tx", txbench.word_sources("txd", data_bits, behavioural=True), codes,
                             "dtx_a", "dtx_b"),
         txbench.tx_instance("txc", "vdd_ctx", txbench.clock_lane_words("txc"), codes, "ctx_a", "ctx_b"),

@@ -405,7 +405,9 @@ def test_lane_deck_sources_set_no_breakpoints():
     text, data_bits, _, stop = lane.deck_text(Stub(), dict(lane.CODES, delay=17, skew=1), WORDS, (36e-12, 8))
     assert "PULSE(" not in text and "PWL(" not in text
     assert text.count(" tx_lane\n") == 2
-    line = next(row for row in text.splitlines() if row.startswith("Bph3 "))
+    clock = next(row for row in text.splitlines() if row.startswith("Bph3 "))
+    assert "floor(" in clock
+    line = next(row for row in text.splitlines() if row.startswith("Btxd_d3 "))
     assert float(line[line.index("pwl(time,") + 9:].split(",")[-2]) > stop
     saved = next(row for row in text.splitlines() if row.startswith("save ")).split()[1:]
     written = next(row for row in text.splitlines() if row.startswith("write ")).split()[2:]

@@ -5,6 +5,7 @@ import benchkit
 import lane
 import lanemeas
 import txbench
+from behavioural import evaluate
 
 VDD = 0.7
 UI = txbench.UI
@@ -98,8 +99,10 @@ def test_aggressor_sources_keep_the_old_call():
 def behavioural_points(text, source):
     line = next(row for row in text.splitlines() if row.startswith(source + " "))
     assert line.split()[1:3] == [source[1:] + "_src", "0"]
-    values = [float(x) for x in line[line.index("pwl(time,") + 9:line.rindex(")")].split(",")]
-    return np.array(values[0::2]), np.array(values[1::2])
+    words = [x.strip() for x in line[line.index("pwl(time,") + 9:line.rindex(")")].split(",")]
+    times = [float(x) for x in words[0::2]]
+    levels = [spice_level(x, 1.0) for x in words[1::2]]
+    return np.array(times), np.array(levels)
 
 
 def crossings_of(times, levels, sign):
@@ -234,43 +237,44 @@ def test_coil_delay_rejects_a_garbled_current():
         txbench.coil_delay(wave, 0.7, wave["time"][-1])
 
 
-# behavioural bench sources
-def test_behavioural_clocks_keep_the_pulse_timing():
-    until = 3e-9
-    text = txbench.clock_sources(until=until)
-    assert "PULSE" not in text
-    for phase in range(4):
-        times, levels = behavioural_points(text, f"Bph{phase}")
-        rising = crossings_of(times, levels, +1)
-        falling = crossings_of(times, levels, -1)
-        first = txbench.PHASE0 + phase * UI
-        assert rising[:3] == pytest.approx([first, first + 4 * UI, first + 8 * UI], abs=0.01e-12)
-        assert falling[0] == pytest.approx(first + 2 * UI, abs=0.01e-12)
-        assert rising[-1] >= until - 4 * UI
-        assert np.diff(times[1:3]) == pytest.approx([txbench.EDGE])
-    ck = behavioural_points(text, "Bck")
-    ckb = behavioural_points(text, "Bckb")
-    assert crossings_of(*ck, +1)[:2] == pytest.approx([txbench.CK_RISE, txbench.CK_RISE + WORD], abs=0.01e-12)
-    assert np.array_equal(ck[0], ckb[0]) and np.allclose(ck[1] + ckb[1], 1.0)
+# behavioural sources
+def source_lines(text, prefix):
+    return {line.split()[0][1:]: line for line in text.splitlines() if line.startswith(prefix)}
 
 
-def test_behavioural_words_hold_each_bit_for_a_word():
-    bits = lanemeas.prbs7(8 * 6, state=0x7F)
-    text = txbench.word_sources("txd", bits, behavioural=True)
-    assert "PWL" not in text
-    middles = START + (np.arange(6) + 0.5) * WORD
-    for lane_index in (0, 5):
-        times, levels = behavioural_points(text, f"Btxd_d{lane_index}")
-        assert np.array_equal(np.interp(middles, times, levels), bits[lane_index::8])
-        assert np.interp(START - WORD / 2, times, levels) == 0
-        assert levels[-1] == levels[-2] and times[-1] - times[-2] >= 1e-6
+def spice_level(word, vdd=VDD):
+    return eval(word.strip("{}"), {"vdd": vdd}) if "vdd" in word else float(word)
 
 
-def test_behavioural_source_rejects_points_out_of_order():
-    with pytest.raises(benchkit.BenchError):
-        txbench.behavioural_source("x", "x_src", [(0.0, 0.0), (2e-12, 1.0), (1e-12, 0.0)])
-    with pytest.raises(benchkit.BenchError):
-        txbench.behavioural_source("x", "x_src", [(0.0, 0.0)])
-    with pytest.raises(benchkit.BenchError):
-        txbench.pulse_points(1e-12, 4 * UI, 0.0)
+def pwl_wave(line, t):
+    values = line[line.index("PWL(") + 4:line.rindex(")")].split()
+    return np.interp(t, [float(x) for x in values[0::2]], [spice_level(x) for x in values[1::2]])
 
+
+def pulse_wave(line, t):
+    low, high, delay, rise, fall, width, period = line[line.index("PULSE(") + 6:line.rindex(")")].split()
+    low, high = spice_level(low), spice_level(high)
+    delay, rise, fall, width, period = (float(x) for x in (delay, rise, fall, width, period))
+    shape = np.interp(np.mod(t - delay, period), [0, rise, rise + width, rise + width + fall, period], [0, 1, 1, 0, 0])
+    return np.where(t < delay, low, low + (high - low) * shape)
+
+
+def test_behavioural_clocks_match_the_pulse_sources():
+    t = np.linspace(0, 2e-9, 40001)
+    plain = source_lines(txbench.clock_sources(), "V")
+    behavioural = source_lines(txbench.clock_sources(behavioural=True), "B")
+    assert sorted(plain) == sorted(behavioural) == ["ck", "ckb", "ph0", "ph1", "ph2", "ph3"]
+    for name in plain:
+        assert evaluate(behavioural[name], t, VDD) == pytest.approx(pulse_wave(plain[name], t), abs=1e-9), name
+
+
+def test_behavioural_words_and_aggressors_match_the_pwl_sources():
+    t = np.linspace(0, 8e-9, 80001)
+    bits = lanemeas.prbs7(48, state=0x7F)
+    for text, behavioural in ((txbench.word_sources("txd", bits), txbench.word_sources("txd", bits, behavioural=True)),
+                              (txbench.aggressor_sources("ag1", bits[:20], 37e-12, 2),
+                               txbench.aggressor_sources("ag1", bits[:20], 37e-12, 2, behavioural=True))):
+        plain, smooth = source_lines(text, "V"), source_lines(behavioural, "B")
+        assert sorted(plain) == sorted(smooth) and plain
+        for name in plain:
+            assert evaluate(smooth[name], t, VDD) == pytest.approx(pwl_wave(plain[name], t), abs=1e-9), name
