@@ -248,16 +248,9 @@ def bridge_source(name, bits, centre0, node_a, node_b, behavioural=False):
         begin, end = centre - width / 2, centre + width / 2
         pulse = [(begin - edge / 2, 0.0), (begin + edge / 2, 1.0), (end - edge / 2, 1.0), (end + edge / 2, 0.0)]
         (high if bit else low).extend(pulse)
-    text = lambda points: " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)  # noqa: E731
-    sources = []
-    for side, points in (("a", high), ("b", low)):
-        if behavioural:
-            sources.append(benchkit.pwl_source(f"{name}_{side}", f"{name}_{side}_src", text(points)))
-        else:
-            sources.append(f"V{name}_{side} {name}_{side}_src 0 PWL({text(points)})")
     return "\n".join([
         f"* {name}: one bipolar pulse a bit through {txbench.AGGRESSOR_OHMS} ohm a side",
-        *sources,
+        *txbench.side_sources(name, high, low, behavioural),
         f"R{name}_a {name}_a_src {node_a} {{{txbench.AGGRESSOR_OHMS}*res_scale}}",
         f"R{name}_b {name}_b_src {node_b} {{{txbench.AGGRESSOR_OHMS}*res_scale}}",
     ])

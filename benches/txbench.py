@@ -104,6 +104,18 @@ def aggressor_bits(count, seed):
     return np.random.default_rng(seed).integers(0, 2, size=count)
 
 
+def side_sources(name, high, low, behavioural=False):
+    """The two sides of a bridge-driven coil as sources of (time, fraction of vdd) points."""
+    text = lambda points: " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)  # noqa: E731
+    sources = []
+    for side, points in (("a", high), ("b", low)):
+        if behavioural:
+            sources.append(benchkit.pwl_source(f"{name}_{side}", f"{name}_{side}_src", text(points)))
+        else:
+            sources.append(f"V{name}_{side} {name}_{side}_src 0 PWL({text(points)})")
+    return sources
+
+
 def aggressor_sources(name, bits, phase=AGGRESSOR_PHASE, latency_bits=0, behavioural=False):
     """Two PWL sources drive an aggressor coil with one bipolar pulse a bit, as a bridge would.
 
@@ -123,16 +135,9 @@ def aggressor_sources(name, bits, phase=AGGRESSOR_PHASE, latency_bits=0, behavio
         # the PWL form keeps the quiet side's corners that the other benches were run with
         if not behavioural:
             (low if bit else high).extend((p[0], 0.0) for p in pulse)
-    text = lambda points: " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)  # noqa: E731
-    sources = []
-    for side, points in (("a", high), ("b", low)):
-        if behavioural:
-            sources.append(benchkit.pwl_source(f"{name}_{side}", f"{name}_{side}_src", text(points)))
-        else:
-            sources.append(f"V{name}_{side} {name}_{side}_src 0 PWL({text(points)})")
     return "\n".join([
         f"* aggressor {name}, its own data",
-        *sources,
+        *side_sources(name, high, low, behavioural),
         f"R{name}_a {name}_a_src {name}_a {{{AGGRESSOR_OHMS}*res_scale}}",
         f"R{name}_b {name}_b_src {name}_b {{{AGGRESSOR_OHMS}*res_scale}}",
     ])
