@@ -32,12 +32,21 @@ CODES = {
 DELAY_CODE = {"tt": 59, "ss": 92, "ff": 22}
 SKEW_CODE = {"tt": 1, "ss": 1, "ff": 1}
 
-# The whole lane found no operating point at ss and ff with 1 Gohm node shunts, among the demux's
-# dynamic nodes and the TSPC dividers. A first solve with firmer shunts converges, and its node
-# voltages as .nodeset lines let the run itself converge with 1 Gohm. Which shunt converges first
-# differs by corner (1 Mohm failed at tt), so they are tried in a fixed order.
+# The operating point is solved in a first short run and handed to the run itself as .nodeset
+# lines. The first run uses ngspice's default solver, because KLU lost the operating point at ss
+# where the default solver found it. Shunts firmer than 1 Gohm are a fallback only: the limiter
+# biases its second and third stages through 120 Mohm at ss, so 100 Mohm shunts pull them well
+# off their trip points, and with that clock the delay line lost the edge within eight stages.
 OPTIONS = benchkit.OPTIONS
-OP_SHUNTS = ("1e6", "1e8", "1e7")
+OP_SHUNTS = ("1e9", "1e6", "1e8", "1e7")
+
+# Powered at the operating point, the two transmitters left ngspice without a solution at ss
+# with 1 Gohm shunts, so their supplies ramp up from zero as the clock receiver bench does.
+TX_RAMP = 100e-12
+
+# The limiter's latch and the slicers' output latches hold either state at the operating point,
+# so they start in a stated one.
+LATCH_STATES = {"xclk.xlimiter.z3p": 1, "xclk.xlimiter.z3n": 0, "xrx.qe": 0, "xrx.qeb": 1, "xrx.qo": 0, "xrx.qob": 1}
 
 SETTLE_WORDS = 2
 COMPARED_WORDS = 32
@@ -67,7 +76,7 @@ def run_lane(ctx, text, name="lane"):
     head, tail = text.split("\n.tran ", 1)
     failures = []
     for shunt in OP_SHUNTS:
-        options = OPTIONS.replace("rshunt=1e9", f"rshunt={shunt}")
+        options = OPTIONS.replace("rshunt=1e9", f"rshunt={shunt}").replace(" klu", "")
         op_text = head.replace(OPTIONS, options) + "\n.tran 0.1p 0.2p\n.control\nrun\nwrite op.raw all\n.endc\n.end\n"
         try:
             start = ctx.run_deck("op", op_text, ctx.workdir / f"op_{shunt}")
@@ -122,9 +131,9 @@ def deck_text(ctx, codes, words, timing):
         f".include {ROOT / 'build' / 'channel_long.sp'}",
         "",
         "* separate supplies for the data lane and the clock lane",
-        "Vtx vdd_tx 0 {vdd}",
+        f"Vtx vdd_tx 0 PWL(0 0 {TX_RAMP:.3e} {{vdd}})",
         "Vrx vdd_rx 0 {vdd}",
-        "Vctx vdd_ctx 0 {vdd}",
+        f"Vctx vdd_ctx 0 PWL(0 0 {TX_RAMP:.3e} {{vdd}})",
         "Vcrx vdd_crx 0 {vdd}",
         "",
         txbench.clock_sources(),
@@ -146,6 +155,8 @@ def deck_text(ctx, codes, words, timing):
         "Xclk crx_a crx_b word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_crx 0 rx_clock",
         rx_lane_deck(codes),
         "",
+        "* receiver latches",
+        *(f".ic v({node})={{vdd}}" if high else f".ic v({node})=0" for node, high in LATCH_STATES.items()),
         OPTIONS,
         f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",

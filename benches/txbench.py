@@ -87,6 +87,17 @@ def tx_instance(prefix, supply, sources, codes, coil_a, coil_b):
     return "\n".join(lines)
 
 
+def serialiser_state(prefix, word):
+    """.ic lines that start the 8:4 serialiser's word register holding word (d0 first).
+
+    The register's slave latches hold while ck is low at the start, so the operating point has a
+    solution for every stored word. At ss ngspice found none of them without this.
+    """
+    if len(word) != 8 or any(bit not in (0, 1) for bit in word):
+        raise benchkit.BenchError("the serialiser holds a word of eight bits")
+    return "\n".join(f".ic v(x{prefix}.xser8.slave{lane})={'0' if bit else '{vdd}'}" for lane, bit in enumerate(word))
+
+
 def aggressor_bits(count, seed):
     """An aggressor's data: a seeded random stream, independent of the victim's PRBS7."""
     if count <= 0:
@@ -159,6 +170,9 @@ def timing_deck(ctx, codes):
         "Rag1b ag1_b 0 {15*res_scale}",
         "Rag2a ag2_a 0 {15*res_scale}",
         "Rag2b ag2_b 0 {15*res_scale}",
+        "* The word register starts on ones, so both sides of the driver fire before the zeros that",
+        "* lead the marker. The first pulse of a side after power-up comes about 12 ps late at ff.",
+        serialiser_state("txd", [1] * 8),
         "* KLU lost the operating point of this deck at ss, so the default solver is kept.",
         ".options method=trap reltol=1e-3 rshunt=1e9",
         f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",

@@ -431,3 +431,71 @@ def test_run_lane_needs_one_options_and_tran_line():
         lane.run_lane(Stub(), "* deck\n.tran 2p 1n\n.end\n")
     with pytest.raises(benchkit.BenchError):
         lane.run_lane(Stub(), f"* deck\n{lane.OPTIONS}\n.end\n")
+
+
+def test_lane_deck_ramps_the_transmitters_and_states_the_receiver_latches():
+    text, *_ = lane.deck_text(Stub(), dict(lane.CODES, delay=17, skew=1), WORDS, (36e-12, 8))
+    ramp = f"PWL(0 0 {lane.TX_RAMP:.3e} {{vdd}})"
+    assert f"Vtx vdd_tx 0 {ramp}" in text and f"Vctx vdd_ctx 0 {ramp}" in text
+    assert "Vrx vdd_rx 0 {vdd}" in text and "Vcrx vdd_crx 0 {vdd}" in text
+    assert ".ic v(xclk.xlimiter.z3p)={vdd}" in text and ".ic v(xclk.xlimiter.z3n)=0" in text
+    assert ".ic v(xrx.qe)=0" in text and ".ic v(xrx.qeb)={vdd}" in text
+    assert text.index(".ic v(xrx.qob)") < text.index(lane.OPTIONS)
+
+
+def test_receiver_latch_states_name_real_nodes_in_opposite_pairs():
+    limiter = benchkit.netcheck.logical_lines((benchkit.ROOT / "analog" / "limiter.sp").read_text())
+    clock = benchkit.netcheck.logical_lines((benchkit.ROOT / "analog" / "levels" / "rx_clock.sp").read_text())
+    receiver = benchkit.netcheck.logical_lines((benchkit.ROOT / "analog" / "levels" / "rx_lane.sp").read_text())
+    assert any(line.split()[0] == "Xlimiter" for line in clock)
+    assert any(line.split()[:2] == ["Nplp", "z3p"] for line in limiter)
+    assert any(line.split()[0] == "Xeven" and line.split()[10:12] == ["qe", "qeb"] for line in receiver)
+    assert any(line.split()[0] == "Xodd" and line.split()[10:12] == ["qo", "qob"] for line in receiver)
+    states = lane.LATCH_STATES
+    for first, second in (("xclk.xlimiter.z3p", "xclk.xlimiter.z3n"), ("xrx.qe", "xrx.qeb"), ("xrx.qo", "xrx.qob")):
+        assert {states[first], states[second]} == {0, 1}
+
+
+def test_run_lane_tries_the_run_shunt_first():
+    assert lane.OP_SHUNTS[0] == "1e9" and "rshunt=1e9" in lane.OPTIONS
+    assert len(set(lane.OP_SHUNTS)) == len(lane.OP_SHUNTS)
+
+
+class RecordingContext:
+    """Runs nothing: records each deck and fails the first-solve decks whose shunt is listed."""
+
+    def __init__(self, failing=()):
+        self.workdir = benchkit.ROOT / "build" / "unused"
+        self.failing = failing
+        self.decks = []
+
+    def run_deck(self, name, text, folder=None):
+        self.decks.append((name, text))
+        if name == "op" and any(f"rshunt={shunt} " in text or f"rshunt={shunt}\n" in text for shunt in self.failing):
+            raise lane.spice.SimulationError("no operating point")
+        return {"time": np.array([0.0, 1e-13]), "v(a)": np.array([0.25, 0.3])}
+
+
+DECK = f"* deck\nV1 a 0 0.7\n{lane.OPTIONS}\n.tran 2p 1n\n.end\n"
+
+
+def test_run_lane_solves_with_the_default_solver_then_runs_with_klu():
+    ctx = RecordingContext()
+    lane.run_lane(ctx, DECK)
+    (first, op_text), (second, run_text) = ctx.decks
+    assert first == "op" and second == "lane"
+    assert "rshunt=1e9" in op_text and "klu" not in op_text and ".tran 0.1p 0.2p" in op_text
+    assert lane.OPTIONS + "\n.nodeset v(a)=2.500000e-01\n" in run_text and ".tran 2p 1n" in run_text
+
+
+def test_run_lane_falls_back_to_firmer_shunts_in_order():
+    ctx = RecordingContext(failing=("1e9",))
+    lane.run_lane(ctx, DECK)
+    shunts = [text.split("rshunt=")[1].split()[0] for name, text in ctx.decks if name == "op"]
+    assert shunts == ["1e9", "1e6"]
+    assert ctx.decks[-1][0] == "lane"
+
+
+def test_run_lane_without_any_operating_point_fails():
+    with pytest.raises(benchkit.BenchError):
+        lane.run_lane(RecordingContext(failing=lane.OP_SHUNTS), DECK)

@@ -206,3 +206,37 @@ def test_coil_delay_rejects_a_garbled_current():
     wave["i(vsense)"][100] = np.nan
     with pytest.raises(benchkit.BenchError):
         txbench.coil_delay(wave, 0.7, wave["time"][-1])
+
+
+def test_serialiser_state_holds_the_word_on_the_slave_latches():
+    lines = txbench.serialiser_state("txd", [1, 0, 0, 0, 0, 0, 0, 1]).splitlines()
+    assert lines[0] == ".ic v(xtxd.xser8.slave0)=0"
+    assert lines[1] == ".ic v(xtxd.xser8.slave1)={vdd}"
+    assert lines[7] == ".ic v(xtxd.xser8.slave7)=0"
+    assert len(lines) == 8
+
+
+@pytest.mark.parametrize("word", [[1] * 7, [1] * 9, [0, 1, 2, 0, 0, 0, 0, 0], []])
+def test_serialiser_state_rejects_a_bad_word(word):
+    with pytest.raises(benchkit.BenchError):
+        txbench.serialiser_state("txd", word)
+
+
+def test_serialiser_slave_nodes_exist():
+    lines = benchkit.netcheck.logical_lines((benchkit.ROOT / "analog" / "ser8to4.sp").read_text())
+    drains = {line.split()[1] for line in lines if line.split()[0].startswith("N")}
+    assert {f"slave{lane}" for lane in range(8)} <= drains
+    tx = benchkit.netcheck.logical_lines((benchkit.ROOT / "analog" / "levels" / "tx_lane.sp").read_text())
+    assert any(line.split()[0] == "Xser8" for line in tx)
+
+
+def test_timing_deck_starts_the_word_register_on_ones():
+    class Stub:
+        header = "header.spice"
+        netlist = "cells.spice"
+        values = {"process": "ss"}
+
+    text, _ = txbench.timing_deck(Stub(), {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH})
+    assert text.count(".ic v(xtxd.xser8.slave") == 8
+    assert ".ic v(xtxd.xser8.slave3)=0" in text
+    assert text.index(".ic v(xtxd.xser8.slave0)") < text.index(".tran ")
