@@ -44,9 +44,10 @@ OP_SHUNTS = ("1e9", "1e6", "1e8", "1e7")
 # with 1 Gohm shunts, so their supplies ramp up from zero as the clock receiver bench does.
 TX_RAMP = 100e-12
 
-# The limiter's latch and the slicers' output latches hold either state at the operating point,
-# so they start in a stated one.
-LATCH_STATES = {"xclk.xlimiter.z3p": 1, "xclk.xlimiter.z3n": 0, "xrx.qe": 0, "xrx.qeb": 1, "xrx.qo": 0, "xrx.qob": 1}
+# The slicers' output latches hold either state at the operating point, so they start in a stated
+# one. The limiter's latch must not: its stages bias through 120 Mohm to their own outputs, and a
+# stated state left them off their trip points for tens of nanoseconds with no clock out.
+LATCH_STATES = {"xrx.qe": 0, "xrx.qeb": 1, "xrx.qo": 0, "xrx.qob": 1}
 
 SETTLE_WORDS = 2
 COMPARED_WORDS = 32

@@ -438,21 +438,18 @@ def test_lane_deck_ramps_the_transmitters_and_states_the_receiver_latches():
     ramp = f"PWL(0 0 {lane.TX_RAMP:.3e} {{vdd}})"
     assert f"Vtx vdd_tx 0 {ramp}" in text and f"Vctx vdd_ctx 0 {ramp}" in text
     assert "Vrx vdd_rx 0 {vdd}" in text and "Vcrx vdd_crx 0 {vdd}" in text
-    assert ".ic v(xclk.xlimiter.z3p)={vdd}" in text and ".ic v(xclk.xlimiter.z3n)=0" in text
+    assert ".ic v(xclk" not in text
     assert ".ic v(xrx.qe)=0" in text and ".ic v(xrx.qeb)={vdd}" in text
     assert text.index(".ic v(xrx.qob)") < text.index(lane.OPTIONS)
 
 
 def test_receiver_latch_states_name_real_nodes_in_opposite_pairs():
-    limiter = benchkit.netcheck.logical_lines((benchkit.ROOT / "analog" / "limiter.sp").read_text())
-    clock = benchkit.netcheck.logical_lines((benchkit.ROOT / "analog" / "levels" / "rx_clock.sp").read_text())
     receiver = benchkit.netcheck.logical_lines((benchkit.ROOT / "analog" / "levels" / "rx_lane.sp").read_text())
-    assert any(line.split()[0] == "Xlimiter" for line in clock)
-    assert any(line.split()[:2] == ["Nplp", "z3p"] for line in limiter)
     assert any(line.split()[0] == "Xeven" and line.split()[10:12] == ["qe", "qeb"] for line in receiver)
     assert any(line.split()[0] == "Xodd" and line.split()[10:12] == ["qo", "qob"] for line in receiver)
     states = lane.LATCH_STATES
-    for first, second in (("xclk.xlimiter.z3p", "xclk.xlimiter.z3n"), ("xrx.qe", "xrx.qeb"), ("xrx.qo", "xrx.qob")):
+    assert sorted(states) == ["xrx.qe", "xrx.qeb", "xrx.qo", "xrx.qob"]
+    for first, second in (("xrx.qe", "xrx.qeb"), ("xrx.qo", "xrx.qob")):
         assert {states[first], states[second]} == {0, 1}
 
 
