@@ -19,18 +19,18 @@ ROOT = benchkit.ROOT
 UI = lanemeas.UI
 WORD = 8 * UI
 
-# Bench codes for the long stack until the training logic exists. The delay and skew codes of tt
-# and ff come from benches/lanecodes.py, a separate short lane run at code 64 and skew 0 (tt:
-# shifts -4.5 and +2 ps, ff: -40 and +2 ps). The ss run found no operating point, so its code is
-# the tt code moved by the tt-to-ff shift the other way. There is no mismatch, so the trims are 0.
+# Bench codes for the long stack until the training logic exists. The delay and skew codes come
+# from benches/lanecodes.py, a separate short lane run at code 64 and skew 0 (tt: shifts -4.5 and
+# +2 ps, ss: +7.5 and -1 ps at steps of 1.10 and 1.85 ps, ff: -40 and +2 ps). There is no
+# mismatch, so the trims are 0.
 CODES = {
     "drive": txbench.LONG_DRIVE,
     "width": txbench.LONG_WIDTH,
     "trim_even": 0,
     "trim_odd": 0,
 }
-DELAY_CODE = {"tt": 59, "ss": 92, "ff": 22}
-SKEW_CODE = {"tt": 1, "ss": 1, "ff": 1}
+DELAY_CODE = {"tt": 59, "ss": 71, "ff": 22}
+SKEW_CODE = {"tt": 1, "ss": -1, "ff": 1}
 
 # The operating point is solved in a first short run and handed to the run itself as .nodeset
 # lines. The first run uses ngspice's default solver, because KLU lost the operating point at ss
