@@ -33,12 +33,12 @@ DELAY_CODE = {"tt": 59, "ss": 71, "ff": 22}
 SKEW_CODE = {"tt": 1, "ss": -1, "ff": 1}
 
 # The operating point is solved in a first short run and handed to the run itself as .nodeset
-# lines. The first run uses ngspice's default solver, because KLU lost the operating point at ss
-# where the default solver found it. Shunts firmer than 1 Gohm are a fallback only: the limiter
-# biases its second and third stages through 120 Mohm at ss, so 100 Mohm shunts pull them well
-# off their trip points, and with that clock the delay line lost the edge within eight stages.
+# lines. At 1 Gohm KLU lost it at ss where the default solver found it, and the other way round at
+# ff, so both are tried. Shunts firmer than 1 Gohm are a fallback only: the limiter biases its
+# second and third stages through 120 Mohm at ss, so 100 Mohm shunts pull them well off their
+# trip points, and with that clock the delay line lost the edge within eight stages.
 OPTIONS = benchkit.OPTIONS
-OP_SHUNTS = ("1e9", "1e6", "1e8", "1e7")
+OP_ATTEMPTS = (("1e9", "default"), ("1e9", "klu"), ("1e6", "klu"), ("1e8", "klu"), ("1e7", "klu"))
 
 # Powered at the operating point, the two transmitters left ngspice without a solution at ss
 # with 1 Gohm shunts, so their supplies ramp up from zero as the clock receiver bench does.
@@ -76,13 +76,15 @@ def run_lane(ctx, text, name="lane"):
         raise benchkit.BenchError("the lane deck has no single options and .tran line")
     head, tail = text.split("\n.tran ", 1)
     failures = []
-    for shunt in OP_SHUNTS:
-        options = OPTIONS.replace("rshunt=1e9", f"rshunt={shunt}").replace(" klu", "")
+    for shunt, solver in OP_ATTEMPTS:
+        options = OPTIONS.replace("rshunt=1e9", f"rshunt={shunt}")
+        if solver != "klu":
+            options = options.replace(" klu", "")
         op_text = head.replace(OPTIONS, options) + "\n.tran 0.1p 0.2p\n.control\nrun\nwrite op.raw all\n.endc\n.end\n"
         try:
-            start = ctx.run_deck("op", op_text, ctx.workdir / f"op_{shunt}")
+            start = ctx.run_deck("op", op_text, ctx.workdir / f"op_{shunt}_{solver}")
         except spice.SimulationError as error:
-            failures.append(f"{shunt} ohm: {error}")
+            failures.append(f"{shunt} ohm, {solver} solver: {error}")
             continue
         text = head.replace(OPTIONS, OPTIONS + "\n" + nodesets(start)) + "\n.tran " + tail
         return ctx.run_deck(name, text)

@@ -454,8 +454,8 @@ def test_receiver_latch_states_name_real_nodes_in_opposite_pairs():
 
 
 def test_run_lane_tries_the_run_shunt_first():
-    assert lane.OP_SHUNTS[0] == "1e9" and "rshunt=1e9" in lane.OPTIONS
-    assert len(set(lane.OP_SHUNTS)) == len(lane.OP_SHUNTS)
+    assert lane.OP_ATTEMPTS[:2] == (("1e9", "default"), ("1e9", "klu")) and "rshunt=1e9 klu" in lane.OPTIONS
+    assert len(set(lane.OP_ATTEMPTS)) == len(lane.OP_ATTEMPTS)
 
 
 class RecordingContext:
@@ -485,14 +485,14 @@ def test_run_lane_solves_with_the_default_solver_then_runs_with_klu():
     assert lane.OPTIONS + "\n.nodeset v(a)=2.500000e-01\n" in run_text and ".tran 2p 1n" in run_text
 
 
-def test_run_lane_falls_back_to_firmer_shunts_in_order():
+def test_run_lane_falls_back_to_klu_then_firmer_shunts_in_order():
     ctx = RecordingContext(failing=("1e9",))
     lane.run_lane(ctx, DECK)
-    shunts = [text.split("rshunt=")[1].split()[0] for name, text in ctx.decks if name == "op"]
-    assert shunts == ["1e9", "1e6"]
+    tried = [(text.split("rshunt=")[1].split()[0], "klu" in text) for name, text in ctx.decks if name == "op"]
+    assert tried == [("1e9", False), ("1e9", True), ("1e6", True)]
     assert ctx.decks[-1][0] == "lane"
 
 
 def test_run_lane_without_any_operating_point_fails():
     with pytest.raises(benchkit.BenchError):
-        lane.run_lane(RecordingContext(failing=lane.OP_SHUNTS), DECK)
+        lane.run_lane(RecordingContext(failing=[shunt for shunt, _ in lane.OP_ATTEMPTS]), DECK)
