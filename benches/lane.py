@@ -19,25 +19,35 @@ ROOT = benchkit.ROOT
 UI = lanemeas.UI
 WORD = 8 * UI
 
-# Bench codes for the long stack until the training logic exists. The delay and skew codes of tt
-# and ff come from benches/lanecodes.py, a separate short lane run at code 64 and skew 0 (tt:
-# shifts -4.5 and +2 ps, ff: -40 and +2 ps). The ss run found no operating point, so its code is
-# the tt code moved by the tt-to-ff shift the other way. There is no mismatch, so the trims are 0.
+# Bench codes for the long stack until the training logic exists. The delay and skew codes come
+# from benches/lanecodes.py, a separate short lane run at code 64 and skew 0 (tt: shifts -4.5 and
+# +2 ps, ss: +7.5 and -1 ps at steps of 1.10 and 1.85 ps, ff: -40 and +2 ps). There is no
+# mismatch, so the trims are 0.
 CODES = {
     "drive": txbench.LONG_DRIVE,
     "width": txbench.LONG_WIDTH,
     "trim_even": 0,
     "trim_odd": 0,
 }
-DELAY_CODE = {"tt": 59, "ss": 92, "ff": 22}
-SKEW_CODE = {"tt": 1, "ss": 1, "ff": 1}
+DELAY_CODE = {"tt": 59, "ss": 71, "ff": 22}
+SKEW_CODE = {"tt": 1, "ss": -1, "ff": 1}
 
-# The whole lane found no operating point at ss and ff with 1 Gohm node shunts, among the demux's
-# dynamic nodes and the TSPC dividers. A first solve with firmer shunts converges, and its node
-# voltages as .nodeset lines let the run itself converge with 1 Gohm. Which shunt converges first
-# differs by corner (1 Mohm failed at tt), so they are tried in a fixed order.
+# The operating point is solved in a first short run and handed to the run itself as .nodeset
+# lines. At 1 Gohm KLU lost it at ss where the default solver found it, and the other way round at
+# ff, so both are tried. Shunts firmer than 1 Gohm are a fallback only: the limiter biases its
+# second and third stages through 120 Mohm at ss, so 100 Mohm shunts pull them well off their
+# trip points, and with that clock the delay line lost the edge within eight stages.
 OPTIONS = benchkit.OPTIONS
-OP_SHUNTS = ("1e6", "1e8", "1e7")
+OP_ATTEMPTS = (("1e9", "default"), ("1e9", "klu"), ("1e6", "klu"), ("1e8", "klu"), ("1e7", "klu"))
+
+# Powered at the operating point, the two transmitters left ngspice without a solution at ss
+# with 1 Gohm shunts, so their supplies ramp up from zero as the clock receiver bench does.
+TX_RAMP = 100e-12
+
+# The slicers' output latches hold either state at the operating point, so they start in a stated
+# one. The limiter's latch must not: its stages bias through 120 Mohm to their own outputs, and a
+# stated state left them off their trip points for tens of nanoseconds with no clock out.
+LATCH_STATES = {"xrx.qe": 0, "xrx.qeb": 1, "xrx.qo": 0, "xrx.qob": 1}
 
 SETTLE_WORDS = 2
 COMPARED_WORDS = 32
@@ -68,13 +78,15 @@ def run_lane(ctx, text, name="lane"):
         raise benchkit.BenchError("the lane deck has no single options and .tran line")
     head, tail = text.split("\n.tran ", 1)
     failures = []
-    for shunt in OP_SHUNTS:
+    for shunt, solver in OP_ATTEMPTS:
         options = OPTIONS.replace("rshunt=1e9", f"rshunt={shunt}")
+        if solver != "klu":
+            options = options.replace(" klu", "")
         op_text = head.replace(OPTIONS, options) + "\n.tran 0.1p 0.2p\n.control\nrun\nwrite op.raw all\n.endc\n.end\n"
         try:
-            start = ctx.run_deck("op", op_text, ctx.workdir / f"op_{shunt}")
+            start = ctx.run_deck("op", op_text, ctx.workdir / f"op_{shunt}_{solver}")
         except spice.SimulationError as error:
-            failures.append(f"{shunt} ohm: {error}")
+            failures.append(f"{shunt} ohm, {solver} solver: {error}")
             continue
         text = head.replace(OPTIONS, OPTIONS + "\n" + nodesets(start)) + "\n.tran " + tail
         return ctx.run_deck(name, text)
@@ -124,9 +136,9 @@ def deck_text(ctx, codes, words, timing):
         f".include {ROOT / 'build' / 'channel_long.sp'}",
         "",
         "* separate supplies for the data lane and the clock lane",
-        "Vtx vdd_tx 0 {vdd}",
+        f"Vtx vdd_tx 0 PWL(0 0 {TX_RAMP:.3e} {{vdd}})",
         "Vrx vdd_rx 0 {vdd}",
-        "Vctx vdd_ctx 0 {vdd}",
+        f"Vctx vdd_ctx 0 PWL(0 0 {TX_RAMP:.3e} {{vdd}})",
         "Vcrx vdd_crx 0 {vdd}",
         "",
         txbench.clock_sources(behavioural=True),
@@ -149,6 +161,8 @@ def deck_text(ctx, codes, words, timing):
         "Xclk crx_a crx_b word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_crx 0 rx_clock",
         rx_lane_deck(codes),
         "",
+        "* receiver latches",
+        *(f".ic v({node})={{vdd}}" if high else f".ic v({node})=0" for node, high in LATCH_STATES.items()),
         OPTIONS,
         f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
