@@ -195,14 +195,16 @@ def traces(wave, names):
     return t, found
 
 
-def demux_stream(wave, vdd, start, stop):
-    """Bits from both demuxes, sampled half a word after each rising edge of ck4, in both word orders."""
+def demux_stream(wave, vdd, start, words):
+    """Bits from both demuxes, sampled half a word after each of the first words rising edges of ck4
+    from start, in both word orders."""
     outputs = [f"v(even{k})" for k in range(4)] + [f"v(odd{k})" for k in range(4)]
     t, vectors = traces(wave, ["v(xrx.ck4)"] + outputs)
     edges = lanemeas.crossings(t, vectors["v(xrx.ck4)"], vdd / 2, +1)
-    samples = edges[(edges >= start) & (edges + WORD / 2 < stop)] + WORD / 2
-    if samples.size < 2:
-        raise benchkit.BenchError("ck4 has too few edges in the window")
+    edges = edges[edges >= start]
+    if words < 2 or edges.size < words:
+        raise benchkit.BenchError(f"ck4 has {edges.size} edges after the window start, not {words}")
+    samples = edges[:words] + WORD / 2
     if samples[-1] > t[-1]:
         raise benchkit.BenchError("the run ends before the last demux word")
     even = np.array([np.interp(samples, t, vectors[f"v(even{k})"]) > vdd / 2 for k in range(4)]).T.astype(int)
@@ -274,13 +276,12 @@ def measure(wave, ctx, data_bits, stop, delay, compared_words=COMPARED_WORDS, ag
 
     # compared window
     start = txbench.START + (SETTLE_WORDS + PIPELINE_WORDS) * WORD
-    end = start + (compared_words - 1) * WORD
-    if end > stop:
+    if start + compared_words * WORD > stop:
         raise benchkit.BenchError("the compared window runs past the end of the run")
 
     # bits through the demuxes, at the better word order
     results = {}
-    for name, stream in demux_stream(wave, vdd, start, end + WORD).items():
+    for name, stream in demux_stream(wave, vdd, start, compared_words).items():
         results[name] = lanemeas.compare_bits(pattern, stream)
     order = min(results, key=lambda key: results[key][0])
     errors, bits, _ = results[order]

@@ -130,9 +130,10 @@ def clean():
 @pytest.mark.parametrize("order", ["even first", "odd first"])
 def test_demux_stream_known_words_in_both_orders(order):
     wave = synthetic(order=order)
-    streams = lane.demux_stream(wave, VDD, 1.5e-9, 4.0e-9)
+    streams = lane.demux_stream(wave, VDD, 1.5e-9, 3)
     first_edge = CK4_FIRST + 2 * WORD
     assert first_edge >= 1.5e-9
+    assert streams[order].size == 24
     expected = PATTERN[(8 * 2 + np.arange(streams[order].size)) % 127]
     assert np.array_equal(streams[order], expected)
     other = "odd first" if order == "even first" else "even first"
@@ -142,7 +143,7 @@ def test_demux_stream_known_words_in_both_orders(order):
 def test_demux_stream_samples_half_a_word_after_ck4():
     # Each word is right only from 300 to 500 ps after its ck4 edge and inverted elsewhere.
     wave = synthetic(valid=(300e-12, 500e-12))
-    stream = lane.demux_stream(wave, VDD, 1.5e-9, 3.0e-9)["even first"]
+    stream = lane.demux_stream(wave, VDD, 1.5e-9, 2)["even first"]
     assert stream.size == 16
     assert np.array_equal(stream, PATTERN[16:32])
 
@@ -150,7 +151,7 @@ def test_demux_stream_samples_half_a_word_after_ck4():
 @pytest.mark.parametrize("garble", ["missing", "nan", "backwards", "empty"])
 def test_demux_stream_rejects_garbled_runs(clean, garble):
     wave = dict(clean)
-    start, stop = 1.5e-9, 4.0e-9
+    start, words = 1.5e-9, 3
     if garble == "missing":
         del wave["v(odd3)"]
     elif garble == "nan":
@@ -160,9 +161,21 @@ def test_demux_stream_rejects_garbled_runs(clean, garble):
         wave["time"] = wave["time"].copy()
         wave["time"][[100, 101]] = wave["time"][[101, 100]]
     else:
-        start, stop = stop, start
+        start = clean["time"][-1]
     with pytest.raises(benchkit.BenchError):
-        lane.demux_stream(wave, VDD, start, stop)
+        lane.demux_stream(wave, VDD, start, words)
+
+
+def test_demux_stream_counts_words_from_the_first_edge_after_the_start(clean):
+    # The window starts just past an edge, so the last word's edge lies nearly a word past
+    # start + words - 1 words; every word must still be kept.
+    start = CK4_FIRST + 2 * WORD + 1e-12
+    words = int((clean["time"][-1] - start) / WORD) - 1
+    stream = lane.demux_stream(clean, VDD, start, words)["even first"]
+    assert stream.size == 8 * words
+    assert np.array_equal(stream, PATTERN[(8 * 3 + np.arange(8 * words)) % 127])
+    with pytest.raises(benchkit.BenchError):
+        lane.demux_stream(clean, VDD, start, words + 2)
 
 
 # sampling instants
