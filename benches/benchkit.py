@@ -125,6 +125,16 @@ def check_header(text, values):
         raise BenchError(f"header models {model.group(1)} are not process {values['process']}")
 
 
+# A supply that rises from zero gives ngspice a trivial operating point. The TX latches and the
+# self-biased receive stages hold more than one solution when powered at the first point.
+SUPPLY_RAMP = 100e-12
+
+
+def ramped_supply(name, node):
+    """A supply source that rises from 0 to vdd over SUPPLY_RAMP."""
+    return f"V{name} {node} 0 PWL(0 0 {SUPPLY_RAMP:.3e} {{vdd}})"
+
+
 def wrapped(words, width=96):
     """Words of a deck line folded into continuation lines of at most width characters."""
     words = list(words)

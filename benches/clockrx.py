@@ -46,7 +46,6 @@ RECORD_SAMPLES = 512
 # UI after it, where the real run's did. The seeds' window then starts half a UI before that
 # edge, so a missing first edge counts as a fault.
 TX_SETTLE = 800e-12
-TX_RAMP = 100e-12
 REPLAY_SETTLE = 150e-12
 REPLAY_EDGE = REPLAY_SETTLE + UI
 PERIODS = 6
@@ -373,7 +372,7 @@ def real_tx_deck(ctx, noise, stop, nodeset):
         "",
         "* The TX supply ramps up from zero, because at ff ngspice finds no operating point for the",
         "* powered TX and the receiver together.",
-        f"Vctx vdd_ctx 0 PWL(0 0 {TX_RAMP:.3e} {{vdd}})",
+        benchkit.ramped_supply("ctx", "vdd_ctx"),
         "Vcrx vdd_crx 0 {vdd}",
         txbench.clock_sources(),
     ]

@@ -29,7 +29,6 @@ PHASE_RUN = 0.85e-9
 PHASE_FROM = 0.3e-9
 SETTLE = 0.5e-9
 TAIL = 0.4e-9
-RAMP = 100e-12
 
 # A 4 ps print step lets ngspice take steps of up to 4 ps between edges. At tt it moved the
 # windows and clock-to-q figures by at most 1.2 ps against the house 2 ps step and cut the CPU
@@ -211,7 +210,7 @@ def deck_text(ctx, name, skew, points, stop, saves):
         f".include {ctx.netlist}",
         "",
         "* The supply ramps from zero because the dynamic flops leave no operating point at ss.",
-        f"Vdd {SUPPLY} 0 PWL(0 0 {RAMP:.3e} {{vdd}})",
+        benchkit.ramped_supply("dd", SUPPLY),
         clock_path(skew),
         "",
         "* slicer inputs through 100 ohm a side, about the coupling network's replica common mode,",

@@ -41,8 +41,7 @@ OPTIONS = benchkit.OPTIONS
 OP_ATTEMPTS = (("1e9", "default"), ("1e9", "klu"), ("1e6", "klu"), ("1e8", "klu"), ("1e7", "klu"))
 
 # Powered at the operating point, the two transmitters left ngspice without a solution at ss
-# with 1 Gohm shunts, so their supplies ramp up from zero as the clock receiver bench does.
-TX_RAMP = 100e-12
+# with 1 Gohm shunts, so their supplies ramp up from zero (benchkit.ramped_supply).
 
 # The slicers' output latches hold either state at the operating point, so they start in a stated
 # one. The limiter's latch must not: its stages bias through 120 Mohm to their own outputs, and a
@@ -136,9 +135,9 @@ def deck_text(ctx, codes, words, timing):
         f".include {ROOT / 'build' / 'channel_long.sp'}",
         "",
         "* separate supplies for the data lane and the clock lane",
-        f"Vtx vdd_tx 0 PWL(0 0 {TX_RAMP:.3e} {{vdd}})",
+        benchkit.ramped_supply("tx", "vdd_tx"),
         "Vrx vdd_rx 0 {vdd}",
-        f"Vctx vdd_ctx 0 PWL(0 0 {TX_RAMP:.3e} {{vdd}})",
+        benchkit.ramped_supply("ctx", "vdd_ctx"),
         "Vcrx vdd_crx 0 {vdd}",
         "",
         txbench.clock_sources(behavioural=True),

@@ -38,7 +38,6 @@ COMPARED_WORDS = 32
 # The demuxes' words are compared from PIPELINE after the first bit; at ff the words were
 # already free of errors from 0.4 ns on.
 PIPELINE = 1.2e-9
-RAMP = 100e-12
 
 # At ff the trapezoidal rule stops with "timestep too small" when the first strobe ends and the
 # short-stack coil rings, so these decks integrate with gear at the same step.
@@ -57,7 +56,7 @@ def supply():
     # supply whose operating point is solved.
     # The ramp stays a PWL source. As a behavioural one it stopped the run at ff with a time step
     # too small at 0.43 ns, when no breakpoint cut the integration order at the ramp's end.
-    return "\n".join(["Vfront vdd_front 0 {vdd}", f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {{vdd}})"])
+    return "\n".join(["Vfront vdd_front 0 {vdd}", benchkit.ramped_supply("dd", "vdd")])
 
 
 def tail(name, stop, saves):

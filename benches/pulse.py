@@ -75,7 +75,7 @@ def deck_text(ctx, words, phase):
         f".include {ROOT / 'analog' / 'levels' / 'tx_lane.sp'}",
         f".include {ROOT / 'build' / 'channel_long.sp'}",
         "",
-        "Vtx vdd_tx 0 {vdd}",
+        benchkit.ramped_supply("tx", "vdd_tx"),
         "Vrx vdd_rx 0 {vdd}",
         txbench.clock_sources(behavioural=True),
         txbench.tx_instance("txd", "vdd_tx", txbench.word_sources("txd", data_bits, behavioural=True), codes,
@@ -275,7 +275,7 @@ def width_deck(ctx, drive=txbench.LONG_DRIVE):
     parts = header(ctx, "* Gelic strobe width: 1010 from ser4to1 into the driver and TX coil, every width code") + [
         f".include {ROOT / 'build' / 'channel_long.sp'}",
         "",
-        "Vdd vdd 0 {vdd}",
+        benchkit.ramped_supply("dd", "vdd"),
         txbench.clock_sources(),
         *(f"R{name} {name}_src {name} {txbench.SOURCE_OHMS}" for name in ("ph0", "ph1", "ph2", "ph3")),
         benchkit.static_levels("q", ["q0", "q1", "q2", "q3"], WIDTH_PATTERN, "vdd", txbench.SOURCE_OHMS),

@@ -230,3 +230,9 @@ def test_pwl_source_holds_the_last_value():
 def test_pwl_source_rejects_unpaired_points(points):
     with pytest.raises(benchkit.BenchError):
         benchkit.pwl_source("data", "data_src", points)
+
+
+def test_ramped_supply_rises_from_zero():
+    line = benchkit.ramped_supply("tx", "vdd_tx")
+    assert line == f"Vtx vdd_tx 0 PWL(0 0 {benchkit.SUPPLY_RAMP:.3e} {{vdd}})"
+    assert 0 < benchkit.SUPPLY_RAMP < 200e-12

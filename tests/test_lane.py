@@ -464,7 +464,7 @@ def test_run_lane_needs_one_options_and_tran_line():
 
 def test_lane_deck_ramps_the_transmitters_and_states_the_receiver_latches():
     text, *_ = lane.deck_text(Stub(), dict(lane.CODES, delay=17, skew=1), WORDS, (36e-12, 8))
-    ramp = f"PWL(0 0 {lane.TX_RAMP:.3e} {{vdd}})"
+    ramp = f"PWL(0 0 {benchkit.SUPPLY_RAMP:.3e} {{vdd}})"
     assert f"Vtx vdd_tx 0 {ramp}" in text and f"Vctx vdd_ctx 0 {ramp}" in text
     assert "Vrx vdd_rx 0 {vdd}" in text and "Vcrx vdd_crx 0 {vdd}" in text
     assert ".ic v(xclk" not in text
