@@ -20,17 +20,18 @@ UI = lanemeas.UI
 WORD = 8 * UI
 
 # Bench codes for the long stack until the training logic exists. The delay and skew codes come
-# from benches/lanecodes.py, a separate short lane run at code 64 and skew 0 (tt: shifts -4.5 and
-# +2 ps, ss: +7.5 and -1 ps at steps of 1.10 and 1.85 ps, ff: -40 and +2 ps). There is no
-# mismatch, so the trims are 0.
+# from benches/lanecodes.py, a separate short lane run at code 64 and skew 0, with the delay
+# bench's steps at the corner (tt: shifts +1 and -1 ps at 0.99 and 1.91 ps a step, ss: +8 and
+# -6.5 ps at 1.10 and 1.98 ps, ff: -39 and -1 ps at 0.95 and 1.84 ps). There is no mismatch, so
+# the trims are 0.
 CODES = {
     "drive": txbench.LONG_DRIVE,
     "width": txbench.LONG_WIDTH,
     "trim_even": 0,
     "trim_odd": 0,
 }
-DELAY_CODE = {"tt": 59, "ss": 71, "ff": 22}
-SKEW_CODE = {"tt": 1, "ss": -1, "ff": 1}
+DELAY_CODE = {"tt": 65, "ss": 71, "ff": 23}
+SKEW_CODE = {"tt": -1, "ss": -3, "ff": -1}
 
 # The operating point is solved in a first short run and handed to the run itself as .nodeset
 # lines. At 1 Gohm KLU lost it at ss where the default solver found it, and the other way round at
