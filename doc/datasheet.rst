@@ -260,10 +260,11 @@ Receive clocking
 The limiter squares the forwarded clock after the clock lane's preamp. Its
 three stages are AC coupled and each is biased at its own trip point, so a
 device offset does not move the clock edges. A weak latch holds the state, and
-its complement returns to the first stage through 28 MOhm and 0.026 fF, which
-gives +-3.9 mV of hysteresis at tt and +-4.1 mV at ss and ff 3 ns after the
+its complement returns to the first stage through 11.2 MOhm and 0.065 fF, which
+gives +-10.3 mV of hysteresis at tt and +-10.9 mV at ss and ff 3 ns after the
 last edge. The hysteresis decays with about 45 ns at ss, so it does not hold
-over long idle periods. The clock buffer drives the centre of the wire, and
+over long idle periods. A 500 Ohm and 3 fF low-pass ahead of the first stage
+takes out the coil's ringing near 70 GHz. The clock buffer drives the centre of the wire, and
 each half is a four-section RC ladder of 160 um. Its complement output clocks
 the word-clock dividers, whose clock gates are its load.
 
@@ -274,7 +275,7 @@ input sized from a ``.noise`` run, and counts every missing or extra edge in
 each 200 ps period at the far end of the wire, from half a UI before the
 first rising edge. The seeds replay the TX coil drive as a Fourier series at
 the bench's input, ahead of the coils. The long stack runs on drive 15 and
-width 01, the short stack on drive 3 and width 01.
+width 01, the short stack on drive 7 and width 01.
 
 .. list-table:: Forwarded clock at the far end of the wire, 32 seeds and both stacks, ``clockrx``
    :header-rows: 1
@@ -285,21 +286,26 @@ width 01, the short stack on drive 3 and width 01.
      - preamp output peak, long / short stack
    * - tt
      - 0
-     - 4.0 ps
-     - 125 / 178 mV
+     - 3.4 ps
+     - 122 / 266 mV
    * - ss
      - 0
-     - 21.9 ps
-     - 61 / 77 mV
+     - 26.6 ps
+     - 58 / 131 mV
    * - ff
-     - 12, all on the short stack
-     - 1.9 ps
-     - 182 / 301 mV
+     - 0
+     - 1.8 ps
+     - 183 / 407 mV
 
-At ff three seeds add edges on the short stack at every short-stack code
-tried, with preamp peaks from 150 to 301 mV, so the cause is not the drive
-level alone; the long stack is clean at every corner. At ss the duty-cycle
-error reaches 21.9 ps, more than the odd slicer's skew trim can take out.
+The hysteresis window is narrow. At ff the coil driver puts a kick of about
+40 mV and the other sign on the coil terminal just ahead of each pulse, and
+on the short stack its lobe lands between two same-sign lobes with the sign of
+the coming decision. Below about 10 mV of hysteresis it flipped the limiter
+(12 extra edges at ff with the earlier 4 mV), and above about 12 mV the long
+stack's weaker lobes at ss are missed. The short stack runs on drive 7 so its
+trailing lobes at ss clear the hysteresis in every half period. At ss the
+long stack's duty-cycle error reaches 26.6 ps (seed 20), more than the odd
+slicer's skew trim can take out.
 
 The delay line is sixteen SLVT inverter stages (2-fin nmos, 3-fin pmos), the
 first of them the ``delay_input`` block that every lane also hangs on the
@@ -322,50 +328,58 @@ is on while k3 is low, so v = 0 sits mid-range. The line has 453 devices.
      - ss
      - ff
    * - largest step
-     - 1.77 ps
-     - 1.53 ps
-     - 1.79 ps
+     - 1.70 ps
+     - 1.81 ps
+     - 1.69 ps
    * - smallest step
-     - 0.20 ps
-     - 0.58 ps
-     - 0.076 ps
+     - 0.23 ps
+     - 0.31 ps
+     - 0.14 ps
    * - range
-     - 125.9 ps
-     - 140.0 ps
-     - 121.2 ps
+     - 125.8 ps
+     - 139.6 ps
+     - 121.1 ps
    * - ck_in to ck_out at codes 0 / 64 / 127
-     - 199.6 / 261.7 / 325.4 ps
-     - 260.9 / 331.0 / 400.9 ps
-     - 157.0 / 216.1 / 278.2 ps
+     - 199.6 / 261.8 / 325.5 ps
+     - 261.0 / 331.0 / 400.6 ps
+     - 157.2 / 216.2 / 278.3 ps
    * - skew trim at -8 / +7
-     - -14.3 / +11.8 ps
-     - -15.6 / +12.1 ps
-     - -13.6 / +11.4 ps
+     - -15.8 / +12.9 ps
+     - -16.8 / +12.8 ps
+     - -15.1 / +12.6 ps
    * - skew step, largest / smallest
-     - 1.91 / 1.54 ps
-     - 2.11 / 1.54 ps
-     - 1.90 / 1.52 ps
-   * - even and odd rising edges at v = 0
-     - 0.7 ps apart
-     - 1.6 ps apart
-     - 2.5 ps apart
+     - 2.05 / 1.74 ps
+     - 2.21 / 1.69 ps
+     - 1.95 / 1.73 ps
+   * - odd edge after the even edge at v = 0
+     - 3.0 ps
+     - 5.9 ps
+     - 0.6 ps
    * - slowest tap edge (20-80 %)
      - 22.8 ps
      - 27.7 ps
      - 20.5 ps
 
 Each sampling edge alternates light and heavy steps (about 0.4 and 1.5 ps at
-tt), so two codes move the phase by about 1.9 ps. The skew trim reaches +12 ps
-only at ss (11.8 ps at tt, 11.4 ps at ff) and its largest step at ss is
-2.11 ps, both a little short of the plan's +-12 ps and 2 ps. An off unit load
+tt), so two codes move the phase by about 1.9 ps. The skew trim's units are
+exactly binary (9 pmos and 4 nmos fins a unit), and it reaches +-12 ps at every
+corner. Its largest step at ss is 2.21 ps, over the plan's 2 ps, because the
+pmos half's step falls by about 20 % across the trim at ss. No split of the
+fins keeps +12 ps at ff with steps of at most 2 ps at ss. An off unit load
 keeps most of its gate capacitance, so the loads that give 110 ps of range at
-ff also add about 100 ps at code 0. The whole clock-only path, which
-``drift`` times from the limiter's input, is 295.5 ps at code 64 at tt, not
-the 250 ps of the plan.
+ff also add about 100 ps at code 0, and a stage takes about 8.8 ps at code 0
+against the plan's 5 to 7 ps. This is why the clock-only path is longer than
+the plan's 250 ps. At code 64 at tt the path splits as follows (from a
+``drift`` deck before the limiter's hysteresis was raised, 308.9 ps in all):
+limiter 28.7 ps from the lobe's half height, clock buffer 15.9 ps, one wire
+half 1.8 ps, ``delay_input`` 9.0 ps, the other 15 line stages 195.5 ps
+(alternating 10.6 and 15.2 ps), and the tail (fork, pass gate, predriver and
+driver) 58.1 ps. The predriver's balance loads make its p-to-n step alone
+22.9 ps.
 
 The replica ring is eleven stages of the delay line's own cell (an enable
 NAND and ten stage inverters), each stage node loaded by eight unit loads
-with their hold inverters, four on and four off as the line is at code 64. Two
+with their hold inverters, three on at odd stages and four at even ones. Two
 TSPC toggles divide it by four for the ring counter. ``drift`` (tt devices)
 gives these frequencies at ring_out.
 

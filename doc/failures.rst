@@ -106,6 +106,17 @@ Coil-terminal current showed false dips
    which rang with the bridge and made a 4 ps pulse width. The TX benches
    measure the inductor's own current.
 
+TX operating point not unique at ss
+   The victim-timing run of the TX at ss found no operating point once the
+   driver kept every low side on between pulses. The 8:4 serialiser's eight
+   slave latches hold while ck is low at the first point, so the operating
+   point has many solutions. A DC sweep of the TX supply showed all eight
+   flipping at 0.25 V, where source stepping failed. The timing deck now
+   starts the word register on ones with ``.ic``, and every deck that holds
+   a TX lets its supply rise from zero over 100 ps. The register must start
+   on ones: started on zeros, the marker's first bit was the first side-A
+   pulse since power-up, which at ff comes about 12 ps late at 7.9 mA.
+
 Receiver front end
 ------------------
 
@@ -390,6 +401,43 @@ Lane over its CPU cap
    At a 2 ps cap over 29 ns the run needs at least 14,500 points, about
    19 CPU-minutes at tt on this machine, so the 15-minute cap is out of
    reach without a larger step or cheaper device evaluation.
+
+Lane found no operating point at ss
+   Node sets from a 1 Mohm first solve were far from the real operating
+   point in the resistively biased receive stages (limiter inputs at 5 mV
+   against 315 mV, slicer common mode at 246 mV against 409 mV, ck and ckb
+   both low), and with the transmitters powered neither solver found a
+   1 Gohm solution even from close node sets. With 100 Mohm shunts the
+   limiter's 120 Mohm bias left stage 2 at 263 mV against its 315 mV trip
+   point, which is why the delay line lost the edge. The first solve now
+   runs at 1 Gohm itself (default solver, then KLU, then firmer shunts), the
+   TX supplies rise from zero and the slicers' output latches start in a
+   stated state. Stating the limiter's latch as well stopped the clock for
+   45 ns while its bias recovered, so it is left to its own bias.
+
+Extrapolated ss delay code sampled past the lobe
+   The ss code 92 was the tt code moved by the tt-to-ff shift the other
+   way. At 92 the lane made 120 errors in 248 bits with the lobe passed by
+   about 23 ps. The phase scan at ss gives code 71.
+
+Lane compared 248 bits at ss
+   The demux words were kept only where a ck4 edge plus half a word fell
+   before a fixed window end. At ss the first edge falls late in its word,
+   so the 32nd was dropped. The lane now takes the first 32 ck4 edges after
+   the window start and only asks that each sample lies inside the run.
+
+Pulse bench stopped at ff and at two crossed corners
+   The width run stopped with "timestep too small" at 0.99 ns at ff (the
+   coil's flyback at a 2 ps step) and found no operating point at ss
+   devices at -40 C and at ss with passives x0.8. It now runs at the fast
+   step at ff and its supplies rise from zero, and all four crossed corners
+   run through.
+
+Overload check read the previous bit at tt
+   The overload bench checked the driver's bits on the coil 9.6 ps after
+   the strobe centre, but the coil pulse comes 30 to 75 ps after it, so at
+   tt it read the previous bit's tail and reported 137 wrong bits. Each bit
+   is now read at the largest coil value within the UI after its strobe.
 
 Behavioural sources ran past their last point
    A B-source ``pwl()`` keeps the last segment's slope after its last
