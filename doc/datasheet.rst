@@ -479,3 +479,103 @@ Overload
 With the driver at long-stack codes on the short-stack coils at ff the slicer
 input swings to 498 mV, and ``overload`` compared 264 PRBS7 bits through both
 demuxes with no error (bench clock at the trailing-lobe peak).
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with heat and low supply, and fast
+devices with cold and high supply. ``make crossed`` runs each block bench once
+at four crossings of the same ranges that they leave out, and holds each
+figure to its bench's rows. The runs are outside CI, on transistors, with the
+blocks of this release.
+
+.. list-table:: Crossed corners
+   :header-rows: 1
+
+   * - name
+     - devices
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - ss_cold
+     - ss
+     - 0.665 V
+     - -40 C
+     - x1.2
+   * - ff_hot_low
+     - ff
+     - 0.665 V
+     - 125 C
+     - x0.8
+   * - ss_small_rc
+     - ss
+     - 0.665 V
+     - 125 C
+     - x0.8
+   * - ff_large_rc
+     - ff
+     - 0.735 V
+     - -40 C
+     - x1.2
+
+.. list-table:: Block benches at the crossed corners (``make crossed``, transistors)
+   :header-rows: 1
+
+   * - bench and figure
+     - ss_cold
+     - ff_hot_low
+     - ss_small_rc
+     - ff_large_rc
+   * - ``pulse``, smallest trailing-lobe peak
+     - 119.8 mV
+     - 114.7 mV
+     - 87.7 mV
+     - 169.1 mV
+   * - ``pulse``, noise at the slicer input
+     - 4.4 mV
+     - 5.1 mV
+     - 5.2 mV
+     - 4.4 mV
+   * - ``delay``, largest / smallest step
+     - 1.69 / 0.23 ps
+     - 1.82 / 0.25 ps
+     - 1.85 / 0.30 ps
+     - 1.70 / 0.15 ps
+   * - ``delay``, range
+     - 124.1 ps
+     - 135.9 ps
+     - 140.1 ps
+     - 121.1 ps
+   * - ``delay``, skew trim at -8 / +7, largest step
+     - -15.8 / +12.6 ps, 2.05 ps
+     - -17.2 / +13.5 ps, 2.21 ps
+     - -16.8 / +13.0 ps, 2.19 ps
+     - -15.1 / +12.5 ps, 1.95 ps
+   * - ``offset``, residual / untrimmed sigma, 32 seeds
+     - 6.2 / 17.6 mV
+     - 5.2 / 20.2 mV
+     - 5.7 / 19.5 mV
+     - stopped at seed 19
+   * - ``clockrx``, missing or extra edges / duty-cycle error
+     - 0 / 4.2 ps
+     - 0 / 3.0 ps
+     - 0 / 5.0 ps
+     - 0 / 2.2 ps
+   * - ``demux``, smallest window
+     - 37.7 ps
+     - 39.1 ps
+     - 34.7 ps
+     - 36.7 ps
+   * - ``overload``, errors in 256 bits / slicer input
+     - 0 / 352 mV
+     - 0 / 341 mV
+     - 0 / 242 mV
+     - 0 / 464 mV
+
+Every row holds at every crossing but one. ``offset`` at ff_large_rc stops at
+seed 19, whose operating point ngspice does not find (trouble at the preamp's
+self-biased gate node), so that crossing has no offset figure. It stays open.
+Two failures of the first crossed run were mended and are not in the table:
+the pulse bench's TX found no operating point at ss_cold and ss_small_rc
+until its supplies rise from zero, and the clock receiver found none at
+ss_small_rc until each stack's deck took node sets on every node.

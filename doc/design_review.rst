@@ -369,3 +369,65 @@ arithmetic (L15 to L19).
        corner.
      - Every bench's CPU time in the README.
      - Over the caps: see the README's CPU table and the pending list.
+
+Findings of the corner runs
+---------------------------
+
+The runs that brought every block bench and the lane to all three corners,
+and the crossed corners, showed these faults in the design and its benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - C1
+     - At ff the coil driver kicks the terminal that is about to fire by
+       about 40 mV, the other sign, just ahead of each pulse. On the short
+       stack its lobe flipped a limiter with 4 mV of hysteresis: 12 extra
+       clock edges over seeds 13, 14 and 16.
+     - major
+     - Limiter input filter 500 Ohm, hysteresis 11 mV, short-stack clock
+       drive 7. The kick itself is not removed from the driver, so the
+       hysteresis window is only about 10 to 12 mV wide.
+     - ``clockrx`` at every corner and at the crossed corners.
+     - No extra edge at tt, ss, ff or any crossing. The window stays open
+       (pending list, ``clock_hysteresis_window``).
+   * - C2
+     - The TX's operating point is not unique: the serialiser's slave
+       latches hold at the first point, and at ss neither gmin nor source
+       stepping found a solution (victim-timing run, pulse bench at ss
+       devices and -40 C).
+     - blocking
+     - The word register starts on ones by ``.ic``; every TX supply rises
+       from zero over 100 ps.
+     - ``tests/test_txbench.py``; ``lane`` and ``pulse`` at ss;
+       ``make crossed``.
+     - The lane and the pulse bench run at every corner and crossing.
+   * - C3
+     - At ss the lane compared 248 bits, because the demux words were cut at
+       a fixed window end while ck4's first edge fell late in its word.
+     - major
+     - The first 32 ck4 edges after the window start are compared.
+     - ``tests/test_lane.py`` (a window starting just past an edge).
+     - Done.
+   * - C4
+     - The overload bench read the driver's bits 9.6 ps after the strobe
+       centre, before the coil pulse, and failed at tt with 137 wrong bits.
+     - major
+     - Each bit is read at the largest coil value within the UI after its
+       strobe.
+     - ``tests/test_overload.py``; ``overload`` at tt and ff.
+     - Done.
+   * - C5
+     - ``offset`` at ff devices with passives x1.2 stops at seed 19 without
+       an operating point (preamp gate node).
+     - major
+     - None yet.
+     - ``make crossed``.
+     - Open (pending list, ``crossed_corners``).

@@ -92,11 +92,11 @@ The project needs these tools on the machine:
 
 `benches/lane.py` is the signoff bench `lane`. It builds one deck at the corner from signoff's header and leaf cells, with the levels in `analog/levels`:
 
-- the data lane's `tx_lane` sending PRBS7 (x^7 + x^6 + 1, `d0` first) and the clock lane's `tx_lane` sending 1010, each on its own supply, with bench clocks and data words through 100 ohm and 15 ps edges,
+- the data lane's `tx_lane` sending PRBS7 (x^7 + x^6 + 1, `d0` first) and the clock lane's `tx_lane` sending 1010, each on its own supply rising from zero over 100 ps, with bench clocks and data words through 100 ohm and 15 ps edges. The clocks, words and aggressor drives are behavioural sources of the same shape as PULSE and PWL sources, because every PULSE or PWL corner is a breakpoint after which ngspice cuts its step to a tenth,
 - two `channel_long` instances from the coil script. The data channel's two aggressor coils carry seeded random data, independent of the victim's, as a bridge would drive them (15 ohm a side, 40 ps pulses). Their pulses are centred on the victim's own coil-current pulses, whose phase a short run of the victim TX measures at the corner, and the bench fails unless all eight polarity combinations of victim and aggressors land on compared bits,
 - `rx_clock` (preamp, limiter, clock buffer, both wire halves, word-clock dividers) on its own supply, and `rx_lane` with its delay line on the far tap of the right half, with seven `delay_input` stages hung on each half of the wire for the other lanes (each loaded as the first node of its own line). The delay line's thermometer enables, its skew trim and the slicer trims are static levels through 1 kOhm, standing for the register outputs.
 
-Before the lane it measures each slicer's aperture at the corner (`benches/aperture.py`). The slicer clock comes from a delay_input and delay_line at code 64 with the lane's own loads, so the slicers see the lane's clock edge, and input steps through `ac_couple` at known offsets from that edge show how long after its mid-supply crossing each slicer takes its sample, on a 0.5 ps grid near the flip. The bench then compares the demultiplexer outputs with PRBS7 over 32 words (256 bits) after five words of settling and pipeline, at the best of every bit offset and of the two even/odd word orders, which stand in for the RX word alignment. It reads the slicer input at each sampling instant, signed by the bit it should give, for the margin (also printed at the aperture plus and minus 1 ps), and integrates the four supply currents over the compared window for the energy (data lane plus one eighth of the clock lane).
+Before the lane it measures each slicer's aperture at the corner (`benches/aperture.py`). The slicer clock comes from a delay_input and delay_line at code 64 with the lane's own loads, so the slicers see the lane's clock edge, and input steps through `ac_couple` at known offsets from that edge show how long after its mid-supply crossing each slicer takes its sample, on a 0.5 ps grid near the flip. The bench then compares the demultiplexer outputs with PRBS7 over 32 words (256 bits) after five words of settling and pipeline, at the best of every bit offset and of the two even/odd word orders, which stand in for the RX word alignment. It reads the slicer input at each sampling instant, signed by the bit it should give, for the margin (also printed at the aperture plus and minus 1 ps), and integrates the four supply currents over the compared window for the energy (data lane plus one eighth of the clock lane). The operating point comes from a short first run at the lane's own 1 Gohm node shunts (the default solver, then KLU, then firmer shunts), with the slicers' output latches started in a stated state, and its node voltages enter the run as `.nodeset` lines.
 
 The lane runs on codes set by the bench, because the training logic is not built yet:
 
@@ -105,13 +105,13 @@ The lane runs on codes set by the bench, because the training logic is not built
 | driver current `i3..i0` | 1111 | all four legs, the long-stack code |
 | strobe width `w1..w0` | 01 | 47 ps at ss, 25 ps at ff, usable at every corner |
 | slicer trims | 0 and 0 | the lane has no mismatch |
-| delay code, skew code | tt 59 and +1, ss 92 and +1, ff 22 and +1 | `benches/lanecodes.py`: a separate short lane run at code 64 and skew 0 (8 words after settling), then the shift of each slicer's clock that gives the largest smallest data-signed input (tt -4.5 and +2 ps, ff -40 and +2 ps), turned into codes with the delay bench's step at that corner (0.99 ps at tt, 0.95 ps at ff). The ss scan found no operating point, so the ss code is the tt code moved by the tt-to-ff shift the other way, not a scan result. |
+| delay code, skew code | tt 65 and -1, ss 71 and -3, ff 23 and -1 | `benches/lanecodes.py`: a separate short lane run at code 64 and skew 0 (8 words after settling), then the shift of each slicer's clock that gives the largest smallest data-signed input (tt +1 and -1 ps, ss +8 and -6.5 ps, ff -39 and -1 ps), turned into codes with the delay bench's steps at that corner (delay 0.99, 1.10 and 0.95 ps, skew 1.91, 1.98 and 1.84 ps at tt, ss and ff). |
 
 The codes that the logic finds on the model replace them when the logic lands, and `margin_agreement` stays open until then.
 
 ## Crossed corners
 
-`make crossed` runs the block benches (`pulse`, `delay`, `offset`, `clockrx`, `demux`, `overload`) by hand at four crossings of the specification's ranges that the locked corners leave out: ss devices at 0.665 V and -40 C (`ss_cold`), ff devices at 0.665 V and 125 C (`ff_hot_low`), ss devices with passives x0.8 (`ss_small_rc`) and ff devices with passives x1.2 (`ff_large_rc`). It holds each figure to the rows of its bench and writes `build/crossed/results.md`. The results, failures too, are in `doc/datasheet.rst`.
+`make crossed` runs the block benches (`pulse`, `delay`, `offset`, `clockrx`, `demux`, `overload`) by hand at four crossings of the specification's ranges that the locked corners leave out: ss devices at 0.665 V and -40 C (`ss_cold`), ff devices at 0.665 V and 125 C (`ff_hot_low`), ss devices with passives x0.8 (`ss_small_rc`) and ff devices with passives x1.2 (`ff_large_rc`). It holds each figure to the rows of its bench and writes `build/crossed/results.md`. On this release every row holds at every crossing except `offset` at `ff_large_rc`, where seed 19 finds no operating point; the figures are in `doc/datasheet.rst`.
 
 ## Repository
 
