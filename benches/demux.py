@@ -30,13 +30,11 @@ PHASE_FROM = 0.3e-9
 SETTLE = 0.5e-9
 TAIL = 0.4e-9
 
-# A 4 ps print step lets ngspice take steps of up to 4 ps between edges. At tt it moved the
-# windows and clock-to-q figures by at most 1.2 ps against the house 2 ps step and cut the CPU
-# time by about 40 %, which the delay line's 442 devices make the lever. At ff the delay line
-# stops with "timestep too small" at 3 and 4 ps, with or without the supply ramp, so the fast
-# process runs at 2.5 ps, which moved no figure by more than 0.4 ps against 2 ps.
-STEPS = {"ff": "2.5p"}
-STEP = "4p"
+# A 2.5 ps print step lets ngspice take steps of up to 2.5 ps between edges, which moved no
+# figure by more than 0.4 ps against the house 2 ps step. A 4 ps step cut the CPU time by about
+# 40 % at tt, but with the delay line's binary skew loads it stopped at tt with "timestep too
+# small" in the line's stages, as 3 and 4 ps had done at ff.
+STEP = "2.5p"
 
 # The deck's supply is vdd_rx, never vdd. Past the hundredth word of an instance line ngspice
 # takes a word that names a parameter for that parameter, and the corner header defines vdd,
@@ -237,7 +235,7 @@ def deck_text(ctx, name, skew, points, stop, saves):
     parts += [
         "",
         benchkit.OPTIONS,
-        f".tran {STEPS.get(ctx.values['process'], STEP)} {stop:.4e}",
+        f".tran {STEP} {stop:.4e}",
         ".control",
         "run",
         f"write {name}.raw " + " ".join(f"v({net})" for net in saves),
