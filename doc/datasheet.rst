@@ -389,21 +389,21 @@ gives these frequencies at ring_out.
    * - supply, temperature
      - ring_out
    * - 0.735 V, 25 C
-     - 903.7 MHz
+     - 942.2 MHz
    * - 0.70 V, 25 C
-     - 875.9 MHz
+     - 912.5 MHz
    * - 0.665 V, 25 C
-     - 844.5 MHz
+     - 879.0 MHz
    * - 0.70 V, 125 C
-     - 814.3 MHz
+     - 848.4 MHz
 
-In mission mode the delay code follows c1 = (K + c0) f1/f0 - K with K = 234
+In mission mode the delay code follows c1 = (K + c0) f1/f0 - K with K = 252
 steps, measured from the path at codes 0 and 127. ``drift`` times the
 clock-only path (limiter input to the even slicer's clock, with the buffer,
 one wire half and its dummy inputs, and three lanes at codes 0, 64 and 127 on
 its far tap) at both ends of each move and applies the rule to the ring's
-frequencies. The path at 0.70 V and 25 C is 233.2 ps at code 0, 295.5 ps at
-code 64 and 359.6 ps at code 127, against the 250 ps that the plan budgeted
+frequencies. The path at 0.70 V and 25 C is 250.6 ps at code 0, 312.9 ps at
+code 64 and 377.1 ps at code 127, against the 250 ps that the plan budgeted
 at code 64.
 
 .. list-table:: Sampling-point move, ``drift``, tt devices (untracked / tracked, ps, code after tracking)
@@ -414,30 +414,32 @@ at code 64.
      - code 64
      - code 127
    * - 0.735 to 0.665 V, 25 C
-     - +18.90 / clipped
-     - +20.84 / +0.76 (44)
-     - +22.12 / -2.88 (103)
+     - +19.76 / clipped
+     - +21.66 / +0.60 (43)
+     - +22.96 / -3.10 (102)
    * - 0.665 to 0.735 V, 25 C
-     - -18.90 / -3.83 (16)
-     - -20.84 / +0.01 (85)
-     - -22.12 / clipped
+     - -19.76 / -2.81 (18)
+     - -21.66 / +1.20 (87)
+     - -22.96 / clipped
    * - 25 to 125 C, 0.70 V
-     - +17.75 / clipped
-     - +22.00 / -0.15 (43)
-     - +26.14 / -1.28 (102)
+     - +19.08 / clipped
+     - +23.36 / +0.15 (42)
+     - +27.57 / -2.08 (100)
    * - 125 to 25 C, 0.70 V
-     - -17.75 / -0.52 (18)
-     - -22.00 / +1.10 (87)
-     - -26.14 / clipped
+     - -19.08 / -0.89 (19)
+     - -23.36 / +0.75 (88)
+     - -27.57 / clipped
 
-The tracked move stays within 3.8 ps, against 26.1 ps untracked. A code at
+The tracked move stays within 3.1 ps, against 27.6 ps untracked. A code at
 the end of the range saturates and sets ``track_clipped`` when the path moves
-away from it, which asks for a retrain. The ring tracks the path within 5 % of
-its drift at code 64, but within 20 % at code 0 and 13 % at code 127, because
-the fixed part of the path (limiter, buffer and wire) moves less with the
-supply than the line's own stages. A fast supply droop still moves the
+away from it, which asks for a retrain. The path's supply sensitivity falls
+with the code (8.4 % at code 0, 6.3 % at code 127 over the 70 mV step),
+because the switched loads move less with the supply than the stages. The
+rule scales K plus the code by one ratio, so one ring can only sit between
+the two ends. With three loads on at odd stages and four at even ones it
+tracks within about 14 % at both ends (the plan asked for 10 %). A fast supply droop still moves the
 sampling point by the path's sensitivity, about 0.3 ps per mV at code 64
-(20.8 ps over 70 mV).
+(21.7 ps over 70 mV).
 
 The demultiplexer retimes each slicer's output on the phase opposite its
 clock, using local copies of ck and ckb delayed by about 40 ps at tt. It

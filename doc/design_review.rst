@@ -36,14 +36,15 @@ First review of the plan
        same-sign lobes is under 1 mV, so a plain limiter makes runt edges and
        an open clock coil lets noise toggle it.
      - blocking
-     - Limiter with about 4 mV of hysteresis that switches on the trailing
-       lobes; the data slicers sample trailing lobes too.
+     - Limiter with hysteresis that switches on the trailing lobes (about
+       4 mV planned, 11 mV built, see C1); the data slicers sample trailing
+       lobes too.
      - Far-end edge count in ``lane`` (every 200 ps must hold one rising and
-       one falling edge); ``clockrx`` with 32 seeds and noise (planned);
-       open clock coil logic case (planned).
+       one falling edge); ``clockrx`` with 32 seeds and noise; open clock
+       coil logic case (planned).
      - ``clockrx`` over 32 seeds and both stacks: no missing or extra edge at
-       tt and ss, 12 at ff on the short stack (open). The logic case is not
-       built.
+       tt, ss and ff, nor at the four crossed corners. ``lane``: no far-end
+       edge fault at any corner. The logic case is not built.
    * - R3
      - A synchroniser samples a 625 MHz word clock once per 625 MHz ref
        cycle and sees the same level every time, so every good link flags
@@ -219,10 +220,10 @@ arithmetic (L15 to L19).
        against ``ref``; the tracking rule moves the code in mission mode.
      - ``drift`` (project row ``drift_tracked``, at most 6 ps); the rule's
        known answers in ``tests/cases/tracking_cases.json``.
-     - ``drift`` (tt devices, transistors): 27.0 ps untracked and 3.8 ps
+     - ``drift`` (tt devices, transistors): 27.6 ps untracked and 3.1 ps
        tracked, worst of codes 0, 64 and 127 over the supply step and a
-       100 C move. Met. The ring tracks the path within 5 % at code 64 but
-       only within 20 % at code 0 and 13 % at code 127.
+       100 C move. Met. The ring tracks the path's supply move within about
+       14 % at codes 0 and 127, which one ring cannot improve.
    * - L2
      - At ff the unloaded ``outb`` of the clock buffer ran away and the lane
        stopped with "timestep too small".
@@ -230,9 +231,9 @@ arithmetic (L15 to L19).
      - ``outb`` clocks the word-clock divider, whose clock gates are its
        load.
      - ``lane`` at ff (``prbs_corners``).
-     - ``lane`` at ff on the repaired blocks (1.5 ps step, because of the
-       driver's dead-time flyback): 0 errors in 256 bits, 165 mV margin. Met
-       at ff; ss is still open.
+     - ``lane`` on the repaired blocks: 0 errors in 256 bits at tt, ss and
+       ff (whole signoff run; ff at a 1.5 ps step because of the driver's
+       dead-time flyback). Met.
    * - L3
      - The delay line's decoder was 844 of its 1299 devices; the lane deck
        had 2906 devices and took 25 to 45 CPU-minutes a corner.
@@ -240,9 +241,10 @@ arithmetic (L15 to L19).
      - Thermometer enables from the RTL, no decoder in the block, at most
        16 stages; each bench's time limit from a measured run.
      - Device count and CPU time of ``lane`` in the README.
-     - The delay line has 453 devices and the lane deck 1960. The lane
-       still takes about 48 CPU-minutes at tt and 58 at ff in the whole
-       signoff run, over the 15-minute cap (open, in the pending list).
+     - The delay line has 453 devices and the lane deck 1960. With
+       breakpoint-free sources the lane holds its 2 ps step cap and takes
+       about 32 to 41 CPU-minutes a corner, still over the 15-minute cap
+       (open, in the pending list, with the attempts in the failure notes).
    * - L4
      - The even and odd slicers sat 8 ps apart on their lobes, and a 3 sigma
        offset in the limiter's DC-coupled stage moved the duty cycle by 8 to
@@ -252,10 +254,10 @@ arithmetic (L15 to L19).
        stage self-biased.
      - ``delay`` prints the skew range and step; ``clockrx`` prints
        ``dcd_ps`` over 32 seeds.
-     - ``clockrx``: 4.0 ps (tt), 21.9 ps (ss), 1.9 ps (ff) largest duty-cycle
-       error. ``delay``: skew trim -15.6 to +12.1 ps at ss, largest step
-       2.11 ps. The ss duty-cycle error is more than the trim can take out
-       (open).
+     - ``clockrx``: 3.4 ps (tt), 26.6 ps (ss), 1.8 ps (ff) largest duty-cycle
+       error. ``delay``: skew trim at least -15 to +12.6 ps at every corner,
+       largest step 2.21 ps at ss (open). The ss duty-cycle error is more
+       than the trim can take out (open).
    * - L5
      - With the trim pair twice the input pair, 12 mV a device gave about
        38 mV of untrimmed sigma against +-80 mV of range.
@@ -347,7 +349,8 @@ arithmetic (L15 to L19).
      - Ring within 10 %; move when half a step off, by the whole
        difference.
      - ``drift`` at codes 0, 64 and 127; model drift case (planned).
-     - ``drift`` met (3.8 ps). The ring misses 10 % at codes 0 and 127.
+     - ``drift`` met (3.1 ps). The ring misses 10 % at codes 0 and 127
+       (about 14 %).
    * - L17
      - The next update undid a recentre or a mode change.
      - major
@@ -359,9 +362,9 @@ arithmetic (L15 to L19).
      - major
      - Budget 250 ps; droop sensitivity 0.6 ps per mV.
      - ``delay`` prints the insertion delay; ``drift``.
-     - ``drift``: 233 ps at code 0, 296 ps at code 64 and 360 ps at code 127
-       (tt), so the path at code 64 is 46 ps over the 250 ps budget and K is
-       234 steps, not 120.
+     - ``drift``: 251 ps at code 0, 313 ps at code 64 and 377 ps at code 127
+       (tt), so the path at code 64 is 63 ps over the 250 ps budget and K is
+       252 steps, not 120. Each line stage takes about 8.8 ps, not 5 to 7.
    * - L19
      - The CPU budget summed to 340 CPU-minutes.
      - major
