@@ -437,8 +437,8 @@ with the code (8.4 % at code 0, 6.3 % at code 127 over the 70 mV step),
 because the switched loads move less with the supply than the stages. The
 rule scales K plus the code by one ratio, so one ring can only sit between
 the two ends. With three loads on at odd stages and four at even ones it
-tracks within about 14 % at both ends (the plan asked for 10 %). A fast supply droop still moves the
-sampling point by the path's sensitivity, about 0.3 ps per mV at code 64
+tracks within about 14 % at both ends (the plan asked for 10 %). A fast
+supply droop still moves the sampling point by the path's sensitivity, about 0.3 ps per mV at code 64
 (21.7 ps over 70 mV).
 
 The demultiplexer retimes each slicer's output on the phase opposite its
@@ -456,31 +456,33 @@ flops are dynamic, and no node floats for more than 400 ps.
      - slicer clock to q, 2 mV
      - slicer clock to q, 300 mV
    * - tt
-     - 40.6 ps
-     - hold, even word register
-     - 40.3 ps
-     - 18.7 ps
-   * - ss
-     - 36.3 ps
-     - hold, even word register
-     - 58.2 ps
-     - 26.0 ps
-   * - ff
-     - 39.5 ps
+     - 40.0 ps
      - setup, odd word register
-     - 29.7 ps
+     - 41.4 ps
+     - 18.3 ps
+   * - ss
+     - 37.8 ps
+     - hold, even word register
+     - 59.0 ps
+     - 25.7 ps
+   * - ff
+     - 38.0 ps
+     - setup, odd word register
+     - 29.6 ps
      - 13.6 ps
 
 The retime flop itself has 55 to 93 ps of window. With the retime flop clocked
-on its own slicer's phase (the planted fault) the window falls to 0.8 ps
-(tt), 2.4 ps (ss) and 0.003 ps (ff).
+on its own slicer's phase (the planted fault) the window falls to 0.008 ps
+(tt), 0.61 ps (ss) and 0.061 ps (ff) in the whole signoff run.
 
 Overload
 --------
 
 With the driver at long-stack codes on the short-stack coils at ff the slicer
-input swings to 498 mV, and ``overload`` compared 264 PRBS7 bits through both
-demuxes with no error (bench clock at the trailing-lobe peak).
+input swings to 496 mV, and ``overload`` compared 256 PRBS7 bits through both
+demuxes with no error (bench clock at the trailing-lobe peak). The bench checks
+the driver's bits on the coil current at the largest value within the UI after
+each strobe, which is where the coil pulse falls at every corner.
 
 Crossed corners
 ---------------

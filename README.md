@@ -24,27 +24,28 @@ This release holds the whole lane and every block bench of the receive and trans
 
 ## Results
 
-Every figure is from transistors (schematic, ideal passives, 0.15 fF on each local net, no layout). The run column names the bench and corner. The block rows come from each bench run by hand at each corner on the blocks of this release; the lane rows and the state column come from the whole `signoff run` of the CI run described below, whose block figures agree with the runs by hand.
+Every figure is from transistors (schematic, ideal passives, 0.15 fF on each local net, no layout) and comes from the whole `signoff run` of the CI run described below. The run column names the bench and corner. The pulse rows are judged at ss and the overload rows at ff, so those benches run at that corner only.
 
 | row | figure | limit | run | state |
 |---|---|---|---|---|
-| `prbs_typical`, `prbs_bits` at tt | 0 errors in 256 PRBS7 bits; 69.9 mV margin (58.2 mV 1 ps early, 84.4 mV 1 ps late); far-end clock 0 edge faults in 127 periods | 0 errors, at least 254 bits | `lane`, tt, transistors, delay 59, skew +1 | met |
-| `prbs_corners`, `prbs_bits` at ss | no figure: the TX timing run at ss finds no operating point | 0 errors, at least 254 bits | `lane`, ss | open |
-| `prbs_corners`, `prbs_bits` at ff | 0 errors in 256 PRBS7 bits; 165.0 mV margin (159.3 mV 1 ps early, 156.3 mV 1 ps late); 0.379 pJ/bit | 0 errors, at least 254 bits | `lane`, ff, transistors, delay 22, skew +1 | met at ff (the row stays open for ss) |
-| `energy_typical` | 0.351 pJ/bit (data lane 0.309, clock lane 0.331 / 8) | at most 1.2 pJ/bit | `lane`, tt, transistors | met |
+| `prbs_typical`, `prbs_bits` at tt | 0 errors in 256 PRBS7 bits; 119.4 mV margin (114.8 mV 1 ps early, 118.9 mV 1 ps late); far-end clock 0 edge faults in 127 periods | 0 errors, at least 254 bits | `lane`, tt, transistors, delay 65, skew -1 | met |
+| `prbs_corners`, `prbs_bits` at ss | 0 errors in 256 PRBS7 bits; 60.7 mV margin (62.4 mV 1 ps early, 59.0 mV 1 ps late); 0.340 pJ/bit | 0 errors, at least 254 bits | `lane`, ss, transistors, delay 71, skew -3 | met |
+| `prbs_corners`, `prbs_bits` at ff | 0 errors in 256 PRBS7 bits; 159.4 mV margin (156.4 mV 1 ps early, 160.8 mV 1 ps late); 0.380 pJ/bit | 0 errors, at least 254 bits | `lane`, ff, transistors, delay 23, skew -1 | met |
+| `energy_typical` | 0.352 pJ/bit (data lane 0.310, clock lane 0.331 / 8) | at most 1.2 pJ/bit | `lane`, tt, transistors | met |
 | `margin_agreement` | the model is not built | within 20 % | | open |
-| `pulse_peak_slow` | 71.4 mV smallest trailing-lobe peak (lobe 1485 mV ps, 21.1 ps wide) | at least 20 mV | `pulse`, ss, transistors | met |
+| `pulse_peak_slow` | 71.3 mV smallest trailing-lobe peak (lobe 1477 mV ps, 21.1 ps wide) | at least 20 mV | `pulse`, ss, transistors | met |
 | `offset_residual` | 6.2 mV (tt), 4.7 mV (ss), 6.2 mV (ff) largest residual over 32 seeds and both slicers | at most 8 mV | `offset`, each corner, transistors | met |
 | `offset_seeds`, `offset_untrimmed` | 32 seeds; untrimmed sigma 18.8 mV (tt), 18.9 mV (ss), 18.8 mV (ff) | at least 32; at least 6 mV | `offset`, each corner, transistors | met |
-| `clock_extra_edges`, `clock_seeds` | 0 (tt), 0 (ss), 12 (ff, all on the short stack) missing or extra edges over 32 seeds and both stacks; duty-cycle error 4.0 ps (tt), 21.9 ps (ss), 1.9 ps (ff) | 0 edges; 32 seeds | `clockrx`, each corner, transistors | seeds met; edges open at ff |
-| `demux_window` | 40.6 ps (tt), 36.3 ps (ss), 39.5 ps (ff) | at least 20 ps | `demux`, each corner, transistors | met |
-| `delay_step_slow` | 1.53 ps largest step over 128 codes | at most 4 ps | `delay`, ss, transistors | met |
-| `delay_range_fast` | 121.2 ps | at least 110 ps | `delay`, ff, transistors | met |
-| `delay_monotonic` | smallest step 0.20 ps (tt), 0.58 ps (ss), 0.076 ps (ff) | at least 0 | `delay`, each corner, transistors | met |
-| `overload_fast`, `overload_bits` | 0 errors in 264 bits, 497 mV at the slicer input | 0 errors, at least 254 bits | `overload`, ff, transistors | met |
-| `drift_tracked` (project row) | 3.8 ps worst tracked move (27.0 ps untracked) | at most 6 ps | `drift`, tt devices at 0.665 to 0.735 V and 25 to 125 C, transistors | met |
-| noise at the slicer input | 4.8 mV (tt), 5.1 mV (ss), 4.4 mV (ff) rms, 0.1 to 100 GHz | | `pulse`, each corner, transistors | printed |
-| hold at the driver's latch | 42.3 ps (tt), 28.7 ps (ss), 54.8 ps (ff) | | `pulse`, each corner, transistors | printed |
+| `clock_extra_edges`, `clock_seeds` | 0 missing or extra edges at tt, ss and ff over 32 seeds and both stacks | 0 edges; 32 seeds | `clockrx`, each corner, transistors | met |
+| `clock_duty_error` (printed) | 3.4 ps (tt), 26.6 ps (ss), 1.8 ps (ff) | | `clockrx`, each corner, transistors | printed |
+| `demux_window` | 40.0 ps (tt), 37.8 ps (ss), 38.0 ps (ff) | at least 20 ps | `demux`, each corner, transistors | met |
+| `delay_step_slow` | 1.81 ps largest step over 128 codes | at most 4 ps | `delay`, ss, transistors | met |
+| `delay_range_fast` | 121.1 ps | at least 110 ps | `delay`, ff, transistors | met |
+| `delay_monotonic` | smallest step 0.23 ps (tt), 0.31 ps (ss), 0.14 ps (ff) | at least 0 | `delay`, each corner, transistors | met |
+| `overload_fast`, `overload_bits` | 0 errors in 256 bits, 496 mV at the slicer input | 0 errors, at least 254 bits | `overload`, ff, transistors | met |
+| `drift_tracked` (project row) | 3.1 ps worst tracked move (27.6 ps untracked) | at most 6 ps | `drift`, tt devices at 0.665 to 0.735 V and 25 to 125 C, transistors | met |
+| noise at the slicer input | 5.1 mV rms, 0.1 to 100 GHz | | `pulse`, ss, transistors | printed |
+| hold at the driver's latch | 28.7 ps | | `pulse`, ss, transistors | printed |
 | coils | k 0.136 (15 um), 0.0386 (30 um); 0.718 nH; 41.2 ohm; self-resonance 25.7 GHz | | `coils`, coil script (Neumann integral) | printed |
 
 Every row of the model, the training logic, the logic's flow and the doubled wires has no bench yet and stands in `signoff/pending` with its reason.
@@ -53,20 +54,20 @@ The block figures in more detail are in `doc/datasheet.rst`, the design review i
 
 ### CPU time of each bench
 
-The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8 and the lane at 15. These are the ngspice CPU times of the whole `signoff run` on this 8-core machine, with up to eight benches running side by side, which inflates them by up to about 1.5 times against a quiet machine. Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest measured time.
+The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8 and the lane at 15. These are the ngspice CPU times of the whole `signoff run` of the CI run below, on this 8-core machine with up to eight benches side by side (the block benches print theirs; the lane's main run was read from the process table while it ran, and its first solve, victim-timing and aperture runs come on top). An earlier whole run on a busier machine took up to 1.6 times as long for the same decks. Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest measured time.
 
 | bench | tt | ss | ff | cap | `minutes` |
 |---|---|---|---|---|---|
-| `lane` | about 48 min | stops in its first minutes | about 58 min (1.5 ps step) | 15 | 120 |
-| `pulse` (with the front-end noise and seed runs; rows at ss only) | | 222 s | | 3 | 20 |
-| `delay` | 478 s | 488 s | 501 s | 3 | 18 |
-| `offset` (32 seeds) | 427 s | 420 s | 553 s | 8 | 20 |
-| `clockrx` (32 seeds, both stacks) | 518 s | 512 s | 602 s | 8 | 25 |
-| `demux` | 103 s | 104 s | 147 s | 3 | 6 |
-| `overload` (rows at ff only) | | | 680 s | 3 | 30 |
-| `drift` (one run, tt devices) | 206 s | | | 3 | 10 |
+| `lane` (main run only) | 19.4 min | 17.9 min | 26.7 min (1.5 ps step) | 15 min | 120 |
+| `pulse` (with the front-end noise and seed runs; rows at ss only) | | 103 s | | 180 s | 20 |
+| `delay` | 243 s | 249 s | 260 s | 180 s | 18 |
+| `offset` (32 seeds) | 260 s | 261 s | 289 s | 480 s | 20 |
+| `clockrx` (32 seeds, both stacks) | 247 s | 267 s | 296 s | 480 s | 25 |
+| `demux` | 82 s | 94 s | 99 s | 180 s | 6 |
+| `overload` (rows at ff only) | | | 334 s | 180 s | 30 |
+| `drift` (one run, tt devices) | 111 s | | | 180 s | 10 |
 
-The lane, pulse, delay, clockrx, overload and drift benches are over their caps, and offset is over at ff. The lane's deck holds 1960 devices against the cap of 2000. More than half of its devices are the two TX lanes (1012 devices), and it runs 31 ns at about 1.4 ps steps. The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code. The whole sign-off took about 215 CPU-minutes, fault included, against the architecture's 200, before the model, the logic and the flow are in. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 59 minutes (3549 s) on this 8-core machine and ended SIGNOFF OPEN: every failing row is on the pending list, and the planted demux fault was caught.
+The lane, delay and overload benches are over their caps. The lane's deck holds 1960 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its 2 ps step cap (1.5 ps at ff) over 30 ns, and nine tenths of its time is device evaluation at about 20 ms a Newton iteration. A larger step stopped the run, so the 15-minute cap is out of reach on this deck (failure notes, "Lane over its CPU cap"). The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code, at its 2.5 ps step cap. The overload bench's demuxes and divider are about half of its time. The whole sign-off took about 130 CPU-minutes, fault included, against the architecture's 200, before the model, the logic and the flow are in. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 31 minutes (1872 s) on this 8-core machine and ended SIGNOFF OPEN: every failing row is on the pending list, and the planted demux fault was caught.
 
 ## Setting up and running
 
