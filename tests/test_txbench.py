@@ -190,13 +190,17 @@ def test_strobe_timing_rejects_garbled_runs(garble):
         txbench.strobe_timing(wave, VDD, stop)
 
 
-def test_timing_deck_runs_the_victim_tx_long_enough():
+def timing_text(process):
     class Stub:
         header = "header.spice"
         netlist = "cells.spice"
-        values = {"process": "ff"}
+        values = {"process": process}
 
-    text, stop = txbench.timing_deck(Stub(), {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH})
+    return txbench.timing_deck(Stub(), {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH})
+
+
+def test_timing_deck_runs_the_victim_tx_long_enough():
+    text, stop = timing_text("ff")
     assert stop >= START + (txbench.TIMING_LATENCY_MAX + len(txbench.TIMING_MARKER)) * UI + UI / 2
     assert "write timing.raw v(xtxd.strobe) v(xtxd.data)" in text
     assert " tx_lane" in text and "channel_long" in text
@@ -303,12 +307,7 @@ def test_serialiser_slave_nodes_exist():
 
 
 def test_timing_deck_starts_the_word_register_on_ones():
-    class Stub:
-        header = "header.spice"
-        netlist = "cells.spice"
-        values = {"process": "ss"}
-
-    text, _ = txbench.timing_deck(Stub(), {"drive": txbench.LONG_DRIVE, "width": txbench.LONG_WIDTH})
+    text, _ = timing_text("ss")
     assert text.count(".ic v(xtxd.xser8.slave") == 8
     assert ".ic v(xtxd.xser8.slave3)=0" in text
     assert text.index(".ic v(xtxd.xser8.slave0)") < text.index(".tran ")
