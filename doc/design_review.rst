@@ -242,8 +242,9 @@ arithmetic (L15 to L19).
        16 stages; each bench's time limit from a measured run.
      - Device count and CPU time of ``lane`` in the README.
      - The delay line has 453 devices and the lane deck 1960. With
-       breakpoint-free sources the lane holds its 2 ps step cap and takes
-       about 32 to 41 CPU-minutes a corner, still over the 15-minute cap
+       breakpoint-free sources the lane holds its 2 ps step cap, and its
+       main run takes 17.9 (ss), 19.4 (tt) and 26.7 (ff) CPU-minutes in the
+       whole signoff run, still over the 15-minute cap
        (open, in the pending list, with the attempts in the failure notes).
    * - L4
      - The even and odd slicers sat 8 ps apart on their lobes, and a 3 sigma

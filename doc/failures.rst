@@ -398,9 +398,11 @@ Lane over its CPU cap
    "timestep too small" at 0.4 to 0.6 ns; looser ``vntol`` and ``abstol``,
    which saved 5 % and were left out. The clock lane's TX without its
    ser8to4 (static 1010 words) saved 2 % and found no operating point at ff.
-   At a 2 ps cap over 29 ns the run needs at least 14,500 points, about
-   19 CPU-minutes at tt on this machine, so the 15-minute cap is out of
-   reach without a larger step or cheaper device evaluation.
+   At a 2 ps cap over 29 ns the run needs at least 14,500 points. In the
+   whole signoff run on a less loaded machine the main run took 19.4
+   CPU-minutes at tt, 17.9 at ss and 26.7 at ff (1.5 ps cap), so the
+   15-minute cap is out of reach without a larger step or cheaper device
+   evaluation.
 
 Lane found no operating point at ss
    Node sets from a 1 Mohm first solve were far from the real operating
