@@ -466,3 +466,13 @@ Delay and drift benches over their CPU cap
    failed, gear was 1.2 ps off, and parallel copies of the line cost as
    much as they save. The 3-minute cap needs fewer devices in the sweep or
    another measurement. Not fixed.
+
+Overload bench over its CPU cap
+   The overload bench took 334 CPU-seconds at ff in the whole signoff run
+   against 180. Breakpoint-free data and clocks, saved vectors only and a
+   pipeline wait cut from 2.4 to 1.2 ns took 8 % of its iterations out.
+   Three further attempts failed at ff with "timestep too small": a
+   behavioural strobe (at 0.63 ns, also with a 3 ps step, smoother edges or
+   a looser ``vntol``), a behavioural supply ramp (at 0.43 ns) and a 4 ps
+   step (at 0.78 ns). Without the demuxes and the divider a 6 ns piece ran
+   in 55 % less time, but the bench must hold them. Not fixed.
