@@ -35,13 +35,3 @@ Margin check in mission mode
    around its current delay code and recentres. The drift allowed between
    two checks is stated with the check, and a model case trains at one supply
    and temperature and runs at another.
-
-Clock receiver bench
---------------------
-
-``clockrx`` runs both coil stacks into the preamp, limiter, clock buffer and
-wire over 32 mismatch seeds with seeded noise. Its ``extra_edges`` counts, in
-every 200 ps period at the far end of the wire, each rising or falling edge
-beyond one and each one that is missing, with no cancelling between periods.
-The lane bench already counts its far-end clock this way
-(``lanemeas.edge_faults``).
