@@ -91,9 +91,9 @@ First review of the plan
      - Each demux retimes its slicer on the opposite phase.
      - Demux retiming carries every bit of ``lane`` at tt; ``demux`` bench
        over 2 to 300 mV (planned).
-     - ``demux`` on the delay line, 2 to 300 mV: 40.6, 36.3 and 39.5 ps at
+     - ``demux`` on the delay line, 2 to 300 mV: 40.0, 37.8 and 38.0 ps at
        tt, ss and ff. Met. The planted fault (retime on the slicer's own
-       phase) falls to 0.8, 2.4 and 0.003 ps.
+       phase) falls to 0.008, 0.61 and 0.061 ps.
    * - R8
      - 63 steps cannot give 4 ps at ss and 110 ps at ff when the loads are
        ideal capacitors.
@@ -101,8 +101,8 @@ First review of the plan
      - 7-bit code, MOS-gate unit loads, at least 16 stages.
      - ``delay`` bench at every corner (planned); design bench figures in the
        datasheet.
-     - ``delay`` over all 128 codes: largest step 1.53 ps at ss, range
-       121.2 ps at ff, smallest step 0.076 ps (ff). Met.
+     - ``delay`` over all 128 codes: largest step 1.81 ps at ss, range
+       121.1 ps at ff, smallest step 0.14 ps (ff). Met.
    * - R9
      - An end-fed 360 um wire gives 25 to 33 ps edges and wire_scale did not
        reach the ladder.
@@ -111,15 +111,15 @@ First review of the plan
        far-end edge at most 20 ps at ss.
      - Far-end rise time in ``lane``; ``clockrx`` (``dcd_ps``) and
        ``lane2x`` (planned).
-     - ``clockrx``: largest duty-cycle error 4.0 ps (tt), 21.9 ps (ss),
-       1.9 ps (ff) over 32 seeds. lane2x is not built.
+     - ``clockrx``: largest duty-cycle error 3.4 ps (tt), 26.6 ps (ss),
+       1.8 ps (ff) over 32 seeds. lane2x is not built.
    * - R10
      - The CPU budget left out the fault reruns.
      - minor
      - Circuit faults go on block benches; about 190 CPU-minutes in all.
      - The CI run records its wall time.
-     - The whole CI run took 2057 s of ``make test`` (34 minutes) on 8
-       cores, set by the lane at tt and ss running side by side.
+     - The whole CI run took 1872 s (31 minutes) on 8 cores, about
+       130 CPU-minutes, set by the lane at ff.
 
 Noted without a count: the clock-only path moves the
 sampling point when the supply moves after training, and an all-zero stream
