@@ -28,8 +28,8 @@ First review of the plan
        least 7 mA at ss, preamp gain of 4 or more at 15 GHz.
      - ``pulse`` at ss (``peak_mv``, lobe area and width); lobe area in ``lane``
        at tt; model check of area against M times I (planned, model bench).
-     - ``pulse`` at ss: 52.9 mV smallest peak, lobe 1238 mV ps and 23.2 ps
-       wide; ``lane`` at tt: 2100 mV ps median lobe area, 19.6 ps wide.
+     - ``pulse`` at ss: 71.3 mV smallest peak, lobe 1477 mV ps and 21.1 ps
+       wide; ``lane`` at tt: 2579 mV ps median lobe area, 17.2 ps wide.
        Met. The coil is 41.2 ohm, so the bridge was sized for it.
    * - R2
      - The forwarded 1010 gives lobes +, -, -, + and the gap between the two
