@@ -155,8 +155,8 @@ Every code is usable at every corner: each bit arrives right, the peak current
 is at least half the bridge's settled current, and the latched bit settles at
 least 5 ps before the strobe rises. The thinnest cases are code 00 at ff
 (51.5 % of the settled current) and code 11 at ss (8.4 ps of setup). The
-distance mode uses drive 15 with width 01 on the long stack and drive 2 with
-width 00 on the short stack.
+distance mode uses drive 15 with width 01 on the long stack and drive 7 with
+width 01 on the short stack.
 
 Receiver front end
 ------------------
