@@ -1,0 +1,19 @@
+`timescale 1ps/1fs
+// Two-flop synchroniser, cleared by the asynchronous reset
+module sync_bit (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+  logic meta;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      meta <= 1'b0;
+      q    <= 1'b0;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+endmodule
