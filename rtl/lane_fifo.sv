@@ -3,7 +3,8 @@
 // The two clocks have the same rate, so the write side never stalls: it writes every word it is given,
 // and its own view of the read pointer, two flops late, would call the FIFO full when it is not.
 // The read side reads whenever its synchronised copy of the write pointer shows a word, which settles
-// the latency at two to four word periods after the first word and keeps it there.
+// the latency at two to four word periods after the first word and keeps it there. If it ever sees
+// four or more words waiting, the writer has lapped it, and it goes on from the next word written.
 module lane_fifo #(
   parameter int WIDTH = 17
 ) (
@@ -33,7 +34,7 @@ module lane_fifo #(
     end
 
   // read side
-  logic [2:0] read_pointer, gray_meta, gray_sync, write_seen;
+  logic [2:0] read_pointer, gray_meta, gray_sync, write_seen, waiting;
 
   always_ff @(posedge read_clk or negedge read_rst_n)
     if (!read_rst_n) begin
@@ -46,14 +47,19 @@ module lane_fifo #(
 
   assign write_seen = {gray_sync[2], gray_sync[2] ^ gray_sync[1], gray_sync[2] ^ gray_sync[1] ^ gray_sync[0]};
 
+  assign waiting = write_seen - read_pointer;
+
   always_ff @(posedge read_clk or negedge read_rst_n)
     if (!read_rst_n) begin
       read_pointer <= '0;
       read_valid   <= 1'b0;
       read_data    <= '0;
+    end else if (waiting[2]) begin
+      read_pointer <= write_seen;
+      read_valid   <= 1'b0;
     end else begin
-      read_valid <= (write_seen != read_pointer);
-      if (write_seen != read_pointer) begin
+      read_valid <= (waiting != '0);
+      if (waiting != '0) begin
         read_data    <= memory[read_pointer[1:0]];
         read_pointer <= read_pointer + 1'b1;
       end

@@ -15,10 +15,10 @@ module prbs7_gen #(
 );
   localparam logic [6:0] SEED = 7'h7f;
 
-  function automatic logic [WIDTH+6:0] advance(input logic [6:0] start, input logic odd_polynomial);
+  function automatic logic [WIDTH+6:0] advance(input logic [6:0] origin, input logic odd_polynomial);
     logic [6:0]       history;
     logic [WIDTH-1:0] out;
-    history = start;
+    history = origin;
     for (int i = 0; i < WIDTH; i++) begin
       out[i]  = odd_polynomial ? (history[0] ^ history[6]) : (history[5] ^ history[6]);
       history = {history[5:0], out[i]};

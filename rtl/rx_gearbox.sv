@@ -3,7 +3,8 @@
 // The last 32 received bits sit in a shift register, and every second cycle a word is cut out of it at
 // a 4-bit offset, so the word rate never changes when the offset does. While align_en is set, we look
 // for the eight-ones marker in the last two words and move the offset by the marker's distance from
-// bits 8..15 in one step; aligned is set once a later frame shows the marker in place.
+// bits 8..15 in one step; aligned is set once a later frame shows the marker in place, and it is
+// cleared whenever align_en is low, so a new alignment never starts from a stale flag.
 module rx_gearbox (
   input  logic        lane_clk,
   input  logic        rst_n,        // released in lane_clk
@@ -56,18 +57,16 @@ module rx_gearbox (
 
   // slip control; the first word cut at a new offset is not contiguous with the one before, so
   // the search skips one word after every slip
-  logic align_last, holdoff;
+  logic holdoff;
 
   always_ff @(posedge lane_clk or negedge rst_n)
     if (!rst_n) begin
       previous   <= '0;
       offset     <= '0;
-      align_last <= 1'b0;
       holdoff    <= 1'b0;
       aligned    <= 1'b0;
     end else begin
-      align_last <= align_en;
-      if (align_en && !align_last) aligned <= 1'b0;
+      if (!align_en) aligned <= 1'b0;
 
       if (word_valid) begin
         previous <= word;

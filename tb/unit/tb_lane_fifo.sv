@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 // Lane FIFO: a counting word stream written every second cycle of a 1.25 GHz clock must come out
 // whole and in order on read clocks at other phases, and on a read clock 3 % fast with no relation to
-// the write clock. At the same rate the read side must never stall once started.
+// the write clock. At the same rate the read side must never stall once started. After a burst at
+// twice the rate overflows it by three words, the read side must skip ahead and then run on without a gap.
 module tb_lane_fifo;
   localparam int WORDS = 400;
 
@@ -32,10 +33,11 @@ module tb_lane_fifo;
 
   // writer: one word every second write clock
   int written;
+  bit burst;
 
   always @(posedge write_clk) begin
     #1;
-    if (rst_n && !write_en && written < WORDS) begin
+    if (rst_n && (!write_en || (burst && written >= 100 && written < 106)) && written < WORDS) begin
       write_en   = 1'b1;
       write_data = 17'(written);
       written++;
@@ -45,24 +47,30 @@ module tb_lane_fifo;
   end
 
   // reader
-  int  received, stalls;
+  int   received, stalls, skipped, last;
   logic started;
 
   always @(posedge read_clk) begin
     #1;
     if (read_valid) begin
-      if (read_data !== 17'(received)) begin
+      if (burst && int'(read_data) > last + 1 && last >= 96 && int'(read_data) < 140) begin
+        skipped += int'(read_data) - last - 1;
+      end else if (int'(read_data) != last + 1) begin
         failures++;
-        if (failures < 10) $display("FAIL period %0d phase %0d read %0d, expected %0d", read_period, read_phase, read_data, received);
+        if (failures < 10) $display("FAIL period %0d phase %0d read %0d after %0d", read_period, read_phase, read_data, last);
       end
+      last = int'(read_data);
       received++;
       started = 1'b1;
-    end else if (started && received < written) begin
+    end else if (started && last + 1 < written) begin
       stalls++;
     end
   end
 
-  task automatic run(input int period, input int phase, input bit may_stall);
+  task automatic run(input int period, input int phase, input bit may_stall, input bit overflow = 1'b0);
+    burst = overflow;
+    skipped = 0;
+    last = -1;
     rst_n = 1'b0;
     read_run = 1'b0;
     written = 0;
@@ -78,7 +86,11 @@ module tb_lane_fifo;
     rst_n = 1'b1;
     wait (written == WORDS);
     #20000;
-    if (received != WORDS) begin
+    if (overflow && (skipped < 1 || skipped > 6)) begin
+      failures++;
+      $display("FAIL period %0d phase %0d: %0d words skipped after the overflow", period, phase, skipped);
+    end
+    if (received + skipped != WORDS || last != WORDS - 1) begin
       failures++;
       $display("FAIL period %0d phase %0d: %0d of %0d words", period, phase, received, WORDS);
     end
@@ -92,6 +104,8 @@ module tb_lane_fifo;
     for (int phase = 0; phase < 1600; phase += 170) run(1600, phase, 1'b0);
     run(1553, 37, 1'b1);
     run(1553, 811, 1'b1);
+    run(1600, 300, 1'b1, 1'b1);
+    run(1600, 1100, 1'b1, 1'b1);
     if (failures == 0) $display("PASS");
     else $display("FAILED %0d", failures);
     $finish;
