@@ -3,9 +3,10 @@
 // of all lanes in lane_mask come out in the same word.
 // While enable is set, every lane counts words since its last marker. In the word where the last lane's
 // marker arrives, every counted lane has seen its own within three words, and those counts are the
-// delays. deskewed is set when a second frame gives the same delays and is cleared while enable is
-// low, and the delays are held then. A skew of four words or more never meets the condition, so
-// deskewed stays low.
+// delays. deskewed is set when a second frame gives the same delays, cleared when enable rises, and
+// held with the delays while enable is low, so mission data keeps the trained delays and flag. The ref_clk
+// side sees the last result for a few cycles after raising enable. A skew of four words or more never
+// meets the condition, so deskewed stays low.
 module lane_deskew #(
   parameter int LANES = 8
 ) (
@@ -31,7 +32,7 @@ module lane_deskew #(
   logic [1:0]       measured [LANES];
   logic [1:0]       delay [LANES];
   logic [LANES-1:0] recent, same;
-  logic             complete, settled;
+  logic             complete, settled, enable_last;
 
   for (genvar lane = 0; lane < LANES; lane++) begin : count
     assign next_age[lane] = word_marker[lane] ? 3'd0 : ((age[lane] == 3'd7) ? 3'd7 : age[lane] + 3'd1);
@@ -48,15 +49,19 @@ module lane_deskew #(
         age[lane]   <= 3'd7;
         delay[lane] <= 2'd0;
       end
-      settled <= 1'b0;
+      settled     <= 1'b0;
+      enable_last <= 1'b0;
     end else if (enable_word) begin
+      enable_last <= 1'b1;
       for (int lane = 0; lane < LANES; lane++) age[lane] <= next_age[lane];
-      if (complete) begin
+      if (!enable_last) begin
+        settled <= 1'b0;
+      end else if (complete) begin
         for (int lane = 0; lane < LANES; lane++) delay[lane] <= measured[lane];
         settled <= &same;
       end
     end else begin
-      settled <= 1'b0;
+      enable_last <= 1'b0;
       for (int lane = 0; lane < LANES; lane++) age[lane] <= 3'd7;
     end
 

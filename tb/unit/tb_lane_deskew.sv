@@ -1,6 +1,8 @@
 `timescale 1ps/1fs
 // Lane deskew: markers up to three words apart must come out in the same word, a masked dead lane
-// must not hold the others back, and a skew of four words must never be reported as deskewed.
+// must not hold the others back, and a skew of four words must never be reported as deskewed. The
+// delays and the flag hold while enable is low, and the flag clears within a few ref_clk cycles of a
+// new enable.
 module tb_lane_deskew;
   localparam int LANES = 4;
 
@@ -42,7 +44,12 @@ module tb_lane_deskew;
     dead = no_marker;
     @(negedge ref_clk);
     enable = 1'b1;
-    cycles = 0;
+    repeat (6) @(negedge ref_clk);
+    if (deskewed !== 1'b0 && !(expected && s0 == 0 && s1 == 0 && s2 == 0 && s3 == 0)) begin
+      failures++;
+      $display("FAIL %s: last result still shown six cycles after enable", name);
+    end
+    cycles = 6;
     while (!deskewed && cycles < 100) begin
       @(negedge ref_clk);
       cycles++;
@@ -71,9 +78,9 @@ module tb_lane_deskew;
             end
           end
       end
-    if (deskewed !== 1'b0) begin
+    if (deskewed !== result) begin
       failures++;
-      $display("FAIL %s: deskewed stays set with enable low", name);
+      $display("FAIL %s: deskewed does not hold with enable low", name);
     end
     $display("%s: deskewed %b after %0d ref cycles", name, result, cycles);
   endtask
