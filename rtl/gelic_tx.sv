@@ -3,7 +3,9 @@
 // Even lanes send the x^7 + x^6 + 1 frame and odd lanes the reciprocal one. The lanes change between
 // frame and mission words only at a frame start, so a CTRL write never cuts a frame short, and the
 // clock lane sends 1010 from reset on.
-module gelic_tx #(
+module gelic_tx
+  import gelic_regmap_pkg::*;
+#(
   parameter int LANES = 8
 ) (
   input  logic                   word_clk,
@@ -37,8 +39,8 @@ module gelic_tx #(
 
   always_ff @(posedge word_clk or negedge word_rst_n)
     if (!word_rst_n) begin
-      drive_current <= 4'd15;
-      drive_width   <= 2'd1;
+      drive_current <= TX_DRIVE_LONG_LONG_CURRENT_RESET;
+      drive_width   <= TX_DRIVE_LONG_LONG_WIDTH_RESET;
     end else begin
       drive_current <= distance_mode ? short_current : long_current;
       drive_width   <= distance_mode ? short_width : long_width;

@@ -3,8 +3,9 @@
 // into word_rx, and the dwells that training asks for from ref_clk.
 // A dwell request is a toggle; word_rx sees it through a synchroniser, lets FLUSH_WORDS words pass so
 // that codes written just before have reached the words, then counts ones on four words or checks one
-// frame, and answers with a toggle. The results stay put until the next request, so ref_clk reads them
-// once the answer has crossed. With word_rx stopped no answer comes and the ref_clk side times out.
+// frame, and answers by bringing its own toggle level to the request's. The results stay put until the
+// next request, so ref_clk reads them once the answer has crossed. With word_rx stopped no answer comes
+// and the ref_clk side times out.
 module lane_rx #(
   parameter int FLUSH_WORDS = 6
 ) (
@@ -62,7 +63,7 @@ module lane_rx #(
   assign word_marker = (bits[15:7] == 9'b111111110);
 
   // dwell request
-  logic request_sync, request_last, count_mode, answer;
+  logic request_sync, requested, count_mode, answer;
 
   sync_bit request (.clk(word_clk), .rst_n(word_rst_n), .d(dwell_req), .q(request_sync));
 
@@ -90,7 +91,7 @@ module lane_rx #(
 
   always_ff @(posedge word_clk or negedge word_rst_n)
     if (!word_rst_n) begin
-      request_last <= 1'b0;
+      requested    <= 1'b0;
       count_mode   <= 1'b0;
       dwell        <= IDLE;
       words        <= '0;
@@ -98,13 +99,13 @@ module lane_rx #(
       ones_odd     <= '0;
       answer       <= 1'b0;
     end else begin
-      request_last <= request_sync;
       case (dwell)
         IDLE:
           // dwell_count is held with the toggle, so it is steady once the toggle has crossed
-          if (request_sync != request_last) begin
+          if (request_sync != answer) begin
             dwell      <= FLUSH;
             words      <= '0;
+            requested  <= request_sync;
             count_mode <= dwell_count;
           end
         FLUSH:
@@ -126,13 +127,13 @@ module lane_rx #(
             words     <= words + 1'b1;
             if (words == 5'd3) begin
               dwell  <= IDLE;
-              answer <= ~answer;
+              answer <= requested;
             end
           end
         CHECK:
           if (check_done) begin
             dwell  <= IDLE;
-            answer <= ~answer;
+            answer <= requested;
           end
       endcase
     end
