@@ -24,7 +24,7 @@ module frame_checker (
   function automatic logic [4:0] ones_in(input logic [15:0] value);
     logic [4:0] sum;
     sum = '0;
-    for (int i = 0; i < 16; i++) sum = sum + 5'(value[i]);
+    for (int position = 0; position < 16; position++) sum = sum + 5'(value[position]);
     return sum;
   endfunction
 

@@ -19,9 +19,9 @@ module prbs7_gen #(
     logic [6:0]       history;
     logic [WIDTH-1:0] out;
     history = origin;
-    for (int i = 0; i < WIDTH; i++) begin
-      out[i]  = odd_polynomial ? (history[0] ^ history[6]) : (history[5] ^ history[6]);
-      history = {history[5:0], out[i]};
+    for (int step = 0; step < WIDTH; step++) begin
+      out[step] = odd_polynomial ? (history[0] ^ history[6]) : (history[5] ^ history[6]);
+      history   = {history[5:0], out[step]};
     end
     return {history, out};
   endfunction
