@@ -60,7 +60,7 @@ module lane_rx #(
   );
 
   assign word        = bits;
-  assign word_marker = (bits[15:7] == 9'b111111110);
+  assign word_marker = valid && (bits[15:7] == 9'b111111110);
 
   // dwell request
   logic request_sync, requested, count_mode, answer;
