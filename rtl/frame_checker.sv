@@ -1,10 +1,11 @@
 `timescale 1ps/1fs
-// Checks one training frame on the word stream, at any bit alignment.
-// After start we hunt for the eight-ones marker; its last one is the extra bit, so the PRBS state just
-// before it is all ones and the next 127 bits are known. We predict them with the lane's polynomial
-// from that state, compare 16 bits a word against the stream cut just after the marker, and skip only
-// the next extra bit. A frame is good when no prediction failed and it held 65 ones; with no marker in
-// three frame lengths the check ends with marker_seen low, so an all-zero stream never passes.
+// Checks one training frame in the word stream at any bit alignment.
+// After start we hunt for the eight-ones marker, whose last one is the extra bit, so the PRBS state just
+// before it is all ones and the next 127 bits are known. We predict them from that state with the lane's
+// polynomial, compare 16 bits a word against the stream cut just after the marker, and skip only the next
+// extra bit, so a flipped bit fails exactly one prediction and is counted on its own slicer.
+// A frame is good with no failed prediction and 65 ones, and without a marker in three frame lengths
+// the check ends with marker_seen low, so an all-zero stream never passes.
 module frame_checker (
   input  logic        clk,
   input  logic        rst_n,
@@ -40,7 +41,7 @@ module frame_checker (
 
   assign window = {bits, previous};
 
-  // marker end in this word; its run may start in the word before
+  // marker end in this word, whose run may start in the word before
   logic       found;
   logic [3:0] found_end;
 
@@ -77,7 +78,8 @@ module frame_checker (
   assign failed_odd    = ones_in(failed & ~even_slicer);
   assign received_ones = ones_in(received);
 
-  // sequence; a frame has at most 64 bits on each slicer, so the counters cannot overflow
+  // sequence
+  // A frame holds at most 64 bits of each slicer, so the error counters need no saturation.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       phase       <= IDLE;

@@ -1,12 +1,9 @@
 `timescale 1ps/1fs
-// Lane deskew on word_rx: each lane passes through a delay of 0 to 3 words so that the frame markers
-// of all lanes in lane_mask come out in the same word.
-// While enable is set, every lane counts words since its last marker. In the word where the last lane's
-// marker arrives, every counted lane has seen its own within three words, and those counts are the
-// delays. deskewed is set when a second frame gives the same delays, cleared when enable rises, and
-// held with the delays while enable is low, so mission data keeps the trained delays and flag. The ref_clk
-// side sees the last result for a few cycles after raising enable. A skew of four words or more never
-// meets the condition, so deskewed stays low.
+// Lane deskew on word_rx, which delays each lane by 0 to 3 words so that the frame markers of all lanes
+// in lane_mask come out in the same word. While enable is set, every lane counts the words since its last
+// marker, and in the word where the last lane's marker arrives those counts are the delays.
+// deskewed is set when a second frame gives the same delays, cleared when enable rises and held with the
+// delays while enable is low, and a skew of four words or more never sets it.
 module lane_deskew #(
   parameter int LANES = 8
 ) (

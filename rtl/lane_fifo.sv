@@ -1,10 +1,9 @@
 `timescale 1ps/1fs
 // Four-word asynchronous FIFO from a lane clock to word_rx, with Gray pointers through sync flops.
-// The two clocks have the same rate, so the write side never stalls: it writes every word it is given,
-// and its own view of the read pointer, two flops late, would call the FIFO full when it is not.
-// The read side reads whenever its synchronised copy of the write pointer shows a word, which settles
-// the latency at two to four word periods after the first word and keeps it there. If it ever sees
-// four or more words waiting, the writer has lapped it, and it goes on from the next word written.
+// Both clocks have the same rate, so the write side writes every word it is given and never looks at the
+// read pointer, whose synchronised copy would call the FIFO full when it is not.
+// The read side reads whenever its copy of the write pointer shows a word, which sets the latency at two
+// to four word periods, and if it ever sees four or more words waiting it goes on from the next word.
 module lane_fifo #(
   parameter int WIDTH = 17
 ) (

@@ -1,11 +1,10 @@
 `timescale 1ps/1fs
-// One data lane's receive logic: the 8:16 gearbox with its bit slip on the lane clock, the lane FIFO
-// into word_rx, and the dwells that training asks for from ref_clk.
-// A dwell request is a toggle; word_rx sees it through a synchroniser, lets FLUSH_WORDS words pass so
-// that codes written just before have reached the words, then counts ones on four words or checks one
-// frame, and answers by bringing its own toggle level to the request's. The results stay put until the
-// next request, so ref_clk reads them once the answer has crossed. With word_rx stopped no answer comes
-// and the ref_clk side times out.
+// Receive logic of one data lane, with the 8:16 gearbox and bit slip on the lane clock, the FIFO into
+// word_rx, and the dwells that training asks for from ref_clk. A dwell request toggle crosses into word_rx,
+// which lets FLUSH_WORDS words pass so that codes written just before have reached the words, then counts
+// ones on four words or checks one frame, and answers by bringing its own toggle to the request's level.
+// The results hold until the next request, so ref_clk reads them once the answer has crossed, and with
+// word_rx stopped no answer comes.
 module lane_rx #(
   parameter int FLUSH_WORDS = 6
 ) (

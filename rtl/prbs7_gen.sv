@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
-// PRBS7 generator, WIDTH bits a cycle, bit 0 first in time.
-// The state holds the last seven bits sent (bit 0 the newest). Even lanes use x^7 + x^6 + 1,
-// so b[n] = b[n-6] ^ b[n-7]; odd lanes the reciprocal x^7 + x + 1, so b[n] = b[n-1] ^ b[n-7].
+// PRBS7 generator, WIDTH bits a cycle with bit 0 first in time.
+// The state holds the last seven bits sent, bit 0 the newest. Even lanes use x^7 + x^6 + 1, so
+// b[n] = b[n-6] ^ b[n-7], and odd lanes the reciprocal x^7 + x + 1, so b[n] = b[n-1] ^ b[n-7].
 // Loading puts the state just after the run of seven ones, which is where a frame starts.
 module prbs7_gen #(
   parameter int WIDTH = 16

@@ -1,10 +1,10 @@
 `timescale 1ps/1fs
 // 8:16 gearbox with bit slip, on the lane clock.
-// The last 32 received bits sit in a shift register, and every second cycle a word is cut out of it at
-// a 4-bit offset, so the word rate never changes when the offset does. While align_en is set, we look
-// for the eight-ones marker in the last two words and move the offset by the marker's distance from
-// bits 8..15 in one step; aligned is set once a later frame shows the marker in place, and it is
-// cleared whenever align_en is low, so a new alignment never starts from a stale flag.
+// The last 32 received bits sit in a shift register, and every second cycle a word is cut out of it at a
+// 4-bit offset, so the word rate never changes when the offset does. While align_en is set, we look for
+// the eight-ones marker in the last two words and move the offset by the marker's distance from bits
+// 8..15 in one step. aligned is set once a later frame shows the marker in place and is cleared while
+// align_en is low, so a new alignment never starts from a stale flag.
 module rx_gearbox (
   input  logic        lane_clk,
   input  logic        rst_n,        // released in lane_clk
@@ -55,8 +55,8 @@ module rx_gearbox (
       end
   end
 
-  // slip control; the first word cut at a new offset is not contiguous with the one before, so
-  // the search skips one word after every slip
+  // slip control. The first word cut at a new offset does not follow on from the one before, so
+  // the search skips one word after every slip.
   logic holdoff;
 
   always_ff @(posedge lane_clk or negedge rst_n)

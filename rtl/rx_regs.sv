@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
-// RX register block on ref_clk; addresses and reset values come from gelic_regmap_pkg.
-// Every field is a port. Fields that training sets have a hardware write (hw_we_*, hw_*) that wins
-// over a software write in the same cycle, and errors_add likewise wins over the clear by a write.
+// RX register block on ref_clk, with addresses and reset values from gelic_regmap_pkg.
+// Every field is a port. Fields that training sets have a hardware write (hw_we_*, hw_*) that wins over
+// a software write in the same cycle, and errors_add likewise wins over the clear by a write.
 module rx_regs
   import gelic_regmap_pkg::*;
 #(

@@ -1,8 +1,8 @@
 `timescale 1ps/1fs
 // 16:8 gearbox from the TX word clock to ck_tx, which runs at twice the rate with its rising edges on
 // word_clk's. The word is held for a whole word_clk cycle next to a toggle that flips with every word.
-// On the ck_tx edge halfway through a word the toggle differs from its last sample, and we take the low
-// byte; on the next edge it does not, and we take the high byte, so bit 0 leaves first.
+// On the ck_tx edge halfway through a word the toggle differs from its last sample and we take the low
+// byte, and on the next edge it does not and we take the high byte, so bit 0 leaves first.
 module tx_gearbox #(
   parameter int LANES = 1
 ) (

@@ -1,5 +1,5 @@
 `timescale 1ps/1fs
-// TX register block on word_tx; addresses and reset values come from gelic_regmap_pkg
+// TX register block on word_tx, with addresses and reset values from gelic_regmap_pkg
 module tx_regs
   import gelic_regmap_pkg::*;
 (
