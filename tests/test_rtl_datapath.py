@@ -130,6 +130,11 @@ def test_rx_regs(tmp_path):
     simulate("tb_rx_regs", tmp_path)
 
 
+def test_tx_to_rx(tmp_path):
+    lines = simulate("tb_tx_to_rx", tmp_path)
+    assert sum(line.startswith("receiver") for line in lines) == 4
+
+
 # lint and synthesis front ends, every module as a top of its own
 
 MODULES = [pathlib.Path(name).stem for name in _rtl_files() if not name.endswith("_pkg.sv")]
