@@ -8,7 +8,7 @@
 // the check ends with marker_seen low, so an all-zero stream never passes.
 module frame_checker (
   input  logic        clk,
-  input  logic        rst_n,
+  input  logic        rst_n,        // released in clk
   input  logic        reciprocal,
   input  logic        start,        // pulse
   input  logic        valid,

@@ -5,7 +5,7 @@
 // every frame, so the marker lands on bits 8..15 of word 7 with the extra one at bit 15.
 module frame_gen (
   input  logic        clk,
-  input  logic        rst_n,
+  input  logic        rst_n,        // released in clk
   input  logic        reciprocal,
   output logic [15:0] word,
   output logic        first        // word holds bits 0..15 of a frame

@@ -7,7 +7,7 @@ module prbs7_gen #(
   parameter int WIDTH = 16
 ) (
   input  logic             clk,
-  input  logic             rst_n,
+  input  logic             rst_n,    // released in clk
   input  logic             reciprocal,
   input  logic             enable,
   input  logic             load,

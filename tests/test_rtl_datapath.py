@@ -135,6 +135,20 @@ def test_tx_to_rx(tmp_path):
     assert sum(line.startswith("receiver") for line in lines) == 4
 
 
+def test_tx_to_rx_in_verilator(tmp_path):
+    # the model runs this logic in Verilator, so one bench runs there too
+    command = [_tool("verilator"), "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+               "--build-jobs", "2", "-O1", "--Mdir", str(tmp_path), "-f", str(FILES),
+               str(UNIT / "tb_tx_to_rx.sv"), "--top-module", "tb_tx_to_rx"]
+    result = _run(command, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    result = _run([str(tmp_path / "Vtb_tx_to_rx")])
+    lines = [line for line in result.stdout.splitlines() if line.strip() and not line.startswith("-")]
+    assert result.returncode == 0, result.stderr
+    assert not [line for line in lines if line.startswith("FAIL")], result.stdout
+    assert lines and lines[-1] == "PASS", result.stdout
+
+
 # lint and synthesis front ends, every module as a top of its own
 
 MODULES = [pathlib.Path(name).stem for name in _rtl_files() if not name.endswith("_pkg.sv")]
