@@ -1,7 +1,8 @@
 `timescale 1ps/1fs
 // One receive lane with its three clocks: count dwells on fixed patterns, check dwells on clean frames
 // of both polynomials, the wrong polynomial, zeros and single flipped bits, word alignment and the
-// marker flag, and a dwell asked for while the forwarded clock is stopped, which must not be answered.
+// marker flag, a second request during a dwell, and a dwell asked for while the forwarded clock is
+// stopped, which must not be answered.
 module tb_lane_rx;
   localparam int FRAME = 0, CONSTANT = 1;
 
@@ -181,6 +182,32 @@ module tb_lane_rx;
       end
       align_en = 1'b0;
       check("odd clean, aligned", 1, -1, 1'b1, 1'b1, 0, 0);
+    end
+
+    // a second request during a dwell is answered after the first
+    begin
+      int changes, cycles;
+      logic last;
+      mode = CONSTANT;
+      constant_bits = 8'h55;
+      @(negedge ref_clk);
+      last = dwell_ack;
+      dwell_count = 1'b1;
+      dwell_req = ~dwell_req;
+      repeat (5) @(negedge ref_clk);
+      dwell_req = ~dwell_req;
+      changes = 0;
+      cycles = 0;
+      while (cycles < 200) begin
+        @(negedge ref_clk);
+        if (dwell_ack != last) changes++;
+        last = dwell_ack;
+        cycles++;
+      end
+      if (changes != 2 || dwell_ack != dwell_req || ones_even != 32) begin
+        failures++;
+        $display("FAIL two requests: %0d answers, ack %b, request %b", changes, dwell_ack, dwell_req);
+      end
     end
 
     // forwarded clock stopped: no answer, then the pending dwell ends once it is back
