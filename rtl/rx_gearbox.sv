@@ -55,8 +55,9 @@ module rx_gearbox (
       end
   end
 
-  // slip control. The first word cut at a new offset does not follow on from the one before, so
-  // the search skips one word after every slip.
+  // slip control
+  // The first word cut at a new offset does not follow on from the one before, so the search skips
+  // one word after every slip.
   logic holdoff;
 
   always_ff @(posedge lane_clk or negedge rst_n)

@@ -1,6 +1,7 @@
 `timescale 1ps/1fs
 // Frame checker: clean frames of its own polynomial pass at any bit alignment; the other polynomial,
-// all zeros and all ones fail; one flipped bit fails the frame and is counted once on its own slicer.
+// all zeros and all ones fail; one flipped bit fails the frame and is counted once on its own slicer,
+// and three flips close together count three.
 module tb_frame_checker;
   localparam int NONZERO = -1;
   localparam int FRAME = 0, ZEROS = 1, ONES = 2;
@@ -27,15 +28,18 @@ module tb_frame_checker;
 
   task automatic run(input string name, input int tap, input logic checker_reciprocal, input int shift,
                      input logic odd_flag, input int mode, input int flip, input logic expect_good,
-                     input logic expect_marker, input int expect_even, input int expect_odd);
+                     input logic expect_marker, input int expect_even, input int expect_odd,
+                     input int second = -1, input int third = -1);
     logic [127:0] expected;
-    int extra, flipped, words;
+    int extra, flipped, flipped_second, flipped_third, words;
 
     expected = frame(tap);
     // first extra bit that ends in a word after the start word
     extra = 16 * (START_WORD + 1);
     while ((extra + shift) % 128 != 127) extra++;
     flipped = (flip >= 0) ? extra + flip : -1;
+    flipped_second = (second >= 0) ? extra + second : -1;
+    flipped_third = (third >= 0) ? extra + third : -1;
 
     @(negedge clk);
     rst_n = 1'b1;
@@ -49,7 +53,8 @@ module tb_frame_checker;
         case (mode)
           ZEROS:   bits[i] = 1'b0;
           ONES:    bits[i] = 1'b1;
-          default: bits[i] = expected[(s + shift) % 128] ^ (s == flipped);
+          default: bits[i] = expected[(s + shift) % 128] ^ (s == flipped) ^ (s == flipped_second)
+                             ^ (s == flipped_third);
         endcase
       end
       valid = 1'b1;
@@ -107,6 +112,8 @@ module tb_frame_checker;
     run("odd frame, word odd, flip on the odd slicer", 1, 1'b1, 3, 1'b1, FRAME, 2, 1'b0, 1'b1, 0, 1);
     run("even frame, last bit before the next marker flipped", 6, 1'b0, 10, 1'b0, FRAME, 127, 1'b0, 1'b1, 1, 0);
     run("even frame, next extra bit flipped", 6, 1'b0, 10, 1'b0, FRAME, 128, 1'b0, 1'b1, 0, 0);
+    run("even frame, three flips close together", 6, 1'b0, 10, 1'b0, FRAME, 50, 1'b0, 1'b1, 2, 1, 51, 57);
+    run("odd frame, three flips close together", 1, 1'b1, 10, 1'b0, FRAME, 50, 1'b0, 1'b1, 2, 1, 51, 57);
     run("even frame, flip before the marker", 6, 1'b0, 10, 1'b0, FRAME, -20, 1'b1, 1'b1, 0, 0);
 
     if (failures == 0) $display("PASS");
