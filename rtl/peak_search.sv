@@ -1,0 +1,363 @@
+`timescale 1ps/1fs
+// Pulse-peak search of one lane, on check dwells of its lane_rx.
+// The lane first hunts for the frame marker at every eighth delay code, then measures the pulse height at
+// every eighth code and at every code within +-8 of the best: at each code a 5-step threshold search moves
+// the even slicer's trim away from its calibrated code, towards the side with more room, until errors
+// appear. The phase goes to the centre of the highest run of equal heights, the odd slicer's skew is set
+// by the same probe, and the search repeats only when the frame fails at the chosen codes with the
+// calibrated thresholds. A margin check probes one dwell at the lane's code and either side of it and
+// moves to the code with the fewest errors.
+module peak_search (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+  input  logic        enable,           // level; low stops the search at once
+  input  logic        start,
+  input  logic        margin_start,
+  output logic        busy,
+  output logic        locked,           // the last search or margin check ended on a good frame
+
+  // codes as the registers hold them now
+  input  logic [6:0]  delay_now,
+  input  logic [3:0]  skew_now,
+  input  logic [5:0]  trim_even_now,
+  input  logic [5:0]  trim_odd_now,
+  input  logic [5:0]  height_now,
+
+  // codes to write
+  output logic        write,
+  output logic [6:0]  delay_code,
+  output logic [3:0]  skew_code,
+  output logic [5:0]  trim_even,
+  output logic [5:0]  trim_odd,
+  output logic        height_write,
+  output logic [5:0]  height,
+  output logic        height_clipped,
+
+  // check dwells
+  output logic        dwell_start,
+  input  logic        dwell_done,
+  input  logic [7:0]  errors_even,
+  input  logic [7:0]  errors_odd,
+  input  logic        marker_seen,
+  input  logic        frame_good
+);
+  typedef enum logic [2:0] {HUNT, COARSE, FINE, SKEW, CHECK, MARGIN} phase_t;
+  typedef enum logic [2:0] {IDLE, SET, ASK, WAIT, CLOSE} state_t;
+
+  phase_t     phase;
+  state_t     state;
+
+  logic signed [6:0] cal_even, cal_odd;
+  logic       ones_side_even, ones_side_odd;
+
+  // sweep position: a delay code, or skew + 8 in the skew sweep
+  logic [6:0] position, last_position, stride, centre_target;
+  logic [2:0] bit_index;
+  logic [4:0] result;
+
+  // runs of equal height
+  logic       run_valid, run_clipped;
+  logic [5:0] run_height;
+  logic [6:0] run_first, run_last;
+  logic       best_valid, best_clipped;
+  logic [5:0] best_height;
+  logic [6:0] best_centre;
+
+  logic [6:0] chosen_delay;
+  logic [1:0] margin_index;
+  logic [7:0] margin_best_errors;
+  logic [6:0] margin_best_code;
+
+  // probe threshold, signed and saturating
+  function automatic logic [5:0] probe_trim(input logic signed [6:0] calibrated, input logic ones, input logic [5:0] step);
+    logic signed [7:0] value;
+    value = ones ? 8'(calibrated) + 8'(step) : 8'(calibrated) - 8'(step);
+    if (value > 8'sd31) value = 8'sd31;
+    if (value < -8'sd31) value = -8'sd31;
+    return value[5:0];
+  endfunction
+
+  function automatic logic [5:0] applied_step(input logic signed [6:0] calibrated, input logic ones, input logic [5:0] step);
+    logic signed [6:0] trim;
+    trim = 7'(signed'(probe_trim(calibrated, ones, step)));
+    return ones ? 6'(trim - calibrated) : 6'(calibrated - trim);
+  endfunction
+
+  function automatic logic [6:0] distance(input logic [6:0] a, input logic [6:0] b);
+    return a > b ? a - b : b - a;
+  endfunction
+
+  logic        probing_odd;
+  logic [5:0]  trial;
+  logic        passed;
+  logic [4:0]  result_next;
+  logic [5:0]  measured;
+  logic        measured_clipped;
+  logic [6:0]  run_centre;
+  logic        run_better;
+  logic [6:0]  margin_low, margin_high, margin_code;
+  logic [7:0]  margin_errors;
+
+  assign probing_odd = phase == SKEW;
+  assign trial       = {1'b0, result | (5'd1 << bit_index)};
+  assign passed      = marker_seen && (probing_odd ? errors_odd : errors_even) == 8'd0;
+  assign result_next = passed ? trial[4:0] : result;
+  assign measured    = probing_odd ? applied_step(cal_odd, ones_side_odd, {1'b0, result_next})
+                                   : applied_step(cal_even, ones_side_even, {1'b0, result_next});
+  assign measured_clipped = result_next == 5'd31 || measured != {1'b0, result_next};
+
+  assign run_centre = 7'((8'(run_first) + 8'(run_last)) >> 1);
+  assign run_better = !best_valid || run_height > best_height ||
+                      (run_height == best_height && distance(run_centre, centre_target) < distance(best_centre, centre_target));
+
+  assign margin_low    = delay_now == 7'd0 ? 7'd0 : delay_now - 1'b1;
+  assign margin_high   = delay_now == 7'd127 ? 7'd127 : delay_now + 1'b1;
+  assign margin_code   = margin_index == 2'd0 ? delay_now : margin_index == 2'd1 ? margin_low : margin_high;
+  assign margin_errors = marker_seen ? errors_even : 8'hff;
+
+  assign busy = state != IDLE;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      phase <= HUNT;
+      state <= IDLE;
+      locked <= 1'b0;
+      cal_even <= '0;
+      cal_odd <= '0;
+      ones_side_even <= 1'b1;
+      ones_side_odd <= 1'b1;
+      position <= '0;
+      last_position <= '0;
+      stride <= 7'd8;
+      centre_target <= 7'd64;
+      bit_index <= '0;
+      result <= '0;
+      run_valid <= 1'b0;
+      run_clipped <= 1'b0;
+      run_height <= '0;
+      run_first <= '0;
+      run_last <= '0;
+      best_valid <= 1'b0;
+      best_clipped <= 1'b0;
+      best_height <= '0;
+      best_centre <= '0;
+      chosen_delay <= 7'd64;
+      margin_index <= '0;
+      margin_best_errors <= '0;
+      margin_best_code <= '0;
+      write <= 1'b0;
+      delay_code <= 7'd64;
+      skew_code <= '0;
+      trim_even <= '0;
+      trim_odd <= '0;
+      height_write <= 1'b0;
+      height <= '0;
+      height_clipped <= 1'b0;
+      dwell_start <= 1'b0;
+    end else begin
+      write <= 1'b0;
+      height_write <= 1'b0;
+      dwell_start <= 1'b0;
+
+      if (!enable) begin
+        state <= IDLE;
+      end else case (state)
+        IDLE:
+          if (start) begin
+            cal_even       <= 7'(signed'(trim_even_now));
+            cal_odd        <= 7'(signed'(trim_odd_now));
+            ones_side_even <= signed'(trim_even_now) <= 6'sd0;
+            ones_side_odd  <= signed'(trim_odd_now) <= 6'sd0;
+            trim_even      <= trim_even_now;
+            trim_odd       <= trim_odd_now;
+            skew_code      <= '0;
+            position       <= {delay_now[6:3], 3'b000};
+            last_position  <= {delay_now[6:3], 3'b000} - 7'd8;
+            stride         <= 7'd8;
+            phase          <= HUNT;
+            locked         <= 1'b0;
+            state          <= SET;
+          end else if (margin_start) begin
+            cal_even           <= 7'(signed'(trim_even_now));
+            ones_side_even     <= signed'(trim_even_now) <= 6'sd0;
+            trim_odd           <= trim_odd_now;
+            skew_code          <= skew_now;
+            margin_index       <= '0;
+            margin_best_errors <= 8'hff;
+            margin_best_code   <= delay_now;
+            phase              <= MARGIN;
+            state              <= SET;
+          end
+
+        // put the codes under test on the registers
+        SET: begin
+          write <= 1'b1;
+          state <= ASK;
+          case (phase)
+            HUNT, CHECK: begin
+              delay_code <= phase == HUNT ? position : chosen_delay;
+              trim_even  <= 6'(cal_even);
+              trim_odd   <= 6'(cal_odd);
+            end
+            COARSE, FINE: begin
+              delay_code <= position;
+              trim_even  <= probe_trim(cal_even, ones_side_even, trial);
+              trim_odd   <= 6'(cal_odd);
+            end
+            SKEW: begin
+              delay_code <= chosen_delay;
+              skew_code  <= 4'(position - 7'd8);
+              trim_even  <= 6'(cal_even);
+              trim_odd   <= probe_trim(cal_odd, ones_side_odd, trial);
+            end
+            default: begin
+              delay_code <= margin_code;
+              trim_even  <= probe_trim(cal_even, ones_side_even, height_now);
+            end
+          endcase
+        end
+
+        ASK: begin
+          dwell_start <= 1'b1;
+          state       <= WAIT;
+        end
+
+        WAIT:
+          if (dwell_done) begin
+            case (phase)
+              HUNT:
+                if (marker_seen) begin
+                  phase         <= COARSE;
+                  position      <= '0;
+                  last_position <= 7'd120;
+                  stride        <= 7'd8;
+                  centre_target <= 7'd64;
+                  bit_index     <= 3'd4;
+                  result        <= '0;
+                  run_valid     <= 1'b0;
+                  best_valid    <= 1'b0;
+                  state         <= SET;
+                end else begin
+                  // probes past the range wrap round, so the hunt covers every eighth code
+                  position <= position + 7'd8;
+                  state    <= SET;
+                end
+
+              COARSE, FINE, SKEW:
+                if (bit_index != 3'd0) begin
+                  result    <= result_next;
+                  bit_index <= bit_index - 1'b1;
+                  state     <= SET;
+                end else begin
+                  if (run_valid && measured == run_height && measured_clipped == run_clipped &&
+                      position == run_last + stride) begin
+                    run_last <= position;
+                  end else begin
+                    if (run_valid && run_better) begin
+                      best_valid   <= 1'b1;
+                      best_height  <= run_height;
+                      best_clipped <= run_clipped;
+                      best_centre  <= run_centre;
+                    end
+                    run_valid   <= 1'b1;
+                    run_height  <= measured;
+                    run_clipped <= measured_clipped;
+                    run_first   <= position;
+                    run_last    <= position;
+                  end
+                  result    <= '0;
+                  bit_index <= 3'd4;
+                  if (position == last_position) begin
+                    state <= CLOSE;
+                  end else begin
+                    position <= position + stride;
+                    state    <= SET;
+                  end
+                end
+
+              CHECK:
+                if (frame_good) begin
+                  locked <= 1'b1;
+                  state  <= IDLE;
+                end else begin
+                  phase    <= HUNT;
+                  position <= chosen_delay & 7'h78;
+                  state    <= SET;
+                end
+
+              default: begin
+                if (margin_errors < margin_best_errors) begin
+                  margin_best_errors <= margin_errors;
+                  margin_best_code   <= margin_code;
+                end else if (margin_errors == margin_best_errors && margin_index != 2'd0 &&
+                             margin_best_code != delay_now &&
+                             distance(margin_code, 7'd64) < distance(margin_best_code, 7'd64)) begin
+                  margin_best_code <= margin_code;
+                end
+                if (margin_index == 2'd2) begin
+                  state <= CLOSE;
+                end else begin
+                  margin_index <= margin_index + 1'b1;
+                  state        <= SET;
+                end
+              end
+            endcase
+          end
+
+        // close the last run of a sweep, then move on
+        CLOSE: begin
+          logic       take;
+          logic [6:0] centre;
+          logic [5:0] top;
+          logic       top_clipped;
+          take        = run_valid && run_better;
+          centre      = take ? run_centre : best_centre;
+          top         = take ? run_height : best_height;
+          top_clipped = take ? run_clipped : best_clipped;
+          run_valid  <= 1'b0;
+          best_valid <= 1'b0;
+          result     <= '0;
+          bit_index  <= 3'd4;
+          state      <= SET;
+          case (phase)
+            COARSE: begin
+              phase         <= FINE;
+              position      <= centre < 7'd8 ? 7'd0 : centre - 7'd8;
+              last_position <= centre > 7'd119 ? 7'd127 : centre + 7'd8;
+              stride        <= 7'd1;
+            end
+            FINE:
+              if (top == '0) begin
+                // no code passed: hunt again
+                phase    <= HUNT;
+                position <= centre & 7'h78;
+              end else begin
+                chosen_delay   <= centre;
+                height         <= top;
+                height_clipped <= top_clipped;
+                height_write   <= 1'b1;
+                phase          <= SKEW;
+                position       <= '0;
+                last_position  <= 7'd15;
+                stride         <= 7'd1;
+                centre_target  <= 7'd8;
+              end
+            SKEW: begin
+              skew_code <= top == '0 ? 4'd0 : 4'(centre - 7'd8);
+              phase     <= CHECK;
+            end
+            default: begin
+              // margin check: back to the calibrated threshold at the best code
+              delay_code <= margin_best_code;
+              trim_even  <= 6'(cal_even);
+              write      <= 1'b1;
+              locked     <= margin_best_errors == 8'd0;
+              state      <= IDLE;
+            end
+          endcase
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+endmodule
