@@ -12,7 +12,7 @@ module offset_cal #(
   input  logic                   ref_clk,
   input  logic                   rst_n,
   input  logic                   start,
-  output logic                   busy,
+  input  logic                   abort,
   output logic                   done,
   output logic                   cal_mute,
 
@@ -52,8 +52,6 @@ module offset_cal #(
       trim_odd[lane]  = negative[2*lane+1] ? 6'(-{1'b0, magnitude[2*lane+1]}) : {1'b0, magnitude[2*lane+1]};
     end
 
-  assign busy = state != IDLE;
-
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       state       <= IDLE;
@@ -73,7 +71,10 @@ module offset_cal #(
       dwell_start <= 1'b0;
       trim_we     <= 1'b0;
 
-      case (state)
+      if (abort) begin
+        state    <= IDLE;
+        cal_mute <= 1'b0;
+      end else case (state)
         IDLE:
           if (start) begin
             state     <= SETTLING;

@@ -22,8 +22,7 @@ module tracker #(
   output logic [6:0]            write_code,
   output logic [LANES-1:0]      track_clipped,
   output logic [LANES-1:0]      held,           // waiting for f0
-  output logic [15:0]           ring_count,
-  output logic                  count_valid     // pulse when ring_count is new
+  output logic [15:0]           ring_count
 );
   localparam int LANE_BITS = LANES > 1 ? $clog2(LANES) : 1;
 
@@ -63,6 +62,7 @@ module tracker #(
 
   // windows
   logic [10:0] cycle;
+  logic        count_valid;
   logic        window_end;
   logic [LANES-1:0] referenced;
 
@@ -158,7 +158,7 @@ module tracker #(
           end
 
         LOAD:
-          if (!referenced[lane] || held[lane] || refresh[lane]) begin
+          if (!referenced[lane] || held[lane] || refresh[lane] || f0[lane] == '0) begin
             state <= NEXT;
           end else begin
             current   <= delay_now[lane];
