@@ -4,7 +4,7 @@
 // every eighth code and at every code within +-8 of the best: at each code a 5-step threshold search moves
 // the even slicer's trim away from its calibrated code, towards the side with more room, until errors
 // appear. The phase goes to the centre of the highest run of equal heights, the odd slicer's skew is set
-// by the same probe, and the search repeats only when the frame fails at the chosen codes with the
+// by the same probe (every fourth skew code, then every code within +-3), and the search repeats only when the frame fails at the chosen codes with the
 // calibrated thresholds. A margin check probes one dwell at the lane's code and either side of it and
 // moves to the code with the fewest errors.
 module peak_search (
@@ -41,8 +41,8 @@ module peak_search (
   input  logic        marker_seen,
   input  logic        frame_good
 );
-  typedef enum logic [2:0] {HUNT, COARSE, FINE, SKEW, CHECK, MARGIN} phase_t;
-  typedef enum logic [2:0] {IDLE, SET, ASK, WAIT, CLOSE} state_t;
+  typedef enum logic [2:0] {HUNT, COARSE, FINE, SKEW_COARSE, SKEW_FINE, CHECK, MARGIN} phase_t;
+  typedef enum logic [2:0] {IDLE, SET, STORED, WAIT, CLOSE} state_t;
 
   phase_t     phase;
   state_t     state;
@@ -64,6 +64,9 @@ module peak_search (
   logic [6:0] best_centre;
 
   logic [6:0] chosen_delay;
+  logic [15:0][5:0] coarse_height;
+  logic [15:0]      coarse_clipped;
+  logic [6:0] margin_centre;
   logic [1:0] margin_index;
   logic [7:0] margin_best_errors;
   logic [6:0] margin_best_code;
@@ -98,7 +101,7 @@ module peak_search (
   logic [6:0]  margin_low, margin_high, margin_code;
   logic [7:0]  margin_errors;
 
-  assign probing_odd = phase == SKEW;
+  assign probing_odd = phase == SKEW_COARSE || phase == SKEW_FINE;
   assign trial       = {1'b0, result | (5'd1 << bit_index)};
   assign passed      = marker_seen && (probing_odd ? errors_odd : errors_even) == 8'd0;
   assign result_next = passed ? trial[4:0] : result;
@@ -110,9 +113,18 @@ module peak_search (
   assign run_better = !best_valid || run_height > best_height ||
                       (run_height == best_height && distance(run_centre, centre_target) < distance(best_centre, centre_target));
 
-  assign margin_low    = delay_now == 7'd0 ? 7'd0 : delay_now - 1'b1;
-  assign margin_high   = delay_now == 7'd127 ? 7'd127 : delay_now + 1'b1;
-  assign margin_code   = margin_index == 2'd0 ? delay_now : margin_index == 2'd1 ? margin_low : margin_high;
+  assign margin_low    = margin_centre == 7'd0 ? 7'd0 : margin_centre - 1'b1;
+  assign margin_high   = margin_centre == 7'd127 ? 7'd127 : margin_centre + 1'b1;
+  assign margin_code   = margin_index == 2'd0 ? margin_centre : margin_index == 2'd1 ? margin_low : margin_high;
+
+  // a height is ready after the last probe step, or at once where the coarse sweep measured the code
+  logic       sample_ready, sample_clipped;
+  logic [5:0] sample_height;
+
+  assign sample_ready   = state == STORED || (state == WAIT && dwell_done && bit_index == 3'd0 &&
+                          (phase == COARSE || phase == FINE || phase == SKEW_COARSE || phase == SKEW_FINE));
+  assign sample_height  = state == STORED ? coarse_height[position[6:3]] : measured;
+  assign sample_clipped = state == STORED ? coarse_clipped[position[6:3]] : measured_clipped;
   assign margin_errors = marker_seen ? errors_even : 8'hff;
 
   assign busy = state != IDLE;
@@ -142,6 +154,9 @@ module peak_search (
       best_height <= '0;
       best_centre <= '0;
       chosen_delay <= 7'd64;
+      coarse_height <= '0;
+      coarse_clipped <= '0;
+      margin_centre <= '0;
       margin_index <= '0;
       margin_best_errors <= '0;
       margin_best_code <= '0;
@@ -185,14 +200,21 @@ module peak_search (
             margin_index       <= '0;
             margin_best_errors <= 8'hff;
             margin_best_code   <= delay_now;
+            margin_centre      <= delay_now;
             phase              <= MARGIN;
             state              <= SET;
           end
 
-        // put the codes under test on the registers
+        // put the codes under test on the registers and ask for a dwell; the lane flushes its words first
         SET: begin
-          write <= 1'b1;
-          state <= ASK;
+          write       <= 1'b1;
+          dwell_start <= 1'b1;
+          state       <= WAIT;
+          if (phase == FINE && position[2:0] == 3'd0) begin
+            write       <= 1'b0;
+            dwell_start <= 1'b0;
+            state       <= STORED;
+          end
           case (phase)
             HUNT, CHECK: begin
               delay_code <= phase == HUNT ? position : chosen_delay;
@@ -204,7 +226,7 @@ module peak_search (
               trim_even  <= probe_trim(cal_even, ones_side_even, trial);
               trim_odd   <= 6'(cal_odd);
             end
-            SKEW: begin
+            SKEW_COARSE, SKEW_FINE: begin
               delay_code <= chosen_delay;
               skew_code  <= 4'(position - 7'd8);
               trim_even  <= 6'(cal_even);
@@ -215,11 +237,6 @@ module peak_search (
               trim_even  <= probe_trim(cal_even, ones_side_even, height_now);
             end
           endcase
-        end
-
-        ASK: begin
-          dwell_start <= 1'b1;
-          state       <= WAIT;
         end
 
         WAIT:
@@ -243,36 +260,11 @@ module peak_search (
                   state    <= SET;
                 end
 
-              COARSE, FINE, SKEW:
+              COARSE, FINE, SKEW_COARSE, SKEW_FINE:
                 if (bit_index != 3'd0) begin
                   result    <= result_next;
                   bit_index <= bit_index - 1'b1;
                   state     <= SET;
-                end else begin
-                  if (run_valid && measured == run_height && measured_clipped == run_clipped &&
-                      position == run_last + stride) begin
-                    run_last <= position;
-                  end else begin
-                    if (run_valid && run_better) begin
-                      best_valid   <= 1'b1;
-                      best_height  <= run_height;
-                      best_clipped <= run_clipped;
-                      best_centre  <= run_centre;
-                    end
-                    run_valid   <= 1'b1;
-                    run_height  <= measured;
-                    run_clipped <= measured_clipped;
-                    run_first   <= position;
-                    run_last    <= position;
-                  end
-                  result    <= '0;
-                  bit_index <= 3'd4;
-                  if (position == last_position) begin
-                    state <= CLOSE;
-                  end else begin
-                    position <= position + stride;
-                    state    <= SET;
-                  end
                 end
 
               CHECK:
@@ -290,7 +282,7 @@ module peak_search (
                   margin_best_errors <= margin_errors;
                   margin_best_code   <= margin_code;
                 end else if (margin_errors == margin_best_errors && margin_index != 2'd0 &&
-                             margin_best_code != delay_now &&
+                             margin_best_code != margin_centre &&
                              distance(margin_code, 7'd64) < distance(margin_best_code, 7'd64)) begin
                   margin_best_code <= margin_code;
                 end
@@ -336,13 +328,19 @@ module peak_search (
                 height         <= top;
                 height_clipped <= top_clipped;
                 height_write   <= 1'b1;
-                phase          <= SKEW;
+                phase          <= SKEW_COARSE;
                 position       <= '0;
-                last_position  <= 7'd15;
-                stride         <= 7'd1;
+                last_position  <= 7'd12;
+                stride         <= 7'd4;
                 centre_target  <= 7'd8;
               end
-            SKEW: begin
+            SKEW_COARSE: begin
+              phase         <= SKEW_FINE;
+              position      <= centre < 7'd3 ? 7'd0 : centre - 7'd3;
+              last_position <= centre > 7'd12 ? 7'd15 : centre + 7'd3;
+              stride        <= 7'd1;
+            end
+            SKEW_FINE: begin
               skew_code <= top == '0 ? 4'd0 : 4'(centre - 7'd8);
               phase     <= CHECK;
             end
@@ -359,5 +357,37 @@ module peak_search (
 
         default: state <= IDLE;
       endcase
+
+      // runs of equal height along the sweep
+      if (enable && sample_ready) begin
+        if (phase == COARSE) begin
+          coarse_height[position[6:3]]  <= sample_height;
+          coarse_clipped[position[6:3]] <= sample_clipped;
+        end
+        if (run_valid && sample_height == run_height && sample_clipped == run_clipped &&
+            position == run_last + stride) begin
+          run_last <= position;
+        end else begin
+          if (run_valid && run_better) begin
+            best_valid   <= 1'b1;
+            best_height  <= run_height;
+            best_clipped <= run_clipped;
+            best_centre  <= run_centre;
+          end
+          run_valid   <= 1'b1;
+          run_height  <= sample_height;
+          run_clipped <= sample_clipped;
+          run_first   <= position;
+          run_last    <= position;
+        end
+        result    <= '0;
+        bit_index <= 3'd4;
+        if (position == last_position) begin
+          state <= CLOSE;
+        end else begin
+          position <= position + stride;
+          state    <= SET;
+        end
+      end
     end
 endmodule

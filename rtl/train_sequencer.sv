@@ -83,7 +83,7 @@ module train_sequencer #(
   logic        mode_seen;
 
   assign seq_state = state;
-  assign training  = state inside {CLOCK, CAL, SEARCH, ALIGN, RING};
+  assign training  = state == CLOCK || state == CAL || state == SEARCH || state == ALIGN || state == RING;
 
   // deskew flag into ref
   logic [1:0] deskewed_sync;
@@ -256,7 +256,7 @@ module train_sequencer #(
         margin_check_done <= 1'b0;
         lane_timeout      <= '0;
       end else if (train_done && !clock_timeout && distance_mode != mode_seen &&
-                   state inside {SEARCH, ALIGN, RING, MISSION, MARGIN}) begin
+                   (state == SEARCH || state == ALIGN || state == RING || state == MISSION || state == MARGIN)) begin
         // a new stack distance: search and align again
         state        <= SEARCH;
         timer        <= 14'(SEARCH_CYCLES);
