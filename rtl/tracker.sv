@@ -66,7 +66,7 @@ module tracker #(
   logic        window_end;
   logic [LANES-1:0] referenced;
 
-  assign window_end = cycle == 11'(WINDOW);
+  assign window_end = cycle == 11'(WINDOW - 1);
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin

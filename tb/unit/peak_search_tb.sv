@@ -5,7 +5,7 @@ module peak_search_tb;
   localparam int SEARCH_CYCLES = 8750;
 
   logic ref_clk = 0;
-  logic rst_n = 0;
+  logic rst_n = 1;
   always #800 ref_clk = !ref_clk;
 
   integer failures = 0;
@@ -171,6 +171,7 @@ module peak_search_tb;
   integer started;
 
   initial begin
+    #1 rst_n = 0;
     // calibrated codes across the trim range; lane 7 clips
     for (int lane = 0; lane < 7; lane++)
       setup_lane(lane, calibrated[lane], calibrated_odd[lane], peaks[lane], tops[lane], 20, skews[lane]);
