@@ -130,7 +130,8 @@ module offset_cal #(
               end
             end
             step  <= step + 1'b1;
-            state <= step == 3'd5 ? FINISH : WRITE;
+            if (step == 3'd5) state <= FINISH;
+            else              state <= WRITE;
           end
         end
 
