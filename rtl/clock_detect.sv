@@ -17,15 +17,11 @@ module clock_detect #(
   localparam int WIDTH = 10;
 
   // word clock side
-  logic [1:0]       word_rst_sync;
   logic             word_rst_n;
   logic [WIDTH-1:0] word_count;
   logic [WIDTH-1:0] word_gray;
 
-  always_ff @(posedge word_clk or negedge rst_n)
-    if (!rst_n) word_rst_sync <= '0;
-    else        word_rst_sync <= {word_rst_sync[0], 1'b1};
-  assign word_rst_n = word_rst_sync[1];
+  sync_bit word_reset (.clk(word_clk), .rst_n(rst_n), .d(1'b1), .q(word_rst_n));
 
   always_ff @(posedge word_clk or negedge word_rst_n)
     if (!word_rst_n) begin
@@ -50,7 +46,7 @@ module clock_detect #(
     end
 
   always_comb
-    for (int i = 0; i < WIDTH; i++) sampled[i] = ^(gray_sync >> i);
+    for (int position = 0; position < WIDTH; position++) sampled[position] = ^(gray_sync >> position);
 
   // windows
   logic [7:0]       cycles;

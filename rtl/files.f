@@ -12,3 +12,9 @@ rtl/thermo_decode.sv
 rtl/rx_regs.sv
 rtl/tx_regs.sv
 rtl/gelic_tx.sv
+rtl/clock_detect.sv
+rtl/offset_cal.sv
+rtl/peak_search.sv
+rtl/tracker.sv
+rtl/train_sequencer.sv
+rtl/gelic_rx.sv

@@ -45,6 +45,13 @@ module offset_cal #(
     for (int s = 0; s < SLICERS; s++)
       decision[s] = (s % 2 == 0) ? ones_even[s/2] >= 6'(MAJORITY) : ones_odd[s/2] >= 6'(MAJORITY);
 
+  // the magnitude bit under trial, kept while the output still repeats the sign decision
+  logic [4:0]         trial;
+  logic [SLICERS-1:0] one_sided;
+
+  assign trial     = 5'd16 >> (step - 3'd1);
+  assign one_sided = decision ~^ ~negative;
+
   // sign-magnitude to two's complement; a negative zero is written as 0
   always_comb
     for (int lane = 0; lane < LANES; lane++) begin
@@ -120,13 +127,9 @@ module offset_cal #(
                 negative[s]  <= !decision[s];
                 magnitude[s] <= 5'd16;
               end else begin
-                logic [4:0] trial;
-                logic       one_sided;
-                trial     = 5'd16 >> (step - 1);
-                one_sided = decision[s] == !negative[s];
-                if (!one_sided) magnitude[s] <= (magnitude[s] & ~trial) | (trial >> 1);
-                else            magnitude[s] <= magnitude[s] | (trial >> 1);
-                if (step == 3'd5 && one_sided && magnitude[s] == 5'd31) cal_fail[s] <= 1'b1;
+                if (!one_sided[s]) magnitude[s] <= (magnitude[s] & ~trial) | (trial >> 1);
+                else               magnitude[s] <= magnitude[s] | (trial >> 1);
+                if (step == 3'd5 && one_sided[s] && magnitude[s] == 5'd31) cal_fail[s] <= 1'b1;
               end
             end
             step  <= step + 1'b1;

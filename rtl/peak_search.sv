@@ -15,6 +15,7 @@ module peak_search (
   input  logic        margin_start,
   output logic        busy,
   output logic        locked,           // the last search or margin check ended on a good frame
+  output logic        checking,         // the dwell under way is at the chosen codes and calibrated thresholds
 
   // codes as the registers hold them now
   input  logic [6:0]  delay_now,
@@ -113,6 +114,17 @@ module peak_search (
   assign run_better = !best_valid || run_height > best_height ||
                       (run_height == best_height && distance(run_centre, centre_target) < distance(best_centre, centre_target));
 
+  // the best run once the sweep's last run is closed
+  logic       take;
+  logic [6:0] centre;
+  logic [5:0] top;
+  logic       top_clipped;
+
+  assign take        = run_valid && run_better;
+  assign centre      = take ? run_centre : best_centre;
+  assign top         = take ? run_height : best_height;
+  assign top_clipped = take ? run_clipped : best_clipped;
+
   assign margin_low    = margin_centre == 7'd0 ? 7'd0 : margin_centre - 1'b1;
   assign margin_high   = margin_centre == 7'd127 ? 7'd127 : margin_centre + 1'b1;
   assign margin_code   = margin_index == 2'd0 ? margin_centre : margin_index == 2'd1 ? margin_low : margin_high;
@@ -127,7 +139,8 @@ module peak_search (
   assign sample_clipped = state == STORED ? coarse_clipped[position[6:3]] : measured_clipped;
   assign margin_errors = marker_seen ? errors_even : 8'hff;
 
-  assign busy = state != IDLE;
+  assign busy     = state != IDLE;
+  assign checking = state == WAIT && phase == CHECK;
 
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -298,14 +311,6 @@ module peak_search (
 
         // close the last run of a sweep, then move on
         CLOSE: begin
-          logic       take;
-          logic [6:0] centre;
-          logic [5:0] top;
-          logic       top_clipped;
-          take        = run_valid && run_better;
-          centre      = take ? run_centre : best_centre;
-          top         = take ? run_height : best_height;
-          top_clipped = take ? run_clipped : best_clipped;
           run_valid  <= 1'b0;
           best_valid <= 1'b0;
           result     <= '0;

@@ -27,14 +27,10 @@ module tracker #(
   localparam int LANE_BITS = LANES > 1 ? $clog2(LANES) : 1;
 
   // ring side
-  logic [1:0]  ring_rst_sync;
   logic        ring_rst_n;
   logic [15:0] ring_binary, ring_gray;
 
-  always_ff @(posedge ring_clk or negedge rst_n)
-    if (!rst_n) ring_rst_sync <= '0;
-    else        ring_rst_sync <= {ring_rst_sync[0], 1'b1};
-  assign ring_rst_n = ring_rst_sync[1];
+  sync_bit ring_reset (.clk(ring_clk), .rst_n(rst_n), .d(1'b1), .q(ring_rst_n));
 
   always_ff @(posedge ring_clk or negedge ring_rst_n)
     if (!ring_rst_n) begin
@@ -58,7 +54,7 @@ module tracker #(
     end
 
   always_comb
-    for (int i = 0; i < 16; i++) sampled[i] = ^(gray_sync >> i);
+    for (int position = 0; position < 16; position++) sampled[position] = ^(gray_sync >> position);
 
   // windows
   logic [10:0] cycle;
@@ -124,7 +120,11 @@ module tracker #(
   logic [6:0]           current;
   logic                 up;
 
+  logic signed [31:0]   term;
+
   assign f0_lane    = 32'(f0[lane]);
+  assign term       = (scale_new[bit_index] ? 32'(f1) << bit_index : 32'd0) -
+                      (scale_now[bit_index] ? f0_lane <<< bit_index : 32'sd0);
   assign write_code = current;
 
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -144,8 +144,8 @@ module tracker #(
     end else begin
       write      <= 1'b0;
       write_lane <= '0;
-      for (int i = 0; i < LANES; i++)
-        if (refresh[i]) track_clipped[i] <= 1'b0;
+      for (int other = 0; other < LANES; other++)
+        if (refresh[other]) track_clipped[other] <= 1'b0;
 
       if (!run) begin
         state <= IDLE;
@@ -171,10 +171,6 @@ module tracker #(
 
         // shift and add, one bit of each scale a cycle
         MULTIPLY: begin
-          logic signed [31:0] term;
-          term = '0;
-          if (scale_new[bit_index]) term = term + (32'(f1) <<< bit_index);
-          if (scale_now[bit_index]) term = term - (f0_lane <<< bit_index);
           offset    <= offset + term;
           bit_index <= bit_index + 1'b1;
           if (bit_index == 4'd9) state <= DECIDE;

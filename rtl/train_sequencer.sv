@@ -55,9 +55,12 @@ module train_sequencer #(
   input  logic [LANES-1:0][7:0] errors_odd,
   input  logic [LANES-1:0]      marker_seen,
   input  logic [LANES-1:0]      frame_good,
+  output logic [LANES-1:0][8:0] errors_add,    // failed predictions of a dwell at the trained codes
   output logic [LANES-1:0]      align_en,
   input  logic [LANES-1:0]      aligned,
-  input  logic                  deskewed,       // word_clk domain
+  output logic                  deskew_enable,
+  output logic [LANES-1:0]      deskew_mask,
+  input  logic                  deskewed,
 
   // status
   output logic                  train_done,
@@ -84,12 +87,6 @@ module train_sequencer #(
 
   assign seq_state = state;
   assign training  = state == CLOCK || state == CAL || state == SEARCH || state == ALIGN || state == RING;
-
-  // deskew flag into ref
-  logic [1:0] deskewed_sync;
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) deskewed_sync <= '0;
-    else        deskewed_sync <= {deskewed_sync[0], deskewed};
 
   // clock detect
   logic clock_present;
@@ -124,7 +121,7 @@ module train_sequencer #(
   // peak searches, one a lane
   logic                  search_start, margin_start;
   logic [LANES-1:0]      search_enable, search_busy, search_locked, search_write, search_height_write;
-  logic [LANES-1:0]      search_dwell_start, search_clipped;
+  logic [LANES-1:0]      search_dwell_start, search_clipped, search_checking;
   logic [LANES-1:0][6:0] search_delay;
   logic [LANES-1:0][3:0] search_skew;
   logic [LANES-1:0][5:0] search_trim_even, search_trim_odd, search_height;
@@ -137,6 +134,7 @@ module train_sequencer #(
       .margin_start   (margin_start),
       .busy           (search_busy[lane]),
       .locked         (search_locked[lane]),
+      .checking       (search_checking[lane]),
       .delay_now      (delay_now[lane]),
       .skew_now       (skew_now[lane]),
       .trim_even_now  (trim_even_now[lane]),
@@ -225,11 +223,25 @@ module train_sequencer #(
       search_enable[lane] = (state == SEARCH || state == MARGIN) && !lane_timeout[lane];
 
   always_comb
-    for (int lane = 0; lane < LANES; lane++)
-      align_en[lane] = state == ALIGN && !lane_timeout[lane];
+    for (int lane = 0; lane < LANES; lane++) begin
+      align_en[lane]   = state == ALIGN && !lane_timeout[lane];
+      errors_add[lane] = dwell_done[lane] && search_checking[lane] ? 9'(errors_even[lane]) + 9'(errors_odd[lane]) : '0;
+    end
+
+  // deskew once every lane still in training has its word; deskewed is trusted only after lane_deskew has
+  // seen the enable, because it still shows the last training's result until then
+  logic [3:0] deskew_cycles;
+
+  assign deskew_mask   = ~lane_timeout;
+  assign deskew_enable = state == ALIGN && !entered && (aligned | lane_timeout) == '1 && lane_timeout != '1;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n)              deskew_cycles <= '0;
+    else if (!deskew_enable) deskew_cycles <= '0;
+    else if (deskew_cycles != 4'hf) deskew_cycles <= deskew_cycles + 1'b1;
 
   assign height_clipped = search_clipped;
-  assign lanes_valid    = state == MISSION && !clock_timeout && deskewed_sync[1];
+  assign lanes_valid    = state == MISSION && !clock_timeout && deskewed && lane_timeout != '1;
   assign rx_valid       = lanes_valid;
 
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -293,7 +305,7 @@ module train_sequencer #(
           end
 
         ALIGN:
-          if (!entered && ((aligned | lane_timeout) == '1 && deskewed_sync[1])) begin
+          if (!entered && deskew_cycles == 4'hf && deskewed) begin
             state   <= RING;
             timer   <= 14'(RING_CYCLES);
             entered <= 1'b1;

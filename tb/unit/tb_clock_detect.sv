@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 // Clock detect with the word clock at 625 MHz at several phases, +-200 ppm, stopped, off rate and noisy
-module clock_detect_tb;
+module tb_clock_detect;
   logic ref_clk = 0;
   logic word_clk = 0;
   logic rst_n = 1;
@@ -76,7 +76,7 @@ module clock_detect_tb;
     run_case("625 MHz -1.6 %", 0, 1600.0 / 0.984, 500.0, 0);
     run_case("noise", 2, 1600.0, 0.0, 0);
     run_case("1250 MHz", 0, 800.0, 0.0, 0);
-    if (failures == 0) $display("PASS clock_detect");
+    if (failures == 0) $display("PASS");
     else $display("FAILED clock_detect: %0d failures", failures);
     $finish;
   end

@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 // Offset SAR against the known steps, one case a slicer
 // (case lines: cancelling code in tenths, final code, cal_fail, then the code at each of the six steps)
-module offset_cal_tb;
+module tb_offset_cal;
   localparam int LANES = 8;
   localparam int SLICERS = 16;
 
@@ -134,7 +134,7 @@ module offset_cal_tb;
     ones_low = 0;
     calibrate("lane 3 silent", 8'b0000_1000);
 
-    if (failures == 0) $display("PASS offset_cal");
+    if (failures == 0) $display("PASS");
     else $display("FAILED offset_cal: %0d failures", failures);
     $finish;
   end

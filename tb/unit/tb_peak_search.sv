@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 // Peak search of eight lanes against behavioural pulse heights
-module peak_search_tb;
+module tb_peak_search;
   localparam int LANES = 8;
   localparam int SEARCH_CYCLES = 8750;
 
@@ -240,7 +240,7 @@ module peak_search_tb;
     if (delay[4] != 7'd90) fail($sformatf("margin check: clipped lane 4 moved to %0d", delay[4]));
     if ($signed(trim_even[0]) != 2 || $signed(trim_even[4]) != -6) fail("margin check: trims not restored");
 
-    if (failures == 0) $display("PASS peak_search");
+    if (failures == 0) $display("PASS");
     else $display("FAILED peak_search: %0d failures", failures);
     $finish;
   end

@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
 // Tracker against the tracking rule's known answers (one case a line: c0 f0 f1 k current code clipped)
-module tracker_tb;
+module tb_tracker;
   localparam int LANES = 8;
 
   logic ref_clk = 0;
@@ -161,7 +161,7 @@ module tracker_tb;
     if (track_clipped[2]) fail("a new reference kept the old flag");
 
     $display("%0d known answers", cases);
-    if (failures == 0) $display("PASS tracker");
+    if (failures == 0) $display("PASS");
     else $display("FAILED tracker: %0d failures", failures);
     $finish;
   end
