@@ -12,7 +12,7 @@ module offset_cal #(
   input  logic                   ref_clk,
   input  logic                   rst_n,
   input  logic                   start,
-  input  logic                   abort,
+  input  logic                   stop,
   output logic                   done,
   output logic                   cal_mute,
 
@@ -78,7 +78,7 @@ module offset_cal #(
       dwell_start <= 1'b0;
       trim_we     <= 1'b0;
 
-      if (abort) begin
+      if (stop) begin
         state    <= IDLE;
         cal_mute <= 1'b0;
       end else case (state)

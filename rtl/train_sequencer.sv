@@ -98,14 +98,14 @@ module train_sequencer #(
   );
 
   // offset calibration
-  logic                  cal_start, cal_abort, cal_done, cal_dwell_start, cal_trim_we;
+  logic                  cal_start, cal_stop, cal_done, cal_dwell_start, cal_trim_we;
   logic [LANES-1:0][5:0] cal_trim_even, cal_trim_odd;
   logic [LANES-1:0]      dwell_done;
 
   offset_cal #(.LANES(LANES)) calibration (
     .ref_clk, .rst_n,
     .start       (cal_start),
-    .abort       (cal_abort),
+    .stop        (cal_stop),
     .done        (cal_done),
     .cal_mute,
     .dwell_start (cal_dwell_start),
@@ -216,7 +216,7 @@ module train_sequencer #(
   assign cal_start    = state == CAL && entered;
   assign search_start = state == SEARCH && entered;
   assign margin_start = state == MARGIN && entered;
-  assign cal_abort    = state == CAL && !entered && timed_out;
+  assign cal_stop    = state == CAL && !entered && timed_out;
 
   always_comb
     for (int lane = 0; lane < LANES; lane++)

@@ -15,14 +15,14 @@ module tb_offset_cal;
     $display("FAIL %s", message);
   endtask
 
-  logic                  start = 0, abort = 0, done, cal_mute, dwell_start, trim_we;
+  logic                  start = 0, stop = 0, done, cal_mute, dwell_start, trim_we;
   logic [LANES-1:0]      dwell_done = '0;
   logic [LANES-1:0][5:0] ones_even, ones_odd, trim_even, trim_odd;
   logic [LANES-1:0][5:0] held_even, held_odd;
   logic [SLICERS-1:0]    cal_fail;
 
   offset_cal dut (
-    .ref_clk, .rst_n, .start, .abort, .done, .cal_mute, .dwell_start, .dwell_done, .ones_even, .ones_odd,
+    .ref_clk, .rst_n, .start, .stop, .done, .cal_mute, .dwell_start, .dwell_done, .ones_even, .ones_odd,
     .trim_we, .trim_even, .trim_odd, .cal_fail
   );
 
