@@ -129,14 +129,17 @@ module peak_search (
   assign margin_high   = margin_centre == 7'd127 ? 7'd127 : margin_centre + 1'b1;
   assign margin_code   = margin_index == 2'd0 ? margin_centre : margin_index == 2'd1 ? margin_low : margin_high;
 
-  // a height is ready after the last probe step, or at once where the coarse sweep measured the code
-  logic       sample_ready, sample_clipped;
-  logic [5:0] sample_height;
+  // A height is ready after the last probe step, or at once where the coarse sweep measured the code.
+  // A probe also stops as soon as a failed step shows the height below the highest one of the sweep: such a
+  // code can only end a run, so its height is recorded as 0, and the search saves most of its dwells.
+  logic       sweeping, beaten, sample_ready, sample_clipped;
+  logic [5:0] sample_height, highest;
 
-  assign sample_ready   = state == STORED || (state == WAIT && dwell_done && bit_index == 3'd0 &&
-                          (phase == COARSE || phase == FINE || phase == SKEW_COARSE || phase == SKEW_FINE));
-  assign sample_height  = state == STORED ? coarse_height[position[6:3]] : measured;
-  assign sample_clipped = state == STORED ? coarse_clipped[position[6:3]] : measured_clipped;
+  assign sweeping       = phase == COARSE || phase == FINE || phase == SKEW_COARSE || phase == SKEW_FINE;
+  assign beaten         = !passed && {1'b0, result | ((5'd1 << bit_index) - 5'd1)} < highest;
+  assign sample_ready   = state == STORED || (state == WAIT && dwell_done && sweeping && (bit_index == 3'd0 || beaten));
+  assign sample_height  = state == STORED ? coarse_height[position[6:3]] : bit_index != 3'd0 ? 6'd0 : measured;
+  assign sample_clipped = state == STORED ? coarse_clipped[position[6:3]] : bit_index == 3'd0 && measured_clipped;
   assign margin_errors = marker_seen ? errors_even : 8'hff;
 
   assign busy     = state != IDLE;
@@ -167,6 +170,7 @@ module peak_search (
       best_height <= '0;
       best_centre <= '0;
       chosen_delay <= 7'd64;
+      highest <= '0;
       coarse_height <= '0;
       coarse_clipped <= '0;
       margin_centre <= '0;
@@ -255,11 +259,12 @@ module peak_search (
         WAIT:
           if (dwell_done) begin
             case (phase)
+              // the coarse sweep starts where the marker was found and wraps round
               HUNT:
                 if (marker_seen) begin
                   phase         <= COARSE;
-                  position      <= '0;
-                  last_position <= 7'd120;
+                  last_position <= position - 7'd8;
+                  highest       <= '0;
                   stride        <= 7'd8;
                   centre_target <= 7'd64;
                   bit_index     <= 3'd4;
@@ -274,7 +279,7 @@ module peak_search (
                 end
 
               COARSE, FINE, SKEW_COARSE, SKEW_FINE:
-                if (bit_index != 3'd0) begin
+                if (bit_index != 3'd0 && !beaten) begin
                   result    <= result_next;
                   bit_index <= bit_index - 1'b1;
                   state     <= SET;
@@ -322,6 +327,7 @@ module peak_search (
               position      <= centre < 7'd8 ? 7'd0 : centre - 7'd8;
               last_position <= centre > 7'd119 ? 7'd127 : centre + 7'd8;
               stride        <= 7'd1;
+              highest       <= top;
             end
             FINE:
               if (top == '0) begin
@@ -338,12 +344,14 @@ module peak_search (
                 last_position  <= 7'd12;
                 stride         <= 7'd4;
                 centre_target  <= 7'd8;
+                highest        <= '0;
               end
             SKEW_COARSE: begin
               phase         <= SKEW_FINE;
               position      <= centre < 7'd3 ? 7'd0 : centre - 7'd3;
               last_position <= centre > 7'd12 ? 7'd15 : centre + 7'd3;
               stride        <= 7'd1;
+              highest       <= top;
             end
             SKEW_FINE: begin
               skew_code <= top == '0 ? 4'd0 : 4'(centre - 7'd8);
@@ -369,8 +377,9 @@ module peak_search (
           coarse_height[position[6:3]]  <= sample_height;
           coarse_clipped[position[6:3]] <= sample_clipped;
         end
+        if (sample_height > highest) highest <= sample_height;
         if (run_valid && sample_height == run_height && sample_clipped == run_clipped &&
-            position == run_last + stride) begin
+            {1'b0, position} == {1'b0, run_last} + {1'b0, stride}) begin
           run_last <= position;
         end else begin
           if (run_valid && run_better) begin

@@ -216,7 +216,7 @@ module train_sequencer #(
   assign cal_start    = state == CAL && entered;
   assign search_start = state == SEARCH && entered;
   assign margin_start = state == MARGIN && entered;
-  assign cal_stop    = state == CAL && !entered && timed_out;
+  assign cal_stop     = state != CAL || (!entered && timed_out);
 
   always_comb
     for (int lane = 0; lane < LANES; lane++)

@@ -145,3 +145,36 @@ def test_train_sequencer(tmp_path):
     trained = [line for line in lines if line.startswith("trained in")]
     assert trained and int(trained[0].split()[2]) <= 20000
     assert any(line.startswith("dead word clock:") for line in lines)
+
+
+def _check_output(bench, result):
+    lines = [line for line in result.stdout.splitlines() if line.strip() and "$finish" not in line]
+    failures = [line for line in lines if line.startswith("FAIL")]
+    assert result.returncode == 0, f"{bench} exited with {result.returncode}:\n{result.stderr}"
+    assert not failures, "\n".join(failures[:20])
+    assert lines and lines[-1] == "PASS", f"{bench} gave no final PASS:\n" + "\n".join(lines[-10:])
+    return lines
+
+
+def test_gelic_rx_trains_on_the_tx_frames(tmp_path):
+    # the healthy and the open-coil case are long, so they run side by side
+    image = tmp_path / "tb_gelic_rx.vvp"
+    result = _run([_tool("iverilog"), "-g2012", "-o", str(image), "-s", "tb_gelic_rx", "-f", str(FILES),
+                   str(UNIT / "tb_gelic_rx.sv")])
+    if result.returncode != 0 or "error" in result.stderr.lower() or "sorry" in result.stderr.lower():
+        pytest.fail(f"tb_gelic_rx does not compile:\n{result.stderr}")
+    runs = {name: subprocess.Popen([_tool("vvp"), "-N", str(image), f"+case={name}"], cwd=ROOT, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+            for name in ("healthy", "open")}
+    outputs = {}
+    for name, process in runs.items():
+        try:
+            stdout, stderr = process.communicate(timeout=300)
+        except subprocess.TimeoutExpired:
+            for other in runs.values():
+                other.kill()
+            pytest.fail(f"tb_gelic_rx +case={name} timed out")
+        outputs[name] = _check_output(f"tb_gelic_rx {name}", subprocess.CompletedProcess([], process.returncode, stdout, stderr))
+    trained = {name: [line for line in lines if "trained in" in line] for name, lines in outputs.items()}
+    assert all(trained.values()), trained
+    assert int(trained["open"][0].split("trained in ")[1].split()[0]) <= 20000

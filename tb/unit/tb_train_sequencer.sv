@@ -228,6 +228,21 @@ module tb_train_sequencer;
     repeat (4) @(posedge ref_clk);
     if (!rx_valid) fail("the other lanes are not valid");
 
+    // train_start again during calibration and during the search starts over cleanly
+    setup_lanes(0);
+    reset_all();
+    pulse_start();
+    while (seq_state != 4'd2) @(posedge ref_clk);
+    repeat (20) @(posedge ref_clk);
+    pulse_start();
+    while (seq_state != 4'd3) @(posedge ref_clk);
+    repeat (500) @(posedge ref_clk);
+    pulse_start();
+    wait_trained(12500, ns);
+    $display("restarted twice: trained in %0d ns", ns);
+    if (lane_timeout != '0 || cal_fail != '0 || clock_timeout) fail($sformatf("flags after restarts: lanes %b cal %b", lane_timeout, cal_fail));
+    check_lanes("restarted", '0, 0);
+
     // dead word clock
     setup_lanes(0);
     word_alive = 0;
