@@ -58,6 +58,13 @@ module gelic_rx #(parameter int LANES = 8) (
       for (int lane = 0; lane < LANES; lane++)
         if (hw_we_height[lane]) height[lane] <= height_code[lane];
 
+  // two's complement to the slicers' sign-magnitude; training never writes -32, and software's -32 gives -31
+  function automatic logic [5:0] sign_magnitude(input logic [5:0] code);
+    if (!code[5])              return code;
+    else if (code == 6'b100000) return 6'b111111;
+    else                       return {1'b1, 5'(-code)};
+  endfunction
+
   // lanes
   logic [LANES-1:0]       dwell_req, dwell_count, dwell_ack, marker_seen, frame_good, align_en, aligned;
   logic [LANES-1:0][5:0]  ones_even, ones_odd;
@@ -90,12 +97,9 @@ module gelic_rx #(parameter int LANES = 8) (
 
     thermo_decode decode (.code(delay_code[lane]), .enable(delay_enable[lane]));
 
-    // two's complement to sign-magnitude; -32 cannot be written by training and reads as -31
     assign skew_bits[lane]      = skew_code[lane];
-    assign trim_even_bits[lane] = {trim_even[lane][5], trim_even[lane][5] ? 5'(-trim_even[lane]) | {4'd0, trim_even[lane] == 6'b100000}
-                                                                           : trim_even[lane][4:0]};
-    assign trim_odd_bits[lane]  = {trim_odd[lane][5], trim_odd[lane][5] ? 5'(-trim_odd[lane]) | {4'd0, trim_odd[lane] == 6'b100000}
-                                                                         : trim_odd[lane][4:0]};
+    assign trim_even_bits[lane] = sign_magnitude(trim_even[lane]);
+    assign trim_odd_bits[lane]  = sign_magnitude(trim_odd[lane]);
   end
 
   // deskew

@@ -1,12 +1,11 @@
 `timescale 1ps/1fs
-// Pulse-peak search of one lane, on check dwells of its lane_rx.
-// The lane first hunts for the frame marker at every eighth delay code, then measures the pulse height at
-// every eighth code and at every code within +-8 of the best: at each code a 5-step threshold search moves
-// the even slicer's trim away from its calibrated code, towards the side with more room, until errors
-// appear. The phase goes to the centre of the highest run of equal heights, the odd slicer's skew is set
-// by the same probe (every fourth skew code, then every code within +-3), and the search repeats only when the frame fails at the chosen codes with the
-// calibrated thresholds. A margin check probes one dwell at the lane's code and either side of it and
-// moves to the code with the fewest errors.
+// Pulse-peak search of one lane on its lane_rx's check dwells.
+// After a marker hunt over every eighth delay code, the pulse height is measured at every eighth code and then
+// at every code within +-8 of the best, each time by a 5-step threshold search that moves the even slicer's
+// trim away from its calibrated code, on the side with more room, until errors appear. The phase goes to the
+// centre of the highest run of equal heights, the odd slicer's skew is set by the same probe, and the search
+// repeats only when the frame fails at the chosen codes with the calibrated thresholds. A margin check probes
+// the lane's code and its two neighbours for one dwell each and keeps the one with the fewest errors.
 module peak_search (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -204,8 +203,6 @@ module peak_search (
             trim_odd       <= trim_odd_now;
             skew_code      <= '0;
             position       <= {delay_now[6:3], 3'b000};
-            last_position  <= {delay_now[6:3], 3'b000} - 7'd8;
-            stride         <= 7'd8;
             phase          <= HUNT;
             locked         <= 1'b0;
             state          <= SET;
