@@ -247,6 +247,14 @@ module tb_gelic_rx;
                            rx_word[4] == rx_word[0] + 16'h4444);
     end
     if (matched != words) fail($sformatf("mission words in line in %0d of %0d words", matched, words));
+
+    // software trims reach the slicers as sign-magnitude, -32 as -31
+    write_rx(8'h12, 16'h0020);
+    write_rx(8'h13, 16'h003f);
+    write_rx(8'h1a, 16'h000d);
+    @(posedge ref_clk);
+    if (trim_even_bits[0] != 6'b111111 || trim_odd_bits[0] != 6'b100001 || trim_even_bits[1] != 6'b001101)
+      fail($sformatf("trim bits %b %b %b", trim_even_bits[0], trim_odd_bits[0], trim_even_bits[1]));
     if (failures == 0) $display("PASS");
     else $display("FAILED: %0d failures", failures);
     $finish;
