@@ -1,9 +1,9 @@
 `timescale 1ps/1fs
 // Offset calibration of all sixteen slicers at once, with the slicer inputs muted.
-// Each slicer runs a 6-bit sign-magnitude SAR from code 0: the first count dwell decides the sign, the next
-// five try magnitude bits 16 down to 1, each kept while the slicer's output still repeats the sign decision.
-// A decision is the majority of the 32 samples of one count dwell. A slicer still one-sided at full scale,
-// or a lane that never answers its dwell, sets cal_fail.
+// Each slicer runs a 6-bit sign-magnitude SAR from code 0, one count dwell a step, and a step decides by the
+// majority of the dwell's 32 samples: the first step sets the sign, and the next five try magnitude bits 16
+// down to 1, each kept while the output still repeats the sign decision. A slicer still one-sided at full
+// scale, or a lane that never answers a dwell, sets cal_fail.
 module offset_cal #(
   parameter int LANES = 8,
   parameter int SETTLE = 16,         // ref cycles after muting before the first dwell
