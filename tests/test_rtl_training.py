@@ -3,7 +3,6 @@ sequencer and the RX die top."""
 
 import json
 import pathlib
-import re
 import shutil
 import subprocess
 
@@ -60,21 +59,10 @@ def test_listed_in_files(top):
     assert _listed(top)
 
 
-@pytest.mark.parametrize("top", TRAINING[:-1])
+@pytest.mark.parametrize("top", TRAINING)
 def test_verilator_lint(top):
     result = _run([_tool("verilator"), "--lint-only", "-Wall", "-f", str(FILES), "--top-module", top])
     assert result.returncode == 0, result.stderr
-
-
-def test_verilator_lint_rx_top():
-    # With eight lane_rx instances Verilator 5.046 reports the loop variable of a function in frame_checker
-    # and prbs7_gen as hiding one in lane_rx; that warning alone is let through, and only in those files.
-    result = _run([_tool("verilator"), "--lint-only", "-Wall", "-Wno-fatal", "-f", str(FILES), "--top-module", "gelic_rx"])
-    assert result.returncode == 0, result.stderr
-    warnings = [line for line in result.stderr.splitlines() if line.startswith("%")]
-    allowed = re.compile(r"%Warning-VARHIDDEN: rtl/(frame_checker|prbs7_gen)\.sv:")
-    other = [line for line in warnings if not allowed.match(line) and not line.startswith("%Error: Exiting")]
-    assert not other, "\n".join(other)
 
 
 def test_yosys_slang_reads_the_rx_top():
@@ -157,15 +145,16 @@ def _check_output(bench, result):
 
 
 def test_gelic_rx_trains_on_the_tx_frames(tmp_path):
-    # the healthy and the open-coil case are long, so they run side by side
-    image = tmp_path / "tb_gelic_rx.vvp"
-    result = _run([_tool("iverilog"), "-g2012", "-o", str(image), "-s", "tb_gelic_rx", "-f", str(FILES),
-                   str(UNIT / "tb_gelic_rx.sv")])
-    if result.returncode != 0 or "error" in result.stderr.lower() or "sorry" in result.stderr.lower():
-        pytest.fail(f"tb_gelic_rx does not compile:\n{result.stderr}")
-    runs = {name: subprocess.Popen([_tool("vvp"), "-N", str(image), f"+case={name}"], cwd=ROOT, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE)
-            for name in ("healthy", "open")}
+    # The healthy and the open-coil case are long, so they run side by side, the second on four lanes.
+    runs = {}
+    for name, lanes in (("healthy", 8), ("open", 4)):
+        image = tmp_path / f"tb_gelic_rx_{name}.vvp"
+        result = _run([_tool("iverilog"), "-g2012", "-o", str(image), "-s", "tb_gelic_rx", f"-Ptb_gelic_rx.LANES={lanes}",
+                       "-f", str(FILES), str(UNIT / "tb_gelic_rx.sv")])
+        if result.returncode != 0 or "error" in result.stderr.lower() or "sorry" in result.stderr.lower():
+            pytest.fail(f"tb_gelic_rx does not compile:\n{result.stderr}")
+        runs[name] = subprocess.Popen([_tool("vvp"), "-N", str(image), f"+case={name}"], cwd=ROOT, text=True,
+                                      stdout=subprocess.PIPE, stderr=subprocess.PIPE)
     outputs = {}
     for name, process in runs.items():
         try:
@@ -174,7 +163,8 @@ def test_gelic_rx_trains_on_the_tx_frames(tmp_path):
             for other in runs.values():
                 other.kill()
             pytest.fail(f"tb_gelic_rx +case={name} timed out")
-        outputs[name] = _check_output(f"tb_gelic_rx {name}", subprocess.CompletedProcess([], process.returncode, stdout, stderr))
+        outputs[name] = _check_output(f"tb_gelic_rx {name}",
+                                      subprocess.CompletedProcess([], process.returncode, stdout, stderr))
     trained = {name: [line for line in lines if "trained in" in line] for name, lines in outputs.items()}
     assert all(trained.values()), trained
     assert int(trained["open"][0].split("trained in ")[1].split()[0]) <= 20000

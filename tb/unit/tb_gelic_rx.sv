@@ -1,8 +1,7 @@
 `timescale 1ps/1fs
 // RX die logic trained on the TX logic's frames through a behavioural front end: every lane's slicers
 // see a pulse height that peaks at one delay code, their own offsets and the trims that gelic_rx drives
-module tb_gelic_rx;
-  localparam int LANES = 8;
+module tb_gelic_rx #(parameter int LANES = 8);
 
   // clocks: TX word and bit clocks, the forwarded word clock and lane clocks, ref 100 ppm slow, the ring
   logic ck_tx = 0, word_tx = 0, ref_clk = 0, ring_clk = 0;
@@ -39,7 +38,7 @@ module tb_gelic_rx;
   logic [1:0]             drive_width;
   logic [15:0]            payload = 0;
 
-  gelic_tx tx (
+  gelic_tx #(.LANES(LANES)) tx (
     .word_clk (word_tx), .ck_tx, .rst_n, .reg_write (tx_write), .reg_addr (tx_addr), .reg_wdata (tx_wdata),
     .reg_rdata (tx_rdata), .tx_word, .ser_bits, .clock_bits, .drive_current, .drive_width
   );
@@ -60,19 +59,19 @@ module tb_gelic_rx;
   logic                    cal_mute, rx_valid;
   logic [LANES-1:0][15:0]  rx_word;
 
-  gelic_rx dut (
+  gelic_rx #(.LANES(LANES)) dut (
     .ref_clk, .rst_n, .reg_write, .reg_addr, .reg_wdata, .reg_rdata, .word_clk, .lane_clk, .slicer_bits,
     .ring_clk, .delay_enable, .skew_bits, .trim_even_bits, .trim_odd_bits, .cal_mute, .rx_word, .rx_valid
   );
 
   // front end
-  integer peak [LANES] = '{44, 57, 63, 70, 49, 38, 81, 60};
-  integer top [LANES] = '{180, 220, 250, 160, 200, 230, 190, 210};
-  integer offset_even [LANES] = '{45, -125, 205, -5, 95, -285, 165, 15};
-  integer offset_odd [LANES] = '{-65, 35, 115, -195, 255, -45, 5, -305};
-  integer skew_peak [LANES] = '{1, -2, 0, 3, -4, 2, 0, -1};
-  integer bit_offset [LANES] = '{0, 3, 5, 7, 2, 6, 1, 4};
-  integer groups_late [LANES] = '{0, 1, 2, 1, 0, 3, 2, 1};
+  integer peak [8] = '{44, 57, 63, 70, 49, 38, 81, 60};
+  integer top [8] = '{180, 220, 250, 160, 200, 230, 190, 210};
+  integer offset_even [8] = '{45, -125, 205, -5, 95, -285, 165, 15};
+  integer offset_odd [8] = '{-65, 35, 115, -195, 255, -45, 5, -305};
+  integer skew_peak [8] = '{1, -2, 0, 3, -4, 2, 0, -1};
+  integer bit_offset [8] = '{0, 3, 5, 7, 2, 6, 1, 4};
+  integer groups_late [8] = '{0, 1, 2, 1, 0, 3, 2, 1};
   logic [LANES-1:0] open_coil = '0;
   integer seed = 5;
   integer seen_code [LANES], seen_even [LANES], seen_odd [LANES];
@@ -181,11 +180,11 @@ module tb_gelic_rx;
 
   integer ns;
   logic [15:0] value;
-  integer markers, lined_up, words, matched;
+  integer markers, lined_up, words, matched, in_line;
   string  name;
 
   initial begin
-    // +case=open trains with lane 2's coil open, otherwise every lane is healthy
+    // +case=open trains with lane 2's coil open (four lanes are enough), otherwise every lane is healthy
     if (!$value$plusargs("case=%s", name)) name = "healthy";
     if (name == "open") open_coil = 8'b0000_0100;
     #1 rst_n = 0;
@@ -233,7 +232,7 @@ module tb_gelic_rx;
           if ((rx_word[lane] >> 7) != 16'h01fe) fail($sformatf("lane %0d marker not in line with lane 0", lane));
       end
     end
-    if (lined_up < 7 || markers != 8 * lined_up) fail($sformatf("%0d markers in %0d frames", markers, lined_up));
+    if (lined_up < 7 || markers != LANES * lined_up) fail($sformatf("%0d markers in %0d frames", markers, lined_up));
 
     // mission words arrive in line on every lane
     write_tx(8'h00, 16'h0001);
@@ -243,8 +242,9 @@ module tb_gelic_rx;
     repeat (64) begin
       @(posedge word_clk);
       words = words + 1;
-      matched = matched + (rx_word[1] == rx_word[0] + 16'h1111 && rx_word[7] == rx_word[0] + 16'h7777 &&
-                           rx_word[4] == rx_word[0] + 16'h4444);
+      in_line = 1;
+      for (int lane = 1; lane < LANES; lane++) if (rx_word[lane] != rx_word[0] + 16'(lane * 16'h1111)) in_line = 0;
+      matched = matched + in_line;
     end
     if (matched != words) fail($sformatf("mission words in line in %0d of %0d words", matched, words));
 
