@@ -192,6 +192,8 @@ module tb_gelic_rx #(parameter int LANES = 8);
     rst_n = 1;
     repeat (40) @(posedge ref_clk);
     if (rx_valid) fail("rx_valid before training");
+    if ($isunknown({delay_enable, skew_bits, trim_even_bits, trim_odd_bits, cal_mute, rx_valid, rx_word, reg_rdata}))
+      fail("unknown outputs after reset");
     if (name == "open") begin
       train("lane 2 coil open", ns);
       read_rx(8'h02, value);
