@@ -101,6 +101,7 @@ module train_sequencer #(
   logic                  cal_start, cal_stop, cal_done, cal_dwell_start, cal_trim_we;
   logic [LANES-1:0][5:0] cal_trim_even, cal_trim_odd;
   logic [LANES-1:0]      dwell_done;
+  logic [2*LANES-1:0]    calibration_fail;
 
   offset_cal #(.LANES(LANES)) calibration (
     .ref_clk, .rst_n,
@@ -115,8 +116,12 @@ module train_sequencer #(
     .trim_we     (cal_trim_we),
     .trim_even   (cal_trim_even),
     .trim_odd    (cal_trim_odd),
-    .cal_fail
+    .cal_fail    (calibration_fail)
   );
+
+  // a calibration cut short by its time-out fails every slicer
+  logic cal_timeout;
+  assign cal_fail = calibration_fail | {2*LANES{cal_timeout}};
 
   // peak searches, one a lane
   logic                  search_start, margin_start;
@@ -254,6 +259,7 @@ module train_sequencer #(
       clock_timeout     <= 1'b0;
       margin_check_done <= 1'b0;
       lane_timeout      <= '0;
+      cal_timeout       <= 1'b0;
     end else begin
       entered <= 1'b0;
       if (!timed_out) timer <= timer - 1'b1;
@@ -267,6 +273,7 @@ module train_sequencer #(
         clock_timeout     <= 1'b0;
         margin_check_done <= 1'b0;
         lane_timeout      <= '0;
+        cal_timeout       <= 1'b0;
       end else if (train_done && !clock_timeout && distance_mode != mode_seen &&
                    (state == SEARCH || state == ALIGN || state == RING || state == MISSION || state == MARGIN)) begin
         // a new stack distance: search and align again
@@ -291,9 +298,10 @@ module train_sequencer #(
 
         CAL:
           if (cal_done || (!entered && timed_out)) begin
-            state   <= SEARCH;
-            timer   <= 14'(SEARCH_CYCLES);
-            entered <= 1'b1;
+            cal_timeout <= !cal_done;
+            state       <= SEARCH;
+            timer       <= 14'(SEARCH_CYCLES);
+            entered     <= 1'b1;
           end
 
         SEARCH:

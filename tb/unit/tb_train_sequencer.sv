@@ -125,6 +125,19 @@ module tb_train_sequencer;
     end
   endtask
 
+  task automatic set_latency(input integer lane, input integer cycles);
+    case (lane)
+      0: lanes[0].stub.latency = cycles;
+      1: lanes[1].stub.latency = cycles;
+      2: lanes[2].stub.latency = cycles;
+      3: lanes[3].stub.latency = cycles;
+      4: lanes[4].stub.latency = cycles;
+      5: lanes[5].stub.latency = cycles;
+      6: lanes[6].stub.latency = cycles;
+      default: lanes[7].stub.latency = cycles;
+    endcase
+  endtask
+
   task automatic reset_all;
     rst_n = 0;
     repeat (4) @(posedge ref_clk);
@@ -242,6 +255,17 @@ module tb_train_sequencer;
     $display("restarted twice: trained in %0d ns", ns);
     if (lane_timeout != '0 || cal_fail != '0 || clock_timeout) fail($sformatf("flags after restarts: lanes %b cal %b", lane_timeout, cal_fail));
     check_lanes("restarted", '0, 0);
+
+    // count dwells so slow that the calibration meets its 1 us time-out: every slicer fails
+    setup_lanes(0);
+    for (int lane = 0; lane < LANES; lane++) set_latency(lane, 110);
+    reset_all();
+    pulse_start();
+    while (seq_state != 4'd3) @(posedge ref_clk);
+    repeat (2) @(posedge ref_clk);
+    $display("slow calibration: cal_fail %b", cal_fail);
+    if (cal_fail != '1) fail($sformatf("calibration past its time-out gave cal_fail %b", cal_fail));
+    for (int lane = 0; lane < LANES; lane++) set_latency(lane, 24);
 
     // dead word clock
     setup_lanes(0);
