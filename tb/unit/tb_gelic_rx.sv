@@ -52,7 +52,7 @@ module tb_gelic_rx #(parameter int LANES = 8);
   logic                    reg_write = 0;
   logic [7:0]              reg_addr = 0;
   logic [15:0]             reg_wdata = 0, reg_rdata;
-  logic [LANES-1:0][7:0]   slicer_bits;
+  logic [LANES-1:0][7:0]   slicer_bits = '0;
   logic [LANES-1:0][127:1] delay_enable;
   logic [LANES-1:0][3:0]   skew_bits;
   logic [LANES-1:0][5:0]   trim_even_bits, trim_odd_bits;
@@ -193,7 +193,8 @@ module tb_gelic_rx #(parameter int LANES = 8);
     repeat (40) @(posedge ref_clk);
     if (rx_valid) fail("rx_valid before training");
     if ($isunknown({delay_enable, skew_bits, trim_even_bits, trim_odd_bits, cal_mute, rx_valid, rx_word, reg_rdata}))
-      fail("unknown outputs after reset");
+      fail($sformatf("unknown outputs after reset: %b %b %b %b %b %b %h %h", $isunknown(delay_enable), $isunknown(skew_bits),
+                     $isunknown(trim_even_bits), $isunknown(trim_odd_bits), cal_mute, rx_valid, rx_word, reg_rdata));
     if (name == "open") begin
       train("lane 2 coil open", ns);
       read_rx(8'h02, value);
@@ -249,6 +250,18 @@ module tb_gelic_rx #(parameter int LANES = 8);
       matched = matched + in_line;
     end
     if (matched != words) fail($sformatf("mission words in line in %0d of %0d words", matched, words));
+
+    // the ring count, and a margin check on frames after lane 3's peak moved a code up
+    read_rx(8'h08, value);
+    if (value < 16'd1480 || value > 16'd1500) fail($sformatf("ring count %0d, 1489 expected", value));
+    write_tx(8'h00, 16'h0000);
+    peak[3] = peak[3] + 1;
+    repeat (100) @(posedge ref_clk);
+    write_rx(8'h00, 16'h000c);
+    value = 0;
+    while (!value[4]) read_rx(8'h01, value);
+    check_codes('0);
+    if (!rx_valid) fail("rx_valid low after the margin check");
 
     // software trims reach the slicers as sign-magnitude, -32 as -31
     write_rx(8'h12, 16'h0020);
