@@ -192,7 +192,8 @@ module tb_gelic_rx #(parameter int LANES = 8);
     rst_n = 1;
     repeat (40) @(posedge ref_clk);
     if (rx_valid) fail("rx_valid before training");
-    if ($isunknown({delay_enable, skew_bits, trim_even_bits, trim_odd_bits, cal_mute, rx_valid, rx_word, reg_rdata}))
+    if ($isunknown(delay_enable) || $isunknown(skew_bits) || $isunknown(trim_even_bits) || $isunknown(trim_odd_bits) ||
+        $isunknown(cal_mute) || $isunknown(rx_valid) || $isunknown(rx_word) || $isunknown(reg_rdata))
       fail($sformatf("unknown outputs after reset: %b %b %b %b %b %b %h %h", $isunknown(delay_enable), $isunknown(skew_bits),
                      $isunknown(trim_even_bits), $isunknown(trim_odd_bits), cal_mute, rx_valid, rx_word, reg_rdata));
     if (name == "open") begin
