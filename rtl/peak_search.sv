@@ -64,6 +64,7 @@ module peak_search (
   logic [6:0] best_centre;
 
   logic [6:0] chosen_delay;
+  logic [6:0] hunt_start;
   logic [15:0][5:0] coarse_height;
   logic [15:0]      coarse_clipped;
   logic [6:0] margin_centre;
@@ -169,6 +170,7 @@ module peak_search (
       best_height <= '0;
       best_centre <= '0;
       chosen_delay <= 7'd64;
+      hunt_start <= '0;
       highest <= '0;
       coarse_height <= '0;
       coarse_clipped <= '0;
@@ -203,6 +205,7 @@ module peak_search (
             trim_odd       <= trim_odd_now;
             skew_code      <= '0;
             position       <= {delay_now[6:3], 3'b000};
+            hunt_start     <= {delay_now[6:3], 3'b000};
             phase          <= HUNT;
             locked         <= 1'b0;
             state          <= SET;
@@ -270,9 +273,13 @@ module peak_search (
                   best_valid    <= 1'b0;
                   state         <= SET;
                 end else begin
-                  // probes past the range wrap round, so the hunt covers every eighth code
+                  // Probes past the range wrap round, so the hunt covers every eighth code. The marker needs
+                  // the odd slicer too, so after each round without it the odd clock moves by 6 skew steps,
+                  // to +6 and then -6, in case the duty cycle has put the odd slicer off its lobe.
                   position <= position + 7'd8;
                   state    <= SET;
+                  if (position + 7'd8 == hunt_start)
+                    skew_code <= skew_code == 4'd0 ? 4'd6 : skew_code == 4'd6 ? 4'b1010 : 4'd0;
                 end
 
               COARSE, FINE, SKEW_COARSE, SKEW_FINE:
@@ -288,7 +295,8 @@ module peak_search (
                   state  <= IDLE;
                 end else begin
                   phase    <= HUNT;
-                  position <= chosen_delay & 7'h78;
+                  position   <= chosen_delay & 7'h78;
+                  hunt_start <= chosen_delay & 7'h78;
                   state    <= SET;
                 end
 
@@ -330,7 +338,8 @@ module peak_search (
               if (top == '0) begin
                 // no code passed: hunt again
                 phase    <= HUNT;
-                position <= centre & 7'h78;
+                position   <= centre & 7'h78;
+                hunt_start <= centre & 7'h78;
               end else begin
                 chosen_delay   <= centre;
                 height         <= top;
