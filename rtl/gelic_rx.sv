@@ -95,7 +95,14 @@ module gelic_rx #(parameter int LANES = 8) (
       .word_marker (word_marker[lane])
     );
 
-    thermo_decode decode (.code(delay_code[lane]), .enable(delay_enable[lane]));
+    // The decode ripples while a code carries (63 to 64), so its enables are registered to keep
+    // glitches off the delay line when tracking moves the code under live data.
+    logic [127:1] enable_next;
+    thermo_decode decode (.code(delay_code[lane]), .enable(enable_next));
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+      if (!rst_n) delay_enable[lane] <= 127'((128'(1) << gelic_regmap_pkg::RX_DELAY_DELAY_CODE_RESET) - 1);
+      else        delay_enable[lane] <= enable_next;
 
     assign skew_bits[lane]      = skew_code[lane];
     assign trim_even_bits[lane] = sign_magnitude(trim_even[lane]);
