@@ -109,7 +109,7 @@ def simplify(t, v, tolerance):
     return t[keep], v[keep]
 
 
-def clock_period(wave, vdd):
+def clock_period(wave, vdd, stop=CLOCK_STOP):
     """One period of ck and ckb, from a quarter period before ck's first rising edge.
 
     Returns times from 0, both waveforms, ckb's rising edge after ck's and both rise times (20 to 80 %).
@@ -118,8 +118,8 @@ def clock_period(wave, vdd):
         if name not in wave:
             raise benchkit.BenchError(f"the clock run has no vector {name}")
     t = wave["time"]
-    if t[-1] < CLOCK_STOP * 0.999:
-        raise benchkit.BenchError(f"the clock run stopped at {t[-1]:.3e} s of {CLOCK_STOP:.3e} s")
+    if t[-1] < stop * 0.999:
+        raise benchkit.BenchError(f"the clock run stopped at {t[-1]:.3e} s of {stop:.3e} s")
     rising = lanemeas.crossings(t, wave["v(ck)"], vdd / 2, +1)
     if rising.size == 0:
         raise benchkit.BenchError("the delay line gave no rising edge on ck")

@@ -207,7 +207,17 @@ def lane_lines(name, code):
     ]
 
 
-def path_deck(name, header, netlist, codes, vdd):
+def supply_header(text, vdd):
+    """A corner header's text at another supply, the same devices and temperature."""
+    lines = text.splitlines()
+    found = [index for index, line in enumerate(lines) if line.replace(" ", "").startswith(".paramvdd=")]
+    if len(found) != 1:
+        raise benchkit.BenchError(f"the header sets vdd {len(found)} times, once expected")
+    lines[found[0]] = f".param vdd={vdd:g}"
+    return "\n".join(lines) + "\n"
+
+
+def path_deck(name, header, netlist, codes, vdd, extra=(), stop=PATH_STOP):
     lines = deck_head(f"Gelic drift: clock-only path at codes {', '.join(map(str, codes))} and replica ring",
                       header, netlist)
     lines += [
@@ -245,11 +255,12 @@ def path_deck(name, header, netlist, codes, vdd):
     for lane, code in zip(lanes, codes):
         lines += lane_lines(lane, code) + [""]
     saved = ["v(pre_p)", "v(pre_n)"] + [f"v({lane}_ck)" for lane in lanes] + [f"v({RING_TAP})", f"v({RING_HALF})"]
+    saved += list(extra)
     lines += ring_lines() + [
         "",
         benchkit.OPTIONS,
         f".save {' '.join(saved)}",
-        f".tran {STEP} {PATH_STOP:.4e}",
+        f".tran {STEP} {stop:.4e}",
         ".control",
         "run",
         f"write {name}.raw {' '.join(saved)}",

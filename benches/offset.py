@@ -533,7 +533,7 @@ def signed_state(code):
     return sar.State(step=sar.STEPS, negative=negative, magnitude=abs(int(code)))
 
 
-def trim_points(ctx, deck, folder):
+def trim_points(ctx, deck, folder, codes=POINT_CODES):
     """Thresholds without mismatch at the codes that bound the steps most likely to be the largest.
 
     The even slicer takes the positive codes and the odd one the negative codes.
@@ -545,7 +545,7 @@ def trim_points(ctx, deck, folder):
         found["+0"], found["-0"] = zero
         previous, slope = zero, [LSB_GUESS, -LSB_GUESS]
         last = 0
-        for magnitude in POINT_CODES:
+        for magnitude in codes:
             guesses = [value + (magnitude - last) * rate for value, rate in zip(previous, slope)]
             values = bench.offsets([signed_state(magnitude), signed_state(-magnitude)], guesses, POINT_SPAN,
                                    POINT_STEPS)

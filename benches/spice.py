@@ -3,6 +3,8 @@ import os
 import pathlib
 import re
 import subprocess
+import threading
+import time
 
 import numpy as np
 
@@ -25,6 +27,26 @@ class SimulationError(RuntimeError):
     pass
 
 
+# ngspice CPU seconds of every finished run, by deck path
+CPU_SECONDS = {}
+_CPU_LOCK = threading.Lock()
+
+
+def _wait(process, timeout):
+    """Wait for a child and return its exit code and its own CPU seconds."""
+    deadline = time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            process.wait()
+            raise SimulationError(f"ngspice ran past {timeout} s")
+        time.sleep(0.02)
+
+
 def check_log(text):
     """Raise on any line of an ngspice log that says the run failed."""
     for line in text.splitlines():
@@ -43,13 +65,15 @@ def run(deck, workdir, spiceinit_dir, timeout=3600):
     env["OMP_NUM_THREADS"] = "1"
     log_path = workdir / (pathlib.Path(deck).stem + ".log")
     with open(log_path, "w") as log:
-        result = subprocess.run(
-            ["ngspice", "-b", str(deck)], cwd=workdir, env=env,
-            stdout=log, stderr=subprocess.STDOUT, timeout=timeout)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=workdir, env=env,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        code, cpu = _wait(process, timeout)
+    with _CPU_LOCK:
+        CPU_SECONDS[str(deck)] = cpu
     text = log_path.read_text(errors="replace")
     check_log(text)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited with {result.returncode}, see {log_path}")
+    if code != 0:
+        raise SimulationError(f"ngspice exited with {code}, see {log_path}")
     return text
 
 

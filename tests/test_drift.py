@@ -189,3 +189,14 @@ def test_lobe_source_times_the_second_lobe_with_its_sign():
     assert values[times.index(drift.TIMED_START + drift.LOBE_RISE)] == pytest.approx(timed)
     assert values[times.index(drift.LOBE_START + drift.LOBE_RISE)] == pytest.approx(-timed)
     assert source_points(-1) == (times, [-value for value in values])
+
+
+def test_supply_header_keeps_devices_and_temperature():
+    text = "* ss\n.include models.pm\n.temp 125\n.param vdd=0.665\n.param res_scale=1.2\n"
+    moved = drift.supply_header(text, 0.735)
+    assert ".param vdd=0.735\n" in moved and ".temp 125" in moved and "res_scale=1.2" in moved
+    assert "0.665" not in moved
+    with pytest.raises(benchkit.BenchError):
+        drift.supply_header(text.replace(".param vdd=0.665\n", ""), 0.735)
+    with pytest.raises(benchkit.BenchError):
+        drift.supply_header(text + ".param vdd=0.7\n", 0.735)

@@ -38,6 +38,8 @@ def test_rc_step_known_answer(rundir):
     assert value == pytest.approx(1 - math.exp(-1), abs=0.01)
     current = np.interp(1e-9, wave["time"], wave["i(v1)"])
     assert current == pytest.approx(-math.exp(-1) * 1e-3, rel=0.03)
+    cpu = spice.CPU_SECONDS[str((folder / "rc.sp").resolve())]
+    assert 0 < cpu < 30
 
 
 def test_failed_run_raises(rundir):

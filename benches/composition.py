@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Slicer input of the model's composition against a transistor run of the same TX pulses."""
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import benchkit  # noqa: E402
+import characterise  # noqa: E402
+import spice  # noqa: E402
+
+NAME = "composition"
+PS = characterise.PS
+UI = characterise.UI
+
+# the isolated one's main lobe, from its slot start
+WINDOW = (100e-12, 230e-12)
+
+
+def lobe(t, v, begin, end):
+    """Value and time of the largest magnitude within [begin, end)."""
+    t = np.asarray(t, dtype=float)
+    inside = (t >= begin) & (t < end)
+    if np.count_nonzero(inside) < 3:
+        raise benchkit.BenchError("the lobe window holds too few samples")
+    return characterise.signed_peak(t[inside], np.asarray(v, dtype=float)[inside])
+
+
+def compare(ctx, params):
+    """Peak and peak time of the isolated one's lobe in the model and in the transistor run."""
+    text, stop = characterise.tx_deck(ctx, "long", receiver=True)
+    wave = ctx.run_deck("tx_long", text, ctx.workdir)
+    t = characterise.finished(wave, stop, "the composition run")
+    first = characterise.slot_start(0)
+    length = int((stop - first) / PS)
+    grid = first + np.arange(length) * PS
+    model = characterise.model_slicer(params, "long", characterise.TX_BITS, length) * 1e-3
+    circuit = np.interp(grid, t, wave["v(sl_p)"] - wave["v(sl_n)"])
+
+    # the same composition from the transistor TX's own current, which leaves out the tables
+    mutual = params["k_long"] * params["coil_l_nh"] * 1e-9
+    current = np.interp(grid, t, wave["i(vsense)"]) * 1e3
+    direct = characterise.convolved(params["frontend_mv_per_mv"], characterise.emf_samples(current, mutual)) * 1e-3
+
+    begin = characterise.slot_start(characterise.ONE_BIT) + WINDOW[0]
+    end = characterise.slot_start(characterise.ONE_BIT) + WINDOW[1]
+    found = {name: lobe(grid, trace, begin, end) for name, trace in
+             (("model", model), ("current", direct), ("transistors", circuit))}
+    slot = characterise.slot_start(characterise.ONE_BIT)
+    return {name: (value, time - slot) for name, (value, time) in found.items()}, spice.CPU_SECONDS
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--params", default=None, help="params file (default build/characterise/CORNER/model_params.txt)")
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args(argv)
+    ctx = characterise.ScaledContext(benchkit.Context(NAME, args.corner, args.workdir, cells=characterise.CELLS), 1)
+    path = pathlib.Path(args.params) if args.params else benchkit.ROOT / "build" / "characterise" / ctx.corner / "model_params.txt"
+    params = characterise.read_params(path)
+    found, cpu = compare(ctx, params)
+    model, circuit = found["model"], found["transistors"]
+    print(f"# corner {ctx.corner}: isolated long-stack one, lobe from its slot start; ngspice "
+          f"{sum(cpu.values()):.1f} CPU-s")
+    for name, (value, time) in found.items():
+        print(f"{name}_peak_mv = {value * 1e3:.2f}")
+        print(f"{name}_peak_ps = {time * 1e12:.1f}")
+    benchkit.report("model minus transistors", {
+        "peak_difference_mv": (model[0] - circuit[0]) * 1e3,
+        "peak_difference_pct": (model[0] / circuit[0] - 1) * 100,
+        "time_difference_ps": (model[1] - circuit[1]) * 1e12,
+    })
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(benchkit.guard(NAME, main))
