@@ -77,7 +77,9 @@ FRAME_SETTLE_BITS = 16
 
 # trim
 TRIM_LINEAR_MV = 0.5
-TRIM_CODES = (1, 16, 31)
+# The step grows from about 2.7 mV near zero to 3.0 mV at the ends at ss, so the codes are
+# closer near zero, where the bend is.
+TRIM_CODES = (1, 4, 8, 16, 24, 31)
 
 # limiter ramps after a preset lobe, two slopes each way
 RAMP_START = 105e-12
@@ -94,6 +96,7 @@ DRIFT_SUPPLIES = {"hi": 0.735, "lo": 0.665}
 # The drift bench's runs end 415 ps after the timed lobe, for tt devices. At ss and 0.665 V the
 # line at code 127 takes about 400 ps on its own, so these runs go on for 545 ps.
 PATH_STOP = drift.TIMED_START + 545e-12
+OPERATING_OPTIONS = benchkit.OPTIONS + " gminsteps=0"
 
 # clock lane end to end
 # The clock lane sends 1010, a one in every even slot. A far-end edge repeats every two UI, so
@@ -348,22 +351,36 @@ def low_corner(freq, gain, reference):
 
 
 def trim_table(found, limit=TRIM_LINEAR_MV * 1e-3):
-    """Thresholds at codes -31..+31 from the measured codes, linear between them.
+    """Thresholds at codes -31..+31 from the measured codes, linear between them, and the largest error.
 
-    The measured ones (code 0 is +0) must lie within limit of one straight line, or the
-    interpolation would hide a bend, so the table is refused.
+    The trim is sign-magnitude, so the negative codes run from -0 and the positive ones from +0,
+    and code 0 is +0. In each half the curvature from the slopes either side of a measured code
+    bounds the error of the straight line over a gap of h codes by |f''| h^2 / 8; above limit
+    the interpolation would hide a bend, so the table is refused.
     """
-    codes = sorted(int(code) for code in found if code != "-0")
-    if len(codes) < 3 or codes[0] != -31 or codes[-1] != 31 or 0 not in codes:
-        raise lanemeas.MeasurementError("the trim needs thresholds at -31, 0 and +31 at least")
-    values = np.array([found["+0" if code == 0 else code] for code in codes], dtype=float)
-    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
-        raise lanemeas.MeasurementError("the trim thresholds do not rise with the code")
-    slope, intercept = np.polyfit(codes, values, 1)
-    worst = float(np.max(np.abs(values - (slope * np.array(codes) + intercept))))
+    codes = sorted(int(code) for code in found if code not in ("+0", "-0"))
+    if not codes or codes[0] != -31 or codes[-1] != 31 or "+0" not in found or "-0" not in found:
+        raise lanemeas.MeasurementError("the trim needs thresholds at -31, -0, +0 and +31 at least")
+    worst = 0.0
+    halves = []
+    for side, zero in ((-1, "-0"), (+1, "+0")):
+        half = [0] + [code for code in codes if np.sign(code) == side]
+        half = sorted(half)
+        values = np.array([found[zero] if code == 0 else found[code] for code in half], dtype=float)
+        steps = np.diff(np.array(half, dtype=float))
+        if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise lanemeas.MeasurementError("the trim thresholds do not rise with the code")
+        slopes = np.diff(values) / steps
+        curvature = np.zeros(len(half))
+        curvature[1:-1] = 2 * np.diff(slopes) / (steps[:-1] + steps[1:])
+        bends = np.maximum(np.abs(curvature[:-1]), np.abs(curvature[1:])) * steps ** 2 / 8
+        worst = max(worst, float(bends.max()) if bends.size else 0.0)
+        halves.append((half, values))
     if worst > limit:
-        raise lanemeas.MeasurementError(f"the measured trim codes lie up to {worst * 1e3:.2f} mV off a straight line")
-    return np.interp(np.arange(-31, 32), codes, values), worst
+        raise lanemeas.MeasurementError(f"the measured trim codes bend by up to {worst * 1e3:.2f} mV between them")
+    (negative, low), (positive, high) = halves
+    table = np.concatenate([np.interp(np.arange(-31, 0), negative, low), np.interp(np.arange(0, 32), positive, high)])
+    return table, worst
 
 
 def interpolated_delays(measured, count=128):
@@ -573,12 +590,12 @@ def ac_deck(ctx):
     lines = deck_head(ctx, "Gelic characterisation: front ends from the coil EMF, AC and noise")
     lines += front_circuits(ctx) + [
         "",
-        "* no KLU, which breaks .noise",
-        ".options method=trap reltol=1e-3 rshunt=1e9",
+        "* No KLU, which breaks .noise. Each analysis solves its own operating point, which at ss",
+        "* failed gmin stepping before source stepping found it.",
+        ".options method=trap reltol=1e-3 rshunt=1e9 gminsteps=0",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "op",
         f"ac lin {points} {df:.8e} {points * df:.8e}",
         "let d_re = real(v(dsl_p)-v(dsl_n))",
         "let d_im = imag(v(dsl_p)-v(dsl_n))",
@@ -699,7 +716,8 @@ def clock_deck(ctx):
         for index, tap in enumerate(drift.DUMMY_TAPS):
             lines.append(f"Xload_{side}{index} {side}{tap} load_{side}{index} vdd_rx 0 delay_input")
     lines += [
-        benchkit.OPTIONS,
+        "* gmin stepping failed at ss before source stepping found the operating point",
+        OPERATING_OPTIONS,
         f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
         "run",
@@ -837,7 +855,12 @@ def delay_schedule():
     pairs = [(0, 0)] + [(code, code // 8 - 8) for code in range(8, 64, 8)] + [(64, 0)]
     pairs += [(code, code // 8 - 8) for code in range(72, 127, 8)] + [(127, 0), (127, -8)]
     slots = [{"code": 0, "skew": 0, "role": None}]
-    slots += [{"code": code, "skew": skew, "role": (code, skew)} for code, skew in pairs]
+    for code, skew in pairs:
+        # Skew 0 follows a change of three or four trim bits, which at ss left the odd edge of
+        # the next slot late, so each reference waits a period.
+        if skew == 0 and code:
+            slots.append({"code": code, "skew": 0, "role": None})
+        slots.append({"code": code, "skew": skew, "role": (code, skew)})
     return slots
 
 
@@ -967,6 +990,13 @@ def run_path(ctx, key, vdd):
     name = f"path_{key}"
     lanes = [f"lane{index}" for index in range(len(drift.CODES))]
     text, lanes = drift.path_deck(name, header, ctx.netlist, drift.CODES, vdd, extra=path_saves(lanes), stop=PATH_STOP)
+    # At ss the operating point failed both kinds of gmin stepping before source stepping found
+    # it, which took three quarters of the run. Going to source stepping at once gives the same
+    # edges to 0.01 ps. The delay bench's 100 Mohm shunts would also help, but they halve the
+    # limiter's bias resistors and moved its edges by 40 ps.
+    if text.count(benchkit.OPTIONS) != 1:
+        raise benchkit.BenchError("the path deck no longer holds the house options")
+    text = text.replace(benchkit.OPTIONS, OPERATING_OPTIONS)
     wave = ctx.run_deck(name, text, ctx.workdir / "path")
     t = finished(wave, PATH_STOP, f"the {key} path run")
     diff = wave["v(pre_p)"] - wave["v(pre_n)"]
@@ -1003,8 +1033,12 @@ def run_clock(ctx):
 
 # the whole characterisation
 
-def characterise(ctx, wire_scale=1, log=print):
-    """Every model parameter at the context's corner; returns (params, notes)."""
+def characterise(ctx, wire_scale=1):
+    """Every model parameter at the context's corner.
+
+    Returns the parameters, the notes for the file's comment lines and the figures of the checks
+    (the one-pulse transient against the impulse response, and the ngspice CPU of every deck).
+    """
     ctx = ScaledContext(ctx, wire_scale)
     ctx.blocks(CELLS)
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1097,7 +1131,8 @@ def characterise(ctx, wire_scale=1, log=print):
         f"preamp_sat_mv from a pulse {SAT_SCALE:g} times as large: {pulse['large_peak'] * 1e3:.1f} mV against"
         f" {pulse['large_linear'] * 1e3:.1f} mV linear",
         f"trim_mv measured at codes {', '.join(str(code) for code in sorted(int(c) for c in results['trim'] if c != '-0'))}"
-        f" (0 as +0), within {trim_worst * 1e3:.2f} mV of a straight line, linear between them",
+        f" and -0 (code 0 is +0), linear between them in each half; the curvature leaves up to"
+        f" {trim_worst * 1e3:.2f} mV between measured codes",
         f"delay_ps measured at codes {', '.join(map(str, delays['measured']))}, linear between them;"
         f" skew_ps at delay code {delay.SKEW_CODE}",
         f"cal_residue_mv from the cal-on AC response to the training frame's EMF; ac_tau_ps from the coupling's"

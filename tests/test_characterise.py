@@ -186,8 +186,8 @@ def test_low_corner_of_a_high_pass():
 
 def trim_points(lsb=2.9e-3, bend=0.0, side=+1):
     found = {}
-    for code in (-31, -30, -16, -15, -1, 1, 15, 16, 30, 31):
-        found[code] = code * lsb + (bend if np.sign(code) == side and abs(code) > 20 else 0.0)
+    for code in (-31, -24, -16, -8, -4, -1, 1, 4, 8, 16, 24, 31):
+        found[code] = code * lsb + (bend if np.sign(code) == side and abs(code) == 16 else 0.0)
     found["+0"], found["-0"] = 0.1e-3, -0.1e-3
     return found
 
@@ -197,14 +197,33 @@ def test_trim_table_is_linear_between_measured_codes():
     assert table.size == 63
     assert table[31] == pytest.approx(0.1e-3)
     assert table[62] == pytest.approx(31 * 2.9e-3)
-    assert table[31 + 8] == pytest.approx(1 * 2.9e-3 + 7 * 2.9e-3, rel=1e-6)
+    assert table[31 + 12] == pytest.approx(12 * 2.9e-3, rel=1e-6)
+    assert table[31 - 2] == pytest.approx(-2 * 2.9e-3, rel=1e-6)
+    assert 0 < worst < 0.1e-3
+
+
+def test_trim_table_takes_each_half_from_its_own_zero():
+    found = trim_points()
+    found["+0"], found["-0"] = 0.7e-3, -0.7e-3
+    table, worst = characterise.trim_table(found)
+    assert table[31] == pytest.approx(0.7e-3)
+    assert table[30] == pytest.approx(-2.9e-3)
+    assert table[33] == pytest.approx(2.9e-3 + (4 * 2.9e-3 - 2.9e-3) / 3)
+    assert worst > 0
+
+
+def test_trim_table_follows_a_gentle_bend():
+    found = {code: value + 0.3e-3 * np.sign(code) * (abs(code) / 31) ** 2 if code != "+0" and code != "-0" else value
+             for code, value in trim_points().items()}
+    table, worst = characterise.trim_table(found)
     assert worst < 0.5e-3
+    assert table[31 + 16] == pytest.approx(found[16])
 
 
 @pytest.mark.parametrize("side", [+1, -1])
 def test_trim_table_refuses_a_bend_on_either_side(side):
     with pytest.raises(lanemeas.MeasurementError):
-        characterise.trim_table(trim_points(bend=side * 1.5e-3, side=side))
+        characterise.trim_table(trim_points(bend=side * 3.0e-3, side=side))
 
 
 def test_trim_table_refuses_missing_ends_or_a_fall():
@@ -213,7 +232,11 @@ def test_trim_table_refuses_missing_ends_or_a_fall():
     with pytest.raises(lanemeas.MeasurementError):
         characterise.trim_table(found)
     found = trim_points()
-    found[15], found[16] = found[16], found[15]
+    del found["-0"]
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.trim_table(found)
+    found = trim_points()
+    found[8], found[16] = found[16], found[8]
     with pytest.raises(lanemeas.MeasurementError):
         characterise.trim_table(found)
 
@@ -323,3 +346,30 @@ def test_clock_arrivals_refuse_too_few_or_wandering_edges():
     wobbly = rising + np.where(np.arange(rising.size) % 2, 15e-12, 0)
     with pytest.raises(lanemeas.MeasurementError):
         characterise.clock_arrivals(wobbly, falling, (145e-12, 148e-12))
+
+
+def test_stream_current_places_each_bit_at_its_slot():
+    params = params_example()
+    one = np.zeros(300)
+    one[150] = 2.0
+    params["driver_long_one_ma"] = one
+    params["driver_long_zero_ma"] = -one
+    current = characterise.stream_current(params, "long", [1, 0, 1], 600)
+    assert current[150] == 2.0 and current[250] == -2.0 and current[350] == 2.0
+    assert np.count_nonzero(current) == 3
+
+
+def test_model_slicer_is_the_emf_through_the_front_end():
+    params = params_example()
+    one = np.zeros(300)
+    one[150:] = 1.0
+    params["driver_long_one_ma"] = one
+    params["driver_long_zero_ma"] = np.zeros(300)
+    params["k_long"], params["coil_l_nh"] = 0.05, 0.8
+    response = np.zeros(64)
+    response[10] = -2.0
+    params["frontend_mv_per_mv"] = response
+    v = characterise.model_slicer(params, "long", [1], 400)
+    emf = 0.05 * 0.8e-9 * 1.0 / (2 * PS)
+    assert v[159] == pytest.approx(-2 * emf) and v[160] == pytest.approx(-2 * emf)
+    assert v[158] == 0 and v[161] == 0
