@@ -57,6 +57,10 @@ TABLES = ["driver_long_one_ma", "driver_long_zero_ma", "driver_short_one_ma", "d
 ORDER = (list(FIXED_COUNTS)[:11] + TABLES[:4] + TABLES[4:] + list(FIXED_COUNTS)[11:])
 
 # driver current
+# The EMF follows the current in the TX coil's inductance. The current at its terminal also
+# charges the coil's capacitances, some 4 mA at the pulse edges against 9 mA in the pulse.
+COIL_BRANCH = "l.xcoils.ltx#branch"
+COIL_CURRENT = "i(l.xcoils.ltx)"
 DRIVER_PS = 300
 SEARCH_PS = 260
 EDGE_FRACTION = 0.1
@@ -127,7 +131,7 @@ class ScaledContext:
 
 def scale_wires(text, wire_scale):
     """Deck text with its wire_scale parameter set; a deck without exactly one such line is refused."""
-    pattern = re.compile(r"^\.param wire_scale=1\s*$", re.M)
+    pattern = re.compile(r"^\.param wire_scale=1[ \t]*$", re.M)
     if len(pattern.findall(text)) != 1:
         raise benchkit.BenchError("a deck must set wire_scale=1 exactly once")
     if not (np.isfinite(wire_scale) and wire_scale > 0):
@@ -512,7 +516,7 @@ def tx_deck(ctx, stack, receiver=False):
         "Xcoils tx_as tx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
         *quiet_coils("", ["ag1_a", "ag1_b", "ag2_a", "ag2_b"]),
     ]
-    saved = "i(vsense) v(strobe)"
+    saved = f"{COIL_BRANCH} v(strobe)"
     if receiver:
         lines += [
             "Vrx vdd_rx 0 {vdd}",
@@ -757,7 +761,9 @@ def run_tx(ctx, stack):
     text, stop = tx_deck(ctx, stack)
     wave = ctx.run_deck(f"tx_{stack}", text, ctx.workdir / "tx")
     t = finished(wave, stop, f"the {stack} TX run")
-    current = wave["i(vsense)"] * 1e3
+    if COIL_CURRENT not in wave:
+        raise benchkit.BenchError(f"the {stack} TX run saved no {COIL_CURRENT}")
+    current = wave[COIL_CURRENT] * 1e3
     one, one_centre = slot_pulse(t, current, slot_start(ONE_BIT), +1)
     zero, zero_centre = slot_pulse(t, current, slot_start(ZERO_BIT), -1)
     return {"one": one, "zero": zero, "one_centre": one_centre, "zero_centre": zero_centre}
@@ -807,14 +813,17 @@ def run_pulse(ctx, emf_mv, response):
     model = convolved(response, emf_mv) * 1e-3
     nominal = np.interp(grid, t, wave["v(asl_p)"] - wave["v(asl_n)"])
     large = np.interp(grid, t, wave["v(bsl_p)"] - wave["v(bsl_n)"])
-    model_peak, model_time = signed_peak(grid, model)
-    circuit_peak, circuit_time = signed_peak(grid, nominal)
-    index = int(np.argmax(np.abs(model)))
-    sign = np.sign(model[index])
-    large_peak = sign * np.max(sign * large)
+    # a one's data sits in the positive trailing lobe; at ff the leading lobe is as large
+    model_peak, model_time = signed_peak(grid, np.maximum(model, 0))
+    circuit_peak, circuit_time = signed_peak(grid, np.maximum(nominal, 0))
+    lead_model, lead_model_time = signed_peak(grid, np.minimum(model, 0))
+    lead_circuit, lead_circuit_time = signed_peak(grid, np.minimum(nominal, 0))
+    large_peak = float(np.max(large))
     return {
         "model_peak": model_peak, "model_time": model_time,
         "circuit_peak": circuit_peak, "circuit_time": circuit_time,
+        "lead_model": lead_model, "lead_model_time": lead_model_time,
+        "lead_circuit": lead_circuit, "lead_circuit_time": lead_circuit_time,
         "sat": saturation(SAT_SCALE * model_peak, large_peak),
         "large_linear": SAT_SCALE * model_peak, "large_peak": large_peak,
     }
@@ -1121,13 +1130,17 @@ def characterise(ctx, wire_scale=1):
     total = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
     per_deck = {pathlib.Path(deck).stem: seconds for deck, seconds in spice.CPU_SECONDS.items()}
     per_deck["trim session"] = total - sum(per_deck.values())
+    pulse_note = (f"frontend from a {FFT_POINTS}-point transform of the AC response to the EMF; one long-stack"
+                  " pulse's EMF gives a trailing lobe of"
+                  f" {pulse['model_peak'] * 1e3:.2f} mV at {pulse['model_time'] * 1e12:.0f} ps by convolution and"
+                  f" {pulse['circuit_peak'] * 1e3:.2f} mV at {pulse['circuit_time'] * 1e12:.0f} ps in a transient,"
+                  f" a leading lobe of {pulse['lead_model'] * 1e3:.2f} mV at {pulse['lead_model_time'] * 1e12:.0f} ps"
+                  f" and {pulse['lead_circuit'] * 1e3:.2f} mV at {pulse['lead_circuit_time'] * 1e12:.0f} ps")
     notes = [
         f"wire scale {wire_scale:g}; driver tables from the 4:1 serialiser, strobe and driver on ideal phases,"
         " zero outside one UI about each pulse's centre",
         "coil_c_ff is the capacitance across the coil, C_p with C_a and C_b in series; k from the coil script",
-        f"frontend from a {FFT_POINTS}-point transform of the AC response to the EMF; one long-stack pulse gives"
-        f" {pulse['model_peak'] * 1e3:.2f} mV at {pulse['model_time'] * 1e12:.0f} ps by convolution and"
-        f" {pulse['circuit_peak'] * 1e3:.2f} mV at {pulse['circuit_time'] * 1e12:.0f} ps in a transient",
+        pulse_note,
         f"preamp_sat_mv from a pulse {SAT_SCALE:g} times as large: {pulse['large_peak'] * 1e3:.1f} mV against"
         f" {pulse['large_linear'] * 1e3:.1f} mV linear",
         f"trim_mv measured at codes {', '.join(str(code) for code in sorted(int(c) for c in results['trim'] if c != '-0'))}"
@@ -1152,7 +1165,7 @@ def characterise(ctx, wire_scale=1):
     }
     if abs(pulse["model_peak"] / pulse["circuit_peak"] - 1) > CHECK_PEAK or \
             abs(pulse["model_time"] - pulse["circuit_time"]) > CHECK_TIME:
-        raise benchkit.BenchError("the impulse response misses the transient of one pulse: " + notes[1])
+        raise benchkit.BenchError("the impulse response misses the transient of one pulse: " + pulse_note)
     return params, notes, check
 
 

@@ -42,7 +42,7 @@ def compare(ctx, params):
 
     # the same composition from the transistor TX's own current, which leaves out the tables
     mutual = params["k_long"] * params["coil_l_nh"] * 1e-9
-    current = np.interp(grid, t, wave["i(vsense)"]) * 1e3
+    current = np.interp(grid, t, wave[characterise.COIL_CURRENT]) * 1e3
     direct = characterise.convolved(params["frontend_mv_per_mv"], characterise.emf_samples(current, mutual)) * 1e-3
 
     begin = characterise.slot_start(characterise.ONE_BIT) + WINDOW[0]

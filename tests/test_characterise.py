@@ -373,3 +373,23 @@ def test_model_slicer_is_the_emf_through_the_front_end():
     emf = 0.05 * 0.8e-9 * 1.0 / (2 * PS)
     assert v[159] == pytest.approx(-2 * emf) and v[160] == pytest.approx(-2 * emf)
     assert v[158] == 0 and v[161] == 0
+
+
+def test_scaled_context_sets_the_wire_scale_of_every_deck():
+    class Recorder:
+        vdd = 0.7
+
+        def __init__(self):
+            self.texts = []
+
+        def run_deck(self, name, text, folder=None):
+            self.texts.append(text)
+            return {}
+
+    inner = Recorder()
+    ctx = characterise.ScaledContext(inner, 2)
+    ctx.run_deck("deck", "* deck\n.param wire_scale=1\n")
+    assert inner.texts == ["* deck\n.param wire_scale=2\n"]
+    assert ctx.vdd == 0.7
+    with pytest.raises(benchkit.BenchError):
+        ctx.run_deck("deck", "* deck without wires\n")
