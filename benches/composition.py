@@ -16,17 +16,20 @@ NAME = "composition"
 PS = characterise.PS
 UI = characterise.UI
 
-# the isolated one's main lobe, from its slot start
-WINDOW = (100e-12, 230e-12)
+# the isolated one's positive trailing lobe, which carries the bit, from its slot start
+WINDOW = (100e-12, 300e-12)
 
 
 def lobe(t, v, begin, end):
-    """Value and time of the largest magnitude within [begin, end)."""
+    """Value and time of the largest positive value within [begin, end)."""
     t = np.asarray(t, dtype=float)
     inside = (t >= begin) & (t < end)
     if np.count_nonzero(inside) < 3:
         raise benchkit.BenchError("the lobe window holds too few samples")
-    return characterise.signed_peak(t[inside], np.asarray(v, dtype=float)[inside])
+    value, time = characterise.signed_peak(t[inside], np.maximum(np.asarray(v, dtype=float)[inside], 0))
+    if value <= 0:
+        raise benchkit.BenchError("no positive lobe in the window")
+    return value, time
 
 
 def compare(ctx, params):

@@ -8,16 +8,18 @@ PS = 1e-12
 
 
 @pytest.mark.parametrize("first, second", [(-0.3, 0.2), (0.2, -0.3)])
-def test_lobe_keeps_to_its_window(first, second):
+def test_lobe_takes_the_positive_one_in_its_window(first, second):
     t = np.arange(400) * PS
     v = np.zeros(400)
     v[120], v[200], v[300] = first, second, 0.9
     value, time = composition.lobe(t, v, 100 * PS, 250 * PS)
-    assert value == pytest.approx(-0.3)
-    assert time == pytest.approx((120 if first < 0 else 200) * PS)
+    assert value == pytest.approx(0.2)
+    assert time == pytest.approx((200 if first < 0 else 120) * PS)
 
 
-def test_lobe_refuses_an_empty_window():
+def test_lobe_refuses_an_empty_or_negative_window():
     t = np.arange(400) * PS
     with pytest.raises(benchkit.BenchError):
-        composition.lobe(t, np.zeros(400), 500 * PS, 600 * PS)
+        composition.lobe(t, np.ones(400), 500 * PS, 600 * PS)
+    with pytest.raises(benchkit.BenchError):
+        composition.lobe(t, -np.ones(400), 100 * PS, 200 * PS)
