@@ -101,6 +101,9 @@ DRIFT_SUPPLIES = {"hi": 0.735, "lo": 0.665}
 # line at code 127 takes about 400 ps on its own, so these runs go on for 545 ps.
 PATH_STOP = drift.TIMED_START + 545e-12
 OPERATING_OPTIONS = benchkit.OPTIONS + " gminsteps=0"
+# The path and sweep decks at 3 ps instead of 2.5 ps moved the paths and delays at ss by 0.1 to
+# 0.35 ps, the skew codes by 0.15 ps at most and the ring by 0.07 %, in two thirds of the time.
+COARSE_STEP = "3p"
 
 # clock lane end to end
 # The clock lane sends 1010, a one in every even slot. A far-end edge repeats every two UI, so
@@ -951,6 +954,7 @@ def run_delay(ctx, calibration):
                       delay.sources("en", delay.ENABLES, [enable_events[net] for net in delay.ENABLES], ctx.vdd),
                       delay.sources("skew", delay.SKEW_BITS, [skew_events[net] for net in delay.SKEW_BITS], ctx.vdd),
                       stop)
+    text = coarser_step(text, delay.STEP, ctx.values)
     waves = delay.Waves(ctx.run_deck("sweep", text, ctx.workdir / "sweep"), ctx.vdd, stop)
     even, odd = [], []
     reference = None
@@ -988,6 +992,18 @@ def run_aperture(ctx, shape):
     return fine
 
 
+def coarser_step(text, step, values):
+    """A line and path deck at the coarser step where the process allows it.
+
+    At ff the delay sweep stopped with "timestep too small" at 3 ps, so it keeps its own step.
+    """
+    if values["process"] == "ff":
+        return text
+    if text.count(f".tran {step} ") != 1:
+        raise benchkit.BenchError(f"the deck has no single .tran at {step}")
+    return text.replace(f".tran {step} ", f".tran {COARSE_STEP} ")
+
+
 def run_path(ctx, key, vdd):
     """Clock-only path at codes 0, 64 and 127 and the replica ring at a supply, the corner's devices."""
     vdd = float(vdd)
@@ -1006,6 +1022,7 @@ def run_path(ctx, key, vdd):
     if text.count(benchkit.OPTIONS) != 1:
         raise benchkit.BenchError("the path deck no longer holds the house options")
     text = text.replace(benchkit.OPTIONS, OPERATING_OPTIONS)
+    text = coarser_step(text, drift.STEP, ctx.values)
     wave = ctx.run_deck(name, text, ctx.workdir / "path")
     t = finished(wave, PATH_STOP, f"the {key} path run")
     diff = wave["v(pre_p)"] - wave["v(pre_n)"]

@@ -393,3 +393,11 @@ def test_scaled_context_sets_the_wire_scale_of_every_deck():
     assert ctx.vdd == 0.7
     with pytest.raises(benchkit.BenchError):
         ctx.run_deck("deck", "* deck without wires\n")
+
+
+def test_coarser_step_keeps_ff_at_its_own():
+    text = "* deck\n.tran 2.5p 6.5e-10\n"
+    assert ".tran 3p 6.5e-10" in characterise.coarser_step(text, "2.5p", {"process": "ss"})
+    assert characterise.coarser_step(text, "2.5p", {"process": "ff"}) == text
+    with pytest.raises(benchkit.BenchError):
+        characterise.coarser_step("* deck\n.tran 2p 1n\n", "2.5p", {"process": "tt"})
