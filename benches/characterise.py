@@ -34,7 +34,7 @@ PERIOD = 2 * UI
 PS = 1e-12
 JOBS = 2
 
-# params file: names with a fixed count; the tables' lengths are set below
+# params file: names with a fixed count, and the tables on the 1 ps grid, whose lengths vary
 FIXED_COUNTS = {
     "vdd_v": 1, "temp_c": 1,
     "coil_l_nh": 1, "coil_r_ohm": 1, "coil_c_ff": 1,
@@ -54,7 +54,8 @@ FIXED_COUNTS = {
 }
 TABLES = ["driver_long_one_ma", "driver_long_zero_ma", "driver_short_one_ma", "driver_short_zero_ma",
           "frontend_mv_per_mv", "clock_frontend_mv_per_mv"]
-ORDER = (list(FIXED_COUNTS)[:11] + TABLES[:4] + TABLES[4:] + list(FIXED_COUNTS)[11:])
+# file order: corner and coils, the tables, then the rest
+ORDER = list(FIXED_COUNTS)[:11] + TABLES + list(FIXED_COUNTS)[11:]
 
 # driver current
 # The EMF follows the current in the TX coil's inductance. The current at its terminal also
