@@ -1,0 +1,40 @@
+`timescale 1ps/1fs
+// Both dies' analog blocks and the coils: TX lanes, coil pairs, clock receiver and data receivers
+module gelic_analog #(
+  parameter int LANES = 8
+) (
+  input  logic                    ready,
+  input  logic                    ck_tx,
+  input  logic [LANES-1:0][7:0]   ser_bits,
+  input  logic [7:0]              clock_bits,
+  input  logic [3:0]              drive_current,
+  input  logic [1:0]              drive_width,
+  input  logic [LANES-1:0][127:1] delay_enable,
+  input  logic [LANES-1:0][3:0]   skew_bits,
+  input  logic [LANES-1:0][5:0]   trim_even_bits,
+  input  logic [LANES-1:0][5:0]   trim_odd_bits,
+  input  logic                    cal_mute,
+  output logic                    word_clk,
+  output logic                    ring_clk,
+  output logic [LANES-1:0]        lane_clk,
+  output logic [LANES-1:0][7:0]   slicer_bits
+);
+  logic forwarded;
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : tx
+    tx_lane #(.COIL(lane)) u_tx (.ck_tx(ck_tx), .bits(ser_bits[lane]), .current(drive_current), .width(drive_width));
+  end
+  tx_lane #(.COIL(gelic_channel::CLOCK)) u_clock_tx (.ck_tx(ck_tx), .bits(clock_bits), .current(drive_current),
+                                                     .width(drive_width));
+
+  coils u_coils (.ready(ready));
+
+  rx_clock u_clock (.ready(ready), .forwarded(forwarded), .word_clk(word_clk), .ring_clk(ring_clk));
+
+  for (genvar lane = 0; lane < LANES; lane++) begin : rx
+    rx_lane #(.LANE(lane)) u_rx (
+      .ready(ready), .ck_in(forwarded), .enable(delay_enable[lane]), .skew(skew_bits[lane]),
+      .trim_even(trim_even_bits[lane]), .trim_odd(trim_odd_bits[lane]), .cal(cal_mute),
+      .lane_clk(lane_clk[lane]), .slicer_bits(slicer_bits[lane]));
+  end
+endmodule

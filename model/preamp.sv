@@ -1,0 +1,52 @@
+`timescale 1ps/1fs
+// Front end: the characterised impulse response on the coil EMF, then saturation on the sum
+module preamp #(
+  parameter int RX = 0,
+  parameter int FRONT = gelic_channel::DATA
+) (
+  input logic ready
+);
+  real sat_mv = 1.0;
+
+  // Pulse response per pH of coupling: emf[n] = M (i[n] - i[n-1]) on the 1 ps grid, then
+  // v[n] = sum_k h[k] emf[n - k]. The EMF sample past the table brings the current back to zero.
+  function automatic void precompute();
+    string front, name;
+    int taps, pulse, length;
+    real h [$];
+    real emf [$];
+    front = (FRONT == gelic_channel::DATA) ? "frontend_mv_per_mv" : "clock_frontend_mv_per_mv";
+    h = gelic_params::tables[front];
+    taps = gelic_params::count(front);
+    pulse = gelic_params::count("driver_long_one_ma");
+    length = pulse + taps;
+    if (length > gelic_channel::RESPONSE_MAX) $fatal(1, "preamp: a %0d ps response is too long", length);
+    for (int shape = 0; shape < 2; shape++)
+      for (int value = 0; value < 2; value++) begin
+        real current [$];
+        name = {shape == 0 ? "driver_long_" : "driver_short_", value != 0 ? "one_ma" : "zero_ma"};
+        if (gelic_params::count(name) != pulse) $fatal(1, "preamp: %s is not %0d ps long", name, pulse);
+        current = gelic_params::tables[name];
+        current.push_back(0.0);
+        emf.delete();
+        emf.push_back(current[0]);
+        for (int n = 1; n <= pulse; n++) emf.push_back(current[n] - current[n - 1]);
+        for (int n = 0; n < length; n++) begin
+          real sum;
+          sum = 0.0;
+          for (int k = (n > pulse ? n - pulse : 0); k < taps && k <= n; k++) sum += h[k] * emf[n - k];
+          gelic_channel::response[FRONT][shape][value][n] = sum;
+        end
+      end
+    gelic_channel::response_len[FRONT] = length;
+    sat_mv = gelic_params::value("preamp_sat_mv");
+  endfunction
+
+  function automatic real output_mv(real t_ps, output bit cursor);
+    real linear;
+    linear = gelic_channel::linear_input(RX, FRONT, t_ps, cursor);
+    return sat_mv * $tanh(linear / sat_mv);
+  endfunction
+
+  always @(posedge ready) precompute();
+endmodule

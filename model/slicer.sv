@@ -1,0 +1,69 @@
+`timescale 1ps/1fs
+// StrongARM slicer: front-end output at the aperture against the trimmed threshold
+module slicer #(
+  parameter int LANE = 0,
+  parameter bit ODD = 1'b0
+) (
+  input  logic       ready,
+  input  logic       ck,
+  input  logic [5:0] trim,
+  input  logic       cal,
+  output logic       q
+);
+  localparam int SCAN = gelic_channel::SCAN;
+
+  real aperture_ps = 0.0;
+  real noise_mv = 0.0;
+  real trim_table [63];
+  longint unsigned noise_state = 1;
+
+  initial q = 1'b0;
+
+  function automatic int trim_code();
+    return trim[5] ? -int'(trim[4:0]) : int'(trim[4:0]);
+  endfunction
+
+  function automatic real threshold_mv();
+    return trim_table[trim_code() + 31] + gelic_env::slicer_offset_mv[LANE][ODD];
+  endfunction
+
+  function automatic real input_mv(real t_ps, output bit cursor);
+    return u_ac.output_mv(u_preamp.output_mv(t_ps, cursor), cal);
+  endfunction
+
+  function automatic void decide(real now);
+    real level, threshold, noise;
+    bit cursor, value;
+    level = input_mv(now, cursor);
+    threshold = threshold_mv();
+    noise = gelic_env::noise_on ? noise_mv * gelic_channel::gaussian(noise_state) : 0.0;
+    value = (level + noise > threshold);
+    if (gelic_env::flip_bit[LANE]) begin
+      value = !value;
+      gelic_env::flip_bit[LANE] = 1'b0;
+    end
+    q = value;
+
+    // margin and phase scan over the bench's window, data-signed by the main cursor, without noise
+    if (gelic_env::margin_on) gelic_channel::note_margin(LANE, ODD, cursor ? level : -level);
+    if (gelic_env::scan_on)
+      for (int i = 0; i < SCAN; i++) begin
+        real moved;
+        bit moved_cursor;
+        moved = input_mv(now + (i - SCAN / 2) * gelic_channel::SCAN_STEP_PS, moved_cursor) - threshold;
+        gelic_channel::note_scan(LANE, ODD, i, cursor ? moved : -moved);
+      end
+  endfunction
+
+  always @(posedge ready) begin
+    aperture_ps = gelic_params::value(ODD ? "aperture_odd_ps" : "aperture_even_ps");
+    noise_mv = gelic_params::value("noise_mv");
+    if (gelic_params::count("trim_mv") != 63) $fatal(1, "slicer: trim_mv needs 63 codes");
+    for (int i = 0; i < 63; i++) trim_table[i] = gelic_params::at("trim_mv", i);
+    noise_state = 64'h9e37_79b9_7f4a_7c15 ^ (longint'(gelic_env::noise_seed) << 8) ^ longint'(2 * LANE + ODD + 1);
+  end
+
+  // The input at the aperture depends only on bits already on the coils, so the decision is
+  // taken at the clock edge; the demux reads it a half period later.
+  always @(posedge ck) decide($realtime + aperture_ps);
+endmodule

@@ -1,0 +1,23 @@
+`timescale 1ps/1fs
+// Eight bits a ck_tx cycle, sent bit 0 first, one slot a UI
+module tx_serialiser #(
+  parameter int COIL = 0,
+  parameter real LATENCY_PS = 200.0
+) (
+  input  logic       ck_tx,
+  input  logic [7:0] bits
+);
+  real last_edge = -1.0;
+  real ui_ps = 100.0;
+
+  always @(posedge ck_tx) begin
+    if (last_edge >= 0.0) ui_ps = ($realtime - last_edge) / 8.0;
+    last_edge = $realtime;
+    for (int k = 0; k < 8; k++) begin
+      bit value;
+      value = bits[k];
+      if (COIL < gelic_channel::LANES && gelic_env::tx_force_zero[COIL]) value = 1'b0;
+      u_driver.pulse(value, $realtime + LATENCY_PS + k * ui_ps);
+    end
+  end
+endmodule
