@@ -10,8 +10,10 @@ module coil_driver #(
   localparam int SHORT = 1;
   localparam int NONE = -1;
 
-  // Only the two characterised code pairs have a current table.
+  // Only the two characterised code pairs have a current table. Current code 0 turns every
+  // leg off, which the TX logic gives while it is in reset.
   function automatic int shape_of(logic [3:0] code, logic [1:0] slot_width);
+    if (code == 4'd0) return NONE;
     if (code == 4'd15 && slot_width == 2'd1) return LONG;
     if (code == 4'd7 && slot_width == 2'd1) return SHORT;
     return NONE;
@@ -30,7 +32,7 @@ module coil_driver #(
   function automatic void pulse(bit value, real start_ps);
     int shape;
     shape = shape_of(current, width);
-    if (shape == NONE) $error("coil_driver %0d: drive codes %0d/%0d were not characterised", COIL, current, width);
+    if (shape == NONE && current != 4'd0) $error("coil_driver %0d: drive codes %0d/%0d were not characterised", COIL, current, width);
     if (open_coil()) shape = NONE;
     gelic_channel::record(COIL, value, start_ps, shape);
   endfunction

@@ -11,8 +11,10 @@ module delay_line (
   real even_free = 0.0;
   real odd_free = 0.0;
   real delay_table [128];
+  real delay_now [128];
   real skew_table [16];
   real vdd_v = 0.0;
+  real table_vdd_v = -1.0;
   int  now_code = 0;
 
   initial begin
@@ -22,10 +24,8 @@ module delay_line (
 
   function automatic int thermometer_code();
     int ones;
-    ones = 0;
-    for (int k = 1; k <= 127; k++) ones += int'(enable[k]);
-    for (int k = 1; k <= 127; k++)
-      if (enable[k] != (k <= ones)) $error("delay_line %m: enables %h are no thermometer code", enable);
+    ones = $countones(enable);
+    if (enable != (127'(1) << ones) - 127'(1)) $error("delay_line: enables %h are no thermometer code", enable);
     return ones;
   endfunction
 
@@ -50,12 +50,19 @@ module delay_line (
   endfunction
 
   // The drift table covers the limiter, buffer, wire and line; the whole move is put here.
-  function automatic real delay_ps(int at_code);
-    real moved;
-    moved = 0.0;
-    if (gelic_env::rx_vdd_v != 0.0)
-      moved = path_ps(at_code, gelic_env::rx_vdd_v) - path_ps(at_code, vdd_v);
-    return delay_table[at_code] + moved;
+  function automatic void moved_delays();
+    for (int at_code = 0; at_code < 128; at_code++) begin
+      real moved;
+      moved = 0.0;
+      if (gelic_env::rx_vdd_v != 0.0) moved = path_ps(at_code, gelic_env::rx_vdd_v) - path_ps(at_code, vdd_v);
+      delay_now[at_code] = delay_table[at_code] + moved;
+    end
+    table_vdd_v = gelic_env::rx_vdd_v;
+  endfunction
+
+  function automatic real delay_ps();
+    if (gelic_env::rx_vdd_v != table_vdd_v) moved_delays();
+    return delay_now[now_code];
   endfunction
 
   function automatic real skew_ps();
@@ -65,7 +72,7 @@ module delay_line (
   // A shorter code must not put an output edge ahead of one already on its way.
   function automatic real even_at();
     real when;
-    when = $realtime + delay_ps(now_code);
+    when = $realtime + delay_ps();
     if (when < even_free + 1.0) when = even_free + 1.0;
     even_free = when;
     return when - $realtime;
@@ -73,18 +80,17 @@ module delay_line (
 
   function automatic real odd_at(real extra_ps);
     real when;
-    when = $realtime + delay_ps(now_code) + extra_ps;
+    when = $realtime + delay_ps() + extra_ps;
     if (when < odd_free + 1.0) when = odd_free + 1.0;
     odd_free = when;
     return when - $realtime;
   endfunction
 
   always @(posedge ready) begin
-    if (gelic_params::count("delay_ps") != 128 || gelic_params::count("skew_ps") != 16)
-      $fatal(1, "delay_line: delay_ps needs 128 codes and skew_ps 16");
     for (int i = 0; i < 128; i++) delay_table[i] = gelic_params::at("delay_ps", i);
     for (int i = 0; i < 16; i++) skew_table[i] = gelic_params::at("skew_ps", i);
     vdd_v = gelic_params::value("vdd_v");
+    moved_delays();
   end
 
   always @(enable) now_code = thermometer_code();

@@ -26,6 +26,7 @@ package gelic_params;
     end
     $fclose(fd);
     if (tables.size() == 0) $fatal(1, "params: %s holds no table", path);
+    check();
     loaded = 1'b1;
   endfunction
 
@@ -42,18 +43,41 @@ package gelic_params;
     end
   endfunction
 
-  function automatic int count(string name);
+  // Names and lengths the model reads, checked once at load; 0 stands for any length. The
+  // readers below are kept bare because every call of a function is expanded in place.
+  function automatic void check();
+    string single [$] = '{"vdd_v", "temp_c", "coil_l_nh", "k_long", "k_short", "k_35um", "k_cross_long",
+                          "k_cross_short", "k_cross_35um", "preamp_sat_mv", "noise_mv", "clock_noise_mv",
+                          "cal_residue_mv", "ac_tau_ps", "aperture_even_ps", "aperture_odd_ps",
+                          "limiter_hyst_mv", "limiter_offset_mv", "limiter_delay_ps", "clock_path_ps",
+                          "ring_mhz", "drift_ring_hi_mhz", "drift_ring_lo_mhz"};
+    string shaped [$] = '{"driver_long_one_ma", "driver_long_zero_ma", "driver_short_one_ma",
+                          "driver_short_zero_ma", "frontend_mv_per_mv", "clock_frontend_mv_per_mv"};
+    foreach (single[i]) need(single[i], 1);
+    foreach (shaped[i]) need(shaped[i], 0);
+    need("trim_mv", 63);
+    need("delay_ps", 128);
+    need("skew_ps", 16);
+    need("drift_codes", 3);
+    need("drift_path_hi_ps", 3);
+    need("drift_path_lo_ps", 3);
+  endfunction
+
+  function automatic void need(string name, int length);
     if (!tables.exists(name)) $fatal(1, "params: no table %s", name);
+    if (length > 0 && tables[name].size() != length)
+      $fatal(1, "params: %s holds %0d values, not %0d", name, tables[name].size(), length);
+  endfunction
+
+  function automatic int count(string name);
     return tables[name].size();
   endfunction
 
   function automatic real at(string name, int index);
-    if (index < 0 || index >= count(name)) $fatal(1, "params: %s has no entry %0d", name, index);
     return tables[name][index];
   endfunction
 
   function automatic real value(string name);
-    if (count(name) != 1) $fatal(1, "params: %s is not a single value", name);
     return tables[name][0];
   endfunction
 

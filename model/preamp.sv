@@ -39,7 +39,6 @@ module preamp #(
         end
       end
     gelic_channel::response_len[FRONT] = length;
-    sat_mv = gelic_params::value("preamp_sat_mv");
   endfunction
 
   function automatic real output_mv(real t_ps, output bit cursor);
@@ -48,5 +47,9 @@ module preamp #(
     return sat_mv * $tanh(linear / sat_mv);
   endfunction
 
-  always @(posedge ready) precompute();
+  // Every lane shares the tables, so the first lane and the clock lane fill them.
+  always @(posedge ready) begin
+    sat_mv = gelic_params::value("preamp_sat_mv");
+    if (RX == 0 || FRONT == gelic_channel::CLOCK_FRONT) precompute();
+  end
 endmodule

@@ -58,7 +58,6 @@ module slicer #(
   always @(posedge ready) begin
     aperture_ps = gelic_params::value(ODD ? "aperture_odd_ps" : "aperture_even_ps");
     noise_mv = gelic_params::value("noise_mv");
-    if (gelic_params::count("trim_mv") != 63) $fatal(1, "slicer: trim_mv needs 63 codes");
     for (int i = 0; i < 63; i++) trim_table[i] = gelic_params::at("trim_mv", i);
     noise_state = 64'h9e37_79b9_7f4a_7c15 ^ (longint'(gelic_env::noise_seed) << 8) ^ longint'(2 * LANE + ODD + 1);
   end

@@ -37,7 +37,7 @@ def main():
         "frontend_mv_per_mv": two_pole(-4.2, 6.5, 120),
         "clock_frontend_mv_per_mv": two_pole(-4.0, 6.5, 120),
         "preamp_gain": [4.2], "preamp_bw_ghz": [30.0], "preamp_sat_mv": [120.0],
-        "noise_mv": [4.8], "clock_noise_mv": [4.5], "cal_residue_mv": [0.2], "ac_tau_ps": [1000.0],
+        "noise_mv": [4.8], "clock_noise_mv": [2.0], "cal_residue_mv": [0.2], "ac_tau_ps": [1000.0],
         "trim_mv": 2.9 * np.arange(-31, 32),
         "aperture_even_ps": [12.0], "aperture_odd_ps": [12.5],
         "limiter_hyst_mv": [11.0], "limiter_offset_mv": [0.5], "limiter_delay_ps": [15.0],

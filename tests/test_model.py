@@ -1,0 +1,167 @@
+"""Tests of the model bench's measurements and of the model's pulse-response composition."""
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import benchkit  # noqa: E402
+import model  # noqa: E402
+
+HAND_PARAMS = ROOT / "tests" / "cases" / "model_params_hand.txt"
+
+
+def entry(even, odd, samples=100):
+    return {"even": even, "odd": odd, "samples": (samples, samples), "delay": 64}
+
+
+def test_margin_picks_the_smallest_in_both_orders():
+    assert model.sampling_margin({0: entry(30.0, 12.5), 1: entry(20.0, 40.0)}) == 12.5
+    assert model.sampling_margin({0: entry(20.0, 40.0), 1: entry(30.0, 12.5)}) == 12.5
+    assert model.sampling_margin({0: entry(-3.0, 40.0), 1: entry(30.0, 12.5)}) == -3.0
+    assert model.sampling_margin({0: entry(30.0, 12.5), 1: entry(5.0, 40.0)}, lanes=[0]) == 12.5
+
+
+def test_margin_without_samples_fails():
+    with pytest.raises(benchkit.BenchError):
+        model.sampling_margin({0: entry(30.0, 12.5, samples=0)})
+    with pytest.raises(benchkit.BenchError):
+        model.sampling_margin({0: entry(30.0, 12.5)}, lanes=[3])
+
+
+def triangle_eye(peak_mv, slope_mv_per_ps, points=51, step_ps=2.0):
+    offsets = (np.arange(points) - points // 2) * step_ps
+    return peak_mv - slope_mv_per_ps * np.abs(offsets)
+
+
+def test_bathtub_of_a_triangle_without_jitter():
+    # 1e-12 needs the eye at 7.034 sigma: 35.17 mV at 5 mV, so |offset| <= (50 - 35.17) / 2 ps
+    width = model.bathtub_width_ui(triangle_eye(50.0, 2.0), 2.0, 5.0, jitter_ps=0.0)
+    half = (50.0 - 7.0345 * 5.0) / 2.0
+    assert width == pytest.approx(2 * half / 100.0, abs=0.006)
+
+
+def test_bathtub_narrows_with_jitter_and_noise():
+    eye = triangle_eye(50.0, 2.0)
+    clean = model.bathtub_width_ui(eye, 2.0, 5.0, jitter_ps=0.0)
+    assert model.bathtub_width_ui(eye, 2.0, 5.0, jitter_ps=1.0) < clean
+    assert model.bathtub_width_ui(eye, 2.0, 10.0, jitter_ps=0.0) < clean / 2
+    assert model.bathtub_width_ui(triangle_eye(20.0, 2.0), 2.0, 5.0) == 0.0
+
+
+def test_timing_margin_picks_the_narrowest_in_both_orders():
+    wide, narrow = triangle_eye(60.0, 2.0), triangle_eye(45.0, 2.0)
+    first = model.timing_margin_ui({(0, 0): (10, wide), (0, 1): (10, narrow)}, 5.0)
+    second = model.timing_margin_ui({(0, 0): (10, narrow), (0, 1): (10, wide)}, 5.0)
+    assert first == second == model.bathtub_width_ui(narrow, 2.0, 5.0)
+    with pytest.raises(benchkit.BenchError):
+        model.timing_margin_ui({(0, 0): (0, wide)}, 5.0)
+
+
+def test_bathtub_rejects_a_garbled_scan():
+    with pytest.raises(benchkit.BenchError):
+        model.bathtub_width_ui([1.0, float("nan"), 2.0], 2.0, 5.0)
+    with pytest.raises(benchkit.BenchError):
+        model.bathtub_width_ui([1.0, 2.0, 3.0], 2.0, 0.0)
+
+
+def output(mission=True, scan=True):
+    lines = ["case stack_um 30.0", "train_us 7.2500", "status 0009", "lane_timeout 00", "height_clipped 00",
+             "cal_fail 0000"]
+    lines += [f"codes {lane} delay 60 skew -1 trim_even 2 trim_odd -3 height 12" for lane in range(8)]
+    lines.append("drive current 15 width 1")
+    if mission:
+        lines.append("mission errors 0 bits 1024000 ones 516000 invalid_words 0")
+        lines += [f"margin {lane} even 41.5 odd {40 - lane} samples 5000 5000 delay 60" for lane in range(8)]
+    if scan:
+        lines += [f"scan {lane} {odd} 200 " + " ".join("10.0" for _ in range(51))
+                  for lane in range(8) for odd in (0, 1)]
+    lines.append("done")
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_reads_every_line():
+    result = model.parse(output(), mission=True, scan=True)
+    assert result["train_us"] == 7.25
+    assert result["status"] == 9
+    assert result["codes"][3] == {"delay": 60, "skew": -1, "trim_even": 2, "trim_odd": -3, "height": 12}
+    assert result["mission"]["bits"] == 1024000
+    assert model.sampling_margin(result["margins"]) == 33.0
+    assert result["scans"][(7, 1)][1].size == 51
+
+
+def test_parse_fails_on_missing_or_garbled_output():
+    text = output()
+    for dropped in ("train_us", "done", "mission", "drive", "codes 5", "margin 2", "scan 4 1"):
+        kept = "\n".join(line for line in text.splitlines() if not line.startswith(dropped))
+        with pytest.raises(benchkit.BenchError):
+            model.parse(kept, mission=True, scan=True)
+    with pytest.raises(benchkit.BenchError):
+        model.parse(text.replace("train_us 7.2500", "train_us 7.2x"), mission=True, scan=True)
+    with pytest.raises(benchkit.BenchError):
+        model.parse(text.replace("bits 1024000", "bits"), mission=True, scan=True)
+    with pytest.raises(benchkit.BenchError):
+        model.parse("%Error: coil_driver.sv:33: Assertion failed\n" + text, mission=True, scan=True)
+    with pytest.raises(benchkit.BenchError):
+        model.parse("", mission=False, scan=False)
+    assert model.parse(output(mission=False, scan=False))["train_us"] == 7.25
+
+
+def test_parse_reads_a_training_that_never_ended():
+    result = model.parse(output(mission=False, scan=False).replace("train_us 7.2500", "train_us none"))
+    assert result["train_us"] is None
+
+
+def test_flags_only_where_a_coil_is_open():
+    result = {"status": 0x9, "lane_timeout": 0x04}
+    assert model.only_where_open(result, 0x04, False)
+    assert not model.only_where_open(result, 0x01, False)
+    assert not model.only_where_open({"status": 0x5, "lane_timeout": 0}, 0, False)
+    assert model.only_where_open({"status": 0x5, "lane_timeout": 0}, 0, True)
+
+
+def triangle_params(path):
+    """The hand params with a triangular one pulse (0.1 mA a ps up for 10 ps, then down) and h = [0.5, 0.25]."""
+    triangle = [0.1 * n for n in range(11)] + [0.1 * (20 - n) for n in range(11, 21)] + [0.0] * 9
+    rows = {"driver_long_one_ma": triangle, "driver_long_zero_ma": [-value for value in triangle],
+            "driver_short_one_ma": triangle, "driver_short_zero_ma": [-value for value in triangle],
+            "frontend_mv_per_mv": [0.5, 0.25], "clock_frontend_mv_per_mv": [0.5, 0.25]}
+    lines = []
+    for line in HAND_PARAMS.read_text().splitlines():
+        name = line.split(" ", 1)[0]
+        if name in rows:
+            line = f"{name} {len(rows[name])} " + " ".join(f"{value:.6g}" for value in rows[name])
+        lines.append(line)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_pulse_response_composition(tmp_path):
+    params = tmp_path / "params.txt"
+    triangle_params(params)
+    files = [ROOT / "model" / name for name in ("gelic_env.sv", "gelic_params.sv", "gelic_channel.sv", "preamp.sv")]
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint", "-Wno-ZERODLY", "-j", "2",
+               "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0", "--Mdir", str(tmp_path / "obj"),
+               "--top-module", "response_unit"] + [str(path) for path in files] + [str(ROOT / "tb" / "unit" / "response_unit.sv")]
+    subprocess.run(command, check=True, capture_output=True)
+    run = subprocess.run([str(tmp_path / "obj" / "Vresponse_unit"), f"+params={params}"], check=True,
+                         capture_output=True, text=True)
+    tables = {tuple(int(word) for word in line.split()[1:3]): np.array([float(word) for word in line.split()[3:]])
+              for line in run.stdout.splitlines() if line.startswith("response ")}
+    assert set(tables) == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    # emf is +0.1 mV per pH over samples 1..10 and -0.1 over 11..20; v[n] = 0.5 emf[n] + 0.25 emf[n-1]
+    expected = np.zeros(32)
+    expected[1] = 0.05
+    expected[2:11] = 0.075
+    expected[11] = -0.025
+    expected[12:21] = -0.075
+    expected[21] = -0.025
+    one = tables[(0, 1)]
+    assert one.size == 32
+    np.testing.assert_allclose(one, expected, atol=1e-6)
+    np.testing.assert_allclose(tables[(0, 0)], -expected, atol=1e-6)
+    assert math.isclose(float(one.sum()), 0.0, abs_tol=1e-9)
