@@ -36,9 +36,9 @@ CASES = [
     ("open_data_short", 15, {"open_data": "04"}),
     ("open_clock_long", 30, {"open_clock": 1}),
     ("open_clock_short", 15, {"open_clock": 1}),
-    ("drift_tracked", 30, {"train_vdd": 0.735, "run_vdd": 0.665, "track": 1, "mission_us": 2.0, "settle_us": 6.0}),
-    ("drift_untracked", 30, {"train_vdd": 0.735, "run_vdd": 0.665, "track": 0, "mission_us": 2.0,
-                             "settle_us": 6.0}),
+    ("drift_tracked", 30, {"train_vdd": 0.735, "run_vdd": 0.665, "track": 1, "mission_us": 1.0, "settle_us": 4.5}),
+    ("drift_untracked", 30, {"train_vdd": 0.735, "run_vdd": 0.665, "track": 0, "mission_us": 1.0,
+                             "settle_us": 4.5}),
     ("prbs_35um", 35, {"mission_us": 1.0}),
 ]
 
@@ -79,7 +79,8 @@ def build(folder):
 
 def run_case(binary, params_path, folder, name, stack_um, knobs, trace=None):
     """Run one case; returns its parsed output and its CPU seconds."""
-    args = [str(binary), f"+params={params_path}", f"+stack={stack_um}"]
+    track_k = round(read_param(params_path, "track_k"))
+    args = [str(binary), f"+params={params_path}", f"+stack={stack_um}", f"+track_k={track_k}"]
     args += [f"+{key}={value}" for key, value in knobs.items()]
     if trace:
         args.append(f"+trace={trace}")
@@ -227,12 +228,16 @@ def timing_margin_ui(scans, noise_mv):
     return float(min(widths))
 
 
-def read_noise(params_path):
+def read_param(params_path, name):
+    """One single-valued parameter of a params file."""
     for line in pathlib.Path(params_path).read_text().splitlines():
         words = line.split()
-        if len(words) == 3 and words[0] == "noise_mv" and words[1] == "1":
-            return float(words[2])
-    raise benchkit.BenchError("the params file has no noise_mv")
+        if len(words) == 3 and words[0] == name and words[1] == "1":
+            try:
+                return float(words[2])
+            except ValueError as error:
+                raise benchkit.BenchError(f"garbled {name} in the params file") from error
+    raise benchkit.BenchError(f"the params file has no single value {name}")
 
 
 def write_trace_plot(trace_paths, png):
@@ -349,7 +354,7 @@ def main(argv=None):
         "errors": mission["errors"] + short["mission"]["errors"],
         "bits": mission["bits"],
         "margin_mv": sampling_margin(long["margins"]),
-        "timing_margin_ui": timing_margin_ui(long["scans"], read_noise(params_path)),
+        "timing_margin_ui": timing_margin_ui(long["scans"], read_param(params_path, "noise_mv")),
         "prbs_35um_errors": results["prbs_35um"]["mission"]["errors"],
         "drift_tracked_errors": results["drift_tracked"]["mission"]["errors"],
         "drift_untracked_errors": results["drift_untracked"]["mission"]["errors"],

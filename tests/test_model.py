@@ -165,3 +165,12 @@ def test_pulse_response_composition(tmp_path):
     np.testing.assert_allclose(one, expected, atol=1e-6)
     np.testing.assert_allclose(tables[(0, 0)], -expected, atol=1e-6)
     assert math.isclose(float(one.sum()), 0.0, abs_tol=1e-9)
+
+
+def test_read_param_finds_single_values_only(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("# corner tt\nnoise_mv 1 4.8\ntrim_mv 2 1 2\nbad_mv 1 x\n")
+    assert model.read_param(params, "noise_mv") == 4.8
+    for name in ("trim_mv", "track_k", "bad_mv"):
+        with pytest.raises(benchkit.BenchError):
+            model.read_param(params, name)

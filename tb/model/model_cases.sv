@@ -103,7 +103,7 @@ module model_cases;
   initial begin
     string trace_path;
     real stack_um, train_vdd, run_vdd, mission_us, settle_us, scan_us, limit_us, started, finished;
-    int noise, track, open_data, open_clock;
+    int noise, track, open_data, open_clock, track_k;
     logic [15:0] status, word;
     bit short_stack;
 
@@ -118,6 +118,8 @@ module model_cases;
     track = 1;
     open_data = 0;
     open_clock = 0;
+    track_k = -1;
+    void'($value$plusargs("track_k=%d", track_k));
     void'($value$plusargs("stack=%f", stack_um));
     void'($value$plusargs("noise=%d", noise));
     void'($value$plusargs("track=%d", track));
@@ -150,6 +152,7 @@ module model_cases;
     rx_rst_n = 1'b1;
     #(50000.0);
     tx_write(8'h00, {14'd0, short_stack, 1'b0});
+    if (track_k >= 0) rx_write(8'h06, 16'(track_k));
     rx_write(8'h00, {12'd0, 1'b0, track[0], short_stack, 1'b0});
     rx_write(8'h00, {12'd0, 1'b0, track[0], short_stack, 1'b1});
     started = $realtime;
