@@ -29,27 +29,31 @@ module delay_line (
     return ones;
   endfunction
 
-  // whole clock-only path at a supply, linear in the supply between the two characterised ones
-  function automatic real path_ps(int at_code, real vdd_v);
-    real high, low;
-    high = drift_table("drift_path_hi_ps", at_code);
-    low = drift_table("drift_path_lo_ps", at_code);
-    return low + (high - low) * (vdd_v - 0.665) / (0.735 - 0.665);
-  endfunction
+  // The drift table covers the limiter, buffer, wire and line, and the whole move is put here:
+  // the path at a supply is linear between the two characterised ones, and in the code
+  // between the three characterised codes.
+  real path_high [128];
+  real path_low [128];
 
-  function automatic real drift_table(string name, int at_code);
-    for (int i = 0; i < 2; i++) begin
-      real first, last;
+  function automatic void drift_tables();
+    for (int at_code = 0; at_code < 128; at_code++) begin
+      int i;
+      real first, last, fraction;
+      i = (at_code <= gelic_params::at("drift_codes", 1)) ? 0 : 1;
       first = gelic_params::at("drift_codes", i);
       last = gelic_params::at("drift_codes", i + 1);
-      if (at_code <= last || i == 1)
-        return gelic_params::at(name, i)
-             + (gelic_params::at(name, i + 1) - gelic_params::at(name, i)) * (at_code - first) / (last - first);
+      fraction = (at_code - first) / (last - first);
+      path_high[at_code] = gelic_params::at("drift_path_hi_ps", i) * (1.0 - fraction)
+                         + gelic_params::at("drift_path_hi_ps", i + 1) * fraction;
+      path_low[at_code] = gelic_params::at("drift_path_lo_ps", i) * (1.0 - fraction)
+                        + gelic_params::at("drift_path_lo_ps", i + 1) * fraction;
     end
-    return 0.0;
   endfunction
 
-  // The drift table covers the limiter, buffer, wire and line; the whole move is put here.
+  function automatic real path_ps(int at_code, real supply_v);
+    return path_low[at_code] + (path_high[at_code] - path_low[at_code]) * (supply_v - 0.665) / (0.735 - 0.665);
+  endfunction
+
   function automatic void moved_delays();
     for (int at_code = 0; at_code < 128; at_code++) begin
       real moved;
@@ -70,17 +74,17 @@ module delay_line (
   endfunction
 
   // A shorter code must not put an output edge ahead of one already on its way.
-  function automatic real even_at();
+  function automatic real even_at(real delay);
     real when;
-    when = $realtime + delay_ps();
+    when = $realtime + delay;
     if (when < even_free + 1.0) when = even_free + 1.0;
     even_free = when;
     return when - $realtime;
   endfunction
 
-  function automatic real odd_at(real extra_ps);
+  function automatic real odd_at(real delay);
     real when;
-    when = $realtime + delay_ps() + extra_ps;
+    when = $realtime + delay;
     if (when < odd_free + 1.0) when = odd_free + 1.0;
     odd_free = when;
     return when - $realtime;
@@ -90,23 +94,26 @@ module delay_line (
     for (int i = 0; i < 128; i++) delay_table[i] = gelic_params::at("delay_ps", i);
     for (int i = 0; i < 16; i++) skew_table[i] = gelic_params::at("skew_ps", i);
     vdd_v = gelic_params::value("vdd_v");
+    drift_tables();
     moved_delays();
   end
 
   always @(enable) now_code = thermometer_code();
 
   always @(posedge ck_in) begin
-    real even_wait, odd_wait;
-    even_wait = even_at();
-    odd_wait = odd_at(skew_ps());
+    real delay, even_wait, odd_wait;
+    delay = delay_ps();
+    even_wait = even_at(delay);
+    odd_wait = odd_at(delay + skew_ps());
     fork begin automatic real w = even_wait; #(w) ck = 1'b1; end join_none
     fork begin automatic real w = odd_wait; #(w) ckb = 1'b0; end join_none
   end
 
   always @(negedge ck_in) begin
-    real even_wait, odd_wait;
-    even_wait = even_at();
-    odd_wait = odd_at(skew_ps());
+    real delay, even_wait, odd_wait;
+    delay = delay_ps();
+    even_wait = even_at(delay);
+    odd_wait = odd_at(delay + skew_ps());
     fork begin automatic real w = even_wait; #(w) ck = 1'b0; end join_none
     fork begin automatic real w = odd_wait; #(w) ckb = 1'b1; end join_none
   end

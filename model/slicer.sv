@@ -31,28 +31,31 @@ module slicer #(
     return u_ac.output_mv(u_preamp.output_mv(t_ps, cursor), cal);
   endfunction
 
+  // Step -1 is the decision itself; the others are the phase scan, with the instant moved.
   function automatic void decide(real now);
-    real level, threshold, noise;
-    bit cursor, value;
-    level = input_mv(now, cursor);
+    real threshold;
+    bit cursor;
     threshold = threshold_mv();
-    noise = gelic_env::noise_on ? noise_mv * gelic_channel::gaussian(noise_state) : 0.0;
-    value = (level + noise > threshold);
-    if (gelic_env::flip_bit[LANE]) begin
-      value = !value;
-      gelic_env::flip_bit[LANE] = 1'b0;
+    cursor = 1'b0;
+    for (int step = -1; step < (gelic_env::scan_on ? SCAN : 0); step++) begin
+      real level;
+      bit here;
+      level = input_mv(step < 0 ? now : now + (step - SCAN / 2) * gelic_channel::SCAN_STEP_PS, here);
+      if (step < 0) begin
+        real noise;
+        bit value;
+        cursor = here;
+        noise = gelic_env::noise_on ? noise_mv * gelic_channel::gaussian(noise_state) : 0.0;
+        value = (level + noise > threshold);
+        if (gelic_env::flip_bit[LANE]) begin
+          value = !value;
+          gelic_env::flip_bit[LANE] = 1'b0;
+        end
+        q = value;
+        // margin over the bench's window, data-signed by the main cursor, without noise
+        if (gelic_env::margin_on) gelic_channel::note_margin(LANE, ODD, cursor ? level : -level);
+      end else gelic_channel::note_scan(LANE, ODD, step, cursor ? level - threshold : threshold - level);
     end
-    q = value;
-
-    // margin and phase scan over the bench's window, data-signed by the main cursor, without noise
-    if (gelic_env::margin_on) gelic_channel::note_margin(LANE, ODD, cursor ? level : -level);
-    if (gelic_env::scan_on)
-      for (int i = 0; i < SCAN; i++) begin
-        real moved;
-        bit moved_cursor;
-        moved = input_mv(now + (i - SCAN / 2) * gelic_channel::SCAN_STEP_PS, moved_cursor) - threshold;
-        gelic_channel::note_scan(LANE, ODD, i, cursor ? moved : -moved);
-      end
   endfunction
 
   always @(posedge ready) begin

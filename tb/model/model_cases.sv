@@ -170,14 +170,10 @@ module model_cases;
     rx_read(8'h05, word);
     $display("cal_fail %04h", word);
     for (int lane = 0; lane < LANES; lane++) begin
-      logic [15:0] delay, skew, trim_even, trim_odd, height;
-      rx_read(8'h10 + 8 * lane, delay);
-      rx_read(8'h11 + 8 * lane, skew);
-      rx_read(8'h12 + 8 * lane, trim_even);
-      rx_read(8'h13 + 8 * lane, trim_odd);
-      rx_read(8'h14 + 8 * lane, height);
-      $display("codes %0d delay %0d skew %0d trim_even %0d trim_odd %0d height %0d", lane, delay[6:0],
-               int'($signed(skew[3:0])), signed6(trim_even[5:0]), signed6(trim_odd[5:0]), height[5:0]);
+      logic [15:0] codes [5];
+      for (int field = 0; field < 5; field++) rx_read(8'(8'h10 + 8 * lane + field), codes[field]);
+      $display("codes %0d delay %0d skew %0d trim_even %0d trim_odd %0d height %0d", lane, codes[0][6:0],
+               int'($signed(codes[1][3:0])), signed6(codes[2][5:0]), signed6(codes[3][5:0]), codes[4][5:0]);
     end
     $display("drive current %0d width %0d", u_model.drive_current, u_model.drive_width);
 
