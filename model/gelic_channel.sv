@@ -71,8 +71,8 @@ package gelic_channel;
     newest = slot_count[coil] - 1;
     n = newest;
     if (slot_start[coil][int'(n) & (DEPTH - 1)] > t_ps)
-      n = newest - $rtoi((slot_start[coil][int'(n) & (DEPTH - 1)] - t_ps) / 100.0);
-    if (n < newest - DEPTH + 1) n = newest - DEPTH + 1;
+      n = newest - longint'($rtoi((slot_start[coil][int'(n) & (DEPTH - 1)] - t_ps) / 100.0));
+    if (n < newest - longint'(DEPTH) + 1) n = newest - longint'(DEPTH) + 1;
     if (n < 0) n = 0;
     while (n < newest && slot_start[coil][int'(n + 1) & (DEPTH - 1)] <= t_ps) n++;
     while (n >= 0 && slot_start[coil][int'(n) & (DEPTH - 1)] > t_ps) n--;
@@ -95,7 +95,7 @@ package gelic_channel;
       source = coil_at(place);
       coupling = mutual_ph[rx][source];
       if (coupling == 0.0 || slot_count[source] == 0) continue;
-      for (longint n = newest_before(source, t_ps); n >= 0 && n >= slot_count[source] - DEPTH; n--) begin
+      for (longint n = newest_before(source, t_ps); n >= 0 && n >= slot_count[source] - longint'(DEPTH); n--) begin
         int slot;
         real age, part;
         slot = int'(n) & (DEPTH - 1);

@@ -9,8 +9,10 @@ module limiter (
   localparam real STEP_PS = 4.0;
   localparam real FINE_PS = 1.0;
   // The front end's noise bandwidth is about 30 GHz, so samples 10 ps apart are
-  // nearly independent and the noise is interpolated between them.
+  // nearly independent and the noise is interpolated between them. Interpolation leaves
+  // two thirds of the samples' power, so they are drawn larger to keep the .noise rms.
   localparam real NOISE_STEP_PS = 10.0;
+  localparam real NOISE_SCALE = 1.224744871391589;
 
   real hysteresis_mv, offset_mv, delay_ps, noise_mv;
   bit high = 1'b0;
@@ -28,7 +30,7 @@ module limiter (
     index = longint'($floor(t_ps / NOISE_STEP_PS));
     while (noise_index <= index) begin
       noise_index++;
-      noise_ring[int'(noise_index) & 7] = noise_mv * gelic_channel::gaussian(noise_state);
+      noise_ring[int'(noise_index) & 7] = NOISE_SCALE * noise_mv * gelic_channel::gaussian(noise_state);
     end
     fraction = t_ps / NOISE_STEP_PS - index;
     return noise_ring[int'(index) & 7] * (1.0 - fraction) + noise_ring[int'(index + 1) & 7] * fraction;

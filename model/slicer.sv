@@ -53,8 +53,8 @@ module slicer #(
         end
         q = value;
         // margin over the bench's window, data-signed by the main cursor, without noise
-        if (gelic_env::margin_on) gelic_channel::note_margin(LANE, ODD, cursor ? level : -level);
-      end else gelic_channel::note_scan(LANE, ODD, step, cursor ? level - threshold : threshold - level);
+        if (gelic_env::margin_on) gelic_channel::note_margin(LANE, int'(ODD), cursor ? level : -level);
+      end else gelic_channel::note_scan(LANE, int'(ODD), step, cursor ? level - threshold : threshold - level);
     end
   endfunction
 
