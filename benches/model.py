@@ -131,6 +131,10 @@ def parse(text, mission=False, scan=False):
         elif key == "mission":
             words = _words(line, 9, key)
             out["mission"] = {words[i]: _number(words[i + 1], int) for i in range(1, 9, 2)}
+        elif key == "arrival":
+            words = _words(line, 8, key)
+            out["arrival"] = {"rise": _number(words[2]), "fall": _number(words[4]),
+                              "edges": (_number(words[6], int), _number(words[7], int))}
         elif key == "margin":
             words = _words(line, 11, key)
             lane = _number(words[1], int)
@@ -148,7 +152,7 @@ def parse(text, mission=False, scan=False):
         seen.add(key)
     needed = {"train_us", "status", "lane_timeout", "height_clipped", "cal_fail", "codes", "drive", "done"}
     if mission:
-        needed |= {"mission", "margin"}
+        needed |= {"mission", "margin", "arrival"}
     if scan:
         needed.add("scan")
     missing = needed - seen
@@ -287,6 +291,26 @@ def train(ctx, params_path, stack_um, binary=None):
     }
 
 
+def read_table(params_path, name):
+    """All values of one parameter of a params file."""
+    for line in pathlib.Path(params_path).read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == name:
+            try:
+                values = [float(word) for word in words[2:]]
+            except ValueError as error:
+                raise benchkit.BenchError(f"garbled {name} in the params file") from error
+            if len(values) != int(words[1]):
+                raise benchkit.BenchError(f"{name} does not hold its count of values")
+            return values
+    raise benchkit.BenchError(f"the params file has no {name}")
+
+
+def arrival_error_ps(model_ps, measured_ps, period_ps=2 * UI_PS):
+    """Model's clock edge less the measured one, modulo the clock period, within half a period."""
+    return (model_ps - measured_ps + period_ps / 2) % period_ps - period_ps / 2
+
+
 def only_where_open(result, open_lanes, open_clock):
     """Training flags only on the lanes whose coil is open."""
     if not open_clock and result["status"] & 0x4:
@@ -362,6 +386,14 @@ def main(argv=None):
         "lane0_delay_long": long["codes"][0]["delay"],
         "lane0_delay_short": short["codes"][0]["delay"],
     }
+    arrival = long["arrival"]
+    if min(arrival["edges"]) <= 0:
+        raise benchkit.BenchError("no far-end clock edge in the long case's window")
+    measured = read_table(params_path, "clock_arrival_ps")
+    if len(measured) != 2:
+        raise benchkit.BenchError("clock_arrival_ps holds neither a rising nor a falling edge")
+    figures["clock_arrival_rise_error_ps"] = arrival_error_ps(arrival["rise"], measured[0])
+    figures["clock_arrival_fall_error_ps"] = arrival_error_ps(arrival["fall"], measured[1])
     figures.update({f"cpu_{name}_s": value for name, value in cpu.items()})
     benchkit.report(f"corner {ctx.corner}, real-number model with the RTL, params {params_path.name}; "
                     f"timing margin at {TARGET_BER:g} with noise_mv from .noise and {JITTER_PS:g} ps rms random "

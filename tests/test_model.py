@@ -76,6 +76,7 @@ def output(mission=True, scan=True):
     lines += [f"codes {lane} delay 60 skew -1 trim_even 2 trim_odd -3 height 12" for lane in range(8)]
     lines.append("drive current 15 width 1")
     if mission:
+        lines.append("arrival rise 165.250 fall 266.000 edges 5000 5000")
         lines.append("mission errors 0 bits 1024000 ones 516000 invalid_words 0")
         lines += [f"margin {lane} even 41.5 odd {40 - lane} samples 5000 5000 delay 60" for lane in range(8)]
     if scan:
@@ -97,7 +98,7 @@ def test_parse_reads_every_line():
 
 def test_parse_fails_on_missing_or_garbled_output():
     text = output()
-    for dropped in ("train_us", "done", "mission", "drive", "codes 5", "margin 2", "scan 4 1"):
+    for dropped in ("train_us", "done", "mission", "arrival", "drive", "codes 5", "margin 2", "scan 4 1"):
         kept = "\n".join(line for line in text.splitlines() if not line.startswith(dropped))
         with pytest.raises(benchkit.BenchError):
             model.parse(kept, mission=True, scan=True)
@@ -174,3 +175,20 @@ def test_read_param_finds_single_values_only(tmp_path):
     for name in ("trim_mv", "track_k", "bad_mv"):
         with pytest.raises(benchkit.BenchError):
             model.read_param(params, name)
+
+
+def test_arrival_error_wraps_on_the_clock_period():
+    assert model.arrival_error_ps(165.0, 160.0) == pytest.approx(5.0)
+    assert model.arrival_error_ps(160.0, 165.0) == pytest.approx(-5.0)
+    assert model.arrival_error_ps(5.0, 195.0) == pytest.approx(10.0)
+    assert model.arrival_error_ps(195.0, 5.0) == pytest.approx(-10.0)
+    assert model.arrival_error_ps(365.0, 165.0) == pytest.approx(0.0)
+
+
+def test_read_table_checks_its_count(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text("clock_arrival_ps 2 165 265\nskew_ps 3 1 2\n")
+    assert model.read_table(params, "clock_arrival_ps") == [165.0, 265.0]
+    for name in ("skew_ps", "delay_ps"):
+        with pytest.raises(benchkit.BenchError):
+            model.read_table(params, name)

@@ -96,6 +96,28 @@ module model_cases;
       trace_trim = trim;
     end
 
+  // far-end clock edges after the clock lane's last slot of the edge's own bit, over the window
+  real arrival_sum [2];
+  int arrival_count [2];
+  always @(u_model.u_analog.forwarded)
+    if (counting) begin
+      int edge_index;
+      real start;
+      edge_index = u_model.u_analog.forwarded ? 0 : 1;
+      start = -1.0;
+      for (longint n = gelic_channel::slot_count[gelic_channel::CLOCK] - 1; n >= 0 && start < 0.0; n--) begin
+        int slot;
+        slot = int'(n) & (gelic_channel::DEPTH - 1);
+        if (gelic_channel::slot_start[gelic_channel::CLOCK][slot] <= $realtime &&
+            gelic_channel::slot_bit[gelic_channel::CLOCK][slot] == (edge_index == 0))
+          start = gelic_channel::slot_start[gelic_channel::CLOCK][slot];
+      end
+      if (start >= 0.0) begin
+        arrival_sum[edge_index] += $realtime - start;
+        arrival_count[edge_index]++;
+      end
+    end
+
   function automatic int signed6(logic [5:0] code);
     return code[5] ? int'(code) - 64 : int'(code);
   endfunction
@@ -193,6 +215,8 @@ module model_cases;
       end else #(mission_us * 1.0e6);
       counting = 1'b0;
       gelic_env::margin_on = 1'b0;
+      $display("arrival rise %0.3f fall %0.3f edges %0d %0d", arrival_sum[0] / arrival_count[0],
+               arrival_sum[1] / arrival_count[1], arrival_count[0], arrival_count[1]);
       $display("mission errors %0d bits %0d ones %0d invalid_words %0d", failures, checked, ones, invalid_words);
       for (int lane = 0; lane < LANES; lane++) begin
         logic [15:0] delay;
