@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all venv spice coils lane pulse crossed plots test pytest signoff clean
+.PHONY: all venv spice coils lane pulse model crossed plots test pytest signoff clean
 
 all: venv spice coils
 
@@ -31,6 +31,10 @@ lane: all
 
 pulse: all
 	$(PY) benches/pulse.py --corner ss
+
+# characterisation, the real-number model with the RTL and its cases; writes doc/plots/training_trace.png
+model: all
+	$(PY) benches/model.py --corner $(CORNER)
 
 # block benches at the crossed corners, outside CI; results in build/crossed/results.md
 crossed: all

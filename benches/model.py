@@ -131,6 +131,9 @@ def parse(text, mission=False, scan=False):
         elif key == "mission":
             words = _words(line, 9, key)
             out["mission"] = {words[i]: _number(words[i + 1], int) for i in range(1, 9, 2)}
+        elif key == "response_ps":
+            words = _words(line, 5, key)
+            out["response_ps"] = {"data": _number(words[2], int), "clock": _number(words[4], int)}
         elif key == "arrival":
             words = _words(line, 8, key)
             out["arrival"] = {"rise": _number(words[2]), "fall": _number(words[4]),
@@ -150,7 +153,7 @@ def parse(text, mission=False, scan=False):
         else:
             continue
         seen.add(key)
-    needed = {"train_us", "status", "lane_timeout", "height_clipped", "cal_fail", "codes", "drive", "done"}
+    needed = {"response_ps", "train_us", "status", "lane_timeout", "height_clipped", "cal_fail", "codes", "drive", "done"}
     if mission:
         needed |= {"mission", "margin", "arrival"}
     if scan:
@@ -324,20 +327,22 @@ def main(argv=None):
     parser.add_argument("--workdir", default=None, help="run folder, by hand only (default build/model/CORNER)")
     parser.add_argument("--params", default=None, help="params file instead of the characterisation, by hand only")
     args = parser.parse_args(argv)
-    ctx = benchkit.Context("model", args.corner, args.workdir)
     cpu = {}
 
-    # characterisation
+    # characterisation, unless a params file is given by hand
     if args.params:
         if os.environ.get("SIGNOFF_DIR"):
             raise benchkit.BenchError("the params come from the characterisation under signoff")
+        ctx = benchkit.Context("model", args.corner, args.workdir)
         params_path = pathlib.Path(args.params).resolve()
     else:
         import characterise
 
+        ctx = benchkit.Context("model", args.corner, args.workdir, cells=characterise.CELLS)
         before = cpu_of_children() + sum(resource.getrusage(resource.RUSAGE_SELF)[:2])
-        characterise.characterise(ctx, wire_scale=1)
+        params, notes, _ = characterise.characterise(ctx, wire_scale=1)
         params_path = ctx.workdir / "model_params.txt"
+        characterise.write_params(params_path, params, ctx.corner, notes)
         cpu["characterise"] = cpu_of_children() + sum(resource.getrusage(resource.RUSAGE_SELF)[:2]) - before
     if not params_path.is_file():
         raise benchkit.BenchError(f"no params file {params_path}")
@@ -383,6 +388,8 @@ def main(argv=None):
         "drift_tracked_errors": results["drift_tracked"]["mission"]["errors"],
         "drift_untracked_errors": results["drift_untracked"]["mission"]["errors"],
         "short_bits": short["mission"]["bits"],
+        "response_data_ps": long["response_ps"]["data"],
+        "response_clock_ps": long["response_ps"]["clock"],
         "lane0_delay_long": long["codes"][0]["delay"],
         "lane0_delay_short": short["codes"][0]["delay"],
     }

@@ -38,7 +38,42 @@ module preamp #(
           gelic_channel::response[FRONT][shape][value][n] = sum;
         end
       end
-    gelic_channel::response_len[FRONT] = length;
+    gelic_channel::response_len[FRONT] = kept_length(length);
+  endfunction
+
+  // The AC coupling leaves a slow tail that costs a slot of summing every UI. The response is
+  // cut where the rest of the tail, one worst sample a UI, adds to at most TAIL of the peak.
+  localparam real TAIL = 0.01;
+
+  function automatic int kept_length(int length);
+    real peak, rest;
+    int kept;
+    peak = 0.0;
+    for (int n = 0; n < length; n++) peak = (largest(n) > peak) ? largest(n) : peak;
+    rest = 0.0;
+    kept = length;
+    for (int start = length - 100; start >= 0; start -= 100) begin
+      real worst;
+      worst = 0.0;
+      for (int n = start; n < start + 100; n++) worst = (largest(n) > worst) ? largest(n) : worst;
+      if (rest + worst > TAIL * peak) break;
+      rest += worst;
+      kept = start;
+    end
+    return kept;
+  endfunction
+
+  function automatic real largest(int n);
+    real most;
+    most = 0.0;
+    for (int shape = 0; shape < 2; shape++)
+      for (int value = 0; value < 2; value++) begin
+        real level;
+        level = gelic_channel::response[FRONT][shape][value][n];
+        if (level < 0.0) level = -level;
+        if (level > most) most = level;
+      end
+    return most;
   endfunction
 
   function automatic real output_mv(real t_ps, output bit cursor);

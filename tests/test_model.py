@@ -71,7 +71,7 @@ def test_bathtub_rejects_a_garbled_scan():
 
 
 def output(mission=True, scan=True):
-    lines = ["case stack_um 30.0", "train_us 7.2500", "status 0009", "lane_timeout 00", "height_clipped 00",
+    lines = ["response_ps data 500 clock 600", "case stack_um 30.0", "train_us 7.2500", "status 0009", "lane_timeout 00", "height_clipped 00",
              "cal_fail 0000"]
     lines += [f"codes {lane} delay 60 skew -1 trim_even 2 trim_odd -3 height 12" for lane in range(8)]
     lines.append("drive current 15 width 1")
@@ -98,7 +98,7 @@ def test_parse_reads_every_line():
 
 def test_parse_fails_on_missing_or_garbled_output():
     text = output()
-    for dropped in ("train_us", "done", "mission", "arrival", "drive", "codes 5", "margin 2", "scan 4 1"):
+    for dropped in ("response_ps", "train_us", "done", "mission", "arrival", "drive", "codes 5", "margin 2", "scan 4 1"):
         kept = "\n".join(line for line in text.splitlines() if not line.startswith(dropped))
         with pytest.raises(benchkit.BenchError):
             model.parse(kept, mission=True, scan=True)

@@ -165,6 +165,9 @@ module model_cases;
     gelic_env::rx_vdd_v = train_vdd;
     short_stack = stack_um < 20.0;
     for (int lane = 0; lane < LANES; lane++) tx_state[lane] = 7'h7f;
+    #2;
+    $display("response_ps data %0d clock %0d", gelic_channel::response_len[gelic_channel::DATA],
+             gelic_channel::response_len[gelic_channel::CLOCK_FRONT]);
     $display("case stack_um %0.1f noise %0d track %0d open_data %02h open_clock %0d train_vdd %0.3f run_vdd %0.3f",
              stack_um, noise, track, open_data, open_clock, train_vdd, run_vdd);
 
