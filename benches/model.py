@@ -315,8 +315,11 @@ def arrival_error_ps(model_ps, measured_ps, period_ps=2 * UI_PS):
 
 
 def only_where_open(result, open_lanes, open_clock):
-    """Training flags only on the lanes whose coil is open."""
+    """Training flags only on the lanes whose coil is open. Calibration mutes the coils, so it must
+    pass on every slicer; a clipped height is the stack's strength, not a fault, and is not counted."""
     if not open_clock and result["status"] & 0x4:
+        return False
+    if result["cal_fail"] != 0:
         return False
     return (result["lane_timeout"] & ~open_lanes & 0xFF) == 0
 

@@ -119,11 +119,12 @@ def test_parse_reads_a_training_that_never_ended():
 
 
 def test_flags_only_where_a_coil_is_open():
-    result = {"status": 0x9, "lane_timeout": 0x04}
+    result = {"status": 0x9, "lane_timeout": 0x04, "cal_fail": 0}
     assert model.only_where_open(result, 0x04, False)
     assert not model.only_where_open(result, 0x01, False)
-    assert not model.only_where_open({"status": 0x5, "lane_timeout": 0}, 0, False)
-    assert model.only_where_open({"status": 0x5, "lane_timeout": 0}, 0, True)
+    assert not model.only_where_open(dict(result, cal_fail=0x0010), 0x04, False)
+    assert not model.only_where_open({"status": 0x5, "lane_timeout": 0, "cal_fail": 0}, 0, False)
+    assert model.only_where_open({"status": 0x5, "lane_timeout": 0, "cal_fail": 0}, 0, True)
 
 
 def triangle_params(path):
