@@ -6,7 +6,10 @@ module limiter (
 );
   // The window must not run past the bits the serialiser has already placed on the coil.
   localparam real WINDOW_PS = 200.0;
-  localparam real STEP_PS = 4.0;
+  // A lobe stays above the hysteresis for 20 ps or more, so an 8 ps step cannot pass over it.
+  // Noise excursions shorter than the step are not seen, which the limiter's own bandwidth
+  // would mostly filter as well.
+  localparam real STEP_PS = 8.0;
   localparam real FINE_PS = 1.0;
   // The front end's noise bandwidth is about 30 GHz, so samples 10 ps apart are
   // nearly independent and the noise is interpolated between them. Interpolation leaves
@@ -42,27 +45,31 @@ module limiter (
   endfunction
 
   // Crossings of the upper and lower thresholds over [from, to), each edge after delay_ps. The
-  // input is stepped coarsely and a crossing is found again on the 1 ps grid.
+  // input is stepped coarsely and a crossing is found again to 1 ps by halving the step.
   task automatic evaluate(real from_ps, real to_ps);
     for (real t = from_ps; t < to_ps; t += STEP_PS) begin
-      real level, threshold, previous, crossing;
+      real level, threshold;
       level = level_at(t);
       threshold = high ? offset_mv - hysteresis_mv : offset_mv + hysteresis_mv;
       if (high ? level < threshold : level > threshold) begin
-        real fine;
-        previous = last_level;
-        fine = t - STEP_PS;
-        for (real step = t - STEP_PS + FINE_PS; step < t; step += FINE_PS) begin
-          real probe;
-          probe = level_at(step);
-          if (high ? probe < threshold : probe > threshold) begin
-            level = probe;
-            break;
+        real early, late, early_level, late_level, crossing;
+        early = t - STEP_PS;
+        early_level = last_level;
+        late = t;
+        late_level = level;
+        while (late - early > FINE_PS) begin
+          real middle, middle_level;
+          middle = 0.5 * (early + late);
+          middle_level = level_at(middle);
+          if (high ? middle_level < threshold : middle_level > threshold) begin
+            late = middle;
+            late_level = middle_level;
+          end else begin
+            early = middle;
+            early_level = middle_level;
           end
-          previous = probe;
-          fine = step;
         end
-        crossing = fine + FINE_PS * (threshold - previous) / (level - previous);
+        crossing = early + (late - early) * (threshold - early_level) / (late_level - early_level);
         high = !high;
         if (!gelic_env::clock_stop) begin
           real w;
@@ -70,7 +77,6 @@ module limiter (
           if (high) fork begin automatic real d = w; #(d) ck = 1'b1; end join_none
           else fork begin automatic real d = w; #(d) ck = 1'b0; end join_none
         end
-        level = level_at(t);
       end
       last_level = level;
     end
