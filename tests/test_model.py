@@ -193,3 +193,15 @@ def test_read_table_checks_its_count(tmp_path):
     for name in ("skew_ps", "delay_ps"):
         with pytest.raises(benchkit.BenchError):
             model.read_table(params, name)
+
+
+def test_trace_plot_needs_two_points(tmp_path):
+    good = tmp_path / "good.csv"
+    good.write_text("time_us,delay_code,trim_even_code,height_code\n0.1,64,0,0\n0.9,8,-4,0\n1.2,16,3,12\n")
+    short = tmp_path / "short.csv"
+    short.write_text("time_us,delay_code,trim_even_code,height_code\n0.1,64,0,0\n")
+    png = tmp_path / "trace.png"
+    model.write_trace_plot({"long stack": good, "short stack": good}, png, "tt")
+    assert png.stat().st_size > 1000
+    with pytest.raises(benchkit.BenchError):
+        model.write_trace_plot({"long stack": good, "short stack": short}, tmp_path / "other.png", "tt")
