@@ -43,6 +43,18 @@ CASES = [
 ]
 
 
+CASES_BY_NAME = {name: knobs for name, _, knobs in CASES}
+BITS_PER_US = LANES * 1e-6 / (UI_PS * 1e-12)
+
+
+def lost_or_failed(result, mission_us):
+    """Failed predictions plus every payload bit of the window that was never compared, as when
+    the lanes did not train and rx_valid stayed low."""
+    expected = round(mission_us * BITS_PER_US)
+    compared = result["mission"]["bits"]
+    return result["mission"]["errors"] + max(0, expected - compared)
+
+
 def cpu_of_children():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -370,7 +382,7 @@ def main(argv=None):
     mission = long["mission"]
     if mission["ones"] * 4 < mission["bits"] or mission["ones"] * 4 > 3 * mission["bits"]:
         raise benchkit.BenchError("the compared payload is not a PRBS7 stream")
-    for name in ("long", "short", "prbs_35um", "drift_tracked", "drift_untracked"):
+    for name in ("long", "short", "drift_tracked", "drift_untracked"):
         if not only_where_open(results[name], 0, False):
             raise benchkit.BenchError(f"case {name} flagged a time-out with every coil in place")
 
@@ -388,7 +400,8 @@ def main(argv=None):
         "bits": mission["bits"],
         "margin_mv": sampling_margin(long["margins"]),
         "timing_margin_ui": timing_margin_ui(long["scans"], read_param(params_path, "noise_mv")),
-        "prbs_35um_errors": results["prbs_35um"]["mission"]["errors"],
+        "prbs_35um_errors": lost_or_failed(results["prbs_35um"], CASES_BY_NAME["prbs_35um"]["mission_us"]),
+        "prbs_35um_lane_timeouts": bin(results["prbs_35um"]["lane_timeout"]).count("1"),
         "drift_tracked_errors": results["drift_tracked"]["mission"]["errors"],
         "drift_untracked_errors": results["drift_untracked"]["mission"]["errors"],
         "short_bits": short["mission"]["bits"],

@@ -205,3 +205,11 @@ def test_trace_plot_needs_two_points(tmp_path):
     assert png.stat().st_size > 1000
     with pytest.raises(benchkit.BenchError):
         model.write_trace_plot({"long stack": good, "short stack": short}, tmp_path / "other.png", "tt")
+
+
+def test_bits_never_compared_count_as_errors():
+    trained = {"mission": {"errors": 3, "bits": 80000}}
+    untrained = {"mission": {"errors": 0, "bits": 0}}
+    assert model.lost_or_failed(trained, 1.0) == 3
+    assert model.lost_or_failed(untrained, 1.0) == 80000
+    assert model.lost_or_failed({"mission": {"errors": 0, "bits": 79000}}, 1.0) == 1000
