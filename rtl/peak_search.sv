@@ -1,12 +1,11 @@
 `timescale 1ps/1fs
-// Pulse-peak search of one lane, on check dwells of its lane_rx.
-// The lane first hunts for the frame marker at every eighth delay code, then measures the pulse height at
-// every eighth code and at every code within +-8 of the best: at each code a 5-step threshold search moves
-// the even slicer's trim away from its calibrated code, towards the side with more room, until errors
-// appear. The phase goes to the centre of the highest run of equal heights, the odd slicer's skew is set
-// by the same probe (every fourth skew code, then every code within +-3), and the search repeats only when the frame fails at the chosen codes with the
-// calibrated thresholds. A margin check probes one dwell at the lane's code and either side of it and
-// moves to the code with the fewest errors.
+// Pulse-peak search of one lane on its lane_rx's check dwells.
+// After a marker hunt over every eighth delay code, the pulse height is measured at every eighth code and then
+// at every code within +-8 of the best, each time by a 5-step threshold search that moves the even slicer's
+// trim away from its calibrated code, on the side with more room, until errors appear. The phase goes to the
+// centre of the highest run of equal heights, the odd slicer's skew is set by the same probe, and the search
+// repeats only when the frame fails at the chosen codes with the calibrated thresholds. A margin check probes
+// the lane's code and its two neighbours for one dwell each and keeps the one with the fewest errors.
 module peak_search (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -65,6 +64,7 @@ module peak_search (
   logic [6:0] best_centre;
 
   logic [6:0] chosen_delay;
+  logic [6:0] hunt_start;
   logic [15:0][5:0] coarse_height;
   logic [15:0]      coarse_clipped;
   logic [6:0] margin_centre;
@@ -129,14 +129,17 @@ module peak_search (
   assign margin_high   = margin_centre == 7'd127 ? 7'd127 : margin_centre + 1'b1;
   assign margin_code   = margin_index == 2'd0 ? margin_centre : margin_index == 2'd1 ? margin_low : margin_high;
 
-  // a height is ready after the last probe step, or at once where the coarse sweep measured the code
-  logic       sample_ready, sample_clipped;
-  logic [5:0] sample_height;
+  // A height is ready after the last probe step, or at once where the coarse sweep measured the code.
+  // A probe also stops as soon as a failed step shows the height below the highest one of the sweep: such a
+  // code can only end a run, so its height is recorded as 0, and the search saves most of its dwells.
+  logic       sweeping, beaten, sample_ready, sample_clipped;
+  logic [5:0] sample_height, highest;
 
-  assign sample_ready   = state == STORED || (state == WAIT && dwell_done && bit_index == 3'd0 &&
-                          (phase == COARSE || phase == FINE || phase == SKEW_COARSE || phase == SKEW_FINE));
-  assign sample_height  = state == STORED ? coarse_height[position[6:3]] : measured;
-  assign sample_clipped = state == STORED ? coarse_clipped[position[6:3]] : measured_clipped;
+  assign sweeping       = phase == COARSE || phase == FINE || phase == SKEW_COARSE || phase == SKEW_FINE;
+  assign beaten         = !passed && {1'b0, result | ((5'd1 << bit_index) - 5'd1)} < highest;
+  assign sample_ready   = state == STORED || (state == WAIT && dwell_done && sweeping && (bit_index == 3'd0 || beaten));
+  assign sample_height  = state == STORED ? coarse_height[position[6:3]] : bit_index != 3'd0 ? 6'd0 : measured;
+  assign sample_clipped = state == STORED ? coarse_clipped[position[6:3]] : bit_index == 3'd0 && measured_clipped;
   assign margin_errors = marker_seen ? errors_even : 8'hff;
 
   assign busy     = state != IDLE;
@@ -167,6 +170,8 @@ module peak_search (
       best_height <= '0;
       best_centre <= '0;
       chosen_delay <= 7'd64;
+      hunt_start <= '0;
+      highest <= '0;
       coarse_height <= '0;
       coarse_clipped <= '0;
       margin_centre <= '0;
@@ -200,8 +205,7 @@ module peak_search (
             trim_odd       <= trim_odd_now;
             skew_code      <= '0;
             position       <= {delay_now[6:3], 3'b000};
-            last_position  <= {delay_now[6:3], 3'b000} - 7'd8;
-            stride         <= 7'd8;
+            hunt_start     <= {delay_now[6:3], 3'b000};
             phase          <= HUNT;
             locked         <= 1'b0;
             state          <= SET;
@@ -255,11 +259,12 @@ module peak_search (
         WAIT:
           if (dwell_done) begin
             case (phase)
+              // the coarse sweep starts where the marker was found and wraps round
               HUNT:
                 if (marker_seen) begin
                   phase         <= COARSE;
-                  position      <= '0;
-                  last_position <= 7'd120;
+                  last_position <= position - 7'd8;
+                  highest       <= '0;
                   stride        <= 7'd8;
                   centre_target <= 7'd64;
                   bit_index     <= 3'd4;
@@ -268,13 +273,17 @@ module peak_search (
                   best_valid    <= 1'b0;
                   state         <= SET;
                 end else begin
-                  // probes past the range wrap round, so the hunt covers every eighth code
+                  // Probes past the range wrap round, so the hunt covers every eighth code. The marker needs
+                  // the odd slicer too, so after each round without it the odd clock moves by 6 skew steps,
+                  // to +6 and then -6, in case the duty cycle has put the odd slicer off its lobe.
                   position <= position + 7'd8;
                   state    <= SET;
+                  if (position + 7'd8 == hunt_start)
+                    skew_code <= skew_code == 4'd0 ? 4'd6 : skew_code == 4'd6 ? 4'b1010 : 4'd0;
                 end
 
               COARSE, FINE, SKEW_COARSE, SKEW_FINE:
-                if (bit_index != 3'd0) begin
+                if (bit_index != 3'd0 && !beaten) begin
                   result    <= result_next;
                   bit_index <= bit_index - 1'b1;
                   state     <= SET;
@@ -286,7 +295,8 @@ module peak_search (
                   state  <= IDLE;
                 end else begin
                   phase    <= HUNT;
-                  position <= chosen_delay & 7'h78;
+                  position   <= chosen_delay & 7'h78;
+                  hunt_start <= chosen_delay & 7'h78;
                   state    <= SET;
                 end
 
@@ -322,12 +332,14 @@ module peak_search (
               position      <= centre < 7'd8 ? 7'd0 : centre - 7'd8;
               last_position <= centre > 7'd119 ? 7'd127 : centre + 7'd8;
               stride        <= 7'd1;
+              highest       <= top;
             end
             FINE:
               if (top == '0) begin
                 // no code passed: hunt again
                 phase    <= HUNT;
-                position <= centre & 7'h78;
+                position   <= centre & 7'h78;
+                hunt_start <= centre & 7'h78;
               end else begin
                 chosen_delay   <= centre;
                 height         <= top;
@@ -338,12 +350,14 @@ module peak_search (
                 last_position  <= 7'd12;
                 stride         <= 7'd4;
                 centre_target  <= 7'd8;
+                highest        <= '0;
               end
             SKEW_COARSE: begin
               phase         <= SKEW_FINE;
               position      <= centre < 7'd3 ? 7'd0 : centre - 7'd3;
               last_position <= centre > 7'd12 ? 7'd15 : centre + 7'd3;
               stride        <= 7'd1;
+              highest       <= top;
             end
             SKEW_FINE: begin
               skew_code <= top == '0 ? 4'd0 : 4'(centre - 7'd8);
@@ -369,8 +383,9 @@ module peak_search (
           coarse_height[position[6:3]]  <= sample_height;
           coarse_clipped[position[6:3]] <= sample_clipped;
         end
+        if (sample_height > highest) highest <= sample_height;
         if (run_valid && sample_height == run_height && sample_clipped == run_clipped &&
-            position == run_last + stride) begin
+            {1'b0, position} == {1'b0, run_last} + {1'b0, stride}) begin
           run_last <= position;
         end else begin
           if (run_valid && run_better) begin
