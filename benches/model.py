@@ -47,6 +47,17 @@ CASES_BY_NAME = {name: knobs for name, _, knobs in CASES}
 BITS_PER_US = LANES * 1e-6 / (UI_PS * 1e-12)
 
 
+# A training that ends on a time-out flag with every coil in place did not train; its time is
+# reported as the bench's own limit, so the row fails.
+TRAIN_LIMIT_US = 30.0
+
+
+def train_time(result):
+    if result["train_us"] is None or not only_where_open(result, 0, False):
+        return TRAIN_LIMIT_US
+    return result["train_us"]
+
+
 def lost_or_failed(result, mission_us):
     """Failed predictions plus every payload bit of the window that was never compared, as when
     the lanes did not train and rx_valid stayed low."""
@@ -371,20 +382,20 @@ def main(argv=None):
         results[name], cpu[name] = run_case(binary, params_path, folder, name, stack, knobs, trace)
 
     long, short = results["long"], results["short"]
-    for name in ("long", "short"):
-        if results[name]["train_us"] is None:
-            raise benchkit.BenchError(f"training on the {name} stack never finished")
+    trained = {name: results[name]["train_us"] is not None and only_where_open(results[name], 0, False)
+               for name in ("long", "short", "drift_tracked", "drift_untracked")}
     open_data = {name: results[name] for name in ("open_data_long", "open_data_short")}
     open_clock = {name: results[name] for name in ("open_clock_long", "open_clock_short")}
     data_flagged = all(r["train_us"] is not None and r["lane_timeout"] == 0x04 and only_where_open(r, 0x04, False)
                        for r in open_data.values())
     clock_flagged = all(r["train_us"] is not None and r["status"] & 0x4 for r in open_clock.values())
     mission = long["mission"]
-    if mission["ones"] * 4 < mission["bits"] or mission["ones"] * 4 > 3 * mission["bits"]:
+    if mission["bits"] and (mission["ones"] * 4 < mission["bits"] or mission["ones"] * 4 > 3 * mission["bits"]):
         raise benchkit.BenchError("the compared payload is not a PRBS7 stream")
-    for name in ("long", "short", "drift_tracked", "drift_untracked"):
-        if not only_where_open(results[name], 0, False):
-            raise benchkit.BenchError(f"case {name} flagged a time-out with every coil in place")
+    for name, ok in trained.items():
+        if not ok:
+            print(f"model: case {name} flagged a time-out with every coil in place (status "
+                  f"{results[name]['status']:04x}, lane_timeout {results[name]['lane_timeout']:02x})", file=sys.stderr)
 
     plot = ROOT / "doc" / "plots" / "training_trace.png"
     if not os.environ.get("SIGNOFF_DIR"):
@@ -392,18 +403,21 @@ def main(argv=None):
                          plot, ctx.corner)
 
     figures = {
-        "train_short_us": short["train_us"],
-        "train_long_us": long["train_us"],
+        "train_short_us": train_time(short),
+        "train_long_us": train_time(long),
         "open_data_coil_flagged": int(data_flagged),
         "open_clock_coil_flagged": int(clock_flagged),
-        "errors": mission["errors"] + short["mission"]["errors"],
+        "errors": lost_or_failed(long, CASES_BY_NAME["long"]["mission_us"])
+                  + lost_or_failed(short, CASES_BY_NAME["short"]["mission_us"]),
         "bits": mission["bits"],
         "margin_mv": sampling_margin(long["margins"]),
         "timing_margin_ui": timing_margin_ui(long["scans"], read_param(params_path, "noise_mv")),
         "prbs_35um_errors": lost_or_failed(results["prbs_35um"], CASES_BY_NAME["prbs_35um"]["mission_us"]),
         "prbs_35um_lane_timeouts": bin(results["prbs_35um"]["lane_timeout"]).count("1"),
-        "drift_tracked_errors": results["drift_tracked"]["mission"]["errors"],
-        "drift_untracked_errors": results["drift_untracked"]["mission"]["errors"],
+        "drift_tracked_errors": lost_or_failed(results["drift_tracked"], CASES_BY_NAME["drift_tracked"]["mission_us"]),
+        "drift_untracked_errors": lost_or_failed(results["drift_untracked"],
+                                                 CASES_BY_NAME["drift_untracked"]["mission_us"]),
+        "unexpected_flag_cases": sum(not ok for ok in trained.values()),
         "short_bits": short["mission"]["bits"],
         "response_data_ps": long["response_ps"]["data"],
         "response_clock_ps": long["response_ps"]["clock"],

@@ -2,11 +2,13 @@
 // Eight bits a ck_tx cycle, sent bit 0 first, one slot a UI
 module tx_serialiser #(
   parameter int COIL = 0,
-  parameter real LATENCY_PS = 200.0
+  parameter real LATENCY_PS = 400.0
 ) (
   input  logic       ck_tx,
   input  logic [7:0] bits
 );
+  // The bits of a group are placed on the coils LATENCY_PS after the edge, so just before the
+  // next edge the slots known run LATENCY_PS - 100 ps ahead; the limiter looks 208 ps ahead.
   real last_edge = -1.0;
   real ui_ps = 100.0;
 

@@ -213,3 +213,11 @@ def test_bits_never_compared_count_as_errors():
     assert model.lost_or_failed(trained, 1.0) == 3
     assert model.lost_or_failed(untrained, 1.0) == 80000
     assert model.lost_or_failed({"mission": {"errors": 0, "bits": 79000}}, 1.0) == 1000
+
+
+def test_a_training_that_flags_takes_the_limit():
+    good = {"train_us": 7.5, "status": 0x9, "lane_timeout": 0, "cal_fail": 0}
+    assert model.train_time(good) == 7.5
+    assert model.train_time(dict(good, status=0x5)) == model.TRAIN_LIMIT_US
+    assert model.train_time(dict(good, lane_timeout=0x10)) == model.TRAIN_LIMIT_US
+    assert model.train_time(dict(good, train_us=None)) == model.TRAIN_LIMIT_US
