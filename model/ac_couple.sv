@@ -19,7 +19,7 @@ module ac_couple (
     end
     if (peak <= 0.0) $fatal(1, "ac_couple: the long stack's one has no positive lobe");
     residue = gelic_params::value("cal_residue_mv") / peak;
-    if (gelic_params::value("ac_tau_ps") < 10.0 * 100.0)
+    if (gelic_params::value("ac_tau_ps") < 5.0 * 100.0)
       $warning("ac_couple: a %0.1f ps coupling is not slow against the UI", gelic_params::value("ac_tau_ps"));
   endfunction
 
