@@ -11,7 +11,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import aperture  # noqa: E402
 import benchkit  # noqa: E402
+import characterise  # noqa: E402
 import lanemeas  # noqa: E402
+import model  # noqa: E402
 import spice  # noqa: E402
 import txbench  # noqa: E402
 
@@ -19,19 +21,18 @@ ROOT = benchkit.ROOT
 UI = lanemeas.UI
 WORD = 8 * UI
 
-# Bench codes for the long stack until the training logic exists. The delay and skew codes come
-# from benches/lanecodes.py, a separate short lane run at code 64 and skew 0, with the delay
-# bench's steps at the corner (tt: shifts +1 and -1 ps at 0.99 and 1.91 ps a step, ss: +8 and
-# -6.5 ps at 1.10 and 1.98 ps, ff: -39 and -1 ps at 0.95 and 1.84 ps). There is no mismatch, so
-# the trims are 0.
+# The codes come from training: the bench characterises the blocks at the corner, trains the
+# real-number model with the RTL on the long stack, and runs the transistor lane on lane 0's
+# trained trims, delay, skew and driver codes.
+STACK_UM = 30.0
+
+# long-stack driver codes and zero trims, for the phase scan by hand (lanecodes.py)
 CODES = {
     "drive": txbench.LONG_DRIVE,
     "width": txbench.LONG_WIDTH,
     "trim_even": 0,
     "trim_odd": 0,
 }
-DELAY_CODE = {"tt": 65, "ss": 71, "ff": 23}
-SKEW_CODE = {"tt": -1, "ss": -3, "ff": -1}
 
 # The operating point is solved in a first short run and handed to the run itself as .nodeset
 # lines. At 1 Gohm KLU lost it at ss where the default solver found it, and the other way round at
@@ -353,6 +354,29 @@ def measure(wave, ctx, data_bits, stop, delay, compared_words=COMPARED_WORDS, ag
     return figures, order
 
 
+def trained_codes(ctx):
+    """Lane 0's codes from the model trained at the corner, and the model's margin on them."""
+    params, notes, _ = characterise.characterise(ctx, wire_scale=1)
+    params_path = ctx.workdir / "model_params.txt"
+    characterise.write_params(params_path, params, ctx.corner, notes)
+    trained = model.train(ctx, params_path, STACK_UM)
+    codes = {name: trained[name] for name in ("drive", "width", "trim_even", "trim_odd", "delay", "skew")}
+    return codes, trained["model_margin_mv"]
+
+
+def agreement(margin_mv, model_margin_mv):
+    """Model margin and its error against the transistor margin, in % of the transistor margin."""
+    for name, value in (("margin", margin_mv), ("model margin", model_margin_mv)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+            raise benchkit.BenchError(f"the {name} is not a number: {value!r}")
+    if margin_mv <= 0:
+        raise benchkit.BenchError(f"the transistor margin is {margin_mv:.1f} mV, so no agreement can be taken")
+    return {
+        "model_margin_mv": float(model_margin_mv),
+        "margin_error_pct": abs(model_margin_mv - margin_mv) / margin_mv * 100,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
@@ -360,12 +384,15 @@ def main(argv=None):
     parser.add_argument("--workdir", default=None, help="run folder, by hand only (default build/lane/CORNER)")
     parser.add_argument("--words", type=int, default=COMPARED_WORDS, help="compared words, by hand only")
     args = parser.parse_args(argv)
-    ctx = benchkit.Context("lane", args.corner, args.workdir)
-    ctx.blocks(benchkit.LEAVES)
+    ctx = benchkit.Context("lane", args.corner, args.workdir, cells=characterise.CELLS)
+    ctx.blocks(characterise.CELLS)
     for level in ("tx_lane", "rx_lane", "rx_clock"):
         benchkit.netcheck.check_level((ROOT / "analog" / "levels" / f"{level}.sp").read_text(), level)
-    codes = dict(CODES, delay=DELAY_CODE[ctx.corner] if args.delay is None else args.delay,
-                 skew=SKEW_CODE[ctx.corner])
+    codes, model_margin = trained_codes(ctx)
+    if args.delay is not None:
+        if os.environ.get("SIGNOFF_DIR"):
+            raise benchkit.BenchError("the delay code comes from training under signoff")
+        codes["delay"] = args.delay
     if os.environ.get("SIGNOFF_DIR") and args.words != COMPARED_WORDS:
         raise benchkit.BenchError("the compared length is fixed under signoff")
     words = SETTLE_WORDS + PIPELINE_WORDS + args.words + 1
@@ -379,6 +406,8 @@ def main(argv=None):
     text, data_bits, aggressors, stop = deck_text(ctx, codes, words, (phase, latency))
     wave = run_lane(ctx, text)
     figures, order = measure(wave, ctx, data_bits, stop, delay, args.words, (*aggressors, phase, latency))
+    figures.update(agreement(figures["margin_mv"], model_margin))
+    figures.update({f"{name}_code": value for name, value in codes.items()})
     figures.update({
         "victim_phase_ps": phase * 1e12,
         "victim_latency_bits": latency,

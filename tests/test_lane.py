@@ -525,3 +525,20 @@ def test_run_lane_falls_back_to_klu_then_firmer_shunts_in_order():
 def test_run_lane_without_any_operating_point_fails():
     with pytest.raises(benchkit.BenchError):
         lane.run_lane(RecordingContext(failing=[shunt for shunt, _ in lane.OP_ATTEMPTS]), DECK)
+
+
+def test_agreement_known_answer_in_both_orders():
+    below = lane.agreement(100.0, 90.0)
+    above = lane.agreement(100.0, 110.0)
+    assert below["margin_error_pct"] == pytest.approx(10.0)
+    assert above["margin_error_pct"] == pytest.approx(10.0)
+    assert lane.agreement(50.0, 100.0)["margin_error_pct"] == pytest.approx(100.0)
+    assert lane.agreement(100.0, 50.0)["margin_error_pct"] == pytest.approx(50.0)
+    assert below["model_margin_mv"] == 90.0
+
+
+@pytest.mark.parametrize("margin, model_margin", [(0.0, 10.0), (-5.0, 10.0), (float("nan"), 10.0),
+                                                  (10.0, None), (10.0, "12"), (10.0, float("inf"))])
+def test_agreement_refuses_bad_margins(margin, model_margin):
+    with pytest.raises(benchkit.BenchError):
+        lane.agreement(margin, model_margin)
