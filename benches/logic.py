@@ -15,14 +15,13 @@ CASES_DIR = ROOT / "tests" / "cases"
 PARAMS = {"tt": CASES_DIR / "model_params_tt.txt", "ff": CASES_DIR / "model_params_ff.txt"}
 TRACKING = CASES_DIR / "tracking_cases.json"
 
-# The testbench runs these cases in this order and prints one line for each.
-CASES = (
+# The testbench runs in two groups, each on its own params, and prints one line a case in this order.
+CASES_TT = (
     "train_long",
     "train_short",
     *(f"open_data_coil_{lane}" for lane in range(8)),
     "open_clock_coil_noise",
     "cal_fail_one_slicer",
-    *(f"cal_code_{name}" for name in ("0", "p16", "m16", "p25", "m25", "p31", "m31")),
     "mode_change_tx_first",
     "mode_change_rx_first",
     "mode_change_tx_first_20us",
@@ -38,11 +37,14 @@ CASES = (
     "marker_hunt",
     "open_coil_neighbour_short",
     "tracking_known_answers",
+    "tracking_ring_move",
     "tracking_low_end",
     "tracking_high_end",
     "margin_check_tracking",
     "mode_change_tracking",
 )
+CASES_FF = tuple(f"cal_code_{name}" for name in ("0", "p16", "m16", "p25", "m25", "p31", "m31"))
+GROUPS = {"tt": CASES_TT, "ff": CASES_FF}
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL (\S.*))")
 COUNT_LINE = re.compile(r"(failures|cases|reset_unknown_outputs) = (\d+)")
@@ -58,7 +60,7 @@ RESET_TB = ROOT / "tb" / "reset_test.sv"
 RUN_LIMIT_S = 3600
 
 
-def parse_logic(text, expected=CASES):
+def parse_logic(text, expected):
     """Case results of the logic testbench's output: (failures, cases, assertion failures, failed case names)."""
     results = {}
     counts = {}
@@ -198,10 +200,19 @@ def logic_bench(workdir):
                *(str(path) for path in sources)]
     _, build_cpu = run(command, workdir, workdir / "build.log")
 
-    command = [str(build / "logic_tb"), "+verilator+error+limit+1000000", "+verilator+seed+1",
-               f"+params_tt={PARAMS['tt']}", f"+params_ff={PARAMS['ff']}", f"+tracking={tracking}"]
-    text, run_cpu = run(command, workdir, workdir / "logic_tb.log")
-    failures, cases, assertions, failed = parse_logic(text)
+    failures = cases = assertions = 0
+    failed = []
+    run_cpu = 0.0
+    for group, expected in GROUPS.items():
+        command = [str(build / "logic_tb"), "+verilator+error+limit+1000000", "+verilator+seed+1",
+                   f"+group={group}", f"+params={PARAMS[group]}", f"+tracking={tracking}"]
+        text, cpu = run(command, workdir, workdir / f"logic_tb_{group}.log")
+        group_failures, group_cases, group_assertions, group_failed = parse_logic(text, expected)
+        failures += group_failures
+        cases += group_cases
+        assertions += group_assertions
+        failed += group_failed
+        run_cpu += cpu
     return failures, cases, assertions, failed, build_cpu, run_cpu
 
 

@@ -7,7 +7,7 @@ import logic
 
 
 def output(results=None, failures=None, cases=None, extra=()):
-    results = results if results is not None else {name: "pass" for name in logic.CASES}
+    results = results if results is not None else {name: "pass" for name in logic.CASES_TT}
     lines = [f"case {name}: {result}" for name, result in results.items()]
     lines += list(extra)
     failed = sum(result != "pass" for result in results.values())
@@ -19,55 +19,55 @@ def output(results=None, failures=None, cases=None, extra=()):
 
 
 def with_result(name, result):
-    results = {case: "pass" for case in logic.CASES}
+    results = {case: "pass" for case in logic.CASES_TT}
     results[name] = result
     return results
 
 
 # known output
 def test_all_pass():
-    assert logic.parse_logic(output()) == (0, len(logic.CASES), 0, [])
+    assert logic.parse_logic(output(), logic.CASES_TT) == (0, len(logic.CASES_TT), 0, [])
 
 
 def test_fail_line_is_counted():
     text = output(with_result("bit_errors", "FAIL ERRORS read 0, expected 5"))
-    assert logic.parse_logic(text) == (1, len(logic.CASES), 0, ["bit_errors"])
+    assert logic.parse_logic(text, logic.CASES_TT) == (1, len(logic.CASES_TT), 0, ["bit_errors"])
 
 
 def test_two_failures_in_order():
     results = with_result("train_short", "FAIL lane 3 timed out")
     results["word_rx_stopped"] = "FAIL no clock_timeout"
-    failures, cases, _, failed = logic.parse_logic(output(results))
-    assert (failures, cases, failed) == (2, len(logic.CASES), ["train_short", "word_rx_stopped"])
+    failures, cases, _, failed = logic.parse_logic(output(results), logic.CASES_TT)
+    assert (failures, cases, failed) == (2, len(logic.CASES_TT), ["train_short", "word_rx_stopped"])
 
 
 def test_assertion_of_the_model_counts_as_a_failure():
     extra = ["[152000] %Error: seq.sv:40: Assertion failed in TOP.logic_tb.model: illegal state",
              "-Info: seq.sv:40: Verilog $stop, ignored due to +verilator+error+limit"]
-    assert logic.parse_logic(output(extra=extra)) == (1, len(logic.CASES), 1, [])
+    assert logic.parse_logic(output(extra=extra), logic.CASES_TT) == (1, len(logic.CASES_TT), 1, [])
 
 
 def test_note_lines_are_skipped():
-    assert logic.parse_logic(output(extra=["# lane 0 delay 64"]))[0] == 0
+    assert logic.parse_logic(output(extra=["# lane 0 delay 64"]), logic.CASES_TT)[0] == 0
 
 
 # missing lines
 def test_missing_case_line_fails():
-    results = {name: "pass" for name in logic.CASES if name != "all_zero_lane"}
+    results = {name: "pass" for name in logic.CASES_TT if name != "all_zero_lane"}
     with pytest.raises(benchkit.BenchError, match="all_zero_lane"):
-        logic.parse_logic(output(results))
+        logic.parse_logic(output(results), logic.CASES_TT)
 
 
 @pytest.mark.parametrize("name", ["failures", "cases"])
 def test_missing_count_line_fails(name):
     text = "\n".join(line for line in output().splitlines() if not line.startswith(name + " ="))
     with pytest.raises(benchkit.BenchError, match=name):
-        logic.parse_logic(text)
+        logic.parse_logic(text, logic.CASES_TT)
 
 
 def test_empty_output_fails():
     with pytest.raises(benchkit.BenchError):
-        logic.parse_logic("")
+        logic.parse_logic("", logic.CASES_TT)
 
 
 # garbled lines
@@ -76,55 +76,55 @@ def test_empty_output_fails():
 def test_garbled_case_line_fails(line):
     text = output().replace("case train_long: pass", line)
     with pytest.raises(benchkit.BenchError):
-        logic.parse_logic(text)
+        logic.parse_logic(text, logic.CASES_TT)
 
 
 @pytest.mark.parametrize("line", ["failures = x", "failures = ", "failures 0", "failures = -1"])
 def test_garbled_count_line_fails(line):
     text = output().replace("failures = 0", line)
     with pytest.raises(benchkit.BenchError):
-        logic.parse_logic(text)
+        logic.parse_logic(text, logic.CASES_TT)
 
 
 def test_unknown_line_fails():
     with pytest.raises(benchkit.BenchError, match="unexpected"):
-        logic.parse_logic(output(extra=["train done"]))
+        logic.parse_logic(output(extra=["train done"]), logic.CASES_TT)
 
 
 def test_simulator_error_fails():
     with pytest.raises(benchkit.BenchError, match="simulator"):
-        logic.parse_logic(output(extra=["%Error: model.sv:3: cannot open params"]))
+        logic.parse_logic(output(extra=["%Error: model.sv:3: cannot open params"]), logic.CASES_TT)
 
 
 # counts that disagree with the lines
 def test_failures_count_must_match_fail_lines():
     with pytest.raises(benchkit.BenchError, match="FAIL lines"):
-        logic.parse_logic(output(with_result("bit_errors", "FAIL no errors"), failures=0))
+        logic.parse_logic(output(with_result("bit_errors", "FAIL no errors"), failures=0), logic.CASES_TT)
     with pytest.raises(benchkit.BenchError, match="FAIL lines"):
-        logic.parse_logic(output(failures=1))
+        logic.parse_logic(output(failures=1), logic.CASES_TT)
 
 
 def test_cases_count_must_match_case_lines():
     with pytest.raises(benchkit.BenchError, match="case lines"):
-        logic.parse_logic(output(cases=len(logic.CASES) - 1))
+        logic.parse_logic(output(cases=len(logic.CASES_TT) - 1), logic.CASES_TT)
 
 
 def test_case_twice_fails():
     with pytest.raises(benchkit.BenchError, match="twice"):
-        logic.parse_logic(output(extra=["case train_long: pass"]))
+        logic.parse_logic(output(extra=["case train_long: pass"]), logic.CASES_TT)
 
 
 def test_unknown_case_fails():
-    results = {"train_sideways": "pass", **{name: "pass" for name in logic.CASES}}
+    results = {"train_sideways": "pass", **{name: "pass" for name in logic.CASES_TT}}
     with pytest.raises(benchkit.BenchError, match="unknown case"):
-        logic.parse_logic(output(results))
+        logic.parse_logic(output(results), logic.CASES_TT)
 
 
 def test_cases_out_of_order_fail():
-    names = list(logic.CASES)
+    names = list(logic.CASES_TT)
     names[0], names[1] = names[1], names[0]
     with pytest.raises(benchkit.BenchError, match="order"):
-        logic.parse_logic(output({name: "pass" for name in names}))
+        logic.parse_logic(output({name: "pass" for name in names}), logic.CASES_TT)
 
 
 # reset test
@@ -181,3 +181,14 @@ def test_source_list(tmp_path):
         logic.source_list(tmp_path / "files.f", root=tmp_path)
     with pytest.raises(benchkit.BenchError):
         logic.source_list(tmp_path / "none.f", root=tmp_path)
+
+
+def test_ff_group_alone():
+    results = {name: "pass" for name in logic.CASES_FF}
+    results["cal_code_m25"] = "FAIL lane 4 height 9, model 12.00"
+    assert logic.parse_logic(output(results), logic.CASES_FF) == (1, len(logic.CASES_FF), 0, ["cal_code_m25"])
+
+
+def test_a_group_must_not_hold_the_other_groups_cases():
+    with pytest.raises(benchkit.BenchError):
+        logic.parse_logic(output(), logic.CASES_FF)
