@@ -1,0 +1,1008 @@
+`timescale 1ps/1fs
+// Self-checking testbench of the logic around the real-number model. Software's view only: register
+// writes and reads, the TX payload in and the RX payload out, and the model's bench knobs.
+module logic_tb;
+  import gelic_env::*;
+
+  localparam int LANES = 8;
+
+  // RX registers
+  localparam logic [7:0] RX_CTRL = 8'h00, RX_STATUS = 8'h01, RX_LANE_TIMEOUT = 8'h02, RX_HEIGHT_CLIPPED = 8'h03,
+                         RX_TRACK_CLIPPED = 8'h04, RX_CAL_FAIL = 8'h05, RX_TRACK_K = 8'h06, RX_SEQ_STATE = 8'h07,
+                         RX_RING_COUNT = 8'h08;
+  localparam logic [7:0] LANE_DELAY = 8'd0, LANE_SKEW = 8'd1, LANE_TRIM_EVEN = 8'd2, LANE_TRIM_ODD = 8'd3,
+                         LANE_HEIGHT = 8'd4, LANE_ERRORS = 8'd5;
+  localparam int TRAIN_DONE = 0, TRAINING = 1, CLOCK_TIMEOUT = 2, LANES_VALID = 3, MARGIN_DONE = 4;
+
+  // TX registers
+  localparam logic [7:0] TX_CTRL = 8'h00;
+
+  function automatic logic [7:0] lane_reg(input int lane, input logic [7:0] field);
+    return 8'h10 + 8'(8 * lane) + field;
+  endfunction
+
+  // model
+  logic rx_rst_n = 1'b0, tx_rst_n = 1'b0;
+  logic rx_write = 1'b0, tx_write = 1'b0;
+  logic [7:0] rx_addr = '0, tx_addr = '0;
+  logic [15:0] rx_wdata = '0, tx_wdata = '0;
+  wire [15:0] rx_rdata, tx_rdata;
+  logic [LANES-1:0][15:0] tx_word;
+  wire [LANES-1:0][15:0] rx_word;
+  wire rx_valid;
+  wire ref_clk, word_tx_clk, word_rx_clk;
+
+  gelic_model model (
+    .tx_rst_n(tx_rst_n), .rx_rst_n(rx_rst_n),
+    .rx_reg_write(rx_write), .rx_reg_addr(rx_addr), .rx_reg_wdata(rx_wdata), .rx_reg_rdata(rx_rdata),
+    .tx_reg_write(tx_write), .tx_reg_addr(tx_addr), .tx_reg_wdata(tx_wdata), .tx_reg_rdata(tx_rdata),
+    .tx_word(tx_word), .rx_word(rx_word), .rx_valid(rx_valid),
+    .ref_clk(ref_clk), .word_tx_clk(word_tx_clk), .word_rx_clk(word_rx_clk)
+  );
+
+  // payload: each lane sends its number over a running count
+  logic [12:0] payload_count = '0;
+  always @(posedge word_tx_clk) payload_count <= payload_count + 1'b1;
+  for (genvar lane = 0; lane < LANES; lane++) begin : payload
+    assign tx_word[lane] = {3'(lane), payload_count};
+  end
+
+  // results
+  int failures = 0;
+  int cases = 0;
+  string reason;
+  string group;
+
+  task automatic fail(input string text);
+    if (reason == "") reason = text;
+  endtask
+
+  task automatic report(input string name);
+    cases++;
+    if (reason == "") $display("case %s: pass", name);
+    else begin
+      failures++;
+      $display("case %s: FAIL %s", name, reason);
+    end
+    reason = "";
+  endtask
+
+  // register access on each die's register clock, driven away from its rising edge
+  task automatic rx_write_reg(input logic [7:0] addr, input logic [15:0] data);
+    @(negedge ref_clk);
+    rx_addr = addr;
+    rx_wdata = data;
+    rx_write = 1'b1;
+    @(negedge ref_clk);
+    rx_write = 1'b0;
+  endtask
+
+  task automatic rx_read(input logic [7:0] addr, output logic [15:0] data);
+    @(negedge ref_clk);
+    rx_addr = addr;
+    #1;
+    data = rx_rdata;
+  endtask
+
+  task automatic tx_write_reg(input logic [7:0] addr, input logic [15:0] data);
+    @(negedge word_tx_clk);
+    tx_addr = addr;
+    tx_wdata = data;
+    tx_write = 1'b1;
+    @(negedge word_tx_clk);
+    tx_write = 1'b0;
+  endtask
+
+  // software's copy of the RX CTRL fields
+  logic short_mode = 1'b0, track_on = 1'b1;
+
+  task automatic rx_ctrl(input bit start, input bit margin);
+    rx_write_reg(RX_CTRL, {12'd0, margin, track_on, short_mode, start});
+  endtask
+
+  task automatic tx_ctrl(input bit mission, input bit short_stack);
+    tx_write_reg(TX_CTRL, {14'd0, short_stack, mission});
+  endtask
+
+  // knobs and resets
+  real params_delay_ps [128];
+  real params_trim_mv [63];
+
+  task automatic defaults;
+    stack_um = 30.0;
+    open_data_coil = '0;
+    open_clock_coil = 1'b0;
+    noise_on = 1'b0;
+    noise_seed = 1;
+    for (int lane = 0; lane < LANES; lane++) begin
+      slicer_offset_mv[lane][0] = 0.0;
+      slicer_offset_mv[lane][1] = 0.0;
+    end
+    tx_ppm = 0.0;
+    ref_ppm = 0.0;
+    ref_phase_ps = 0.0;
+    clock_stop = 1'b0;
+    tx_force_zero = '0;
+    flip_bit = '0;
+    rx_vdd_v = 0.0;
+    clock_path_extra_ps = 0.0;
+    short_mode = 1'b0;
+    track_on = 1'b1;
+  endtask
+
+  task automatic reset_both;
+    rx_rst_n = 1'b0;
+    tx_rst_n = 1'b0;
+    rx_write = 1'b0;
+    tx_write = 1'b0;
+    #20ns;
+    tx_rst_n = 1'b1;
+    rx_rst_n = 1'b1;
+    #50ns;
+  endtask
+
+  task automatic reset_rx;
+    rx_rst_n = 1'b0;
+    rx_write = 1'b0;
+    #20ns;
+    rx_rst_n = 1'b1;
+    #50ns;
+  endtask
+
+  task automatic begin_case;
+    defaults();
+    reset_both();
+  endtask
+
+  // state read back after training
+  typedef struct {
+    logic [15:0] status;
+    logic [7:0]  lane_timeout;
+    logic [7:0]  height_clipped;
+    logic [7:0]  track_clipped;
+    logic [15:0] cal_fail;
+    logic [6:0]  delay [LANES];
+    logic [3:0]  skew [LANES];
+    logic [5:0]  trim_even [LANES];
+    logic [5:0]  trim_odd [LANES];
+    logic [5:0]  height [LANES];
+    logic [15:0] errors [LANES];
+    real         train_us;
+  } snapshot_t;
+
+  task automatic read_state(output snapshot_t state);
+    logic [15:0] value;
+    rx_read(RX_STATUS, state.status);
+    rx_read(RX_LANE_TIMEOUT, value);
+    state.lane_timeout = value[7:0];
+    rx_read(RX_HEIGHT_CLIPPED, value);
+    state.height_clipped = value[7:0];
+    rx_read(RX_TRACK_CLIPPED, value);
+    state.track_clipped = value[7:0];
+    rx_read(RX_CAL_FAIL, state.cal_fail);
+    for (int lane = 0; lane < LANES; lane++) begin
+      rx_read(lane_reg(lane, LANE_DELAY), value);
+      state.delay[lane] = value[6:0];
+      rx_read(lane_reg(lane, LANE_SKEW), value);
+      state.skew[lane] = value[3:0];
+      rx_read(lane_reg(lane, LANE_TRIM_EVEN), value);
+      state.trim_even[lane] = value[5:0];
+      rx_read(lane_reg(lane, LANE_TRIM_ODD), value);
+      state.trim_odd[lane] = value[5:0];
+      rx_read(lane_reg(lane, LANE_HEIGHT), value);
+      state.height[lane] = value[5:0];
+      rx_read(lane_reg(lane, LANE_ERRORS), state.errors[lane]);
+    end
+    state.train_us = 0.0;
+  endtask
+
+  // Waits until the sequencer has left training; gives the time from the request in us, or -1.
+  task automatic wait_training(input realtime started, input real limit_us, output real elapsed_us);
+    logic [15:0] status;
+    elapsed_us = -1.0;
+    #100ns;
+    forever begin
+      rx_read(RX_STATUS, status);
+      if (!status[TRAINING]) begin
+        elapsed_us = ($realtime - started) / 1.0e6;
+        break;
+      end
+      if ($realtime - started > limit_us * 1.0e6) break;
+      #200ns;
+    end
+  endtask
+
+  // The software order: TX mode, RX mode and train_start, wait, TX mission.
+  task automatic train(input bit short_stack, output snapshot_t state);
+    realtime started;
+    real elapsed;
+    short_mode = short_stack;
+    tx_ctrl(1'b0, short_stack);
+    started = $realtime;
+    rx_ctrl(1'b1, 1'b0);
+    wait_training(started, 40.0, elapsed);
+    if (elapsed < 0.0) fail("training never ended");
+    read_state(state);
+    state.train_us = elapsed;
+    tx_ctrl(1'b1, short_stack);
+  endtask
+
+  task automatic expect_trained(input snapshot_t state, input string where);
+    if (!state.status[TRAIN_DONE]) fail($sformatf("%s: no train_done (STATUS %h)", where, state.status));
+    if (!state.status[LANES_VALID]) fail($sformatf("%s: lanes_valid low (STATUS %h)", where, state.status));
+    if (state.status[CLOCK_TIMEOUT]) fail($sformatf("%s: clock_timeout", where));
+    if (state.lane_timeout != 0) fail($sformatf("%s: LANE_TIMEOUT %h", where, state.lane_timeout));
+    if (state.cal_fail != 0) fail($sformatf("%s: CAL_FAIL %h", where, state.cal_fail));
+    if (state.height_clipped != 0) fail($sformatf("%s: HEIGHT_CLIPPED %h", where, state.height_clipped));
+    if (state.track_clipped != 0) fail($sformatf("%s: TRACK_CLIPPED %h", where, state.track_clipped));
+    if (state.train_us > 20.0) fail($sformatf("%s: training took %.2f us", where, state.train_us));
+    for (int lane = 0; lane < LANES; lane++)
+      if (state.height[lane] == 0) fail($sformatf("%s: lane %0d height 0", where, lane));
+  endtask
+
+  // Every lane must carry its own number and one common running count, so the lanes are deskewed.
+  task automatic check_payload(input string where);
+    logic [12:0] last;
+    #200ns;
+    for (int word = 0; word < 64; word++) begin
+      @(negedge word_rx_clk);
+      if (!rx_valid) begin
+        fail($sformatf("%s: rx_valid low in mission mode", where));
+        return;
+      end
+      for (int lane = 0; lane < LANES; lane++) begin
+        if (rx_word[lane][15:13] != 3'(lane) || rx_word[lane][12:0] != rx_word[0][12:0]) begin
+          fail($sformatf("%s: lane %0d word %h against lane 0 %h", where, lane, rx_word[lane], rx_word[0]));
+          return;
+        end
+      end
+      if (word > 0 && rx_word[0][12:0] != last + 1'b1) begin
+        fail($sformatf("%s: count %h after %h", where, rx_word[0][12:0], last));
+        return;
+      end
+      last = rx_word[0][12:0];
+    end
+  endtask
+
+  // A full training on a stack, checked end to end.
+  task automatic train_and_check(input bit short_stack, input string where, output snapshot_t state);
+    train(short_stack, state);
+    expect_trained(state, where);
+    if (reason == "") check_payload(where);
+  endtask
+
+  // params from the same file the model reads
+  task automatic read_params(input string path);
+    int fd, count;
+    string name, line;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "cannot open params %s", path);
+    while (!$feof(fd)) begin
+      int code;
+      code = $fscanf(fd, "%s", name);
+      if (code != 1) break;
+      if (name.getc(0) == "#") begin
+        void'($fgets(line, fd));
+        continue;
+      end
+      void'($fscanf(fd, "%d", count));
+      if (name == "delay_ps" || name == "trim_mv") begin
+        if ((name == "delay_ps" && count != 128) || (name == "trim_mv" && count != 63))
+          $fatal(1, "params table %s holds %0d values", name, count);
+        for (int i = 0; i < count; i++) begin
+          real value;
+          void'($fscanf(fd, "%f", value));
+          if (name == "delay_ps") params_delay_ps[i] = value;
+          else params_trim_mv[i] = value;
+        end
+      end else begin
+        void'($fgets(line, fd));
+      end
+    end
+    $fclose(fd);
+  endtask
+
+  // The slicer adds its extra offset to the trimmed threshold, so calibration cancels it with a code of
+  // the opposite sign.
+  localparam real OFFSET_SIGN = -1.0;
+
+  // the model's own view over a window of the training frame, without noise
+  task automatic model_window;
+    gelic_channel::clear_window();
+    margin_on = 1'b1;
+    scan_on = 1'b1;
+    #300ns;
+    margin_on = 1'b0;
+    scan_on = 1'b0;
+  endtask
+
+  // offset of the even slicer's best sampling instant from its present one, ps
+  function automatic real model_peak_offset_ps(input int lane);
+    int best;
+    real left, middle, right, fraction;
+    best = 0;
+    for (int i = 1; i < gelic_channel::SCAN; i++)
+      if (gelic_channel::scan_mv[lane][0][i] > gelic_channel::scan_mv[lane][0][best]) best = i;
+    fraction = 0.0;
+    if (best > 0 && best < gelic_channel::SCAN - 1) begin
+      left = gelic_channel::scan_mv[lane][0][best - 1];
+      middle = gelic_channel::scan_mv[lane][0][best];
+      right = gelic_channel::scan_mv[lane][0][best + 1];
+      if (left + right - 2.0 * middle < 0.0) fraction = 0.5 * (left - right) / (left + right - 2.0 * middle);
+    end
+    return (real'(best - gelic_channel::SCAN / 2) + fraction) * gelic_channel::SCAN_STEP_PS;
+  endfunction
+
+  // Height as the threshold probe finds it: steps from the calibrated code towards the side with more
+  // room while the smallest data-signed level still clears the threshold, saturating at +-31.
+  function automatic int model_height_codes(input int lane, input int calibrated, output bit clipped);
+    real level, offset;
+    int height, code;
+    bit ones;
+    level = gelic_channel::margin_mv[lane][0];
+    offset = slicer_offset_mv[lane][0];
+    ones = calibrated <= 0;
+    height = 0;
+    clipped = 1'b0;
+    for (int step = 1; step <= 31; step++) begin
+      code = ones ? calibrated + step : calibrated - step;
+      if (code > 31 || code < -31) begin
+        clipped = 1'b1;
+        break;
+      end
+      if (ones ? trim_mv(code) + offset < level : trim_mv(code) + offset > -level) height = step;
+      else break;
+    end
+    if (height == 31) clipped = 1'b1;
+    return height;
+  endfunction
+
+  function automatic real local_step_ps(input int code);
+    real below, above;
+    below = code > 0 ? params_delay_ps[code] - params_delay_ps[code - 1] : 0.0;
+    above = code < 127 ? params_delay_ps[code + 1] - params_delay_ps[code] : 0.0;
+    return below > above ? below : above;
+  endfunction
+
+  // Trained codes against the model: the delay within one step of the peak, the height within one code
+  // or flagged as clipped. The TX must send the training frame.
+  task automatic check_against_model(input snapshot_t state, input logic [7:0] lanes, input string where);
+    model_window();
+    for (int lane = 0; lane < LANES; lane++) begin
+      real peak;
+      int height;
+      bit clipped;
+      if (!lanes[lane]) continue;
+      peak = model_peak_offset_ps(lane);
+      if (peak > local_step_ps(state.delay[lane]) || peak < -local_step_ps(state.delay[lane]))
+        fail($sformatf("%s: lane %0d at code %0d is %.1f ps off the model's peak", where, lane, state.delay[lane], peak));
+      height = model_height_codes(lane, signed_trim(state.trim_even[lane]), clipped);
+      if (!state.height_clipped[lane] && (int'(state.height[lane]) > height + 1 || int'(state.height[lane]) < height - 1))
+        fail($sformatf("%s: lane %0d height %0d, model %0d%s", where, lane, state.height[lane], height,
+                       clipped ? " clipped" : ""));
+    end
+  endtask
+
+  function automatic real trim_mv(input int code);
+    return params_trim_mv[code + 31];
+  endfunction
+
+  function automatic int signed_trim(input logic [5:0] value);
+    return int'(signed'(value));
+  endfunction
+
+  // mean step and the delay codes of one UI
+  function automatic real step_ps;
+    return (params_delay_ps[127] - params_delay_ps[0]) / 127.0;
+  endfunction
+
+  function automatic int code_at(input real delay);
+    int best;
+    best = 0;
+    for (int code = 1; code < 128; code++)
+      if ((params_delay_ps[code] - delay) ** 2 < (params_delay_ps[best] - delay) ** 2) best = code;
+    return best;
+  endfunction
+
+  //--------------------------------------------------------------------------------------------------------
+  // cases
+
+  task automatic case_train(input bit short_stack);
+    snapshot_t state;
+    begin_case();
+    stack_um = short_stack ? 15.0 : 30.0;
+    train_and_check(short_stack, short_stack ? "short" : "long", state);
+    if (reason == "") begin
+      tx_ctrl(1'b0, short_stack);
+      #200ns;
+      check_against_model(state, 8'hff, "frame");
+    end
+    $display("# %s stack trained in %.2f us, lane 0 delay %0d height %0d", short_stack ? "short" : "long",
+             state.train_us, state.delay[0], state.height[0]);
+  endtask
+
+  task automatic case_open_data_coil(input int open_lane);
+    snapshot_t state;
+    begin_case();
+    open_data_coil = 8'(1 << open_lane);
+    train(1'b0, state);
+    if (state.lane_timeout != 8'(1 << open_lane)) fail($sformatf("LANE_TIMEOUT %h", state.lane_timeout));
+    if (state.status[CLOCK_TIMEOUT]) fail("clock_timeout");
+    if (state.cal_fail != 0) fail($sformatf("CAL_FAIL %h", state.cal_fail));
+    for (int lane = 0; lane < LANES; lane++)
+      if (lane != open_lane && state.height[lane] == 0) fail($sformatf("lane %0d height 0", lane));
+    if (state.train_us > 20.0) fail($sformatf("training took %.2f us", state.train_us));
+  endtask
+
+  task automatic case_open_clock_coil;
+    snapshot_t state;
+    begin_case();
+    open_clock_coil = 1'b1;
+    noise_on = 1'b1;
+    train(1'b0, state);
+    if (!state.status[CLOCK_TIMEOUT]) fail($sformatf("no clock_timeout (STATUS %h)", state.status));
+    if (state.status[LANES_VALID]) fail("lanes_valid set");
+    #1us;
+    if (rx_valid) fail("rx_valid set");
+  endtask
+
+  task automatic case_cal_fail;
+    snapshot_t state;
+    begin_case();
+    // well beyond the trim range
+    slicer_offset_mv[3][1] = 3.0 * trim_mv(31);
+    train(1'b0, state);
+    if (state.cal_fail != 16'(1 << 7)) fail($sformatf("CAL_FAIL %h, not only lane 3 odd", state.cal_fail));
+    if (state.status[CLOCK_TIMEOUT]) fail("clock_timeout");
+    if ((state.lane_timeout & ~8'h08) != 0) fail($sformatf("LANE_TIMEOUT %h", state.lane_timeout));
+  endtask
+
+  // Calibrated codes under the threshold probe, one code a lane, at the ff params. The offset puts the
+  // cancelling point half a code beyond the wanted one, where the SAR ends.
+  localparam int CAL_CODES [7] = '{0, 16, -16, 25, -25, 31, -31};
+  localparam string CAL_NAMES [7] = '{"0", "p16", "m16", "p25", "m25", "p31", "m31"};
+
+  task automatic case_cal_codes;
+    snapshot_t state;
+    string reasons [7];
+    begin_case();
+    for (int lane = 0; lane < LANES; lane++) begin
+      int code;
+      real cancel;
+      code = CAL_CODES[lane % 7];
+      if (code >= 0) cancel = code == 31 ? 1.5 * trim_mv(31) - 0.5 * trim_mv(30) : 0.5 * (trim_mv(code) + trim_mv(code + 1));
+      else cancel = code == -31 ? 1.5 * trim_mv(-31) - 0.5 * trim_mv(-30) : 0.5 * (trim_mv(code) + trim_mv(code - 1));
+      slicer_offset_mv[lane][0] = OFFSET_SIGN * cancel;
+      slicer_offset_mv[lane][1] = OFFSET_SIGN * cancel;
+    end
+    train(1'b0, state);
+    tx_ctrl(1'b0, 1'b0);
+    #200ns;
+    for (int index = 0; index < 7; index++) begin
+      int lane, code;
+      lane = index;
+      code = CAL_CODES[index];
+      reason = "";
+      if (signed_trim(state.trim_even[lane]) != code || signed_trim(state.trim_odd[lane]) != code)
+        fail($sformatf("lane %0d trims %0d and %0d", lane, signed_trim(state.trim_even[lane]),
+                       signed_trim(state.trim_odd[lane])));
+      if (state.cal_fail[2*lane +: 2] != ((code == 31 || code == -31) ? 2'b11 : 2'b00))
+        fail($sformatf("lane %0d cal_fail %b", lane, state.cal_fail[2*lane +: 2]));
+      if (state.lane_timeout[lane]) fail($sformatf("lane %0d timed out", lane));
+      if (reason == "") check_against_model(state, 8'(1 << lane), "trained");
+      reasons[index] = reason;
+    end
+    for (int index = 0; index < 7; index++) begin
+      reason = reasons[index];
+      report({"cal_code_", CAL_NAMES[index]});
+    end
+  endtask
+
+  // Mode change from the long to the short stack in mission mode, in either write order.
+  task automatic case_mode_change(input bit tx_first, input real gap_us);
+    snapshot_t state;
+    realtime started;
+    real elapsed;
+    begin_case();
+    train_and_check(1'b0, "long", state);
+    if (reason != "") return;
+    stack_um = 15.0;
+    short_mode = 1'b1;
+    started = $realtime;
+    if (tx_first) begin
+      tx_ctrl(1'b0, 1'b1);
+      #(gap_us * 1us);
+      rx_ctrl(1'b1, 1'b0);
+    end else begin
+      rx_ctrl(1'b1, 1'b0);
+      #(gap_us * 1us);
+      tx_ctrl(1'b0, 1'b1);
+    end
+    wait_training(started, 40.0, elapsed);
+    if (elapsed < 0.0) fail("training never ended");
+    read_state(state);
+    // RX first by more than the training time-outs: software sees the failed run and trains again
+    if (!tx_first && (state.lane_timeout != 0 || !state.status[LANES_VALID])) begin
+      $display("# mode change, RX first by %.0f us: retrained after LANE_TIMEOUT %h", gap_us, state.lane_timeout);
+      started = $realtime;
+      rx_ctrl(1'b1, 1'b0);
+      wait_training(started, 40.0, elapsed);
+      read_state(state);
+    end
+    state.train_us = 0.0;
+    expect_trained(state, "short");
+    if (reason == "") check_against_model(state, 8'hff, "short");
+    tx_ctrl(1'b1, 1'b1);
+    if (reason == "") check_payload("short");
+  endtask
+
+  task automatic case_rx_reset_mission;
+    snapshot_t state;
+    logic [15:0] value;
+    begin_case();
+    train_and_check(1'b0, "first", state);
+    if (reason != "") return;
+    reset_rx();
+    #100ns;
+    if (rx_valid) fail("rx_valid after the RX reset");
+    rx_read(RX_STATUS, value);
+    if (value != 0) fail($sformatf("STATUS %h after the RX reset", value));
+    rx_read(lane_reg(0, LANE_DELAY), value);
+    if (value != 16'd64) fail($sformatf("DELAY %0d after the RX reset", value));
+    short_mode = 1'b0;
+    track_on = 1'b1;
+    train_and_check(1'b0, "retrain", state);
+  endtask
+
+  task automatic case_reset_mid_search;
+    snapshot_t state;
+    logic [15:0] value;
+    begin_case();
+    tx_ctrl(1'b0, 1'b0);
+    rx_ctrl(1'b1, 1'b0);
+    #4us;
+    rx_read(RX_STATUS, value);
+    if (!value[TRAINING]) fail($sformatf("not training 4 us after train_start (STATUS %h)", value));
+    reset_rx();
+    rx_read(RX_STATUS, value);
+    if (value != 0) fail($sformatf("STATUS %h after reset", value));
+    rx_read(RX_SEQ_STATE, value);
+    if (value != 0) fail($sformatf("SEQ_STATE %h after reset", value));
+    for (int lane = 0; lane < LANES; lane++) begin
+      rx_read(lane_reg(lane, LANE_DELAY), value);
+      if (value != 16'd64) fail($sformatf("lane %0d DELAY %0d after reset", lane, value));
+      rx_read(lane_reg(lane, LANE_TRIM_EVEN), value);
+      if (value != 0) fail($sformatf("lane %0d TRIM_EVEN %0d after reset", lane, value));
+    end
+    // nothing may start again on its own
+    #2us;
+    rx_read(RX_STATUS, value);
+    if (value != 0) fail($sformatf("STATUS %h 2 us after reset", value));
+    short_mode = 1'b0;
+    track_on = 1'b1;
+    train_and_check(1'b0, "after reset", state);
+  endtask
+
+  // ref exactly at 625 MHz at a phase against the forwarded clock: clock detect must pass
+  task automatic case_word_rx_phase(input real phase_ps);
+    logic [15:0] value;
+    begin_case();
+    ref_phase_ps = phase_ps;
+    reset_both();
+    tx_ctrl(1'b0, 1'b0);
+    rx_ctrl(1'b1, 1'b0);
+    #3us;
+    rx_read(RX_STATUS, value);
+    if (value[CLOCK_TIMEOUT]) fail($sformatf("clock_timeout at %.0f ps", phase_ps));
+    if (!value[TRAINING] && !value[TRAIN_DONE]) fail($sformatf("training stopped (STATUS %h)", value));
+  endtask
+
+  task automatic case_word_rx_ppm(input real ppm);
+    snapshot_t state;
+    begin_case();
+    tx_ppm = ppm;
+    reset_both();
+    train_and_check(1'b0, $sformatf("%.0f ppm", ppm), state);
+  endtask
+
+  task automatic case_word_rx_stopped;
+    snapshot_t state;
+    begin_case();
+    clock_stop = 1'b1;
+    train(1'b0, state);
+    if (!state.status[CLOCK_TIMEOUT]) fail($sformatf("no clock_timeout (STATUS %h)", state.status));
+    if (state.status[LANES_VALID]) fail("lanes_valid set");
+    if (state.train_us > 20.0) fail($sformatf("training took %.2f us", state.train_us));
+    if (rx_valid) fail("rx_valid set");
+  endtask
+
+  task automatic case_all_zero;
+    snapshot_t state;
+    begin_case();
+    tx_force_zero = 8'h20;
+    train(1'b0, state);
+    if (state.lane_timeout != 8'h20) fail($sformatf("LANE_TIMEOUT %h, not only lane 5", state.lane_timeout));
+    if (state.status[CLOCK_TIMEOUT]) fail("clock_timeout");
+  endtask
+
+  // Bit errors on lane 2 during a margin check's dwells must show in that lane's ERRORS and nowhere else.
+  task automatic margin_check(input string where);
+    logic [15:0] value;
+    realtime started;
+    tx_ctrl(1'b0, short_mode);
+    started = $realtime;
+    rx_ctrl(1'b0, 1'b1);
+    forever begin
+      #100ns;
+      rx_read(RX_STATUS, value);
+      if (value[MARGIN_DONE]) break;
+      if ($realtime - started > 10us) begin
+        fail($sformatf("%s: no margin_check_done", where));
+        break;
+      end
+    end
+    tx_ctrl(1'b1, short_mode);
+  endtask
+
+  int flips_sent;
+  bit flipping = 1'b0;
+
+  initial forever begin
+    #3200ps;
+    // the model clears the bit when it has flipped one
+    if (flipping) begin
+      flip_bit[2] = 1'b1;
+      flips_sent++;
+    end
+  end
+
+  task automatic case_bit_errors;
+    snapshot_t state;
+    logic [15:0] value;
+    begin_case();
+    train_and_check(1'b0, "train", state);
+    if (reason != "") return;
+    for (int lane = 0; lane < LANES; lane++) rx_write_reg(lane_reg(lane, LANE_ERRORS), 16'd0);
+    for (int lane = 0; lane < LANES; lane++) begin
+      rx_read(lane_reg(lane, LANE_ERRORS), value);
+      if (value != 0) fail($sformatf("lane %0d ERRORS %0d after the write", lane, value));
+    end
+    margin_check("clean");
+    read_state(state);
+    for (int lane = 0; lane < LANES; lane++)
+      if (state.errors[lane] != 0) fail($sformatf("lane %0d ERRORS %0d without errors", lane, state.errors[lane]));
+    flips_sent = 0;
+    flipping = 1'b1;
+    margin_check("flipped");
+    flipping = 1'b0;
+    read_state(state);
+    if (state.errors[2] == 0) fail($sformatf("no ERRORS on lane 2 after %0d flips", flips_sent));
+    if (state.errors[2] > 3 * flips_sent) fail($sformatf("ERRORS %0d on lane 2 from %0d flips", state.errors[2], flips_sent));
+    for (int lane = 0; lane < LANES; lane++)
+      if (lane != 2 && state.errors[lane] != 0) fail($sformatf("lane %0d ERRORS %0d", lane, state.errors[lane]));
+  endtask
+
+  // The default code 64 sits half a UI off the pulse, so the marker is unseen there.
+  task automatic case_marker_hunt;
+    snapshot_t state;
+    int base;
+    real offset;
+    begin_case();
+    train(1'b0, state);
+    expect_trained(state, "baseline");
+    if (reason != "") return;
+    base = state.delay[0];
+    clock_path_extra_ps = params_delay_ps[base] - params_delay_ps[64] + 50.0;
+    reset_both();
+    train_and_check(1'b0, "shifted", state);
+    offset = params_delay_ps[state.delay[0]] - params_delay_ps[64];
+    $display("# marker hunt: baseline %0d, extra %.1f ps, trained %0d", base, clock_path_extra_ps, state.delay[0]);
+    if (offset < 30.0 && offset > -30.0) fail($sformatf("trained code %0d is only %.1f ps from code 64", state.delay[0], offset));
+  endtask
+
+  // Short stack, lane 3 open between lanes 2 and 4, which send the other polynomial.
+  task automatic case_open_neighbour;
+    snapshot_t state;
+    begin_case();
+    stack_um = 15.0;
+    open_data_coil = 8'h08;
+    train(1'b1, state);
+    if (state.lane_timeout != 8'h08) fail($sformatf("LANE_TIMEOUT %h, not only lane 3", state.lane_timeout));
+    if (state.status[CLOCK_TIMEOUT]) fail("clock_timeout");
+  endtask
+
+  //--------------------------------------------------------------------------------------------------------
+  // tracker known answers on its own instance of the RTL, with a bench ring of exact counts
+
+  localparam real KNOWN_REF_PS = 100.0;
+  logic known_ref = 1'b0, known_ring = 1'b0, known_rst_n = 1'b0, known_run = 1'b0;
+  logic [8:0] known_k = '0;
+  logic [0:0][6:0] known_delay = '0;
+  logic [0:0] known_refresh = '0;
+  wire known_write;
+  wire [0:0] known_write_lane, known_clipped, known_held;
+  wire [6:0] known_code;
+  wire [15:0] known_count;
+  real known_ring_ps = 0.0;
+  realtime known_ring_start = 0.0;
+  int known_ring_generation = 0;
+
+  tracker #(.LANES(1), .WINDOW(1024), .PERIOD(1030)) known (
+    .ref_clk(known_ref), .rst_n(known_rst_n), .ring_clk(known_ring), .run(known_run), .track_k(known_k),
+    .delay_now(known_delay), .refresh(known_refresh), .write(known_write), .write_lane(known_write_lane),
+    .write_code(known_code), .track_clipped(known_clipped), .held(known_held), .ring_count(known_count)
+  );
+
+  bit known_clocks = 1'b0;
+  initial forever begin
+    wait (known_clocks);
+    while (known_clocks) #(KNOWN_REF_PS / 2.0) known_ref = ~known_ref;
+  end
+
+  // Ring edges sit on an exact lattice from the start, so a window of 1024 ref cycles holds exactly
+  // 1024 * KNOWN_REF_PS / period edges.
+  initial forever begin
+    int generation, edge_index;
+    wait (known_clocks && known_ring_ps > 0.0);
+    generation = known_ring_generation;
+    edge_index = 1;
+    while (known_clocks && generation == known_ring_generation) begin
+      realtime next;
+      next = known_ring_start + edge_index * known_ring_ps / 2.0;
+      if (next > $realtime) #(next - $realtime);
+      if (generation == known_ring_generation) known_ring = ~known_ring;
+      edge_index++;
+    end
+  end
+
+  always @(posedge known_ref) if (known_write && known_write_lane[0]) known_delay[0] <= known_code;
+
+  task automatic ring_at(input int count);
+    known_ring_ps = 1024.0 * KNOWN_REF_PS / real'(count);
+    known_ring_start = $realtime + 0.37 * KNOWN_REF_PS;
+    known_ring_generation++;
+  endtask
+
+  task automatic known_row(input int c0, f0, f1, k, current, code, clipped, output string result);
+    result = "";
+    known_run = 1'b0;
+    known_rst_n = 1'b0;
+    known_k = 9'(k);
+    known_delay[0] = 7'(c0);
+    ring_at(f0);
+    repeat (4) @(posedge known_ref);
+    known_rst_n = 1'b1;
+    // the ring counter leaves reset two ring edges later
+    repeat (4) @(posedge known_ring);
+    repeat (4) @(posedge known_ref);
+    @(negedge known_ref) known_refresh = 1'b1;
+    @(negedge known_ref) known_refresh = 1'b0;
+    @(negedge known_held[0]);
+    if (known_count != 16'(f0)) result = $sformatf("reference count %0d, not %0d", known_count, f0);
+    // the reference is taken; the next window counts f1 from the present code
+    known_delay[0] = 7'(current);
+    ring_at(f1);
+    known_run = 1'b1;
+    // the next window ends 1029 + 1024 cycles after the reference; the rule takes at most about 140
+    repeat (1030 + 300) @(posedge known_ref);
+    if (known_count != 16'(f1) && result == "") result = $sformatf("count %0d, not %0d", known_count, f1);
+    if (result == "" && (known_delay[0] != 7'(code) || known_clipped[0] != 1'(clipped)))
+      result = $sformatf("c0 %0d f0 %0d f1 %0d k %0d from %0d: code %0d clipped %b, expected %0d %0d",
+                         c0, f0, f1, k, current, known_delay[0], known_clipped[0], code, clipped);
+    known_run = 1'b0;
+  endtask
+
+  string known_result = "";
+  int known_rows = 0;
+  bit known_finished = 1'b0;
+
+  task automatic run_known_answers;
+    string path;
+    int fd;
+    known_clocks = 1'b1;
+    if (!$value$plusargs("tracking=%s", path)) begin
+      known_result = "no +tracking file";
+    end else begin
+      fd = $fopen(path, "r");
+      if (fd == 0) known_result = {"cannot open ", path};
+      else begin
+        int c0, f0, f1, k, current, code, clipped;
+        while ($fscanf(fd, "%d %d %d %d %d %d %d", c0, f0, f1, k, current, code, clipped) == 7) begin
+          string result;
+          known_row(c0, f0, f1, k, current, code, clipped, result);
+          known_rows++;
+          if (result != "" && known_result == "") known_result = result;
+        end
+        $fclose(fd);
+        if (known_rows == 0 && known_result == "") known_result = "no tracking case read";
+      end
+    end
+    known_clocks = 1'b0;
+    known_finished = 1'b1;
+  endtask
+
+  task automatic case_tracking_known;
+    wait (known_finished);
+    if (known_result != "") fail(known_result);
+    $display("# tracker known answers: %0d rows", known_rows);
+  endtask
+
+  //--------------------------------------------------------------------------------------------------------
+  // tracking in the model
+
+  // Waits for the tracker to take its reference after the last code write and for two more updates.
+  task automatic wait_updates(input int count);
+    #(2us * (count + 1) + 2us);
+  endtask
+
+  // The ring moves with the RX supply: each lane's code must follow the rule from its trained code.
+  task automatic case_tracking_ring_move;
+    snapshot_t state;
+    logic [15:0] k, f0, f1, value;
+    int c0 [LANES];
+    begin_case();
+    rx_vdd_v = 0.735;
+    train_and_check(1'b0, "0.735 V", state);
+    if (reason != "") return;
+    for (int lane = 0; lane < LANES; lane++) c0[lane] = state.delay[lane];
+    wait_updates(1);
+    rx_read(RX_RING_COUNT, f0);
+    rx_read(RX_TRACK_K, k);
+    rx_vdd_v = 0.665;
+    wait_updates(1);
+    rx_read(RX_RING_COUNT, f1);
+    $display("# ring count %0d at 0.735 V, %0d at 0.665 V, K %0d", f0, f1, k);
+    if (f1 >= f0) fail($sformatf("ring count %0d at 0.665 V, %0d at 0.735 V", f1, f0));
+    for (int lane = 0; lane < LANES; lane++) begin
+      int expected;
+      expected = rule_code(c0[lane], f0, f1, k[8:0], c0[lane]);
+      rx_read(lane_reg(lane, LANE_DELAY), value);
+      if (int'(value) != expected) fail($sformatf("lane %0d code %0d from %0d, rule %0d", lane, value, c0[lane], expected));
+    end
+  endtask
+
+  // code = round((K + c0) f1 / f0 - K) from current, a half away from current, saturated
+  function automatic int rule_code(input int c0, f0, f1, k, current);
+    longint offset, twice;
+    int code;
+    offset = longint'(k + c0) * f1 - longint'(k + current) * f0;
+    twice = 2 * (offset < 0 ? -offset : offset);
+    if (twice < f0) return current;
+    code = current + (offset > 0 ? 1 : -1) * int'((twice + f0) / (2 * f0));
+    return code < 0 ? 0 : code > 127 ? 127 : code;
+  endfunction
+
+  // Trained near one end of the range, the supply then pushes the code past it.
+  task automatic case_tracking_end(input bit high);
+    snapshot_t state;
+    int base, target, ui_codes;
+    logic [15:0] value;
+    begin_case();
+    rx_vdd_v = high ? 0.665 : 0.735;
+    train(1'b0, state);
+    expect_trained(state, "baseline");
+    if (reason != "") return;
+    base = state.delay[0];
+    ui_codes = int'(100.0 / step_ps());
+    // the search keeps the code nearer 64, so the twin a UI away must sit further out
+    target = high ? 64 + ui_codes / 2 - 3 : 64 - ui_codes / 2 + 3;
+    if (target < 1) target = 1;
+    if (target > 126) target = 126;
+    clock_path_extra_ps = params_delay_ps[base] - params_delay_ps[target];
+    reset_both();
+    train_and_check(1'b0, "shifted", state);
+    if (reason != "") return;
+    $display("# tracking %s end: baseline %0d, extra %.1f ps, trained %0d", high ? "high" : "low", base,
+             clock_path_extra_ps, state.delay[0]);
+    for (int lane = 0; lane < LANES; lane++)
+      if (high ? state.delay[lane] < 7'd97 : state.delay[lane] > 7'd30)
+        fail($sformatf("lane %0d trained at %0d, not near the end", lane, state.delay[lane]));
+    if (reason != "") return;
+    wait_updates(1);
+    rx_vdd_v = high ? 0.735 : 0.665;
+    wait_updates(2);
+    read_state(state);
+    if (state.track_clipped != 8'hff) fail($sformatf("TRACK_CLIPPED %h", state.track_clipped));
+    for (int lane = 0; lane < LANES; lane++)
+      if (state.delay[lane] != (high ? 7'd127 : 7'd0)) fail($sformatf("lane %0d code %0d", lane, state.delay[lane]));
+  endtask
+
+  // After a code write by a margin check or a retrain, the next tracking updates must leave the code be.
+  task automatic case_margin_tracking;
+    snapshot_t state;
+    int previous [LANES];
+    int after [LANES];
+    begin_case();
+    train_and_check(1'b0, "train", state);
+    if (reason != "") return;
+    wait_updates(1);
+    for (int lane = 0; lane < LANES; lane++) previous[lane] = state.delay[lane];
+    // a path change the ring cannot see, three steps long, which the margin check follows
+    clock_path_extra_ps = 3.0 * step_ps();
+    margin_check("margin");
+    read_state(state);
+    for (int lane = 0; lane < LANES; lane++) begin
+      after[lane] = state.delay[lane];
+      if (after[lane] == previous[lane]) fail($sformatf("lane %0d not recentred from %0d", lane, previous[lane]));
+    end
+    wait_updates(2);
+    read_state(state);
+    for (int lane = 0; lane < LANES; lane++)
+      if (state.delay[lane] != after[lane])
+        fail($sformatf("lane %0d moved from %0d to %0d after the margin check", lane, after[lane], state.delay[lane]));
+    if (reason == "") check_payload("after");
+  endtask
+
+  task automatic case_mode_change_tracking;
+    snapshot_t state;
+    int trained [LANES];
+    begin_case();
+    train_and_check(1'b0, "long", state);
+    if (reason != "") return;
+    wait_updates(1);
+    // the short stack retrains five steps away from the long stack's codes
+    stack_um = 15.0;
+    clock_path_extra_ps = 5.0 * step_ps();
+    train_and_check(1'b1, "short", state);
+    if (reason != "") return;
+    for (int lane = 0; lane < LANES; lane++) trained[lane] = state.delay[lane];
+    wait_updates(2);
+    read_state(state);
+    for (int lane = 0; lane < LANES; lane++)
+      if (state.delay[lane] != trained[lane])
+        fail($sformatf("lane %0d moved from %0d to %0d after the mode change", lane, trained[lane], state.delay[lane]));
+  endtask
+
+  //--------------------------------------------------------------------------------------------------------
+
+  initial begin
+    string path;
+    if (!$value$plusargs("group=%s", group)) $fatal(1, "no +group");
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params");
+    read_params(path);
+    defaults();
+
+    if (group == "ff") begin
+      case_cal_codes();
+    end else begin
+      fork
+        run_known_answers();
+      join_none
+      case_train(1'b0);                 report("train_long");
+      case_train(1'b1);                 report("train_short");
+      for (int lane = 0; lane < LANES; lane++) begin
+        case_open_data_coil(lane);
+        report($sformatf("open_data_coil_%0d", lane));
+      end
+      case_open_clock_coil();           report("open_clock_coil_noise");
+      case_cal_fail();                  report("cal_fail_one_slicer");
+      case_mode_change(1'b1, 0.0);      report("mode_change_tx_first");
+      case_mode_change(1'b0, 0.0);      report("mode_change_rx_first");
+      case_mode_change(1'b1, 20.0);     report("mode_change_tx_first_20us");
+      case_mode_change(1'b0, 20.0);     report("mode_change_rx_first_20us");
+      case_rx_reset_mission();          report("rx_reset_mission");
+      case_reset_mid_search();          report("reset_mid_search");
+      case_word_rx_phase(0.0);          report("word_rx_phase_0");
+      case_word_rx_phase(400.0);        report("word_rx_phase_400");
+      case_word_rx_phase(800.0);        report("word_rx_phase_800");
+      case_word_rx_phase(1200.0);       report("word_rx_phase_1200");
+      case_word_rx_ppm(200.0);          report("word_rx_plus_200ppm");
+      case_word_rx_ppm(-200.0);         report("word_rx_minus_200ppm");
+      case_word_rx_stopped();           report("word_rx_stopped");
+      case_all_zero();                  report("all_zero_lane");
+      case_bit_errors();                report("bit_errors");
+      case_marker_hunt();               report("marker_hunt");
+      case_open_neighbour();            report("open_coil_neighbour_short");
+      case_tracking_known();            report("tracking_known_answers");
+      case_tracking_ring_move();        report("tracking_ring_move");
+      case_tracking_end(1'b0);          report("tracking_low_end");
+      case_tracking_end(1'b1);          report("tracking_high_end");
+      case_margin_tracking();           report("margin_check_tracking");
+      case_mode_change_tracking();      report("mode_change_tracking");
+    end
+
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+endmodule
