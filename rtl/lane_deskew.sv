@@ -1,10 +1,9 @@
 `timescale 1ps/1fs
-// Lane deskew on word_rx: each lane passes through a delay of 0 to 3 words so that the frame markers
-// of all lanes in lane_mask come out in the same word.
-// While enable is set, every lane counts words since its last marker. In the word where the last lane's
-// marker arrives, every counted lane has seen its own within three words, and those counts are the
-// delays. The delays are held when enable falls, and deskewed is set when a second frame gives the same
-// delays. A skew of four words or more never meets the condition, so deskewed stays low.
+// Lane deskew on word_rx, which delays each lane by 0 to 3 words so that the frame markers of all lanes
+// in lane_mask come out in the same word. While enable is set, every lane counts the words since its last
+// marker, and in the word where the last lane's marker arrives those counts are the delays.
+// deskewed is set when a second frame gives the same delays, cleared when enable rises and held with the
+// delays while enable is low, and a skew of four words or more never sets it.
 module lane_deskew #(
   parameter int LANES = 8
 ) (
@@ -30,7 +29,7 @@ module lane_deskew #(
   logic [1:0]       measured [LANES];
   logic [1:0]       delay [LANES];
   logic [LANES-1:0] recent, same;
-  logic             complete, enable_last, settled;
+  logic             complete, settled, enable_last;
 
   for (genvar lane = 0; lane < LANES; lane++) begin : count
     assign next_age[lane] = word_marker[lane] ? 3'd0 : ((age[lane] == 3'd7) ? 3'd7 : age[lane] + 3'd1);
