@@ -1,0 +1,1179 @@
+#!/usr/bin/env python3
+"""Block parameters of the real-number model at one corner, from small transistor runs."""
+import argparse
+import concurrent.futures
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import aperture  # noqa: E402
+import benchkit  # noqa: E402
+import delay  # noqa: E402
+import delaymeas  # noqa: E402
+import drift  # noqa: E402
+import frontnoise  # noqa: E402
+import lanemeas  # noqa: E402
+import offset  # noqa: E402
+import spice  # noqa: E402
+import tracking  # noqa: E402
+import txbench  # noqa: E402
+
+sys.path.insert(0, str(benchkit.ROOT))
+from coil import channel as coil_channel  # noqa: E402
+
+ROOT = benchkit.ROOT
+NAME = "characterise"
+CELLS = benchkit.LEAVES + ["replica_ring"]
+UI = lanemeas.UI
+PERIOD = 2 * UI
+PS = 1e-12
+JOBS = 2
+
+# params file: names with a fixed count; the tables' lengths are set below
+FIXED_COUNTS = {
+    "vdd_v": 1, "temp_c": 1,
+    "coil_l_nh": 1, "coil_r_ohm": 1, "coil_c_ff": 1,
+    "k_long": 1, "k_short": 1, "k_35um": 1,
+    "k_cross_long": 1, "k_cross_short": 1, "k_cross_35um": 1,
+    "preamp_gain": 1, "preamp_bw_ghz": 1, "preamp_sat_mv": 1,
+    "noise_mv": 1, "clock_noise_mv": 1, "cal_residue_mv": 1, "ac_tau_ps": 1,
+    "trim_mv": 63,
+    "aperture_even_ps": 1, "aperture_odd_ps": 1,
+    "limiter_hyst_mv": 1, "limiter_offset_mv": 1, "limiter_delay_ps": 1,
+    "clock_path_ps": 1, "clock_arrival_ps": 2,
+    "delay_ps": 128, "skew_ps": 16, "duty_error_ps": 1,
+    "ring_mhz": 1, "drift_codes": 3,
+    "drift_path_hi_ps": 3, "drift_path_lo_ps": 3,
+    "drift_ring_hi_mhz": 1, "drift_ring_lo_mhz": 1,
+    "track_k": 1,
+}
+TABLES = ["driver_long_one_ma", "driver_long_zero_ma", "driver_short_one_ma", "driver_short_zero_ma",
+          "frontend_mv_per_mv", "clock_frontend_mv_per_mv"]
+ORDER = (list(FIXED_COUNTS)[:11] + TABLES[:4] + TABLES[4:] + list(FIXED_COUNTS)[11:])
+
+# driver current
+DRIVER_PS = 300
+SEARCH_PS = 260
+EDGE_FRACTION = 0.1
+TX_BITS = [0, 0, 0, 0, 0, 1, 0, 1, 0, 0, 0, 0]
+ONE_BIT, ZERO_BIT = 5, 6
+CODES = {"long": (txbench.LONG_DRIVE, txbench.LONG_WIDTH), "short": (txbench.SHORT_DRIVE, txbench.SHORT_WIDTH)}
+STACKS = {"long": 30.0, "short": 15.0, "35um": 35.0}
+
+# front end
+FFT_POINTS = 8192
+FRONTEND_PS = 1024
+SPOT = frontnoise.SPOT
+NOISE_BAND = frontnoise.NOISE_BAND
+SAT_SCALE = 6.0
+CHECK_PEAK = 0.1
+CHECK_TIME = 5e-12
+FRAME_SETTLE_BITS = 16
+
+# trim
+TRIM_LINEAR_MV = 0.5
+# The step grows from about 2.7 mV near zero to 3.0 mV at the ends at ss, so the codes are
+# closer near zero, where the bend is.
+TRIM_CODES = (1, 4, 8, 16, 24, 31)
+
+# limiter ramps after a preset lobe, two slopes each way
+RAMP_START = 105e-12
+RAMP_MV = 40.0
+RAMP_SPANS = (200e-12, 100e-12)
+LIMITER_STOP = RAMP_START + 260e-12
+
+# aperture: the aperture bench's coarse grid, cut to the instants seen at tt, ss and ff
+APERTURE_COARSE = np.arange(-4, 17, 4) * PS
+
+# delay line
+DELAY_CODES = list(range(0, 128, 8)) + [127]
+DRIFT_SUPPLIES = {"hi": 0.735, "lo": 0.665}
+# The drift bench's runs end 415 ps after the timed lobe, for tt devices. At ss and 0.665 V the
+# line at code 127 takes about 400 ps on its own, so these runs go on for 545 ps.
+PATH_STOP = drift.TIMED_START + 545e-12
+OPERATING_OPTIONS = benchkit.OPTIONS + " gminsteps=0"
+
+# clock lane end to end
+# The clock lane sends 1010, a one in every even slot. A far-end edge repeats every two UI, so
+# it is given to the slot whose pulse centre it follows by less than that: a rising edge to a
+# one and a falling edge to a zero, as the tt run showed from a run of zeros into 1010.
+CLOCK_SETTLE = 600e-12
+CLOCK_PERIODS = 2
+# the ones go out on ph0 and ph2, whose strobe paths differ by a few ps, so both are averaged
+CLOCK_SPREAD = 10e-12
+
+
+class ScaledContext:
+    """A bench context whose decks carry the given wire scale."""
+
+    def __init__(self, ctx, wire_scale):
+        self._ctx = ctx
+        self.wire_scale = float(wire_scale)
+
+    def __getattr__(self, name):
+        return getattr(self._ctx, name)
+
+    def scaled(self, text):
+        return scale_wires(text, self.wire_scale)
+
+    def run_deck(self, name, text, folder=None):
+        return self._ctx.run_deck(name, self.scaled(text), folder)
+
+
+def scale_wires(text, wire_scale):
+    """Deck text with its wire_scale parameter set; a deck without exactly one such line is refused."""
+    pattern = re.compile(r"^\.param wire_scale=1\s*$", re.M)
+    if len(pattern.findall(text)) != 1:
+        raise benchkit.BenchError("a deck must set wire_scale=1 exactly once")
+    if not (np.isfinite(wire_scale) and wire_scale > 0):
+        raise benchkit.BenchError(f"wire scale {wire_scale} must be positive")
+    return pattern.sub(f".param wire_scale={wire_scale:g}", text)
+
+
+# params file
+
+def write_params(path, params, corner="tt", notes=()):
+    """One parameter a line as name count values; the first line names the corner."""
+    check_params(params)
+    lines = [f"# Gelic model parameters at corner {corner}, generated by benches/characterise.py"]
+    lines += [f"# {note}" for note in notes]
+    for name in ORDER:
+        values = np.atleast_1d(np.asarray(params[name], dtype=float))
+        lines.append(f"{name} {values.size} " + " ".join(f"{value:.6g}" for value in values))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def check_params(params):
+    missing = [name for name in ORDER if name not in params]
+    if missing:
+        raise benchkit.BenchError(f"parameters missing: {', '.join(missing)}")
+    extra = [name for name in params if name not in ORDER]
+    if extra:
+        raise benchkit.BenchError(f"unknown parameters: {', '.join(extra)}")
+    for name in ORDER:
+        values = np.atleast_1d(np.asarray(params[name], dtype=float))
+        if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+            raise benchkit.BenchError(f"parameter {name} holds no finite values")
+        if name in FIXED_COUNTS and values.size != FIXED_COUNTS[name]:
+            raise benchkit.BenchError(f"parameter {name} has {values.size} values, {FIXED_COUNTS[name]} expected")
+
+
+def read_params(path):
+    """Parameters of a params file as arrays (one value as a float)."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise benchkit.BenchError(f"no params file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("#"):
+        raise benchkit.BenchError(f"{path.name} does not begin with its comment line")
+    params = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            count = int(words[1])
+            values = np.array([float(word) for word in words[2:]])
+        except (IndexError, ValueError) as error:
+            raise benchkit.BenchError(f"{path.name} line {number}: garbled ({error})") from error
+        if count != values.size:
+            raise benchkit.BenchError(f"{path.name} line {number}: {words[0]} says {count} values, holds {values.size}")
+        if words[0] in params:
+            raise benchkit.BenchError(f"{path.name} line {number}: {words[0]} given twice")
+        params[words[0]] = values
+    check_params(params)
+    return {name: float(value[0]) if value.size == 1 and name not in TABLES else value
+            for name, value in params.items()}
+
+
+# coils
+
+def coil_figures(values, text_long, text_short):
+    """One coil's L, R and C at the corner and the couplings at every stack, checked against the channel files."""
+    res_scale = float(values.get("params", {}).get("res_scale", 1.0))
+    cap_scale = float(values.get("params", {}).get("cap_scale", 1.0))
+    coil = coil_channel.Coil()
+    self_l = coil_channel.inductance(coil)
+    built = {name: coil_channel.build(f"channel_{name}", stack, coil, self_l) for name, stack in STACKS.items()}
+    for name, text in (("long", text_long), ("short", text_short)):
+        written = coil_line(text, r"^Ktx_rx\s+Ltx\s+Lrx\s+(\S+)\s*$")
+        if abs(written / built[name].coupling[("tx", "rx")] - 1) > 1e-4:
+            raise benchkit.BenchError(f"channel_{name} holds k = {written}, the coil script gives another")
+    first = built["long"]
+    series = first.cap_a * first.cap_b / (first.cap_a + first.cap_b)
+    figures = {
+        "coil_l_nh": first.inductance * 1e9,
+        "coil_r_ohm": first.resistance * res_scale,
+        "coil_c_ff": (first.cap_parallel + series) * cap_scale,
+    }
+    for name, channel in built.items():
+        figures[f"k_{name}"] = channel.coupling[("tx", "rx")]
+        figures[f"k_cross_{name}"] = channel.coupling[("rx", "ag1")]
+    return figures
+
+
+def coil_line(text, pattern):
+    match = re.search(pattern, text, re.M)
+    if not match:
+        raise benchkit.BenchError(f"the channel has no line matching {pattern}")
+    return frontnoise.spice_number(match.group(1))
+
+
+def rx_coil(text, prefix, emf):
+    """The channel's RX coil on its own, with its induced voltage as a series source."""
+    inductance = coil_line(text, r"^Lrx\s+rx_a\s+rx_m\s+(\S+)\s*$")
+    lines = [f"L{prefix} {prefix}_a {prefix}_e {inductance:.6e}", f"V{emf} {prefix}_e {prefix}_m dc 0 ac 1"]
+    for element, nodes in (("Rrx", "rx_m rx_b"), ("Crx_a", "rx_a vss"), ("Crx_b", "rx_b vss"), ("Crx_p", "rx_a rx_b")):
+        match = re.search(rf"^{element}\s+{nodes}\s+(\{{\S+\}})\s*$", text, re.M)
+        if not match:
+            raise benchkit.BenchError(f"the channel has no {element} between {nodes}")
+        ours = nodes.replace("rx_", f"{prefix}_").replace("vss", "0")
+        lines.append(f"{element.replace('rx', prefix)} {ours} {match.group(1)}")
+    return lines
+
+
+# measurements
+
+def slot_pulse(t, current, slot_start, sign, length=DRIVER_PS, search=SEARCH_PS):
+    """A bit's coil current on a 1 ps grid from its slot start, kept within one UI about its pulse centre.
+
+    The pulse is the largest excursion of the given sign within search after the slot start.
+    Its centre lies midway between its half-height crossings; outside centre +- UI/2 the table is
+    zero, where the neighbouring bits' pulses sit, and the current there must be small.
+    """
+    t, current = lanemeas._check_trace(t, current)
+    if sign not in (+1, -1) or not 0 < search < length:
+        raise lanemeas.MeasurementError("a pulse needs a sign of +-1 and a search within the table")
+    if slot_start < t[0] or slot_start + length * PS > t[-1]:
+        raise lanemeas.MeasurementError("the table runs off the trace")
+    grid = slot_start + np.arange(length) * PS
+    values = sign * np.interp(grid, t, current)
+    # the tail of the pulse two slots earlier, of the same sign, can reach into the slot's start
+    quiet = np.nonzero(values[:search] < EDGE_FRACTION * np.max(np.abs(values[:search])))[0]
+    if quiet.size == 0:
+        raise lanemeas.MeasurementError("the current never settles within the search")
+    first = int(quiet[0])
+    peak = first + int(np.argmax(values[first:search]))
+    height = values[peak]
+    if height <= 0 or height < 0.5 * np.max(np.abs(values[:search])):
+        raise lanemeas.MeasurementError(f"no pulse of sign {sign:+d} after the slot start")
+    half = 0.5 * height
+    below = np.nonzero(values[:peak] < half)[0]
+    after = np.nonzero(values[peak:] < half)[0]
+    if below.size == 0 or after.size == 0:
+        raise lanemeas.MeasurementError("the pulse has no half-height crossing on both sides")
+    rise = below[-1] + (half - values[below[-1]]) / (values[below[-1] + 1] - values[below[-1]])
+    fall_index = peak + after[0]
+    fall = fall_index - 1 + (values[fall_index - 1] - half) / (values[fall_index - 1] - values[fall_index])
+    centre = 0.5 * (rise + fall)
+    begin, end = int(np.ceil(centre - UI / PS / 2)), int(np.floor(centre + UI / PS / 2))
+    if begin < 0 or end >= length:
+        raise lanemeas.MeasurementError(f"the pulse centre {centre:.0f} ps leaves no UI about it in the table")
+    if max(abs(values[begin]), abs(values[end])) > EDGE_FRACTION * height:
+        raise lanemeas.MeasurementError("the current at the pulse's window edges is not small; pulses overlap")
+    table = np.zeros(length)
+    table[begin:end + 1] = sign * values[begin:end + 1]
+    return table, centre * PS
+
+
+def impulse_response(freq, response, points=FFT_POINTS, keep=FRONTEND_PS, dt=PS):
+    """Discrete impulse response on a dt grid from a transfer function sampled at k/(points dt), k = 1..points/2."""
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response)
+    expected = np.arange(1, points // 2 + 1) / (points * dt)
+    if freq.shape != expected.shape or not np.allclose(freq, expected, rtol=1e-6):
+        raise lanemeas.MeasurementError(f"the sweep is not the {points // 2} bins of a {points}-point transform")
+    if response.shape != freq.shape or not np.all(np.isfinite(response)):
+        raise lanemeas.MeasurementError("the transfer function is garbled")
+    if not 0 < keep <= points // 2:
+        raise lanemeas.MeasurementError("the kept response must be shorter than half the transform")
+    spectrum = np.concatenate([[0.0], response])
+    return np.fft.irfft(spectrum, n=points)[:keep]
+
+
+def emf_samples(current_ma, mutual, dt=PS):
+    """EMF in mV on the same grid: M dI/dt, with I in mA."""
+    current = np.asarray(current_ma, dtype=float)
+    if current.ndim != 1 or current.size < 3 or not np.all(np.isfinite(current)) or not mutual > 0:
+        raise lanemeas.MeasurementError("an EMF needs a finite current table and M > 0")
+    return mutual * np.gradient(current, dt)
+
+
+def convolved(response, emf):
+    """Slicer input on the common grid: v[n] = sum h[k] emf[n-k], as long as the EMF."""
+    response = np.asarray(response, dtype=float)
+    emf = np.asarray(emf, dtype=float)
+    if response.ndim != 1 or emf.ndim != 1 or not response.size or not emf.size:
+        raise lanemeas.MeasurementError("a convolution needs two tables")
+    return np.convolve(emf, response)[:emf.size]
+
+
+def signed_peak(t, v):
+    """Value and time of the sample of largest magnitude."""
+    t, v = lanemeas._check_trace(t, v)
+    index = int(np.argmax(np.abs(v)))
+    return float(v[index]), float(t[index])
+
+
+def saturation(linear, actual):
+    """sat of v = sat tanh(v_lin / sat) from one peak, its linear prediction and what the circuit gave."""
+    if not (np.isfinite(linear) and np.isfinite(actual)) or linear == 0 or np.sign(linear) != np.sign(actual):
+        raise lanemeas.MeasurementError("the saturated peak and its linear prediction need the same sign")
+    linear, actual = abs(linear), abs(actual)
+    if actual >= 0.98 * linear:
+        raise lanemeas.MeasurementError(f"{actual * 1e3:.1f} mV against {linear * 1e3:.1f} mV linear is no saturation")
+    low, high = actual, 1e3 * actual
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        if middle * np.tanh(linear / middle) < actual:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high))
+
+
+def low_corner(freq, gain, reference):
+    """Highest frequency below reference where the gain falls under its reference value over sqrt(2)."""
+    freq, gain = frontnoise._check_spectrum(freq, np.abs(gain))
+    level = frontnoise.spot_value(freq, gain, reference) / np.sqrt(2)
+    below = np.nonzero((freq < reference) & (gain < level))[0]
+    if below.size == 0:
+        raise lanemeas.MeasurementError("the gain stays above -3 dB to the start of the sweep")
+    index = below[-1]
+    f0, f1, g0, g1 = freq[index], freq[index + 1], gain[index], gain[index + 1]
+    fraction = (np.log(level) - np.log(g0)) / (np.log(g1) - np.log(g0))
+    return float(np.exp(np.log(f0) + fraction * (np.log(f1) - np.log(f0))))
+
+
+def trim_table(found, limit=TRIM_LINEAR_MV * 1e-3):
+    """Thresholds at codes -31..+31 from the measured codes, linear between them, and the largest error.
+
+    The trim is sign-magnitude, so the negative codes run from -0 and the positive ones from +0,
+    and code 0 is +0. In each half the curvature from the slopes either side of a measured code
+    bounds the error of the straight line over a gap of h codes by |f''| h^2 / 8; above limit
+    the interpolation would hide a bend, so the table is refused.
+    """
+    codes = sorted(int(code) for code in found if code not in ("+0", "-0"))
+    if not codes or codes[0] != -31 or codes[-1] != 31 or "+0" not in found or "-0" not in found:
+        raise lanemeas.MeasurementError("the trim needs thresholds at -31, -0, +0 and +31 at least")
+    worst = 0.0
+    halves = []
+    for side, zero in ((-1, "-0"), (+1, "+0")):
+        half = [0] + [code for code in codes if np.sign(code) == side]
+        half = sorted(half)
+        values = np.array([found[zero] if code == 0 else found[code] for code in half], dtype=float)
+        steps = np.diff(np.array(half, dtype=float))
+        if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise lanemeas.MeasurementError("the trim thresholds do not rise with the code")
+        slopes = np.diff(values) / steps
+        curvature = np.zeros(len(half))
+        curvature[1:-1] = 2 * np.diff(slopes) / (steps[:-1] + steps[1:])
+        bends = np.maximum(np.abs(curvature[:-1]), np.abs(curvature[1:])) * steps ** 2 / 8
+        worst = max(worst, float(bends.max()) if bends.size else 0.0)
+        halves.append((half, values))
+    if worst > limit:
+        raise lanemeas.MeasurementError(f"the measured trim codes bend by up to {worst * 1e3:.2f} mV between them")
+    (negative, low), (positive, high) = halves
+    table = np.concatenate([np.interp(np.arange(-31, 0), negative, low), np.interp(np.arange(0, 32), positive, high)])
+    return table, worst
+
+
+def interpolated_delays(measured, count=128):
+    """Delays at codes 0..count-1, linear between the measured codes, which must include both ends."""
+    codes = sorted(measured)
+    if not codes or codes[0] != 0 or codes[-1] != count - 1:
+        raise lanemeas.MeasurementError(f"the delay needs codes 0 and {count - 1}")
+    values = np.array([measured[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise lanemeas.MeasurementError("the measured delays do not rise with the code")
+    return np.interp(np.arange(count), codes, values)
+
+
+def ramp_threshold(t, diff, out, vdd, direction, begin):
+    """Input at the output's first mid-supply crossing in the given direction after begin."""
+    t, diff = lanemeas._check_trace(t, diff)
+    crossings = lanemeas.crossings(t, out, vdd / 2, direction)
+    crossings = crossings[crossings > begin]
+    if crossings.size == 0:
+        raise lanemeas.MeasurementError(f"the limiter never switched {'up' if direction > 0 else 'down'} on its ramp")
+    return float(np.interp(crossings[0], t, diff)), float(crossings[0])
+
+
+def zero_slope(values, slopes):
+    """A threshold extrapolated to a ramp of zero slope from two ramps, and the lag of the switch."""
+    (first, second), (rate_a, rate_b) = values, slopes
+    if rate_a == rate_b or not all(np.isfinite([first, second, rate_a, rate_b])):
+        raise lanemeas.MeasurementError("two ramps of different slopes are needed")
+    lag = (first - second) / (rate_a - rate_b)
+    if lag <= 0:
+        raise lanemeas.MeasurementError("the faster ramp switched the limiter at a smaller input")
+    return first - rate_a * lag, lag
+
+
+def threshold_crossing(t, diff, level, direction, begin, end):
+    """First time in [begin, end) that the input crosses level in the given direction."""
+    t, diff = lanemeas._check_trace(t, diff)
+    window = (t >= begin) & (t < end)
+    found = lanemeas.crossings(t[window], diff[window], level, direction)
+    if found.size == 0:
+        raise lanemeas.MeasurementError(f"the input does not cross {level * 1e3:.1f} mV in its window")
+    return float(found[0])
+
+
+def slot_edges(t, v, vdd, start, periods):
+    """Rising and falling mid-supply crossings of a clock over whole periods from its first rise after start."""
+    rising = lanemeas.crossings(t, v, vdd / 2, +1)
+    falling = lanemeas.crossings(t, v, vdd / 2, -1)
+    rising = rising[rising > start][:periods]
+    if rising.size < periods:
+        raise lanemeas.MeasurementError(f"{rising.size} rising edges after the settling time, {periods} needed")
+    falls = []
+    for edge in rising:
+        later = falling[(falling > edge) & (falling < edge + PERIOD)]
+        if later.size != 1:
+            raise lanemeas.MeasurementError("a period of the clock holds other than one falling edge")
+        falls.append(later[0])
+    if np.any(np.abs(np.diff(rising) - PERIOD) > 0.05 * PERIOD):
+        raise lanemeas.MeasurementError("the clock's rising edges are not one period apart")
+    return rising, np.array(falls)
+
+
+# decks
+
+def deck_head(ctx, title, extra=()):
+    return [f"* {title}", f".include {ctx.header}", ".param wire_scale=1", ".param cwire={0.15f*cap_scale*wire_scale}",
+            f".include {ctx.netlist}"] + [f".include {path}" for path in extra]
+
+
+def phase_sources():
+    lines = [txbench.clock_sources(behavioural=True)]
+    lines += [f"R{name} {name}_src {name} {txbench.SOURCE_OHMS}" for name in ("ph0", "ph1", "ph2", "ph3")]
+    return lines
+
+
+def slot_start(bit):
+    """Bit slot start: the phase source's mid-supply rise that selects the bit in the 4:1 serialiser."""
+    return txbench.PHASE0 + bit * UI
+
+
+def serialiser_inputs(bits):
+    """q0..q3 of the 4:1 serialiser as sources, so bit n leaves in slot n.
+
+    q0 and q1 are taken on ph2 and q2 and q3 on ph0, so each changes half a group away from its sampling edge.
+    """
+    lines = []
+    for lane in range(4):
+        change = -4 if lane < 2 else -2
+        points = [(0.0, bits[lane])]
+        for group in range(len(bits) // 4):
+            when = txbench.PHASE0 + (4 * group + change) * UI
+            if when > 0:
+                points += [(when - txbench.EDGE / 2, points[-1][1]), (when + txbench.EDGE / 2, bits[4 * group + lane])]
+        text = " ".join(f"{time:.4e} {{{level}*vdd}}" for time, level in points)
+        lines.append(benchkit.pwl_source(f"q{lane}", f"q{lane}_src", text))
+        lines.append(f"Rq{lane} q{lane}_src q{lane} {txbench.SOURCE_OHMS}")
+    return lines
+
+
+def transmitter(prefix, supply, codes, coil_a, coil_b):
+    """4:1 serialiser, strobe and coil driver: the part of the TX lane that times its pulses."""
+    drive, width = codes
+    level = lambda bit: supply if bit else "0"  # noqa: E731
+    widths = " ".join(level(bit) for bit in benchkit.code_bits(width, 2))
+    drives = " ".join(level(bit) for bit in benchkit.code_bits(drive, 4))
+    return [
+        f"X{prefix}ser q0 q1 q2 q3 ph0 ph1 ph2 ph3 {prefix}data {supply} 0 ser4to1",
+        f"X{prefix}pulse ph0 ph1 ph2 ph3 {widths} {prefix}strobe {supply} 0 pulse_gen",
+        f"X{prefix}driver {prefix}data {prefix}strobe {drives} {coil_a} {coil_b} {supply} 0 coil_driver",
+    ]
+
+
+def quiet_coils(prefix, ports):
+    return [f"R{prefix}{port} {prefix}{port} 0 {{15*res_scale}}" for port in ports]
+
+
+def tx_deck(ctx, stack, receiver=False):
+    """The TX into the long coils; with receiver the RX coil feeds the data front end, else a quiet load."""
+    stop = slot_start(ZERO_BIT) + DRIVER_PS * PS
+    lines = deck_head(ctx, f"Gelic characterisation: TX current at {stack}-stack codes",
+                      [ROOT / "build" / "channel_long.sp"])
+    lines += [
+        "",
+        benchkit.ramped_supply("tx", "vdd_tx"),
+        *phase_sources(),
+        *serialiser_inputs(TX_BITS),
+        *transmitter("", "vdd_tx", CODES[stack], "tx_a", "tx_b"),
+        "Vsense tx_a tx_as 0",
+        "Xcoils tx_as tx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
+        *quiet_coils("", ["ag1_a", "ag1_b", "ag2_a", "ag2_b"]),
+    ]
+    saved = "i(vsense) v(strobe)"
+    if receiver:
+        lines += [
+            "Vrx vdd_rx 0 {vdd}",
+            "Xpre rx_a rx_b pre_p pre_n vdd_rx 0 preamp",
+            "Xcouple pre_p pre_n 0 sl_p sl_n vdd_rx 0 ac_couple",
+            "Xeven sl_p sl_n 0 0 0 0 0 0 0 qe qeb vdd_rx 0 slicer",
+            "Xodd sl_p sl_n 0 0 0 0 0 0 0 qo qob vdd_rx 0 slicer",
+        ]
+        saved += " v(sl_p) v(sl_n)"
+        stop += 100 * PS
+    else:
+        lines += quiet_coils("", ["rx_a", "rx_b"])
+    lines += [
+        "",
+        "* KLU lost the TX operating point at ss in the timing run, so the default solver is kept.",
+        ".options method=trap reltol=1e-3 rshunt=1e9",
+        f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
+        ".control",
+        "run",
+        f"write tx_{stack}.raw {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def stream_current(params, stack, bits, length):
+    """The TX coil current of a bit stream on the 1 ps grid, from the one and zero tables at each slot start."""
+    one = np.asarray(params[f"driver_{stack}_one_ma"], dtype=float)
+    zero = np.asarray(params[f"driver_{stack}_zero_ma"], dtype=float)
+    step = int(round(UI / PS))
+    current = np.zeros(length + one.size + zero.size)
+    for index, bit in enumerate(bits):
+        table = one if bit else zero
+        current[index * step:index * step + table.size] += table
+    return current[:length]
+
+
+def model_slicer(params, stack, bits, length):
+    """Model slicer input in mV from slot 0's start: the stream's EMF through the front end's impulse response."""
+    mutual = params[f"k_{stack}"] * params["coil_l_nh"] * 1e-9
+    emf = emf_samples(stream_current(params, stack, bits, length), mutual)
+    return convolved(params["frontend_mv_per_mv"], emf)
+
+
+def front_circuits(ctx, emf_sources=None):
+    """Data front end (cal off and cal on) and clock front end, each from its own RX coil."""
+    text = (ROOT / "build" / "channel_long.sp").read_text()
+    lines = ["Vrx vdd_rx 0 {vdd}", "Vhigh high 0 {vdd}"]
+    for prefix, cal in (("d", "0"), ("c", "high")):
+        lines += [
+            f"* data front end, cal {'on' if cal != '0' else 'off'}",
+            *rx_coil(text, prefix, f"emf_{prefix}"),
+            f"X{prefix}pre {prefix}_a {prefix}_b {prefix}pre_p {prefix}pre_n vdd_rx 0 preamp",
+            f"X{prefix}couple {prefix}pre_p {prefix}pre_n {cal} {prefix}sl_p {prefix}sl_n vdd_rx 0 ac_couple",
+            f"X{prefix}even {prefix}sl_p {prefix}sl_n 0 0 0 0 0 0 0 {prefix}qe {prefix}qeb vdd_rx 0 slicer",
+            f"X{prefix}odd {prefix}sl_p {prefix}sl_n 0 0 0 0 0 0 0 {prefix}qo {prefix}qob vdd_rx 0 slicer",
+        ]
+    lines += [
+        "* clock front end into the limiter and its buffer",
+        *rx_coil(text, "k", "emf_k"),
+        "Xkpre k_a k_b kpre_p kpre_n vdd_rx 0 preamp",
+        "Xklim kpre_p kpre_n kck kckb vdd_rx 0 limiter",
+        "Xkbuffer kck kckb kout koutb vdd_rx 0 clock_buffer",
+        "Ckout kout 0 {100f*cap_scale}",
+        "Ckoutb koutb 0 {2f*cap_scale}",
+    ]
+    return lines
+
+
+def ac_deck(ctx):
+    points = FFT_POINTS // 2
+    df = 1.0 / (FFT_POINTS * PS)
+    band = f"dec 40 {NOISE_BAND[0]:.4e} {NOISE_BAND[1]:.4e}"
+    lines = deck_head(ctx, "Gelic characterisation: front ends from the coil EMF, AC and noise")
+    lines += front_circuits(ctx) + [
+        "",
+        "* No KLU, which breaks .noise. Each analysis solves its own operating point, which at ss",
+        "* failed gmin stepping before source stepping found it.",
+        ".options method=trap reltol=1e-3 rshunt=1e9 gminsteps=0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"ac lin {points} {df:.8e} {points * df:.8e}",
+        "let d_re = real(v(dsl_p)-v(dsl_n))",
+        "let d_im = imag(v(dsl_p)-v(dsl_n))",
+        "let c_re = real(v(csl_p)-v(csl_n))",
+        "let c_im = imag(v(csl_p)-v(csl_n))",
+        "let k_re = real(v(kpre_p)-v(kpre_n))",
+        "let k_im = imag(v(kpre_p)-v(kpre_n))",
+        "let in_re = real(v(d_a)-v(d_b))",
+        "let in_im = imag(v(d_a)-v(d_b))",
+        "wrdata front_lin.txt d_re d_im c_re c_im k_re k_im in_re in_im",
+        "ac dec 20 1e6 1e11",
+        "let d_re = real(v(dsl_p)-v(dsl_n))",
+        "let d_im = imag(v(dsl_p)-v(dsl_n))",
+        "let pre_re = real(v(dpre_p)-v(dpre_n))",
+        "let pre_im = imag(v(dpre_p)-v(dpre_n))",
+        "wrdata front_dec.txt d_re d_im pre_re pre_im",
+        f"noise v(dsl_p,dsl_n) vemf_d {band}",
+        "print onoise_total > front_noise_data.txt",
+        f"noise v(kpre_p,kpre_n) vemf_k {band}",
+        "print onoise_total > front_noise_clock.txt",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_deck(ctx, emf_mv, scale):
+    """The data front end twice, from the EMF of one pulse and from the same EMF times scale."""
+    stop = (emf_mv.size + 200) * PS
+    grid = np.arange(emf_mv.size) * PS
+    lines = deck_head(ctx, "Gelic characterisation: one pulse's EMF into the data front end")
+    text = (ROOT / "build" / "channel_long.sp").read_text()
+    lines += ["Vrx vdd_rx 0 {vdd}"]
+    for prefix, factor in (("a", 1.0), ("b", scale)):
+        points = " ".join(f"{time:.4e} {value * factor * 1e-3:.6e}" for time, value in zip(grid[::2], emf_mv[::2]))
+        coil = [line for line in rx_coil(text, prefix, f"emf_{prefix}") if not line.startswith(f"Vemf_{prefix}")]
+        lines += [
+            *coil,
+            benchkit.pwl_source(f"emf_{prefix}", f"{prefix}_emf", points).replace(f"{prefix}_emf 0",
+                                                                                 f"{prefix}_e {prefix}_m"),
+            f"X{prefix}pre {prefix}_a {prefix}_b {prefix}pre_p {prefix}pre_n vdd_rx 0 preamp",
+            f"X{prefix}couple {prefix}pre_p {prefix}pre_n 0 {prefix}sl_p {prefix}sl_n vdd_rx 0 ac_couple",
+            f"X{prefix}even {prefix}sl_p {prefix}sl_n 0 0 0 0 0 0 0 {prefix}qe {prefix}qeb vdd_rx 0 slicer",
+            f"X{prefix}odd {prefix}sl_p {prefix}sl_n 0 0 0 0 0 0 0 {prefix}qo {prefix}qob vdd_rx 0 slicer",
+        ]
+    lines += [
+        benchkit.OPTIONS,
+        f".tran 1p {stop:.4e}",
+        ".control",
+        "run",
+        "write pulse.raw v(asl_p) v(asl_n) v(bsl_p) v(bsl_n)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def limiter_deck(ctx):
+    """Four limiters, each flipped by a preset lobe and then ramped back, at two slopes each way."""
+    lines = deck_head(ctx, "Gelic characterisation: limiter thresholds from ramps after a fresh edge")
+    lines += ["Vrx vdd_rx 0 {vdd}"]
+    cases = []
+    for direction in (+1, -1):
+        for span in RAMP_SPANS:
+            name = f"{'up' if direction > 0 else 'down'}{int(span / PS)}"
+            cases.append((name, direction, span))
+            height = RAMP_MV / 2e3
+            # the preset lobe leaves ck low for a rising test and high for a falling one
+            points = [(0.0, 0.0), (drift.LOBE_START, 0.0),
+                      (drift.LOBE_START + drift.LOBE_RISE, -direction * height),
+                      (drift.LOBE_START + drift.LOBE_RISE + drift.LOBE_TOP, -direction * height),
+                      (drift.LOBE_START + 2 * drift.LOBE_RISE + drift.LOBE_TOP, 0.0),
+                      (RAMP_START, 0.0), (RAMP_START + span, direction * 2 * height),
+                      (LIMITER_STOP, direction * 2 * height)]
+            for side, sign in (("p", 1), ("n", -1)):
+                text = " ".join(f"{time:.4e} {{vdd/2+{sign * value / 2:.5g}}}" for time, value in points)
+                lines.append(f"V{name}_{side} {name}_src_{side} 0 PWL({text})")
+                lines.append(f"R{name}_{side} {name}_src_{side} {name}_{side} {drift.SOURCE_OHMS}")
+            lines += [
+                f"X{name}lim {name}_p {name}_n {name}_ck {name}_ckb vdd_rx 0 limiter",
+                f"X{name}buffer {name}_ck {name}_ckb {name}_out {name}_outb vdd_rx 0 clock_buffer",
+                f"C{name}out {name}_out 0 {{100f*cap_scale}}",
+                f"C{name}outb {name}_outb 0 {{2f*cap_scale}}",
+            ]
+    saved = " ".join(f"v({name}_p) v({name}_n) v({name}_ck)" for name, _, _ in cases)
+    lines += [
+        benchkit.OPTIONS,
+        f".tran {benchkit.STEP} {LIMITER_STOP:.4e}",
+        ".control",
+        "run",
+        f"write limiter.raw {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", cases
+
+
+def clock_deck(ctx):
+    """The clock lane end to end: TX sending 1010 into the long coils and the clock receive level."""
+    stop = CLOCK_SETTLE + (CLOCK_PERIODS + 1) * PERIOD
+    lines = deck_head(ctx, "Gelic characterisation: clock lane from the TX phases to the far end of the wire",
+                      [ROOT / "build" / "channel_long.sp", ROOT / "analog" / "levels" / "rx_clock.sp"])
+    lines += [
+        "",
+        "* The TX supply ramps up from zero, because at ff ngspice found no operating point for the",
+        "* powered TX and the receiver together.",
+        benchkit.ramped_supply("tx", "vdd_tx"),
+        "Vrx vdd_rx 0 {vdd}",
+        *phase_sources(),
+        *[f"Rq{lane} q{lane} {'vdd_tx' if lane % 2 == 0 else 0} {txbench.SOURCE_OHMS}" for lane in range(4)],
+        *transmitter("", "vdd_tx", CODES["long"], "tx_a", "tx_b"),
+        "Xcoils tx_a tx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
+        *quiet_coils("", ["ag1_a", "ag1_b", "ag2_a", "ag2_b"]),
+        "Xclk rx_a rx_b word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_rx 0 rx_clock",
+        "* delay-line input stages of the lanes",
+    ]
+    for side in "lr":
+        for index, tap in enumerate(drift.DUMMY_TAPS):
+            lines.append(f"Xload_{side}{index} {side}{tap} load_{side}{index} vdd_rx 0 delay_input")
+    lines += [
+        "* gmin stepping failed at ss before source stepping found the operating point",
+        OPERATING_OPTIONS,
+        f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
+        ".control",
+        "run",
+        "write clock_lane.raw v(r4)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def clock_arrivals(rising, falling, centres, settle=CLOCK_SETTLE, periods=CLOCK_PERIODS):
+    """Far-end edges after their own bit slot's start, (rising, falling), and the duty error.
+
+    centres holds the pulse centres of a one and a zero after their slot starts. An edge goes to
+    the slot of its bit (even for a rising edge, odd for a falling one) whose pulse centre it
+    follows by less than two UI.
+    """
+    found = []
+    for edges, parity, centre in ((rising, 0, centres[0]), (falling, 1, centres[1])):
+        edges = np.asarray(edges, dtype=float)
+        edges = edges[edges > settle][:periods]
+        if edges.size < periods:
+            raise lanemeas.MeasurementError(f"{edges.size} far-end edges after the settling time, {periods} needed")
+        slots = np.floor((edges - centre - slot_start(parity)) / PERIOD) * 2 + parity
+        arrival = edges - slot_start(slots)
+        if np.ptp(arrival) > CLOCK_SPREAD:
+            raise lanemeas.MeasurementError("the far-end edges do not keep one place in their slots")
+        found.append(arrival.mean())
+    if abs(found[1] - found[0]) > UI / 2:
+        raise lanemeas.MeasurementError("the rising and falling edges lie half a UI apart in their slots")
+    return np.array(found), float(found[1] - found[0])
+
+
+# runs
+
+def run_tx(ctx, stack):
+    text, stop = tx_deck(ctx, stack)
+    wave = ctx.run_deck(f"tx_{stack}", text, ctx.workdir / "tx")
+    t = finished(wave, stop, f"the {stack} TX run")
+    current = wave["i(vsense)"] * 1e3
+    one, one_centre = slot_pulse(t, current, slot_start(ONE_BIT), +1)
+    zero, zero_centre = slot_pulse(t, current, slot_start(ZERO_BIT), -1)
+    return {"one": one, "zero": zero, "one_centre": one_centre, "zero_centre": zero_centre}
+
+
+def finished(wave, stop, name):
+    t = wave["time"]
+    if t[-1] < stop * 0.999:
+        raise benchkit.BenchError(f"{name} stopped at {t[-1]:.4e} s of {stop:.4e} s")
+    return t
+
+
+def run_ac(ctx):
+    folder = ctx.workdir / "front"
+    folder.mkdir(parents=True, exist_ok=True)
+    names = ["front_lin.txt", "front_dec.txt", "front_noise_data.txt", "front_noise_clock.txt"]
+    for name in names:
+        (folder / name).unlink(missing_ok=True)
+    deck = folder / "front.sp"
+    deck.write_text(ctx.scaled(ac_deck(ctx)))
+    spice.run(deck, folder, ctx.spiceinit)
+    lin = frontnoise.read_table(folder / names[0], ["d_re", "d_im", "c_re", "c_im", "k_re", "k_im", "in_re", "in_im"])
+    dec = frontnoise.read_table(folder / names[1], ["d_re", "d_im", "pre_re", "pre_im"])
+    data = lin["d_re"] + 1j * lin["d_im"]
+    amplifier = np.abs(data / (lin["in_re"] + 1j * lin["in_im"]))
+    coupling = np.abs((dec["d_re"] + 1j * dec["d_im"]) / (dec["pre_re"] + 1j * dec["pre_im"]))
+    noise = {}
+    for name, key in ((names[2], "data"), (names[3], "clock")):
+        noise[key] = frontnoise.read_printed(folder / name, ["onoise_total"])["onoise_total"]
+    return {
+        "frontend": impulse_response(lin["frequency"], data),
+        "frontend_cal": impulse_response(lin["frequency"], lin["c_re"] + 1j * lin["c_im"]),
+        "clock_frontend": impulse_response(lin["frequency"], lin["k_re"] + 1j * lin["k_im"]),
+        "preamp_gain": frontnoise.spot_value(lin["frequency"], amplifier, SPOT),
+        "preamp_bw_ghz": frontnoise.bandwidth(lin["frequency"], amplifier, SPOT) / 1e9,
+        "ac_tau_ps": 1e12 / (2 * np.pi * low_corner(dec["frequency"], coupling, SPOT)),
+        "noise_mv": noise["data"] * 1e3,
+        "clock_noise_mv": noise["clock"] * 1e3,
+    }
+
+
+def run_pulse(ctx, emf_mv, response):
+    text, stop = pulse_deck(ctx, emf_mv, SAT_SCALE)
+    wave = ctx.run_deck("pulse", text, ctx.workdir / "front")
+    t = finished(wave, stop, "the pulse run")
+    grid = np.arange(emf_mv.size) * PS
+    model = convolved(response, emf_mv) * 1e-3
+    nominal = np.interp(grid, t, wave["v(asl_p)"] - wave["v(asl_n)"])
+    large = np.interp(grid, t, wave["v(bsl_p)"] - wave["v(bsl_n)"])
+    model_peak, model_time = signed_peak(grid, model)
+    circuit_peak, circuit_time = signed_peak(grid, nominal)
+    index = int(np.argmax(np.abs(model)))
+    sign = np.sign(model[index])
+    large_peak = sign * np.max(sign * large)
+    return {
+        "model_peak": model_peak, "model_time": model_time,
+        "circuit_peak": circuit_peak, "circuit_time": circuit_time,
+        "sat": saturation(SAT_SCALE * model_peak, large_peak),
+        "large_linear": SAT_SCALE * model_peak, "large_peak": large_peak,
+    }
+
+
+def run_trim(ctx):
+    folder = ctx.workdir / "trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "trim.sp"
+    deck.write_text(ctx.scaled(offset.deck_text(ctx, frame=False)))
+    found = offset.trim_points(ctx, deck, folder, TRIM_CODES)
+    return found
+
+
+def run_limiter(ctx):
+    text, cases = limiter_deck(ctx)
+    wave = ctx.run_deck("limiter", text, ctx.workdir / "limiter")
+    t = finished(wave, LIMITER_STOP, "the limiter run")
+    found = {}
+    for name, direction, span in cases:
+        diff = wave[f"v({name}_p)"] - wave[f"v({name}_n)"]
+        level, _ = ramp_threshold(t, diff, wave[f"v({name}_ck)"], ctx.vdd, direction, RAMP_START)
+        found.setdefault(direction, []).append((level, direction * RAMP_MV * 1e-3 / span))
+    thresholds, lags = {}, {}
+    for direction, pairs in found.items():
+        levels, slopes = zip(*pairs)
+        thresholds[direction], lags[direction] = zero_slope(levels, slopes)
+    return {"hyst": 0.5 * (thresholds[+1] - thresholds[-1]), "offset": 0.5 * (thresholds[+1] + thresholds[-1]),
+            "thresholds": thresholds, "lags": lags}
+
+
+def delay_schedule():
+    """Every eighth code and 127, each with one skew code, so one slot serves both.
+
+    Skew 0 sits at codes 0, 64 and 127, where the odd clock's own offset is taken, and the
+    others climb with the code so that few bits change at a time; -8 gets a slot of its own.
+    """
+    pairs = [(0, 0)] + [(code, code // 8 - 8) for code in range(8, 64, 8)] + [(64, 0)]
+    pairs += [(code, code // 8 - 8) for code in range(72, 127, 8)] + [(127, 0), (127, -8)]
+    slots = [{"code": 0, "skew": 0, "role": None}]
+    for code, skew in pairs:
+        # Skew 0 follows a change of three or four trim bits, which at ss left the odd edge of
+        # the next slot late, so each reference waits a period.
+        if skew == 0 and code:
+            slots.append({"code": code, "skew": 0, "role": None})
+        slots.append({"code": code, "skew": skew, "role": (code, skew)})
+    return slots
+
+
+def skew_table(slots, even, odd):
+    """Delay at every eighth code and 127 and the odd clock's extra delay at every skew code.
+
+    The odd clock's offset at skew 0 is taken at codes 0, 64 and 127 and is linear between them.
+    """
+    roles = [slot["role"] for slot in slots if slot["role"] is not None]
+    if len(roles) != len(even) or len(roles) != len(odd):
+        raise lanemeas.MeasurementError("one even and one odd delay are needed for each measured slot")
+    delays, offsets, skewed = {}, {}, {}
+    for (code, skew), first, second in zip(roles, even, odd):
+        delays.setdefault(code, first)
+        if skew == 0:
+            offsets[code] = second - first
+        else:
+            skewed[skew] = (code, second - first)
+    if sorted(offsets) != [0, 64, 127] or sorted(skewed) != [s for s in delay.SKEW_VALUES if s]:
+        raise lanemeas.MeasurementError("the schedule needs skew 0 at codes 0, 64 and 127 and every other skew once")
+    codes = sorted(offsets)
+    skew = np.zeros(len(delay.SKEW_VALUES))
+    for value, (code, difference) in skewed.items():
+        skew[delay.SKEW_VALUES.index(value)] = difference - np.interp(code, codes, [offsets[c] for c in codes])
+    return delays, skew, offsets
+
+
+def calibration_from_path(wave, lane, stop, vdd):
+    """Tap and skew-node delays of a lane in a path run, for the rising and the falling input edge."""
+    renamed = {"time": wave["time"], "v(ck_in)": wave["v(r4)"]}
+    for node in delay.SAVED[1:]:
+        key = f"v({node.replace('xdl.', f'x{lane}.')})" if node.startswith("xdl.") else f"v({lane}_{node})"
+        if key not in wave:
+            raise benchkit.BenchError(f"the path run saved no {key}")
+        renamed[f"v({node})"] = wave[key]
+    waves = delay.Waves(renamed, vdd, stop)
+    taps, skew_nodes = {}, {}
+    for kind, crossings in (("rise", waves.up["ck_in"]), ("fall", waves.down["ck_in"])):
+        if crossings.size != 1:
+            raise benchkit.BenchError(f"the line input of {lane} has {crossings.size} {kind} edges, one expected")
+        true_times, _ = waves.path(crossings[0], delay.TRUE_PATH)
+        comp_times, _ = waves.path(crossings[0], delay.COMPLEMENT_PATH)
+        taps[kind] = true_times[:delay.STAGES] - crossings[0]
+        skew_nodes[kind] = comp_times[delay.STAGES + 1:delay.STAGES + 3] - crossings[0]
+    return taps, skew_nodes
+
+
+def path_saves(lanes):
+    nodes = [node for node in delay.SAVED[1:] if node.startswith("xdl.")]
+    saves = ["v(ck)", "v(r4)"]
+    for lane in lanes:
+        saves += [f"v({node.replace('xdl.', f'x{lane}.')})" for node in nodes] + [f"v({lane}_ckb)"]
+    return saves
+
+
+def clock_shape(waves, slot, vdd):
+    """One period of ck and ckb about a slot's even edge, as aperture.clock_period gives it."""
+    t = waves.t
+    rising = waves.up["ck"]
+    launch = delay.input_edges(slot)[0]
+    near = rising[(rising > launch) & (rising < launch + delay.PERIOD)]
+    if near.size != 1:
+        raise benchkit.BenchError(f"slot {slot} has no single rising edge on ck")
+    begin = near[0] - PERIOD / 4
+    inside = (t >= begin) & (t <= begin + 2 * PERIOD)
+    window = {"time": t[inside] - begin}
+    for name in ("v(ck)", "v(ckb)"):
+        window[name] = waves.wave[name][inside]
+    return aperture.clock_period(window, vdd, stop=1.5 * PERIOD)
+
+
+def run_delay(ctx, calibration):
+    taps = {code: value[0] for code, value in calibration.items()}
+    skew_nodes = {code: value[1] for code, value in calibration.items()}
+    slots = delay_schedule()
+    enable_events, skew_events, checks = delay.switching(slots, taps, skew_nodes)
+    stop = delay.input_edges(len(slots) - 1)[1] + delay.DRAIN
+    text = delay.deck(ctx, "sweep", "every eighth delay code, each with a skew code",
+                      delay.sources("en", delay.ENABLES, [enable_events[net] for net in delay.ENABLES], ctx.vdd),
+                      delay.sources("skew", delay.SKEW_BITS, [skew_events[net] for net in delay.SKEW_BITS], ctx.vdd),
+                      stop)
+    waves = delay.Waves(ctx.run_deck("sweep", text, ctx.workdir / "sweep"), ctx.vdd, stop)
+    even, odd = [], []
+    reference = None
+    for index, slot in enumerate(slots[1:], start=1):
+        even_delay, odd_delay, _ = delay.slot_delays(waves, index)
+        if slot["role"] is None:
+            continue
+        even.append(even_delay)
+        odd.append(odd_delay)
+        if slot["role"] == (delay.SKEW_CODE, 0):
+            reference = index
+    for net, instant, nodes in checks:
+        if net.startswith("k"):
+            continue
+        for node in nodes:
+            margin = delaymeas.quiet_margin(instant, np.concatenate([waves.up[node], waves.down[node]]))
+            if margin < delay.GUARD:
+                raise benchkit.BenchError(f"{net} switched {margin * 1e12:.1f} ps from an edge on {node}")
+    delays, skew, offsets = skew_table(slots, even, odd)
+    return {
+        "delay": interpolated_delays(delays),
+        "skew": skew,
+        "odd_offset": offsets[delay.SKEW_CODE],
+        "measured": sorted(delays),
+        "shape": clock_shape(waves, reference, ctx.vdd),
+    }
+
+
+def run_aperture(ctx, shape):
+    """Sampling instants of both slicers on the clock edges of the delay sweep at code 64."""
+    coarse, shift, _ = aperture.scan(ctx, shape, {s: APERTURE_COARSE for s in aperture.SLICERS}, 0.0, "coarse")
+    grid = np.arange(-aperture.FINE_HALF_SPAN, aperture.FINE_HALF_SPAN + aperture.FINE_STEP / 2, aperture.FINE_STEP)
+    offsets = {s: np.round((coarse[s] + grid) / aperture.FINE_STEP) * aperture.FINE_STEP for s in aperture.SLICERS}
+    fine, _, _ = aperture.scan(ctx, shape, offsets, shift, "fine")
+    return fine
+
+
+def run_path(ctx, key, vdd):
+    """Clock-only path at codes 0, 64 and 127 and the replica ring at a supply, the corner's devices."""
+    vdd = float(vdd)
+    if abs(vdd - ctx.vdd) < 1e-9:
+        header = ctx.header
+    else:
+        header = ctx.workdir / f"header_{key}.spice"
+        header.write_text(drift.supply_header(ctx.header.read_text(), vdd))
+    name = f"path_{key}"
+    lanes = [f"lane{index}" for index in range(len(drift.CODES))]
+    text, lanes = drift.path_deck(name, header, ctx.netlist, drift.CODES, vdd, extra=path_saves(lanes), stop=PATH_STOP)
+    # At ss the operating point failed both kinds of gmin stepping before source stepping found
+    # it, which took three quarters of the run. Going to source stepping at once gives the same
+    # edges to 0.01 ps. The delay bench's 100 Mohm shunts would also help, but they halve the
+    # limiter's bias resistors and moved its edges by 40 ps.
+    if text.count(benchkit.OPTIONS) != 1:
+        raise benchkit.BenchError("the path deck no longer holds the house options")
+    text = text.replace(benchkit.OPTIONS, OPERATING_OPTIONS)
+    wave = ctx.run_deck(name, text, ctx.workdir / "path")
+    t = finished(wave, PATH_STOP, f"the {key} path run")
+    diff = wave["v(pre_p)"] - wave["v(pre_n)"]
+    paths = [drift.path_delay(t, diff, wave[f"v({lane}_ck)"], vdd) for lane in lanes]
+    ring = drift.ring_frequency(t, wave[f"v({drift.RING_TAP})"], vdd, drift.RING_ENABLE) / drift.RING_DIVIDE
+    result = {"paths": paths, "ring": ring, "wave": wave}
+    if key == "corner" or abs(vdd - ctx.vdd) < 1e-9:
+        result["calibration"] = {code: calibration_from_path(wave, lane, PATH_STOP, vdd)
+                                 for code, lane in zip(drift.CODES, lanes) if code in (0, delay.LOADS)}
+    return result
+
+
+def path_timing(wave, vdd, threshold):
+    """Limiter delay from the timed lobe's threshold crossing and the buffer and wire to the far end."""
+    t = wave["time"]
+    diff = wave["v(pre_p)"] - wave["v(pre_n)"]
+    direction = drift.TIMED_SIGN
+    crossing = threshold_crossing(t, diff, threshold, direction, drift.TIMED_START,
+                                  drift.TIMED_START + drift.LOBE_SPACING)
+    limiter_edge, _ = delaymeas.first_either(crossing, lanemeas.crossings(t, wave["v(ck)"], vdd / 2, +1),
+                                             lanemeas.crossings(t, wave["v(ck)"], vdd / 2, -1), UI)
+    far_edge, _ = delaymeas.first_either(limiter_edge, lanemeas.crossings(t, wave["v(r4)"], vdd / 2, +1),
+                                         lanemeas.crossings(t, wave["v(r4)"], vdd / 2, -1), UI)
+    return limiter_edge - crossing, far_edge - limiter_edge
+
+
+def run_clock(ctx):
+    text, stop = clock_deck(ctx)
+    wave = ctx.run_deck("clock_lane", text, ctx.workdir / "clock")
+    t = finished(wave, stop, "the clock-lane run")
+    return {"rising": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, +1),
+            "falling": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, -1)}
+
+
+# the whole characterisation
+
+def characterise(ctx, wire_scale=1):
+    """Every model parameter at the context's corner.
+
+    Returns the parameters, the notes for the file's comment lines and the figures of the checks
+    (the one-pulse transient against the impulse response, and the ngspice CPU of every deck).
+    """
+    ctx = ScaledContext(ctx, wire_scale)
+    ctx.blocks(CELLS)
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice.CPU_SECONDS.clear()
+    supplies = dict(DRIFT_SUPPLIES)
+    if all(abs(ctx.vdd - vdd) > 1e-9 for vdd in supplies.values()):
+        supplies["corner"] = ctx.vdd
+    corner_key = next(key for key, vdd in supplies.items() if abs(vdd - ctx.vdd) < 1e-9)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
+        jobs = {f"path_{key}": pool.submit(run_path, ctx, key, vdd) for key, vdd in supplies.items()
+                if key == corner_key}
+        jobs.update({
+            "clock": pool.submit(run_clock, ctx),
+            **{f"path_{key}": pool.submit(run_path, ctx, key, vdd) for key, vdd in supplies.items()
+               if key != corner_key},
+            "tx_long": pool.submit(run_tx, ctx, "long"),
+            "ac": pool.submit(run_ac, ctx),
+            "tx_short": pool.submit(run_tx, ctx, "short"),
+            "trim": pool.submit(run_trim, ctx),
+            "limiter": pool.submit(run_limiter, ctx),
+        })
+        calibration = jobs[f"path_{corner_key}"].result()["calibration"]
+        jobs["delay"] = pool.submit(run_delay, ctx, calibration)
+        shape = jobs["delay"].result()["shape"]
+        jobs["aperture"] = pool.submit(run_aperture, ctx, shape)
+        coils = coil_figures(ctx.values, (ROOT / "build" / "channel_long.sp").read_text(),
+                             (ROOT / "build" / "channel_short.sp").read_text())
+        mutual_long = coils["k_long"] * coils["coil_l_nh"] * 1e-9
+        emf = emf_samples(jobs["tx_long"].result()["one"], mutual_long)
+        jobs["pulse"] = pool.submit(run_pulse, ctx, emf, jobs["ac"].result()["frontend"])
+        results = {name: job.result() for name, job in jobs.items()}
+    pulse = results["pulse"]
+
+    front = results["ac"]
+    trim, trim_worst = trim_table(results["trim"])
+    limiter = results["limiter"]
+    corner_path = results[f"path_{corner_key}"]
+    limiter_delay, clock_path = path_timing(corner_path["wave"], ctx.vdd, limiter["thresholds"][drift.TIMED_SIGN])
+    k_measured, _ = tracking.estimate_k(0, corner_path["paths"][0], 127, corner_path["paths"][2])
+
+    # cal residue: the training frame's EMF through the front end with cal on
+    victim, _ = offset.frame_bits()
+    tx = results["tx_long"]
+    stream = np.zeros(victim.size * 100 + DRIVER_PS)
+    for index, bit in enumerate(victim):
+        stream[index * 100:index * 100 + DRIVER_PS] += tx["one"] if bit else tx["zero"]
+    residue = convolved(front["frontend_cal"], emf_samples(stream, mutual_long))[FRAME_SETTLE_BITS * 100:]
+
+    delays = results["delay"]
+    arrival, duty = clock_arrivals(results["clock"]["rising"], results["clock"]["falling"],
+                                   (tx["one_centre"], tx["zero_centre"]))
+    params = {
+        "vdd_v": ctx.vdd, "temp_c": float(ctx.values["temp"]), **coils,
+        "driver_long_one_ma": results["tx_long"]["one"], "driver_long_zero_ma": results["tx_long"]["zero"],
+        "driver_short_one_ma": results["tx_short"]["one"], "driver_short_zero_ma": results["tx_short"]["zero"],
+        "frontend_mv_per_mv": front["frontend"], "clock_frontend_mv_per_mv": front["clock_frontend"],
+        "preamp_gain": front["preamp_gain"], "preamp_bw_ghz": front["preamp_bw_ghz"],
+        "preamp_sat_mv": pulse["sat"] * 1e3,
+        "noise_mv": front["noise_mv"], "clock_noise_mv": front["clock_noise_mv"],
+        "cal_residue_mv": float(np.max(np.abs(residue))), "ac_tau_ps": front["ac_tau_ps"],
+        "trim_mv": trim * 1e3,
+        "aperture_even_ps": results["aperture"]["even"] * 1e12, "aperture_odd_ps": results["aperture"]["odd"] * 1e12,
+        "limiter_hyst_mv": limiter["hyst"] * 1e3, "limiter_offset_mv": limiter["offset"] * 1e3,
+        "limiter_delay_ps": limiter_delay * 1e12, "clock_path_ps": clock_path * 1e12,
+        "clock_arrival_ps": arrival * 1e12,
+        "delay_ps": delays["delay"] * 1e12, "skew_ps": delays["skew"] * 1e12,
+        "duty_error_ps": duty * 1e12,
+        "ring_mhz": corner_path["ring"] / 1e6,
+        "drift_codes": np.array(drift.CODES, dtype=float),
+        "drift_path_hi_ps": np.array(results["path_hi"]["paths"]) * 1e12,
+        "drift_path_lo_ps": np.array(results["path_lo"]["paths"]) * 1e12,
+        "drift_ring_hi_mhz": results["path_hi"]["ring"] / 1e6,
+        "drift_ring_lo_mhz": results["path_lo"]["ring"] / 1e6,
+        "track_k": k_measured,
+    }
+    check_params(params)
+
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
+    per_deck = {pathlib.Path(deck).stem: seconds for deck, seconds in spice.CPU_SECONDS.items()}
+    per_deck["trim session"] = total - sum(per_deck.values())
+    notes = [
+        f"wire scale {wire_scale:g}; driver tables from the 4:1 serialiser, strobe and driver on ideal phases,"
+        " zero outside one UI about each pulse's centre",
+        "coil_c_ff is the capacitance across the coil, C_p with C_a and C_b in series; k from the coil script",
+        f"frontend from a {FFT_POINTS}-point transform of the AC response to the EMF; one long-stack pulse gives"
+        f" {pulse['model_peak'] * 1e3:.2f} mV at {pulse['model_time'] * 1e12:.0f} ps by convolution and"
+        f" {pulse['circuit_peak'] * 1e3:.2f} mV at {pulse['circuit_time'] * 1e12:.0f} ps in a transient",
+        f"preamp_sat_mv from a pulse {SAT_SCALE:g} times as large: {pulse['large_peak'] * 1e3:.1f} mV against"
+        f" {pulse['large_linear'] * 1e3:.1f} mV linear",
+        f"trim_mv measured at codes {', '.join(str(code) for code in sorted(int(c) for c in results['trim'] if c != '-0'))}"
+        f" and -0 (code 0 is +0), linear between them in each half; the curvature leaves up to"
+        f" {trim_worst * 1e3:.2f} mV between measured codes",
+        f"delay_ps measured at codes {', '.join(map(str, delays['measured']))}, linear between them;"
+        f" skew_ps at delay code {delay.SKEW_CODE}",
+        f"cal_residue_mv from the cal-on AC response to the training frame's EMF; ac_tau_ps from the coupling's"
+        " low -3 dB corner",
+        f"the limiter switches up at {limiter['thresholds'][+1] * 1e3:.2f} mV and down at"
+        f" {limiter['thresholds'][-1] * 1e3:.2f} mV (offset +- hyst), 100 ps after a fresh edge, from ramps of"
+        " two slopes extrapolated to zero slope",
+        f"clock_arrival_ps from the clock lane end to end on the long stack; the far end's edges after slot starts",
+        "ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in per_deck.items())
+        + f"; total {total:.1f} s",
+    ]
+    check = {
+        "pulse": pulse,
+        "odd_offset_ps": delays["odd_offset"] * 1e12,
+        "one_centre_ps": results["tx_long"]["one_centre"] * 1e12,
+        "cpu": per_deck, "cpu_total": total,
+    }
+    if abs(pulse["model_peak"] / pulse["circuit_peak"] - 1) > CHECK_PEAK or \
+            abs(pulse["model_time"] - pulse["circuit_time"]) > CHECK_TIME:
+        raise benchkit.BenchError("the impulse response misses the transient of one pulse: " + notes[1])
+    return params, notes, check
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=None)
+    parser.add_argument("--workdir", default=None, help="run folder, by hand only (default build/characterise/CORNER)")
+    parser.add_argument("--wire-scale", type=float, default=1.0)
+    args = parser.parse_args(argv)
+    ctx = benchkit.Context(NAME, args.corner, args.workdir, cells=CELLS)
+    params, notes, check = characterise(ctx, args.wire_scale)
+    path = ctx.workdir / "model_params.txt"
+    write_params(path, params, ctx.corner, notes)
+    for note in notes:
+        print(f"# {note}")
+    for name, seconds in check["cpu"].items():
+        print(f"cpu_{name.replace(' ', '_')}_s = {seconds:.1f}")
+    print(f"cpu_total_s = {check['cpu_total']:.1f}")
+    print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(benchkit.guard(NAME, main))
