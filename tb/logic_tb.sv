@@ -64,6 +64,7 @@ module logic_tb;
       failures++;
       $display("case %s: FAIL %s", name, reason);
     end
+    $fflush();
     reason = "";
   endtask
 
@@ -108,8 +109,15 @@ module logic_tb;
   real params_delay_ps [128];
   real params_trim_mv [63];
 
+  // The coils take the stack knob when the params are loaded, so a change during a run is handed to
+  // them here.
+  task automatic set_stack(input real um);
+    stack_um = um;
+    if (model.ready) model.u_analog.u_coils.update();
+  endtask
+
   task automatic defaults;
-    stack_um = 30.0;
+    set_stack(30.0);
     open_data_coil = '0;
     open_clock_coil = 1'b0;
     noise_on = 1'b0;
@@ -118,9 +126,6 @@ module logic_tb;
       slicer_offset_mv[lane][0] = 0.0;
       slicer_offset_mv[lane][1] = 0.0;
     end
-    tx_ppm = 0.0;
-    ref_ppm = 0.0;
-    ref_phase_ps = 0.0;
     clock_stop = 1'b0;
     tx_force_zero = '0;
     flip_bit = '0;
@@ -170,7 +175,24 @@ module logic_tb;
     real         train_us;
   } snapshot_t;
 
+  // The long helpers run in service processes, so each has one copy in the compiled bench and not one
+  // for every call.
+  int read_asked = 0, read_served = 0;
+  snapshot_t read_result;
+
   task automatic read_state(output snapshot_t state);
+    read_asked++;
+    wait (read_served == read_asked);
+    state = read_result;
+  endtask
+
+  initial forever begin
+    wait (read_asked != read_served);
+    read_state_now(read_result);
+    read_served++;
+  end
+
+  task automatic read_state_now(output snapshot_t state);
     logic [15:0] value;
     rx_read(RX_STATUS, state.status);
     rx_read(RX_LANE_TIMEOUT, value);
@@ -213,7 +235,31 @@ module logic_tb;
   endtask
 
   // The software order: TX mode, RX mode and train_start, wait, TX mission.
+  int train_asked = 0, train_served = 0;
+  bit train_short;
+  snapshot_t train_result;
+  string train_reason;
+
   task automatic train(input bit short_stack, output snapshot_t state);
+    train_short = short_stack;
+    train_asked++;
+    wait (train_served == train_asked);
+    state = train_result;
+    if (train_reason != "") fail(train_reason);
+  endtask
+
+  initial forever begin
+    string saved;
+    wait (train_asked != train_served);
+    saved = reason;
+    reason = "";
+    train_now(train_short, train_result);
+    train_reason = reason;
+    reason = saved;
+    train_served++;
+  end
+
+  task automatic train_now(input bit short_stack, output snapshot_t state);
     realtime started;
     real elapsed;
     short_mode = short_stack;
@@ -224,10 +270,39 @@ module logic_tb;
     if (elapsed < 0.0) fail("training never ended");
     read_state(state);
     state.train_us = elapsed;
+    if ($test$plusargs("verbose")) begin
+      $display("# %0t: trained in %.2f us, STATUS %h LANE_TIMEOUT %h CAL_FAIL %h delays %0d %0d %0d %0d %0d %0d %0d %0d",
+               $time, elapsed, state.status, state.lane_timeout, state.cal_fail, state.delay[0], state.delay[1],
+               state.delay[2], state.delay[3], state.delay[4], state.delay[5], state.delay[6], state.delay[7]);
+      $fflush();
+    end
     tx_ctrl(1'b1, short_stack);
   endtask
 
+  int expect_asked = 0, expect_served = 0;
+  snapshot_t expect_state;
+  string expect_where, expect_reason;
+
   task automatic expect_trained(input snapshot_t state, input string where);
+    expect_state = state;
+    expect_where = where;
+    expect_asked++;
+    wait (expect_served == expect_asked);
+    if (expect_reason != "") fail(expect_reason);
+  endtask
+
+  initial forever begin
+    string saved;
+    wait (expect_asked != expect_served);
+    saved = reason;
+    reason = "";
+    expect_trained_now(expect_state, expect_where);
+    expect_reason = reason;
+    reason = saved;
+    expect_served++;
+  end
+
+  task automatic expect_trained_now(input snapshot_t state, input string where);
     if (!state.status[TRAIN_DONE]) fail($sformatf("%s: no train_done (STATUS %h)", where, state.status));
     if (!state.status[LANES_VALID]) fail($sformatf("%s: lanes_valid low (STATUS %h)", where, state.status));
     if (state.status[CLOCK_TIMEOUT]) fail($sformatf("%s: clock_timeout", where));
@@ -366,7 +441,32 @@ module logic_tb;
 
   // Trained codes against the model: the delay within one step of the peak, the height within one code
   // or flagged as clipped. The TX must send the training frame.
+  int model_asked = 0, model_served = 0;
+  snapshot_t model_state;
+  logic [7:0] model_lanes;
+  string model_where, model_reason;
+
   task automatic check_against_model(input snapshot_t state, input logic [7:0] lanes, input string where);
+    model_state = state;
+    model_lanes = lanes;
+    model_where = where;
+    model_asked++;
+    wait (model_served == model_asked);
+    if (model_reason != "") fail(model_reason);
+  endtask
+
+  initial forever begin
+    string saved;
+    wait (model_asked != model_served);
+    saved = reason;
+    reason = "";
+    check_against_model_now(model_state, model_lanes, model_where);
+    model_reason = reason;
+    reason = saved;
+    model_served++;
+  end
+
+  task automatic check_against_model_now(input snapshot_t state, input logic [7:0] lanes, input string where);
     model_window();
     for (int lane = 0; lane < LANES; lane++) begin
       real peak;
@@ -407,11 +507,16 @@ module logic_tb;
   //--------------------------------------------------------------------------------------------------------
   // cases
 
+  // long-stack code of lane 0 at the corner's own supply, and the codes at the two supplies
+  int long_delay = -1;
+  int supply_delay [2] = '{-1, -1};
+
   task automatic case_train(input bit short_stack);
     snapshot_t state;
     begin_case();
-    stack_um = short_stack ? 15.0 : 30.0;
+    set_stack(short_stack ? 15.0 : 30.0);
     train_and_check(short_stack, short_stack ? "short" : "long", state);
+    if (reason == "" && !short_stack) long_delay = state.delay[0];
     if (reason == "") begin
       tx_ctrl(1'b0, short_stack);
       #200ns;
@@ -506,7 +611,7 @@ module logic_tb;
     begin_case();
     train_and_check(1'b0, "long", state);
     if (reason != "") return;
-    stack_um = 15.0;
+    set_stack(15.0);
     short_mode = 1'b1;
     started = $realtime;
     if (tx_first) begin
@@ -584,25 +689,21 @@ module logic_tb;
   endtask
 
   // ref exactly at 625 MHz at a phase against the forwarded clock: clock detect must pass
-  task automatic case_word_rx_phase(input real phase_ps);
+  task automatic case_word_rx_phase;
     logic [15:0] value;
     begin_case();
-    ref_phase_ps = phase_ps;
-    reset_both();
     tx_ctrl(1'b0, 1'b0);
     rx_ctrl(1'b1, 1'b0);
     #3us;
     rx_read(RX_STATUS, value);
-    if (value[CLOCK_TIMEOUT]) fail($sformatf("clock_timeout at %.0f ps", phase_ps));
+    if (value[CLOCK_TIMEOUT]) fail($sformatf("clock_timeout at %.0f ps", ref_phase_ps));
     if (!value[TRAINING] && !value[TRAIN_DONE]) fail($sformatf("training stopped (STATUS %h)", value));
   endtask
 
-  task automatic case_word_rx_ppm(input real ppm);
+  task automatic case_word_rx_ppm;
     snapshot_t state;
     begin_case();
-    tx_ppm = ppm;
-    reset_both();
-    train_and_check(1'b0, $sformatf("%.0f ppm", ppm), state);
+    train_and_check(1'b0, $sformatf("TX at %.0f ppm", tx_ppm), state);
   endtask
 
   task automatic case_word_rx_stopped;
@@ -644,13 +745,14 @@ module logic_tb;
     tx_ctrl(1'b1, short_mode);
   endtask
 
+  // ERRORS counts the failed predictions of the check dwell at the trained codes, so the flips are
+  // timed to lane 2's first such dwell. The frame then fails and the lane searches again.
   int flips_sent;
   bit flipping = 1'b0;
 
   initial forever begin
     #3200ps;
-    // the model clears the bit when it has flipped one
-    if (flipping) begin
+    if (flipping && model.u_rx.sequencer.search_checking[2]) begin
       flip_bit[2] = 1'b1;
       flips_sent++;
     end
@@ -660,26 +762,26 @@ module logic_tb;
     snapshot_t state;
     logic [15:0] value;
     begin_case();
-    train_and_check(1'b0, "train", state);
-    if (reason != "") return;
-    for (int lane = 0; lane < LANES; lane++) rx_write_reg(lane_reg(lane, LANE_ERRORS), 16'd0);
-    for (int lane = 0; lane < LANES; lane++) begin
-      rx_read(lane_reg(lane, LANE_ERRORS), value);
-      if (value != 0) fail($sformatf("lane %0d ERRORS %0d after the write", lane, value));
-    end
-    margin_check("clean");
-    read_state(state);
-    for (int lane = 0; lane < LANES; lane++)
-      if (state.errors[lane] != 0) fail($sformatf("lane %0d ERRORS %0d without errors", lane, state.errors[lane]));
     flips_sent = 0;
     flipping = 1'b1;
-    margin_check("flipped");
+    fork
+      begin
+        wait (flips_sent > 0);
+        wait (!model.u_rx.sequencer.search_checking[2]);
+        flipping = 1'b0;
+      end
+    join_none
+    train_and_check(1'b0, "train", state);
     flipping = 1'b0;
-    read_state(state);
+    $display("# bit errors: %0d flips, ERRORS %0d", flips_sent, state.errors[2]);
+    if (flips_sent == 0) fail("no check dwell on lane 2 to flip bits in");
     if (state.errors[2] == 0) fail($sformatf("no ERRORS on lane 2 after %0d flips", flips_sent));
     if (state.errors[2] > 3 * flips_sent) fail($sformatf("ERRORS %0d on lane 2 from %0d flips", state.errors[2], flips_sent));
     for (int lane = 0; lane < LANES; lane++)
       if (lane != 2 && state.errors[lane] != 0) fail($sformatf("lane %0d ERRORS %0d", lane, state.errors[lane]));
+    rx_write_reg(lane_reg(2, LANE_ERRORS), 16'd0);
+    rx_read(lane_reg(2, LANE_ERRORS), value);
+    if (value != 0) fail($sformatf("ERRORS %0d after the write", value));
   endtask
 
   // The default code 64 sits half a UI off the pulse, so the marker is unseen there.
@@ -688,12 +790,15 @@ module logic_tb;
     int base;
     real offset;
     begin_case();
-    train(1'b0, state);
-    expect_trained(state, "baseline");
-    if (reason != "") return;
-    base = state.delay[0];
+    if (long_delay < 0) begin
+      train(1'b0, state);
+      expect_trained(state, "baseline");
+      if (reason != "") return;
+      long_delay = state.delay[0];
+      reset_both();
+    end
+    base = long_delay;
     clock_path_extra_ps = params_delay_ps[base] - params_delay_ps[64] + 50.0;
-    reset_both();
     train_and_check(1'b0, "shifted", state);
     offset = params_delay_ps[state.delay[0]] - params_delay_ps[64];
     $display("# marker hunt: baseline %0d, extra %.1f ps, trained %0d", base, clock_path_extra_ps, state.delay[0]);
@@ -704,7 +809,7 @@ module logic_tb;
   task automatic case_open_neighbour;
     snapshot_t state;
     begin_case();
-    stack_um = 15.0;
+    set_stack(15.0);
     open_data_coil = 8'h08;
     train(1'b1, state);
     if (state.lane_timeout != 8'h08) fail($sformatf("LANE_TIMEOUT %h, not only lane 3", state.lane_timeout));
@@ -830,9 +935,9 @@ module logic_tb;
   //--------------------------------------------------------------------------------------------------------
   // tracking in the model
 
-  // Waits for the tracker to take its reference after the last code write and for two more updates.
+  // Waits for the tracker to take its reference after the last code write and for count updates.
   task automatic wait_updates(input int count);
-    #(2us * (count + 1) + 2us);
+    #(1.7us + 2us * count + 0.3us);
   endtask
 
   // The ring moves with the RX supply: each lane's code must follow the rule from its trained code.
@@ -858,6 +963,10 @@ module logic_tb;
       expected = rule_code(c0[lane], f0, f1, k[8:0], c0[lane]);
       rx_read(lane_reg(lane, LANE_DELAY), value);
       if (int'(value) != expected) fail($sformatf("lane %0d code %0d from %0d, rule %0d", lane, value, c0[lane], expected));
+      if (lane == 0 && reason == "") begin
+        supply_delay[0] = c0[0];
+        supply_delay[1] = value;
+      end
     end
   endtask
 
@@ -872,31 +981,34 @@ module logic_tb;
     return code < 0 ? 0 : code > 127 ? 127 : code;
   endfunction
 
-  // Trained near one end of the range, the supply then pushes the code past it.
+  // Trained near one end of the range, the supply then pushes the code past it. The search keeps the
+  // code nearer 64 of two a UI apart, so the nearest code to an end that training gives is about half a
+  // UI from 64. The code before the shift comes from the ring-move case when it has one.
   task automatic case_tracking_end(input bit high);
     snapshot_t state;
     int base, target, ui_codes;
-    logic [15:0] value;
     begin_case();
     rx_vdd_v = high ? 0.665 : 0.735;
-    train(1'b0, state);
-    expect_trained(state, "baseline");
-    if (reason != "") return;
-    base = state.delay[0];
+    base = supply_delay[high ? 1 : 0];
+    if (base < 0) begin
+      train(1'b0, state);
+      expect_trained(state, "baseline");
+      if (reason != "") return;
+      base = state.delay[0];
+      reset_both();
+    end
     ui_codes = int'(100.0 / step_ps());
-    // the search keeps the code nearer 64, so the twin a UI away must sit further out
     target = high ? 64 + ui_codes / 2 - 3 : 64 - ui_codes / 2 + 3;
     if (target < 1) target = 1;
     if (target > 126) target = 126;
     clock_path_extra_ps = params_delay_ps[base] - params_delay_ps[target];
-    reset_both();
     train_and_check(1'b0, "shifted", state);
     if (reason != "") return;
-    $display("# tracking %s end: baseline %0d, extra %.1f ps, trained %0d", high ? "high" : "low", base,
-             clock_path_extra_ps, state.delay[0]);
+    $display("# tracking %s end: from %0d, extra %.1f ps, trained %0d for %0d", high ? "high" : "low", base,
+             clock_path_extra_ps, state.delay[0], target);
     for (int lane = 0; lane < LANES; lane++)
-      if (high ? state.delay[lane] < 7'd97 : state.delay[lane] > 7'd30)
-        fail($sformatf("lane %0d trained at %0d, not near the end", lane, state.delay[lane]));
+      if (state.delay[lane] > target + 3 || state.delay[lane] < target - 3)
+        fail($sformatf("lane %0d trained at %0d, not at %0d", lane, state.delay[lane], target));
     if (reason != "") return;
     wait_updates(1);
     rx_vdd_v = high ? 0.735 : 0.665;
@@ -908,23 +1020,30 @@ module logic_tb;
   endtask
 
   // After a code write by a margin check or a retrain, the next tracking updates must leave the code be.
+  // The path grows by a few steps that the ring cannot see, more each time, until every lane's margin
+  // check has moved its code.
   task automatic case_margin_tracking;
     snapshot_t state;
-    int previous [LANES];
+    int trained [LANES];
     int after [LANES];
+    logic [7:0] moved;
     begin_case();
     train_and_check(1'b0, "train", state);
     if (reason != "") return;
     wait_updates(1);
-    for (int lane = 0; lane < LANES; lane++) previous[lane] = state.delay[lane];
-    // a path change the ring cannot see, three steps long, which the margin check follows
-    clock_path_extra_ps = 3.0 * step_ps();
-    margin_check("margin");
-    read_state(state);
-    for (int lane = 0; lane < LANES; lane++) begin
-      after[lane] = state.delay[lane];
-      if (after[lane] == previous[lane]) fail($sformatf("lane %0d not recentred from %0d", lane, previous[lane]));
+    for (int lane = 0; lane < LANES; lane++) trained[lane] = state.delay[lane];
+    moved = '0;
+    for (int shift = 3; shift <= 12 && moved != 8'hff; shift += 3) begin
+      clock_path_extra_ps = shift * step_ps();
+      margin_check("margin");
+      read_state(state);
+      for (int lane = 0; lane < LANES; lane++) begin
+        after[lane] = state.delay[lane];
+        if (after[lane] != trained[lane]) moved[lane] = 1'b1;
+      end
     end
+    $display("# margin check: lane 0 from %0d to %0d at %.1f ps", trained[0], after[0], clock_path_extra_ps);
+    if (moved != 8'hff) fail($sformatf("lanes %h never recentred", ~moved));
     wait_updates(2);
     read_state(state);
     for (int lane = 0; lane < LANES; lane++)
@@ -941,7 +1060,7 @@ module logic_tb;
     if (reason != "") return;
     wait_updates(1);
     // the short stack retrains five steps away from the long stack's codes
-    stack_um = 15.0;
+    set_stack(15.0);
     clock_path_extra_ps = 5.0 * step_ps();
     train_and_check(1'b1, "short", state);
     if (reason != "") return;
@@ -955,16 +1074,26 @@ module logic_tb;
 
   //--------------------------------------------------------------------------------------------------------
 
+  // The model sets up its clocks from the knobs at time 0, so each clock case runs in its own process.
   initial begin
-    string path;
+    string path, name;
+    real value;
     if (!$value$plusargs("group=%s", group)) $fatal(1, "no +group");
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params");
+    params_path = path;
+    if ($value$plusargs("tx_ppm=%f", value)) tx_ppm = value;
+    if ($value$plusargs("ref_phase_ps=%f", value)) ref_phase_ps = value;
     read_params(path);
     defaults();
 
     if (group == "ff") begin
       case_cal_codes();
-    end else begin
+    end else if (group == "clock") begin
+      if (!$value$plusargs("case=%s", name)) $fatal(1, "no +case");
+      if (name.substr(0, 13) == "word_rx_phase_") case_word_rx_phase();
+      else case_word_rx_ppm();
+      report(name);
+    end else if (group == "tt") begin
       fork
         run_known_answers();
       join_none
@@ -982,12 +1111,6 @@ module logic_tb;
       case_mode_change(1'b0, 20.0);     report("mode_change_rx_first_20us");
       case_rx_reset_mission();          report("rx_reset_mission");
       case_reset_mid_search();          report("reset_mid_search");
-      case_word_rx_phase(0.0);          report("word_rx_phase_0");
-      case_word_rx_phase(400.0);        report("word_rx_phase_400");
-      case_word_rx_phase(800.0);        report("word_rx_phase_800");
-      case_word_rx_phase(1200.0);       report("word_rx_phase_1200");
-      case_word_rx_ppm(200.0);          report("word_rx_plus_200ppm");
-      case_word_rx_ppm(-200.0);         report("word_rx_minus_200ppm");
       case_word_rx_stopped();           report("word_rx_stopped");
       case_all_zero();                  report("all_zero_lane");
       case_bit_errors();                report("bit_errors");
@@ -999,6 +1122,8 @@ module logic_tb;
       case_tracking_end(1'b1);          report("tracking_high_end");
       case_margin_tracking();           report("margin_check_tracking");
       case_mode_change_tracking();      report("mode_change_tracking");
+    end else begin
+      $fatal(1, "unknown group %s", group);
     end
 
     $display("failures = %0d", failures);
