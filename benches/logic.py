@@ -28,9 +28,6 @@ CASES_TT = (
     "mode_change_rx_first_20us",
     "rx_reset_mission",
     "reset_mid_search",
-    *(f"word_rx_phase_{phase}" for phase in (0, 400, 800, 1200)),
-    "word_rx_plus_200ppm",
-    "word_rx_minus_200ppm",
     "word_rx_stopped",
     "all_zero_lane",
     "bit_errors",
@@ -44,7 +41,20 @@ CASES_TT = (
     "mode_change_tracking",
 )
 CASES_FF = tuple(f"cal_code_{name}" for name in ("0", "p16", "m16", "p25", "m25", "p31", "m31"))
-GROUPS = {"tt": CASES_TT, "ff": CASES_FF}
+
+# The model sets its clocks up at time 0, so each clock case runs on its own: (case, plusarg).
+CLOCK_CASES = (
+    *((f"word_rx_phase_{phase}", f"+ref_phase_ps={phase}") for phase in (0, 400, 800, 1200)),
+    ("word_rx_plus_200ppm", "+tx_ppm=200"),
+    ("word_rx_minus_200ppm", "+tx_ppm=-200"),
+)
+
+# runs of the testbench: name, params corner, plusargs, cases in order
+RUNS = (
+    ("tt", "tt", ["+group=tt"], CASES_TT),
+    ("ff", "ff", ["+group=ff"], CASES_FF),
+    *((name, "tt", ["+group=clock", f"+case={name}", knob], (name,)) for name, knob in CLOCK_CASES),
+)
 
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL (\S.*))")
 COUNT_LINE = re.compile(r"(failures|cases|reset_unknown_outputs) = (\d+)")
@@ -194,8 +204,10 @@ def logic_bench(workdir):
 
     sources = source_list(RTL_LIST) + source_list(MODEL_LIST) + [LOGIC_TB]
     build = workdir / "obj"
-    # -j 2 keeps the build to two compiler processes; no -march flag on purpose.
-    command = ["verilator", "--binary", "--timing", "-j", "2", "--top-module", "logic_tb", "-Wno-fatal",
+    # -j 2 keeps the build to two compiler processes, and no -march flag. At -O1, with the run-once code
+    # at -O0, the build takes about 2.5 CPU-minutes against 4 at -O2, and the bench runs no slower.
+    command = ["verilator", "--binary", "--timing", "-j", "2", "-MAKEFLAGS",
+               "OPT_FAST=-O1 OPT_SLOW=-O0 OPT_GLOBAL=-O1", "--top-module", "logic_tb", "-Wno-fatal",
                "-Wno-lint", "-Wno-style", "--Mdir", str(build), "-o", "logic_tb",
                *(str(path) for path in sources)]
     _, build_cpu = run(command, workdir, workdir / "build.log")
@@ -203,10 +215,10 @@ def logic_bench(workdir):
     failures = cases = assertions = 0
     failed = []
     run_cpu = 0.0
-    for group, expected in GROUPS.items():
+    for name, corner, plusargs, expected in RUNS:
         command = [str(build / "logic_tb"), "+verilator+error+limit+1000000", "+verilator+seed+1",
-                   f"+group={group}", f"+params={PARAMS[group]}", f"+tracking={tracking}"]
-        text, cpu = run(command, workdir, workdir / f"logic_tb_{group}.log")
+                   f"+params={PARAMS[corner]}", f"+tracking={tracking}", *plusargs]
+        text, cpu = run(command, workdir, workdir / f"logic_tb_{name}.log")
         group_failures, group_cases, group_assertions, group_failed = parse_logic(text, expected)
         failures += group_failures
         cases += group_cases
