@@ -531,6 +531,12 @@ module logic_tb;
     return (params_delay_ps[127] - params_delay_ps[0]) / 127.0;
   endfunction
 
+  // A negative delay in the clock path is no delay at all, and a whole UI more leaves the sampling
+  // point on the same lobe, so extra delays are taken modulo the UI.
+  function automatic real extra_ps(input real delay);
+    return delay - 100.0 * $floor(delay / 100.0);
+  endfunction
+
   function automatic int code_at(input real delay);
     int best;
     best = 0;
@@ -835,7 +841,7 @@ module logic_tb;
       reset_both();
     end
     base = long_delay;
-    clock_path_extra_ps = params_delay_ps[base] - params_delay_ps[64] + 50.0;
+    clock_path_extra_ps = extra_ps(params_delay_ps[base] - params_delay_ps[64] + 50.0);
     train_and_check(1'b0, "shifted", state);
     offset = params_delay_ps[state.delay[0]] - params_delay_ps[64];
     $display("# marker hunt: baseline %0d, extra %.1f ps, trained %0d", base, clock_path_extra_ps, state.delay[0]);
@@ -1035,16 +1041,16 @@ module logic_tb;
       reset_both();
     end
     ui_codes = int'(100.0 / step_ps());
-    target = high ? 64 + ui_codes / 2 - 3 : 64 - ui_codes / 2 + 3;
+    target = high ? 64 + ui_codes / 2 - 1 : 64 - ui_codes / 2 + 1;
     if (target < 1) target = 1;
     if (target > 126) target = 126;
-    clock_path_extra_ps = params_delay_ps[base] - params_delay_ps[target];
+    clock_path_extra_ps = extra_ps(params_delay_ps[base] - params_delay_ps[target]);
     train_and_check(1'b0, "shifted", state);
     if (reason != "") return;
     $display("# tracking %s end: from %0d, extra %.1f ps, trained %0d for %0d", high ? "high" : "low", base,
              clock_path_extra_ps, state.delay[0], target);
     for (int lane = 0; lane < LANES; lane++)
-      if (state.delay[lane] > target + 3 || state.delay[lane] < target - 3)
+      if (state.delay[lane] > target + 2 || state.delay[lane] < target - 2)
         fail($sformatf("lane %0d trained at %0d, not at %0d", lane, state.delay[lane], target));
     if (reason != "") return;
     wait_updates(1);
