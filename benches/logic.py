@@ -59,6 +59,8 @@ RUNS = (
 CASE_LINE = re.compile(r"case (\w+): (pass|FAIL (\S.*))")
 COUNT_LINE = re.compile(r"(failures|cases|reset_unknown_outputs) = (\d+)")
 ASSERTION_LINE = re.compile(r"^\[\d+\] %Error: .*Assertion failed")
+# the model's notes on its params, which are no failure
+WARNING_LINE = re.compile(r"^\[\d+\] %Warning: \S+:\d+: ")
 VERILATOR_LINE = re.compile(r"^(- |-Info: )")
 
 # Model and RTL sources, in compile order
@@ -79,7 +81,7 @@ def parse_logic(text, expected):
         if ASSERTION_LINE.match(line):
             assertions += 1
             continue
-        if VERILATOR_LINE.match(line) or line.startswith("#"):
+        if VERILATOR_LINE.match(line) or WARNING_LINE.match(line) or line.startswith("#"):
             continue
         word = line.split(" ", 1)[0]
         if word == "case":

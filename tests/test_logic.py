@@ -192,3 +192,19 @@ def test_ff_group_alone():
 def test_a_group_must_not_hold_the_other_groups_cases():
     with pytest.raises(benchkit.BenchError):
         logic.parse_logic(output(), logic.CASES_FF)
+
+
+def test_every_case_runs_once():
+    names = [name for _, _, _, cases in logic.RUNS for name in cases]
+    assert len(names) == len(set(names))
+    assert {"word_rx_phase_400", "word_rx_minus_200ppm", "cal_code_p31", "train_long"} <= set(names)
+
+
+def test_model_warning_is_no_failure():
+    extra = ["[2000] %Warning: ac_couple.sv:23: logic_tb.model.u_ac.setup: a 943.3 ps coupling is not slow"]
+    assert logic.parse_logic(output(extra=extra), logic.CASES_TT) == (0, len(logic.CASES_TT), 0, [])
+
+
+def test_warning_without_its_time_is_unexpected():
+    with pytest.raises(benchkit.BenchError):
+        logic.parse_logic(output(extra=["%Warning: something odd"]), logic.CASES_TT)
