@@ -475,6 +475,99 @@ The retime flop itself has 55 to 93 ps of window. With the retime flop clocked
 on its own slicer's phase (the planted fault) the window falls to 0.008 ps
 (tt), 0.61 ps (ss) and 0.061 ps (ff) in the whole signoff run.
 
+Training
+--------
+
+Training binds the receiver's codes to the stack it finds. There is no back
+channel, so the two dies are ordered by software. A write of the TX die's CTRL
+with mission at 0 returns its lanes to the training frame at the next frame
+start. Software then writes the RX die's distance mode, sets ``train_start``,
+waits for ``train_done`` and finally sets mission on the TX die. Training never
+starts at reset, and ``rx_valid`` stays low while it runs.
+
+The frame is 128 bits: one PRBS7 period and one extra one, placed right after
+the period's run of seven ones. The run of eight ones that this makes occurs
+nowhere else, so it marks the word boundary. Even lanes send x^7 + x^6 + 1 and
+odd lanes its reciprocal x^7 + x + 1, each with its own checker, so a lane
+whose coil is open cannot lock onto a neighbour's frame. The checker predicts
+every bit from the seven before it, skips the predictions that touch the extra
+bit, and takes a frame as good only when it also holds exactly 65 ones, because
+an all-zero stream passes any self-synchronising PRBS7 check. Each failed
+prediction is counted on the slicer that made the bit (even bits come from the
+even slicer), so a single flipped bit counts once.
+
+The sequencer runs on ``ref``, so a dead forwarded clock cannot stop its
+time-outs. Each lane's receive logic answers the sequencer in dwells. A count
+dwell takes 32 samples of each slicer (14 ref cycles), and a check dwell waits
+a few words for new codes to pass the slicers, then checks one whole frame from
+marker to marker (20 to 28 ref cycles, 32 to 45 ns, or 36 cycles when no
+marker comes).
+
+.. list-table:: Training steps
+   :header-rows: 1
+   :widths: 18 52 12 18
+
+   * - step
+     - what
+     - time-out
+     - flag
+   * - clock detect
+     - a Gray counter on word_rx, read from ref, must advance at 625 MHz within
+       1 % over a window; it passes in 401 ref cycles at any phase and at
+       +-200 ppm, and never when the clock is stopped or toggled by noise
+     - 1 us
+     - ``clock_timeout``
+   * - offset calibration
+     - cal mute on, all 16 slicers at once, a 6-bit SAR from code +0 with a
+       majority of 32 samples a step, the same steps as the offset bench's SAR
+     - 1 us
+     - ``cal_fail`` per slicer
+   * - pulse-peak search
+     - the marker hunt at every eighth delay code over the whole range (the odd
+       slicer's skew moves to +6, then -6, after a round without the marker);
+       every eighth code from the marker's code; every code within +-8 of the
+       best; at each code a 5-step threshold probe on the even slicer on the
+       side of the trim range with more room, in signed saturating arithmetic;
+       the phase at the centre of the highest run; then the odd slicer's skew
+       by the same probe, every fourth code and then within +-3
+     - 14 us
+     - ``lane_timeout``, ``height_clipped``
+   * - word alignment and deskew
+     - bit slip until the marker sits at bits 8 to 15 of a word, then the lanes
+       lined up on the same marker word
+     - 2 us
+     - ``lane_timeout``
+   * - ring reference
+     - the replica ring counted over exactly 1024 ref cycles; each lane keeps
+       f0 with its code c0
+     - 2 us
+     - none
+
+A probe stops early when a failed step shows that its code cannot beat the
+best height found so far. The chosen code always gets all five steps, so its
+HEIGHT register is exact. A height that reaches the end of the trim range sets
+``height_clipped``. The phase then goes to the centre of the clipped plateau,
+which on the long stack is the normal case at tt and ff, because the trailing
+lobe there exceeds the trim range of about +-92 mV. Where two codes a UI apart
+reach the same peak, the search keeps the one nearer code 64, so tracking has
+room both ways.
+
+In mission mode the tracker counts the ring every 2 us and moves each lane's
+delay code by the rule c1 = (K + c0) f1/f0 - K once the code is half a step
+off, by the whole difference, one step a ref cycle. Every write of a delay code
+by training, the margin check, a distance-mode change or software restarts the
+window and takes f0 again with the new c0, and the lane is held until then. A
+code that would pass 0 or 127 stays there and sets ``track_clipped``, which asks
+software for a retrain. The rule's K is a register (TRACK_K), which the
+characterisation measures at each corner.
+
+Software can ask for a margin check (CTRL bit 3). The RX probes the lane's own
+code and the codes either side for one dwell each with the stored height and
+keeps the code with the fewest errors. ``rx_valid`` is low while it runs. A
+change of distance mode reruns the search and the alignment.
+
+.. include:: registers.rst
+
 Overload
 --------
 

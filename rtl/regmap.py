@@ -147,7 +147,7 @@ def document(dies):
         f".. {HEADER}",
         "",
         "Registers",
-        "=========",
+        "---------",
         "",
         "Each die has a simple synchronous register bus on its own register clock. A write takes",
         "``reg_write``, ``reg_addr`` and ``reg_wdata`` in one cycle, and ``reg_rdata`` shows the",
@@ -166,7 +166,7 @@ def document(dies):
     lines.append("")
     for die in dies:
         title = die["title"]
-        lines += [title, "-" * len(title), "", f"The {title} registers run on ``{die['clock']}``."]
+        lines += [title, "~" * len(title), "", f"The {title} registers run on ``{die['clock']}``."]
         if die["lane_registers"]:
             base, stride = die["lane_base"], die["lane_stride"]
             last = die["lanes"] - 1
