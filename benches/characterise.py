@@ -729,7 +729,7 @@ def clock_deck(ctx):
         f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
         "run",
-        "write clock_lane.raw v(r4)",
+        "write clock_lane.raw v(r4) v(xclk.pre_p) v(xclk.pre_n) v(xclk.ck)",
         ".endc",
         ".end",
     ]
@@ -1036,18 +1036,28 @@ def run_path(ctx, key, vdd):
     return result
 
 
-def path_timing(wave, vdd, threshold):
-    """Limiter delay from the timed lobe's threshold crossing and the buffer and wire to the far end."""
-    t = wave["time"]
-    diff = wave["v(pre_p)"] - wave["v(pre_n)"]
-    direction = drift.TIMED_SIGN
-    crossing = threshold_crossing(t, diff, threshold, direction, drift.TIMED_START,
-                                  drift.TIMED_START + drift.LOBE_SPACING)
-    limiter_edge, _ = delaymeas.first_either(crossing, lanemeas.crossings(t, wave["v(ck)"], vdd / 2, +1),
-                                             lanemeas.crossings(t, wave["v(ck)"], vdd / 2, -1), UI)
-    far_edge, _ = delaymeas.first_either(limiter_edge, lanemeas.crossings(t, wave["v(r4)"], vdd / 2, +1),
-                                         lanemeas.crossings(t, wave["v(r4)"], vdd / 2, -1), UI)
-    return limiter_edge - crossing, far_edge - limiter_edge
+def clock_timing(t, limiter_in, limiter_out, far_end, vdd, thresholds, settle=CLOCK_SETTLE):
+    """Limiter delay and the buffer and wire to the far end, averaged over the settled edges.
+
+    Each limiter edge is timed from the input's last crossing of that direction's threshold
+    before it, and each far-end edge from the limiter edge ahead of it. Edges in the run's last
+    UI are left out, since their far-end edge may lie past its end.
+    """
+    delays, paths = [], []
+    for direction in (+1, -1):
+        edges = lanemeas.crossings(t, limiter_out, vdd / 2, direction)
+        far = lanemeas.crossings(t, far_end, vdd / 2, direction)
+        crossings = lanemeas.crossings(t, limiter_in, thresholds[direction], direction)
+        for edge in edges[(edges > settle) & (edges < t[-1] - UI)]:
+            before = crossings[crossings < edge]
+            after = far[(far > edge) & (far < edge + UI)]
+            if before.size == 0 or edge - before[-1] > UI or after.size == 0:
+                raise lanemeas.MeasurementError("a limiter edge has no threshold crossing or far-end edge of its own")
+            delays.append(edge - before[-1])
+            paths.append(after[0] - edge)
+    if len(delays) < 2:
+        raise lanemeas.MeasurementError("the clock lane gave no settled limiter edges")
+    return float(np.mean(delays)), float(np.mean(paths))
 
 
 def run_clock(ctx):
@@ -1055,7 +1065,9 @@ def run_clock(ctx):
     wave = ctx.run_deck("clock_lane", text, ctx.workdir / "clock")
     t = finished(wave, stop, "the clock-lane run")
     return {"rising": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, +1),
-            "falling": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, -1)}
+            "falling": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, -1),
+            "time": t, "limiter_in": wave["v(xclk.pre_p)"] - wave["v(xclk.pre_n)"],
+            "limiter_out": wave["v(xclk.ck)"], "far_end": wave["v(r4)"]}
 
 
 # the whole characterisation
@@ -1104,7 +1116,11 @@ def characterise(ctx, wire_scale=1):
     trim, trim_worst = trim_table(results["trim"])
     limiter = results["limiter"]
     corner_path = results[f"path_{corner_key}"]
-    limiter_delay, clock_path = path_timing(corner_path["wave"], ctx.vdd, limiter["thresholds"][drift.TIMED_SIGN])
+    # The latch regenerates faster on the clock lobes than on a small test lobe, so the delay is
+    # taken on the clock lane's own input.
+    clock = results["clock"]
+    limiter_delay, clock_path = clock_timing(clock["time"], clock["limiter_in"], clock["limiter_out"],
+                                             clock["far_end"], ctx.vdd, limiter["thresholds"])
     k_measured, _ = tracking.estimate_k(0, corner_path["paths"][0], 127, corner_path["paths"][2])
 
     # cal residue: the training frame's EMF through the front end with cal on
@@ -1172,6 +1188,7 @@ def characterise(ctx, wire_scale=1):
         f" {limiter['thresholds'][-1] * 1e3:.2f} mV (offset +- hyst), 100 ps after a fresh edge, from ramps of"
         " two slopes extrapolated to zero slope",
         f"clock_arrival_ps from the clock lane end to end on the long stack; the far end's edges after slot starts",
+        "limiter_delay_ps and clock_path_ps from the same run, from the limiter input's threshold crossings",
         "ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in per_deck.items())
         + f"; total {total:.1f} s",
     ]

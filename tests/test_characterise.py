@@ -325,6 +325,41 @@ def test_threshold_crossing():
         characterise.threshold_crossing(t, diff, -0.01, +1, 0, 200e-12)
 
 
+def clock_lane_run(delay_up, delay_down, path, thresholds=(0.016, -0.018), vdd=0.7):
+    """A triangle input of 200 ps period, the limiter edges after its threshold crossings and the far end later."""
+    t = np.arange(0, 1400e-12, 0.25e-12)
+    phase = (t % 200e-12) / 200e-12
+    limiter_in = 0.1 * (1 - 4 * np.abs(phase - 0.5))
+    up = 200e-12 * (thresholds[0] / 0.1 + 1) / 4 + np.arange(7) * 200e-12 + delay_up
+    down = 100e-12 + 200e-12 * (1 - thresholds[1] / 0.1) / 4 + np.arange(7) * 200e-12 + delay_down
+    limiter_out = np.zeros_like(t)
+    for rise, fall in zip(up, down):
+        limiter_out[(t >= rise) & (t < fall)] = vdd
+    far_end = np.interp(t - path, t, limiter_out, left=0.0)
+    return t, limiter_in, limiter_out, far_end, {+1: thresholds[0], -1: thresholds[1]}
+
+
+def test_clock_timing_takes_each_edge_from_its_own_threshold():
+    t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(26e-12, 30e-12, 17.5e-12)
+    delay, path = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, settle=300e-12)
+    assert delay == pytest.approx(28e-12, abs=0.3e-12)
+    assert path == pytest.approx(17.5e-12, abs=0.3e-12)
+    # the other order of the two delays gives the same mean
+    t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(30e-12, 26e-12, 17.5e-12)
+    delay, _ = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, settle=300e-12)
+    assert delay == pytest.approx(28e-12, abs=0.3e-12)
+
+
+def test_clock_timing_refuses_a_dead_limiter_or_far_end():
+    t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(26e-12, 30e-12, 17.5e-12)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.clock_timing(t, limiter_in, np.zeros_like(t), far_end, 0.7, thresholds, settle=300e-12)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.clock_timing(t, limiter_in, limiter_out, np.zeros_like(t), 0.7, thresholds, settle=300e-12)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.clock_timing(t, np.zeros_like(t), limiter_out, far_end, 0.7, thresholds, settle=300e-12)
+
+
 def test_clock_arrivals_give_each_edge_its_own_slot():
     start = characterise.slot_start
     rising = start(np.arange(0, 20, 2)) + 208e-12
