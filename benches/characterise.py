@@ -80,6 +80,17 @@ CHECK_PEAK = 0.1
 CHECK_TIME = 5e-12
 FRAME_SETTLE_BITS = 16
 
+# clock front end in a transient
+# Small signals see the limiter's latch at its symmetric operating point, where the latch's
+# feedback into the first stage loads the preamp, and the lobes came out a fifth smaller than
+# in the clock lane's own run. The response is therefore taken in a transient with the latch
+# held low by a zero's pulse: one EMF sample (a 2 ps triangle) PRESET_PS later, less the same
+# run without it.
+CLOCK_IMPULSE_PS = 500
+# The response's main lobe is negative, about 0.42 mV per mV of the sample, so this sample keeps
+# the input well below the upper threshold and the preamp linear.
+CLOCK_IMPULSE_MV = 60.0
+
 # trim
 TRIM_LINEAR_MV = 0.5
 # The step grows from about 2.7 mV near zero to 3.0 mV at the ends at ss, so the codes are
@@ -609,11 +620,9 @@ def ac_deck(ctx):
         "let d_im = imag(v(dsl_p)-v(dsl_n))",
         "let c_re = real(v(csl_p)-v(csl_n))",
         "let c_im = imag(v(csl_p)-v(csl_n))",
-        "let k_re = real(v(kpre_p)-v(kpre_n))",
-        "let k_im = imag(v(kpre_p)-v(kpre_n))",
         "let in_re = real(v(d_a)-v(d_b))",
         "let in_im = imag(v(d_a)-v(d_b))",
-        "wrdata front_lin.txt d_re d_im c_re c_im k_re k_im in_re in_im",
+        "wrdata front_lin.txt d_re d_im c_re c_im in_re in_im",
         "ac dec 20 1e6 1e11",
         "let d_re = real(v(dsl_p)-v(dsl_n))",
         "let d_im = imag(v(dsl_p)-v(dsl_n))",
@@ -659,6 +668,50 @@ def pulse_deck(ctx, emf_mv, scale):
         ".end",
     ]
     return "\n".join(lines) + "\n", stop
+
+
+def clock_front_deck(ctx, preset_mv):
+    """The clock front end twice, from a zero's EMF, and from the same EMF with one more sample."""
+    impulse = CLOCK_IMPULSE_PS * PS
+    stop = impulse + FRONTEND_PS * PS
+    lines = deck_head(ctx, "Gelic characterisation: clock front end from one EMF sample with the latch held")
+    text = (ROOT / "build" / "channel_long.sp").read_text()
+    lines += ["Vrx vdd_rx 0 {vdd}"]
+    grid = np.arange(preset_mv.size) * PS
+    for prefix, extra in (("a", 0.0), ("b", CLOCK_IMPULSE_MV)):
+        points = [(time, value) for time, value in zip(grid[::2], preset_mv[::2])]
+        points += [(impulse - PS, 0.0), (impulse, extra), (impulse + PS, 0.0)]
+        source = " ".join(f"{time:.5e} {value * 1e-3:.6e}" for time, value in points)
+        coil = [line for line in rx_coil(text, prefix, f"emf_{prefix}") if not line.startswith(f"Vemf_{prefix}")]
+        lines += [
+            *coil,
+            f"Vemf_{prefix} {prefix}_e {prefix}_m PWL({source})",
+            f"X{prefix}pre {prefix}_a {prefix}_b {prefix}pre_p {prefix}pre_n vdd_rx 0 preamp",
+            f"X{prefix}lim {prefix}pre_p {prefix}pre_n {prefix}ck {prefix}ckb vdd_rx 0 limiter",
+            f"X{prefix}buffer {prefix}ck {prefix}ckb {prefix}out {prefix}outb vdd_rx 0 clock_buffer",
+            f"C{prefix}out {prefix}out 0 {{100f*cap_scale}}",
+            f"C{prefix}outb {prefix}outb 0 {{2f*cap_scale}}",
+        ]
+    lines += [
+        benchkit.OPTIONS,
+        f".tran 0.5p {stop:.4e}",
+        ".control",
+        "run",
+        "write clock_front.raw v(apre_p) v(apre_n) v(bpre_p) v(bpre_n) v(ack) v(bck)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def held_response(t, without, with_sample, sample_mv, start, length=FRONTEND_PS, dt=PS):
+    """Impulse response per mV of one EMF sample at start: the two runs' difference on the dt grid."""
+    t, without = lanemeas._check_trace(t, without)
+    t, with_sample = lanemeas._check_trace(t, with_sample)
+    grid = start + np.arange(length) * dt
+    if grid[-1] > t[-1] or not sample_mv > 0:
+        raise lanemeas.MeasurementError("the run ends before the response or the sample is empty")
+    return (np.interp(grid, t, with_sample) - np.interp(grid, t, without)) * 1e3 / sample_mv
 
 
 def limiter_deck(ctx):
@@ -789,7 +842,7 @@ def run_ac(ctx):
     deck = folder / "front.sp"
     deck.write_text(ctx.scaled(ac_deck(ctx)))
     spice.run(deck, folder, ctx.spiceinit)
-    lin = frontnoise.read_table(folder / names[0], ["d_re", "d_im", "c_re", "c_im", "k_re", "k_im", "in_re", "in_im"])
+    lin = frontnoise.read_table(folder / names[0], ["d_re", "d_im", "c_re", "c_im", "in_re", "in_im"])
     dec = frontnoise.read_table(folder / names[1], ["d_re", "d_im", "pre_re", "pre_im"])
     data = lin["d_re"] + 1j * lin["d_im"]
     amplifier = np.abs(data / (lin["in_re"] + 1j * lin["in_im"]))
@@ -800,7 +853,6 @@ def run_ac(ctx):
     return {
         "frontend": impulse_response(lin["frequency"], data),
         "frontend_cal": impulse_response(lin["frequency"], lin["c_re"] + 1j * lin["c_im"]),
-        "clock_frontend": impulse_response(lin["frequency"], lin["k_re"] + 1j * lin["k_im"]),
         "preamp_gain": frontnoise.spot_value(lin["frequency"], amplifier, SPOT),
         "preamp_bw_ghz": frontnoise.bandwidth(lin["frequency"], amplifier, SPOT) / 1e9,
         "ac_tau_ps": 1e12 / (2 * np.pi * low_corner(dec["frequency"], coupling, SPOT)),
@@ -831,6 +883,18 @@ def run_pulse(ctx, emf_mv, response):
         "sat": saturation(SAT_SCALE * model_peak, large_peak),
         "large_linear": SAT_SCALE * model_peak, "large_peak": large_peak,
     }
+
+
+def run_clock_front(ctx, preset_mv):
+    text, stop = clock_front_deck(ctx, preset_mv)
+    wave = ctx.run_deck("clock_front", text, ctx.workdir / "front")
+    t = finished(wave, stop, "the clock front run")
+    vdd = ctx.vdd
+    for name in ("v(ack)", "v(bck)"):
+        if np.any(wave[name][t > CLOCK_IMPULSE_PS * PS - 50 * PS] > vdd / 2):
+            raise lanemeas.MeasurementError("the limiter did not stay low around the clock front's sample")
+    return held_response(t, wave["v(apre_p)"] - wave["v(apre_n)"], wave["v(bpre_p)"] - wave["v(bpre_n)"],
+                         CLOCK_IMPULSE_MV, CLOCK_IMPULSE_PS * PS)
 
 
 def run_trim(ctx):
@@ -1109,6 +1173,8 @@ def characterise(ctx, wire_scale=1):
         mutual_long = coils["k_long"] * coils["coil_l_nh"] * 1e-9
         emf = emf_samples(jobs["tx_long"].result()["one"], mutual_long)
         jobs["pulse"] = pool.submit(run_pulse, ctx, emf, jobs["ac"].result()["frontend"])
+        zero_emf = emf_samples(jobs["tx_long"].result()["zero"], mutual_long)
+        jobs["clock_front"] = pool.submit(run_clock_front, ctx, zero_emf)
         results = {name: job.result() for name, job in jobs.items()}
     pulse = results["pulse"]
 
@@ -1138,7 +1204,7 @@ def characterise(ctx, wire_scale=1):
         "vdd_v": ctx.vdd, "temp_c": float(ctx.values["temp"]), **coils,
         "driver_long_one_ma": results["tx_long"]["one"], "driver_long_zero_ma": results["tx_long"]["zero"],
         "driver_short_one_ma": results["tx_short"]["one"], "driver_short_zero_ma": results["tx_short"]["zero"],
-        "frontend_mv_per_mv": front["frontend"], "clock_frontend_mv_per_mv": front["clock_frontend"],
+        "frontend_mv_per_mv": front["frontend"], "clock_frontend_mv_per_mv": results["clock_front"],
         "preamp_gain": front["preamp_gain"], "preamp_bw_ghz": front["preamp_bw_ghz"],
         "preamp_sat_mv": pulse["sat"] * 1e3,
         "noise_mv": front["noise_mv"], "clock_noise_mv": front["clock_noise_mv"],
