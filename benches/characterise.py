@@ -44,7 +44,7 @@ FIXED_COUNTS = {
     "noise_mv": 1, "clock_noise_mv": 1, "cal_residue_mv": 1, "ac_tau_ps": 1,
     "trim_mv": 63,
     "aperture_even_ps": 1, "aperture_odd_ps": 1,
-    "limiter_hyst_mv": 1, "limiter_offset_mv": 1, "limiter_delay_ps": 1,
+    "limiter_hyst_mv": 1, "limiter_offset_mv": 1, "limiter_delay_ps": 1, "limiter_tau_ps": 1,
     "clock_path_ps": 1, "clock_arrival_ps": 2,
     "delay_ps": 128, "skew_ps": 16, "duty_error_ps": 1,
     "ring_mhz": 1, "drift_codes": 3,
@@ -102,6 +102,15 @@ RAMP_START = 105e-12
 RAMP_MV = 40.0
 RAMP_SPANS = (200e-12, 100e-12)
 LIMITER_STOP = RAMP_START + 260e-12
+# The limiter's own band, from the smallest short pulse that still switches it. The pulse is a
+# triangle of 20 ps base, about as wide as the dip between two lobes of one sign on the clock
+# input, and each round splits the bracket of the one before in eight.
+PULSE_START = 105e-12
+PULSE_BASE = 20e-12
+PULSE_STOP = PULSE_START + 200e-12
+PULSE_LEVELS = 8
+PULSE_ROUNDS = 2
+PULSE_RANGE = (2.0, 5.0)
 
 # aperture: the aperture bench's coarse grid, cut to the instants seen at tt, ss and ff
 APERTURE_COARSE = np.arange(-4, 17, 4) * PS
@@ -434,6 +443,41 @@ def zero_slope(values, slopes):
     return first - rate_a * lag, lag
 
 
+def single_pole(values, dt, tau):
+    """A one-pole low-pass of unit gain on a uniform grid, started at the first value."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not values.size or not np.all(np.isfinite(values)) or tau < 0 or not dt > 0:
+        raise lanemeas.MeasurementError("a low-pass needs finite samples, a step and a time constant")
+    if tau == 0:
+        return values.copy()
+    keep = np.exp(-dt / tau)
+    out = np.empty_like(values)
+    level = values[0]
+    for index, value in enumerate(values):
+        level = keep * level + (1 - keep) * value
+        out[index] = level
+    return out
+
+
+def pole_for_peak(values, dt, level, direction, longest=200e-12):
+    """Time constant at which the low-passed pulse just reaches level in the given direction."""
+    def reach(tau):
+        return direction * np.max(direction * single_pole(values, dt, tau)) - level
+
+    if direction * reach(0.0) < 0:
+        raise lanemeas.MeasurementError("the pulse that switched the limiter never reaches its threshold")
+    if direction * reach(longest) > 0:
+        raise lanemeas.MeasurementError("the limiter's time constant is beyond the search")
+    low, high = 0.0, longest
+    while high - low > 0.05e-12:
+        middle = 0.5 * (low + high)
+        if direction * reach(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def threshold_crossing(t, diff, level, direction, begin, end):
     """First time in [begin, end) that the input crosses level in the given direction."""
     t, diff = lanemeas._check_trace(t, diff)
@@ -754,6 +798,45 @@ def limiter_deck(ctx):
     return "\n".join(lines) + "\n", cases
 
 
+def limiter_pulse_deck(ctx, heights, raw="limiter_pulse"):
+    """Limiters flipped by a preset lobe, each then given one short pulse back of its own height (V)."""
+    lines = deck_head(ctx, "Gelic characterisation: limiter against short pulses after a fresh edge")
+    lines += ["Vrx vdd_rx 0 {vdd}"]
+    cases = []
+    for direction, levels in heights.items():
+        for index, height in enumerate(levels):
+            name = f"{'up' if direction > 0 else 'down'}{index}"
+            cases.append((name, direction, height))
+            preset = RAMP_MV / 2e3
+            points = [(0.0, 0.0), (drift.LOBE_START, 0.0),
+                      (drift.LOBE_START + drift.LOBE_RISE, -direction * preset),
+                      (drift.LOBE_START + drift.LOBE_RISE + drift.LOBE_TOP, -direction * preset),
+                      (drift.LOBE_START + 2 * drift.LOBE_RISE + drift.LOBE_TOP, 0.0),
+                      (PULSE_START, 0.0), (PULSE_START + PULSE_BASE / 2, direction * height),
+                      (PULSE_START + PULSE_BASE, 0.0), (PULSE_STOP, 0.0)]
+            for side, sign in (("p", 1), ("n", -1)):
+                text = " ".join(f"{time:.4e} {{vdd/2+{sign * value / 2:.5g}}}" for time, value in points)
+                lines.append(f"V{name}_{side} {name}_src_{side} 0 PWL({text})")
+                lines.append(f"R{name}_{side} {name}_src_{side} {name}_{side} {drift.SOURCE_OHMS}")
+            lines += [
+                f"X{name}lim {name}_p {name}_n {name}_ck {name}_ckb vdd_rx 0 limiter",
+                f"X{name}buffer {name}_ck {name}_ckb {name}_out {name}_outb vdd_rx 0 clock_buffer",
+                f"C{name}out {name}_out 0 {{100f*cap_scale}}",
+                f"C{name}outb {name}_outb 0 {{2f*cap_scale}}",
+            ]
+    saved = " ".join(f"v({name}_p) v({name}_n) v({name}_ck)" for name, _, _ in cases)
+    lines += [
+        benchkit.OPTIONS,
+        f".tran 1p {PULSE_STOP:.4e}",
+        ".control",
+        "run",
+        f"write {raw}.raw {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", cases
+
+
 def clock_deck(ctx):
     """The clock lane end to end: TX sending 1010 into the long coils and the clock receive level."""
     stop = CLOCK_SETTLE + (CLOCK_PERIODS + 1) * PERIOD
@@ -921,6 +1004,45 @@ def run_limiter(ctx):
         thresholds[direction], lags[direction] = zero_slope(levels, slopes)
     return {"hyst": 0.5 * (thresholds[+1] - thresholds[-1]), "offset": 0.5 * (thresholds[+1] + thresholds[-1]),
             "thresholds": thresholds, "lags": lags}
+
+
+def run_limiter_pulses(ctx, thresholds):
+    """The limiter's time constant from the smallest short pulse that switches it, each direction.
+
+    Each round tries PULSE_LEVELS heights across the bracket of the round before. The input at
+    the limiter's pins scales with the source, so the pulse at the bracket's middle is the two
+    bracketing runs' mean.
+    """
+    dt = 0.1e-12
+    grid = np.arange(PULSE_START - 10e-12, PULSE_STOP, dt)
+    brackets = {direction: [abs(level) * PULSE_RANGE[0], abs(level) * PULSE_RANGE[1]]
+                for direction, level in thresholds.items()}
+    shapes = {}
+    for round_index in range(PULSE_ROUNDS):
+        heights = {direction: np.linspace(low, high, PULSE_LEVELS) for direction, (low, high) in brackets.items()}
+        text, cases = limiter_pulse_deck(ctx, heights, f"limiter_pulse{round_index}")
+        wave = ctx.run_deck(f"limiter_pulse{round_index}", text, ctx.workdir / "limiter")
+        t = finished(wave, PULSE_STOP, "the limiter pulse run")
+        for direction in brackets:
+            found = []
+            for name, sign, height in cases:
+                if sign != direction:
+                    continue
+                out = wave[f"v({name}_ck)"]
+                switched = lanemeas.crossings(t, out, ctx.vdd / 2, direction)
+                switched = bool(np.any(switched > PULSE_START))
+                diff = np.interp(grid, t, wave[f"v({name}_p)"] - wave[f"v({name}_n)"])
+                found.append((height, switched, diff))
+            flags = [switched for _, switched, _ in found]
+            if not flags[-1] or flags[0]:
+                raise lanemeas.MeasurementError("the short pulses do not bracket the limiter's switching height")
+            first = flags.index(True)
+            if not all(flags[first:]):
+                raise lanemeas.MeasurementError("a larger short pulse failed to switch the limiter")
+            brackets[direction] = [found[first - 1][0], found[first][0]]
+            shapes[direction] = 0.5 * (found[first - 1][2] + found[first][2])
+    taus = [pole_for_peak(shapes[direction], dt, thresholds[direction], direction) for direction in brackets]
+    return {"tau": float(np.mean(taus)), "taus": taus, "heights": {d: sum(b) / 2 for d, b in brackets.items()}}
 
 
 def delay_schedule():
@@ -1100,18 +1222,21 @@ def run_path(ctx, key, vdd):
     return result
 
 
-def clock_timing(t, limiter_in, limiter_out, far_end, vdd, thresholds, settle=CLOCK_SETTLE):
+def clock_timing(t, limiter_in, limiter_out, far_end, vdd, thresholds, tau=0.0, settle=CLOCK_SETTLE, dt=0.25e-12):
     """Limiter delay and the buffer and wire to the far end, averaged over the settled edges.
 
-    Each limiter edge is timed from the input's last crossing of that direction's threshold
-    before it, and each far-end edge from the limiter edge ahead of it. Edges in the run's last
-    UI are left out, since their far-end edge may lie past its end.
+    Each limiter edge is timed from the last crossing of that direction's threshold before it by
+    the input through the limiter's own pole, and each far-end edge from the limiter edge ahead
+    of it. Edges in the run's last UI are left out, since their far-end edge may lie past its end.
     """
+    t, limiter_in = lanemeas._check_trace(t, limiter_in)
+    grid = np.arange(t[0], t[-1], dt)
+    seen = single_pole(np.interp(grid, t, limiter_in), dt, tau)
     delays, paths = [], []
     for direction in (+1, -1):
         edges = lanemeas.crossings(t, limiter_out, vdd / 2, direction)
         far = lanemeas.crossings(t, far_end, vdd / 2, direction)
-        crossings = lanemeas.crossings(t, limiter_in, thresholds[direction], direction)
+        crossings = lanemeas.crossings(grid, seen, thresholds[direction], direction)
         for edge in edges[(edges > settle) & (edges < t[-1] - UI)]:
             before = crossings[crossings < edge]
             after = far[(far > edge) & (far < edge + UI)]
@@ -1175,6 +1300,7 @@ def characterise(ctx, wire_scale=1):
         jobs["pulse"] = pool.submit(run_pulse, ctx, emf, jobs["ac"].result()["frontend"])
         zero_emf = emf_samples(jobs["tx_long"].result()["zero"], mutual_long)
         jobs["clock_front"] = pool.submit(run_clock_front, ctx, zero_emf)
+        jobs["limiter_pulses"] = pool.submit(run_limiter_pulses, ctx, jobs["limiter"].result()["thresholds"])
         results = {name: job.result() for name, job in jobs.items()}
     pulse = results["pulse"]
 
@@ -1185,8 +1311,9 @@ def characterise(ctx, wire_scale=1):
     # The latch regenerates faster on the clock lobes than on a small test lobe, so the delay is
     # taken on the clock lane's own input.
     clock = results["clock"]
+    limiter_tau = results["limiter_pulses"]["tau"]
     limiter_delay, clock_path = clock_timing(clock["time"], clock["limiter_in"], clock["limiter_out"],
-                                             clock["far_end"], ctx.vdd, limiter["thresholds"])
+                                             clock["far_end"], ctx.vdd, limiter["thresholds"], limiter_tau)
     k_measured, _ = tracking.estimate_k(0, corner_path["paths"][0], 127, corner_path["paths"][2])
 
     # cal residue: the training frame's EMF through the front end with cal on
@@ -1212,7 +1339,8 @@ def characterise(ctx, wire_scale=1):
         "trim_mv": trim * 1e3,
         "aperture_even_ps": results["aperture"]["even"] * 1e12, "aperture_odd_ps": results["aperture"]["odd"] * 1e12,
         "limiter_hyst_mv": limiter["hyst"] * 1e3, "limiter_offset_mv": limiter["offset"] * 1e3,
-        "limiter_delay_ps": limiter_delay * 1e12, "clock_path_ps": clock_path * 1e12,
+        "limiter_delay_ps": limiter_delay * 1e12, "limiter_tau_ps": limiter_tau * 1e12,
+        "clock_path_ps": clock_path * 1e12,
         "clock_arrival_ps": arrival * 1e12,
         "delay_ps": delays["delay"] * 1e12, "skew_ps": delays["skew"] * 1e12,
         "duty_error_ps": duty * 1e12,
@@ -1254,7 +1382,11 @@ def characterise(ctx, wire_scale=1):
         f" {limiter['thresholds'][-1] * 1e3:.2f} mV (offset +- hyst), 100 ps after a fresh edge, from ramps of"
         " two slopes extrapolated to zero slope",
         f"clock_arrival_ps from the clock lane end to end on the long stack; the far end's edges after slot starts",
-        "limiter_delay_ps and clock_path_ps from the same run, from the limiter input's threshold crossings",
+        "limiter_delay_ps and clock_path_ps from the same run, from the threshold crossings of the limiter input"
+        " through the limiter's pole",
+        f"limiter_tau_ps from the smallest {PULSE_BASE * 1e12:.0f} ps triangle that switches the limiter,"
+        f" {results['limiter_pulses']['heights'][+1] * 1e3:.1f} mV up and"
+        f" {results['limiter_pulses']['heights'][-1] * 1e3:.1f} mV down at its source",
         "ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in per_deck.items())
         + f"; total {total:.1f} s",
     ]

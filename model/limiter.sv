@@ -1,5 +1,6 @@
 `timescale 1ps/1fs
-// Clock limiter: hysteresis around its offset, so it switches on the trailing lobes only
+// Clock limiter: its own one-pole band, then hysteresis around its offset, so it switches on the
+// trailing lobes only and rides through the short dips between two lobes of one sign
 module limiter (
   input  logic ready,
   output logic ck
@@ -13,11 +14,16 @@ module limiter (
   localparam real FINE_PS = 1.0;
   // The front end's noise bandwidth is about 30 GHz, so samples 10 ps apart are
   // nearly independent and the noise is interpolated between them. Interpolation leaves
-  // two thirds of the samples' power, so they are drawn larger to keep the .noise rms.
+  // two thirds of the samples' power, so they are drawn larger to keep the .noise rms at the
+  // limiter's pins. The limiter's pole then filters it on a 1 ps grid, as it does the signal.
   localparam real NOISE_STEP_PS = 10.0;
   localparam real NOISE_SCALE = 1.224744871391589;
+  localparam int SEEN = 1024;
 
-  real hysteresis_mv, offset_mv, delay_ps, noise_mv;
+  real hysteresis_mv, offset_mv, delay_ps, noise_mv, tau_ps;
+  real keep = 0.0;
+  real seen_noise [SEEN];
+  longint seen_index = -1;
   bit high = 1'b0;
   real last_level = 0.0;
   real last_t = 0.0;
@@ -29,10 +35,9 @@ module limiter (
 
   initial ck = 1'b0;
 
-  function automatic real noise_at(real t_ps);
+  function automatic real pin_noise(real t_ps);
     longint index;
     real fraction;
-    if (!gelic_env::noise_on) return 0.0;
     index = longint'($floor(t_ps / NOISE_STEP_PS));
     while (noise_index <= index) begin
       noise_index++;
@@ -40,6 +45,26 @@ module limiter (
     end
     fraction = t_ps / NOISE_STEP_PS - index;
     return noise_ring[int'(index) & 7] * (1.0 - fraction) + noise_ring[int'(index + 1) & 7] * fraction;
+  endfunction
+
+  // noise through the pole, filled on the 1 ps grid up to the instant asked for
+  function automatic void fill_noise(longint upto);
+    while (seen_index < upto) begin
+      real last;
+      last = seen_noise[int'(seen_index) & (SEEN - 1)];
+      seen_index++;
+      seen_noise[int'(seen_index) & (SEEN - 1)] = keep * last + (1.0 - keep) * pin_noise(real'(seen_index));
+    end
+  endfunction
+
+  function automatic real noise_at(real t_ps);
+    longint index;
+    real fraction;
+    if (!gelic_env::noise_on) return 0.0;
+    index = longint'($floor(t_ps));
+    fill_noise(index + 1);
+    fraction = t_ps - index;
+    return seen_noise[int'(index) & (SEEN - 1)] * (1.0 - fraction) + seen_noise[int'(index + 1) & (SEEN - 1)] * fraction;
   endfunction
 
   function automatic real level_at(real t_ps);
@@ -71,16 +96,30 @@ module limiter (
     longint index;
     real slope;
     if (!gelic_env::noise_on) return 0.0;
-    void'(noise_at(t_ps + 2.0 * NOISE_STEP_PS));
-    index = longint'($floor(t_ps / NOISE_STEP_PS));
+    index = longint'($floor(t_ps));
+    fill_noise(index + longint'(STEP_PS) + 1);
     slope = 0.0;
-    for (longint k = index; k <= index + 1; k++) begin
+    for (longint k = index; k <= index + longint'(STEP_PS); k++) begin
       real change;
-      change = noise_ring[int'(k + 1) & 7] - noise_ring[int'(k) & 7];
+      change = seen_noise[int'(k + 1) & (SEEN - 1)] - seen_noise[int'(k) & (SEEN - 1)];
       if (change < 0.0) change = -change;
       if (change > slope) slope = change;
     end
-    return slope / NOISE_STEP_PS;
+    return slope;
+  endfunction
+
+  // The clock front end's responses are taken through the limiter's pole once, on their 1 ps
+  // grid, so the input is summed at the limiter's decision as at its pins.
+  function automatic void take_pole();
+    for (int shape = 0; shape < 2; shape++)
+      for (int value = 0; value < 2; value++) begin
+        real level;
+        level = 0.0;
+        for (int n = 0; n < gelic_channel::response_len[gelic_channel::CLOCK_FRONT]; n++) begin
+          level = keep * level + (1.0 - keep) * gelic_channel::response[gelic_channel::CLOCK_FRONT][shape][value][n];
+          gelic_channel::response[gelic_channel::CLOCK_FRONT][shape][value][n] = level;
+        end
+      end
   endfunction
 
   // Crossings of the upper and lower thresholds until the window's end, each edge after
@@ -132,11 +171,17 @@ module limiter (
     offset_mv = gelic_params::value("limiter_offset_mv");
     delay_ps = gelic_params::value("limiter_delay_ps");
     noise_mv = gelic_params::value("clock_noise_mv");
+    tau_ps = gelic_params::value("limiter_tau_ps");
     if (delay_ps < STEP_PS) $fatal(1, "limiter: a %0.2f ps delay is shorter than the step", delay_ps);
+    if (tau_ps <= 0.0) $fatal(1, "limiter: a %0.2f ps time constant", tau_ps);
+    keep = $exp(-1.0 / tau_ps);
     noise_state = 64'h2545_f491_4f6c_dd1d ^ (longint'(gelic_env::noise_seed) << 8);
     noise_index = longint'($floor($realtime / NOISE_STEP_PS)) - 1;
-    // the tables and couplings are set at this same edge, so the slope is taken a step later
+    seen_index = longint'($floor($realtime)) - 1;
+    seen_noise[int'(seen_index) & (SEEN - 1)] = 0.0;
+    // the tables and couplings are set at this same edge, so the pole and slope are taken a step later
     #1;
+    take_pole();
     signal_slope = steepest();
     if (signal_slope <= 0.0) $fatal(1, "limiter: the clock lane's input has no slope");
     next_t = $realtime;

@@ -325,6 +325,44 @@ def test_threshold_crossing():
         characterise.threshold_crossing(t, diff, -0.01, +1, 0, 200e-12)
 
 
+def test_single_pole_settles_with_its_time_constant():
+    dt = 0.1e-12
+    step = np.ones(2000)
+    step[0] = 0.0
+    out = characterise.single_pole(step, dt, 20e-12)
+    assert out[200] == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert out[-1] == pytest.approx(1.0, abs=1e-3)
+    assert np.array_equal(characterise.single_pole(step, dt, 0.0), step)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.single_pole(np.array([0.0, np.nan]), dt, 20e-12)
+
+
+@pytest.mark.parametrize("direction", [+1, -1])
+def test_pole_for_peak_finds_the_constant_of_a_known_pulse(direction):
+    dt = 0.1e-12
+    # a 20 ps rectangle of 2 through a 10 ps pole peaks at 2 (1 - e^-2)
+    pulse = np.zeros(3000)
+    pulse[100:300] = 2.0 * direction
+    level = direction * 2 * (1 - np.exp(-2.0))
+    assert characterise.pole_for_peak(pulse, dt, level, direction) == pytest.approx(10e-12, rel=0.01)
+    # a threshold the raw pulse never reaches has no constant
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.pole_for_peak(pulse, dt, direction * 2.5, direction)
+
+
+def test_held_response_is_the_difference_per_sample():
+    t = np.arange(0, 1200e-12, 1e-12)
+    without = 0.01 * np.sin(t / 50e-12)
+    response = np.where(t >= 100e-12, np.exp(-(t - 100e-12) / 30e-12), 0.0) * 0.002
+    h = characterise.held_response(t, without, without + response, 4.0, 100e-12, length=500)
+    assert h[0] == pytest.approx(0.5, rel=1e-6)
+    assert h[30] == pytest.approx(0.5 * np.exp(-1), rel=1e-3)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.held_response(t, without, without + response, 4.0, 100e-12, length=1200)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.held_response(t, without, without[:10], 4.0, 100e-12, length=500)
+
+
 def clock_lane_run(delay_up, delay_down, path, thresholds=(0.016, -0.018), vdd=0.7):
     """A triangle input of 200 ps period, the limiter edges after its threshold crossings and the far end later."""
     t = np.arange(0, 1400e-12, 0.25e-12)
@@ -348,6 +386,15 @@ def test_clock_timing_takes_each_edge_from_its_own_threshold():
     t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(30e-12, 26e-12, 17.5e-12)
     delay, _ = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, settle=300e-12)
     assert delay == pytest.approx(28e-12, abs=0.3e-12)
+
+
+def test_clock_timing_counts_the_pole_from_its_crossing():
+    t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(26e-12, 30e-12, 17.5e-12)
+    # through a pole the input crosses later by about its constant on a slow ramp, so less is left
+    delay, path = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, tau=5e-12,
+                                            settle=300e-12)
+    assert delay == pytest.approx(23e-12, abs=0.5e-12)
+    assert path == pytest.approx(17.5e-12, abs=0.3e-12)
 
 
 def test_clock_timing_refuses_a_dead_limiter_or_far_end():

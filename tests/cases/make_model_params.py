@@ -40,7 +40,7 @@ def main():
         "noise_mv": [4.8], "clock_noise_mv": [1.5], "cal_residue_mv": [0.2], "ac_tau_ps": [1000.0],
         "trim_mv": 2.9 * np.arange(-31, 32),
         "aperture_even_ps": [12.0], "aperture_odd_ps": [12.5],
-        "limiter_hyst_mv": [11.0], "limiter_offset_mv": [0.5], "limiter_delay_ps": [15.0],
+        "limiter_hyst_mv": [11.0], "limiter_offset_mv": [0.5], "limiter_delay_ps": [15.0], "limiter_tau_ps": [12.0],
         "clock_path_ps": [70.0], "clock_arrival_ps": [150.0, 150.0],
         "delay_ps": 180.0 + 1.75 * np.arange(128),
         "skew_ps": 1.9 * np.arange(-8, 8),
