@@ -23,6 +23,8 @@ package gelic_channel;
   // of driver shape 0 (long codes) or 1 (short codes), per pH of coupling
   real     response [2][2][2][RESPONSE_MAX];
   int      response_len [2];
+  // age of a one's positive peak per front and shape, where a bit is sampled once trained
+  int      main_peak [2][2];
 
   // slicer inputs over the bench's window: smallest data-signed level, and the smallest
   // data-signed level less the threshold with the sampling instant moved by each scan step
@@ -80,12 +82,13 @@ package gelic_channel;
   endfunction
 
   // Linear front-end output of receiver coil rx at time t: every recent bit of its own TX coil
-  // and of the two neighbouring TX coils. cursor is the own bit that contributes most.
+  // and of the two neighbouring TX coils. cursor is the own bit whose peak lies within half a
+  // UI of t, the bit that a slicer sampling at t must give. The largest part is no guide, since
+  // the next bit's leading lobe can outweigh it.
   function automatic real linear_input(int rx, int front, real t_ps, output bit cursor);
-    real total, largest;
+    real total;
     int here;
     total = 0.0;
-    largest = -1.0;
     cursor = 1'b0;
     here = position(rx);
     for (int place = here - 1; place <= here + 1; place++) begin
@@ -104,10 +107,9 @@ package gelic_channel;
         if (slot_shape[source][slot] < 0) continue;
         part = coupling * response_at(front, slot_shape[source][slot], slot_bit[source][slot], age);
         total += part;
-        if (source == rx && (part < 0.0 ? -part : part) > largest) begin
-          largest = part < 0.0 ? -part : part;
+        if (source == rx && age - main_peak[front][slot_shape[source][slot]] >= -50.0
+            && age - main_peak[front][slot_shape[source][slot]] < 50.0)
           cursor = slot_bit[source][slot];
-        end
       end
     end
     return total;

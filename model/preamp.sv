@@ -39,6 +39,13 @@ module preamp #(
         end
       end
     gelic_channel::response_len[FRONT] = kept_length(length);
+    for (int shape = 0; shape < 2; shape++) begin
+      int peak;
+      peak = 0;
+      for (int n = 1; n < length; n++)
+        if (gelic_channel::response[FRONT][shape][1][n] > gelic_channel::response[FRONT][shape][1][peak]) peak = n;
+      gelic_channel::main_peak[FRONT][shape] = peak;
+    end
   endfunction
 
   // The AC coupling leaves a slow tail that costs a slot of summing every UI. The response is
