@@ -104,7 +104,9 @@ RAMP_SPANS = (200e-12, 100e-12)
 LIMITER_STOP = RAMP_START + 260e-12
 # The limiter's own band, from the smallest short pulse that still switches it. The pulse is a
 # triangle of 20 ps base, about as wide as the dip between two lobes of one sign on the clock
-# input, and each round splits the bracket of the one before in eight.
+# input, and each round splits the bracket of the one before in eight. Two equal poles fitted
+# to it gave the height that switches it on a 40 ps triangle within 5 % at tt and ss, where one
+# pole was 11 % and 8 % short.
 PULSE_START = 105e-12
 PULSE_BASE = 20e-12
 PULSE_STOP = PULSE_START + 200e-12
@@ -459,10 +461,15 @@ def single_pole(values, dt, tau):
     return out
 
 
+def limiter_band(values, dt, tau):
+    """The limiter's band: two equal poles in cascade."""
+    return single_pole(single_pole(values, dt, tau), dt, tau)
+
+
 def pole_for_peak(values, dt, level, direction, longest=200e-12):
-    """Time constant at which the low-passed pulse just reaches level in the given direction."""
+    """Time constant of the limiter's two poles at which the pulse just reaches level in the given direction."""
     def reach(tau):
-        return direction * np.max(direction * single_pole(values, dt, tau)) - level
+        return direction * np.max(direction * limiter_band(values, dt, tau)) - level
 
     if direction * reach(0.0) < 0:
         raise lanemeas.MeasurementError("the pulse that switched the limiter never reaches its threshold")
@@ -1231,7 +1238,7 @@ def clock_timing(t, limiter_in, limiter_out, far_end, vdd, thresholds, tau=0.0, 
     """
     t, limiter_in = lanemeas._check_trace(t, limiter_in)
     grid = np.arange(t[0], t[-1], dt)
-    seen = single_pole(np.interp(grid, t, limiter_in), dt, tau)
+    seen = limiter_band(np.interp(grid, t, limiter_in), dt, tau)
     delays, paths = [], []
     for direction in (+1, -1):
         edges = lanemeas.crossings(t, limiter_out, vdd / 2, direction)
@@ -1383,8 +1390,9 @@ def characterise(ctx, wire_scale=1):
         " two slopes extrapolated to zero slope",
         f"clock_arrival_ps from the clock lane end to end on the long stack; the far end's edges after slot starts",
         "limiter_delay_ps and clock_path_ps from the same run, from the threshold crossings of the limiter input"
-        " through the limiter's pole",
-        f"limiter_tau_ps from the smallest {PULSE_BASE * 1e12:.0f} ps triangle that switches the limiter,"
+        " through the limiter's two poles",
+        f"limiter_tau_ps, each of two equal poles, from the smallest {PULSE_BASE * 1e12:.0f} ps triangle that switches"
+        f" the limiter,"
         f" {results['limiter_pulses']['heights'][+1] * 1e3:.1f} mV up and"
         f" {results['limiter_pulses']['heights'][-1] * 1e3:.1f} mV down at its source",
         "ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in per_deck.items())

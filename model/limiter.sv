@@ -1,6 +1,6 @@
 `timescale 1ps/1fs
-// Clock limiter: its own one-pole band, then hysteresis around its offset, so it switches on the
-// trailing lobes only and rides through the short dips between two lobes of one sign
+// Clock limiter: its own band of two equal poles, then hysteresis around its offset, so it switches
+// on the trailing lobes only and rides through the short dips between two lobes of one sign
 module limiter (
   input  logic ready,
   output logic ck
@@ -15,13 +15,14 @@ module limiter (
   // The front end's noise bandwidth is about 30 GHz, so samples 10 ps apart are
   // nearly independent and the noise is interpolated between them. Interpolation leaves
   // two thirds of the samples' power, so they are drawn larger to keep the .noise rms at the
-  // limiter's pins. The limiter's pole then filters it on a 1 ps grid, as it does the signal.
+  // limiter's pins. The limiter's poles then filter it on a 1 ps grid, as they do the signal.
   localparam real NOISE_STEP_PS = 10.0;
   localparam real NOISE_SCALE = 1.224744871391589;
   localparam int SEEN = 1024;
 
   real hysteresis_mv, offset_mv, delay_ps, noise_mv, tau_ps;
   real keep = 0.0;
+  real first_noise = 0.0;
   real seen_noise [SEEN];
   longint seen_index = -1;
   bit high = 1'b0;
@@ -47,13 +48,14 @@ module limiter (
     return noise_ring[int'(index) & 7] * (1.0 - fraction) + noise_ring[int'(index + 1) & 7] * fraction;
   endfunction
 
-  // noise through the pole, filled on the 1 ps grid up to the instant asked for
+  // noise through both poles, filled on the 1 ps grid up to the instant asked for
   function automatic void fill_noise(longint upto);
     while (seen_index < upto) begin
       real last;
       last = seen_noise[int'(seen_index) & (SEEN - 1)];
       seen_index++;
-      seen_noise[int'(seen_index) & (SEEN - 1)] = keep * last + (1.0 - keep) * pin_noise(real'(seen_index));
+      first_noise = keep * first_noise + (1.0 - keep) * pin_noise(real'(seen_index));
+      seen_noise[int'(seen_index) & (SEEN - 1)] = keep * last + (1.0 - keep) * first_noise;
     end
   endfunction
 
@@ -108,16 +110,18 @@ module limiter (
     return slope;
   endfunction
 
-  // The clock front end's responses are taken through the limiter's pole once, on their 1 ps
+  // The clock front end's responses are taken through the limiter's poles once, on their 1 ps
   // grid, so the input is summed at the limiter's decision as at its pins.
-  function automatic void take_pole();
+  function automatic void take_poles();
     for (int shape = 0; shape < 2; shape++)
       for (int value = 0; value < 2; value++) begin
-        real level;
-        level = 0.0;
+        real first, second;
+        first = 0.0;
+        second = 0.0;
         for (int n = 0; n < gelic_channel::response_len[gelic_channel::CLOCK_FRONT]; n++) begin
-          level = keep * level + (1.0 - keep) * gelic_channel::response[gelic_channel::CLOCK_FRONT][shape][value][n];
-          gelic_channel::response[gelic_channel::CLOCK_FRONT][shape][value][n] = level;
+          first = keep * first + (1.0 - keep) * gelic_channel::response[gelic_channel::CLOCK_FRONT][shape][value][n];
+          second = keep * second + (1.0 - keep) * first;
+          gelic_channel::response[gelic_channel::CLOCK_FRONT][shape][value][n] = second;
         end
       end
   endfunction
@@ -172,25 +176,28 @@ module limiter (
     delay_ps = gelic_params::value("limiter_delay_ps");
     noise_mv = gelic_params::value("clock_noise_mv");
     tau_ps = gelic_params::value("limiter_tau_ps");
-    if (delay_ps < STEP_PS) $fatal(1, "limiter: a %0.2f ps delay is shorter than the step", delay_ps);
+    if (delay_ps <= 0.0) $fatal(1, "limiter: a %0.2f ps delay", delay_ps);
     if (tau_ps <= 0.0) $fatal(1, "limiter: a %0.2f ps time constant", tau_ps);
     keep = $exp(-1.0 / tau_ps);
     noise_state = 64'h2545_f491_4f6c_dd1d ^ (longint'(gelic_env::noise_seed) << 8);
     noise_index = longint'($floor($realtime / NOISE_STEP_PS)) - 1;
     seen_index = longint'($floor($realtime)) - 1;
     seen_noise[int'(seen_index) & (SEEN - 1)] = 0.0;
-    // the tables and couplings are set at this same edge, so the pole and slope are taken a step later
+    first_noise = 0.0;
+    // the tables and couplings are set at this same edge, so the poles and slope are taken a step later
     #1;
-    take_pole();
+    take_poles();
     signal_slope = steepest();
     if (signal_slope <= 0.0) $fatal(1, "limiter: the clock lane's input has no slope");
     next_t = $realtime;
     last_t = $realtime;
     from_ps = $realtime;
+    // A window's first crossing can lie up to a step before its start, so each window is taken
+    // a step early and no edge is ever due in the past.
     forever begin
       evaluate(from_ps + WINDOW_PS);
       from_ps += WINDOW_PS;
-      #(from_ps - $realtime);
+      #(from_ps - STEP_PS - $realtime);
     end
   end
 endmodule

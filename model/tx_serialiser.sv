@@ -8,7 +8,7 @@ module tx_serialiser #(
   input  logic [7:0] bits
 );
   // The bits of a group are placed on the coils LATENCY_PS after the edge, so just before the
-  // next edge the slots known run LATENCY_PS - 100 ps ahead; the limiter looks 208 ps ahead.
+  // next edge the slots known run LATENCY_PS - 100 ps ahead; the limiter looks 216 ps ahead.
   real last_edge = -1.0;
   real ui_ps = 100.0;
 

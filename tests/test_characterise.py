@@ -340,10 +340,13 @@ def test_single_pole_settles_with_its_time_constant():
 @pytest.mark.parametrize("direction", [+1, -1])
 def test_pole_for_peak_finds_the_constant_of_a_known_pulse(direction):
     dt = 0.1e-12
-    # a 20 ps rectangle of 2 through a 10 ps pole peaks at 2 (1 - e^-2)
+    # A 20 ps rectangle of 2 through two 10 ps poles: at its end the first pole holds a = 1 - e^-2
+    # and the second b = 1 - 3 e^-2 of it, and the second peaks s = 10 ps (1 - b / a) later at
+    # a e^(-s / 10 ps).
     pulse = np.zeros(3000)
     pulse[100:300] = 2.0 * direction
-    level = direction * 2 * (1 - np.exp(-2.0))
+    first, second = 1 - np.exp(-2.0), 1 - 3 * np.exp(-2.0)
+    level = direction * 2 * first * np.exp(-(1 - second / first))
     assert characterise.pole_for_peak(pulse, dt, level, direction) == pytest.approx(10e-12, rel=0.01)
     # a threshold the raw pulse never reaches has no constant
     with pytest.raises(lanemeas.MeasurementError):
@@ -390,10 +393,10 @@ def test_clock_timing_takes_each_edge_from_its_own_threshold():
 
 def test_clock_timing_counts_the_pole_from_its_crossing():
     t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(26e-12, 30e-12, 17.5e-12)
-    # through a pole the input crosses later by about its constant on a slow ramp, so less is left
+    # through two poles the input crosses later by about both constants on a slow ramp, so less is left
     delay, path = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, tau=5e-12,
                                             settle=300e-12)
-    assert delay == pytest.approx(23e-12, abs=0.5e-12)
+    assert delay == pytest.approx(18e-12, abs=0.5e-12)
     assert path == pytest.approx(17.5e-12, abs=0.3e-12)
 
 
