@@ -44,7 +44,7 @@ FIXED_COUNTS = {
     "noise_mv": 1, "clock_noise_mv": 1, "cal_residue_mv": 1, "ac_tau_ps": 1,
     "trim_mv": 63,
     "aperture_even_ps": 1, "aperture_odd_ps": 1,
-    "limiter_hyst_mv": 1, "limiter_offset_mv": 1, "limiter_delay_ps": 1,
+    "limiter_hyst_mv": 1, "limiter_offset_mv": 1, "limiter_delay_ps": 1, "limiter_tau_ps": 1,
     "clock_path_ps": 1, "clock_arrival_ps": 2,
     "delay_ps": 128, "skew_ps": 16, "duty_error_ps": 1,
     "ring_mhz": 1, "drift_codes": 3,
@@ -80,6 +80,17 @@ CHECK_PEAK = 0.1
 CHECK_TIME = 5e-12
 FRAME_SETTLE_BITS = 16
 
+# clock front end in a transient
+# Small signals see the limiter's latch at its symmetric operating point, where the latch's
+# feedback into the first stage loads the preamp, and the lobes came out a fifth smaller than
+# in the clock lane's own run. The response is therefore taken in a transient with the latch
+# held low by a zero's pulse: one EMF sample (a 2 ps triangle) PRESET_PS later, less the same
+# run without it.
+CLOCK_IMPULSE_PS = 500
+# The response's main lobe is negative, about 0.42 mV per mV of the sample, so this sample keeps
+# the input well below the upper threshold and the preamp linear.
+CLOCK_IMPULSE_MV = 60.0
+
 # trim
 TRIM_LINEAR_MV = 0.5
 # The step grows from about 2.7 mV near zero to 3.0 mV at the ends at ss, so the codes are
@@ -91,6 +102,17 @@ RAMP_START = 105e-12
 RAMP_MV = 40.0
 RAMP_SPANS = (200e-12, 100e-12)
 LIMITER_STOP = RAMP_START + 260e-12
+# The limiter's own band, from the smallest short pulse that still switches it. The pulse is a
+# triangle of 20 ps base, about as wide as the dip between two lobes of one sign on the clock
+# input, and each round splits the bracket of the one before in eight. Two equal poles fitted
+# to it gave the height that switches it on a 40 ps triangle within 5 % at tt and ss, where one
+# pole was 11 % and 8 % short.
+PULSE_START = 105e-12
+PULSE_BASE = 20e-12
+PULSE_STOP = PULSE_START + 200e-12
+PULSE_LEVELS = 8
+PULSE_ROUNDS = 2
+PULSE_RANGE = (2.0, 5.0)
 
 # aperture: the aperture bench's coarse grid, cut to the instants seen at tt, ss and ff
 APERTURE_COARSE = np.arange(-4, 17, 4) * PS
@@ -423,6 +445,46 @@ def zero_slope(values, slopes):
     return first - rate_a * lag, lag
 
 
+def single_pole(values, dt, tau):
+    """A one-pole low-pass of unit gain on a uniform grid, started at the first value."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not values.size or not np.all(np.isfinite(values)) or tau < 0 or not dt > 0:
+        raise lanemeas.MeasurementError("a low-pass needs finite samples, a step and a time constant")
+    if tau == 0:
+        return values.copy()
+    keep = np.exp(-dt / tau)
+    out = np.empty_like(values)
+    level = values[0]
+    for index, value in enumerate(values):
+        level = keep * level + (1 - keep) * value
+        out[index] = level
+    return out
+
+
+def limiter_band(values, dt, tau):
+    """The limiter's band: two equal poles in cascade."""
+    return single_pole(single_pole(values, dt, tau), dt, tau)
+
+
+def pole_for_peak(values, dt, level, direction, longest=200e-12):
+    """Time constant of the limiter's two poles at which the pulse just reaches level in the given direction."""
+    def reach(tau):
+        return direction * np.max(direction * limiter_band(values, dt, tau)) - level
+
+    if direction * reach(0.0) < 0:
+        raise lanemeas.MeasurementError("the pulse that switched the limiter never reaches its threshold")
+    if direction * reach(longest) > 0:
+        raise lanemeas.MeasurementError("the limiter's time constant is beyond the search")
+    low, high = 0.0, longest
+    while high - low > 0.05e-12:
+        middle = 0.5 * (low + high)
+        if direction * reach(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
 def threshold_crossing(t, diff, level, direction, begin, end):
     """First time in [begin, end) that the input crosses level in the given direction."""
     t, diff = lanemeas._check_trace(t, diff)
@@ -609,11 +671,9 @@ def ac_deck(ctx):
         "let d_im = imag(v(dsl_p)-v(dsl_n))",
         "let c_re = real(v(csl_p)-v(csl_n))",
         "let c_im = imag(v(csl_p)-v(csl_n))",
-        "let k_re = real(v(kpre_p)-v(kpre_n))",
-        "let k_im = imag(v(kpre_p)-v(kpre_n))",
         "let in_re = real(v(d_a)-v(d_b))",
         "let in_im = imag(v(d_a)-v(d_b))",
-        "wrdata front_lin.txt d_re d_im c_re c_im k_re k_im in_re in_im",
+        "wrdata front_lin.txt d_re d_im c_re c_im in_re in_im",
         "ac dec 20 1e6 1e11",
         "let d_re = real(v(dsl_p)-v(dsl_n))",
         "let d_im = imag(v(dsl_p)-v(dsl_n))",
@@ -661,6 +721,50 @@ def pulse_deck(ctx, emf_mv, scale):
     return "\n".join(lines) + "\n", stop
 
 
+def clock_front_deck(ctx, preset_mv):
+    """The clock front end twice, from a zero's EMF, and from the same EMF with one more sample."""
+    impulse = CLOCK_IMPULSE_PS * PS
+    stop = impulse + FRONTEND_PS * PS
+    lines = deck_head(ctx, "Gelic characterisation: clock front end from one EMF sample with the latch held")
+    text = (ROOT / "build" / "channel_long.sp").read_text()
+    lines += ["Vrx vdd_rx 0 {vdd}"]
+    grid = np.arange(preset_mv.size) * PS
+    for prefix, extra in (("a", 0.0), ("b", CLOCK_IMPULSE_MV)):
+        points = [(time, value) for time, value in zip(grid[::2], preset_mv[::2])]
+        points += [(impulse - PS, 0.0), (impulse, extra), (impulse + PS, 0.0)]
+        source = " ".join(f"{time:.5e} {value * 1e-3:.6e}" for time, value in points)
+        coil = [line for line in rx_coil(text, prefix, f"emf_{prefix}") if not line.startswith(f"Vemf_{prefix}")]
+        lines += [
+            *coil,
+            f"Vemf_{prefix} {prefix}_e {prefix}_m PWL({source})",
+            f"X{prefix}pre {prefix}_a {prefix}_b {prefix}pre_p {prefix}pre_n vdd_rx 0 preamp",
+            f"X{prefix}lim {prefix}pre_p {prefix}pre_n {prefix}ck {prefix}ckb vdd_rx 0 limiter",
+            f"X{prefix}buffer {prefix}ck {prefix}ckb {prefix}out {prefix}outb vdd_rx 0 clock_buffer",
+            f"C{prefix}out {prefix}out 0 {{100f*cap_scale}}",
+            f"C{prefix}outb {prefix}outb 0 {{2f*cap_scale}}",
+        ]
+    lines += [
+        benchkit.OPTIONS,
+        f".tran 0.5p {stop:.4e}",
+        ".control",
+        "run",
+        "write clock_front.raw v(apre_p) v(apre_n) v(bpre_p) v(bpre_n) v(ack) v(bck)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def held_response(t, without, with_sample, sample_mv, start, length=FRONTEND_PS, dt=PS):
+    """Impulse response per mV of one EMF sample at start: the two runs' difference on the dt grid."""
+    t, without = lanemeas._check_trace(t, without)
+    t, with_sample = lanemeas._check_trace(t, with_sample)
+    grid = start + np.arange(length) * dt
+    if grid[-1] > t[-1] or not sample_mv > 0:
+        raise lanemeas.MeasurementError("the run ends before the response or the sample is empty")
+    return (np.interp(grid, t, with_sample) - np.interp(grid, t, without)) * 1e3 / sample_mv
+
+
 def limiter_deck(ctx):
     """Four limiters, each flipped by a preset lobe and then ramped back, at two slopes each way."""
     lines = deck_head(ctx, "Gelic characterisation: limiter thresholds from ramps after a fresh edge")
@@ -701,6 +805,45 @@ def limiter_deck(ctx):
     return "\n".join(lines) + "\n", cases
 
 
+def limiter_pulse_deck(ctx, heights, raw="limiter_pulse"):
+    """Limiters flipped by a preset lobe, each then given one short pulse back of its own height (V)."""
+    lines = deck_head(ctx, "Gelic characterisation: limiter against short pulses after a fresh edge")
+    lines += ["Vrx vdd_rx 0 {vdd}"]
+    cases = []
+    for direction, levels in heights.items():
+        for index, height in enumerate(levels):
+            name = f"{'up' if direction > 0 else 'down'}{index}"
+            cases.append((name, direction, height))
+            preset = RAMP_MV / 2e3
+            points = [(0.0, 0.0), (drift.LOBE_START, 0.0),
+                      (drift.LOBE_START + drift.LOBE_RISE, -direction * preset),
+                      (drift.LOBE_START + drift.LOBE_RISE + drift.LOBE_TOP, -direction * preset),
+                      (drift.LOBE_START + 2 * drift.LOBE_RISE + drift.LOBE_TOP, 0.0),
+                      (PULSE_START, 0.0), (PULSE_START + PULSE_BASE / 2, direction * height),
+                      (PULSE_START + PULSE_BASE, 0.0), (PULSE_STOP, 0.0)]
+            for side, sign in (("p", 1), ("n", -1)):
+                text = " ".join(f"{time:.4e} {{vdd/2+{sign * value / 2:.5g}}}" for time, value in points)
+                lines.append(f"V{name}_{side} {name}_src_{side} 0 PWL({text})")
+                lines.append(f"R{name}_{side} {name}_src_{side} {name}_{side} {drift.SOURCE_OHMS}")
+            lines += [
+                f"X{name}lim {name}_p {name}_n {name}_ck {name}_ckb vdd_rx 0 limiter",
+                f"X{name}buffer {name}_ck {name}_ckb {name}_out {name}_outb vdd_rx 0 clock_buffer",
+                f"C{name}out {name}_out 0 {{100f*cap_scale}}",
+                f"C{name}outb {name}_outb 0 {{2f*cap_scale}}",
+            ]
+    saved = " ".join(f"v({name}_p) v({name}_n) v({name}_ck)" for name, _, _ in cases)
+    lines += [
+        benchkit.OPTIONS,
+        f".tran 1p {PULSE_STOP:.4e}",
+        ".control",
+        "run",
+        f"write {raw}.raw {saved}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", cases
+
+
 def clock_deck(ctx):
     """The clock lane end to end: TX sending 1010 into the long coils and the clock receive level."""
     stop = CLOCK_SETTLE + (CLOCK_PERIODS + 1) * PERIOD
@@ -729,7 +872,7 @@ def clock_deck(ctx):
         f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
         "run",
-        "write clock_lane.raw v(r4)",
+        "write clock_lane.raw v(r4) v(xclk.pre_p) v(xclk.pre_n) v(xclk.ck)",
         ".endc",
         ".end",
     ]
@@ -789,7 +932,7 @@ def run_ac(ctx):
     deck = folder / "front.sp"
     deck.write_text(ctx.scaled(ac_deck(ctx)))
     spice.run(deck, folder, ctx.spiceinit)
-    lin = frontnoise.read_table(folder / names[0], ["d_re", "d_im", "c_re", "c_im", "k_re", "k_im", "in_re", "in_im"])
+    lin = frontnoise.read_table(folder / names[0], ["d_re", "d_im", "c_re", "c_im", "in_re", "in_im"])
     dec = frontnoise.read_table(folder / names[1], ["d_re", "d_im", "pre_re", "pre_im"])
     data = lin["d_re"] + 1j * lin["d_im"]
     amplifier = np.abs(data / (lin["in_re"] + 1j * lin["in_im"]))
@@ -800,7 +943,6 @@ def run_ac(ctx):
     return {
         "frontend": impulse_response(lin["frequency"], data),
         "frontend_cal": impulse_response(lin["frequency"], lin["c_re"] + 1j * lin["c_im"]),
-        "clock_frontend": impulse_response(lin["frequency"], lin["k_re"] + 1j * lin["k_im"]),
         "preamp_gain": frontnoise.spot_value(lin["frequency"], amplifier, SPOT),
         "preamp_bw_ghz": frontnoise.bandwidth(lin["frequency"], amplifier, SPOT) / 1e9,
         "ac_tau_ps": 1e12 / (2 * np.pi * low_corner(dec["frequency"], coupling, SPOT)),
@@ -833,6 +975,18 @@ def run_pulse(ctx, emf_mv, response):
     }
 
 
+def run_clock_front(ctx, preset_mv):
+    text, stop = clock_front_deck(ctx, preset_mv)
+    wave = ctx.run_deck("clock_front", text, ctx.workdir / "front")
+    t = finished(wave, stop, "the clock front run")
+    vdd = ctx.vdd
+    for name in ("v(ack)", "v(bck)"):
+        if np.any(wave[name][t > CLOCK_IMPULSE_PS * PS - 50 * PS] > vdd / 2):
+            raise lanemeas.MeasurementError("the limiter did not stay low around the clock front's sample")
+    return held_response(t, wave["v(apre_p)"] - wave["v(apre_n)"], wave["v(bpre_p)"] - wave["v(bpre_n)"],
+                         CLOCK_IMPULSE_MV, CLOCK_IMPULSE_PS * PS)
+
+
 def run_trim(ctx):
     folder = ctx.workdir / "trim"
     folder.mkdir(parents=True, exist_ok=True)
@@ -857,6 +1011,45 @@ def run_limiter(ctx):
         thresholds[direction], lags[direction] = zero_slope(levels, slopes)
     return {"hyst": 0.5 * (thresholds[+1] - thresholds[-1]), "offset": 0.5 * (thresholds[+1] + thresholds[-1]),
             "thresholds": thresholds, "lags": lags}
+
+
+def run_limiter_pulses(ctx, thresholds):
+    """The limiter's time constant from the smallest short pulse that switches it, each direction.
+
+    Each round tries PULSE_LEVELS heights across the bracket of the round before. The input at
+    the limiter's pins scales with the source, so the pulse at the bracket's middle is the two
+    bracketing runs' mean.
+    """
+    dt = 0.1e-12
+    grid = np.arange(PULSE_START - 10e-12, PULSE_STOP, dt)
+    brackets = {direction: [abs(level) * PULSE_RANGE[0], abs(level) * PULSE_RANGE[1]]
+                for direction, level in thresholds.items()}
+    shapes = {}
+    for round_index in range(PULSE_ROUNDS):
+        heights = {direction: np.linspace(low, high, PULSE_LEVELS) for direction, (low, high) in brackets.items()}
+        text, cases = limiter_pulse_deck(ctx, heights, f"limiter_pulse{round_index}")
+        wave = ctx.run_deck(f"limiter_pulse{round_index}", text, ctx.workdir / "limiter")
+        t = finished(wave, PULSE_STOP, "the limiter pulse run")
+        for direction in brackets:
+            found = []
+            for name, sign, height in cases:
+                if sign != direction:
+                    continue
+                out = wave[f"v({name}_ck)"]
+                switched = lanemeas.crossings(t, out, ctx.vdd / 2, direction)
+                switched = bool(np.any(switched > PULSE_START))
+                diff = np.interp(grid, t, wave[f"v({name}_p)"] - wave[f"v({name}_n)"])
+                found.append((height, switched, diff))
+            flags = [switched for _, switched, _ in found]
+            if not flags[-1] or flags[0]:
+                raise lanemeas.MeasurementError("the short pulses do not bracket the limiter's switching height")
+            first = flags.index(True)
+            if not all(flags[first:]):
+                raise lanemeas.MeasurementError("a larger short pulse failed to switch the limiter")
+            brackets[direction] = [found[first - 1][0], found[first][0]]
+            shapes[direction] = 0.5 * (found[first - 1][2] + found[first][2])
+    taus = [pole_for_peak(shapes[direction], dt, thresholds[direction], direction) for direction in brackets]
+    return {"tau": float(np.mean(taus)), "taus": taus, "heights": {d: sum(b) / 2 for d, b in brackets.items()}}
 
 
 def delay_schedule():
@@ -1036,18 +1229,31 @@ def run_path(ctx, key, vdd):
     return result
 
 
-def path_timing(wave, vdd, threshold):
-    """Limiter delay from the timed lobe's threshold crossing and the buffer and wire to the far end."""
-    t = wave["time"]
-    diff = wave["v(pre_p)"] - wave["v(pre_n)"]
-    direction = drift.TIMED_SIGN
-    crossing = threshold_crossing(t, diff, threshold, direction, drift.TIMED_START,
-                                  drift.TIMED_START + drift.LOBE_SPACING)
-    limiter_edge, _ = delaymeas.first_either(crossing, lanemeas.crossings(t, wave["v(ck)"], vdd / 2, +1),
-                                             lanemeas.crossings(t, wave["v(ck)"], vdd / 2, -1), UI)
-    far_edge, _ = delaymeas.first_either(limiter_edge, lanemeas.crossings(t, wave["v(r4)"], vdd / 2, +1),
-                                         lanemeas.crossings(t, wave["v(r4)"], vdd / 2, -1), UI)
-    return limiter_edge - crossing, far_edge - limiter_edge
+def clock_timing(t, limiter_in, limiter_out, far_end, vdd, thresholds, tau=0.0, settle=CLOCK_SETTLE, dt=0.25e-12):
+    """Limiter delay and the buffer and wire to the far end, averaged over the settled edges.
+
+    Each limiter edge is timed from the last crossing of that direction's threshold before it by
+    the input through the limiter's own pole, and each far-end edge from the limiter edge ahead
+    of it. Edges in the run's last UI are left out, since their far-end edge may lie past its end.
+    """
+    t, limiter_in = lanemeas._check_trace(t, limiter_in)
+    grid = np.arange(t[0], t[-1], dt)
+    seen = limiter_band(np.interp(grid, t, limiter_in), dt, tau)
+    delays, paths = [], []
+    for direction in (+1, -1):
+        edges = lanemeas.crossings(t, limiter_out, vdd / 2, direction)
+        far = lanemeas.crossings(t, far_end, vdd / 2, direction)
+        crossings = lanemeas.crossings(grid, seen, thresholds[direction], direction)
+        for edge in edges[(edges > settle) & (edges < t[-1] - UI)]:
+            before = crossings[crossings < edge]
+            after = far[(far > edge) & (far < edge + UI)]
+            if before.size == 0 or edge - before[-1] > UI or after.size == 0:
+                raise lanemeas.MeasurementError("a limiter edge has no threshold crossing or far-end edge of its own")
+            delays.append(edge - before[-1])
+            paths.append(after[0] - edge)
+    if len(delays) < 2:
+        raise lanemeas.MeasurementError("the clock lane gave no settled limiter edges")
+    return float(np.mean(delays)), float(np.mean(paths))
 
 
 def run_clock(ctx):
@@ -1055,7 +1261,9 @@ def run_clock(ctx):
     wave = ctx.run_deck("clock_lane", text, ctx.workdir / "clock")
     t = finished(wave, stop, "the clock-lane run")
     return {"rising": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, +1),
-            "falling": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, -1)}
+            "falling": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, -1),
+            "time": t, "limiter_in": wave["v(xclk.pre_p)"] - wave["v(xclk.pre_n)"],
+            "limiter_out": wave["v(xclk.ck)"], "far_end": wave["v(r4)"]}
 
 
 # the whole characterisation
@@ -1097,6 +1305,9 @@ def characterise(ctx, wire_scale=1):
         mutual_long = coils["k_long"] * coils["coil_l_nh"] * 1e-9
         emf = emf_samples(jobs["tx_long"].result()["one"], mutual_long)
         jobs["pulse"] = pool.submit(run_pulse, ctx, emf, jobs["ac"].result()["frontend"])
+        zero_emf = emf_samples(jobs["tx_long"].result()["zero"], mutual_long)
+        jobs["clock_front"] = pool.submit(run_clock_front, ctx, zero_emf)
+        jobs["limiter_pulses"] = pool.submit(run_limiter_pulses, ctx, jobs["limiter"].result()["thresholds"])
         results = {name: job.result() for name, job in jobs.items()}
     pulse = results["pulse"]
 
@@ -1104,7 +1315,12 @@ def characterise(ctx, wire_scale=1):
     trim, trim_worst = trim_table(results["trim"])
     limiter = results["limiter"]
     corner_path = results[f"path_{corner_key}"]
-    limiter_delay, clock_path = path_timing(corner_path["wave"], ctx.vdd, limiter["thresholds"][drift.TIMED_SIGN])
+    # The latch regenerates faster on the clock lobes than on a small test lobe, so the delay is
+    # taken on the clock lane's own input.
+    clock = results["clock"]
+    limiter_tau = results["limiter_pulses"]["tau"]
+    limiter_delay, clock_path = clock_timing(clock["time"], clock["limiter_in"], clock["limiter_out"],
+                                             clock["far_end"], ctx.vdd, limiter["thresholds"], limiter_tau)
     k_measured, _ = tracking.estimate_k(0, corner_path["paths"][0], 127, corner_path["paths"][2])
 
     # cal residue: the training frame's EMF through the front end with cal on
@@ -1122,7 +1338,7 @@ def characterise(ctx, wire_scale=1):
         "vdd_v": ctx.vdd, "temp_c": float(ctx.values["temp"]), **coils,
         "driver_long_one_ma": results["tx_long"]["one"], "driver_long_zero_ma": results["tx_long"]["zero"],
         "driver_short_one_ma": results["tx_short"]["one"], "driver_short_zero_ma": results["tx_short"]["zero"],
-        "frontend_mv_per_mv": front["frontend"], "clock_frontend_mv_per_mv": front["clock_frontend"],
+        "frontend_mv_per_mv": front["frontend"], "clock_frontend_mv_per_mv": results["clock_front"],
         "preamp_gain": front["preamp_gain"], "preamp_bw_ghz": front["preamp_bw_ghz"],
         "preamp_sat_mv": pulse["sat"] * 1e3,
         "noise_mv": front["noise_mv"], "clock_noise_mv": front["clock_noise_mv"],
@@ -1130,7 +1346,8 @@ def characterise(ctx, wire_scale=1):
         "trim_mv": trim * 1e3,
         "aperture_even_ps": results["aperture"]["even"] * 1e12, "aperture_odd_ps": results["aperture"]["odd"] * 1e12,
         "limiter_hyst_mv": limiter["hyst"] * 1e3, "limiter_offset_mv": limiter["offset"] * 1e3,
-        "limiter_delay_ps": limiter_delay * 1e12, "clock_path_ps": clock_path * 1e12,
+        "limiter_delay_ps": limiter_delay * 1e12, "limiter_tau_ps": limiter_tau * 1e12,
+        "clock_path_ps": clock_path * 1e12,
         "clock_arrival_ps": arrival * 1e12,
         "delay_ps": delays["delay"] * 1e12, "skew_ps": delays["skew"] * 1e12,
         "duty_error_ps": duty * 1e12,
@@ -1172,6 +1389,12 @@ def characterise(ctx, wire_scale=1):
         f" {limiter['thresholds'][-1] * 1e3:.2f} mV (offset +- hyst), 100 ps after a fresh edge, from ramps of"
         " two slopes extrapolated to zero slope",
         f"clock_arrival_ps from the clock lane end to end on the long stack; the far end's edges after slot starts",
+        "limiter_delay_ps and clock_path_ps from the same run, from the threshold crossings of the limiter input"
+        " through the limiter's two poles",
+        f"limiter_tau_ps, each of two equal poles, from the smallest {PULSE_BASE * 1e12:.0f} ps triangle that switches"
+        f" the limiter,"
+        f" {results['limiter_pulses']['heights'][+1] * 1e3:.1f} mV up and"
+        f" {results['limiter_pulses']['heights'][-1] * 1e3:.1f} mV down at its source",
         "ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in per_deck.items())
         + f"; total {total:.1f} s",
     ]

@@ -325,6 +325,91 @@ def test_threshold_crossing():
         characterise.threshold_crossing(t, diff, -0.01, +1, 0, 200e-12)
 
 
+def test_single_pole_settles_with_its_time_constant():
+    dt = 0.1e-12
+    step = np.ones(2000)
+    step[0] = 0.0
+    out = characterise.single_pole(step, dt, 20e-12)
+    assert out[200] == pytest.approx(1 - np.exp(-1), abs=0.01)
+    assert out[-1] == pytest.approx(1.0, abs=1e-3)
+    assert np.array_equal(characterise.single_pole(step, dt, 0.0), step)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.single_pole(np.array([0.0, np.nan]), dt, 20e-12)
+
+
+@pytest.mark.parametrize("direction", [+1, -1])
+def test_pole_for_peak_finds_the_constant_of_a_known_pulse(direction):
+    dt = 0.1e-12
+    # A 20 ps rectangle of 2 through two 10 ps poles: at its end the first pole holds a = 1 - e^-2
+    # and the second b = 1 - 3 e^-2 of it, and the second peaks s = 10 ps (1 - b / a) later at
+    # a e^(-s / 10 ps).
+    pulse = np.zeros(3000)
+    pulse[100:300] = 2.0 * direction
+    first, second = 1 - np.exp(-2.0), 1 - 3 * np.exp(-2.0)
+    level = direction * 2 * first * np.exp(-(1 - second / first))
+    assert characterise.pole_for_peak(pulse, dt, level, direction) == pytest.approx(10e-12, rel=0.01)
+    # a threshold the raw pulse never reaches has no constant
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.pole_for_peak(pulse, dt, direction * 2.5, direction)
+
+
+def test_held_response_is_the_difference_per_sample():
+    t = np.arange(0, 1200e-12, 1e-12)
+    without = 0.01 * np.sin(t / 50e-12)
+    response = np.where(t >= 100e-12, np.exp(-(t - 100e-12) / 30e-12), 0.0) * 0.002
+    h = characterise.held_response(t, without, without + response, 4.0, 100e-12, length=500)
+    assert h[0] == pytest.approx(0.5, rel=1e-6)
+    assert h[30] == pytest.approx(0.5 * np.exp(-1), rel=1e-3)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.held_response(t, without, without + response, 4.0, 100e-12, length=1200)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.held_response(t, without, without[:10], 4.0, 100e-12, length=500)
+
+
+def clock_lane_run(delay_up, delay_down, path, thresholds=(0.016, -0.018), vdd=0.7):
+    """A triangle input of 200 ps period, the limiter edges after its threshold crossings and the far end later."""
+    t = np.arange(0, 1400e-12, 0.25e-12)
+    phase = (t % 200e-12) / 200e-12
+    limiter_in = 0.1 * (1 - 4 * np.abs(phase - 0.5))
+    up = 200e-12 * (thresholds[0] / 0.1 + 1) / 4 + np.arange(7) * 200e-12 + delay_up
+    down = 100e-12 + 200e-12 * (1 - thresholds[1] / 0.1) / 4 + np.arange(7) * 200e-12 + delay_down
+    limiter_out = np.zeros_like(t)
+    for rise, fall in zip(up, down):
+        limiter_out[(t >= rise) & (t < fall)] = vdd
+    far_end = np.interp(t - path, t, limiter_out, left=0.0)
+    return t, limiter_in, limiter_out, far_end, {+1: thresholds[0], -1: thresholds[1]}
+
+
+def test_clock_timing_takes_each_edge_from_its_own_threshold():
+    t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(26e-12, 30e-12, 17.5e-12)
+    delay, path = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, settle=300e-12)
+    assert delay == pytest.approx(28e-12, abs=0.3e-12)
+    assert path == pytest.approx(17.5e-12, abs=0.3e-12)
+    # the other order of the two delays gives the same mean
+    t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(30e-12, 26e-12, 17.5e-12)
+    delay, _ = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, settle=300e-12)
+    assert delay == pytest.approx(28e-12, abs=0.3e-12)
+
+
+def test_clock_timing_counts_the_pole_from_its_crossing():
+    t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(26e-12, 30e-12, 17.5e-12)
+    # through two poles the input crosses later by about both constants on a slow ramp, so less is left
+    delay, path = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, tau=5e-12,
+                                            settle=300e-12)
+    assert delay == pytest.approx(18e-12, abs=0.5e-12)
+    assert path == pytest.approx(17.5e-12, abs=0.3e-12)
+
+
+def test_clock_timing_refuses_a_dead_limiter_or_far_end():
+    t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(26e-12, 30e-12, 17.5e-12)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.clock_timing(t, limiter_in, np.zeros_like(t), far_end, 0.7, thresholds, settle=300e-12)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.clock_timing(t, limiter_in, limiter_out, np.zeros_like(t), 0.7, thresholds, settle=300e-12)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.clock_timing(t, np.zeros_like(t), limiter_out, far_end, 0.7, thresholds, settle=300e-12)
+
+
 def test_clock_arrivals_give_each_edge_its_own_slot():
     start = characterise.slot_start
     rising = start(np.arange(0, 20, 2)) + 208e-12
