@@ -476,3 +476,108 @@ Overload bench over its CPU cap
    a looser ``vntol``), a behavioural supply ramp (at 0.43 ns) and a 4 ps
    step (at 0.78 ns). Without the demuxes and the divider a 6 ns piece ran
    in 55 % less time, but the bench must hold them. Not fixed.
+
+Training logic
+--------------
+
+Search over its time-out
+   With the real lane receive logic a check dwell took about 54 ns (34 ref
+   cycles) where the plan assumed 34 ns, and the search spent 225 dwells and
+   12.2 us of its 14 us time-out, because every code got all five probe
+   steps (RX die unit bench, behavioural slicers). A probe now stops as soon
+   as a failed step shows that its code cannot beat the best height, the
+   coarse sweep starts at the marker's code and the fine sweep reuses the
+   coarse heights. Whole training fell from 14.6 to 9.6 us.
+
+Ring window one cycle long
+   The tracker counted the ring over 1025 ref cycles, which its unit bench
+   caught against the known answers. It now counts exactly 1024.
+
+Margin check walked two codes
+   The margin check took its neighbouring codes from the live DELAY
+   register, which its own probes change, so a lane moved two codes for a
+   one-code shift of the peak. The centre code is now latched at the start.
+
+Lane FIFO delivered a word twice
+   After an overflow the first lane FIFO jumped to the newest visible word,
+   so a word already read came out again. It now jumps to the next word
+   written, and its unit bench holds a burst that overflows it.
+
+Stale alignment flags
+   ``aligned`` and ``deskewed`` still showed the previous result for a few
+   cycles after their enable rose. ``aligned`` now reads 0 while its enable
+   is low, and ``deskewed`` clears when its enable rises.
+
+Delay enables could glitch
+   The thermometer decode is combinational, so a carry (63 to 64) could
+   glitch the enables and move a lane clock's edge while tracking steps the
+   code under live data. The enables are now registered on ref.
+
+Characterisation
+----------------
+
+Driver current taken at the coil terminal
+   The terminal current also charges the coil's capacitances, about 4 mA at
+   the edges, and the composed slicer pulse came out at 101 mV against
+   158 mV on transistors (tt). The driver tables now take the current in the
+   TX coil's inductance, and the composition lands within 2.3 % (tt), 0.8 %
+   (ss) and 4.2 % (ff) of the transistor pulse, at the same peak time.
+
+Path decks at ss took about 100 s each
+   The operating point failed both gmin-stepping methods before source
+   stepping found it. Going straight to source stepping gives the same edges
+   within 0.01 ps in 26 s. The delay bench's 100 Mohm shunts were tried too,
+   but they halved the limiter's 100 Mohm bias and moved its edges by 40 ps.
+
+Trim thresholds off a straight line
+   At ss one straight line missed the trim thresholds by 1.15 mV, and at ff
+   codes +0 and -0 sit 1.47 mV apart. Each half of the trim is now
+   interpolated from its own zero between codes 0, 1, 4, 8, 16, 24 and 31,
+   and the table is refused where the curvature could hide more than 0.5 mV.
+
+Pulse search caught the pulse two slots earlier
+   At ss the TX latency of 190 ps let the tail of an earlier pulse of the
+   same sign reach into the search window. The search now starts where the
+   current is quiet.
+
+Limiter delay measured on a small lobe
+   ``limiter_delay_ps`` came from the drift deck's 40 mV lobe, where the
+   latch regenerates more slowly than on the clock lane's 110 mV lobes, and
+   the model's far-end clock came 6.7 ps late at tt. The delay and the clock
+   path are now measured in the end-to-end clock lane run.
+
+Clock front end weak by 18 %
+   The clock front end's impulse response came from an AC analysis with the
+   limiter's latch balanced, where its feedback capacitor loads the preamp.
+   It now comes from a transient with the latch held.
+
+Real-number model
+-----------------
+
+Model build took 205 CPU-seconds
+   Verilator expands every function call in place, and string-keyed table
+   lookups and an unrolled 127-step thermometer check made 18 MB of C++.
+   Tables are now read once at load, each heavy function has one call site,
+   and the build runs at -O1 with a loop unroll count of 4 (44 to 65 s).
+
+Clock lane toggled on noise
+   The first model limiter was an ideal comparator with hysteresis, so the
+   short dips between the clock's lobes, the neighbours' crosstalk and
+   3.1 mV of noise gave extra edge pairs, and every long-stack case ended in
+   ``clock_timeout``. The transistor limiter rejects short excursions. Its
+   band is now measured by the smallest 20 ps pulse that switches it, and
+   the model passes the clock input and its noise through two equal poles
+   of that band. One pole alone was too slow on the wider lobes at ss and
+   let the falling edges jump between lobes (19 ps rms). Two poles predict
+   the threshold of a 40 ps pulse within 5 % and bring the spread to 1.3 ps.
+
+Long stack at ss with limiter noise
+   At ss the long stack's clock lobes clear the limiter's thresholds (about
+   17 mV, 100 ps after an edge) by only 4 to 6 mV after the limiter's band,
+   and the model's 1.5 mV of band-limited noise moves an occasional edge to
+   the next lobe. Lane codes then fail their final check and the search
+   times out (model bench, ss). Without the limiter noise the same case
+   trains in 7.8 us with no error in 1.024 million bits. The transistor
+   ``clockrx`` bench sees the same weakness as a 26.6 ps duty-cycle error at
+   ss. The fix is the limiter's hysteresis window, which the coil driver's
+   kick ahead of each pulse holds up (see the clock receiver notes). Open.
