@@ -568,6 +568,104 @@ change of distance mode reruns the search and the alignment.
 
 .. include:: registers.rst
 
+Real-number model
+-----------------
+
+The model (``model/``) is SystemVerilog with ``real`` values, one module a
+block, and wraps the RTL of both dies: eight data lanes, the clock lane, the
+sequencer and the registers. It runs in Verilator. It does not step a time
+grid. Each lane's serialiser places its bits on its coil as they leave the
+RTL, and at each slicer clock edge the slicer input is computed as the sum of
+the recent bits' pulse responses, from its own coil and the two neighbouring
+coils, with the preamp's saturation on that sum:
+
+   v = sat tanh((sum over bits of M h(t - t_bit)) / sat) + offset + noise
+
+where h is the response at the slicer input to one bit's current pulse per
+unit of mutual inductance, M = k L for the own coil pair (k at 15, 30 or
+35 um) and the cross-die neighbour's k for the coils either side. The clock
+lane sits in the middle of the array, so lanes 3 and 4 have it as a
+neighbour. h is worked out once at load as the EMF of the driver's current
+table, M dI/dt on a 1 ps grid, convolved with the front end's impulse
+response. The slicer compares v with the threshold of its trim code at its
+aperture after the clock edge, with Gaussian noise of the ``.noise`` rms
+from a fixed seed when noise is on.
+
+The clock lane uses the same sum at the limiter's input with the clock front
+end's response. The limiter passes it, and its own noise, through two equal
+poles of its measured band and switches at the offset plus or minus its
+hysteresis. Its edges then take the limiter's delay and the buffer and wire,
+and each lane's delay line adds its delay at the count of its thermometer
+enables, with the skew trim on the odd slicer's clock. The replica ring runs
+at its characterised frequency, or at the frequency of the receive supply of
+the drift case.
+
+Every parameter comes from small transistor runs at the corner, made by
+``benches/characterise.py`` each time a model or lane bench starts (nothing
+is cached between benches).
+
+.. list-table:: Model parameters and the runs that measure them
+   :header-rows: 1
+   :widths: 35 65
+
+   * - parameter
+     - run
+   * - driver current for a one and a zero at the long and short codes
+     - the TX alone into the long coils, the current in the coil's inductance
+   * - coil L, R, C and k at 15, 30 and 35 um, cross-die neighbour k
+     - the coil script with the corner's resistor and capacitor scale
+   * - front-end impulse response, preamp gain, band and saturation
+     - AC analysis from an EMF in series with the RX coil into the preamp,
+       ac_couple and both slicers, and a large pulse for the saturation
+   * - clock front-end response
+     - a transient of the clock preamp with the limiter's latch held
+   * - noise at the slicer and the limiter input
+     - ``.noise`` of the same front ends, 0.1 to 100 GHz
+   * - data left in cal, AC-coupling time constant
+     - the same AC deck with cal asserted, and its low corner
+   * - slicer threshold against trim code, aperture
+     - slicer transients at codes 0, 1, 4, 8, 16, 24 and 31 of each sign,
+       interpolated in each half; the aperture on the slicer's own clock edge
+   * - limiter hysteresis, offset, band and delay
+     - slow ramps both ways, the smallest 20 ps pulse that switches it, and
+       the end-to-end clock lane run
+   * - delay against code and skew code, duty-cycle error
+     - the loaded delay line at every eighth code and 127, interpolated, and
+       every skew code
+   * - ring frequency, and path and ring at 0.735 and 0.665 V
+     - the replica ring and the clock-only path at codes 0, 64 and 127
+   * - K of the tracking rule
+     - the path at codes 0 and 127
+
+``benches/composition.py`` checks the chain: an isolated long-stack pulse
+composed from the driver table, M and the impulse response against the same
+pulse through the transistor driver, coils and front end.
+
+.. list-table:: Composition check (isolated pulse, trailing lobe at the slicer input)
+   :header-rows: 1
+
+   * - corner
+     - model
+     - transistors
+     - difference
+   * - tt
+     - 162.0 mV at 178 ps
+     - 158.3 mV at 178 ps
+     - +2.3 %, 0 ps
+   * - ss
+     - 79.1 mV at 235 ps
+     - 78.5 mV at 235 ps
+     - +0.8 %, 0 ps
+   * - ff
+     - 231.1 mV at 139 ps
+     - 221.8 mV at 139 ps
+     - +4.2 %, 0 ps
+
+The model leaves out the coupling between the TX coils of one die, which
+changes the driver current by well under a percent, the nonlinearity of the
+delay line between measured codes, and any droop of the supply faster than
+the ring's 2 us window.
+
 Overload
 --------
 
