@@ -1,11 +1,12 @@
 `timescale 1ps/1fs
 // Pulse-peak search of one lane on its lane_rx's check dwells.
 // After a marker hunt over every eighth delay code, the pulse height is measured at every eighth code and then
-// at every code within +-8 of the best, each time by a 5-step threshold search that moves the even slicer's
-// trim away from its calibrated code, on the side with more room, until errors appear. The phase goes to the
-// centre of the highest run of equal heights, the odd slicer's skew is set by the same probe, and the search
-// repeats only when the frame fails at the chosen codes with the calibrated thresholds. A margin check probes
-// the lane's code and its two neighbours for one dwell each and keeps the one with the fewest errors.
+// at every code from 7 below to 7 above the best run, each time by a 5-step threshold search that moves the
+// even slicer's trim away from its calibrated code, on the side with more room, until errors appear. The phase
+// goes to the centre of the highest run of equal heights; of two such runs we keep the one that reaches nearer
+// code 64, the odd slicer's skew is set by the same probe, and the search repeats only when the frame fails at
+// the chosen codes with the calibrated thresholds. A margin check probes the lane's code and its two neighbours
+// for one dwell each and keeps the one with the fewest errors.
 module peak_search (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -61,7 +62,17 @@ module peak_search (
   logic [6:0] run_first, run_last;
   logic       best_valid, best_clipped;
   logic [5:0] best_height;
-  logic [6:0] best_centre;
+  logic [6:0] best_first, best_last;
+
+  // A run of the coarse sweep as high and as near code 64 as the best. Two lobes a UI apart can tie there,
+  // so the fine sweep measures both.
+  logic       rival_valid;
+  logic [6:0] rival_first, rival_last;
+
+  // a clipped coarse run, whose inner codes the fine sweep takes as clipped without a probe
+  logic       span_clipped;
+  logic [5:0] span_height;
+  logic [6:0] span_first, span_last;
 
   logic [6:0] chosen_delay;
   logic [6:0] hunt_start;
@@ -91,14 +102,22 @@ module peak_search (
     return a > b ? a - b : b - a;
   endfunction
 
+  // Runs are compared by their edge nearest the target, because the range's ends cut the outer edges of
+  // lobes near them, and a cut run's centre is too near the middle.
+  function automatic logic [6:0] reach(input logic [6:0] first, input logic [6:0] last, input logic [6:0] target);
+    if (first > target) return first - target;
+    if (last < target) return target - last;
+    return 7'd0;
+  endfunction
+
   logic        probing_odd;
   logic [5:0]  trial;
   logic        passed;
   logic [4:0]  result_next;
   logic [5:0]  measured;
   logic        measured_clipped;
-  logic [6:0]  run_centre;
-  logic        run_better;
+  logic [6:0]  run_reach, best_reach;
+  logic        run_better, run_tied;
   logic [6:0]  margin_low, margin_high, margin_code;
   logic [7:0]  margin_errors;
 
@@ -110,18 +129,22 @@ module peak_search (
                                    : applied_step(cal_even, ones_side_even, {1'b0, result_next});
   assign measured_clipped = result_next == 5'd31 || measured != {1'b0, result_next};
 
-  assign run_centre = 7'((8'(run_first) + 8'(run_last)) >> 1);
-  assign run_better = !best_valid || run_height > best_height ||
-                      (run_height == best_height && distance(run_centre, centre_target) < distance(best_centre, centre_target));
+  assign run_reach  = reach(run_first, run_last, centre_target);
+  assign best_reach = reach(best_first, best_last, centre_target);
+  assign run_better = !best_valid || run_height > best_height || (run_height == best_height && run_reach < best_reach);
+  assign run_tied   = best_valid && run_height != '0 && run_height == best_height && run_clipped == best_clipped && run_reach == best_reach;
 
   // the best run once the sweep's last run is closed
-  logic       take;
-  logic [6:0] centre;
+  logic       take, tie;
+  logic [6:0] centre, first, last;
   logic [5:0] top;
   logic       top_clipped;
 
   assign take        = run_valid && run_better;
-  assign centre      = take ? run_centre : best_centre;
+  assign tie         = run_valid && run_tied;
+  assign first       = take ? run_first : best_first;
+  assign last        = take ? run_last : best_last;
+  assign centre      = 7'((8'(first) + 8'(last)) >> 1);
   assign top         = take ? run_height : best_height;
   assign top_clipped = take ? run_clipped : best_clipped;
 
@@ -132,14 +155,17 @@ module peak_search (
   // A height is ready after the last probe step, or at once where the coarse sweep measured the code.
   // A probe also stops as soon as a failed step shows the height below the highest one of the sweep: such a
   // code can only end a run, so its height is recorded as 0, and the search saves most of its dwells.
-  logic       sweeping, beaten, sample_ready, sample_clipped;
+  logic       sweeping, beaten, sample_ready, sample_clipped, interior, known;
   logic [5:0] sample_height, highest;
 
   assign sweeping       = phase == COARSE || phase == FINE || phase == SKEW_COARSE || phase == SKEW_FINE;
   assign beaten         = !passed && {1'b0, result | ((5'd1 << bit_index) - 5'd1)} < highest;
+  assign interior       = span_clipped && position > span_first && position < span_last;
+  assign known          = phase == FINE && (position[2:0] == 3'd0 || interior);
   assign sample_ready   = state == STORED || (state == WAIT && dwell_done && sweeping && (bit_index == 3'd0 || beaten));
-  assign sample_height  = state == STORED ? coarse_height[position[6:3]] : bit_index != 3'd0 ? 6'd0 : measured;
-  assign sample_clipped = state == STORED ? coarse_clipped[position[6:3]] : bit_index == 3'd0 && measured_clipped;
+  assign sample_height  = state == STORED ? (interior ? span_height : coarse_height[position[6:3]]) :
+                          bit_index != 3'd0 ? 6'd0 : measured;
+  assign sample_clipped = state == STORED ? interior || coarse_clipped[position[6:3]] : bit_index == 3'd0 && measured_clipped;
   assign margin_errors = marker_seen ? errors_even : 8'hff;
 
   assign busy     = state != IDLE;
@@ -168,7 +194,15 @@ module peak_search (
       best_valid <= 1'b0;
       best_clipped <= 1'b0;
       best_height <= '0;
-      best_centre <= '0;
+      best_first <= '0;
+      best_last <= '0;
+      rival_valid <= 1'b0;
+      rival_first <= '0;
+      rival_last <= '0;
+      span_clipped <= 1'b0;
+      span_height <= '0;
+      span_first <= '0;
+      span_last <= '0;
       chosen_delay <= 7'd64;
       hunt_start <= '0;
       highest <= '0;
@@ -227,7 +261,7 @@ module peak_search (
           write       <= 1'b1;
           dwell_start <= 1'b1;
           state       <= WAIT;
-          if (phase == FINE && position[2:0] == 3'd0) begin
+          if (known) begin
             write       <= 1'b0;
             dwell_start <= 1'b0;
             state       <= STORED;
@@ -271,6 +305,8 @@ module peak_search (
                   result        <= '0;
                   run_valid     <= 1'b0;
                   best_valid    <= 1'b0;
+                  rival_valid   <= 1'b0;
+                  span_clipped  <= 1'b0;
                   state         <= SET;
                 end else begin
                   // Probes past the range wrap round, so the hunt covers every eighth code. The marker needs
@@ -327,15 +363,35 @@ module peak_search (
           bit_index  <= 3'd4;
           state      <= SET;
           case (phase)
+            // The fine sweep reaches 7 codes beyond the run on each side, where its edges lie.
             COARSE: begin
               phase         <= FINE;
-              position      <= centre < 7'd8 ? 7'd0 : centre - 7'd8;
-              last_position <= centre > 7'd119 ? 7'd127 : centre + 7'd8;
+              position      <= first < 7'd7 ? 7'd0 : first - 7'd7;
+              last_position <= last > 7'd120 ? 7'd127 : last + 7'd7;
               stride        <= 7'd1;
               highest       <= top;
+              span_clipped  <= top_clipped;
+              span_height   <= top;
+              span_first    <= first;
+              span_last     <= last;
+              rival_valid   <= rival_valid && !take || tie;
+              rival_first   <= tie ? run_first : rival_first;
+              rival_last    <= tie ? run_last : rival_last;
             end
+            // the rival run next, kept against the best of the first sweep
             FINE:
-              if (top == '0) begin
+              if (rival_valid) begin
+                rival_valid   <= 1'b0;
+                best_valid    <= top != '0;
+                best_height   <= top;
+                best_clipped  <= top_clipped;
+                best_first    <= first;
+                best_last     <= last;
+                position      <= rival_first < 7'd7 ? 7'd0 : rival_first - 7'd7;
+                last_position <= rival_last > 7'd120 ? 7'd127 : rival_last + 7'd7;
+                span_first    <= rival_first;
+                span_last     <= rival_last;
+              end else if (top == '0) begin
                 // no code passed: hunt again
                 phase    <= HUNT;
                 position   <= centre & 7'h78;
@@ -351,6 +407,7 @@ module peak_search (
                 stride         <= 7'd4;
                 centre_target  <= 7'd8;
                 highest        <= '0;
+                span_clipped   <= 1'b0;
               end
             SKEW_COARSE: begin
               phase         <= SKEW_FINE;
@@ -388,11 +445,17 @@ module peak_search (
             {1'b0, position} == {1'b0, run_last} + {1'b0, stride}) begin
           run_last <= position;
         end else begin
-          if (run_valid && run_better) begin
+          if (take) begin
             best_valid   <= 1'b1;
             best_height  <= run_height;
             best_clipped <= run_clipped;
-            best_centre  <= run_centre;
+            best_first   <= run_first;
+            best_last    <= run_last;
+            if (phase == COARSE) rival_valid <= 1'b0;
+          end else if (tie && phase == COARSE) begin
+            rival_valid  <= 1'b1;
+            rival_first  <= run_first;
+            rival_last   <= run_last;
           end
           run_valid   <= 1'b1;
           run_height  <= sample_height;
