@@ -110,11 +110,16 @@ module logic_tb;
   real params_trim_mv [63];
 
   // The coils take the stack knob when the params are loaded, so a change during a run is handed to
-  // them here.
+  // them here. One process makes the update, because the compiled bench would otherwise hold the coils'
+  // whole table code once for every call; it runs in the same time step.
+  int stack_changes = 0;
+
   task automatic set_stack(input real um);
     stack_um = um;
-    if (model.ready) model.u_analog.u_coils.update();
+    stack_changes++;
   endtask
+
+  always @(stack_changes) if (model.ready) model.u_analog.u_coils.update();
 
   task automatic defaults;
     set_stack(30.0);
@@ -219,7 +224,25 @@ module logic_tb;
   endtask
 
   // Waits until the sequencer has left training; gives the time from the request in us, or -1.
+  int wait_asked = 0, wait_served = 0;
+  realtime wait_started;
+  real wait_limit_us, wait_elapsed_us;
+
   task automatic wait_training(input realtime started, input real limit_us, output real elapsed_us);
+    wait_started = started;
+    wait_limit_us = limit_us;
+    wait_asked++;
+    wait (wait_served == wait_asked);
+    elapsed_us = wait_elapsed_us;
+  endtask
+
+  initial forever begin
+    wait (wait_asked != wait_served);
+    wait_training_now(wait_started, wait_limit_us, wait_elapsed_us);
+    wait_served++;
+  end
+
+  task automatic wait_training_now(input realtime started, input real limit_us, output real elapsed_us);
     logic [15:0] status;
     elapsed_us = -1.0;
     #100ns;
@@ -315,7 +338,28 @@ module logic_tb;
   endtask
 
   // Every lane must carry its own number and one common running count, so the lanes are deskewed.
+  int payload_asked = 0, payload_served = 0;
+  string payload_where, payload_reason;
+
   task automatic check_payload(input string where);
+    payload_where = where;
+    payload_asked++;
+    wait (payload_served == payload_asked);
+    if (payload_reason != "") fail(payload_reason);
+  endtask
+
+  initial forever begin
+    string saved;
+    wait (payload_asked != payload_served);
+    saved = reason;
+    reason = "";
+    check_payload_now(payload_where);
+    payload_reason = reason;
+    reason = saved;
+    payload_served++;
+  end
+
+  task automatic check_payload_now(input string where);
     logic [12:0] last;
     #200ns;
     for (int word = 0; word < 64; word++) begin
@@ -390,36 +434,69 @@ module logic_tb;
     scan_on = 1'b0;
   endtask
 
-  // offset of the even slicer's best sampling instant from its present one, ps
-  // A saturated front end gives a flat top, so the peak is the centre of the steps within 0.1 mV of the
-  // best one, or the vertex of a parabola through the best and its neighbours.
+  // Each polarity of the even slicer's input on its own: the threshold is moved far beyond the other
+  // polarity's reach for one window, so the scan's smallest level is always a bit of this polarity.
+  localparam real FAR_MV = 1.0e4;
+  real polarity_mv [2][LANES][gelic_channel::SCAN];
+
+  task automatic polarity_windows;
+    for (int ones = 0; ones < 2; ones++) begin
+      for (int lane = 0; lane < LANES; lane++) slicer_offset_mv[lane][0] += ones ? FAR_MV : -FAR_MV;
+      model_window();
+      for (int lane = 0; lane < LANES; lane++) begin
+        slicer_offset_mv[lane][0] -= ones ? FAR_MV : -FAR_MV;
+        for (int i = 0; i < gelic_channel::SCAN; i++) polarity_mv[ones][lane][i] = gelic_channel::scan_mv[lane][0][i] + FAR_MV;
+      end
+    end
+  endtask
+
+  // Catmull-Rom spline through one polarity's scan, at a fractional step
+  function automatic real polarity_at(input int ones, input int lane, input real at);
+    int i;
+    real u, p0, p1, p2, p3;
+    i = $rtoi($floor(at));
+    u = at - real'(i);
+    p0 = polarity_mv[ones][lane][i - 1];
+    p1 = polarity_mv[ones][lane][i];
+    p2 = polarity_mv[ones][lane][i + 1];
+    p3 = polarity_mv[ones][lane][i + 2];
+    return 0.5 * (2.0 * p1 + (p2 - p0) * u + (2.0 * p0 - 5.0 * p1 + 4.0 * p2 - p3) * u * u +
+                  (3.0 * p1 - p0 - 3.0 * p2 + p3) * u * u * u);
+  endfunction
+
+  // Offset of the even slicer's best sampling instant from its present one, ps. The margin is the smaller
+  // of the two polarities, and where they cross, its top is a corner that a parabola through the 2 ps scan
+  // misses by up to half a step. So each polarity is interpolated on its own and the smaller taken on a
+  // 0.05 ps grid. A saturated front end gives a flat top, so the peak is the centre of the points within
+  // 0.1 mV of the best one.
+  localparam int FINE_PER_STEP = 40;
+  localparam int FINE_COUNT = (gelic_channel::SCAN - 3) * FINE_PER_STEP + 1;
+
   function automatic real model_peak_offset_ps(input int lane);
-    int best, first, last;
-    real left, middle, right, fraction, top;
+    real eye [FINE_COUNT];
+    real top;
+    int count, best, first, last;
+    count = FINE_COUNT;
     best = 0;
-    for (int i = 1; i < gelic_channel::SCAN; i++)
-      if (gelic_channel::scan_mv[lane][0][i] > gelic_channel::scan_mv[lane][0][best]) best = i;
-    top = gelic_channel::scan_mv[lane][0][best];
+    for (int k = 0; k < count; k++) begin
+      real at, ones, zeros;
+      at = 1.0 + real'(k) / real'(FINE_PER_STEP);
+      ones = polarity_at(1, lane, at);
+      zeros = polarity_at(0, lane, at);
+      eye[k] = ones < zeros ? ones : zeros;
+      if (eye[k] > eye[best]) best = k;
+    end
+    top = eye[best];
     first = best;
     last = best;
-    while (first > 0 && gelic_channel::scan_mv[lane][0][first - 1] > top - 0.1) first--;
-    while (last < gelic_channel::SCAN - 1 && gelic_channel::scan_mv[lane][0][last + 1] > top - 0.1) last++;
-    fraction = 0.0;
-    if (first != last) begin
-      fraction = 0.5 * real'(first + last) - real'(best);
-    end else if (best > 0 && best < gelic_channel::SCAN - 1) begin
-      left = gelic_channel::scan_mv[lane][0][best - 1];
-      middle = gelic_channel::scan_mv[lane][0][best];
-      right = gelic_channel::scan_mv[lane][0][best + 1];
-      if (left + right - 2.0 * middle < 0.0) fraction = 0.5 * (left - right) / (left + right - 2.0 * middle);
-    end
-    if ($test$plusargs("verbose")) begin
-      $write("# scan lane %0d:", lane);
-      for (int i = best - 4; i <= best + 4; i++)
-        if (i >= 0 && i < gelic_channel::SCAN) $write(" %.2f", gelic_channel::scan_mv[lane][0][i]);
-      $display(" around %0d, margin %.2f mV", best - gelic_channel::SCAN / 2, gelic_channel::margin_mv[lane][0]);
-    end
-    return (real'(best - gelic_channel::SCAN / 2) + fraction) * gelic_channel::SCAN_STEP_PS;
+    while (first > 0 && eye[first - 1] > top - 0.1) first--;
+    while (last < count - 1 && eye[last + 1] > top - 0.1) last++;
+    if ($test$plusargs("verbose"))
+      $display("# eye lane %0d: %.2f mV at %.2f ps, margin %.2f mV", lane, top,
+               (1.0 + 0.5 * real'(first + last) / real'(FINE_PER_STEP) - real'(gelic_channel::SCAN / 2)) *
+               gelic_channel::SCAN_STEP_PS, gelic_channel::margin_mv[lane][0]);
+    return (1.0 + 0.5 * real'(first + last) / real'(FINE_PER_STEP) - real'(gelic_channel::SCAN / 2)) *
+           gelic_channel::SCAN_STEP_PS;
   endfunction
 
   // Height as the threshold probe finds it: steps from the calibrated code towards the side with more
@@ -466,6 +543,7 @@ module logic_tb;
   // puts the phase at the centre of a plateau, which an asymmetric lobe moves off the peak. The TX must
   // send the training frame.
   int model_asked = 0, model_served = 0;
+  bit model_windows_kept = 1'b0;
   snapshot_t model_state;
   logic [7:0] model_lanes;
   bit model_strict;
@@ -495,13 +573,15 @@ module logic_tb;
 
   task automatic check_against_model_now(input snapshot_t state, input logic [7:0] lanes, input string where,
                                          input bit strict);
-    model_window();
+    if (!model_windows_kept) begin
+      if (strict) polarity_windows();
+      model_window();
+    end
     for (int lane = 0; lane < LANES; lane++) begin
       real peak;
       int height;
       bit clipped;
       if (!lanes[lane]) continue;
-      peak = model_peak_offset_ps(lane);
       if (!strict) begin
         if (gelic_channel::scan_mv[lane][0][gelic_channel::SCAN / 2] < 0.8 * model_peak_mv(lane))
           fail($sformatf("%s: lane %0d at code %0d has %.1f mV of the model's best %.1f mV", where, lane,
@@ -509,6 +589,7 @@ module logic_tb;
                          model_peak_mv(lane)));
         continue;
       end
+      peak = model_peak_offset_ps(lane);
       if (peak > local_step_ps(state.delay[lane]) || peak < -local_step_ps(state.delay[lane]))
         fail($sformatf("%s: lane %0d at code %0d is %.1f ps off the model's peak", where, lane, state.delay[lane], peak));
       height = model_height_codes(lane, signed_trim(state.trim_even[lane]), clipped);
@@ -624,6 +705,9 @@ module logic_tb;
     train(1'b0, state);
     tx_ctrl(1'b0, 1'b0);
     #200ns;
+    // the scans are taken once for all lanes, which then are checked one by one
+    check_against_model(state, 8'h00, "trained", 1'b1);
+    model_windows_kept = 1'b1;
     for (int index = 0; index < 7; index++) begin
       int lane, code;
       lane = index;
@@ -638,6 +722,7 @@ module logic_tb;
       if (reason == "") check_against_model(state, 8'(1 << lane), "trained", 1'b1);
       reasons[index] = reason;
     end
+    model_windows_kept = 1'b0;
     for (int index = 0; index < 7; index++) begin
       reason = reasons[index];
       report({"cal_code_", CAL_NAMES[index]});
@@ -993,9 +1078,12 @@ module logic_tb;
     train_and_check(1'b0, "0.735 V", state);
     if (reason != "") return;
     for (int lane = 0; lane < LANES; lane++) c0[lane] = state.delay[lane];
-    wait_updates(1);
+    // The reference is the first count after the last code write, and a later one at the same supply can
+    // differ from it by one edge, so f0 is read while the reference is still the last count.
+    wait_updates(0);
     rx_read(RX_RING_COUNT, f0);
     rx_read(RX_TRACK_K, k);
+    #2us;
     rx_vdd_v = 0.665;
     wait_updates(1);
     rx_read(RX_RING_COUNT, f1);
@@ -1063,8 +1151,9 @@ module logic_tb;
   endtask
 
   // After a code write by a margin check or a retrain, the next tracking updates must leave the code be.
-  // The path grows by a few steps that the ring cannot see, more each time, until a margin check moves
-  // a code. A clipped height hides a small move, because every probed code then passes.
+  // The path grows that the ring cannot see, one step more each time, until a margin check moves a code.
+  // With a clipped height every probed code passes inside the plateau and none passes a few steps
+  // beyond it, so only the step at which the code leaves the plateau moves it.
   task automatic case_margin_tracking;
     snapshot_t state;
     int trained [LANES];
@@ -1076,7 +1165,7 @@ module logic_tb;
     wait_updates(1);
     for (int lane = 0; lane < LANES; lane++) trained[lane] = state.delay[lane];
     moved = '0;
-    for (int shift = 4; shift <= 40 && moved == '0; shift += 4) begin
+    for (int shift = 1; shift <= 40 && moved == '0; shift++) begin
       clock_path_extra_ps = shift * step_ps();
       margin_check("margin");
       read_state(state);
@@ -1140,18 +1229,21 @@ module logic_tb;
       fork
         run_known_answers();
       join_none
-      case_train(1'b0);                 report("train_long");
-      case_train(1'b1);                 report("train_short");
+      // Loops keep one copy of each case in the compiled bench.
+      for (int short_stack = 0; short_stack < 2; short_stack++) begin
+        case_train(1'(short_stack));
+        report(short_stack != 0 ? "train_short" : "train_long");
+      end
       for (int lane = 0; lane < LANES; lane++) begin
         case_open_data_coil(lane);
         report($sformatf("open_data_coil_%0d", lane));
       end
       case_open_clock_coil();           report("open_clock_coil_noise");
       case_cal_fail();                  report("cal_fail_one_slicer");
-      case_mode_change(1'b1, 0.0);      report("mode_change_tx_first");
-      case_mode_change(1'b0, 0.0);      report("mode_change_rx_first");
-      case_mode_change(1'b1, 20.0);     report("mode_change_tx_first_20us");
-      case_mode_change(1'b0, 20.0);     report("mode_change_rx_first_20us");
+      for (int order = 0; order < 4; order++) begin
+        case_mode_change(order % 2 == 0, order < 2 ? 0.0 : 20.0);
+        report({"mode_change_", order % 2 == 0 ? "tx" : "rx", "_first", order < 2 ? "" : "_20us"});
+      end
       case_rx_reset_mission();          report("rx_reset_mission");
       case_reset_mid_search();          report("reset_mid_search");
       case_word_rx_stopped();           report("word_rx_stopped");
@@ -1161,8 +1253,10 @@ module logic_tb;
       case_open_neighbour();            report("open_coil_neighbour_short");
       case_tracking_known();            report("tracking_known_answers");
       case_tracking_ring_move();        report("tracking_ring_move");
-      case_tracking_end(1'b0);          report("tracking_low_end");
-      case_tracking_end(1'b1);          report("tracking_high_end");
+      for (int high = 0; high < 2; high++) begin
+        case_tracking_end(1'(high));
+        report(high != 0 ? "tracking_high_end" : "tracking_low_end");
+      end
       case_margin_tracking();           report("margin_check_tracking");
       case_mode_change_tracking();      report("mode_change_tracking");
     end else begin
