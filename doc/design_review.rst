@@ -40,11 +40,14 @@ First review of the plan
        4 mV planned, 11 mV built, see C1); the data slicers sample trailing
        lobes too.
      - Far-end edge count in ``lane`` (every 200 ps must hold one rising and
-       one falling edge); ``clockrx`` with 32 seeds and noise; open clock
-       coil logic case (planned).
+       one falling edge); ``clockrx`` with 32 seeds and noise; logic case
+       ``open_clock_coil_noise``; model bench ``open_clock_coil_flagged``.
      - ``clockrx`` over 32 seeds and both stacks: no missing or extra edge at
        tt, ss and ff, nor at the four crossed corners. ``lane``: no far-end
-       edge fault at any corner. The logic case is not built.
+       edge fault at any corner. Logic case passes; the model flags the open
+       clock coil on both stacks at tt, ss and ff. In the model the long
+       stack's clock at ss still moves an edge to the next lobe now and then
+       with the limiter's noise (open, see C6).
    * - R3
      - A synchroniser samples a 625 MHz word clock once per 625 MHz ref
        cycle and sees the same level every time, so every good link flags
@@ -52,9 +55,11 @@ First review of the plan
      - blocking
      - Gray counter on word_rx synchronised into ref, which must advance at
        625 MHz within 1 %.
-     - Logic cases at exactly 625 MHz, at several phases, at +-200 ppm and
-       stopped (planned, logic bench).
-     - not built
+     - Logic cases ``word_rx_phase_0``, ``_400``, ``_800``, ``_1200``,
+       ``word_rx_plus_200ppm``, ``word_rx_minus_200ppm`` and
+       ``word_rx_stopped``; the clock-detect unit bench also at 600 and
+       650 MHz and with noise.
+     - All pass (``logic``).
    * - R4
      - Retraining in mission mode has no training frame, and an RX write
        that lands first trains on old pulses with nothing flagged.
@@ -62,9 +67,10 @@ First review of the plan
      - ``train_start`` instead of reset, a TX mode write returns the frame,
        the search waits for the marker, a written order, lane valid low
        while training.
-     - Logic cases: mode change in both write orders, RX-only reset, reset
-       mid-search (planned, logic bench).
-     - not built
+     - Logic cases ``mode_change_tx_first``, ``mode_change_rx_first`` (at
+       once and 20 us apart), ``rx_reset_mission``, ``reset_mid_search``.
+     - All pass (``logic``). In the RX-first case 20 us apart the first
+       training finds no frame and software retrains once.
    * - R5
      - A 40 to 45 mV offset calibrates to code 16 to 18 and the threshold
        probe runs off the trim range, so the phase lands up to 35 % down the
@@ -72,8 +78,12 @@ First review of the plan
      - major
      - Probe on the side with more room, signed saturating arithmetic,
        height_clipped, phase at the centre of a clipped plateau.
-     - Logic cases with calibrated codes 0, +-16, +-25 and +-31 (planned).
-     - not built
+     - Logic cases ``cal_code_0``, ``_p16``, ``_m16``, ``_p25``, ``_m25``,
+       ``_p31`` and ``_m31`` on the ff parameters.
+     - Five pass. ``cal_code_0`` and ``cal_code_m25`` land 1.0 and 1.2 ps
+       off the model's peak against one step (0.9 ps), because the driver's
+       one pulse leads its zero pulse by 1.6 ps and the probe sees only one
+       polarity's lobe (open).
    * - R6
      - A cal switch behind the 20 fF caps leaves 8 to 25 mV of data on the
        slicers, so the SAR follows the data.
@@ -158,8 +168,11 @@ simulation. Each case was then run where a built part could show it.
        (0.2 mV on average, the wrong sign in 12 of 27 bits). The delay line
        alone is 369 ps of that path at code 40, against the plan's 100 to
        200 ps for the whole of it.
-     - holds, worse than estimated; still open (mission-mode check with
-       the logic, and a shorter clock-only path)
+     - The tracker and the margin check are built: logic cases
+       ``margin_check_tracking`` and ``mode_change_tracking`` pass, and the
+       model's drift case (trained at 0.735 V, run at 0.665 V) has no error
+       in 80000 bits at tt and ff with tracking on (all lost with it off).
+       At ss the drift case does not train (C6).
    * - S2
      - Short stack, open TX coil between two data lanes that send the same
        frame: the cross-die neighbours couple about 4.4 pH each (coil
@@ -169,8 +182,10 @@ simulation. Each case was then run where a built part could show it.
      - Alternate data lanes send the reciprocal PRBS7 (x^7 + x + 1) with
        matching checkers, and the open-coil case runs on both stacks with
        cross-die neighbour coupling in the model.
-     - Model and logic cases (planned).
-     - not built
+     - Logic case ``open_coil_neighbour_short``; model bench open data coil
+       on both stacks.
+     - The logic case passes, and the model flags each open data coil on
+       its own lane only at tt and ff (ss: C6).
    * - S3
      - With a large limiter offset one polarity stops switching and clock
        edges go missing, but a count of edges beyond one per 200 ps reads
@@ -190,8 +205,8 @@ simulation. Each case was then run where a built part could show it.
      - Step the delay code through its range while hunting for the marker,
        ignore lock loss caused by the search's own probes, and repeat the
        search only when lock is absent at the chosen code and threshold.
-     - Logic case with the default code between the lobes (planned).
-     - not built
+     - Logic case ``marker_hunt``.
+     - Passes.
 
 Review of the first lane
 ------------------------
@@ -284,7 +299,8 @@ arithmetic (L15 to L19).
        budgets.
      - ``pulse`` prints ``noise_mv``.
      - 4.8 mV (tt), 5.1 mV (ss), 4.4 mV (ff) rms at the slicer input on the
-       script's coil. The model that uses it is not built.
+       script's coil. The model adds it at every slicer decision, and the
+       clock limiter's own through its band.
    * - L8
      - At ss the strobe's fall came 2.2 ps after the next data edge.
      - major
@@ -342,22 +358,26 @@ arithmetic (L15 to L19).
      - blocking
      - The rule saturates at 0 and 127 and flags it; the search keeps the
        code nearer 64.
-     - ``tests/test_tracking.py``; logic case (planned).
-     - Rule and tests done; the RTL tracker is not built.
+     - ``tests/test_tracking.py``; logic cases ``tracking_low_end`` and
+       ``tracking_high_end``; the RTL tracker's unit bench on the shared
+       known answers.
+     - All pass. The search first kept code 117 over 16 where both reach
+       the peak; runs are now compared by their edge nearer code 64.
    * - L16
      - The drift row did not fit a 15 % ring budget or one step per 2 us.
      - major
      - Ring within 10 %; move when half a step off, by the whole
        difference.
-     - ``drift`` at codes 0, 64 and 127; model drift case (planned).
+     - ``drift`` at codes 0, 64 and 127; model drift case.
      - ``drift`` met (3.1 ps). The ring misses 10 % at codes 0 and 127
        (about 14 %).
    * - L17
      - The next update undid a recentre or a mode change.
      - major
      - Every delay-code write takes f0 again with the new c0.
-     - Logic case (planned).
-     - not built
+     - Logic cases ``margin_check_tracking``, ``mode_change_tracking`` and
+       ``tracking_known_answers``.
+     - All pass.
    * - L18
      - Sixteen stages do not give a 200 ps path.
      - major
@@ -378,7 +398,8 @@ Findings of the corner runs
 ---------------------------
 
 The runs that brought every block bench and the lane to all three corners,
-and the crossed corners, showed these faults in the design and its benches.
+the crossed corners, and the first runs of the model with the training logic
+showed these faults in the design and its benches.
 
 .. list-table::
    :header-rows: 1
@@ -435,3 +456,32 @@ and the crossed corners, showed these faults in the design and its benches.
      - None yet.
      - ``make crossed``.
      - Open (pending list, ``crossed_corners``).
+   * - C6
+     - The model with the RTL on the long stack at ss: the clock lobes clear
+       the limiter's thresholds by 4 to 6 mV after its band, and its noise
+       moves an occasional edge to the next lobe, so lane 0's search times
+       out and the payload fails.
+     - major
+     - None yet. It is the same narrow hysteresis window as C1, which the
+       coil driver's kick ahead of each pulse holds up.
+     - ``model`` at ss (``train_long_us``, ``errors``).
+     - Open (pending list). Without the limiter's noise the same case trains
+       in 7.8 us with no error in 1.024 million bits.
+   * - C7
+     - The model against the transistor lane at the trained codes: 5.5 % at
+       tt, 47.5 % at ss and 21.1 % at ff on the sampling margin. At ss the
+       model samples about 3 ps late on a lobe that falls 5 mV a ps.
+     - major
+     - None yet. The delay table is measured at every eighth code and
+       interpolated, and the clock arrival still differs by -1.2 and
+       +2.7 ps at ss.
+     - ``lane`` (``margin_error_pct``).
+     - Open (pending list, ``margin_agreement``).
+   * - C8
+     - The driver's one pulse leads its zero pulse by 1.6 ps, so the ones'
+       and zeros' lobes peak apart and a probe on one side misses the
+       other's peak by up to 1.2 ps at ff.
+     - minor
+     - None yet (driver timing, or probing both sides near code 0).
+     - ``logic`` cases ``cal_code_0`` and ``cal_code_m25``.
+     - Open (pending list, ``logic_bench``).
