@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 JOBS ?= 4
 
-.PHONY: all venv spice coils lane pulse model crossed plots test pytest signoff clean
+.PHONY: all venv spice coils lane pulse model logic crossed plots test pytest signoff clean
 
 all: venv spice coils
 
@@ -35,6 +35,10 @@ pulse: all
 # characterisation, the real-number model with the RTL and its cases; writes doc/plots/training_trace.png
 model: all
 	$(PY) benches/model.py --corner $(CORNER)
+
+# the logic testbench around the model and the Icarus reset test
+logic: all
+	$(PY) benches/logic.py
 
 # block benches at the crossed corners, outside CI; results in build/crossed/results.md
 crossed: all

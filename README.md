@@ -2,12 +2,13 @@
 
 Gelic is an inductive-coupling die-to-die transmit and receive slice for stacked logic dies, on the ASAP7 predictive FinFET kit at 0.7 V. Eight data lanes and one forwarded-clock lane each own a coil pair and carry 10 Gb/s. One die serves a short stack (15 um between the coils) and a long stack (30 um). Each bit is one bipolar current pulse in the transmit coil, the receive coil sees it as a doublet, and the slicers sample the trailing lobe at its peak on the forwarded clock. Every block is hand-written transistor SPICE.
 
-This release holds the whole lane and every block bench of the receive and transmit blocks on transistors: the repaired delay line (16 stages, thermometer enables from the registers, odd-slicer skew trim), the replica ring and its tracking rule, the self-biased preamp and limiter, the slicer's new trim, and the latched, interlocked coil driver. The training logic, the real-number model, the logic's flow and the doubled-wire benches are not built yet, and `signoff/pending` lists each of them with every row that is still open.
+This release holds every analog block on transistors, the SystemVerilog logic of both dies (PRBS7 frames, the 16:8 and 8:16 stages with bit slip and lane FIFOs, the registers, offset calibration, the pulse-peak search, the training sequencer and the tracker), and a real-number model of all eight lanes and the clock lane that wraps that logic. The lane trains itself: each lane bench characterises the blocks at its corner, trains the model with the RTL, and runs the transistor lane on the codes that training found. The logic's OpenROAD flow and the doubled-wire benches are not built yet, and `signoff/pending` lists them with every row that is still open.
 
 ## Block diagram
 
 ```
- TX die, one lane (bench words at 1.25 GHz in place of the RTL 16:8 stage)
+ TX die, one lane
+   gelic_tx: frame or payload, 16 bits at 625 MHz -> 16:8 -> d0..d7 (1.25 GHz)
    d0..d7 -> ser8to4 -> q0..q3 (2.5 Gb/s) -> ser4to1 -> data (10 Gb/s) ---------+
    ph0..ph3 (2.5 GHz) -> pulse_gen -> strobe ----------------> coil_driver (latch, H-bridge)
                                                                             | TX coil
@@ -19,20 +20,32 @@ This release holds the whole lane and every block bench of the receive and trans
    -> centre-fed wire, two 160 um halves -> delay_input -> delay_line (e1..e127, k0..k3)
    -> ck, ckb -> rx_divider -> ck4 to the demuxes
    clock_buffer outb -> rx_divider x2 -> word clock (625 MHz)
-   replica_ring (delay-line stage cells) -> ring_out (876 MHz at tt) -> tracking counter
+   replica_ring (delay-line stage cells) -> ring_out (912 MHz at tt) -> tracking counter
+ RX logic (gelic_rx, on ref at 625 MHz): per lane 8:16 with bit slip, PRBS7 checker and
+   lane FIFO into the word clock; deskew; registers; clock detect, offset SAR, pulse-peak
+   search, word alignment; tracker; thermometer enables e1..e127 to each delay line
 ```
 
 ## Results
 
-Every figure is from transistors (schematic, ideal passives, 0.15 fF on each local net, no layout) and comes from the whole `signoff run` of the CI run described below. The run column names the bench and corner. The pulse rows are judged at ss and the overload rows at ff, so those benches run at that corner only.
+Every figure comes from the whole `signoff run` of the CI run described below. The run column names the bench and corner and says whether the figure is from transistors (schematic, ideal passives, 0.15 fF on each local net, no layout) or from the real-number model. The pulse rows are judged at ss and the overload rows at ff, so those benches run at that corner only. The lane runs on the codes that training found on the model at its corner (lane 0, long stack, noise off while training).
 
 | row | figure | limit | run | state |
 |---|---|---|---|---|
-| `prbs_typical`, `prbs_bits` at tt | 0 errors in 256 PRBS7 bits; 119.4 mV margin (114.8 mV 1 ps early, 118.9 mV 1 ps late); far-end clock 0 edge faults in 127 periods | 0 errors, at least 254 bits | `lane`, tt, transistors, delay 65, skew -1 | met |
-| `prbs_corners`, `prbs_bits` at ss | 0 errors in 256 PRBS7 bits; 60.7 mV margin (62.4 mV 1 ps early, 59.0 mV 1 ps late); 0.340 pJ/bit | 0 errors, at least 254 bits | `lane`, ss, transistors, delay 71, skew -3 | met |
-| `prbs_corners`, `prbs_bits` at ff | 0 errors in 256 PRBS7 bits; 159.4 mV margin (156.4 mV 1 ps early, 160.8 mV 1 ps late); 0.380 pJ/bit | 0 errors, at least 254 bits | `lane`, ff, transistors, delay 23, skew -1 | met |
+| `prbs_typical`, `prbs_bits` at tt | 0 errors in 256 PRBS7 bits; 119.7 mV margin (118.1 mV 1 ps early, 110.7 mV 1 ps late); far-end clock 0 edge faults in 127 periods | 0 errors, at least 254 bits | `lane`, tt, transistors, trained delay 67, skew -2, trims 0 and 0 | met |
+| `prbs_corners`, `prbs_bits` at ss | 0 errors in 256 PRBS7 bits; 43.6 mV margin (48.9 mV 1 ps early, 38.5 mV 1 ps late); 0.340 pJ/bit | 0 errors, at least 254 bits | `lane`, ss, transistors, trained delay 73, skew -2 | met |
+| `prbs_corners`, `prbs_bits` at ff | 0 errors in 256 PRBS7 bits; 155.7 mV margin (149.2 mV 1 ps early, 155.4 mV 1 ps late); 0.380 pJ/bit | 0 errors, at least 254 bits | `lane`, ff, transistors, trained delay 21, skew 0 | met |
 | `energy_typical` | 0.352 pJ/bit (data lane 0.310, clock lane 0.331 / 8) | at most 1.2 pJ/bit | `lane`, tt, transistors | met |
-| `margin_agreement` | the model is not built | within 20 % | | open |
+| `margin_agreement` | 5.5 % at tt (model 126.3 mV), 47.5 % at ss (64.3 mV), 21.1 % at ff (188.6 mV) | within 20 % | `lane`, each corner, model against transistors at the trained codes | open at ss and ff |
+| `train_short` | 8.96 us (tt), 8.66 us (ss), 9.47 us (ff) | at most 20 us | `model`, each corner, model | met |
+| `train_long` | 8.43 us (tt), 9.93 us (ff); not trained at ss with noise on | at most 20 us | `model`, each corner, model | open at ss |
+| `open_data_coil`, `open_clock_coil` | each open data coil flags its own lane only, on both stacks, and the open clock coil with noise flags `clock_timeout` (tt, ff); at ss the clock coil case is met and the data coil case is not | flagged | `model`, each corner, model | data coil open at ss |
+| `model_prbs`, `model_bits` | 0 errors in 1.024 million PRBS7 bits of eight lanes (tt, ff); 103700 errors at ss | 0 errors, at least 1e6 bits | `model`, each corner, model, noise on | open at ss |
+| `model_drift_tracked` (project row) | trained at 0.735 V and run at 0.665 V: 0 errors in 80000 bits with tracking on (tt, ff), all lost with it off; at ss 15658 errors | 0 errors | `model`, each corner, model | open at ss |
+| `timing_margin` (stretch) | 0.09 UI (tt) at an estimated 1e-12, with 4.8 mV rms of noise from `.noise` and 1 ps rms of random jitter, on the worst pattern at each phase | 0.25 UI | `model`, tt, model | printed |
+| `prbs_35um` (stretch) | 0 errors (tt, ff) | 0 errors | `model`, each corner, model | printed |
+| `logic_bench`, `logic_cases` | 2 failures in 42 cases (`cal_code_0`, `cal_code_m25`: trained 1.0 and 1.2 ps off the model's peak) | 0 failures, at least 14 cases | `logic`, model on the committed tt and ff parameters | open |
+| `reset_unknowns` | 0 unknown output bits after reset | 0 | `logic`, Icarus, RTL | met |
 | `pulse_peak_slow` | 71.3 mV smallest trailing-lobe peak (lobe 1477 mV ps, 21.1 ps wide) | at least 20 mV | `pulse`, ss, transistors | met |
 | `offset_residual` | 6.2 mV (tt), 4.7 mV (ss), 6.2 mV (ff) largest residual over 32 seeds and both slicers | at most 8 mV | `offset`, each corner, transistors | met |
 | `offset_seeds`, `offset_untrimmed` | 32 seeds; untrimmed sigma 18.8 mV (tt), 18.9 mV (ss), 18.8 mV (ff) | at least 32; at least 6 mV | `offset`, each corner, transistors | met |
@@ -48,7 +61,7 @@ Every figure is from transistors (schematic, ideal passives, 0.15 fF on each loc
 | hold at the driver's latch | 28.7 ps | | `pulse`, ss, transistors | printed |
 | coils | k 0.136 (15 um), 0.0386 (30 um); 0.718 nH; 41.2 ohm; self-resonance 25.7 GHz | | `coils`, coil script (Neumann integral) | printed |
 
-Every row of the model, the training logic, the logic's flow and the doubled wires has no bench yet and stands in `signoff/pending` with its reason.
+The logic's flow and the doubled-wire rows have no bench yet and stand in `signoff/pending` with their reasons.
 
 The block figures in more detail are in `doc/datasheet.rst`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.rst`.
 
@@ -75,10 +88,10 @@ Two commands do everything on a fresh machine with the tools below installed:
 
 | command | what it does |
 |---|---|
-| `make lane` | builds the Python environment, the corner headers and the coil channels, then runs the transistor lane at tt and prints errors, bits, energy and margin |
+| `make lane` | builds the Python environment, the corner headers and the coil channels, then characterises the blocks at tt, trains the model with the RTL and runs the transistor lane on the trained codes, and prints errors, bits, energy, the margin and the model's margin |
 | `make test` | the same build, then the script tests (pytest) and the whole `signoff run signoff/gelic.toml` |
 
-`.ci/run` installs the Debian packages it uses, prints `signoff/pending` and calls `make test`. `make pulse` runs the pulse bench at ss, `CORNER=ss make lane` runs the lane at another corner, and `make crossed` runs the block benches at the crossed corners (below).
+`.ci/run` installs the Debian packages it uses, prints `signoff/pending` and calls `make test`. `make model` runs the model bench (and redraws the training trace), `make logic` the logic bench, `make pulse` the pulse bench at ss, `CORNER=ss make lane` runs the lane at another corner, and `make crossed` runs the block benches at the crossed corners (below).
 
 The project needs these tools on the machine:
 
@@ -88,6 +101,8 @@ The project needs these tools on the machine:
 | ngspice 45 with OSDI | every circuit simulation |
 | the ASAP7 kit under `$PDK_ROOT` | BSIM-CMG models (`models/osdi/bsimcmg.osdi`, `models/ngspice/7nm_*.pm`) |
 | Python 3.11 | the coil script and the bench scripts (numpy, scipy, matplotlib and pytest are pinned in `requirements.txt` and installed into `build/venv`) |
+| Verilator 5 | the real-number model with the RTL, and the logic testbench |
+| Icarus Verilog 13 | the RTL unit testbenches and the reset test |
 
 ## Lane bench
 
@@ -99,16 +114,13 @@ The project needs these tools on the machine:
 
 Before the lane it measures each slicer's aperture at the corner (`benches/aperture.py`). The slicer clock comes from a delay_input and delay_line at code 64 with the lane's own loads, so the slicers see the lane's clock edge, and input steps through `ac_couple` at known offsets from that edge show how long after its mid-supply crossing each slicer takes its sample, on a 0.5 ps grid near the flip. The bench then compares the demultiplexer outputs with PRBS7 over 32 words (256 bits) after five words of settling and pipeline, at the best of every bit offset and of the two even/odd word orders, which stand in for the RX word alignment. It reads the slicer input at each sampling instant, signed by the bit it should give, for the margin (also printed at the aperture plus and minus 1 ps), and integrates the four supply currents over the compared window for the energy (data lane plus one eighth of the clock lane). The operating point comes from a short first run at the lane's own 1 Gohm node shunts (the default solver, then KLU, then firmer shunts), with the slicers' output latches started in a stated state, and its node voltages enter the run as `.nodeset` lines.
 
-The lane runs on codes set by the bench, because the training logic is not built yet:
+The lane runs on the codes that training finds. The bench first characterises the blocks at its corner (`benches/characterise.py`), builds the model with the RTL, trains it on the long stack with noise off, and takes lane 0's delay, skew, trims and driver codes. It prints them with the model's margin at those codes (`model_margin_mv`) and its error against the transistor margin (`margin_error_pct`). `benches/lanecodes.py` still scans the phase of a short lane run by hand, as a check on the trained codes: it gave delay and skew 65 and -1 at tt, 71 and -3 at ss and 23 and -1 at ff, where training gives 67 and -2, 73 and -2, and 21 and 0.
 
-| code | value | how it was chosen |
-|---|---|---|
-| driver current `i3..i0` | 1111 | all four legs, the long-stack code |
-| strobe width `w1..w0` | 01 | 47 ps at ss, 25 ps at ff, usable at every corner |
-| slicer trims | 0 and 0 | the lane has no mismatch |
-| delay code, skew code | tt 65 and -1, ss 71 and -3, ff 23 and -1 | `benches/lanecodes.py`: a separate short lane run at code 64 and skew 0 (8 words after settling), then the shift of each slicer's clock that gives the largest smallest data-signed input (tt +1 and -1 ps, ss +8 and -6.5 ps, ff -39 and -1 ps), turned into codes with the delay bench's steps at that corner (delay 0.99, 1.10 and 0.95 ps, skew 1.91, 1.98 and 1.84 ps at tt, ss and ff). |
+## Model and logic benches
 
-The codes that the logic finds on the model replace them when the logic lands, and `margin_agreement` stays open until then.
+`benches/model.py` is the signoff bench `model`. It characterises the blocks at the corner, builds the model with the RTL in Verilator, and runs its cases with noise on: training on both stacks, each data coil open on both stacks, the clock coil open, a million PRBS7 payload bits of all eight lanes on the long stack after training, the 35 um stack, and the drift case (trained at 0.735 V, run at 0.665 V) with tracking on and off. The timing margin is a bathtub over the sampling phase on the worst pattern at each phase, with the `.noise` rms and 1 ps rms of random jitter, read at an estimated 1e-12. The datasheet describes the model and the runs behind its parameters.
+
+`benches/logic.py` is the signoff bench `logic`. It runs `tb/logic_tb.sv`, a self-checking testbench that drives both dies' registers like software around the model on the committed tt and ff parameters (`tests/cases/model_params_*.txt`, generated by the characterisation), and the Icarus reset test `tb/reset_test.sv` of the RTL alone. Its 42 cases cover both stacks, every coil open, calibration that cannot succeed, calibrated codes of 0, +-16, +-25 and +-31, mode changes in mission mode in both write orders, resets, word_rx at several phases, at +-200 ppm and stopped, an all-zero lane, injected bit errors, the marker hunt, a neighbour's frame on an open coil, the tracker's known answers and both ends of the code range, and the margin check and a mode change with tracking on. The RTL's unit testbenches (`tb/unit/`) run under pytest.
 
 ## Crossed corners
 
@@ -120,7 +132,10 @@ The codes that the logic finds on the model replace them when the logic lands, a
 |---|---|
 | `analog/` | one block a file, and the levels `tx_lane`, `rx_lane` and `rx_clock` in `analog/levels/` |
 | `coil/` | the coil script, which writes `build/channel_long.sp` and `build/channel_short.sp` |
-| `benches/` | the command benches (`lane`, `pulse`, `delay`, `offset`, `clockrx`, `demux`, `overload`, `drift`), their measurement code, the tracking rule and the offset SAR, and design decks for each block in `benches/blocks/` |
+| `benches/` | the command benches (`lane`, `model`, `logic`, `pulse`, `delay`, `offset`, `clockrx`, `demux`, `overload`, `drift`), the characterisation, their measurement code, the tracking rule and the offset SAR, and design decks for each block in `benches/blocks/` |
+| `rtl/` | synthesisable SystemVerilog of both dies, one module a file (`rtl/files.f` in compile order), the register source `registers.toml` and its generator `regmap.py` |
+| `model/` | the real-number model, one module a block, and `gelic_model` around the RTL |
+| `tb/` | the logic testbench, the reset test, the model's case bench and the RTL unit testbenches |
 | `signoff/` | `gelic.toml`, the copy of the locked limits and `pending` |
-| `tests/` | tests of the scripts, with `cases/` (SAR steps and tracking known answers, each with its generator), `faults/` (the planted circuit fault), `fixtures/` and `standins/` |
+| `tests/` | tests of the scripts and the RTL, with `cases/` (SAR steps, tracking known answers and model parameters, each with its generator), `faults/` (the planted faults), `fixtures/` and `standins/` |
 | `doc/` | datasheet, design review, failure notes and plots |
