@@ -561,6 +561,22 @@ code that would pass 0 or 127 stays there and sets ``track_clipped``, which asks
 software for a retrain. The rule's K is a register (TRACK_K), which the
 characterisation measures at each corner.
 
+On the model (``model`` bench, noise on) training takes 8.4 us on the long
+stack and 9.0 us on the short stack at tt, and 9.9 and 9.5 us at ff, against
+the 20 us limit. At ss the short stack trains in 8.7 us, but the long stack
+does not: the clock lane's lobes clear the limiter's thresholds by only 4 to
+6 mV there, and the limiter's noise now and then moves a clock edge to the
+next lobe, so a lane's final check fails and its search times out. This is
+open. Every open data coil flags its own lane only, on both stacks, and the
+open clock coil with noise on flags ``clock_timeout``.
+
+.. figure:: plots/training_trace.png
+
+   Lane 0 while training on the model at tt: the delay code and the probe's
+   trim code against time. The marker hunt steps every eighth code up from
+   64 and wraps, the coarse and fine sweeps follow, and each code's
+   threshold probe shows as a burst of trim codes.
+
 Software can ask for a margin check (CTRL bit 3). The RX probes the lane's own
 code and the codes either side for one dwell each with the stored height and
 keeps the code with the fewest errors. ``rx_valid`` is low while it runs. A
