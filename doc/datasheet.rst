@@ -573,9 +573,9 @@ open clock coil with noise on flags ``clock_timeout``.
 .. figure:: plots/training_trace.png
 
    Lane 0 while training on the model at tt: the delay code and the probe's
-   trim code against time. The marker hunt steps every eighth code up from
-   64 and wraps, the coarse and fine sweeps follow, and each code's
-   threshold probe shows as a burst of trim codes.
+   trim code against time. The delay code moves in steps of eight codes
+   through the marker hunt and the coarse sweep and then in single codes,
+   and each probed code shows as a burst of trim codes.
 
 Software can ask for a margin check (CTRL bit 3). The RX probes the lane's own
 code and the codes either side for one dwell each with the stored height and
