@@ -513,6 +513,31 @@ Delay enables could glitch
    glitch the enables and move a lane clock's edge while tracking steps the
    code under live data. The enables are now registered on ref.
 
+Fine sweep cut the clipped plateau
+   At ff with positive calibrated codes the probe works on the zeros' side,
+   where the lobe (176 to 203 mV) clips the trim range. The fine window
+   (coarse centre +-8) cut off the plateau's lower edge, so the phase went
+   one code off the centre (logic cases ``cal_code_p16``, ``p25``,
+   ``p31``). The fine sweep now reaches 7 codes past each end of the coarse
+   run, and codes inside a clipped run count as clipped without a probe.
+
+Search kept the code far from 64
+   With 52 ps of extra clock path, the runs at codes 112 to 120 (cut by the
+   end of the range) and 8 to 16 tied, and the first found won, so a lane
+   trained at 117 where 16 reaches the same peak (logic case
+   ``tracking_low_end``). Runs are now compared by their edge nearer code
+   64, and a tie is settled by a fine sweep of both lobes.
+
+Probe misses the other polarity's peak
+   The driver's one pulse leads its zero pulse by 1.6 ps (characterisation
+   at tt and ff), so the ones' and zeros' lobes peak 1.6 to 1.8 ps apart.
+   Where the zeros' lobe is the smaller and the probe works on the ones'
+   side, the phase lands 1.0 to 1.2 ps from the eye's peak at ff, against
+   one step of about 0.9 ps (logic cases ``cal_code_0`` and
+   ``cal_code_m25``). Not fixed: the driver's two sides need the same
+   timing, or the probe both sides near code 0 at the cost of training
+   time.
+
 Characterisation
 ----------------
 
@@ -581,3 +606,21 @@ Long stack at ss with limiter noise
    ``clockrx`` bench sees the same weakness as a 26.6 ps duty-cycle error at
    ss. The fix is the limiter's hysteresis window, which the coil driver's
    kick ahead of each pulse holds up (see the clock receiver notes). Open.
+
+Planted faults
+--------------
+
+Circuit fault for the model's rows
+   A circuit slip that the characterisation carries into the model and that
+   a model row then catches was tried four ways, each with the model bench
+   at one corner. The weight-8 leg of one bridge side left out takes about
+   a fifth off that polarity's current, and the margins at tt and ff (over
+   100 mV against 4.8 mV of noise) stay far from an error. The limiter's
+   feedback caps at a tenth give 6.3 mV of hysteresis (tt), and the model
+   still trains and counts no error at tt. The high-side fire line of one
+   bridge side left unconnected, or its buffer at a quarter of its fins,
+   leaves no pulse for a one at ss, and the characterisation stops with its
+   own error ("no pulse of sign +1") before the model runs. The AC
+   coupling's bias at 50 ohm instead of 50 kOhm stops the characterisation
+   the same way. The fault stays open in the pending list.
+
