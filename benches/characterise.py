@@ -765,6 +765,21 @@ def held_response(t, without, with_sample, sample_mv, start, length=FRONTEND_PS,
     return (np.interp(grid, t, with_sample) - np.interp(grid, t, without)) * 1e3 / sample_mv
 
 
+def limiter_case(name, points):
+    """One limiter and its clock buffer, driven differentially by points (time, volts) through the source ohms."""
+    lines = []
+    for side, sign in (("p", 1), ("n", -1)):
+        text = " ".join(f"{time:.4e} {{vdd/2+{sign * value / 2:.5g}}}" for time, value in points)
+        lines.append(f"V{name}_{side} {name}_src_{side} 0 PWL({text})")
+        lines.append(f"R{name}_{side} {name}_src_{side} {name}_{side} {drift.SOURCE_OHMS}")
+    return lines + [
+        f"X{name}lim {name}_p {name}_n {name}_ck {name}_ckb vdd_rx 0 limiter",
+        f"X{name}buffer {name}_ck {name}_ckb {name}_out {name}_outb vdd_rx 0 clock_buffer",
+        f"C{name}out {name}_out 0 {{100f*cap_scale}}",
+        f"C{name}outb {name}_outb 0 {{2f*cap_scale}}",
+    ]
+
+
 def limiter_deck(ctx):
     """Four limiters, each flipped by a preset lobe and then ramped back, at two slopes each way."""
     lines = deck_head(ctx, "Gelic characterisation: limiter thresholds from ramps after a fresh edge")
@@ -782,16 +797,7 @@ def limiter_deck(ctx):
                       (drift.LOBE_START + 2 * drift.LOBE_RISE + drift.LOBE_TOP, 0.0),
                       (RAMP_START, 0.0), (RAMP_START + span, direction * 2 * height),
                       (LIMITER_STOP, direction * 2 * height)]
-            for side, sign in (("p", 1), ("n", -1)):
-                text = " ".join(f"{time:.4e} {{vdd/2+{sign * value / 2:.5g}}}" for time, value in points)
-                lines.append(f"V{name}_{side} {name}_src_{side} 0 PWL({text})")
-                lines.append(f"R{name}_{side} {name}_src_{side} {name}_{side} {drift.SOURCE_OHMS}")
-            lines += [
-                f"X{name}lim {name}_p {name}_n {name}_ck {name}_ckb vdd_rx 0 limiter",
-                f"X{name}buffer {name}_ck {name}_ckb {name}_out {name}_outb vdd_rx 0 clock_buffer",
-                f"C{name}out {name}_out 0 {{100f*cap_scale}}",
-                f"C{name}outb {name}_outb 0 {{2f*cap_scale}}",
-            ]
+            lines += limiter_case(name, points)
     saved = " ".join(f"v({name}_p) v({name}_n) v({name}_ck)" for name, _, _ in cases)
     lines += [
         benchkit.OPTIONS,
@@ -821,16 +827,7 @@ def limiter_pulse_deck(ctx, heights, raw="limiter_pulse"):
                       (drift.LOBE_START + 2 * drift.LOBE_RISE + drift.LOBE_TOP, 0.0),
                       (PULSE_START, 0.0), (PULSE_START + PULSE_BASE / 2, direction * height),
                       (PULSE_START + PULSE_BASE, 0.0), (PULSE_STOP, 0.0)]
-            for side, sign in (("p", 1), ("n", -1)):
-                text = " ".join(f"{time:.4e} {{vdd/2+{sign * value / 2:.5g}}}" for time, value in points)
-                lines.append(f"V{name}_{side} {name}_src_{side} 0 PWL({text})")
-                lines.append(f"R{name}_{side} {name}_src_{side} {name}_{side} {drift.SOURCE_OHMS}")
-            lines += [
-                f"X{name}lim {name}_p {name}_n {name}_ck {name}_ckb vdd_rx 0 limiter",
-                f"X{name}buffer {name}_ck {name}_ckb {name}_out {name}_outb vdd_rx 0 clock_buffer",
-                f"C{name}out {name}_out 0 {{100f*cap_scale}}",
-                f"C{name}outb {name}_outb 0 {{2f*cap_scale}}",
-            ]
+            lines += limiter_case(name, points)
     saved = " ".join(f"v({name}_p) v({name}_n) v({name}_ck)" for name, _, _ in cases)
     lines += [
         benchkit.OPTIONS,
