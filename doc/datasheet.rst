@@ -4,10 +4,11 @@ Gelic datasheet
 Gelic is one transmit and receive slice of an inductive-coupling link between
 stacked dies, on ASAP7 at 0.7 V. Each of nine coil pairs (eight data lanes and
 a forwarded clock) carries 10 Gb/s as one bipolar current pulse a bit. This
-sheet gives the figures of the transistor blocks. Every figure names the bench
-and corner that made it, and all of them are schematic (transistor)
-simulations with ideal passives and 0.15 fF on every local net. Nothing here
-is from a layout.
+sheet gives the figures of the transistor blocks, the training logic and the
+real-number model. Every figure names the bench and corner that made it. The
+block figures are schematic (transistor) simulations with ideal passives and
+0.15 fF on every local net, and the training figures come from the model,
+which says so where they appear. Nothing here is from a layout.
 
 Most figures come from the signoff block benches (``pulse``, ``delay``,
 ``offset``, ``clockrx``, ``demux``, ``overload``, ``drift``) run by hand at
