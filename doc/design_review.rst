@@ -80,10 +80,10 @@ First review of the plan
        height_clipped, phase at the centre of a clipped plateau.
      - Logic cases ``cal_code_0``, ``_p16``, ``_m16``, ``_p25``, ``_m25``,
        ``_p31`` and ``_m31`` on the ff parameters.
-     - Five pass. ``cal_code_0`` and ``cal_code_m25`` land 1.0 and 1.2 ps
-       off the model's peak against one step (0.9 ps), because the driver's
-       one pulse leads its zero pulse by 1.6 ps and the probe sees only one
-       polarity's lobe (open).
+     - The positive codes pass. ``cal_code_0``, ``_m16``, ``_m25`` and
+       ``_m31`` land 1.6, 0.9, 1.9 and 0.9 ps off the model's peak against
+       one step (0.9 ps), because the driver's one pulse leads its zero pulse
+       by 1.6 ps and the probe sees only the ones' lobe (open, C8).
    * - R6
      - A cal switch behind the 20 fF caps leaves 8 to 25 mV of data on the
        slicers, so the SAR follows the data.
@@ -480,8 +480,8 @@ showed these faults in the design and its benches.
    * - C8
      - The driver's one pulse leads its zero pulse by 1.6 ps, so the ones'
        and zeros' lobes peak apart and a probe on one side misses the
-       other's peak by up to 1.2 ps at ff.
+       other's peak by up to 1.9 ps at ff.
      - minor
      - None yet (driver timing, or probing both sides near code 0).
-     - ``logic`` cases ``cal_code_0`` and ``cal_code_m25``.
+     - ``logic`` cases ``cal_code_0``, ``_m16``, ``_m25`` and ``_m31``.
      - Open (pending list, ``logic_bench``).

@@ -532,9 +532,9 @@ Probe misses the other polarity's peak
    The driver's one pulse leads its zero pulse by 1.6 ps (characterisation
    at tt and ff), so the ones' and zeros' lobes peak 1.6 to 1.8 ps apart.
    Where the zeros' lobe is the smaller and the probe works on the ones'
-   side, the phase lands 1.0 to 1.2 ps from the eye's peak at ff, against
-   one step of about 0.9 ps (logic cases ``cal_code_0`` and
-   ``cal_code_m25``). Not fixed: the driver's two sides need the same
+   side, the phase lands 0.9 to 1.9 ps from the eye's peak at ff, against
+   one step of about 0.9 ps (logic cases ``cal_code_0``, ``cal_code_m16``,
+   ``cal_code_m25`` and ``cal_code_m31``). Not fixed: the driver's two sides need the same
    timing, or the probe both sides near code 0 at the cost of training
    time.
 
