@@ -34,17 +34,18 @@ Every figure comes from the whole `signoff run` of the CI run described below. T
 |---|---|---|---|---|
 | `prbs_typical`, `prbs_bits` at tt | 0 errors in 256 PRBS7 bits; 119.7 mV margin (118.1 mV 1 ps early, 110.7 mV 1 ps late); far-end clock 0 edge faults in 127 periods | 0 errors, at least 254 bits | `lane`, tt, transistors, trained delay 67, skew -2, trims 0 and 0 | met |
 | `prbs_corners`, `prbs_bits` at ss | 0 errors in 256 PRBS7 bits; 43.6 mV margin (48.9 mV 1 ps early, 38.5 mV 1 ps late); 0.340 pJ/bit | 0 errors, at least 254 bits | `lane`, ss, transistors, trained delay 73, skew -2 | met |
-| `prbs_corners`, `prbs_bits` at ff | 0 errors in 256 PRBS7 bits; 155.7 mV margin (149.2 mV 1 ps early, 155.4 mV 1 ps late); 0.380 pJ/bit | 0 errors, at least 254 bits | `lane`, ff, transistors, trained delay 21, skew 0 | met |
+| `prbs_corners`, `prbs_bits` at ff | 0 errors in 256 PRBS7 bits; 99.1 mV margin (78.0 mV 1 ps early, 125.1 mV 1 ps late); 0.379 pJ/bit | 0 errors, at least 254 bits | `lane`, ff, transistors, trained delay 22, skew -2 | met |
 | `energy_typical` | 0.352 pJ/bit (data lane 0.310, clock lane 0.331 / 8) | at most 1.2 pJ/bit | `lane`, tt, transistors | met |
-| `margin_agreement` | 5.5 % at tt (model 126.3 mV), 47.5 % at ss (64.3 mV), 21.1 % at ff (188.6 mV) | within 20 % | `lane`, each corner, model against transistors at the trained codes | open at ss and ff |
-| `train_short` | 8.96 us (tt), 8.66 us (ss), 9.47 us (ff) | at most 20 us | `model`, each corner, model | met |
-| `train_long` | 8.43 us (tt), 9.93 us (ff); not trained at ss with noise on | at most 20 us | `model`, each corner, model | open at ss |
+| `margin_agreement` | 5.5 % at tt (model 126.3 mV), 47.5 % at ss (64.3 mV), 63.7 % at ff (162.2 mV) | within 20 % | `lane`, each corner, model against transistors at the trained codes | open at ss and ff |
+| `train_short` | 8.70 us (tt), 8.66 us (ss), 8.55 us (ff) | at most 20 us | `model`, each corner, model | met |
+| `train_long` | 7.41 us (tt), 9.16 us (ff); not trained at ss with noise on (the bench prints its own 30 us limit) | at most 20 us | `model`, each corner, model | open at ss |
 | `open_data_coil`, `open_clock_coil` | each open data coil flags its own lane only, on both stacks, and the open clock coil with noise flags `clock_timeout` (tt, ff); at ss the clock coil case is met and the data coil case is not | flagged | `model`, each corner, model | data coil open at ss |
 | `model_prbs`, `model_bits` | 0 errors in 1.024 million PRBS7 bits of eight lanes (tt, ff); 103700 errors at ss | 0 errors, at least 1e6 bits | `model`, each corner, model, noise on | open at ss |
-| `model_drift_tracked` (project row) | trained at 0.735 V and run at 0.665 V: 0 errors in 80000 bits with tracking on (tt, ff), all lost with it off; at ss 15658 errors | 0 errors | `model`, each corner, model | open at ss |
-| `timing_margin` (stretch) | 0.09 UI (tt) at an estimated 1e-12, with 4.8 mV rms of noise from `.noise` and 1 ps rms of random jitter, on the worst pattern at each phase | 0.25 UI | `model`, tt, model | printed |
-| `prbs_35um` (stretch) | 0 errors (tt, ff) | 0 errors | `model`, each corner, model | printed |
-| `logic_bench`, `logic_cases` | 2 failures in 42 cases (`cal_code_0`, `cal_code_m25`: trained 1.0 and 1.2 ps off the model's peak) | 0 failures, at least 14 cases | `logic`, model on the committed tt and ff parameters | open |
+| `model_drift_tracked` (project row) | trained at 0.735 V and run at 0.665 V: 0 errors in 80000 bits with tracking on at tt and ff (79997 and 37067 with it off); 15658 errors at ss | 0 errors | `model`, each corner, model | open at ss |
+| `margin_model` (stretch) | 109.1 mV (tt), 140.3 mV (ff) smallest data-signed slicer input over the payload of eight lanes, noise off | | `model`, each corner, model | printed |
+| `timing_margin` (stretch) | 0.095 UI (tt), 0.08 UI (ff), 0 (ss) at an estimated 1e-12, with the `.noise` rms (4.8 mV at tt) and 1 ps rms of random jitter, on the worst pattern at each phase | 0.25 UI | `model`, each corner, model | printed |
+| `prbs_35um` (stretch) | 0 errors at tt and ff; 80000 at ss | 0 errors | `model`, each corner, model | printed |
+| `logic_bench`, `logic_cases` | 4 failures in 42 cases (`cal_code_0`, `_m16`, `_m25`, `_m31` at ff: trained 0.9 to 1.9 ps off the model's peak) | 0 failures, at least 14 cases | `logic`, model on the committed tt and ff parameters | 42 cases met; failures open |
 | `reset_unknowns` | 0 unknown output bits after reset | 0 | `logic`, Icarus, RTL | met |
 | `pulse_peak_slow` | 71.3 mV smallest trailing-lobe peak (lobe 1477 mV ps, 21.1 ps wide) | at least 20 mV | `pulse`, ss, transistors | met |
 | `offset_residual` | 6.2 mV (tt), 4.7 mV (ss), 6.2 mV (ff) largest residual over 32 seeds and both slicers | at most 8 mV | `offset`, each corner, transistors | met |
@@ -67,20 +68,22 @@ The block figures in more detail are in `doc/datasheet.rst`, the design review i
 
 ### CPU time of each bench
 
-The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8 and the lane at 15. These are the ngspice CPU times of the whole `signoff run` of the CI run below, on this 8-core machine with up to eight benches side by side (the block benches print theirs; the lane's main run was read from the process table while it ran, and its first solve, victim-timing and aperture runs come on top). An earlier whole run on a busier machine took up to 1.6 times as long for the same decks. Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest measured time.
+The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8, the lane at 15, the model bench with its characterisation at 5, and the logic bench and the flow at 20 together. These are the CPU times of the whole `signoff run` of the CI run below, on this 8-core machine with up to eleven benches side by side, which made every bench about 1.3 to 1.5 times slower than when run alone (the block benches print their ngspice time, the model and logic benches the time of each part; the lane's main run was read from the process table). Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest measured time.
 
 | bench | tt | ss | ff | cap | `minutes` |
 |---|---|---|---|---|---|
-| `lane` (main run only) | 19.4 min | 17.9 min | 26.7 min (1.5 ps step) | 15 min | 120 |
-| `pulse` (with the front-end noise and seed runs; rows at ss only) | | 103 s | | 180 s | 20 |
-| `delay` | 243 s | 249 s | 260 s | 180 s | 18 |
-| `offset` (32 seeds) | 260 s | 261 s | 289 s | 480 s | 20 |
-| `clockrx` (32 seeds, both stacks) | 247 s | 267 s | 296 s | 480 s | 25 |
-| `demux` | 82 s | 94 s | 99 s | 180 s | 6 |
-| `overload` (rows at ff only) | | | 334 s | 180 s | 30 |
-| `drift` (one run, tt devices) | 111 s | | | 180 s | 10 |
+| `lane` (main run only; characterisation and training add about 4 min) | about 23 min | about 22 min | about 35 min (1.5 ps step) | 15 min | 120 |
+| `model` (characterisation, build and cases) | 303 s | 355 s | 402 s | 300 s | 30 |
+| `logic` (one run: build 116 s, testbench 328 s, reset test 7 s) | 451 s | | | 20 min with the flow | 30 |
+| `pulse` (with the front-end noise and seed runs; rows at ss only) | | 128 s | | 180 s | 20 |
+| `delay` | 305 s | 240 s | 320 s | 180 s | 18 |
+| `offset` (32 seeds) | 341 s | 344 s | 378 s | 480 s | 20 |
+| `clockrx` (32 seeds, both stacks) | 398 s | 331 s | 361 s | 480 s | 25 |
+| `demux` | 115 s | 116 s | 107 s | 180 s | 6 |
+| `overload` (rows at ff only) | | | 498 s | 180 s | 30 |
+| `drift` (one run, tt devices) | 157 s | | | 180 s | 10 |
 
-The lane, delay and overload benches are over their caps. The lane's deck holds 1960 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its 2 ps step cap (1.5 ps at ff) over 30 ns, and nine tenths of its time is device evaluation at about 20 ms a Newton iteration. A larger step stopped the run, so the 15-minute cap is out of reach on this deck (failure notes, "Lane over its CPU cap"). The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code, at its 2.5 ps step cap. The overload bench's demuxes and divider are about half of its time. The whole sign-off took about 130 CPU-minutes, fault included, against the architecture's 200, before the model, the logic and the flow are in. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 31 minutes (1872 s) on this 8-core machine and ended SIGNOFF OPEN: every failing row is on the pending list, and the planted demux fault was caught.
+The lane, model, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1960 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its 2 ps step cap (1.5 ps at ff) over 30 ns, and nine tenths of its time is device evaluation at about 20 ms a Newton iteration. A larger step stopped the run, so the 15-minute cap is out of reach on this deck (failure notes, "Lane over its CPU cap"). The model bench spends about half its time in the characterisation's small transistor runs, a fifth in building the model, and the rest in its cases. The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code. The overload bench's demuxes and divider are about half of its time. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took about 52 minutes on this 8-core machine and ended SIGNOFF OPEN: every failing row, and the logic fault, which cannot be told apart while the logic bench fails on the clean design, are on the pending list, and the planted demux fault was caught.
 
 ## Setting up and running
 
@@ -114,7 +117,7 @@ The project needs these tools on the machine:
 
 Before the lane it measures each slicer's aperture at the corner (`benches/aperture.py`). The slicer clock comes from a delay_input and delay_line at code 64 with the lane's own loads, so the slicers see the lane's clock edge, and input steps through `ac_couple` at known offsets from that edge show how long after its mid-supply crossing each slicer takes its sample, on a 0.5 ps grid near the flip. The bench then compares the demultiplexer outputs with PRBS7 over 32 words (256 bits) after five words of settling and pipeline, at the best of every bit offset and of the two even/odd word orders, which stand in for the RX word alignment. It reads the slicer input at each sampling instant, signed by the bit it should give, for the margin (also printed at the aperture plus and minus 1 ps), and integrates the four supply currents over the compared window for the energy (data lane plus one eighth of the clock lane). The operating point comes from a short first run at the lane's own 1 Gohm node shunts (the default solver, then KLU, then firmer shunts), with the slicers' output latches started in a stated state, and its node voltages enter the run as `.nodeset` lines.
 
-The lane runs on the codes that training finds. The bench first characterises the blocks at its corner (`benches/characterise.py`), builds the model with the RTL, trains it on the long stack with noise off, and takes lane 0's delay, skew, trims and driver codes. It prints them with the model's margin at those codes (`model_margin_mv`) and its error against the transistor margin (`margin_error_pct`). `benches/lanecodes.py` still scans the phase of a short lane run by hand, as a check on the trained codes: it gave delay and skew 65 and -1 at tt, 71 and -3 at ss and 23 and -1 at ff, where training gives 67 and -2, 73 and -2, and 21 and 0.
+The lane runs on the codes that training finds. The bench first characterises the blocks at its corner (`benches/characterise.py`), builds the model with the RTL, trains it on the long stack with noise off, and takes lane 0's delay, skew, trims and driver codes. It prints them with the model's margin at those codes (`model_margin_mv`) and its error against the transistor margin (`margin_error_pct`). `benches/lanecodes.py` still scans the phase of a short lane run by hand, as a check on the trained codes: it gave delay and skew 65 and -1 at tt, 71 and -3 at ss and 23 and -1 at ff, where training gives 67 and -2, 73 and -2, and 22 and -2.
 
 ## Model and logic benches
 
