@@ -562,10 +562,10 @@ code that would pass 0 or 127 stays there and sets ``track_clipped``, which asks
 software for a retrain. The rule's K is a register (TRACK_K), which the
 characterisation measures at each corner.
 
-On the model (``model`` bench, noise on) training takes 8.4 us on the long
-stack and 9.0 us on the short stack at tt, and 9.9 and 9.5 us at ff, against
-the 20 us limit. At ss the short stack trains in 8.7 us, but the long stack
-does not: the clock lane's lobes clear the limiter's thresholds by only 4 to
+On the model (``model`` bench in the whole signoff run, noise on) training
+takes 7.4 us on the long stack and 8.7 us on the short stack at tt, and 9.2
+and 8.6 us at ff, against the 20 us limit. At ss the short stack trains in
+8.7 us, but the long stack does not: the clock lane's lobes clear the limiter's thresholds by only 4 to
 6 mV there, and the limiter's noise now and then moves a clock edge to the
 next lobe, so a lane's final check fails and its search times out. This is
 open. Every open data coil flags its own lane only, on both stacks, and the
