@@ -68,11 +68,11 @@ The block figures in more detail are in `doc/datasheet.rst`, the design review i
 
 ### CPU time of each bench
 
-The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8, the lane at 15, the model bench with its characterisation at 5, and the logic bench and the flow at 20 together. These are the CPU times of the whole `signoff run` of the CI run below, on this 8-core machine with up to eleven benches side by side, which made every bench about 1.3 to 1.5 times slower than when run alone (the block benches print their ngspice time, the model and logic benches the time of each part; the lane's main run was read from the process table). Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest measured time.
+The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8, the lane at 15, the model bench with its characterisation at 5, and the logic bench and the flow at 20 together. These are the CPU times of the first of the two whole CI runs below (the lane's main run from the second), on this 8-core machine with up to eleven benches side by side, which made every bench about 1.3 to 1.5 times slower than when run alone (the block benches print their ngspice time, the model and logic benches the time of each part; the lane's main run was read from the process table). Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest measured time.
 
 | bench | tt | ss | ff | cap | `minutes` |
 |---|---|---|---|---|---|
-| `lane` (main run only; characterisation and training add about 4 min) | about 23 min | about 22 min | about 35 min (1.5 ps step) | 15 min | 120 |
+| `lane` (main run only; characterisation and training add about 4 min) | 24.5 min | 22.5 min | 31.8 min (1.5 ps step) | 15 min | 120 |
 | `model` (characterisation, build and cases) | 303 s | 355 s | 402 s | 300 s | 30 |
 | `logic` (one run: build 116 s, testbench 328 s, reset test 7 s) | 451 s | | | 20 min with the flow | 30 |
 | `pulse` (with the front-end noise and seed runs; rows at ss only) | | 128 s | | 180 s | 20 |
@@ -83,7 +83,7 @@ The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-see
 | `overload` (rows at ff only) | | | 498 s | 180 s | 30 |
 | `drift` (one run, tt devices) | 157 s | | | 180 s | 10 |
 
-The lane, model, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1960 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its 2 ps step cap (1.5 ps at ff) over 30 ns, and nine tenths of its time is device evaluation at about 20 ms a Newton iteration. A larger step stopped the run, so the 15-minute cap is out of reach on this deck (failure notes, "Lane over its CPU cap"). The model bench spends about half its time in the characterisation's small transistor runs, a fifth in building the model, and the rest in its cases. The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code. The overload bench's demuxes and divider are about half of its time. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took about 52 minutes on this 8-core machine and ended SIGNOFF OPEN: every failing row, and the logic fault, which cannot be told apart while the logic bench fails on the clean design, are on the pending list, and the planted demux fault was caught.
+The lane, model, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1960 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its 2 ps step cap (1.5 ps at ff) over 30 ns, and nine tenths of its time is device evaluation at about 20 ms a Newton iteration. A larger step stopped the run, so the 15-minute cap is out of reach on this deck (failure notes, "Lane over its CPU cap"). The model bench spends about half its time in the characterisation's small transistor runs, a fifth in building the model, and the rest in its cases. The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code. The overload bench's demuxes and divider are about half of its time. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 52 minutes the first time and 49 minutes (2957 s) the second, on this 8-core machine and ended SIGNOFF FAIL the first time, only because the logic fault was not yet listed, and SIGNOFF OPEN the second: every failing row, and the logic fault, which cannot be told apart while the logic bench fails on the clean design, are on the pending list, and the planted demux fault was caught.
 
 ## Setting up and running
 
