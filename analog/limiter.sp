@@ -1,71 +1,104 @@
-* Forwarded-clock limiter with hysteresis
-.subckt limiter in_p in_n ck ckb vdd vss
+* Forwarded-clock limiter with a static hysteresis set by device and resistor ratios
+.subckt limiter in_p in_n h0 h1 ck ckb vdd vss
 
 * input low-pass
-* The coil rings near 70 GHz after every pulse edge and the preamp passes it at
-* 300 mV at ff, which toggled the limiter twice a lobe. We keep only the lobe band.
-* At 1.5 kOhm it also took 40 % off a weak trailing lobe at ss, so we use 500 Ohm and
-* let the hysteresis below reject what rings through.
+* The receive coil rings near its 26 GHz self-resonance after every lobe, 35 to 40 mV at the preamp
+* output at ff, and without this pole the faster stages below let the ring flip the limiter.
 Rinp in_p fp {500*res_scale}
 Rinn in_n fn {500*res_scale}
 Cinp fp vss {3f*cap_scale}
 Cinn fn vss {3f*cap_scale}
 
-* stage 1 with the hysteresis
-* Cf and Rf return the latch state to the summing node x1, so the trip point moves by
-* about (Cf/Cc)*vdd differentially, near 11 mV. Rf*Cf matches the self-bias time constant
-* Rb1*Ctot/(1+A1) to hold the same hysteresis from a fresh edge down to DC.
-* The window is narrow. At ff the coil driver puts a small kick of the other sign just ahead
-* of every pulse, and on the short stack its lobe flipped the limiter in the gap between two
-* same-sign lobes below about 10 mV. Above about 12 mV the long stack's lobes at ss are missed.
-* The feedback is taken from the latch, three inversions on, and crossed over. The differential
-* loop is then positive and the common-mode loop negative. Taken from ck and ckb, both loops were
-* positive and the AC-coupled chain settled with both outputs high.
-Cc1p fp x1p {4f*cap_scale}
-Cc1n fn x1n {4f*cap_scale}
-Cfp z3n x1p {0.065f*cap_scale}
-Cfn z3p x1n {0.065f*cap_scale}
-Rfp z3n x1p {11.2meg*res_scale}
-Rfn z3p x1n {11.2meg*res_scale}
-Np1p y1p x1p vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: 22 uA at its trip point at ss, small against the 4 fF input cap
-Nn1p y1p x1p vss vss nmos_slvt l=20n nfin=4 $ matches the pmos, trip near vdd/2
-Np1n y1n x1n vdd vdd pmos_slvt l=20n nfin=4 $ as Np1p
-Nn1n y1n x1n vss vss nmos_slvt l=20n nfin=4 $ as Nn1p
-Rb1p x1p y1p {2meg*res_scale}
-Rb1n x1n y1n {2meg*res_scale}
+* gain stages
+* Four AC-coupled stages, each a 6-fin inverter loaded by a 2-fin diode-connected inverter, so a
+* stage's gain is the fin ratio and its output rests at its own trip point. 2 Mohm gives each input
+* a bias time constant of about 7 ns at ss, long against a period and short against any idle time.
+* The gain ahead of the comparator divides its offset (about 12 mV sigma) at the pins by 6 to 10.
+Cc1p fp x1p {10f*cap_scale}
+Cc1n fn x1n {10f*cap_scale}
+Rb1p y1p x1p {2meg*res_scale}
+Rb1n y1n x1n {2meg*res_scale}
+Npa1p y1p x1p vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins against the 2-fin load: gain about 2.5 a stage
+Nna1p y1p x1p vss vss nmos_slvt l=20n nfin=6
+Npb1p y1p y1p vdd vdd pmos_slvt l=20n nfin=2 $ diode load, sets the gain with the 6-fin pair
+Nnb1p y1p y1p vss vss nmos_slvt l=20n nfin=2
+Npa1n y1n x1n vdd vdd pmos_slvt l=20n nfin=6
+Nna1n y1n x1n vss vss nmos_slvt l=20n nfin=6
+Npb1n y1n y1n vdd vdd pmos_slvt l=20n nfin=2
+Nnb1n y1n y1n vss vss nmos_slvt l=20n nfin=2
 
-* stage 2
-* Every stage is AC coupled and biased at its own trip point, so its offset does not move the
-* edges. The hysteresis that stage 1 holds must still reach the latch after an idle gap, so this
-* stage and the next are biased through 100 Mohm, about 45 ns at ss against a 200 ps period.
-Cc2p y1p x2p {4f*cap_scale}
-Cc2n y1n x2n {4f*cap_scale}
-Np2p y2p x2p vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: copy of stage 1, so its gate loads stage 1 lightly
-Nn2p y2p x2p vss vss nmos_slvt l=20n nfin=4 $ matches the pmos
-Np2n y2n x2n vdd vdd pmos_slvt l=20n nfin=4 $ as Np2p
-Nn2n y2n x2n vss vss nmos_slvt l=20n nfin=4 $ as Nn2p
-Rb2p x2p y2p {100meg*res_scale}
-Rb2n x2n y2n {100meg*res_scale}
+Cc2p y1p x2p {10f*cap_scale}
+Cc2n y1n x2n {10f*cap_scale}
+Rb2p y2p x2p {2meg*res_scale}
+Rb2n y2n x2n {2meg*res_scale}
+Npa2p y2p x2p vdd vdd pmos_slvt l=20n nfin=6
+Nna2p y2p x2p vss vss nmos_slvt l=20n nfin=6
+Npb2p y2p y2p vdd vdd pmos_slvt l=20n nfin=2
+Nnb2p y2p y2p vss vss nmos_slvt l=20n nfin=2
+Npa2n y2n x2n vdd vdd pmos_slvt l=20n nfin=6
+Nna2n y2n x2n vss vss nmos_slvt l=20n nfin=6
+Npb2n y2n y2n vdd vdd pmos_slvt l=20n nfin=2
+Nnb2n y2n y2n vss vss nmos_slvt l=20n nfin=2
 
-* squaring stage with a weak latch across the pair
-Cc3p y2p x3p {4f*cap_scale}
-Cc3n y2n x3n {4f*cap_scale}
-Np3p z3p x3p vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: three times the latch, which only holds the state
-Nn3p z3p x3p vss vss nmos_lvt l=20n nfin=3 $ matches the pmos
-Np3n z3n x3n vdd vdd pmos_lvt l=20n nfin=3 $ as Np3p
-Nn3n z3n x3n vss vss nmos_lvt l=20n nfin=3 $ as Nn3p
-Rb3p x3p z3p {100meg*res_scale}
-Rb3n x3n z3n {100meg*res_scale}
-Nplp z3p z3n vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: holds the state, keeps z3p and z3n apart
-Nnlp z3p z3n vss vss nmos_rvt l=20n nfin=1 $ as Nplp
-Npln z3n z3p vdd vdd pmos_rvt l=20n nfin=1 $ as Nplp
-Nnln z3n z3p vss vss nmos_rvt l=20n nfin=1 $ as Nplp
+Cc3p y2p x3p {10f*cap_scale}
+Cc3n y2n x3n {10f*cap_scale}
+Rb3p y3p x3p {2meg*res_scale}
+Rb3n y3n x3n {2meg*res_scale}
+Npa3p y3p x3p vdd vdd pmos_slvt l=20n nfin=6
+Nna3p y3p x3p vss vss nmos_slvt l=20n nfin=6
+Npb3p y3p y3p vdd vdd pmos_slvt l=20n nfin=2
+Nnb3p y3p y3p vss vss nmos_slvt l=20n nfin=2
+Npa3n y3n x3n vdd vdd pmos_slvt l=20n nfin=6
+Nna3n y3n x3n vss vss nmos_slvt l=20n nfin=6
+Npb3n y3n y3n vdd vdd pmos_slvt l=20n nfin=2
+Nnb3n y3n y3n vss vss nmos_slvt l=20n nfin=2
 
-* output drivers
-Np4p ck z3p vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: FO4 into the 72-fin buffer input
-Nn4p ck z3p vss vss nmos_lvt l=20n nfin=8 $ equal to the pmos, which best centres the duty cycle at ss
-Np4n ckb z3n vdd vdd pmos_lvt l=20n nfin=8 $ as Np4p, equal loads on both sides
-Nn4n ckb z3n vss vss nmos_lvt l=20n nfin=8 $ as Nn4p
+Cc4p y3p x4p {10f*cap_scale}
+Cc4n y3n x4n {10f*cap_scale}
+Rb4p y4p x4p {2meg*res_scale}
+Rb4n y4n x4n {2meg*res_scale}
+Npa4p y4p x4p vdd vdd pmos_slvt l=20n nfin=6
+Nna4p y4p x4p vss vss nmos_slvt l=20n nfin=6
+Npb4p y4p y4p vdd vdd pmos_slvt l=20n nfin=2
+Nnb4p y4p y4p vss vss nmos_slvt l=20n nfin=2
+Npa4n y4n x4n vdd vdd pmos_slvt l=20n nfin=6
+Nna4n y4n x4n vss vss nmos_slvt l=20n nfin=6
+Npb4n y4n y4n vdd vdd pmos_slvt l=20n nfin=2
+Nnb4n y4n y4n vss vss nmos_slvt l=20n nfin=2
+
+* threshold code
+* h0 and h1 hang a differential load on stage 4 and lower its gain, which raises the threshold at
+* the pins in proportion. The switches sit at the outputs' common mode, so 8 fins keep them small
+* against the resistors.
+Rh0p y4p g0p {2.5k*res_scale}
+Rh0n g0n y4n {2.5k*res_scale}
+Ns0 g0p h0 g0n vss nmos_slvt l=20n nfin=8 $ 8 fins: a few hundred ohm at mid-supply, small against 5 kOhm
+Rh1p y4p g1p {1.25k*res_scale}
+Rh1n g1n y4n {1.25k*res_scale}
+Ns1 g1p h1 g1n vss nmos_slvt l=20n nfin=8 $ as Ns0
+
+* comparator with the hysteresis
+* DC coupled from stage 4, whose output rests at the same trip point. The 3-fin latch against the
+* 4-fin inverters sets the hysteresis at the comparator's input. y4p drives zn, so zp follows in_p.
+Npcp zp y4n vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: the latch ratio 3/4 sets the hysteresis
+Nncp zp y4n vss vss nmos_slvt l=20n nfin=4
+Npcn zn y4p vdd vdd pmos_slvt l=20n nfin=4
+Nncn zn y4p vss vss nmos_slvt l=20n nfin=4
+Nplp zp zn vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: a stronger latch widens the hysteresis and slows the decision
+Nnlp zp zn vss vss nmos_slvt l=20n nfin=3
+Npln zn zp vdd vdd pmos_slvt l=20n nfin=3
+Nnln zn zp vss vss nmos_slvt l=20n nfin=3
+
+* buffer and output drivers
+* The buffer keeps the drivers' gates off the latch, which decides faster with the light load.
+Npbp bp zn vdd vdd pmos_lvt l=20n nfin=2
+Nnbp bp zn vss vss nmos_lvt l=20n nfin=2
+Npbn bn zp vdd vdd pmos_lvt l=20n nfin=2
+Nnbn bn zp vss vss nmos_lvt l=20n nfin=2
+Npo ck bn vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: FO4 into the 72-fin buffer input
+Nno ck bn vss vss nmos_lvt l=20n nfin=8 $ equal to the pmos, which best centres the duty cycle at ss
+Npob ckb bp vdd vdd pmos_lvt l=20n nfin=8 $ as Npo, equal loads on both sides
+Nnob ckb bp vss vss nmos_lvt l=20n nfin=8
 
 Cw_fp fp vss {cwire}
 Cw_fn fn vss {cwire}
@@ -79,8 +112,20 @@ Cw_y2p y2p vss {cwire}
 Cw_y2n y2n vss {cwire}
 Cw_x3p x3p vss {cwire}
 Cw_x3n x3n vss {cwire}
-Cw_z3p z3p vss {cwire}
-Cw_z3n z3n vss {cwire}
+Cw_y3p y3p vss {cwire}
+Cw_y3n y3n vss {cwire}
+Cw_x4p x4p vss {cwire}
+Cw_x4n x4n vss {cwire}
+Cw_y4p y4p vss {cwire}
+Cw_y4n y4n vss {cwire}
+Cw_g0p g0p vss {cwire}
+Cw_g0n g0n vss {cwire}
+Cw_g1p g1p vss {cwire}
+Cw_g1n g1n vss {cwire}
+Cw_zp zp vss {cwire}
+Cw_zn zn vss {cwire}
+Cw_bp bp vss {cwire}
+Cw_bn bn vss {cwire}
 Cw_ck ck vss {cwire}
 Cw_ckb ckb vss {cwire}
 .ends limiter

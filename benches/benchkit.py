@@ -216,6 +216,17 @@ def skew_bits(value):
     return code_bits(value & 0xF, 4)
 
 
+# clock limiter threshold codes h0 h1 of each stack, the RX register's reset values
+HYSTERESIS_CODES = {"long": 1, "short": 3}
+
+
+def hysteresis_levels(prefix, nets, stack, supply):
+    """The limiter's threshold code for a stack as static levels on its two nets, h0 first."""
+    if stack not in HYSTERESIS_CODES:
+        raise BenchError(f"no threshold code for a {stack} stack")
+    return static_levels(prefix, nets, code_bits(HYSTERESIS_CODES[stack], 2), supply)
+
+
 def static_levels(prefix, nets, bits, supply, ohms=1000):
     """Register outputs as static levels: each net tied to the supply or ground through its own resistor."""
     if len(nets) != len(bits):

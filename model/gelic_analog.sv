@@ -14,6 +14,7 @@ module gelic_analog #(
   input  logic [LANES-1:0][5:0]   trim_even_bits,
   input  logic [LANES-1:0][5:0]   trim_odd_bits,
   input  logic                    cal_mute,
+  input  logic [1:0]              clock_hyst,
   output logic                    word_clk,
   output logic                    ring_clk,
   output logic [LANES-1:0]        lane_clk,
@@ -29,7 +30,8 @@ module gelic_analog #(
 
   coils u_coils (.ready(ready));
 
-  rx_clock u_clock (.ready(ready), .forwarded(forwarded), .word_clk(word_clk), .ring_clk(ring_clk));
+  rx_clock u_clock (.ready(ready), .hyst(clock_hyst), .forwarded(forwarded), .word_clk(word_clk),
+                    .ring_clk(ring_clk));
 
   for (genvar lane = 0; lane < LANES; lane++) begin : rx
     rx_lane #(.LANE(lane)) u_rx (

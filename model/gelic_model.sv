@@ -34,6 +34,7 @@ module gelic_model #(
   logic [LANES-1:0] lane_clk;
   logic [LANES-1:0][7:0] slicer_bits;
   logic cal_mute;
+  logic [1:0] clock_hyst;
 
   // params
   initial begin
@@ -78,15 +79,16 @@ module gelic_model #(
     .ready(ready), .ck_tx(ck_tx), .ser_bits(ser_bits), .clock_bits(clock_bits),
     .drive_current(drive_current), .drive_width(drive_width), .delay_enable(delay_enable),
     .skew_bits(skew_bits), .trim_even_bits(trim_even_bits), .trim_odd_bits(trim_odd_bits),
-    .cal_mute(cal_mute), .word_clk(word_rx_clk), .ring_clk(ring_clk), .lane_clk(lane_clk),
-    .slicer_bits(slicer_bits));
+    .cal_mute(cal_mute), .clock_hyst(clock_hyst), .word_clk(word_rx_clk), .ring_clk(ring_clk),
+    .lane_clk(lane_clk), .slicer_bits(slicer_bits));
 
   gelic_rx #(.LANES(LANES)) u_rx (
     .ref_clk(ref_clk), .rst_n(rx_rst_n),
     .reg_write(rx_reg_write), .reg_addr(rx_reg_addr), .reg_wdata(rx_reg_wdata), .reg_rdata(rx_reg_rdata),
     .word_clk(word_rx_clk), .lane_clk(lane_clk), .slicer_bits(slicer_bits), .ring_clk(ring_clk),
     .delay_enable(delay_enable), .skew_bits(skew_bits), .trim_even_bits(trim_even_bits),
-    .trim_odd_bits(trim_odd_bits), .cal_mute(cal_mute), .rx_word(rx_word), .rx_valid(rx_valid));
+    .trim_odd_bits(trim_odd_bits), .cal_mute(cal_mute), .clock_hyst(clock_hyst), .rx_word(rx_word),
+    .rx_valid(rx_valid));
 
   // sequencer steps: train_start from anywhere, a new distance back to the search, else in order
   localparam logic [3:0] IDLE = 4'd0, CLOCK = 4'd1, CAL = 4'd2, SEARCH = 4'd3, ALIGN = 4'd4, RING = 4'd5,
@@ -123,7 +125,7 @@ module gelic_model #(
     else begin
       if (since_reset < 64) since_reset <= since_reset + 1;
       else if ($isunknown({rx_valid, rx_reg_rdata, tx_reg_rdata, delay_enable, skew_bits, trim_even_bits,
-                           trim_odd_bits, cal_mute}))
+                           trim_odd_bits, cal_mute, clock_hyst}))
         $error("gelic_model: unknown outputs after reset");
     end
 endmodule

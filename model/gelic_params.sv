@@ -49,7 +49,9 @@ package gelic_params;
     string single [$] = '{"vdd_v", "temp_c", "coil_l_nh", "k_long", "k_short", "k_35um", "k_cross_long",
                           "k_cross_short", "k_cross_35um", "preamp_sat_mv", "noise_mv", "clock_noise_mv",
                           "cal_residue_mv", "ac_tau_ps", "aperture_even_ps", "aperture_odd_ps",
-                          "limiter_hyst_mv", "limiter_offset_mv", "limiter_delay_ps", "limiter_tau_ps", "clock_path_ps",
+                          "limiter_code_long", "limiter_code_short", "limiter_hyst_long_mv", "limiter_hyst_short_mv",
+                          "limiter_offset_long_mv", "limiter_offset_short_mv", "limiter_tau_long_ps",
+                          "limiter_tau_short_ps", "limiter_delay_ps", "clock_path_ps",
                           "ring_mhz", "drift_ring_hi_mhz", "drift_ring_lo_mhz"};
     string shaped [$] = '{"driver_long_one_ma", "driver_long_zero_ma", "driver_short_one_ma",
                           "driver_short_zero_ma", "frontend_mv_per_mv", "clock_frontend_mv_per_mv"};

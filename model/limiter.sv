@@ -1,9 +1,11 @@
 `timescale 1ps/1fs
 // Clock limiter: its own band of two equal poles, then hysteresis around its offset, so it switches
-// on the trailing lobes only and rides through the short dips between two lobes of one sign
+// on the trailing lobes only and rides through the short dips between two lobes of one sign. The
+// threshold code from the RX logic picks the band, hysteresis and offset characterised for it.
 module limiter (
-  input  logic ready,
-  output logic ck
+  input  logic       ready,
+  input  logic [1:0] code,
+  output logic       ck
 );
   // The window and its last step must not run past the bits the serialiser has already
   // placed on the coils.
@@ -22,6 +24,8 @@ module limiter (
 
   real hysteresis_mv, offset_mv, delay_ps, noise_mv, tau_ps;
   real keep = 0.0;
+  bit  started = 1'b0;
+  real unfiltered [2][2][gelic_channel::RESPONSE_MAX];
   real first_noise = 0.0;
   real seen_noise [SEEN];
   longint seen_index = -1;
@@ -110,8 +114,9 @@ module limiter (
     return slope;
   endfunction
 
-  // The clock front end's responses are taken through the limiter's poles once, on their 1 ps
-  // grid, so the input is summed at the limiter's decision as at its pins.
+  // The clock front end's responses are taken through the limiter's poles, on their 1 ps grid, so
+  // the input is summed at the limiter's decision as at its pins. A new code filters the kept
+  // copy again with its own band.
   function automatic void take_poles();
     for (int shape = 0; shape < 2; shape++)
       for (int value = 0; value < 2; value++) begin
@@ -119,11 +124,24 @@ module limiter (
         first = 0.0;
         second = 0.0;
         for (int n = 0; n < gelic_channel::response_len[gelic_channel::CLOCK_FRONT]; n++) begin
-          first = keep * first + (1.0 - keep) * gelic_channel::response[gelic_channel::CLOCK_FRONT][shape][value][n];
+          first = keep * first + (1.0 - keep) * unfiltered[shape][value][n];
           second = keep * second + (1.0 - keep) * first;
           gelic_channel::response[gelic_channel::CLOCK_FRONT][shape][value][n] = second;
         end
       end
+  endfunction
+
+  // the characterised set of a stack
+  function automatic void use_stack(string stack);
+    hysteresis_mv = gelic_params::value({"limiter_hyst_", stack, "_mv"});
+    offset_mv = gelic_params::value({"limiter_offset_", stack, "_mv"});
+    tau_ps = gelic_params::value({"limiter_tau_", stack, "_ps"});
+    if (tau_ps <= 0.0) $fatal(1, "limiter: a %0.2f ps time constant", tau_ps);
+    if (hysteresis_mv <= 0.0) $fatal(1, "limiter: %0.2f mV of hysteresis", hysteresis_mv);
+    keep = $exp(-1.0 / tau_ps);
+    take_poles();
+    signal_slope = steepest();
+    if (signal_slope <= 0.0) $fatal(1, "limiter: the clock lane's input has no slope");
   endfunction
 
   // Crossings of the upper and lower thresholds until the window's end, each edge after
@@ -171,14 +189,9 @@ module limiter (
 
   always @(posedge ready) begin
     real from_ps;
-    hysteresis_mv = gelic_params::value("limiter_hyst_mv");
-    offset_mv = gelic_params::value("limiter_offset_mv");
     delay_ps = gelic_params::value("limiter_delay_ps");
     noise_mv = gelic_params::value("clock_noise_mv");
-    tau_ps = gelic_params::value("limiter_tau_ps");
     if (delay_ps <= 0.0) $fatal(1, "limiter: a %0.2f ps delay", delay_ps);
-    if (tau_ps <= 0.0) $fatal(1, "limiter: a %0.2f ps time constant", tau_ps);
-    keep = $exp(-1.0 / tau_ps);
     noise_state = 64'h2545_f491_4f6c_dd1d ^ (longint'(gelic_env::noise_seed) << 8);
     noise_index = longint'($floor($realtime / NOISE_STEP_PS)) - 1;
     seen_index = longint'($floor($realtime)) - 1;
@@ -186,9 +199,13 @@ module limiter (
     first_noise = 0.0;
     // the tables and couplings are set at this same edge, so the poles and slope are taken a step later
     #1;
-    take_poles();
-    signal_slope = steepest();
-    if (signal_slope <= 0.0) $fatal(1, "limiter: the clock lane's input has no slope");
+    for (int shape = 0; shape < 2; shape++)
+      for (int value = 0; value < 2; value++)
+        for (int n = 0; n < gelic_channel::response_len[gelic_channel::CLOCK_FRONT]; n++)
+          unfiltered[shape][value][n] = gelic_channel::response[gelic_channel::CLOCK_FRONT][shape][value][n];
+    // the RX logic is still in reset here, and its reset code is the long stack's
+    use_stack("long");
+    started = 1'b1;
     next_t = $realtime;
     last_t = $realtime;
     from_ps = $realtime;
@@ -200,4 +217,11 @@ module limiter (
       #(from_ps - STEP_PS - $realtime);
     end
   end
+  // a new code holds from the next evaluation window on
+  always @(code)
+    if (started) begin
+      if (real'(code) == gelic_params::value("limiter_code_long")) use_stack("long");
+      else if (real'(code) == gelic_params::value("limiter_code_short")) use_stack("short");
+      else $error("limiter: threshold code %0d was not characterised", code);
+    end
 endmodule

@@ -18,6 +18,7 @@ module gelic_rx #(parameter int LANES = 8) (
   output logic [LANES-1:0][5:0]     trim_even_bits,
   output logic [LANES-1:0][5:0]     trim_odd_bits,
   output logic                      cal_mute,
+  output logic [1:0]                clock_hyst,
   output logic [LANES-1:0][15:0]    rx_word,
   output logic                      rx_valid
 );
@@ -29,6 +30,7 @@ module gelic_rx #(parameter int LANES = 8) (
   logic [8:0]            track_k;
   logic [3:0]            seq_state;
   logic [15:0]           ring_count;
+  logic [1:0]            hyst_long, hyst_short;
 
   // lane registers and their hardware writes
   logic [LANES-1:0][6:0] delay_code, hw_delay;
@@ -44,12 +46,18 @@ module gelic_rx #(parameter int LANES = 8) (
     .train_start, .distance_mode, .track_enable, .margin_check,
     .train_done, .training, .clock_timeout, .lanes_valid, .margin_check_done,
     .lane_timeout, .height_clipped, .track_clipped, .cal_fail, .track_k, .seq_state, .ring_count,
+    .hyst_long, .hyst_short,
     .delay_code, .hw_we_delay, .hw_delay, .delay_written,
     .skew_code, .hw_we_skew, .hw_skew,
     .trim_even, .hw_we_trim_even (hw_we_trim), .hw_trim_even,
     .trim_odd, .hw_we_trim_odd (hw_we_trim), .hw_trim_odd,
     .height, .errors_add
   );
+
+  // clock limiter threshold for the stack in use, registered so the static level never glitches
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) clock_hyst <= gelic_regmap_pkg::RX_CLOCK_HYST_HYST_LONG_RESET;
+    else        clock_hyst <= distance_mode ? hyst_short : hyst_long;
 
   // HEIGHT is read-only, so its register lives here
   always_ff @(posedge ref_clk or negedge rst_n)

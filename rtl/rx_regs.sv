@@ -30,6 +30,8 @@ module rx_regs
   input  logic [2*LANES-1:0]    cal_fail,
   output logic [8:0]            track_k,
   input  logic [3:0]            seq_state,
+  output logic [1:0]            hyst_long,
+  output logic [1:0]            hyst_short,
   input  logic [15:0]           ring_count,
   // lane registers
   output logic [LANES-1:0][6:0] delay_code,
@@ -80,6 +82,8 @@ module rx_regs
       distance_mode <= RX_CTRL_DISTANCE_MODE_RESET;
       track_enable  <= RX_CTRL_TRACK_ENABLE_RESET;
       track_k       <= RX_TRACK_K_TRACK_K_RESET;
+      hyst_long     <= RX_CLOCK_HYST_HYST_LONG_RESET;
+      hyst_short    <= RX_CLOCK_HYST_HYST_SHORT_RESET;
     end else begin
       train_start  <= write_ctrl && reg_wdata[RX_CTRL_TRAIN_START_LSB];
       margin_check <= write_ctrl && reg_wdata[RX_CTRL_MARGIN_CHECK_LSB];
@@ -89,6 +93,10 @@ module rx_regs
       end
       if (reg_write && reg_addr == RX_TRACK_K_ADDR)
         track_k <= reg_wdata[RX_TRACK_K_TRACK_K_LSB +: RX_TRACK_K_TRACK_K_WIDTH];
+      if (reg_write && reg_addr == RX_CLOCK_HYST_ADDR) begin
+        hyst_long  <= reg_wdata[RX_CLOCK_HYST_HYST_LONG_LSB +: RX_CLOCK_HYST_HYST_LONG_WIDTH];
+        hyst_short <= reg_wdata[RX_CLOCK_HYST_HYST_SHORT_LSB +: RX_CLOCK_HYST_HYST_SHORT_WIDTH];
+      end
     end
 
   // lane registers
@@ -170,6 +178,9 @@ module rx_regs
       RX_TRACK_K_ADDR:        reg_rdata = 16'(track_k) << RX_TRACK_K_TRACK_K_LSB;
       RX_SEQ_STATE_ADDR:      reg_rdata = 16'(seq_state) << RX_SEQ_STATE_SEQ_STATE_LSB;
       RX_RING_COUNT_ADDR:     reg_rdata = ring_count;
+      RX_CLOCK_HYST_ADDR:
+        reg_rdata = (16'(hyst_long) << RX_CLOCK_HYST_HYST_LONG_LSB)
+                  | (16'(hyst_short) << RX_CLOCK_HYST_HYST_SHORT_LSB);
       default:
         for (int lane = 0; lane < LANES; lane++)
           if (lane_select[lane]) reg_rdata = lane_data[lane];

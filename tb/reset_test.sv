@@ -46,6 +46,7 @@ module reset_test;
   logic [LANES-1:0][3:0] skew_bits;
   logic [LANES-1:0][5:0] trim_even_bits, trim_odd_bits;
   logic cal_mute;
+  logic [1:0] clock_hyst;
   logic [LANES-1:0][15:0] rx_word;
   logic rx_valid;
 
@@ -66,7 +67,7 @@ module reset_test;
     .word_clk(word_rx), .lane_clk(lane_clk), .slicer_bits(slicer_bits), .ring_clk(ring_clk),
     .delay_enable(delay_enable), .skew_bits(skew_bits),
     .trim_even_bits(trim_even_bits), .trim_odd_bits(trim_odd_bits), .cal_mute(cal_mute),
-    .rx_word(rx_word), .rx_valid(rx_valid)
+    .clock_hyst(clock_hyst), .rx_word(rx_word), .rx_valid(rx_valid)
   );
 
   // The TX frame loops back into the slicer groups, so the RX sees known bits
@@ -76,16 +77,17 @@ module reset_test;
   end
 
   // every output bit, with a name for each group
-  localparam int GROUPS = 13;
-  localparam int WIDTH = 16 + LANES * 8 + 8 + 4 + 2 + 16 + LANES * 127 + LANES * 4 + LANES * 6 * 2 + 1
+  localparam int GROUPS = 14;
+  localparam int WIDTH = 16 + LANES * 8 + 8 + 4 + 2 + 16 + LANES * 127 + LANES * 4 + LANES * 6 * 2 + 1 + 2
                          + LANES * 16 + 1;
   wire [WIDTH-1:0] outputs = {tx_rdata, ser_bits, clock_bits, drive_current, drive_width,
                               rx_rdata, delay_enable, skew_bits, trim_even_bits, trim_odd_bits, cal_mute,
-                              rx_word, rx_valid};
+                              clock_hyst, rx_word, rx_valid};
   string names [GROUPS] = '{"tx.reg_rdata", "tx.ser_bits", "tx.clock_bits", "tx.drive_current",
                             "tx.drive_width", "rx.reg_rdata", "rx.delay_enable", "rx.skew_bits",
-                            "rx.trim_even_bits", "rx.trim_odd_bits", "rx.cal_mute", "rx.rx_word", "rx.rx_valid"};
-  int widths [GROUPS] = '{16, LANES * 8, 8, 4, 2, 16, LANES * 127, LANES * 4, LANES * 6, LANES * 6, 1,
+                            "rx.trim_even_bits", "rx.trim_odd_bits", "rx.cal_mute", "rx.clock_hyst", "rx.rx_word",
+                            "rx.rx_valid"};
+  int widths [GROUPS] = '{16, LANES * 8, 8, 4, 2, 16, LANES * 127, LANES * 4, LANES * 6, LANES * 6, 1, 2,
                           LANES * 16, 1};
   logic [WIDTH-1:0] unknown = '0;
   logic checking = 0;

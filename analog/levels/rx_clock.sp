@@ -1,9 +1,9 @@
 * Clock receive level: preamp, limiter, buffer, centre-fed wire and word-clock divider
-.subckt rx_clock in_p in_n word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd vss
+.subckt rx_clock in_p in_n h0 h1 word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd vss
 
 * front end
 Xpreamp in_p in_n pre_p pre_n vdd vss preamp
-Xlimiter pre_p pre_n ck ckb vdd vss limiter
+Xlimiter pre_p pre_n h0 h1 ck ckb vdd vss limiter
 
 * distribution, fed at its centre
 * Each delay line takes ck_in single ended from its tap, so only out carries a wire.

@@ -8,7 +8,8 @@
 .param step=4m
 .param sign=1
 .param idle=100p
-.param preset=40m
+.param preset=150m
+.param code=1
 .param vcm=0.35
 
 * stimulus
@@ -25,7 +26,12 @@ Rsn sn in_n 1k
 
 * limiter with its real buffer, the wire shown as its lumped capacitance
 Vclk vclk 0 {vdd}
-Xlim in_p in_n ck ckb vclk 0 limiter
+Xlim in_p in_n h0 h1 ck ckb vclk 0 limiter
+* threshold code, 1 for the long stack, through 1 kOhm as the register drives it
+Vh0 h0s 0 {vdd*(code-2*floor(code/2))}
+Vh1 h1s 0 {vdd*floor(code/2)}
+Rh0 h0s h0 1k
+Rh1 h1s h1 1k
 Xbuf ck ckb out outb vclk 0 clock_buffer
 Cout out 0 {100f*cap_scale}
 Coutb outb 0 {2f*cap_scale}
@@ -34,7 +40,7 @@ Coutb outb 0 {2f*cap_scale}
 * flipped = 1 when the step moved ck to the state of sign
 foreach wait 100p 3000p
   foreach sg 1 -1
-    foreach s 2.0 3.0 3.5 4.0 4.5 5.0 5.5 6.0 8.0
+    foreach s 8.0 10.0 12.0 13.0 14.0 15.0 16.0 18.0 22.0
       alterparam step = {$s}m
       alterparam sign = $sg
       alterparam idle = $wait

@@ -57,11 +57,13 @@ module tb_gelic_rx #(parameter int LANES = 8);
   logic [LANES-1:0][3:0]   skew_bits;
   logic [LANES-1:0][5:0]   trim_even_bits, trim_odd_bits;
   logic                    cal_mute, rx_valid;
+  logic [1:0]              clock_hyst;
   logic [LANES-1:0][15:0]  rx_word;
 
   gelic_rx #(.LANES(LANES)) dut (
     .ref_clk, .rst_n, .reg_write, .reg_addr, .reg_wdata, .reg_rdata, .word_clk, .lane_clk, .slicer_bits,
-    .ring_clk, .delay_enable, .skew_bits, .trim_even_bits, .trim_odd_bits, .cal_mute, .rx_word, .rx_valid
+    .ring_clk, .delay_enable, .skew_bits, .trim_even_bits, .trim_odd_bits, .cal_mute, .clock_hyst, .rx_word,
+    .rx_valid
   );
 
   // front end
@@ -193,9 +195,11 @@ module tb_gelic_rx #(parameter int LANES = 8);
     repeat (40) @(posedge ref_clk);
     if (rx_valid) fail("rx_valid before training");
     if ($isunknown(delay_enable) || $isunknown(skew_bits) || $isunknown(trim_even_bits) || $isunknown(trim_odd_bits) ||
-        $isunknown(cal_mute) || $isunknown(rx_valid) || $isunknown(rx_word) || $isunknown(reg_rdata))
+        $isunknown(cal_mute) || $isunknown(clock_hyst) || $isunknown(rx_valid) || $isunknown(rx_word) ||
+        $isunknown(reg_rdata))
       fail($sformatf("unknown outputs after reset: %b %b %b %b %b %b %h %h", $isunknown(delay_enable), $isunknown(skew_bits),
                      $isunknown(trim_even_bits), $isunknown(trim_odd_bits), cal_mute, rx_valid, rx_word, reg_rdata));
+    if (clock_hyst != 2'd1) fail($sformatf("clock_hyst %0d after reset, the long code 1 expected", clock_hyst));
     if (name == "open") begin
       train("lane 2 coil open", ns);
       read_rx(8'h02, value);
@@ -271,6 +275,17 @@ module tb_gelic_rx #(parameter int LANES = 8);
     @(posedge ref_clk);
     if (trim_even_bits[0] != 6'b111111 || trim_odd_bits[0] != 6'b100001 || trim_even_bits[1] != 6'b001101)
       fail($sformatf("trim bits %b %b %b", trim_even_bits[0], trim_odd_bits[0], trim_even_bits[1]));
+
+    // the limiter's threshold code follows the distance mode, each stack its own field
+    write_rx(8'h09, 16'h0009);
+    repeat (2) @(posedge ref_clk);
+    if (clock_hyst != 2'd1) fail($sformatf("clock_hyst %0d on the long stack, 1 written", clock_hyst));
+    write_rx(8'h00, 16'h0006);
+    repeat (2) @(posedge ref_clk);
+    if (clock_hyst != 2'd2) fail($sformatf("clock_hyst %0d on the short stack, 2 written", clock_hyst));
+    write_rx(8'h00, 16'h0004);
+    repeat (2) @(posedge ref_clk);
+    if (clock_hyst != 2'd1) fail($sformatf("clock_hyst %0d back on the long stack", clock_hyst));
     if (failures == 0) $display("PASS");
     else $display("FAILED: %0d failures", failures);
     $finish;

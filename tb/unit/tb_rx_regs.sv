@@ -17,6 +17,7 @@ module tb_rx_regs;
   logic [8:0]            track_k;
   logic [3:0]            seq_state = '0;
   logic [15:0]           ring_count = '0;
+  logic [1:0]            hyst_long, hyst_short;
   logic [LANES-1:0][6:0] delay_code, hw_delay = '0;
   logic [LANES-1:0]      hw_we_delay = '0, delay_written;
   logic [LANES-1:0][3:0] skew_code, hw_skew = '0;
@@ -61,12 +62,15 @@ module tb_rx_regs;
     expect_read(8'h00, 16'h0004, "CTRL reset");
     expect_read(RX_CTRL_ADDR, RX_CTRL_RESET, "CTRL reset from the package");
     expect_read(8'h06, 16'd252, "TRACK_K reset");
+    expect_read(8'h09, 16'h000d, "CLOCK_HYST reset");
+    expect_read(RX_CLOCK_HYST_ADDR, RX_CLOCK_HYST_RESET, "CLOCK_HYST reset from the package");
     for (int lane = 0; lane < LANES; lane++) begin
       expect_read(lane_address(lane, 0), 16'd64, "DELAY reset");
       expect_read(lane_address(lane, RX_DELAY_OFFSET), RX_DELAY_RESET, "DELAY reset from the package");
       for (int offset = 1; offset < 8; offset++) expect_read(lane_address(lane, 8'(offset)), 16'h0000, "lane register reset");
     end
-    if (distance_mode !== 1'b0 || track_enable !== 1'b1 || track_k !== 9'd252 || delay_code[5] !== 7'd64) begin
+    if (distance_mode !== 1'b0 || track_enable !== 1'b1 || track_k !== 9'd252 || delay_code[5] !== 7'd64
+        || hyst_long !== 2'd1 || hyst_short !== 2'd3) begin
       failures++;
       $display("FAIL field ports after reset");
     end
@@ -95,7 +99,7 @@ module tb_rx_regs;
     expect_read(8'h01, 16'h0015, "STATUS after a write");
 
     // unused addresses
-    expect_read(8'h09, 16'h0000, "unused");
+    expect_read(8'h0a, 16'h0000, "unused");
     expect_read(8'h0f, 16'h0000, "unused");
     expect_read(8'h50, 16'h0000, "past the last lane");
     expect_read(8'hff, 16'h0000, "unused");
@@ -110,6 +114,12 @@ module tb_rx_regs;
     end
     write(8'h06, 16'hffff);
     expect_read(8'h06, 16'h01ff, "TRACK_K");
+    write(8'h09, 16'hfff6);
+    expect_read(8'h09, 16'h0006, "CLOCK_HYST");
+    if (hyst_long !== 2'd2 || hyst_short !== 2'd1) begin
+      failures++;
+      $display("FAIL CLOCK_HYST fields %d %d", hyst_long, hyst_short);
+    end
     for (int lane = 0; lane < LANES; lane++) begin
       write(lane_address(lane, 0), 16'hff80 | 16'(lane + 10));
       write(lane_address(lane, 1), 16'hfff0 | 16'(lane));
