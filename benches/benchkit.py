@@ -217,7 +217,7 @@ def skew_bits(value):
 
 
 # clock limiter threshold codes h0 h1 of each stack, the RX register's reset values
-HYSTERESIS_CODES = {"long": 1, "short": 3}
+HYSTERESIS_CODES = {"long": 1, "short": 2}
 
 
 def hysteresis_levels(prefix, nets, stack, supply):

@@ -44,7 +44,9 @@ FIXED_COUNTS = {
     "noise_mv": 1, "clock_noise_mv": 1, "cal_residue_mv": 1, "ac_tau_ps": 1,
     "trim_mv": 63,
     "aperture_even_ps": 1, "aperture_odd_ps": 1,
-    "limiter_hyst_mv": 1, "limiter_offset_mv": 1, "limiter_delay_ps": 1, "limiter_tau_ps": 1,
+    "limiter_code_long": 1, "limiter_code_short": 1,
+    "limiter_hyst_long_mv": 1, "limiter_hyst_short_mv": 1, "limiter_offset_long_mv": 1, "limiter_offset_short_mv": 1,
+    "limiter_tau_long_ps": 1, "limiter_tau_short_ps": 1, "limiter_delay_ps": 1,
     "clock_path_ps": 1, "clock_arrival_ps": 2,
     "delay_ps": 128, "skew_ps": 16, "duty_error_ps": 1,
     "ring_mhz": 1, "drift_codes": 3,
@@ -97,22 +99,27 @@ TRIM_LINEAR_MV = 0.5
 # closer near zero, where the bend is.
 TRIM_CODES = (1, 4, 8, 16, 24, 31)
 
-# limiter ramps after a preset lobe, two slopes each way
+# limiter ramps after a preset lobe, two slopes each way, at each stack's threshold code
+LIMITER_STACKS = ("long", "short")
+# The preset lobe must flip the short-stack code at ss (a 20 ps lobe needs about 110 mV), and the
+# ramps must pass its 32 mV threshold well before they end.
 RAMP_START = 105e-12
-RAMP_MV = 40.0
-RAMP_SPANS = (200e-12, 100e-12)
-LIMITER_STOP = RAMP_START + 260e-12
+PRESET_MV = 150.0
+RAMP_MV = 80.0
+RAMP_SPANS = (800e-12, 400e-12)
+LIMITER_STOP = RAMP_START + 860e-12
 # The limiter's own band, from the smallest short pulse that still switches it. The pulse is a
 # triangle of 20 ps base, about as wide as the dip between two lobes of one sign on the clock
 # input, and each round splits the bracket of the one before in eight. Two equal poles fitted
 # to it gave the height that switches it on a 40 ps triangle within 5 % at tt and ss, where one
-# pole was 11 % and 8 % short.
+# pole was 11 % and 8 % short. At ff the long-stack code switches on a triangle 1.9 times its
+# threshold, so the bracket starts at 1.5.
 PULSE_START = 105e-12
 PULSE_BASE = 20e-12
 PULSE_STOP = PULSE_START + 200e-12
 PULSE_LEVELS = 8
 PULSE_ROUNDS = 2
-PULSE_RANGE = (2.0, 5.0)
+PULSE_RANGE = (1.5, 5.0)
 
 # aperture: the aperture bench's coarse grid, cut to the instants seen at tt, ss and ff
 APERTURE_COARSE = np.arange(-4, 17, 4) * PS
@@ -645,7 +652,8 @@ def front_circuits(ctx, emf_sources=None):
         "* clock front end into the limiter and its buffer",
         *rx_coil(text, "k", "emf_k"),
         "Xkpre k_a k_b kpre_p kpre_n vdd_rx 0 preamp",
-        "Xklim kpre_p kpre_n kck kckb vdd_rx 0 limiter",
+        "Xklim kpre_p kpre_n kh0 kh1 kck kckb vdd_rx 0 limiter",
+        benchkit.hysteresis_levels("k", ["kh0", "kh1"], "long", "vdd_rx"),
         "Xkbuffer kck kckb kout koutb vdd_rx 0 clock_buffer",
         "Ckout kout 0 {100f*cap_scale}",
         "Ckoutb koutb 0 {2f*cap_scale}",
@@ -738,7 +746,8 @@ def clock_front_deck(ctx, preset_mv):
             *coil,
             f"Vemf_{prefix} {prefix}_e {prefix}_m PWL({source})",
             f"X{prefix}pre {prefix}_a {prefix}_b {prefix}pre_p {prefix}pre_n vdd_rx 0 preamp",
-            f"X{prefix}lim {prefix}pre_p {prefix}pre_n {prefix}ck {prefix}ckb vdd_rx 0 limiter",
+            f"X{prefix}lim {prefix}pre_p {prefix}pre_n {prefix}h0 {prefix}h1 {prefix}ck {prefix}ckb vdd_rx 0 limiter",
+            benchkit.hysteresis_levels(prefix, [f"{prefix}h0", f"{prefix}h1"], "long", "vdd_rx"),
             f"X{prefix}buffer {prefix}ck {prefix}ckb {prefix}out {prefix}outb vdd_rx 0 clock_buffer",
             f"C{prefix}out {prefix}out 0 {{100f*cap_scale}}",
             f"C{prefix}outb {prefix}outb 0 {{2f*cap_scale}}",
@@ -765,40 +774,45 @@ def held_response(t, without, with_sample, sample_mv, start, length=FRONTEND_PS,
     return (np.interp(grid, t, with_sample) - np.interp(grid, t, without)) * 1e3 / sample_mv
 
 
-def limiter_case(name, points):
-    """One limiter and its clock buffer, driven differentially by points (time, volts) through the source ohms."""
+def limiter_case(name, points, stack):
+    """One limiter on a stack's code and its clock buffer, driven differentially by points (time, volts) through the source ohms."""
     lines = []
     for side, sign in (("p", 1), ("n", -1)):
         text = " ".join(f"{time:.4e} {{vdd/2+{sign * value / 2:.5g}}}" for time, value in points)
         lines.append(f"V{name}_{side} {name}_src_{side} 0 PWL({text})")
         lines.append(f"R{name}_{side} {name}_src_{side} {name}_{side} {drift.SOURCE_OHMS}")
     return lines + [
-        f"X{name}lim {name}_p {name}_n {name}_ck {name}_ckb vdd_rx 0 limiter",
+        benchkit.hysteresis_levels(name, [f"{name}_h0", f"{name}_h1"], stack, "vdd_rx"),
+        f"X{name}lim {name}_p {name}_n {name}_h0 {name}_h1 {name}_ck {name}_ckb vdd_rx 0 limiter",
         f"X{name}buffer {name}_ck {name}_ckb {name}_out {name}_outb vdd_rx 0 clock_buffer",
         f"C{name}out {name}_out 0 {{100f*cap_scale}}",
         f"C{name}outb {name}_outb 0 {{2f*cap_scale}}",
     ]
 
 
+def preset_points(direction):
+    """A lobe against the coming test, which leaves ck low for a rising test and high for a falling one."""
+    height = PRESET_MV * 1e-3
+    return [(0.0, 0.0), (drift.LOBE_START, 0.0),
+            (drift.LOBE_START + drift.LOBE_RISE, -direction * height),
+            (drift.LOBE_START + drift.LOBE_RISE + drift.LOBE_TOP, -direction * height),
+            (drift.LOBE_START + 2 * drift.LOBE_RISE + drift.LOBE_TOP, 0.0)]
+
+
 def limiter_deck(ctx):
-    """Four limiters, each flipped by a preset lobe and then ramped back, at two slopes each way."""
-    lines = deck_head(ctx, "Gelic characterisation: limiter thresholds from ramps after a fresh edge")
+    """Eight limiters, two for each direction and stack, each flipped by a preset lobe and then ramped back."""
+    lines = deck_head(ctx, "Gelic characterisation: limiter thresholds from ramps after a fresh edge, both stack codes")
     lines += ["Vrx vdd_rx 0 {vdd}"]
     cases = []
-    for direction in (+1, -1):
-        for span in RAMP_SPANS:
-            name = f"{'up' if direction > 0 else 'down'}{int(span / PS)}"
-            cases.append((name, direction, span))
-            height = RAMP_MV / 2e3
-            # the preset lobe leaves ck low for a rising test and high for a falling one
-            points = [(0.0, 0.0), (drift.LOBE_START, 0.0),
-                      (drift.LOBE_START + drift.LOBE_RISE, -direction * height),
-                      (drift.LOBE_START + drift.LOBE_RISE + drift.LOBE_TOP, -direction * height),
-                      (drift.LOBE_START + 2 * drift.LOBE_RISE + drift.LOBE_TOP, 0.0),
-                      (RAMP_START, 0.0), (RAMP_START + span, direction * 2 * height),
-                      (LIMITER_STOP, direction * 2 * height)]
-            lines += limiter_case(name, points)
-    saved = " ".join(f"v({name}_p) v({name}_n) v({name}_ck)" for name, _, _ in cases)
+    for stack in LIMITER_STACKS:
+        for direction in (+1, -1):
+            for span in RAMP_SPANS:
+                name = f"{stack[0]}{'up' if direction > 0 else 'down'}{int(span / PS)}"
+                cases.append((name, stack, direction, span))
+                end = direction * RAMP_MV * 1e-3
+                points = preset_points(direction) + [(RAMP_START, 0.0), (RAMP_START + span, end), (LIMITER_STOP, end)]
+                lines += limiter_case(name, points, stack)
+    saved = " ".join(f"v({name}_p) v({name}_n) v({name}_ck)" for name, _, _, _ in cases)
     lines += [
         benchkit.OPTIONS,
         f".tran {benchkit.STEP} {LIMITER_STOP:.4e}",
@@ -812,23 +826,23 @@ def limiter_deck(ctx):
 
 
 def limiter_pulse_deck(ctx, heights, raw="limiter_pulse"):
-    """Limiters flipped by a preset lobe, each then given one short pulse back of its own height (V)."""
-    lines = deck_head(ctx, "Gelic characterisation: limiter against short pulses after a fresh edge")
+    """Limiters flipped by a preset lobe, each then given one short pulse back of its own height (V).
+
+    heights maps each stack to the pulse heights of each direction.
+    """
+    lines = deck_head(ctx, "Gelic characterisation: limiter against short pulses after a fresh edge, both stack codes")
     lines += ["Vrx vdd_rx 0 {vdd}"]
     cases = []
-    for direction, levels in heights.items():
-        for index, height in enumerate(levels):
-            name = f"{'up' if direction > 0 else 'down'}{index}"
-            cases.append((name, direction, height))
-            preset = RAMP_MV / 2e3
-            points = [(0.0, 0.0), (drift.LOBE_START, 0.0),
-                      (drift.LOBE_START + drift.LOBE_RISE, -direction * preset),
-                      (drift.LOBE_START + drift.LOBE_RISE + drift.LOBE_TOP, -direction * preset),
-                      (drift.LOBE_START + 2 * drift.LOBE_RISE + drift.LOBE_TOP, 0.0),
-                      (PULSE_START, 0.0), (PULSE_START + PULSE_BASE / 2, direction * height),
-                      (PULSE_START + PULSE_BASE, 0.0), (PULSE_STOP, 0.0)]
-            lines += limiter_case(name, points)
-    saved = " ".join(f"v({name}_p) v({name}_n) v({name}_ck)" for name, _, _ in cases)
+    for stack, by_direction in heights.items():
+        for direction, levels in by_direction.items():
+            for index, height in enumerate(levels):
+                name = f"{stack[0]}{'up' if direction > 0 else 'down'}{index}"
+                cases.append((name, stack, direction, height))
+                points = preset_points(direction) + [
+                    (PULSE_START, 0.0), (PULSE_START + PULSE_BASE / 2, direction * height),
+                    (PULSE_START + PULSE_BASE, 0.0), (PULSE_STOP, 0.0)]
+                lines += limiter_case(name, points, stack)
+    saved = " ".join(f"v({name}_p) v({name}_n) v({name}_ck)" for name, _, _, _ in cases)
     lines += [
         benchkit.OPTIONS,
         f".tran 1p {PULSE_STOP:.4e}",
@@ -857,7 +871,8 @@ def clock_deck(ctx):
         *transmitter("", "vdd_tx", CODES["long"], "tx_a", "tx_b"),
         "Xcoils tx_a tx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
         *quiet_coils("", ["ag1_a", "ag1_b", "ag2_a", "ag2_b"]),
-        "Xclk rx_a rx_b word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_rx 0 rx_clock",
+        "Xclk rx_a rx_b h0 h1 word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_rx 0 rx_clock",
+        benchkit.hysteresis_levels("hyst", ["h0", "h1"], "long", "vdd_rx"),
         "* delay-line input stages of the lanes",
     ]
     for side in "lr":
@@ -993,47 +1008,63 @@ def run_trim(ctx):
     return found
 
 
+def preset_held(t, out, vdd, direction, when):
+    """The preset lobe must leave ck low ahead of a rising test and high ahead of a falling one."""
+    level = float(np.interp(when, t, out))
+    if (level > vdd / 2) != (direction < 0):
+        raise lanemeas.MeasurementError("the preset lobe left the limiter in the state of the coming test")
+
+
 def run_limiter(ctx):
+    """Each stack code's thresholds, offset +- hyst, from the ramps extrapolated to zero slope."""
     text, cases = limiter_deck(ctx)
     wave = ctx.run_deck("limiter", text, ctx.workdir / "limiter")
     t = finished(wave, LIMITER_STOP, "the limiter run")
     found = {}
-    for name, direction, span in cases:
+    for name, stack, direction, span in cases:
         diff = wave[f"v({name}_p)"] - wave[f"v({name}_n)"]
+        preset_held(t, wave[f"v({name}_ck)"], ctx.vdd, direction, RAMP_START)
         level, _ = ramp_threshold(t, diff, wave[f"v({name}_ck)"], ctx.vdd, direction, RAMP_START)
-        found.setdefault(direction, []).append((level, direction * RAMP_MV * 1e-3 / span))
-    thresholds, lags = {}, {}
-    for direction, pairs in found.items():
-        levels, slopes = zip(*pairs)
-        thresholds[direction], lags[direction] = zero_slope(levels, slopes)
-    return {"hyst": 0.5 * (thresholds[+1] - thresholds[-1]), "offset": 0.5 * (thresholds[+1] + thresholds[-1]),
-            "thresholds": thresholds, "lags": lags}
+        found.setdefault(stack, {}).setdefault(direction, []).append((level, direction * RAMP_MV * 1e-3 / span))
+    results = {}
+    for stack, by_direction in found.items():
+        thresholds, lags = {}, {}
+        for direction, pairs in by_direction.items():
+            levels, slopes = zip(*pairs)
+            thresholds[direction], lags[direction] = zero_slope(levels, slopes)
+        results[stack] = {"hyst": 0.5 * (thresholds[+1] - thresholds[-1]),
+                          "offset": 0.5 * (thresholds[+1] + thresholds[-1]),
+                          "thresholds": thresholds, "lags": lags}
+    return results
 
 
 def run_limiter_pulses(ctx, thresholds):
-    """The limiter's time constant from the smallest short pulse that switches it, each direction.
+    """Each stack code's time constant from the smallest short pulse that switches it, each direction.
 
-    Each round tries PULSE_LEVELS heights across the bracket of the round before. The input at
-    the limiter's pins scales with the source, so the pulse at the bracket's middle is the two
-    bracketing runs' mean.
+    thresholds maps each stack to its thresholds by direction. Each round tries PULSE_LEVELS
+    heights across the bracket of the round before. The input at the limiter's pins scales with
+    the source, so the pulse at the bracket's middle is the two bracketing runs' mean.
     """
     dt = 0.1e-12
     grid = np.arange(PULSE_START - 10e-12, PULSE_STOP, dt)
-    brackets = {direction: [abs(level) * PULSE_RANGE[0], abs(level) * PULSE_RANGE[1]]
-                for direction, level in thresholds.items()}
+    brackets = {(stack, direction): [abs(level) * PULSE_RANGE[0], abs(level) * PULSE_RANGE[1]]
+                for stack, by_direction in thresholds.items() for direction, level in by_direction.items()}
     shapes = {}
     for round_index in range(PULSE_ROUNDS):
-        heights = {direction: np.linspace(low, high, PULSE_LEVELS) for direction, (low, high) in brackets.items()}
+        heights = {}
+        for (stack, direction), (low, high) in brackets.items():
+            heights.setdefault(stack, {})[direction] = np.linspace(low, high, PULSE_LEVELS)
         text, cases = limiter_pulse_deck(ctx, heights, f"limiter_pulse{round_index}")
         wave = ctx.run_deck(f"limiter_pulse{round_index}", text, ctx.workdir / "limiter")
         t = finished(wave, PULSE_STOP, "the limiter pulse run")
-        for direction in brackets:
+        for key in brackets:
             found = []
-            for name, sign, height in cases:
-                if sign != direction:
+            for name, stack, sign, height in cases:
+                if (stack, sign) != key:
                     continue
                 out = wave[f"v({name}_ck)"]
-                switched = lanemeas.crossings(t, out, ctx.vdd / 2, direction)
+                preset_held(t, out, ctx.vdd, sign, PULSE_START)
+                switched = lanemeas.crossings(t, out, ctx.vdd / 2, sign)
                 switched = bool(np.any(switched > PULSE_START))
                 diff = np.interp(grid, t, wave[f"v({name}_p)"] - wave[f"v({name}_n)"])
                 found.append((height, switched, diff))
@@ -1043,10 +1074,15 @@ def run_limiter_pulses(ctx, thresholds):
             first = flags.index(True)
             if not all(flags[first:]):
                 raise lanemeas.MeasurementError("a larger short pulse failed to switch the limiter")
-            brackets[direction] = [found[first - 1][0], found[first][0]]
-            shapes[direction] = 0.5 * (found[first - 1][2] + found[first][2])
-    taus = [pole_for_peak(shapes[direction], dt, thresholds[direction], direction) for direction in brackets]
-    return {"tau": float(np.mean(taus)), "taus": taus, "heights": {d: sum(b) / 2 for d, b in brackets.items()}}
+            brackets[key] = [found[first - 1][0], found[first][0]]
+            shapes[key] = 0.5 * (found[first - 1][2] + found[first][2])
+    results = {}
+    for stack, by_direction in thresholds.items():
+        taus = [pole_for_peak(shapes[(stack, direction)], dt, by_direction[direction], direction)
+                for direction in by_direction]
+        results[stack] = {"tau": float(np.mean(taus)), "taus": taus,
+                          "heights": {direction: sum(brackets[(stack, direction)]) / 2 for direction in by_direction}}
+    return results
 
 
 def delay_schedule():
@@ -1304,18 +1340,19 @@ def characterise(ctx, wire_scale=1):
         jobs["pulse"] = pool.submit(run_pulse, ctx, emf, jobs["ac"].result()["frontend"])
         zero_emf = emf_samples(jobs["tx_long"].result()["zero"], mutual_long)
         jobs["clock_front"] = pool.submit(run_clock_front, ctx, zero_emf)
-        jobs["limiter_pulses"] = pool.submit(run_limiter_pulses, ctx, jobs["limiter"].result()["thresholds"])
+        jobs["limiter_pulses"] = pool.submit(run_limiter_pulses, ctx, {stack: found["thresholds"] for stack, found
+                                                                       in jobs["limiter"].result().items()})
         results = {name: job.result() for name, job in jobs.items()}
     pulse = results["pulse"]
 
     front = results["ac"]
     trim, trim_worst = trim_table(results["trim"])
-    limiter = results["limiter"]
+    limiter = results["limiter"]["long"]
     corner_path = results[f"path_{corner_key}"]
     # The latch regenerates faster on the clock lobes than on a small test lobe, so the delay is
     # taken on the clock lane's own input.
     clock = results["clock"]
-    limiter_tau = results["limiter_pulses"]["tau"]
+    limiter_tau = results["limiter_pulses"]["long"]["tau"]
     limiter_delay, clock_path = clock_timing(clock["time"], clock["limiter_in"], clock["limiter_out"],
                                              clock["far_end"], ctx.vdd, limiter["thresholds"], limiter_tau)
     k_measured, _ = tracking.estimate_k(0, corner_path["paths"][0], 127, corner_path["paths"][2])
@@ -1342,8 +1379,11 @@ def characterise(ctx, wire_scale=1):
         "cal_residue_mv": float(np.max(np.abs(residue))), "ac_tau_ps": front["ac_tau_ps"],
         "trim_mv": trim * 1e3,
         "aperture_even_ps": results["aperture"]["even"] * 1e12, "aperture_odd_ps": results["aperture"]["odd"] * 1e12,
-        "limiter_hyst_mv": limiter["hyst"] * 1e3, "limiter_offset_mv": limiter["offset"] * 1e3,
-        "limiter_delay_ps": limiter_delay * 1e12, "limiter_tau_ps": limiter_tau * 1e12,
+        **{f"limiter_code_{stack}": float(benchkit.HYSTERESIS_CODES[stack]) for stack in LIMITER_STACKS},
+        **{f"limiter_hyst_{stack}_mv": results["limiter"][stack]["hyst"] * 1e3 for stack in LIMITER_STACKS},
+        **{f"limiter_offset_{stack}_mv": results["limiter"][stack]["offset"] * 1e3 for stack in LIMITER_STACKS},
+        **{f"limiter_tau_{stack}_ps": results["limiter_pulses"][stack]["tau"] * 1e12 for stack in LIMITER_STACKS},
+        "limiter_delay_ps": limiter_delay * 1e12,
         "clock_path_ps": clock_path * 1e12,
         "clock_arrival_ps": arrival * 1e12,
         "delay_ps": delays["delay"] * 1e12, "skew_ps": delays["skew"] * 1e12,
@@ -1382,16 +1422,18 @@ def characterise(ctx, wire_scale=1):
         f" skew_ps at delay code {delay.SKEW_CODE}",
         f"cal_residue_mv from the cal-on AC response to the training frame's EMF; ac_tau_ps from the coupling's"
         " low -3 dB corner",
-        f"the limiter switches up at {limiter['thresholds'][+1] * 1e3:.2f} mV and down at"
-        f" {limiter['thresholds'][-1] * 1e3:.2f} mV (offset +- hyst), 100 ps after a fresh edge, from ramps of"
-        " two slopes extrapolated to zero slope",
+        "the limiter switches up and down at " + " and ".join(
+            f"{results['limiter'][stack]['thresholds'][+1] * 1e3:.2f} and {results['limiter'][stack]['thresholds'][-1] * 1e3:.2f}"
+            f" mV on the {stack}-stack code {benchkit.HYSTERESIS_CODES[stack]}" for stack in LIMITER_STACKS)
+        + " (offset +- hyst), 100 ps after a fresh edge, from ramps of two slopes extrapolated to zero slope",
         f"clock_arrival_ps from the clock lane end to end on the long stack; the far end's edges after slot starts",
         "limiter_delay_ps and clock_path_ps from the same run, from the threshold crossings of the limiter input"
         " through the limiter's two poles",
-        f"limiter_tau_ps, each of two equal poles, from the smallest {PULSE_BASE * 1e12:.0f} ps triangle that switches"
-        f" the limiter,"
-        f" {results['limiter_pulses']['heights'][+1] * 1e3:.1f} mV up and"
-        f" {results['limiter_pulses']['heights'][-1] * 1e3:.1f} mV down at its source",
+        f"limiter_tau_*_ps, each of two equal poles, from the smallest {PULSE_BASE * 1e12:.0f} ps triangle that"
+        " switches the limiter, " + " and ".join(
+            f"{results['limiter_pulses'][stack]['heights'][+1] * 1e3:.1f} mV up and"
+            f" {results['limiter_pulses'][stack]['heights'][-1] * 1e3:.1f} mV down on the {stack}-stack code"
+            for stack in LIMITER_STACKS) + " at its source",
         "ngspice CPU " + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in per_deck.items())
         + f"; total {total:.1f} s",
     ]

@@ -236,3 +236,26 @@ def test_ramped_supply_rises_from_zero():
     line = benchkit.ramped_supply("tx", "vdd_tx")
     assert line == f"Vtx vdd_tx 0 PWL(0 0 {benchkit.SUPPLY_RAMP:.3e} {{vdd}})"
     assert 0 < benchkit.SUPPLY_RAMP < 200e-12
+
+
+# limiter threshold codes
+def test_threshold_codes_are_the_register_reset_values():
+    from rtl import regmap
+
+    rx = next(die for die in regmap.load() if die["key"] == "rx")
+    fields = {field["name"]: field["reset"] for register in rx["registers"] for field in register["fields"]}
+    assert benchkit.HYSTERESIS_CODES == {"long": fields["hyst_long"], "short": fields["hyst_short"]}
+
+
+def test_threshold_levels_put_h0_first():
+    lines = benchkit.hysteresis_levels("k", ["h0", "h1"], "long", "vdd").splitlines()
+    bits = benchkit.code_bits(benchkit.HYSTERESIS_CODES["long"], 2)
+    assert lines == [f"Rk_h0 h0 {'vdd' if bits[0] else 0} 1000", f"Rk_h1 h1 {'vdd' if bits[1] else 0} 1000"]
+    short = benchkit.code_bits(benchkit.HYSTERESIS_CODES["short"], 2)
+    assert benchkit.hysteresis_levels("k", ["h0", "h1"], "short", "vdd").splitlines()[1].endswith(
+        f"{'vdd' if short[1] else 0} 1000")
+
+
+def test_threshold_levels_refuse_an_unknown_stack():
+    with pytest.raises(benchkit.BenchError):
+        benchkit.hysteresis_levels("k", ["h0", "h1"], "35um", "vdd")

@@ -214,19 +214,7 @@ def test_fourier_series_needs_two_periods():
         c.fourier_series(t, drive_wave(t), 0.3e-9, c.PATTERN, 8)
 
 
-# hysteresis bisection
-@pytest.mark.parametrize("threshold", [0.7e-3, 4.1e-3, 7.9e-3])
-def test_bisection_finds_the_threshold(threshold):
-    found = c.bisect_threshold(lambda step: step >= threshold, 0.0, 8e-3, 6)
-    assert abs(found - threshold) <= 8e-3 / 2 ** 7
-
-
-def test_bisection_fails_when_the_largest_step_does_not_flip():
-    with pytest.raises(m.MeasurementError):
-        c.bisect_threshold(lambda step: False, 0.0, 8e-3, 5)
-
-
-# mismatch
+# device shifts
 def test_alter_lines_name_each_device_of_each_stack():
     lines = c.alter_lines(["l", "s"], ["xlimiter.nn1p", "xpreamp.np_p"], [0.012, -0.003])
     assert lines == [
@@ -235,6 +223,19 @@ def test_alter_lines_name_each_device_of_each_stack():
         "alter @n.xsclk.xlimiter.nn1p[delvtrand]=1.200000e-02",
         "alter @n.xsclk.xpreamp.np_p[delvtrand]=-3.000000e-03",
     ]
+
+
+def test_alter_lines_reach_the_idle_receiver():
+    lines = c.alter_lines(["l"], ["xlimiter.nn1p", "xbuffer.npap"], [0.012, -0.003], idle=True)
+    assert lines[2:] == ["alter @n.xilimiter.nn1p[delvtrand]=1.200000e-02",
+                         "alter @n.xibuffer.npap[delvtrand]=-3.000000e-03"]
+
+
+def test_limiter_alters_take_the_limiter_devices_only():
+    lines = c.limiter_alters(["ta", "tb"], ["xpreamp.np_p", "xlimiter.nna1p", "xbuffer.npap"], [0.1, 0.012, 0.2])
+    assert lines == ["alter @n.xtalim.nna1p[delvtrand]=1.200000e-02", "alter @n.xtblim.nna1p[delvtrand]=1.200000e-02"]
+    with pytest.raises(c.benchkit.BenchError):
+        c.limiter_alters(["ta"], ["xpreamp.np_p"], [0.1])
 
 
 # replay shift
@@ -351,3 +352,206 @@ def test_each_stack_runs_on_its_distance_mode_codes():
 def test_codes_fit_their_fields(stack):
     assert 1 <= c.CODES[stack]["drive"] <= 15
     assert 0 <= c.CODES[stack]["width"] <= 3
+
+
+# neighbours
+def test_aggressor_streams_are_independent_of_each_other_and_of_the_seed():
+    first, second = c.aggressor_streams(3)
+    assert len(first) == len(second) == c.AGGRESSOR_BITS
+    assert list(first) != list(second)
+    assert list(first) != list(c.aggressor_streams(4)[0])
+    assert list(first) == list(c.aggressor_streams(3)[0])
+
+
+def test_neighbours_drive_both_coils_or_terminate_them():
+    driven = "\n".join(c.neighbours("l", c.aggressor_streams(1), 20 * PS))
+    assert "Blag1_a lag1_a_src" in driven and "Rlag2_b lag2_b_src lag2_b" in driven
+    quiet = c.neighbours("l", None, 0.0)
+    assert quiet == [f"Rl{port} l{port} 0 {{15*res_scale}}" for port in ("ag1_a", "ag1_b", "ag2_a", "ag2_b")]
+
+
+def current_pulses(centres, width=30 * PS, step=0.2 * PS, stop=1.2e-9):
+    t = np.arange(0.0, stop, step)
+    current = np.zeros_like(t)
+    for index, centre in enumerate(centres):
+        current += (-1) ** index * 8e-3 * np.clip(1 - np.abs(t - centre) / width, 0, None)
+    return t, current
+
+
+def test_pulse_centres_of_either_sign():
+    t, current = current_pulses([200 * PS, 300 * PS, 400 * PS, 500 * PS])
+    assert c.pulse_centres(t, current, 150 * PS, 560 * PS) == pytest.approx(np.array([200, 300, 400, 500]) * PS,
+                                                                         abs=0.3 * PS)
+
+
+def test_pulse_centres_skip_a_cut_pulse_and_need_two():
+    t, current = current_pulses([200 * PS, 300 * PS, 400 * PS])
+    assert len(c.pulse_centres(t, current, 190 * PS, 450 * PS)) == 1 + 1
+    with pytest.raises(m.MeasurementError):
+        c.pulse_centres(t, current, 250 * PS, 350 * PS)
+    with pytest.raises(m.MeasurementError):
+        c.pulse_centres(t, np.zeros_like(t), 0.0, 1e-9)
+
+
+@pytest.mark.parametrize("times, expected", [([105, 205, 305], 5), ([98, 199, 297, 396], 97.5), ([2, 98, 101], 0.33)])
+def test_circular_phase_across_the_boundary(times, expected):
+    phase, spread = c.circular_phase(np.array(times) * PS, 100 * PS)
+    assert phase == pytest.approx(expected * PS, abs=0.1 * PS)
+    assert spread < 5 * PS
+
+
+def test_circular_phase_reports_its_spread():
+    _, spread = c.circular_phase(np.array([10, 130]) * PS, 100 * PS)
+    assert spread == pytest.approx(10 * PS, abs=0.1 * PS)
+
+
+# lobe margin
+def clock_input(lobes, step=0.25 * PS):
+    """A limiter input of triangular lobes (centre, height, half width) and its ck switching 20 ps after each named lobe."""
+    t = np.arange(0.0, 1.2e-9, step)
+    v = np.zeros_like(t)
+    for centre, height, half in lobes:
+        v += height * np.clip(1 - np.abs(t - centre) / half, 0, None)
+    return t, v
+
+
+def test_lobe_margins_take_each_edge_from_its_own_lobe():
+    t, v = clock_input([(300 * PS, 0.04, 20 * PS), (400 * PS, -0.03, 20 * PS)])
+    ck = np.where((t > 320 * PS) & (t < 420 * PS), 0.7, 0.0)
+    found = c.lobe_margins(t, v, ck, 0.7, 0.0, {+1: 0.01, -1: -0.012}, 100 * PS)
+    assert [direction for _, direction, _ in found] == [+1, -1]
+    assert found[0][2] == pytest.approx(0.03, abs=1e-4)
+    assert found[1][2] == pytest.approx(0.018, abs=1e-4)
+
+
+def test_lobe_margins_lose_height_through_the_band():
+    t, v = clock_input([(300 * PS, 0.04, 10 * PS)])
+    ck = np.where(t > 320 * PS, 0.7, 0.0)
+    sharp = c.lobe_margins(t, v, ck, 0.7, 0.0, {+1: 0.0, -1: 0.0}, 100 * PS)[0][2]
+    banded = c.lobe_margins(t, v, ck, 0.7, 8 * PS, {+1: 0.0, -1: 0.0}, 100 * PS)[0][2]
+    assert sharp == pytest.approx(0.04, rel=1e-2)
+    assert 0.01 < banded < 0.03
+
+
+def test_lobe_margins_ignore_the_next_lobe_of_the_same_sign():
+    t, v = clock_input([(300 * PS, 0.02, 20 * PS), (380 * PS, 0.05, 20 * PS)])
+    ck = np.where(t > 320 * PS, 0.7, 0.0)
+    assert c.lobe_margins(t, v, ck, 0.7, 0.0, {+1: 0.0, -1: 0.0}, 100 * PS)[0][2] == pytest.approx(0.02, abs=1e-4)
+
+
+def test_lobe_margins_need_an_edge():
+    t, v = clock_input([(300 * PS, 0.04, 20 * PS)])
+    with pytest.raises(m.MeasurementError):
+        c.lobe_margins(t, v, np.zeros_like(t), 0.7, 0.0, {+1: 0.0, -1: 0.0}, 100 * PS)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lobe_margin_is_the_smallest_in_either_order(order):
+    peaks = [(1e-10, +1, 0.030), (2e-10, -1, 0.025)][::order]
+    assert c.lobe_margin(peaks, {+1: 0.012, -1: -0.016}) == pytest.approx(0.009)
+    with pytest.raises(m.MeasurementError):
+        c.lobe_margin([], {+1: 0.012, -1: -0.016})
+
+
+# thresholds of a seed
+NOMINAL = {+1: 0.015, -1: -0.015}
+LAGS = {+1: 50 * PS, -1: 50 * PS}
+
+
+def test_schedule_waits_after_each_expected_edge():
+    starts, end, stop = c.threshold_schedule(NOMINAL, LAGS)
+    switch = 0.015 / c.THRESHOLD_SLOPE + 50 * PS
+    assert starts[0] == pytest.approx(c.PRESET_EDGE + 100 * PS)
+    assert starts[1] == pytest.approx(starts[0] + switch + 3e-9)
+    assert starts[2] == pytest.approx(starts[1] + switch + 100e-9)
+    assert end == pytest.approx(c.THRESHOLD_REACH * (0.015 + c.THRESHOLD_SLOPE * 50 * PS))
+    assert stop > starts[2] + end / c.THRESHOLD_SLOPE
+
+
+def test_schedule_refuses_a_missing_threshold():
+    with pytest.raises(m.MeasurementError):
+        c.threshold_schedule({+1: np.nan, -1: -0.015}, LAGS)
+
+
+def test_ramp_points_alternate_from_the_first_direction():
+    starts, end, _ = c.threshold_schedule(NOMINAL, LAGS)
+    points = np.array(c.ramp_points(-1, starts, end))
+    assert np.all(np.diff(points[:, 0]) > 0)
+    assert points[:, 1].max() == pytest.approx(c.characterise.PRESET_MV * 1e-3)
+    for start, sign in zip(starts, (-1, 1, -1)):
+        top = start + end / c.THRESHOLD_SLOPE
+        assert np.interp(top, points[:, 0], points[:, 1]) == pytest.approx(sign * end)
+        assert np.interp(start, points[:, 0], points[:, 1]) == 0.0
+
+
+def limiter_run(thresholds, first, starts, end, lag=50 * PS, step=1 * PS):
+    """A limiter that switches lag after its input crosses each signed threshold in turn."""
+    points = np.array(c.ramp_points(first, starts, end))
+    t = np.arange(0.0, starts[-1] + 800 * PS, step)
+    v = np.interp(t, points[:, 0], points[:, 1])
+    ck = np.full_like(t, 0.0 if first > 0 else 0.7)
+    for start, level in zip(starts, thresholds):
+        after = t > start
+        crossing = t[after][np.argmax(np.sign(level) * v[after] >= abs(level))]
+        ck[t >= crossing + lag] = 0.7 if level > 0 else 0.0
+    return t, v, ck
+
+
+def test_seed_thresholds_recover_each_level_less_the_lag():
+    starts, end, _ = c.threshold_schedule(NOMINAL, LAGS)
+    levels = [0.013, -0.016, 0.0145]
+    t, v, ck = limiter_run(levels, +1, starts, end)
+    found = c.seed_thresholds(t, v, ck, 0.7, +1, starts, LAGS)
+    assert found == pytest.approx(levels, abs=0.1e-3)
+
+
+def test_seed_thresholds_refuse_a_limiter_that_does_not_switch():
+    starts, end, _ = c.threshold_schedule(NOMINAL, LAGS)
+    t, v, ck = limiter_run([0.013, -0.016, 0.0145], +1, starts, end)
+    ck[t > starts[1]] = 0.7
+    with pytest.raises(m.MeasurementError):
+        c.seed_thresholds(t, v, ck, 0.7, +1, starts, LAGS)
+
+
+def test_by_wait_pairs_the_two_limiters_per_wait():
+    table = c.by_wait({"ta": [0.013, -0.016, 0.0145], "tb": [-0.017, 0.012, -0.018]})
+    assert table["100ps"] == {+1: 0.013, -1: -0.017}
+    assert table["3ns"] == {+1: 0.012, -1: -0.016}
+    assert table["100ns"] == {+1: 0.0145, -1: -0.018}
+    with pytest.raises(m.MeasurementError):
+        c.by_wait({"ta": [0.013, -0.016], "tb": [-0.017, 0.012, -0.018]})
+
+
+def test_toggles_count_both_ways_after_the_start():
+    t = np.arange(0.0, 1e-9, 1 * PS)
+    v = np.where((t > 100 * PS) & (t < 200 * PS), 0.7, 0.0) + np.where(t > 600 * PS, 0.7, 0.0)
+    assert c.toggles(t, v, 0.7, 50 * PS) == 3
+    assert c.toggles(t, v, 0.7, 300 * PS) == 1
+    assert c.toggles(t, np.zeros_like(t), 0.7, 0.0) == 0
+
+
+# noise at the hysteretic stage
+def test_noise_rms_of_a_flat_density():
+    freq = np.linspace(1e9, 11e9, 101)
+    assert c.noise_rms(freq, np.full_like(freq, 1e-8)) == pytest.approx(1e-8 * np.sqrt(1e10))
+    with pytest.raises(m.MeasurementError):
+        c.noise_rms(freq[::-1], np.full_like(freq, 1e-8))
+
+
+def test_printed_value_reads_ngspice_print_forms(tmp_path):
+    table = tmp_path / "gain.txt"
+    table.write_text("Index   frequency       gain\n----\n0\t1.000000e+09\t6.134748e+00\n")
+    assert c.printed_value(table, "gain") == pytest.approx(6.134748)
+    single = tmp_path / "single.txt"
+    single.write_text("gain = 7.5e+00\n")
+    assert c.printed_value(single, "gain") == pytest.approx(7.5)
+
+
+@pytest.mark.parametrize("text", ["", "gain = nan\n", "gain = -2\n", "0 1e9 garbled\n"])
+def test_printed_value_refuses_a_missing_or_garbled_value(tmp_path, text):
+    path = tmp_path / "gain.txt"
+    path.write_text(text)
+    with pytest.raises(c.benchkit.BenchError):
+        c.printed_value(path, "gain")
+    with pytest.raises(c.benchkit.BenchError):
+        c.printed_value(tmp_path / "none.txt", "gain")

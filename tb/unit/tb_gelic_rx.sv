@@ -277,15 +277,15 @@ module tb_gelic_rx #(parameter int LANES = 8);
       fail($sformatf("trim bits %b %b %b", trim_even_bits[0], trim_odd_bits[0], trim_even_bits[1]));
 
     // the limiter's threshold code follows the distance mode, each stack its own field
-    write_rx(8'h09, 16'h0009);
+    write_rx(8'h09, 16'h000e);
     repeat (2) @(posedge ref_clk);
-    if (clock_hyst != 2'd1) fail($sformatf("clock_hyst %0d on the long stack, 1 written", clock_hyst));
+    if (clock_hyst != 2'd2) fail($sformatf("clock_hyst %0d on the long stack, 2 written", clock_hyst));
     write_rx(8'h00, 16'h0006);
     repeat (2) @(posedge ref_clk);
-    if (clock_hyst != 2'd2) fail($sformatf("clock_hyst %0d on the short stack, 2 written", clock_hyst));
+    if (clock_hyst != 2'd3) fail($sformatf("clock_hyst %0d on the short stack, 3 written", clock_hyst));
     write_rx(8'h00, 16'h0004);
     repeat (2) @(posedge ref_clk);
-    if (clock_hyst != 2'd1) fail($sformatf("clock_hyst %0d back on the long stack", clock_hyst));
+    if (clock_hyst != 2'd2) fail($sformatf("clock_hyst %0d back on the long stack", clock_hyst));
     if (failures == 0) $display("PASS");
     else $display("FAILED: %0d failures", failures);
     $finish;
