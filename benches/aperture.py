@@ -55,7 +55,7 @@ def front_end(points_p, points_n):
 # clock path
 def clock_deck(ctx):
     """The lane's sampling clock: delay input stage and delay line at code 64, loaded as in rx_lane."""
-    enables = [f"en{k}" for k in range(1, 128)]
+    enables = [f"enb{k}" for k in range(1, 128)]
     skew = [f"skew{k}" for k in range(4)]
     toggle_p, toggle_n = [(0.0, INPUT_VOLTS / 2)], [(0.0, -INPUT_VOLTS / 2)]
     level = 1
@@ -74,7 +74,7 @@ def clock_deck(ctx):
         "* The supply net must not be named vdd: ngspice braces a token that names a parameter once an"
         "\n* instance line passes its hundredth token, which would leave the line unpowered.",
         "Xdelay ck_in " + " ".join(enables + skew) + " ck ckb vdd_rx 0 delay_line",
-        benchkit.static_levels("en", enables, benchkit.thermometer(DELAY_CODE), "vdd_rx"),
+        benchkit.static_levels("enb", enables, benchkit.thermometer_b(DELAY_CODE), "vdd_rx"),
         benchkit.static_levels("skew", skew, benchkit.skew_bits(0), "vdd_rx"),
         "Xdivider ck ckb ck2 ck2b ck4 ck4b vdd_rx 0 rx_divider",
         "Xeven sl_p sl_n ck 0 0 0 0 0 0 qe qeb vdd_rx 0 slicer",

@@ -203,10 +203,15 @@ def code_bits(value, width):
 
 
 def thermometer(code, count=127):
-    """Delay-line enables e1..e_count for a code: e_k is on when k <= code."""
+    """Thermometer code of a delay code: bit k (from 1) is 1 when k <= code."""
     if not 0 <= code <= count:
         raise BenchError(f"delay code {code} is outside 0 to {count}")
     return [1 if k <= code else 0 for k in range(1, count + 1)]
+
+
+def thermometer_b(code, count=127):
+    """Delay-line enables eb1..eb_count for a code, active low: eb_k is 0 when k <= code."""
+    return [1 - bit for bit in thermometer(code, count)]
 
 
 def skew_bits(value):

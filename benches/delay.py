@@ -43,8 +43,8 @@ RAMP = 20e-12
 # of wire. Both leave the delays within 0.01 ps.
 
 # The unit and trim loads are MOS capacitors with source and drain on one node, and at ff
-# ngspice found the hold and trim nodes singular just before a run stopped with "timestep too
-# small". 10 nS from every node to ground keeps them regular and moves the delays by 0.02 ps.
+# ngspice found those nodes singular just before a run stopped with "timestep too small".
+# 10 nS from every node to ground keeps them regular and moves the delays by 0.02 ps.
 OPTIONS = benchkit.OPTIONS.replace("rshunt=1e9", "rshunt=1e8")
 
 TAPS = [f"xdl.x{stage}" for stage in range(1, STAGES + 1)]
@@ -53,7 +53,7 @@ COMPLEMENT_PATH = TAPS + ["xdl.fork", "xdl.q", "xdl.m", "ckb"]
 SKEW_NODES = ["xdl.q", "xdl.m"]
 SAVED = ["ck_in"] + TAPS + ["xdl.fork", "xdl.p", "xdl.n", "xdl.q", "xdl.m", "ck", "ckb"]
 
-ENABLES = [f"e{k}" for k in range(1, LOADS + 1)]
+ENABLES = [f"eb{k}" for k in range(1, LOADS + 1)]
 SKEW_BITS = [f"k{bit}" for bit in range(4)]
 
 
@@ -89,7 +89,7 @@ def clock():
 
 
 def deck(ctx, name, title, enable_sources, skew_sources, stop):
-    """One transient of the line and its loads; the sources drive e1..e127 and k0..k3."""
+    """One transient of the line and its loads; the sources drive eb1..eb127 and k0..k3."""
     # The supply net is not called vdd: ngspice takes a node past the hundredth on an instance
     # line for the parameter of the same name, and the corner header defines vdd.
     parts = [
@@ -201,7 +201,7 @@ class Waves:
 def calibrate(ctx, code):
     """Tap and skew-node delays of both input edges at one static code, and its two clock delays."""
     stop = FIRST + 2 * PERIOD + DRAIN
-    enables = benchkit.static_levels("en", ENABLES, benchkit.thermometer(code), "vdd_dl", SOURCE_OHMS)
+    enables = benchkit.static_levels("en", ENABLES, benchkit.thermometer_b(code), "vdd_dl", SOURCE_OHMS)
     skew = benchkit.static_levels("skew", SKEW_BITS, benchkit.skew_bits(0), "vdd_dl", SOURCE_OHMS)
     name = f"static{code}"
     text = deck(ctx, name, f"static code {code}", enables, skew, stop)
@@ -234,25 +234,25 @@ def switching(slots, taps, skew_nodes):
         zero, full = skew_nodes[0][name][index], skew_nodes[LOADS][name][index]
         return zero + (full - zero) * code / LOADS
 
-    enable_events = {net: [(0.0, level)] for net, level in zip(ENABLES, benchkit.thermometer(slots[0]["code"]))}
+    enable_events = {net: [(0.0, level)] for net, level in zip(ENABLES, benchkit.thermometer_b(slots[0]["code"]))}
     skew_events = {net: [(0.0, level)] for net, level in zip(SKEW_BITS, benchkit.skew_bits(slots[0]["skew"]))}
     checks = []
     for index in range(1, len(slots)):
         before, after = slots[index - 1], slots[index]
         previous_fall = input_edges(index - 1)[1]
         next_rise = input_edges(index)[0]
-        old = benchkit.thermometer(before["code"])
-        new = benchkit.thermometer(after["code"])
+        old = benchkit.thermometer_b(before["code"])
+        new = benchkit.thermometer_b(after["code"])
         for load, (was, now) in enumerate(zip(old, new), start=1):
             if was != now:
                 stage = stage_of(load)
-                # Early in the gap: at ss a load that turns on under a high node takes some
-                # 50 ps to reach its full capacitance through its 1-fin hold inverter.
+                # Early in the gap, so a load that turns on under a high node has its whole
+                # capacitance before the next edge at its stage.
                 fall_here = previous_fall + tap_delay("fall", stage, before["code"])
                 rise_here = next_rise + tap_delay("rise", stage, before["code"])
                 quiet = fall_here + EARLY * (rise_here - fall_here)
-                enable_events[f"e{load}"].append((quiet, now))
-                checks.append((f"e{load}", quiet, [TAPS[stage - 1]]))
+                enable_events[f"eb{load}"].append((quiet, now))
+                checks.append((f"eb{load}", quiet, [TAPS[stage - 1]]))
         old = benchkit.skew_bits(before["skew"])
         new = benchkit.skew_bits(after["skew"])
         if old != new:

@@ -20,7 +20,7 @@ SOURCE_OHMS = 100
 CELLS = ["ac_couple", "slicer", "delay_input", "delay_line", "rx_divider", "demux1to4"]
 
 DELAY_CODE = 64
-ENABLES = [f"e{k}" for k in range(1, 128)]
+ENABLES = [f"eb{k}" for k in range(1, 128)]
 TRIMS = [f"k{k}" for k in range(4)]
 DELAY_PORTS = ["ck_in"] + ENABLES + TRIMS + ["ck_out", "ck_outb", "vdd", "vss"]
 SKEW_ENDS = (-8, 7)
@@ -193,7 +193,7 @@ def clock_path(skew):
         "Xdelay " + benchkit.wrapped(["dl_in"] + ENABLES + TRIMS + ["ck", "ckb", SUPPLY, "0", "delay_line"]),
         "",
         f"* register outputs as static levels, delay code {DELAY_CODE} and skew {skew:+d}",
-        benchkit.static_levels("en", ENABLES, benchkit.thermometer(DELAY_CODE), SUPPLY),
+        benchkit.static_levels("en", ENABLES, benchkit.thermometer_b(DELAY_CODE), SUPPLY),
         benchkit.static_levels("skew", TRIMS, benchkit.skew_bits(skew), SUPPLY),
     ])
 
@@ -358,7 +358,7 @@ def main(argv=None):
     ctx = benchkit.Context("demux", args.corner, workdir=workdir, cells=CELLS)
     blocks = ctx.blocks(CELLS)
     if blocks["delay_line"]["ports"] != DELAY_PORTS:
-        raise benchkit.BenchError("delay_line lacks the ports ck_in e1..e127 k0..k3 ck_out ck_outb vdd vss")
+        raise benchkit.BenchError("delay_line lacks the ports ck_in eb1..eb127 k0..k3 ck_out ck_outb vdd vss")
     flops = demux_flops(blocks["demux1to4"]["elements"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 

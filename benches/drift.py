@@ -194,12 +194,12 @@ def lobe_source(side):
 
 
 def lane_lines(name, code):
-    enables = [f"{name}_e{k}" for k in range(1, 128)]
+    enables = [f"{name}_eb{k}" for k in range(1, 128)]
     skew = [f"{name}_k{k}" for k in range(4)]
     return [
         f"* lane at code {code}",
         f"X{name} r4 " + " ".join(enables + skew) + f" {name}_ck {name}_ckb vdd_rx 0 delay_line",
-        benchkit.static_levels(name, enables, benchkit.thermometer(code), "vdd_rx", LEVEL_OHMS),
+        benchkit.static_levels(name, enables, benchkit.thermometer_b(code), "vdd_rx", LEVEL_OHMS),
         benchkit.static_levels(name, skew, benchkit.skew_bits(0), "vdd_rx", LEVEL_OHMS),
         f"X{name}_even sl_p sl_n {name}_ck 0 0 0 0 0 0 {name}_qe {name}_qeb vdd_rx 0 slicer",
         f"X{name}_odd sl_p sl_n {name}_ckb 0 0 0 0 0 0 {name}_qo {name}_qob vdd_rx 0 slicer",

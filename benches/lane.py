@@ -95,7 +95,7 @@ def run_lane(ctx, text, name="lane"):
 
 
 def rx_lane_deck(codes):
-    enables = [f"en{k}" for k in range(1, 128)]
+    enables = [f"enb{k}" for k in range(1, 128)]
     skew = [f"skew{k}" for k in range(4)]
     even = [f"trim_e{k}" for k in range(6)]
     odd = [f"trim_o{k}" for k in range(6)]
@@ -104,7 +104,7 @@ def rx_lane_deck(codes):
     lines = ["* data receiver on the far end of the right half of the clock wire",
              "Xrx " + " ".join(ports) + " rx_lane",
              "* register outputs as static levels",
-             benchkit.static_levels("en", enables, benchkit.thermometer(codes["delay"]), "vdd_rx"),
+             benchkit.static_levels("enb", enables, benchkit.thermometer_b(codes["delay"]), "vdd_rx"),
              benchkit.static_levels("skew", skew, benchkit.skew_bits(codes["skew"]), "vdd_rx"),
              benchkit.static_levels("trim", even + odd, benchkit.sign_magnitude(codes["trim_even"])
                                     + benchkit.sign_magnitude(codes["trim_odd"]), "vdd_rx")]

@@ -64,6 +64,23 @@ def test_thermometer_out_of_range(code):
         benchkit.thermometer(code)
 
 
+@pytest.mark.parametrize("code, lows", [(0, 0), (1, 1), (64, 64), (126, 126), (127, 127)])
+def test_active_low_enables_are_low_up_to_the_code(code, lows):
+    bits = benchkit.thermometer_b(code)
+    assert bits == [0] * lows + [1] * (127 - lows)
+    assert [1 - bit for bit in bits] == benchkit.thermometer(code)
+
+
+def test_active_low_enables_of_a_shorter_line():
+    assert benchkit.thermometer_b(2, count=4) == [0, 0, 1, 1]
+
+
+@pytest.mark.parametrize("code", [-1, 128])
+def test_active_low_enables_out_of_range(code):
+    with pytest.raises(benchkit.BenchError):
+        benchkit.thermometer_b(code)
+
+
 @pytest.mark.parametrize("value, bits", [(0, [0, 0, 0, 0]), (1, [1, 0, 0, 0]), (7, [1, 1, 1, 0]),
                                          (-1, [1, 1, 1, 1]), (-8, [0, 0, 0, 1]), (-3, [1, 0, 1, 1])])
 def test_skew_bits_twos_complement_lsb_first(value, bits):

@@ -182,8 +182,8 @@ def test_every_enable_switches_once_between_the_edges_at_its_stage():
     slots = delay.schedule()
     enables, _, checks = delay.switching(slots, taps, skew_nodes)
     for load in range(1, delay.LOADS + 1):
-        events = enables[f"e{load}"]
-        assert [level for _, level in events] == [0, 1]
+        events = enables[f"eb{load}"]
+        assert [level for _, level in events] == [1, 0]
         instant = events[1][0]
         index = next(i for i, slot in enumerate(slots) if slot["code"] >= load)
         stage = delay.stage_of(load)
@@ -192,7 +192,7 @@ def test_every_enable_switches_once_between_the_edges_at_its_stage():
         fall_here = delay.input_edges(index - 1)[1] + stage * per_stage + upstream + 1e-12
         rise_here = delay.input_edges(index)[0] + stage * per_stage + upstream
         assert fall_here + 30e-12 < instant < rise_here - 30e-12
-    assert len([check for check in checks if check[0].startswith("e")]) == delay.LOADS
+    assert len([check for check in checks if check[0].startswith("eb")]) == delay.LOADS
 
 
 def test_schedule_covers_every_code_and_skew_code_once():

@@ -406,8 +406,8 @@ def test_lane_deck_wires_rx_lane_port_for_port():
     nets = line.split()[1:-1]
     assert len(nets) == len(ports)
     wiring = dict(zip(ports, nets))
-    assert [wiring[f"e{k}"] for k in (1, 17, 127)] == ["en1", "en17", "en127"]
-    assert "Ren_en17 en17 vdd_rx 1000" in text and "Ren_en18 en18 0 1000" in text
+    assert [wiring[f"eb{k}"] for k in (1, 17, 127)] == ["enb1", "enb17", "enb127"]
+    assert "Renb_enb17 enb17 0 1000" in text and "Renb_enb18 enb18 vdd_rx 1000" in text
     assert wiring["even0"] == "even0" and wiring["odd3"] == "odd3"
     assert late_parameter_names(text) == []
     assert len(aggressors) == 2 and all(len(bits) == 8 * WORDS + 8 for bits in aggressors)
@@ -438,7 +438,7 @@ def test_aperture_clock_deck_drives_the_delay_line_at_mid_code():
     nets = line.split()[1:-1]
     assert len(nets) == 1 + 127 + 4 + 4
     assert nets[-4:] == ["ck", "ckb", "vdd_rx", "0"]
-    assert "Ren_en64 en64 vdd_rx 1000" in text and "Ren_en65 en65 0 1000" in text
+    assert "Renb_enb64 enb64 0 1000" in text and "Renb_enb65 enb65 vdd_rx 1000" in text
     assert late_parameter_names(text) == []
 
 
