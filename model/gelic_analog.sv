@@ -9,7 +9,7 @@ module gelic_analog #(
   input  logic [7:0]              clock_bits,
   input  logic [3:0]              drive_current,
   input  logic [1:0]              drive_width,
-  input  logic [LANES-1:0][127:1] delay_enable,
+  input  logic [LANES-1:0][127:1] delay_enable_b,
   input  logic [LANES-1:0][3:0]   skew_bits,
   input  logic [LANES-1:0][5:0]   trim_even_bits,
   input  logic [LANES-1:0][5:0]   trim_odd_bits,
@@ -31,9 +31,10 @@ module gelic_analog #(
 
   rx_clock u_clock (.ready(ready), .forwarded(forwarded), .word_clk(word_clk), .ring_clk(ring_clk));
 
+  // The registers' enables are active low and the delay line's are active high.
   for (genvar lane = 0; lane < LANES; lane++) begin : rx
     rx_lane #(.LANE(lane)) u_rx (
-      .ready(ready), .ck_in(forwarded), .enable(delay_enable[lane]), .skew(skew_bits[lane]),
+      .ready(ready), .ck_in(forwarded), .enable(~delay_enable_b[lane]), .skew(skew_bits[lane]),
       .trim_even(trim_even_bits[lane]), .trim_odd(trim_odd_bits[lane]), .cal(cal_mute),
       .lane_clk(lane_clk[lane]), .slicer_bits(slicer_bits[lane]));
   end

@@ -28,7 +28,7 @@ module gelic_model #(
   logic [7:0] clock_bits;
   logic [3:0] drive_current;
   logic [1:0] drive_width;
-  logic [LANES-1:0][127:1] delay_enable;
+  logic [LANES-1:0][127:1] delay_enable_b;
   logic [LANES-1:0][3:0] skew_bits;
   logic [LANES-1:0][5:0] trim_even_bits, trim_odd_bits;
   logic [LANES-1:0] lane_clk;
@@ -76,7 +76,7 @@ module gelic_model #(
 
   gelic_analog #(.LANES(LANES)) u_analog (
     .ready(ready), .ck_tx(ck_tx), .ser_bits(ser_bits), .clock_bits(clock_bits),
-    .drive_current(drive_current), .drive_width(drive_width), .delay_enable(delay_enable),
+    .drive_current(drive_current), .drive_width(drive_width), .delay_enable_b(delay_enable_b),
     .skew_bits(skew_bits), .trim_even_bits(trim_even_bits), .trim_odd_bits(trim_odd_bits),
     .cal_mute(cal_mute), .word_clk(word_rx_clk), .ring_clk(ring_clk), .lane_clk(lane_clk),
     .slicer_bits(slicer_bits));
@@ -85,7 +85,7 @@ module gelic_model #(
     .ref_clk(ref_clk), .rst_n(rx_rst_n),
     .reg_write(rx_reg_write), .reg_addr(rx_reg_addr), .reg_wdata(rx_reg_wdata), .reg_rdata(rx_reg_rdata),
     .word_clk(word_rx_clk), .lane_clk(lane_clk), .slicer_bits(slicer_bits), .ring_clk(ring_clk),
-    .delay_enable(delay_enable), .skew_bits(skew_bits), .trim_even_bits(trim_even_bits),
+    .delay_enable_b(delay_enable_b), .skew_bits(skew_bits), .trim_even_bits(trim_even_bits),
     .trim_odd_bits(trim_odd_bits), .cal_mute(cal_mute), .rx_word(rx_word), .rx_valid(rx_valid));
 
   // sequencer steps: train_start from anywhere, a new distance back to the search, else in order
@@ -122,7 +122,7 @@ module gelic_model #(
     if (!rx_rst_n || !tx_rst_n) since_reset <= 0;
     else begin
       if (since_reset < 64) since_reset <= since_reset + 1;
-      else if ($isunknown({rx_valid, rx_reg_rdata, tx_reg_rdata, delay_enable, skew_bits, trim_even_bits,
+      else if ($isunknown({rx_valid, rx_reg_rdata, tx_reg_rdata, delay_enable_b, skew_bits, trim_even_bits,
                            trim_odd_bits, cal_mute}))
         $error("gelic_model: unknown outputs after reset");
     end

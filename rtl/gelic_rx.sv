@@ -13,7 +13,7 @@ module gelic_rx #(parameter int LANES = 8) (
   input  logic [LANES-1:0]          lane_clk,
   input  logic [LANES-1:0][7:0]     slicer_bits,
   input  logic                      ring_clk,
-  output logic [LANES-1:0][127:1]   delay_enable,
+  output logic [LANES-1:0][127:1]   delay_enable_b,
   output logic [LANES-1:0][3:0]     skew_bits,
   output logic [LANES-1:0][5:0]     trim_even_bits,
   output logic [LANES-1:0][5:0]     trim_odd_bits,
@@ -96,13 +96,14 @@ module gelic_rx #(parameter int LANES = 8) (
     );
 
     // The decode ripples while a code carries (63 to 64), so its enables are registered to keep
-    // glitches off the delay line when tracking moves the code under live data.
-    logic [127:1] enable_next;
-    thermo_decode decode (.code(delay_code[lane]), .enable(enable_next));
+    // glitches off the delay line when tracking moves the code under live data. They are active
+    // low because each register output drives the source and drain of its unit load directly.
+    logic [127:1] enable_b_next;
+    thermo_decode decode (.code(delay_code[lane]), .enable_b(enable_b_next));
 
     always_ff @(posedge ref_clk or negedge rst_n)
-      if (!rst_n) delay_enable[lane] <= 127'((128'(1) << gelic_regmap_pkg::RX_DELAY_DELAY_CODE_RESET) - 1);
-      else        delay_enable[lane] <= enable_next;
+      if (!rst_n) delay_enable_b[lane] <= ~127'((128'(1) << gelic_regmap_pkg::RX_DELAY_DELAY_CODE_RESET) - 1);
+      else        delay_enable_b[lane] <= enable_b_next;
 
     assign skew_bits[lane]      = skew_code[lane];
     assign trim_even_bits[lane] = sign_magnitude(trim_even[lane]);

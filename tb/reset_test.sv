@@ -42,7 +42,7 @@ module reset_test;
   logic [1:0] drive_width;
 
   logic [LANES-1:0][7:0] slicer_bits = '0;
-  logic [LANES-1:0][127:1] delay_enable;
+  logic [LANES-1:0][127:1] delay_enable_b;
   logic [LANES-1:0][3:0] skew_bits;
   logic [LANES-1:0][5:0] trim_even_bits, trim_odd_bits;
   logic cal_mute;
@@ -64,7 +64,7 @@ module reset_test;
     .ref_clk(ref_clk), .rst_n(rx_rst_n),
     .reg_write(rx_write), .reg_addr(rx_addr), .reg_wdata(rx_wdata), .reg_rdata(rx_rdata),
     .word_clk(word_rx), .lane_clk(lane_clk), .slicer_bits(slicer_bits), .ring_clk(ring_clk),
-    .delay_enable(delay_enable), .skew_bits(skew_bits),
+    .delay_enable_b(delay_enable_b), .skew_bits(skew_bits),
     .trim_even_bits(trim_even_bits), .trim_odd_bits(trim_odd_bits), .cal_mute(cal_mute),
     .rx_word(rx_word), .rx_valid(rx_valid)
   );
@@ -80,10 +80,10 @@ module reset_test;
   localparam int WIDTH = 16 + LANES * 8 + 8 + 4 + 2 + 16 + LANES * 127 + LANES * 4 + LANES * 6 * 2 + 1
                          + LANES * 16 + 1;
   wire [WIDTH-1:0] outputs = {tx_rdata, ser_bits, clock_bits, drive_current, drive_width,
-                              rx_rdata, delay_enable, skew_bits, trim_even_bits, trim_odd_bits, cal_mute,
+                              rx_rdata, delay_enable_b, skew_bits, trim_even_bits, trim_odd_bits, cal_mute,
                               rx_word, rx_valid};
   string names [GROUPS] = '{"tx.reg_rdata", "tx.ser_bits", "tx.clock_bits", "tx.drive_current",
-                            "tx.drive_width", "rx.reg_rdata", "rx.delay_enable", "rx.skew_bits",
+                            "tx.drive_width", "rx.reg_rdata", "rx.delay_enable_b", "rx.skew_bits",
                             "rx.trim_even_bits", "rx.trim_odd_bits", "rx.cal_mute", "rx.rx_word", "rx.rx_valid"};
   int widths [GROUPS] = '{16, LANES * 8, 8, 4, 2, 16, LANES * 127, LANES * 4, LANES * 6, LANES * 6, 1,
                           LANES * 16, 1};

@@ -122,8 +122,12 @@ def test_lane_deskew(tmp_path):
 
 def test_thermo_decode(tmp_path):
     lines = simulate("tb_thermo_decode", tmp_path)
-    counts = {int(line.split()[1].rstrip(":")): int(line.split()[2]) for line in lines if line.startswith("code")}
-    assert counts == {0: 0, 1: 1, 64: 64, 126: 126, 127: 127}
+    named = {int(line.split()[1].rstrip(":")): line for line in lines if line.startswith("code")}
+    assert {code: int(line.split()[2]) for code, line in named.items()} == {0: 0, 1: 1, 64: 64, 126: 126, 127: 127}
+    # active low: the enables up to the code are 0, the rest 1
+    assert named[0].endswith("eb1 1, eb1 1, eb127 1")
+    assert named[64].endswith("eb1 0, eb64 0, eb127 1")
+    assert named[127].endswith("eb1 0, eb127 0, eb127 0")
 
 
 def test_rx_regs(tmp_path):

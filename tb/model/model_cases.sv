@@ -87,7 +87,7 @@ module model_cases;
     if (trace != 0) begin
       int delay, trim;
       logic [5:0] bits;
-      delay = $countones(u_model.delay_enable[0]);
+      delay = 127 - $countones(u_model.delay_enable_b[0]);
       bits = u_model.trim_even_bits[0];
       trim = bits[5] ? -int'(bits[4:0]) : int'(bits[4:0]);
       if (delay != trace_delay || trim != trace_trim)

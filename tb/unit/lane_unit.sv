@@ -6,7 +6,7 @@ module lane_unit;
   logic ready = 1'b0;
   logic ck_tx = 1'b0;
   logic [LANES-1:0][7:0] ser_bits = '0;
-  logic [LANES-1:0][127:1] delay_enable;
+  logic [LANES-1:0][127:1] delay_enable_b;
   logic [LANES-1:0][3:0] skew_bits = '0;
   logic [LANES-1:0][5:0] trim_bits = '0;
   logic cal_mute = 1'b0;
@@ -26,7 +26,7 @@ module lane_unit;
 
   gelic_analog #(.LANES(LANES)) u_analog (
     .ready(ready), .ck_tx(ck_tx), .ser_bits(ser_bits), .clock_bits(8'h55), .drive_current(4'd15),
-    .drive_width(2'd1), .delay_enable(delay_enable), .skew_bits(skew_bits), .trim_even_bits(trim_bits),
+    .drive_width(2'd1), .delay_enable_b(delay_enable_b), .skew_bits(skew_bits), .trim_even_bits(trim_bits),
     .trim_odd_bits(trim_bits), .cal_mute(cal_mute), .word_clk(word_clk), .ring_clk(ring_clk),
     .lane_clk(lane_clk), .slicer_bits(slicer_bits));
 
@@ -69,7 +69,7 @@ module lane_unit;
     void'($value$plusargs("stack=%f", gelic_env::stack_um));
     for (int lane = 0; lane < LANES; lane++) begin
       tx_state[lane] = 7'h7f;
-      delay_enable[lane] = (127'(1) << delay_code) - 1;
+      delay_enable_b[lane] = ~((127'(1) << delay_code) - 1);
     end
     gelic_params::load(path);
     #1 ready = 1'b1;

@@ -53,7 +53,7 @@ module tb_gelic_rx #(parameter int LANES = 8);
   logic [7:0]              reg_addr = 0;
   logic [15:0]             reg_wdata = 0, reg_rdata;
   logic [LANES-1:0][7:0]   slicer_bits = '0;
-  logic [LANES-1:0][127:1] delay_enable;
+  logic [LANES-1:0][127:1] delay_enable_b;
   logic [LANES-1:0][3:0]   skew_bits;
   logic [LANES-1:0][5:0]   trim_even_bits, trim_odd_bits;
   logic                    cal_mute, rx_valid;
@@ -61,7 +61,7 @@ module tb_gelic_rx #(parameter int LANES = 8);
 
   gelic_rx #(.LANES(LANES)) dut (
     .ref_clk, .rst_n, .reg_write, .reg_addr, .reg_wdata, .reg_rdata, .word_clk, .lane_clk, .slicer_bits,
-    .ring_clk, .delay_enable, .skew_bits, .trim_even_bits, .trim_odd_bits, .cal_mute, .rx_word, .rx_valid
+    .ring_clk, .delay_enable_b, .skew_bits, .trim_even_bits, .trim_odd_bits, .cal_mute, .rx_word, .rx_valid
   );
 
   // front end
@@ -80,10 +80,12 @@ module tb_gelic_rx #(parameter int LANES = 8);
     return bits[5] ? -integer'(bits[4:0]) : integer'(bits[4:0]);
   endfunction
 
-  function automatic integer thermometer(input logic [127:1] enable);
+  // delay code of the active-low enables, -1 for a pattern that is no thermometer code
+  function automatic integer enabled_code(input logic [127:1] enable_b);
     integer code;
     code = 0;
-    for (int k = 1; k <= 127; k++) code = code + enable[k];
+    for (int k = 1; k <= 127; k++) code = code + !enable_b[k];
+    if (enable_b != ~((127'(1) << code) - 127'(1))) code = -1;
     return code;
   endfunction
 
@@ -91,7 +93,7 @@ module tb_gelic_rx #(parameter int LANES = 8);
     logic [63:0] history = '0;
     always @(posedge ck_tx) history <= {ser_bits[lane], history[63:8]};
 
-    always @(delay_enable[lane]) seen_code[lane] = thermometer(delay_enable[lane]);
+    always @(delay_enable_b[lane]) seen_code[lane] = enabled_code(delay_enable_b[lane]);
 
     always @(posedge lane_clk[lane]) begin
       integer skew, even_height, odd_height, start, level, noise, random;
@@ -192,9 +194,9 @@ module tb_gelic_rx #(parameter int LANES = 8);
     rst_n = 1;
     repeat (40) @(posedge ref_clk);
     if (rx_valid) fail("rx_valid before training");
-    if ($isunknown(delay_enable) || $isunknown(skew_bits) || $isunknown(trim_even_bits) || $isunknown(trim_odd_bits) ||
+    if ($isunknown(delay_enable_b) || $isunknown(skew_bits) || $isunknown(trim_even_bits) || $isunknown(trim_odd_bits) ||
         $isunknown(cal_mute) || $isunknown(rx_valid) || $isunknown(rx_word) || $isunknown(reg_rdata))
-      fail($sformatf("unknown outputs after reset: %b %b %b %b %b %b %h %h", $isunknown(delay_enable), $isunknown(skew_bits),
+      fail($sformatf("unknown outputs after reset: %b %b %b %b %b %b %h %h", $isunknown(delay_enable_b), $isunknown(skew_bits),
                      $isunknown(trim_even_bits), $isunknown(trim_odd_bits), cal_mute, rx_valid, rx_word, reg_rdata));
     if (name == "open") begin
       train("lane 2 coil open", ns);
