@@ -33,18 +33,83 @@ Cword word_ck 0 {2f*cap_scale}
 Cwordb word_ckb 0 {2f*cap_scale}
 
 * tap loads
-* One delay line at every tap, code 0 (the input stage does not depend on the code).
+* One delay line at every tap, code 0 with every active-low enable high (the input stage does
+* not depend on the code).
 .include ../../analog/delay_line.sp
 .include ../../analog/delay_input.sp
 Vload vload 0 PWL(0 0 50p {vdd})
-Xl1 l1 0 0 0 0 0 0 0 dl1 dl1b vload 0 delay_line
-Xl2 l2 0 0 0 0 0 0 0 dl2 dl2b vload 0 delay_line
-Xl3 l3 0 0 0 0 0 0 0 dl3 dl3b vload 0 delay_line
-Xl4 l4 0 0 0 0 0 0 0 dl4 dl4b vload 0 delay_line
-Xr1 r1 0 0 0 0 0 0 0 dr1 dr1b vload 0 delay_line
-Xr2 r2 0 0 0 0 0 0 0 dr2 dr2b vload 0 delay_line
-Xr3 r3 0 0 0 0 0 0 0 dr3 dr3b vload 0 delay_line
-Xr4 r4 0 0 0 0 0 0 0 dr4 dr4b vload 0 delay_line
+Xl1 l1 vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload 0
++ 0 0 0 dl1 dl1b vload 0 delay_line
+Xl2 l2 vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload 0
++ 0 0 0 dl2 dl2b vload 0 delay_line
+Xl3 l3 vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload 0
++ 0 0 0 dl3 dl3b vload 0 delay_line
+Xl4 l4 vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload 0
++ 0 0 0 dl4 dl4b vload 0 delay_line
+Xr1 r1 vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload 0
++ 0 0 0 dr1 dr1b vload 0 delay_line
+Xr2 r2 vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload 0
++ 0 0 0 dr2 dr2b vload 0 delay_line
+Xr3 r3 vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload 0
++ 0 0 0 dr3 dr3b vload 0 delay_line
+Xr4 r4 vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload
++ vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload vload 0
++ 0 0 0 dr4 dr4b vload 0 delay_line
 
 .ic v(xrx.xlimiter.fp)={vdd/2} v(xrx.xlimiter.fn)={vdd/2} v(xrx.xlimiter.x1p)={vdd/2} v(xrx.xlimiter.x1n)={vdd/2}
 .ic v(xrx.xlimiter.y1p)={vdd/2} v(xrx.xlimiter.y1n)={vdd/2} v(xrx.pre_p)={vdd/2} v(xrx.pre_n)={vdd/2}

@@ -2,7 +2,9 @@
 .include ../../build/corners/tt.spice
 .param wire_scale=1
 .param cwire={0.15f*cap_scale*wire_scale}
-.param vrx=0.735
+* The receive supply's parameter is not named vrx like its net, because ngspice reads a net
+* named like a parameter as that parameter past the hundredth word of the rx_lane line.
+.param rx_supply=0.735
 .include ../../analog/ser8to4.sp
 .include ../../analog/ser4to1.sp
 .include ../../analog/pulse_gen.sp
@@ -25,7 +27,7 @@
 * supplies
 * Both receivers share vrx, so the clock path and the data path see the same supply step.
 Vtx vdd 0 {vdd}
-Vrx vrx 0 {vrx}
+Vrx vrx 0 {rx_supply}
 
 * clocks through 100 ohm, 15 ps edges
 * ph2 and ph3 start high, so the four phases are consistent at the operating point
@@ -106,7 +108,12 @@ Cword word_ck 0 {2f*cap_scale}
 Cwordb word_ckb 0 {2f*cap_scale}
 
 * data receiver on r4, delay code 40, trims 0
-Xrx rx_a rx_b r4 0 0 0 0 vrx 0 vrx 0 0 0 0 0 0 0 0 0 0 0 0 0 e0 e1 e2 e3 o0 o1 o2 o3 vrx 0 rx_lane
+Xrx rx_a rx_b r4 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx
++ vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx
++ vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx
++ vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx vrx 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 e0 e1
++ e2 e3 o0 o1 o2 o3 vrx 0 rx_lane
 
 * delay-line input stages of the other lanes
 Xload_l0 l1 load_l0 vrx 0 delay_input
@@ -129,7 +136,7 @@ Xload_r6 r4 load_r6 vrx 0 delay_input
 .control
 run
 write drift_supply_735.raw v(xtxd.strobe) v(xtxc.strobe) v(xtxd.data) v(xrx.sl_p) v(xrx.sl_n) v(xrx.ck) v(r4) v(xclk.ck) v(xclk.centre) v(vrx)
-alterparam vrx=0.665
+alterparam rx_supply=0.665
 reset
 run
 write drift_supply_665.raw v(xtxd.strobe) v(xtxc.strobe) v(xtxd.data) v(xrx.sl_p) v(xrx.sl_n) v(xrx.ck) v(r4) v(xclk.ck) v(xclk.centre) v(vrx)
