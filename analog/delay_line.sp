@@ -197,23 +197,31 @@ Ndriveb_p ck_outb m vdd vdd pmos_slvt l=20n nfin=6 $ odd slicer and demux clock 
 * the two kinds of load move differently with it. The fins are exactly binary. A pmos
 * unit gives less as the trim load grows, most at ss, and an nmos unit grows most from ff
 * to ss, so 9 and 4 fins a weight hold +-12 ps at every corner with steps near 2.2 ps at ss.
-* Each bit's register output drives one half directly and its inverter the other.
-Nskew_q0 k0 q k0 vdd pmos_slvt l=20n nfin=9 $ weight 1, pmos half
+* Each bit's inverter and buffer are sized with its loads, which keeps the weights binary.
+Nskew_q0 skew_p0 q skew_p0 vdd pmos_slvt l=20n nfin=9 $ weight 1, pmos half
 Nskew_m0 skew_n0 m skew_n0 vss nmos_slvt l=20n nfin=4 $ weight 1, nmos half
-Nskew_q1 k1 q k1 vdd pmos_slvt l=20n nfin=18 $ weight 2, pmos half
+Nskew_q1 skew_p1 q skew_p1 vdd pmos_slvt l=20n nfin=18 $ weight 2, pmos half
 Nskew_m1 skew_n1 m skew_n1 vss nmos_slvt l=20n nfin=8 $ weight 2, nmos half
-Nskew_q2 k2 q k2 vdd pmos_slvt l=20n nfin=36 $ weight 4, pmos half
+Nskew_q2 skew_p2 q skew_p2 vdd pmos_slvt l=20n nfin=36 $ weight 4, pmos half
 Nskew_m2 skew_n2 m skew_n2 vss nmos_slvt l=20n nfin=16 $ weight 4, nmos half
 Nskew_q3 skew_n3 q skew_n3 vdd pmos_slvt l=20n nfin=72 $ weight 8, pmos half, on while k3 is low
-Nskew_m3 k3 m k3 vss nmos_slvt l=20n nfin=32 $ weight 8, nmos half, on while k3 is low
+Nskew_m3 skew_p3 m skew_p3 vss nmos_slvt l=20n nfin=32 $ weight 8, nmos half, on while k3 is low
 Nskew_inv_n0 skew_n0 k0 vss vss nmos_rvt l=20n nfin=1 $ static, scaled with its loads
 Nskew_inv_p0 skew_n0 k0 vdd vdd pmos_rvt l=20n nfin=1 $ static, scaled with its loads
+Nskew_buf_n0 skew_p0 skew_n0 vss vss nmos_rvt l=20n nfin=1 $ static, scaled with its loads
+Nskew_buf_p0 skew_p0 skew_n0 vdd vdd pmos_rvt l=20n nfin=1 $ static, scaled with its loads
 Nskew_inv_n1 skew_n1 k1 vss vss nmos_rvt l=20n nfin=2 $ static, scaled with its loads
 Nskew_inv_p1 skew_n1 k1 vdd vdd pmos_rvt l=20n nfin=2 $ static, scaled with its loads
+Nskew_buf_n1 skew_p1 skew_n1 vss vss nmos_rvt l=20n nfin=2 $ static, scaled with its loads
+Nskew_buf_p1 skew_p1 skew_n1 vdd vdd pmos_rvt l=20n nfin=2 $ static, scaled with its loads
 Nskew_inv_n2 skew_n2 k2 vss vss nmos_rvt l=20n nfin=4 $ static, scaled with its loads
 Nskew_inv_p2 skew_n2 k2 vdd vdd pmos_rvt l=20n nfin=4 $ static, scaled with its loads
+Nskew_buf_n2 skew_p2 skew_n2 vss vss nmos_rvt l=20n nfin=4 $ static, scaled with its loads
+Nskew_buf_p2 skew_p2 skew_n2 vdd vdd pmos_rvt l=20n nfin=4 $ static, scaled with its loads
 Nskew_inv_n3 skew_n3 k3 vss vss nmos_rvt l=20n nfin=8 $ static, scaled with its loads
 Nskew_inv_p3 skew_n3 k3 vdd vdd pmos_rvt l=20n nfin=8 $ static, scaled with its loads
+Nskew_buf_n3 skew_p3 skew_n3 vss vss nmos_rvt l=20n nfin=8 $ static, scaled with its loads
+Nskew_buf_p3 skew_p3 skew_n3 vdd vdd pmos_rvt l=20n nfin=8 $ static, scaled with its loads
 Nbalance_p vdd p vdd vdd pmos_slvt l=20n nfin=96 $ the pmos trim load at skew 0, so both clocks leave together
 Nbalance_n vss n vss vss nmos_slvt l=20n nfin=64 $ the nmos trim load at skew 0, so both clocks leave together
 
@@ -241,9 +249,13 @@ Cw_m m vss {cwire}
 Cw_ck_out ck_out vss {cwire}
 Cw_ck_outb ck_outb vss {cwire}
 Cw_skew_n0 skew_n0 vss {cwire}
+Cw_skew_p0 skew_p0 vss {cwire}
 Cw_skew_n1 skew_n1 vss {cwire}
+Cw_skew_p1 skew_p1 vss {cwire}
 Cw_skew_n2 skew_n2 vss {cwire}
+Cw_skew_p2 skew_p2 vss {cwire}
 Cw_skew_n3 skew_n3 vss {cwire}
+Cw_skew_p3 skew_p3 vss {cwire}
 
 .ends delay_line
 

@@ -31,8 +31,11 @@ SOURCE_OHMS = 1000
 
 # A 2.5 ps step keeps code steps within 0.1 ps of a 1 ps run and cuts the CPU time of the
 # 2 ps house step by a fifth. At ff, 3 ps stopped the sweep with "timestep too small" at 2.6 ns
-# and 4 ps stopped 20 ps into the run; gear stops where the trapezoidal rule runs.
+# and 4 ps stopped 20 ps into the run; gear stops where the trapezoidal rule runs. Once the
+# register outputs drove the unit loads directly, 2.5 ps stopped too (at 6.9 ns, on eb12), so
+# the fast process takes the house step.
 STEP = "2.5p"
+FAST_STEP = "2p"
 RAMP = 20e-12
 
 # Every source is a behavioural one with clipped ramps, so the run holds no breakpoints. Each
@@ -88,6 +91,10 @@ def clock():
     return f"time < {FIRST - PERIOD / 4:.5e} ? 0 : {{vdd}}*{wave}"
 
 
+def step_for(values):
+    return FAST_STEP if values["process"] == "ff" else STEP
+
+
 def deck(ctx, name, title, enable_sources, skew_sources, stop):
     """One transient of the line and its loads; the sources drive eb1..eb127 and k0..k3."""
     # The supply net is not called vdd: ngspice takes a node past the hundredth on an instance
@@ -127,7 +134,7 @@ def deck(ctx, name, title, enable_sources, skew_sources, stop):
         "",
         OPTIONS,
         ".save " + " ".join(f"v({node})" for node in SAVED),
-        f".tran {STEP} {stop:.5e}",
+        f".tran {step_for(ctx.values)} {stop:.5e}",
         ".control",
         "run",
         f"write {name}.raw " + " ".join(f"v({node})" for node in SAVED),

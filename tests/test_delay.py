@@ -265,7 +265,8 @@ def test_clock_crosses_mid_supply_on_the_schedule_with_the_ramp_rate():
 
 
 def test_no_parameter_name_past_the_hundredth_node_of_the_line_instance():
-    text = delay.deck(type("Ctx", (), {"header": "h", "netlist": "n"})(), "x", "t", "", "", 1e-9)
+    text = delay.deck(type("Ctx", (), {"header": "h", "netlist": "n", "values": {"process": "tt"}})(), "x", "t", "", "",
+                      1e-9)
     joined = text.replace("\n+ ", " ")
     words = next(line for line in joined.splitlines() if line.startswith("Xdl ")).split()
     assert len(words) > 100
@@ -273,6 +274,14 @@ def test_no_parameter_name_past_the_hundredth_node_of_the_line_instance():
 
 
 def test_deck_shunts_every_node_with_100_megohm():
-    text = delay.deck(type("Ctx", (), {"header": "h", "netlist": "n"})(), "x", "t", "", "", 1e-9)
+    text = delay.deck(type("Ctx", (), {"header": "h", "netlist": "n", "values": {"process": "tt"}})(), "x", "t", "", "",
+                      1e-9)
     options = [line for line in text.splitlines() if line.startswith(".options")]
     assert len(options) == 1 and "rshunt=1e8" in options[0].split()
+
+
+@pytest.mark.parametrize("process, step", [("tt", "2.5p"), ("ss", "2.5p"), ("ff", "2p")])
+def test_deck_step_by_process(process, step):
+    ctx = type("Ctx", (), {"header": "h", "netlist": "n", "values": {"process": process}})()
+    tran = [line for line in delay.deck(ctx, "x", "t", "", "", 1e-9).splitlines() if line.startswith(".tran")]
+    assert tran == [f".tran {step} 1.00000e-09"]
