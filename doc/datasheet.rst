@@ -312,14 +312,25 @@ The delay line is sixteen SLVT inverter stages (2-fin nmos, 3-fin pmos), the
 first of them the ``delay_input`` block that every lane also hangs on the
 clock wire. 127 unit loads (7-fin SLVT nmos gates) sit on the stage nodes,
 load k on stage (k - 1) mod 16 + 1, so neighbouring codes alternate between
-rising and falling stages. Each load's source and drain are driven by its own
-1-fin inverter from its thermometer enable ``e_k``, which the lane's registers
-drive (``e_k`` high for every k up to the code). The line ends in a buffer, a
-phase splitter and a two-stage driver on each clock. The odd clock's 4-bit
-signed skew trim (v = -8 k3 + 4 k2 + 2 k1 + k0) puts binary-weighted loads on
-both of its driver nodes, a pmos half on the node that rises with the
-sampling edge and an nmos half on the node that falls, and the weight-8 load
-is on while k3 is low, so v = 0 sits mid-range. The line has 453 devices.
+rising and falling stages. Each load's source and drain are one register
+output, the active-low thermometer enable ``eb_k``, which is low for every k
+up to the code. The line ends in a buffer, a phase splitter and a two-stage
+driver on each clock. The odd clock's 4-bit signed skew trim (v = -8 k3 + 4
+k2 + 2 k1 + k0) puts binary-weighted loads on both of its driver nodes, a
+pmos half on the node that rises with the sampling edge and an nmos half on
+the node that falls, and the weight-8 load is on while k3 is low, so v = 0
+sits mid-range. Each trim bit keeps its own inverter and buffer, sized with
+its loads, because those keep the weights binary. The line has 199 devices.
+
+Because the register outputs hold the loads' channels directly, the delays
+depend on how firmly they do it. The benches drive every enable through 1 kOhm
+with 3 fF of wire, which holds the loads firmer than the 1-fin hold inverters
+of the earlier line did, and every delay came out about 4 % longer than on
+that line (``delay`` at ss: range 145.7 ps against 139.6 ps, largest step 1.83
+ps against 1.81 ps). With 10 kOhm in place of the 1 kOhm, static runs of the
+``delay`` deck at codes 0 and 127 (transistors) give a range of 133.8 ps at ss
+and 110.4 ps at ff, just over the 110 ps of ``delay_range_fast``, so the flops
+that drive the enables must have an output resistance well under 10 kOhm.
 
 .. list-table:: Delay line with the slicer, divider and demux clock loads, all 128 codes and 16 skew codes, ``delay``
    :header-rows: 1
@@ -330,39 +341,39 @@ is on while k3 is low, so v = 0 sits mid-range. The line has 453 devices.
      - ff
    * - largest step
      - 1.70 ps
-     - 1.81 ps
-     - 1.69 ps
+     - 1.83 ps
+     - 1.68 ps
    * - smallest step
-     - 0.23 ps
-     - 0.31 ps
-     - 0.14 ps
+     - 0.35 ps
+     - 0.37 ps
+     - 0.29 ps
    * - range
-     - 125.8 ps
-     - 139.6 ps
-     - 121.1 ps
+     - 131.7 ps
+     - 145.7 ps
+     - 127.8 ps
    * - ck_in to ck_out at codes 0 / 64 / 127
-     - 199.6 / 261.8 / 325.5 ps
-     - 261.0 / 331.0 / 400.6 ps
-     - 157.2 / 216.2 / 278.3 ps
+     - 206.9 / 273.2 / 338.5 ps
+     - 271.6 / 345.4 / 417.3 ps
+     - 161.7 / 225.7 / 289.4 ps
    * - skew trim at -8 / +7
-     - -15.8 / +12.9 ps
-     - -16.8 / +12.8 ps
+     - -15.9 / +12.9 ps
+     - -16.8 / +12.9 ps
      - -15.1 / +12.6 ps
    * - skew step, largest / smallest
-     - 2.05 / 1.74 ps
-     - 2.21 / 1.69 ps
-     - 1.95 / 1.73 ps
+     - 2.03 / 1.77 ps
+     - 2.20 / 1.69 ps
+     - 1.92 / 1.73 ps
    * - odd edge after the even edge at v = 0
      - 3.0 ps
      - 5.9 ps
      - 0.6 ps
    * - slowest tap edge (20-80 %)
-     - 22.8 ps
-     - 27.7 ps
-     - 20.5 ps
+     - 20.7 ps
+     - 25.3 ps
+     - 18.5 ps
 
-Each sampling edge alternates light and heavy steps (about 0.4 and 1.5 ps at
-tt), so two codes move the phase by about 1.9 ps. The skew trim's units are
+Each sampling edge alternates light and heavy steps (0.7 and 1.4 ps on average
+at tt), so two codes move the phase by about 2.1 ps. The skew trim's units are
 exactly binary (9 pmos and 4 nmos fins a unit), and it reaches +-12 ps at every
 corner. Its largest step at ss is 2.21 ps, over the plan's 2 ps, because the
 pmos half's step falls by about 20 % across the trim at ss. No split of the
@@ -791,3 +802,6 @@ Two failures of the first crossed run were mended and are not in the table:
 the pulse bench's TX found no operating point at ss_cold and ss_small_rc
 until its supplies rise from zero, and the clock receiver found none at
 ss_small_rc until each stack's deck took node sets on every node.
+The ``delay`` and ``demux`` rows at the crossings ran on the delay line with
+its hold inverters and have not been repeated since its loads moved onto the
+register outputs.

@@ -256,11 +256,14 @@ arithmetic (L15 to L19).
      - Thermometer enables from the RTL, no decoder in the block, at most
        16 stages; each bench's time limit from a measured run.
      - Device count and CPU time of ``lane`` in the README.
-     - The delay line has 453 devices and the lane deck 1960. With
+     - The delay line had 453 devices and the lane deck 1960. With
        breakpoint-free sources the lane holds its 2 ps step cap, and its
        main run takes 17.9 (ss), 19.4 (tt) and 26.7 (ff) CPU-minutes in the
        whole signoff run, still over the 15-minute cap
        (open, in the pending list, with the attempts in the failure notes).
+       Once the register outputs drove the unit loads directly, the line
+       has 199 devices and the lane deck 1706, and a run by hand at tt took
+       19.0 CPU-minutes in its main run.
    * - L4
      - The even and odd slicers sat 8 ps apart on their lobes, and a 3 sigma
        offset in the limiter's DC-coupled stage moved the duty cycle by 8 to

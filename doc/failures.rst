@@ -350,6 +350,18 @@ Skew trim short of +12 ps, and over 2 ps a step at ss
    split that keeps +12 ps at ff steps more than 2 ps at ss (8/4: 2.10 ps,
    9/4: 2.21 ps, lvt: 2.00 ps but 10.8 ps at ff). Not fixed.
 
+Skew trim lost its binary weights on the register outputs
+   When the unit loads' hold inverters were removed, so that the active-low
+   enables drive the loads' source and drain directly, the trim's buffers
+   were removed the same way at first, with k0 to k3 driving the pmos halves
+   of bits 0 to 2 and the nmos half of bit 3. ``delay`` at ss then gave skew
+   steps from 0.29 to 2.46 ps (1.69 to 2.21 ps before) and +14.3 ps at +7.
+   Each bit's buffer has fins in proportion to its loads, so it holds the
+   node under each half in proportion to the weight. The 1 kOhm register
+   output holds every bit alike, and the small bits gained most. Every trim
+   bit keeps its inverter and buffer, and ``delay`` gives 1.69 to 2.20 ps at
+   ss again.
+
 Replica ring off by 16 % at code 0
    The clock-only path's supply sensitivity falls with the code (8.4 % at
    code 0, 6.3 % at code 127 for 0.735 to 0.665 V), because the switched
@@ -402,7 +414,10 @@ Lane over its CPU cap
    whole signoff run on a less loaded machine the main run took 19.4
    CPU-minutes at tt, 17.9 at ss and 26.7 at ff (1.5 ps cap), so the
    15-minute cap is out of reach without a larger step or cheaper device
-   evaluation.
+   evaluation. Removing the delay line's 254 hold-inverter devices (1706
+   left) cut the first 3 ns at tt from 111 to 97 CPU-seconds, run side by
+   side with the old deck, with the same 6,920 Newton iterations. The whole
+   main run then took 19.0 CPU-minutes at tt by hand, still over the cap.
 
 Lane found no operating point at ss
    Node sets from a 1 Mohm first solve were far from the real operating
@@ -465,7 +480,16 @@ Delay and drift benches over their CPU cap
    (drift). A 4 ps cap moved the code-0 delay by 1.7 ps and a 5 ps cap
    failed, gear was 1.2 ps off, and parallel copies of the line cost as
    much as they save. The 3-minute cap needs fewer devices in the sweep or
-   another measurement. Not fixed.
+   another measurement. Once the line lost its 254 hold-inverter devices,
+   the sweep took 145 (tt), 136 (ss) and 160 (ff, at 2 ps) CPU-seconds in
+   runs by hand, within the cap. The whole signoff run has not repeated it.
+
+Delay sweep stopped at ff on the register-driven loads
+   With the unit loads on the register outputs, the ``delay`` sweep at ff
+   stopped at its 2.5 ps step with "timestep too small" at 6.9 ns on
+   ``eb12``, while stage 12 rose under its enabled loads. The node did not
+   ring (its last points moved smoothly by a few mV), and the same deck ran
+   through at 2 ps, so the sweep takes the 2 ps house step at ff.
 
 Overload bench over its CPU cap
    The overload bench took 334 CPU-seconds at ff in the whole signoff run

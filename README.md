@@ -17,13 +17,13 @@ This release holds every analog block on transistors, the SystemVerilog logic of
    preamp -> ac_couple (cal mute) -> slicer even (ck)  -> demux1to4 -> even0..3 (1.25 Gb/s)
                                   -> slicer odd  (ckb) -> demux1to4 -> odd0..3
  clock lane: TX sending 1010 -> coils -> preamp -> limiter (hysteresis) -> clock_buffer
-   -> centre-fed wire, two 160 um halves -> delay_input -> delay_line (e1..e127, k0..k3)
+   -> centre-fed wire, two 160 um halves -> delay_input -> delay_line (eb1..eb127, k0..k3)
    -> ck, ckb -> rx_divider -> ck4 to the demuxes
    clock_buffer outb -> rx_divider x2 -> word clock (625 MHz)
    replica_ring (delay-line stage cells) -> ring_out (912 MHz at tt) -> tracking counter
  RX logic (gelic_rx, on ref at 625 MHz): per lane 8:16 with bit slip, PRBS7 checker and
    lane FIFO into the word clock; deskew; registers; clock detect, offset SAR, pulse-peak
-   search, word alignment; tracker; thermometer enables e1..e127 to each delay line
+   search, word alignment; tracker; active-low thermometer enables eb1..eb127 to each delay line
 ```
 
 ## Results
@@ -83,7 +83,7 @@ The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-see
 | `overload` (rows at ff only) | | | 498 s | 180 s | 30 |
 | `drift` (one run, tt devices) | 157 s | | | 180 s | 10 |
 
-The lane, model, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1960 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its 2 ps step cap (1.5 ps at ff) over 30 ns, and nine tenths of its time is device evaluation at about 20 ms a Newton iteration. A larger step stopped the run, so the 15-minute cap is out of reach on this deck (failure notes, "Lane over its CPU cap"). The model bench spends about half its time in the characterisation's small transistor runs, a fifth in building the model, and the rest in its cases. The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code. The overload bench's demuxes and divider are about half of its time. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 52 minutes the first time and 49 minutes (2957 s) the second, on this 8-core machine and ended SIGNOFF FAIL the first time, only because the logic fault was not yet listed, and SIGNOFF OPEN the second: every failing row, and the logic fault, which cannot be told apart while the logic bench fails on the clean design, are on the pending list, and the planted demux fault was caught.
+The lane, model, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1706 devices against the cap of 2000 (1960 in the CI runs above, before the delay line's unit loads moved onto the register outputs). Its sources are breakpoint-free, so it runs at its 2 ps step cap (1.5 ps at ff) over 30 ns, and nine tenths of its time is device evaluation at about 20 ms a Newton iteration. A larger step stopped the run, so the 15-minute cap is out of reach on this deck (failure notes, "Lane over its CPU cap"). The model bench spends about half its time in the characterisation's small transistor runs, a fifth in building the model, and the rest in its cases. The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code. The overload bench's demuxes and divider are about half of its time. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 52 minutes the first time and 49 minutes (2957 s) the second, on this 8-core machine and ended SIGNOFF FAIL the first time, only because the logic fault was not yet listed, and SIGNOFF OPEN the second: every failing row, and the logic fault, which cannot be told apart while the logic bench fails on the clean design, are on the pending list, and the planted demux fault was caught.
 
 ## Setting up and running
 
@@ -113,7 +113,7 @@ The project needs these tools on the machine:
 
 - the data lane's `tx_lane` sending PRBS7 (x^7 + x^6 + 1, `d0` first) and the clock lane's `tx_lane` sending 1010, each on its own supply rising from zero over 100 ps, with bench clocks and data words through 100 ohm and 15 ps edges. The clocks, words and aggressor drives are behavioural sources of the same shape as PULSE and PWL sources, because every PULSE or PWL corner is a breakpoint after which ngspice cuts its step to a tenth,
 - two `channel_long` instances from the coil script. The data channel's two aggressor coils carry seeded random data, independent of the victim's, as a bridge would drive them (15 ohm a side, 40 ps pulses). Their pulses are centred on the victim's own coil-current pulses, whose phase a short run of the victim TX measures at the corner, and the bench fails unless all eight polarity combinations of victim and aggressors land on compared bits,
-- `rx_clock` (preamp, limiter, clock buffer, both wire halves, word-clock dividers) on its own supply, and `rx_lane` with its delay line on the far tap of the right half, with seven `delay_input` stages hung on each half of the wire for the other lanes (each loaded as the first node of its own line). The delay line's thermometer enables, its skew trim and the slicer trims are static levels through 1 kOhm, standing for the register outputs.
+- `rx_clock` (preamp, limiter, clock buffer, both wire halves, word-clock dividers) on its own supply, and `rx_lane` with its delay line on the far tap of the right half, with seven `delay_input` stages hung on each half of the wire for the other lanes (each loaded as the first node of its own line). The delay line's active-low thermometer enables, its skew trim and the slicer trims are static levels through 1 kOhm, standing for the register outputs.
 
 Before the lane it measures each slicer's aperture at the corner (`benches/aperture.py`). The slicer clock comes from a delay_input and delay_line at code 64 with the lane's own loads, so the slicers see the lane's clock edge, and input steps through `ac_couple` at known offsets from that edge show how long after its mid-supply crossing each slicer takes its sample, on a 0.5 ps grid near the flip. The bench then compares the demultiplexer outputs with PRBS7 over 32 words (256 bits) after five words of settling and pipeline, at the best of every bit offset and of the two even/odd word orders, which stand in for the RX word alignment. It reads the slicer input at each sampling instant, signed by the bit it should give, for the margin (also printed at the aperture plus and minus 1 ps), and integrates the four supply currents over the compared window for the energy (data lane plus one eighth of the clock lane). The operating point comes from a short first run at the lane's own 1 Gohm node shunts (the default solver, then KLU, then firmer shunts), with the slicers' output latches started in a stated state, and its node voltages enter the run as `.nodeset` lines.
 
