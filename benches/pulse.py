@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Pulse height at the slicer input, strobe timing at the driver and the strobe width of every code."""
+"""Pulse height at the slicer input, strobe timing and width, each phase's pulse centre and the current ahead of a pulse."""
 import argparse
 import pathlib
 import resource
@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import benchkit  # noqa: E402
 import frontnoise  # noqa: E402
 import lanemeas  # noqa: E402
+import spice  # noqa: E402
 import txbench  # noqa: E402
 
 ROOT = benchkit.ROOT
@@ -42,6 +43,31 @@ BRIDGE_STOP = 400e-12
 COIL_OHMS = 41.2263
 COIL = "i(icoil)"
 LEGS = [f"leg{k}{side}" for k in range(4) for side in "ab"]
+
+# slot run: the 4:1 serialiser, strobe and driver on a five-bit pattern, which each phase sends
+# in all five of its positions over twenty bits, so every phase carries both polarities after the
+# same bits. The first two groups are left out, because a side's first pulses after power-up
+# come late.
+SLOT_PATTERN = [1, 1, 0, 0, 0]
+SLOT_SKIP = 8
+SLOT_COUNT = 20
+SLOT_DELAYS = np.arange(0.5 * UI, 2.5 * UI, 0.5e-12)
+
+# kick run: each stack's driver alone on bench strobes three UI apart, so the previous pulse's tail
+# and ring have died out before the UI ahead of each pulse. The long-stack driver takes each code
+# of KICK_LONG_CODES for one pattern; the first two strobes fire each side once from power-up.
+KICK_FIRST = 400e-12
+KICK_SPACING = 3 * UI
+KICK_WARMUP = [1, 0]
+KICK_PATTERN = [1, 0, 1, 0]
+KICK_LONG_CODES = [txbench.LONG_DRIVE, 1]
+START_FRACTION = 0.02
+KICK_STEP = "1p"
+KICK_LONG = "i(ilong)"
+KICK_SHORT = "i(ishort)"
+
+# corners whose rows need no pulse run or noise run
+STREAM_SKIPPED = ("tt", "ff")
 
 # A width code is usable when the coil carries every bit, its current reaches half the bridge's
 # settled current, and the latched bit settles at least 5 ps before the strobe rises.
@@ -252,20 +278,27 @@ def width_segments():
     return [(WIDTH_FIRST + code * WIDTH_SEGMENT, WIDTH_FIRST + (code + 1) * WIDTH_SEGMENT) for code in WIDTH_CODES]
 
 
-def code_levels(name, bit):
-    """PWL level of one width bit that steps through the codes at the segment boundaries."""
-    points = [(0.0, (WIDTH_CODES[0] >> bit) & 1)]
-    for code, (start, _) in zip(WIDTH_CODES[1:], width_segments()[1:]):
-        level = (code >> bit) & 1
+def stepped_level(name, levels, boundaries):
+    """PWL source and source resistance of a static bit that takes levels[k] from boundaries[k - 1] on."""
+    if len(levels) != len(boundaries) + 1 or any(level not in (0, 1) for level in levels):
+        raise benchkit.BenchError(f"{name} needs one level more than boundaries, each 0 or 1")
+    points = [(0.0, levels[0])]
+    for level, start in zip(levels[1:], boundaries):
         if level != points[-1][1]:
             points += [(start - txbench.EDGE / 2, points[-1][1]), (start + txbench.EDGE / 2, level)]
     text = " ".join(f"{t:.4e} {{{v}*vdd}}" for t, v in points)
     return f"V{name} {name}_src 0 PWL({text})\nR{name} {name}_src {name} {txbench.SOURCE_OHMS}"
 
 
-def side_probes():
+def code_levels(name, bit):
+    """PWL level of one width bit that steps through the codes at the segment boundaries."""
+    levels = [(code >> bit) & 1 for code in WIDTH_CODES]
+    return stepped_level(name, levels, [start for start, _ in width_segments()[1:]])
+
+
+def side_probes(driver="xdriver"):
     """Channel currents of every output device; a PMOS's is negative while it sources current."""
-    return [f"@n.xdriver.n{leg}{end}[ids]" for leg in LEGS for end in ("hi", "lo")]
+    return [f"@n.{driver}.n{leg}{end}[ids]" for leg in LEGS for end in ("hi", "lo")]
 
 
 def width_deck(ctx, drive=txbench.LONG_DRIVE):
@@ -346,14 +379,14 @@ def settled_current(wave, stop=BRIDGE_STOP):
     return float(current.mean())
 
 
-def shoot_through(wave, start, stop, legs=LEGS):
+def shoot_through(wave, start, stop, legs=LEGS, driver="xdriver"):
     """Largest current that the high and low side of one leg carry at the same time."""
     t = wave["time"]
     window = (t >= start) & (t < stop)
     worst = 0.0
     for leg in legs:
-        high = -wave[f"i(@n.xdriver.n{leg}hi[ids])"][window]
-        low = wave[f"i(@n.xdriver.n{leg}lo[ids])"][window]
+        high = -wave[f"i(@n.{driver}.n{leg}hi[ids])"][window]
+        low = wave[f"i(@n.{driver}.n{leg}lo[ids])"][window]
         worst = max(worst, float(np.max(np.minimum(high, low))))
     return worst
 
@@ -426,6 +459,254 @@ def usable(found, settled):
             and found["setup"] >= SETUP_MARGIN and found["gap"] > 0)
 
 
+# slot run
+def slot_bits():
+    return [SLOT_PATTERN[slot % len(SLOT_PATTERN)] for slot in range(SLOT_SKIP + SLOT_COUNT)]
+
+
+def slot_deck(ctx):
+    """4:1 serialiser, strobe and driver at the long-stack codes, sending the slot pattern."""
+    bits = slot_bits()
+    stop = txbench.slot_start(len(bits)) + 2.5 * UI
+    parts = header(ctx, "* Gelic slots: each phase's coil pulse for both polarities, long-stack codes") + [
+        f".include {ROOT / 'build' / 'channel_long.sp'}",
+        "",
+        benchkit.ramped_supply("dd", "vdd"),
+        txbench.clock_sources(behavioural=True),
+        *(f"R{name} {name}_src {name} {txbench.SOURCE_OHMS}" for name in ("ph0", "ph1", "ph2", "ph3")),
+        txbench.serialiser_sources(bits),
+        benchkit.static_levels("w", ["w0", "w1"], benchkit.code_bits(txbench.LONG_WIDTH, 2), "vdd",
+                               txbench.SOURCE_OHMS),
+        benchkit.static_levels("i", ["i0", "i1", "i2", "i3"], benchkit.code_bits(txbench.LONG_DRIVE, 4), "vdd",
+                               txbench.SOURCE_OHMS),
+        "Xser4 q0 q1 q2 q3 ph0 ph1 ph2 ph3 data vdd 0 ser4to1",
+        "Xpulse ph0 ph1 ph2 ph3 w0 w1 strobe vdd 0 pulse_gen",
+        "Xdriver data strobe i0 i1 i2 i3 coil_a coil_b vdd 0 coil_driver",
+        "Xcoil coil_a coil_b rx_a rx_b 0 0 0 0 0 channel_long",
+        "Rrx_a rx_a 0 1g",
+        "Rrx_b rx_b 0 1g",
+        "",
+        # straight to source stepping, as in the width run
+        benchkit.OPTIONS + " gminsteps=0",
+        ".save @l.xcoil.ltx[i]",
+        f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
+        ".control",
+        "run",
+        "let icoil = @l.xcoil.ltx[i]",
+        "write slots.raw icoil",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(parts) + "\n", bits, stop
+
+
+def slot_pulses(t, current, bits, first, count, delays=None):
+    """Centre and height of the coil pulse of each bit from first to first + count - 1.
+
+    Bit n's pulse is the excursion of its own sign within half a UI of slot_start(n) plus one
+    delay, the one on a 0.5 ps grid whose samples best follow the bits' signs. Its centre lies
+    midway between its half-height crossings.
+    """
+    t, current = lanemeas._check_trace(t, current)
+    bits = np.asarray(bits, dtype=int)
+    if first < 0 or count < 1 or first + count > bits.size:
+        raise lanemeas.MeasurementError("the compared bits lie outside the stream")
+    chosen = bits[first:first + count]
+    if chosen.min() == chosen.max():
+        raise lanemeas.MeasurementError("the compared bits must hold both values to place the pulses")
+    delays = SLOT_DELAYS if delays is None else np.asarray(delays)
+    signs = 2 * chosen - 1
+    starts = txbench.slot_start(np.arange(first, first + count))
+    if starts[0] + delays[0] - UI / 2 < t[0] or starts[-1] + delays[-1] + UI / 2 > t[-1]:
+        raise lanemeas.MeasurementError("the pulse windows run off the trace")
+    scores = [np.sum(signs * np.interp(starts + delay, t, current)) for delay in delays]
+    delay = delays[int(np.argmax(scores))]
+
+    centres, heights = [], []
+    for start, sign in zip(starts, signs):
+        inside = (t >= start + delay - UI / 2) & (t <= start + delay + UI / 2)
+        times, values = t[inside], sign * current[inside]
+        peak = int(np.argmax(values))
+        half = 0.5 * values[peak]
+        rise = lanemeas.crossings(times[:peak + 1], values[:peak + 1], half, +1)
+        fall = lanemeas.crossings(times[peak:], values[peak:], half, -1)
+        if values[peak] <= 0 or rise.size == 0 or fall.size == 0:
+            raise lanemeas.MeasurementError(f"no coil pulse of sign {sign:+d} within its window")
+        centres.append(0.5 * (rise[-1] + fall[0]))
+        heights.append(values[peak])
+    heights = np.array(heights)
+    if heights.min() < 0.5 * np.median(heights):
+        raise lanemeas.MeasurementError("a coil pulse is under half the median height")
+    return np.array(centres), heights
+
+
+def phase_figures(centres, bits, first):
+    """Mean pulse centre after its slot start for each phase (rows: zeros, ones) and the spreads."""
+    slots = np.arange(first, first + len(centres))
+    after = np.asarray(centres) - txbench.slot_start(slots)
+    sent = np.asarray(bits, dtype=int)[first:first + len(centres)]
+    table = np.zeros((2, 4))
+    for bit in (0, 1):
+        for phase in range(4):
+            pick = (sent == bit) & (slots % 4 == phase)
+            if not pick.any():
+                raise lanemeas.MeasurementError(f"phase {phase} sends no {bit} among the compared bits")
+            table[bit, phase] = after[pick].mean()
+    return {
+        "table": table,
+        "centres": table.mean(axis=0),
+        "spread": float(np.ptp(table, axis=1).max()),
+        "one_zero_offset": float(table[1].mean() - table[0].mean()),
+    }
+
+
+def slot_run(ctx):
+    text, bits, stop = slot_deck(ctx)
+    wave = ctx.run_deck("slots", text)
+    require(wave, ["time", COIL])
+    if wave["time"][-1] < stop * 0.999:
+        raise benchkit.BenchError(f"the slot run stopped at {wave['time'][-1]:.3e} s of {stop:.3e} s")
+    centres, _ = slot_pulses(wave["time"], wave[COIL], bits, SLOT_SKIP, SLOT_COUNT)
+    found = phase_figures(centres, bits, SLOT_SKIP)
+    figures = {f"phase_centre{phase}_ps": found["centres"][phase] * 1e12 for phase in range(4)}
+    figures["phase_spread_ps"] = found["spread"] * 1e12
+    figures["one_zero_offset_ps"] = found["one_zero_offset"] * 1e12
+    return figures
+
+
+# kick run
+def kick_strobes():
+    """Rise time and bit of every strobe of the kick run, and the boundaries between its segments."""
+    bits = KICK_WARMUP + KICK_PATTERN * len(KICK_LONG_CODES)
+    rises = KICK_FIRST + np.arange(len(bits)) * KICK_SPACING
+    segment = len(KICK_PATTERN) * KICK_SPACING
+    first = KICK_FIRST + len(KICK_WARMUP) * KICK_SPACING
+    boundaries = [first + index * segment - KICK_SPACING / 2 for index in range(1, len(KICK_LONG_CODES))]
+    return rises, bits, boundaries
+
+
+def kick_deck(ctx, width):
+    """Both stacks' drivers on isolated strobes of the given width; the long one steps its drive codes."""
+    rises, bits, boundaries = kick_strobes()
+    stop = rises[-1] + KICK_SPACING
+    codes = [benchkit.code_bits(code, 4) for code in KICK_LONG_CODES]
+    data = benchkit.pwl_bits(bits, KICK_FIRST - KICK_SPACING / 2, KICK_SPACING, txbench.EDGE, 1.0)
+    data = " ".join(f"{time} {{{level}*vdd}}" for time, level in zip(data.split()[0::2], data.split()[1::2]))
+    probes = " ".join(side_probes("xlong") + side_probes("xshort"))
+    flat = width - txbench.EDGE
+    parts = header(ctx, "* Gelic kick: both drivers on isolated strobes, coil current ahead of each pulse") + [
+        f".include {ROOT / 'build' / 'channel_long.sp'}",
+        f".include {ROOT / 'build' / 'channel_short.sp'}",
+        "",
+        benchkit.ramped_supply("dd", "vdd"),
+        benchkit.pulse_source("strobe", "strobe_src", 0, "{vdd}", KICK_FIRST - txbench.EDGE / 2, txbench.EDGE,
+                              txbench.EDGE, flat, KICK_SPACING),
+        benchkit.pwl_source("data", "data_src", data),
+        *(f"R{net}_{stack} {net}_src {net}_{stack} {txbench.SOURCE_OHMS}"
+          for stack in ("long", "short") for net in ("strobe", "data")),
+        *(stepped_level(f"il{leg}", [code[leg] for code in codes], boundaries) for leg in range(4)),
+        benchkit.static_levels("is", ["is0", "is1", "is2", "is3"], benchkit.code_bits(txbench.SHORT_DRIVE, 4),
+                               "vdd", txbench.SOURCE_OHMS),
+        "Xlong data_long strobe_long il0 il1 il2 il3 long_a long_b vdd 0 coil_driver",
+        "Xshort data_short strobe_short is0 is1 is2 is3 short_a short_b vdd 0 coil_driver",
+        "Xlong_coil long_a long_b long_rx_a long_rx_b 0 0 0 0 0 channel_long",
+        "Xshort_coil short_a short_b short_rx_a short_rx_b 0 0 0 0 0 channel_short",
+        "Rlong_rx_a long_rx_a 0 1g",
+        "Rlong_rx_b long_rx_b 0 1g",
+        "Rshort_rx_a short_rx_a 0 1g",
+        "Rshort_rx_b short_rx_b 0 1g",
+        "",
+        # Trapezoidal steps of 1.5 ps stopped this deck at ff with "timestep too small" as a high
+        # side turned on, at some strobe widths and not at others. The kick is a ring of a few
+        # tens of uA, and at tt gear at 1 ps read 0.071 mA where 0.5 ps steps of either method
+        # read 0.075 mA (gear at 2 ps read 0.064 mA).
+        benchkit.OPTIONS.replace("method=trap", "method=gear"),
+        f".save @l.xlong_coil.ltx[i] @l.xshort_coil.ltx[i] {probes}",
+        f".tran {KICK_STEP} {stop:.4e}",
+        ".control",
+        "run",
+        "let ilong = @l.xlong_coil.ltx[i]",
+        "let ishort = @l.xshort_coil.ltx[i]",
+        f"write kick.raw ilong ishort {probes}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(parts) + "\n", stop
+
+
+def high_side_current(wave, driver, side):
+    """Current that the high sides of one side of a driver source into its coil terminal."""
+    return -np.sum([wave[f"i(@n.{driver}.nleg{leg}{side}hi[ids])"] for leg in range(4)], axis=0)
+
+
+def prepulse(t, current, high_a, high_b, rises, bits):
+    """Largest coil current in the UI before each pulse starts, for the strobes that rise at rises.
+
+    A pulse starts when the high sides of its own side (A for a one) first source
+    START_FRACTION of their peak after the strobe rises, which is after the interlock has let
+    the low side go. The strobes must lie far enough apart that the previous pulse has died out.
+    """
+    t, current = lanemeas._check_trace(t, current)
+    rises = np.asarray(rises, dtype=float)
+    if rises.size == 0 or len(bits) != rises.size:
+        raise lanemeas.MeasurementError("every strobe needs its bit")
+    if rises.size > 1 and np.min(np.diff(rises)) < 3 * UI - 1e-15:
+        raise lanemeas.MeasurementError("the strobes are closer than three UI")
+    _, high_a = lanemeas._check_trace(t, high_a)
+    _, high_b = lanemeas._check_trace(t, high_b)
+    values = []
+    for rise, bit in zip(rises, bits):
+        high = high_a if bit else high_b
+        after = (t >= rise) & (t <= rise + 2 * UI)
+        if rise - UI < t[0] or rise + 2 * UI > t[-1]:
+            raise lanemeas.MeasurementError("a pulse's window runs off the trace")
+        peak = np.max(high[after])
+        if peak <= 0:
+            raise lanemeas.MeasurementError("a strobe fired no high side")
+        start = lanemeas.crossings(t[after], high[after], START_FRACTION * peak, +1)
+        if start.size == 0:
+            raise lanemeas.MeasurementError("a high side was on before its strobe")
+        sign = 1 if bit else -1
+        if np.max(sign * current[after]) <= np.max(np.abs(current[after])) * 0.9:
+            raise lanemeas.MeasurementError(f"the coil pulse after a strobe does not carry its bit {bit}")
+        before = (t >= start[0] - UI) & (t <= start[0])
+        edge = np.interp([start[0] - UI, start[0]], t, current)
+        values.append(max(np.max(np.abs(current[before]), initial=0.0), *np.abs(edge)))
+    return np.array(values)
+
+
+def kick_run(ctx, width):
+    text, stop = kick_deck(ctx, width)
+    wave = ctx.run_deck("kick", text)
+    names = ["time", KICK_LONG, KICK_SHORT] + [f"i({probe})" for probe in side_probes("xlong") + side_probes("xshort")]
+    require(wave, names)
+    t = wave["time"]
+    if t[-1] < stop * 0.999:
+        raise benchkit.BenchError(f"the kick run stopped at {t[-1]:.3e} s of {stop:.3e} s")
+    rises, bits, _ = kick_strobes()
+    measured = slice(len(KICK_WARMUP), None)
+    long_values = prepulse(t, wave[KICK_LONG], high_side_current(wave, "xlong", "a"),
+                           high_side_current(wave, "xlong", "b"), rises[measured], bits[measured])
+    short_values = prepulse(t, wave[KICK_SHORT], high_side_current(wave, "xshort", "a"),
+                            high_side_current(wave, "xshort", "b"), rises[measured], bits[measured])
+    through = max(shoot_through(wave, rises[0], stop, driver=driver) for driver in ("xlong", "xshort"))
+    return kick_figures(long_values, short_values), through
+
+
+def kick_figures(long_values, short_values):
+    """Pre-pulse figures in mA: the long stack's first code and the short stack make the row, drive 1 is printed."""
+    per_code = len(KICK_PATTERN)
+    if len(long_values) != per_code * len(KICK_LONG_CODES) or len(short_values) != len(long_values):
+        raise lanemeas.MeasurementError("the kick run's pulses do not match its codes")
+    figures = {
+        "prepulse_long_ma": float(np.max(long_values[:per_code])) * 1e3,
+        "prepulse_short_ma": float(np.max(short_values)) * 1e3,
+        "prepulse_drive1_ma": float(np.max(long_values[per_code:])) * 1e3,
+    }
+    figures["prepulse_ma"] = max(figures["prepulse_long_ma"], figures["prepulse_short_ma"])
+    return figures
+
+
 def width_runs(ctx):
     """Figures of the bridge and width runs, and the victim's coil-pulse timing at the long-stack code."""
     settled = settled_current(ctx.run_deck("bridge", bridge_deck(ctx)))
@@ -458,6 +739,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
     parser.add_argument("--workdir", default=None, help="run folder, by hand only (default build/pulse/CORNER)")
+    parser.add_argument("--full", action="store_true", help="run the stream and noise parts at tt and ff too")
     args = parser.parse_args(argv)
     ctx = benchkit.Context("pulse", args.corner, args.workdir, cells=CELLS)
     ctx.blocks(CELLS)
@@ -467,18 +749,28 @@ def main(argv=None):
     # strobe widths and the victim's coil-pulse timing
     figures, timing = width_runs(ctx)
 
-    # pulse height with the aggressors on the victim's coil pulse
-    words = SETTLE_WORDS + BURST_WORDS + 1
-    text, data_bits, stop = deck_text(ctx, words, timing["phase"])
-    figures.update(measure(ctx.run_deck("pulse", text), ctx, data_bits, stop, timing["delay"], timing["phase"], words))
+    # each phase's pulse centre, and the coil current ahead of isolated pulses
+    figures.update(slot_run(ctx))
+    kick, through = kick_run(ctx, figures[f"width_ps_{txbench.LONG_WIDTH}"] * 1e-12)
+    figures.update(kick)
+    figures["shoot_through_ma"] = max(figures["shoot_through_ma"], through * 1e3)
 
-    # front-end noise and mismatch seeds
-    figures.update(frontnoise.measure(ctx))
+    # The pulse height, the stream's latch timing and energy, and the front-end noise serve rows
+    # that are judged at ss, so at tt and ff they run only when asked for.
+    stream = args.full or ctx.corner not in STREAM_SKIPPED
+    if stream:
+        words = SETTLE_WORDS + BURST_WORDS + 1
+        text, data_bits, stop = deck_text(ctx, words, timing["phase"])
+        figures.update(measure(ctx.run_deck("pulse", text), ctx, data_bits, stop, timing["delay"], timing["phase"],
+                               words))
+        figures.update(frontnoise.measure(ctx))
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    runs = ", ".join(f"{pathlib.Path(deck).stem} {seconds:.0f}" for deck, seconds in spice.CPU_SECONDS.items())
     note = (f"corner {ctx.corner}, transistors, drive {txbench.LONG_DRIVE}, width {txbench.LONG_WIDTH}, "
-            f"hold and setup at the driver's latch, ngspice {cpu:.0f} CPU-s")
+            f"hold and setup at the driver's latch, {'with' if stream else 'without'} the stream and noise runs, "
+            f"ngspice {cpu:.0f} CPU-s ({runs})")
     benchkit.report(note, figures)
     return 0
 

@@ -71,6 +71,32 @@ def word_sources(prefix, bits, behavioural=False):
     return "\n".join(lines)
 
 
+def slot_start(slot):
+    """Start of bit slot n: the mid-supply rise of the phase source that selects it in the 4:1 serialiser."""
+    return PHASE0 + slot * UI
+
+
+def serialiser_sources(bits):
+    """q0..q3 of the 4:1 serialiser through the source resistance, so that bit n leaves in slot n.
+
+    q0 and q1 are taken on ph2 and q2 and q3 on ph0, so each changes half a group away from the
+    edge that takes it.
+    """
+    if len(bits) < 4 or len(bits) % 4 or any(bit not in (0, 1) for bit in bits):
+        raise benchkit.BenchError("the 4:1 serialiser takes whole groups of four bits")
+    lines = []
+    for lane in range(4):
+        change = -4 if lane < 2 else -2
+        points = [(0.0, bits[lane])]
+        for group in range(1, len(bits) // 4):
+            when = slot_start(4 * group + change)
+            points += [(when - EDGE / 2, points[-1][1]), (when + EDGE / 2, bits[4 * group + lane])]
+        text = " ".join(f"{time:.4e} {{{level}*vdd}}" for time, level in points)
+        lines.append(benchkit.pwl_source(f"q{lane}", f"q{lane}_src", text))
+        lines.append(f"Rq{lane} q{lane}_src q{lane} {SOURCE_OHMS}")
+    return "\n".join(lines)
+
+
 def clock_lane_words(prefix):
     """The forwarded clock sends 1010, so d0, d2, d4 and d6 stay high."""
     lines = [f"* {prefix} words, 1010"]

@@ -7,6 +7,7 @@ import benchkit
 import lanemeas
 import pulse
 import txbench
+from behavioural import evaluate
 
 UI = pulse.UI
 VDD = 0.7
@@ -393,3 +394,233 @@ def test_shoot_through_is_the_current_both_devices_of_a_leg_carry():
     assert pulse.shoot_through(wave, 400e-12, 900e-12) == pytest.approx(1e-3, rel=1e-3)
     assert pulse.width_figures(wave, VDD, rises[0] - 10e-12, rises[3] + 10e-12)["shoot_through"] == \
         pytest.approx(1e-3, rel=1e-3)
+
+
+# slot run
+def slot_wave(bits, delay=130e-12, offsets=None, height=8e-3, flip=None, scale=None, stop=None):
+    """Coil current with bit n's pulse centred at slot_start(n) + delay + its phase's offset for its bit."""
+    offsets = offsets or {0: [0.0] * 4, 1: [0.0] * 4}
+    stop = stop or txbench.slot_start(len(bits)) + 3 * UI
+    t = grid(stop)
+    current = np.zeros(t.size)
+    for slot, bit in enumerate(bits):
+        sign = 2 * bit - 1
+        if slot == flip:
+            sign = -sign
+        centre = txbench.slot_start(slot) + delay + offsets[bit][slot % 4]
+        size = height * (scale if slot == (flip if scale else None) else 1.0)
+        current += sign * bump(t, centre - 30e-12, 60e-12, size)
+    return t, current
+
+
+def test_slot_pulses_find_each_centre_and_height():
+    bits = pulse.slot_bits()
+    offsets = {0: [0.1e-12, 0.0, -0.3e-12, 0.2e-12], 1: [0.4e-12, -0.1e-12, 0.0, 0.3e-12]}
+    t, current = slot_wave(bits, offsets=offsets)
+    centres, heights = pulse.slot_pulses(t, current, bits, pulse.SLOT_SKIP, pulse.SLOT_COUNT)
+    slots = np.arange(pulse.SLOT_SKIP, pulse.SLOT_SKIP + pulse.SLOT_COUNT)
+    expected = [txbench.slot_start(n) + 130e-12 + offsets[bits[n]][n % 4] for n in slots]
+    assert centres == pytest.approx(expected, abs=0.02e-12)
+    assert heights == pytest.approx(8e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("delay", [60e-12, 199e-12])
+def test_slot_pulses_follow_the_delay_of_the_corner(delay):
+    bits = pulse.slot_bits()
+    t, current = slot_wave(bits, delay=delay)
+    centres, _ = pulse.slot_pulses(t, current, bits, pulse.SLOT_SKIP, pulse.SLOT_COUNT)
+    assert centres - txbench.slot_start(np.arange(pulse.SLOT_SKIP, pulse.SLOT_SKIP + pulse.SLOT_COUNT)) == \
+        pytest.approx(delay, abs=0.02e-12)
+
+
+@pytest.mark.parametrize("change", [{"flip": 13}, {"flip": 20, "scale": 0.3}])
+def test_slot_pulses_reject_a_wrong_or_missing_pulse(change):
+    bits = pulse.slot_bits()
+    if "scale" in change:
+        t, current = slot_wave(bits, flip=change["flip"], scale=change["scale"])
+        current = np.where(np.abs(t - txbench.slot_start(20) - 130e-12) < 40e-12, -current, current)
+    else:
+        t, current = slot_wave(bits, flip=change["flip"])
+    with pytest.raises(lanemeas.MeasurementError):
+        pulse.slot_pulses(t, current, bits, pulse.SLOT_SKIP, pulse.SLOT_COUNT)
+
+
+def test_slot_pulses_reject_a_small_pulse():
+    bits = pulse.slot_bits()
+    t, current = slot_wave(bits)
+    around = np.abs(t - txbench.slot_start(17) - 130e-12) < 40e-12
+    current = np.where(around, 0.3 * current, current)
+    with pytest.raises(lanemeas.MeasurementError):
+        pulse.slot_pulses(t, current, bits, pulse.SLOT_SKIP, pulse.SLOT_COUNT)
+
+
+def test_slot_pulses_reject_garbled_input():
+    bits = pulse.slot_bits()
+    t, current = slot_wave(bits)
+    with pytest.raises(lanemeas.MeasurementError):
+        pulse.slot_pulses(t, current, [1] * len(bits), pulse.SLOT_SKIP, pulse.SLOT_COUNT)
+    with pytest.raises(lanemeas.MeasurementError):
+        pulse.slot_pulses(t[: t.size // 2], current[: t.size // 2], bits, pulse.SLOT_SKIP, pulse.SLOT_COUNT)
+    with pytest.raises(lanemeas.MeasurementError):
+        pulse.slot_pulses(t, current, bits, pulse.SLOT_SKIP, len(bits))
+    garbled = current.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(lanemeas.MeasurementError):
+        pulse.slot_pulses(t, garbled, bits, pulse.SLOT_SKIP, pulse.SLOT_COUNT)
+
+
+def test_slot_pattern_gives_every_phase_both_bits_in_every_position():
+    bits = pulse.slot_bits()
+    compared = range(pulse.SLOT_SKIP, pulse.SLOT_SKIP + pulse.SLOT_COUNT)
+    for phase in range(4):
+        positions = sorted((n % len(pulse.SLOT_PATTERN)) for n in compared if n % 4 == phase)
+        assert positions == list(range(len(pulse.SLOT_PATTERN)))
+        assert {bits[n] for n in compared if n % 4 == phase} == {0, 1}
+
+
+@pytest.mark.parametrize("wider", [0, 1])
+def test_phase_figures_take_the_larger_spread_of_the_two_polarities(wider):
+    bits = pulse.slot_bits()
+    first = pulse.SLOT_SKIP
+    spreads = {wider: [0.0, 0.5e-12, -0.2e-12, 0.1e-12], 1 - wider: [0.0, 0.1e-12, 0.2e-12, 0.0]}
+    slots = np.arange(first, first + pulse.SLOT_COUNT)
+    centres = np.array([txbench.slot_start(n) + 150e-12 + spreads[bits[n]][n % 4] + (0.8e-12 if bits[n] else 0.0)
+                        for n in slots])
+    found = pulse.phase_figures(centres, bits, first)
+    assert found["spread"] == pytest.approx(0.7e-12, abs=1e-16)
+    assert found["one_zero_offset"] == pytest.approx(0.8e-12 + (np.mean(spreads[1]) - np.mean(spreads[0])), abs=1e-16)
+    expected = 150e-12 + 0.4e-12 + 0.5 * (np.array(spreads[0]) + np.array(spreads[1]))
+    assert found["centres"] == pytest.approx(expected, abs=1e-16)
+
+
+def test_phase_figures_need_both_bits_on_every_phase():
+    bits = [1, 0, 1, 0] * 5
+    centres = txbench.slot_start(np.arange(20)) + 150e-12
+    with pytest.raises(lanemeas.MeasurementError):
+        pulse.phase_figures(centres, bits, 0)
+
+
+# kick run
+def kick_wave(dips, bits=(1, 0, 1, 0), onset=40e-12, blip=None, early=None):
+    """Isolated pulses with a known dip against each pulse just ahead of its high side's onset."""
+    rises = 400e-12 + np.arange(len(bits)) * pulse.KICK_SPACING
+    t = grid(rises[-1] + 3 * UI)
+    current, high_a, high_b = np.zeros(t.size), np.zeros(t.size), np.zeros(t.size)
+    for index, (rise, bit) in enumerate(zip(rises, bits)):
+        sign = 1 if bit else -1
+        high = bump(t, rise + onset, 60e-12, 12e-3)
+        if bit:
+            high_a += high
+        else:
+            high_b += high
+        current += sign * bump(t, rise + onset + 5e-12, 60e-12, 9e-3)
+        current -= sign * bump(t, rise + onset - 30e-12, 25e-12, dips[index])
+        if blip is not None and index == blip[0]:
+            current += sign * bump(t, rise + onset - 30e-12, 25e-12, blip[1])
+        if early is not None and index == early[0]:
+            current -= sign * bump(t, rise + onset - 190e-12, 25e-12, early[1])
+    return t, current, high_a, high_b, rises, list(bits)
+
+
+def test_prepulse_reads_the_dip_ahead_of_each_pulse():
+    dips = [0.3e-3, 0.05e-3, 0.12e-3, 0.08e-3]
+    t, current, high_a, high_b, rises, bits = kick_wave(dips)
+    assert pulse.prepulse(t, current, high_a, high_b, rises, bits) == pytest.approx(dips, rel=1e-3)
+
+
+def test_prepulse_counts_a_current_of_the_pulse_sign_too():
+    t, current, high_a, high_b, rises, bits = kick_wave([0.0] * 4, blip=(2, 0.2e-3))
+    values = pulse.prepulse(t, current, high_a, high_b, rises, bits)
+    assert values[2] == pytest.approx(0.2e-3, rel=1e-3)
+    assert np.max(np.delete(values, 2)) < 1e-9
+
+
+def test_prepulse_looks_one_ui_back_from_the_onset():
+    t, current, high_a, high_b, rises, bits = kick_wave([0.0] * 4, early=(1, 0.5e-3))
+    assert np.max(pulse.prepulse(t, current, high_a, high_b, rises, bits)) < 1e-9
+
+
+def test_prepulse_takes_the_onset_of_the_side_that_fires():
+    t, current, high_a, high_b, rises, bits = kick_wave([0.1e-3] * 4)
+    with pytest.raises(lanemeas.MeasurementError):
+        pulse.prepulse(t, current, high_b, high_a, rises, bits)
+
+
+@pytest.mark.parametrize("garble", ["bits", "close", "short", "quiet", "early", "nan"])
+def test_prepulse_rejects_garbled_input(garble):
+    t, current, high_a, high_b, rises, bits = kick_wave([0.1e-3] * 4)
+    if garble == "bits":
+        bits = bits[:3]
+    elif garble == "close":
+        rises = rises.copy()
+        rises[2] = rises[1] + 2 * UI
+    elif garble == "short":
+        keep = t < rises[-1] + UI
+        t, current, high_a, high_b = t[keep], current[keep], high_a[keep], high_b[keep]
+    elif garble == "quiet":
+        high_a = np.zeros(t.size)
+    elif garble == "early":
+        high_a = high_a + 1e-3
+    else:
+        current = current.copy()
+        current[100] = np.nan
+    with pytest.raises(lanemeas.MeasurementError):
+        pulse.prepulse(t, current, high_a, high_b, rises, bits)
+
+
+@pytest.mark.parametrize("worst", [0, 5])
+def test_kick_figures_pick_the_largest_of_each_code_in_either_order(worst):
+    count = len(pulse.KICK_PATTERN) * len(pulse.KICK_LONG_CODES)
+    long_values = np.full(count, 0.04e-3)
+    long_values[worst] = 0.09e-3
+    short_values = np.full(count, 0.05e-3)
+    short_values[count - 1 - worst] = 0.07e-3
+    figures = pulse.kick_figures(long_values, short_values)
+    per_code = len(pulse.KICK_PATTERN)
+    assert figures["prepulse_long_ma"] == pytest.approx(0.09 if worst < per_code else 0.04)
+    assert figures["prepulse_drive1_ma"] == pytest.approx(0.04 if worst < per_code else 0.09)
+    assert figures["prepulse_short_ma"] == pytest.approx(0.07)
+    assert figures["prepulse_ma"] == pytest.approx(0.09 if worst < per_code else 0.07)
+    with pytest.raises(lanemeas.MeasurementError):
+        pulse.kick_figures(long_values[:-1], short_values)
+
+
+def test_kick_strobes_change_codes_between_pulses():
+    rises, bits, boundaries = pulse.kick_strobes()
+    assert len(rises) == len(bits) == len(pulse.KICK_WARMUP) + len(pulse.KICK_PATTERN) * len(pulse.KICK_LONG_CODES)
+    assert np.diff(rises) == pytest.approx(pulse.KICK_SPACING)
+    assert len(boundaries) == len(pulse.KICK_LONG_CODES) - 1
+    first_of_second = len(pulse.KICK_WARMUP) + len(pulse.KICK_PATTERN)
+    assert boundaries[0] == pytest.approx(rises[first_of_second] - pulse.KICK_SPACING / 2)
+
+
+def test_kick_deck_sources_give_the_asked_width_and_change_data_between_strobes():
+    stub = types.SimpleNamespace(header="corner.spice", netlist="cells.spice", values={"process": "tt"})
+    text, stop = pulse.kick_deck(stub, 33e-12)
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("B")}
+    rises, bits, _ = pulse.kick_strobes()
+    t = np.arange(0, stop, 0.1e-12)
+    strobe = evaluate(lines["Bstrobe"], t, VDD)
+    assert lanemeas.crossings(t, strobe, VDD / 2, +1) == pytest.approx(rises, abs=0.2e-12)
+    assert lanemeas.crossings(t, strobe, VDD / 2, -1) == pytest.approx(rises + 33e-12, abs=0.2e-12)
+    data = evaluate(lines["Bdata"], t, VDD)
+    assert (np.interp(rises, t, data) > VDD / 2).astype(int).tolist() == bits
+    assert (np.interp(rises + 33e-12, t, data) > VDD / 2).astype(int).tolist() == bits
+    assert "method=gear" in text and f".tran {pulse.KICK_STEP} " in text
+
+
+def test_high_side_current_adds_the_pmos_currents_of_one_side():
+    wave = {f"i(@n.xlong.nleg{leg}{side}hi[ids])": np.full(3, -(leg + 1) * (1e-3 if side == "a" else 2e-3))
+            for leg in range(4) for side in "ab"}
+    assert pulse.high_side_current(wave, "xlong", "a") == pytest.approx(10e-3)
+    assert pulse.high_side_current(wave, "xlong", "b") == pytest.approx(20e-3)
+
+
+def test_stepped_level_changes_only_at_its_boundaries():
+    text = pulse.stepped_level("il3", [1, 0, 0], [1e-9, 2e-9])
+    assert text.splitlines()[1] == f"Ril3 il3_src il3 {txbench.SOURCE_OHMS}"
+    words = text.splitlines()[0].split("PWL(")[1].rstrip(")").split()
+    assert [float(word) for word in words[0::2]] == pytest.approx([0.0, 1e-9 - txbench.EDGE / 2, 1e-9 + txbench.EDGE / 2])
+    assert words[1::2] == ["{1*vdd}", "{1*vdd}", "{0*vdd}"]
+    with pytest.raises(benchkit.BenchError):
+        pulse.stepped_level("il3", [1, 0], [1e-9, 2e-9])

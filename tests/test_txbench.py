@@ -311,3 +311,31 @@ def test_timing_deck_starts_the_word_register_on_ones():
     assert text.count(".ic v(xtxd.xser8.slave") == 8
     assert ".ic v(xtxd.xser8.slave3)=0" in text
     assert text.index(".ic v(xtxd.xser8.slave0)") < text.index(".tran ")
+
+
+# 4:1 serialiser inputs
+def test_serialiser_sources_hold_each_bit_across_the_edge_that_takes_it():
+    bits = [1, 0, 0, 1, 0, 1, 1, 0, 1, 1, 0, 0, 0, 0, 1, 1]
+    lines = source_lines(txbench.serialiser_sources(bits), "B")
+    assert sorted(lines) == ["q0", "q1", "q2", "q3"]
+    t = np.linspace(0, txbench.slot_start(len(bits)), 40001)
+    for lane in range(4):
+        level = evaluate(lines[f"q{lane}"], t, VDD)
+        for group in range(len(bits) // 4):
+            # q0 and q1 are taken on ph2 ahead of their group, q2 and q3 on ph0
+            edge = txbench.slot_start(4 * group - 2 if lane < 2 else 4 * group)
+            for when in (edge - txbench.UI, edge, edge + 0.9 * txbench.UI):
+                if when >= 0:
+                    assert np.interp(when, t, level) == pytest.approx(VDD * bits[4 * group + lane]), (lane, group)
+    assert f"Rq3 q3_src q3 {txbench.SOURCE_OHMS}" in txbench.serialiser_sources(bits)
+
+
+@pytest.mark.parametrize("bits", [[1, 0, 1], [1, 0, 1, 0, 1], [1, 0, 2, 0], []])
+def test_serialiser_sources_take_whole_groups_of_bits(bits):
+    with pytest.raises(benchkit.BenchError):
+        txbench.serialiser_sources(bits)
+
+
+def test_slot_start_is_the_phase_source_rise():
+    assert txbench.slot_start(0) == txbench.PHASE0
+    assert txbench.slot_start(6) == pytest.approx(txbench.PHASE0 + 6 * txbench.UI)
