@@ -18,7 +18,7 @@ Nc0_1n centre0_1 phase0_b vss vss nmos_rvt l=20n nfin=2 $ 2 fins: centring delay
 Nc0_1p centre0_1 phase0_b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: centring delay
 Nc0_2n centre0_2 centre0_1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: centring delay
 Nc0_2p centre0_2 centre0_1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: centring delay
-Nc0_2load vss centre0_2 vss vss nmos_rvt l=20n nfin=32 $ 32 fins: holds the strobe behind the data
+Nc0_2load vss centre0_2 vss vss nmos_rvt l=20n nfin=24 $ 24 fins: holds the strobe behind the data
 Nlead0n lead0 centre0_2 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: lead tap, one NAND2 input and the trail chain
 Nlead0p lead0 centre0_2 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: lead tap, one NAND2 input and the trail chain
 Nd0_1n delay0_1 lead0 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak, so the code loads give a large step
@@ -30,7 +30,7 @@ Nd0_2n delay0_2 delay0_1 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: delay
 Nd0_2p delay0_2 delay0_1 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: delay
 Nd0_3n trail0 delay0_2 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: trail tap, one NAND2 input
 Nd0_3p trail0 delay0_2 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: trail tap, one NAND2 input
-Nslot0n1 pulse0_b lead0 slot0_x vss nmos_rvt l=20n nfin=2 $ 2 fins: one NAND4 input
+Nslot0n1 pulse0_b lead0 slot0_x vss nmos_rvt l=20n nfin=2 $ 2 fins: one merge input
 Nslot0n2 slot0_x trail0 vss vss nmos_rvt l=20n nfin=2 $ series pair
 Nslot0p1 pulse0_b lead0 vdd vdd pmos_rvt l=20n nfin=2 $ parallel pull-up
 Nslot0p2 pulse0_b trail0 vdd vdd pmos_rvt l=20n nfin=2 $ parallel pull-up
@@ -42,7 +42,7 @@ Nc1_1n centre1_1 phase1_b vss vss nmos_rvt l=20n nfin=2 $ 2 fins: centring delay
 Nc1_1p centre1_1 phase1_b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: centring delay
 Nc1_2n centre1_2 centre1_1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: centring delay
 Nc1_2p centre1_2 centre1_1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: centring delay
-Nc1_2load vss centre1_2 vss vss nmos_rvt l=20n nfin=32 $ 32 fins: holds the strobe behind the data
+Nc1_2load vss centre1_2 vss vss nmos_rvt l=20n nfin=24 $ 24 fins: holds the strobe behind the data
 Nlead1n lead1 centre1_2 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: lead tap, one NAND2 input and the trail chain
 Nlead1p lead1 centre1_2 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: lead tap, one NAND2 input and the trail chain
 Nd1_1n delay1_1 lead1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak, so the code loads give a large step
@@ -54,7 +54,7 @@ Nd1_2n delay1_2 delay1_1 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: delay
 Nd1_2p delay1_2 delay1_1 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: delay
 Nd1_3n trail1 delay1_2 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: trail tap, one NAND2 input
 Nd1_3p trail1 delay1_2 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: trail tap, one NAND2 input
-Nslot1n1 pulse1_b lead1 slot1_x vss nmos_rvt l=20n nfin=2 $ 2 fins: one NAND4 input
+Nslot1n1 pulse1_b lead1 slot1_x vss nmos_rvt l=20n nfin=2 $ 2 fins: one merge input
 Nslot1n2 slot1_x trail1 vss vss nmos_rvt l=20n nfin=2 $ series pair
 Nslot1p1 pulse1_b lead1 vdd vdd pmos_rvt l=20n nfin=2 $ parallel pull-up
 Nslot1p2 pulse1_b trail1 vdd vdd pmos_rvt l=20n nfin=2 $ parallel pull-up
@@ -66,7 +66,7 @@ Nc2_1n centre2_1 phase2_b vss vss nmos_rvt l=20n nfin=2 $ 2 fins: centring delay
 Nc2_1p centre2_1 phase2_b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: centring delay
 Nc2_2n centre2_2 centre2_1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: centring delay
 Nc2_2p centre2_2 centre2_1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: centring delay
-Nc2_2load vss centre2_2 vss vss nmos_rvt l=20n nfin=32 $ 32 fins: holds the strobe behind the data
+Nc2_2load vss centre2_2 vss vss nmos_rvt l=20n nfin=24 $ 24 fins: holds the strobe behind the data
 Nlead2n lead2 centre2_2 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: lead tap, one NAND2 input and the trail chain
 Nlead2p lead2 centre2_2 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: lead tap, one NAND2 input and the trail chain
 Nd2_1n delay2_1 lead2 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak, so the code loads give a large step
@@ -78,7 +78,7 @@ Nd2_2n delay2_2 delay2_1 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: delay
 Nd2_2p delay2_2 delay2_1 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: delay
 Nd2_3n trail2 delay2_2 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: trail tap, one NAND2 input
 Nd2_3p trail2 delay2_2 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: trail tap, one NAND2 input
-Nslot2n1 pulse2_b lead2 slot2_x vss nmos_rvt l=20n nfin=2 $ 2 fins: one NAND4 input
+Nslot2n1 pulse2_b lead2 slot2_x vss nmos_rvt l=20n nfin=2 $ 2 fins: one merge input
 Nslot2n2 slot2_x trail2 vss vss nmos_rvt l=20n nfin=2 $ series pair
 Nslot2p1 pulse2_b lead2 vdd vdd pmos_rvt l=20n nfin=2 $ parallel pull-up
 Nslot2p2 pulse2_b trail2 vdd vdd pmos_rvt l=20n nfin=2 $ parallel pull-up
@@ -90,7 +90,7 @@ Nc3_1n centre3_1 phase3_b vss vss nmos_rvt l=20n nfin=2 $ 2 fins: centring delay
 Nc3_1p centre3_1 phase3_b vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: centring delay
 Nc3_2n centre3_2 centre3_1 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: centring delay
 Nc3_2p centre3_2 centre3_1 vdd vdd pmos_rvt l=20n nfin=1 $ 1 fin: centring delay
-Nc3_2load vss centre3_2 vss vss nmos_rvt l=20n nfin=32 $ 32 fins: holds the strobe behind the data
+Nc3_2load vss centre3_2 vss vss nmos_rvt l=20n nfin=24 $ 24 fins: holds the strobe behind the data
 Nlead3n lead3 centre3_2 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: lead tap, one NAND2 input and the trail chain
 Nlead3p lead3 centre3_2 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: lead tap, one NAND2 input and the trail chain
 Nd3_1n delay3_1 lead3 vss vss nmos_rvt l=20n nfin=1 $ 1 fin: weak, so the code loads give a large step
@@ -102,20 +102,36 @@ Nd3_2n delay3_2 delay3_1 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: delay
 Nd3_2p delay3_2 delay3_1 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: delay
 Nd3_3n trail3 delay3_2 vss vss nmos_rvt l=20n nfin=2 $ 2 fins: trail tap, one NAND2 input
 Nd3_3p trail3 delay3_2 vdd vdd pmos_rvt l=20n nfin=2 $ 2 fins: trail tap, one NAND2 input
-Nslot3n1 pulse3_b lead3 slot3_x vss nmos_rvt l=20n nfin=2 $ 2 fins: one NAND4 input
+Nslot3n1 pulse3_b lead3 slot3_x vss nmos_rvt l=20n nfin=2 $ 2 fins: one merge input
 Nslot3n2 slot3_x trail3 vss vss nmos_rvt l=20n nfin=2 $ series pair
 Nslot3p1 pulse3_b lead3 vdd vdd pmos_rvt l=20n nfin=2 $ parallel pull-up
 Nslot3p2 pulse3_b trail3 vdd vdd pmos_rvt l=20n nfin=2 $ parallel pull-up
 
 * merge
-Nmerge1n strobe pulse0_b merge_x1 vss nmos_rvt l=20n nfin=6 $ 6 fins: four in series, drives the driver's gating and latch clock
-Nmerge2n merge_x1 pulse1_b merge_x2 vss nmos_rvt l=20n nfin=6 $ series stack
-Nmerge3n merge_x2 pulse2_b merge_x3 vss nmos_rvt l=20n nfin=6 $ series stack
-Nmerge4n merge_x3 pulse3_b vss vss nmos_rvt l=20n nfin=6 $ series stack
-Nmerge1p strobe pulse0_b vdd vdd pmos_rvt l=20n nfin=3 $ parallel pull-up
-Nmerge2p strobe pulse1_b vdd vdd pmos_rvt l=20n nfin=3 $ parallel pull-up
-Nmerge3p strobe pulse2_b vdd vdd pmos_rvt l=20n nfin=3 $ parallel pull-up
-Nmerge4p strobe pulse3_b vdd vdd pmos_rvt l=20n nfin=3 $ parallel pull-up
+* A tree of two-input gates. Each series pair is built twice with its inputs in opposite order,
+* so every slot's pulse passes the same stack positions (a four-high stack put the slots' coil
+* pulses 4.2 ps apart at tt). The strobe starts through the parallel devices and ends through
+* the series pairs, whose sizes set its width.
+Npair02n1 pair02 pulse0_b pair02_x1 vss nmos_rvt l=20n nfin=2 $ 2 fins: one half of the series pair
+Npair02n2 pair02_x1 pulse2_b vss vss nmos_rvt l=20n nfin=2 $ series pair
+Npair02n3 pair02 pulse2_b pair02_x2 vss nmos_rvt l=20n nfin=2 $ other half, inputs swapped
+Npair02n4 pair02_x2 pulse0_b vss vss nmos_rvt l=20n nfin=2 $ series pair
+Npair02p1 pair02 pulse0_b vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: starts the strobe
+Npair02p2 pair02 pulse2_b vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: starts the strobe
+Npair13n1 pair13 pulse1_b pair13_x1 vss nmos_rvt l=20n nfin=2 $ 2 fins: one half of the series pair
+Npair13n2 pair13_x1 pulse3_b vss vss nmos_rvt l=20n nfin=2 $ series pair
+Npair13n3 pair13 pulse3_b pair13_x2 vss nmos_rvt l=20n nfin=2 $ other half, inputs swapped
+Npair13n4 pair13_x2 pulse1_b vss vss nmos_rvt l=20n nfin=2 $ series pair
+Npair13p1 pair13 pulse1_b vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: starts the strobe
+Npair13p2 pair13 pulse3_b vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: starts the strobe
+Nmergep1 merge_x1 pair02 vdd vdd pmos_rvt l=20n nfin=5 $ 5 fins: one half of the series pair
+Nmergep2 strobe_b pair13 merge_x1 vdd pmos_rvt l=20n nfin=5 $ series pair
+Nmergep3 merge_x2 pair13 vdd vdd pmos_rvt l=20n nfin=5 $ other half, inputs swapped
+Nmergep4 strobe_b pair02 merge_x2 vdd pmos_rvt l=20n nfin=5 $ series pair
+Nmergen1 strobe_b pair02 vss vss nmos_rvt l=20n nfin=4 $ 4 fins: starts the strobe
+Nmergen2 strobe_b pair13 vss vss nmos_rvt l=20n nfin=4 $ 4 fins: starts the strobe
+Nstroben strobe strobe_b vss vss nmos_rvt l=20n nfin=4 $ 4 fins: drives the driver's gating and latch clock
+Nstrobep strobe strobe_b vdd vdd pmos_rvt l=20n nfin=4 $ 4 fins: drives the driver's gating and latch clock
 
 * wire loads
 Cw_w0_b w0_b vss {cwire}
@@ -157,7 +173,13 @@ Cw_trail3 trail3 vss {cwire}
 Cw_pulse3_b pulse3_b vss {cwire}
 Cw_slot3_x slot3_x vss {cwire}
 Cw_strobe strobe vss {cwire}
+Cw_pair02 pair02 vss {cwire}
+Cw_pair02_x1 pair02_x1 vss {cwire}
+Cw_pair02_x2 pair02_x2 vss {cwire}
+Cw_pair13 pair13 vss {cwire}
+Cw_pair13_x1 pair13_x1 vss {cwire}
+Cw_pair13_x2 pair13_x2 vss {cwire}
+Cw_strobe_b strobe_b vss {cwire}
 Cw_merge_x1 merge_x1 vss {cwire}
 Cw_merge_x2 merge_x2 vss {cwire}
-Cw_merge_x3 merge_x3 vss {cwire}
 .ends pulse_gen
