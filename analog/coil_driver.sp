@@ -203,6 +203,23 @@ Nleg3bd6 leg3b_down leg3b_down_b vdd vdd pmos_rvt l=20n nfin=32 $ 32 fins: turns
 Nleg3bhi coil_b leg3b_up vdd vdd pmos_lvt l=20n nfin=480 $ 480 fins LVT: weight 8 of the high side
 Nleg3blo coil_b leg3b_down vss vss nmos_lvt l=20n nfin=352 $ 352 fins LVT: weight 8 of the low side
 
+* kick cancellers
+* When a side fires, its low-side gates keep falling after the low sides let go, and their
+* overlap charge (about 7 fF of gate) pulls the floating terminal down until the high side
+* conducts, which put 0.3 to 0.45 mA the wrong way into the coil ahead of each pulse. A PMOS
+* with source and drain on the terminal takes the opposite charge from a gate that rises as
+* leg 3's low-side gate falls. The pull-down pair opens on the fire line two stages before that
+* gate falls, so the PMOS pulls up without a fight, and it resets the gate once the low side
+* is back on.
+Ncancelap cancel_a leg3a_down vdd vdd pmos_slvt l=20n nfin=128 $ 128 fins SLVT: rises with the tail of the low-side gate's fall
+Ncancelan1 cancel_a fire_a_bb cancel_a_x vss nmos_slvt l=20n nfin=16 $ 16 fins: resets within a UI at ss
+Ncancelan2 cancel_a_x leg3a_down vss vss nmos_slvt l=20n nfin=16 $ series pair
+Ndummya coil_a cancel_a coil_a vdd pmos_lvt l=20n nfin=288 $ 288 fins: overlap charge of the low sides' swing after they let go
+Ncancelbp cancel_b leg3b_down vdd vdd pmos_slvt l=20n nfin=128 $ 128 fins SLVT: rises with the tail of the low-side gate's fall
+Ncancelbn1 cancel_b fire_b_bb cancel_b_x vss nmos_slvt l=20n nfin=16 $ 16 fins: resets within a UI at ss
+Ncancelbn2 cancel_b_x leg3b_down vss vss nmos_slvt l=20n nfin=16 $ series pair
+Ndummyb coil_b cancel_b coil_b vdd pmos_lvt l=20n nfin=288 $ 288 fins: overlap charge of the low sides' swing after they let go
+
 * wire loads
 Cw_strobe_d1 strobe_d1 vss {cwire}
 Cw_strobe_d2 strobe_d2 vss {cwire}
@@ -280,6 +297,10 @@ Cw_leg3b_up leg3b_up vss {cwire}
 Cw_l3bdn_x1 l3bdn_x1 vss {cwire}
 Cw_leg3b_down_b leg3b_down_b vss {cwire}
 Cw_leg3b_down leg3b_down vss {cwire}
+Cw_cancel_a cancel_a vss {cwire}
+Cw_cancel_b cancel_b vss {cwire}
+Cw_cancel_a_x cancel_a_x vss {cwire}
+Cw_cancel_b_x cancel_b_x vss {cwire}
 Cw_coil_a coil_a vss {cwire}
 Cw_coil_b coil_b vss {cwire}
 .ends coil_driver
