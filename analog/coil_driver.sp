@@ -204,13 +204,12 @@ Nleg3bhi coil_b leg3b_up vdd vdd pmos_lvt l=20n nfin=480 $ 480 fins LVT: weight 
 Nleg3blo coil_b leg3b_down vss vss nmos_lvt l=20n nfin=352 $ 352 fins LVT: weight 8 of the low side
 
 * kick cancellers
-* When a side fires, its low-side gates keep falling after the low sides let go, and their
-* overlap charge (about 7 fF of gate) pulls the floating terminal down until the high side
-* conducts, which put 0.3 to 0.45 mA the wrong way into the coil ahead of each pulse. A PMOS
-* with source and drain on the terminal takes the opposite charge from a gate that rises as
-* leg 3's low-side gate falls. The pull-down pair opens on the fire line two stages before that
-* gate falls, so the PMOS pulls up without a fight, and it resets the gate once the low side
-* is back on.
+* The low-side gates keep falling after the low sides let go, and their overlap charge (about
+* 7 fF of gate) pulled the floating terminal down until the high side conducted, which put
+* 0.25 to 0.46 mA the wrong way into the coil ahead of each pulse. A PMOS with source and
+* drain on the terminal takes the opposite charge from a gate that rises as leg 3's low-side
+* gate falls. Its pull-down pair lets go on the fire line two stages earlier, so the pull-up
+* meets no fight, and pulls the gate back down once the low side is on again.
 Ncancelap cancel_a leg3a_down vdd vdd pmos_slvt l=20n nfin=128 $ 128 fins SLVT: rises with the tail of the low-side gate's fall
 Ncancelan1 cancel_a fire_a_bb cancel_a_x vss nmos_slvt l=20n nfin=16 $ 16 fins: resets within a UI at ss
 Ncancelan2 cancel_a_x leg3a_down vss vss nmos_slvt l=20n nfin=16 $ series pair

@@ -568,19 +568,20 @@ def test_prepulse_rejects_garbled_input(garble):
         pulse.prepulse(t, current, high_a, high_b, rises, bits)
 
 
-@pytest.mark.parametrize("worst", [0, 5])
-def test_kick_figures_pick_the_largest_of_each_code_in_either_order(worst):
-    count = len(pulse.KICK_PATTERN) * len(pulse.KICK_LONG_CODES)
+@pytest.mark.parametrize("first_code", [True, False])
+def test_kick_figures_pick_the_largest_of_each_code_in_either_order(first_code):
+    per_code = len(pulse.KICK_PATTERN)
+    count = per_code * len(pulse.KICK_LONG_CODES)
+    worst = 0 if first_code else count - 1
     long_values = np.full(count, 0.04e-3)
     long_values[worst] = 0.09e-3
     short_values = np.full(count, 0.05e-3)
     short_values[count - 1 - worst] = 0.07e-3
     figures = pulse.kick_figures(long_values, short_values)
-    per_code = len(pulse.KICK_PATTERN)
-    assert figures["prepulse_long_ma"] == pytest.approx(0.09 if worst < per_code else 0.04)
-    assert figures["prepulse_drive1_ma"] == pytest.approx(0.04 if worst < per_code else 0.09)
+    assert figures["prepulse_long_ma"] == pytest.approx(0.09 if first_code else 0.04)
+    assert figures["prepulse_drive1_ma"] == pytest.approx(0.04 if first_code else 0.09)
     assert figures["prepulse_short_ma"] == pytest.approx(0.07)
-    assert figures["prepulse_ma"] == pytest.approx(0.09 if worst < per_code else 0.07)
+    assert figures["prepulse_ma"] == pytest.approx(0.09 if first_code else 0.07)
     with pytest.raises(lanemeas.MeasurementError):
         pulse.kick_figures(long_values[:-1], short_values)
 
