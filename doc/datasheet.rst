@@ -83,16 +83,28 @@ The serialiser takes eight bits at 1.25 GHz (``d0`` first) and sends them at
 10 Gb/s on four quarter-rate phases. ``pulse_gen`` makes a strobe centred in
 each bit. Each slot's strobe runs from ph_k at a lead tap to the same edge a
 few stages later, so the four slots get the same width, and the width code
-loads one weak stage. The H-bridge drives the coil while the strobe is high.
-Its data is held in a latch that is transparent while the strobe is low, so
-the bit cannot change under a pulse. Each side of each leg is interlocked: a
-high side turns on only once the gate of its low side is below the threshold
-of an SLVT sense device, and a low side only once its high side's gate is
-back near vdd. The high sides take their fire line two stages after the low
-sides, so the coil pulse keeps the strobe's width. Both low sides are on
-between pulses.
+loads one weak stage. The four slot pulses meet in a tree of two-input gates
+whose series pairs are each built twice with the inputs in opposite order,
+so every slot passes the same stack positions and the four phases' coil
+pulses land at the same time after their slot starts. The H-bridge drives
+the coil while the strobe is high. Its data is held in a latch that is
+transparent while the strobe is low, so the bit cannot change under a pulse.
+Each side of each leg is interlocked: a high side turns on only once the gate
+of its low side is below the threshold of an SLVT sense device, and a low side
+only once its high side's gate is back near vdd. The high sides take their
+fire line two stages after the low sides, so the coil pulse keeps the
+strobe's width. Both low sides are on between pulses.
 
-.. list-table:: Long-stack codes (drive 15, width 01), ``pulse``, transistors
+In the dead time the firing terminal floats, and the low-side gates, still
+falling after the low sides let go, would pull it down through their overlap
+capacitance (about 7 fF) and drive a wrong-way current into the
+coil ahead of the pulse (0.25 to 0.46 mA without it). A 288-fin PMOS with
+source and drain on each terminal takes the opposite charge, because its gate
+rises as leg 3's low-side gate falls. The gate's pull-down pair lets go on
+the fire line before the low-side gate falls, and pulls the gate back down
+once the low side is on again.
+
+.. list-table:: Long-stack codes (drive 15, width 01), ``pulse`` (``--full`` at tt and ff), transistors
    :header-rows: 1
 
    * - corner
@@ -104,31 +116,37 @@ between pulses.
      - shoot-through, worst leg
      - TX energy
    * - tt
-     - 150.9 mV
-     - 2394 mV ps, 16.8 ps
+     - 154.0 mV
+     - 2361 mV ps, 16.1 ps
      - 11.92 mA, 17.5 ohm
-     - 67 ps
-     - 42.3 ps
-     - 0.042 mA
-     - 0.241 pJ/bit
+     - 64 ps
+     - 38.1 ps
+     - 0.023 mA
+     - 0.240 pJ/bit
    * - ss
-     - 71.1 mV
-     - 1479 mV ps, 21.1 ps
+     - 72.2 mV
+     - 1472 mV ps, 20.6 ps
      - 8.75 mA, 26.6 ohm
-     - 89 ps
-     - 28.7 ps
-     - 0.065 mA
-     - 0.247 pJ/bit
+     - 84 ps
+     - 23.0 ps
+     - 0.053 mA
+     - 0.234 pJ/bit
    * - ff
-     - 186.9 mV
-     - 2842 mV ps, 15.5 ps
+     - 187.0 mV
+     - 2793 mV ps, 15.3 ps
      - 16.16 mA, 12.5 ohm
-     - 53 ps
-     - 54.8 ps
-     - 0.033 mA
-     - 0.237 pJ/bit
+     - 51 ps
+     - 52.3 ps
+     - 0.008 mA
+     - 0.245 pJ/bit
 
-.. list-table:: Strobe width and peak coil current by width code, full drive, ``pulse``
+The shoot-through is the largest current that both devices of one leg carry
+at once, over the width run at drive 15 and the isolated strobes at drive 15,
+7 and 1. At ss the serialiser's output moves 1.3 ps before the strobe's fall
+at the driver's input, while the latch is still closed, so the hold that
+matters is the one at the latch.
+
+.. list-table:: Strobe width and peak coil current by width code, full drive, ``pulse``, transistors
    :header-rows: 1
 
    * - code (w1 w0)
@@ -136,28 +154,66 @@ between pulses.
      - ss
      - ff
    * - 00
-     - 29.2 ps, 8.46 mA
-     - 42.0 ps, 7.43 mA
-     - 21.1 ps, 8.32 mA
+     - 30.3 ps, 8.89 mA
+     - 42.2 ps, 7.66 mA
+     - 22.0 ps, 9.15 mA
    * - 01
-     - 33.1 ps, 9.85 mA
-     - 46.7 ps, 8.13 mA
-     - 25.1 ps, 10.97 mA
+     - 33.9 ps, 9.86 mA
+     - 46.2 ps, 8.11 mA
+     - 25.5 ps, 11.06 mA
    * - 10
-     - 36.8 ps, 10.51 mA
-     - 50.9 ps, 8.38 mA
-     - 28.4 ps, 12.23 mA
+     - 37.2 ps, 10.43 mA
+     - 49.6 ps, 8.33 mA
+     - 28.9 ps, 12.17 mA
    * - 11
-     - 40.5 ps, 10.91 mA
-     - 56.0 ps, 8.52 mA
-     - 32.0 ps, 13.11 mA
+     - 40.7 ps, 10.82 mA
+     - 53.8 ps, 8.49 mA
+     - 32.4 ps, 12.99 mA
 
 Every code is usable at every corner: each bit arrives right, the peak current
 is at least half the bridge's settled current, and the latched bit settles at
 least 5 ps before the strobe rises. The thinnest cases are code 00 at ff
-(51.5 % of the settled current) and code 11 at ss (8.4 ps of setup). The
+(56.7 % of the settled current) and code 11 at ss (20.9 ps of setup). The
 distance mode uses drive 15 with width 01 on the long stack and drive 7 with
 width 01 on the short stack.
+
+The pulse bench times the four phases in a run of the serialiser, strobe and
+driver on a five-bit pattern (11000), which every phase sends in each of its
+positions over twenty bits. A pulse's centre is midway between its
+half-height crossings, taken after the mid-supply rise of the phase source
+that selects its bit. The current ahead of a pulse comes from both drivers
+alone on strobes three UI apart, so nothing of the previous pulse is left: it
+is the largest coil current in the UI before the firing side's high sides
+start to conduct (2 % of their peak current).
+
+.. list-table:: Slot timing and the current ahead of a pulse, ``pulse``, transistors
+   :header-rows: 1
+
+   * - corner
+     - pulse centre after the slot start, phases 0 to 3
+     - spread, worst polarity
+     - one against zero
+     - ahead of a pulse: drive 15 long, 7 short, 1 long
+   * - tt
+     - 148.97, 148.97, 148.97, 148.96 ps
+     - 0.031 ps
+     - -0.78 ps
+     - 0.071, 0.072, 0.072 mA
+   * - ss
+     - 199.16, 199.15, 199.16, 199.16 ps
+     - 0.029 ps
+     - -0.82 ps
+     - 0.058, 0.058, 0.058 mA
+   * - ff
+     - 115.46, 115.44, 115.44, 115.45 ps
+     - 0.022 ps
+     - -0.61 ps
+     - 0.078, 0.079, 0.078 mA
+
+With the earlier four-high merge the centres were 147.1, 149.4, 150.8 and
+151.3 ps at tt. What is left ahead of a pulse is a dip in the first few
+picoseconds after the low side lets go, before the PMOS's charge lands; it is
+the same at every drive code because every low side switches at every code.
 
 Receiver front end
 ------------------
@@ -739,15 +795,25 @@ blocks of this release.
      - ss_small_rc
      - ff_large_rc
    * - ``pulse``, smallest trailing-lobe peak
-     - 119.8 mV
-     - 114.7 mV
-     - 87.7 mV
-     - 169.1 mV
+     - 123.9 mV
+     - 118.6 mV
+     - 90.9 mV
+     - 167.0 mV
    * - ``pulse``, noise at the slicer input
      - 4.4 mV
      - 5.1 mV
      - 5.2 mV
      - 4.4 mV
+   * - ``pulse``, phase spread / current ahead of a pulse
+     - 0.053 ps / 0.092 mA
+     - 0.027 ps / 0.070 mA
+     - 0.025 ps / 0.068 mA
+     - 0.028 ps / 0.071 mA
+   * - ``pulse``, shoot-through, worst leg
+     - 0.002 mA
+     - 0.203 mA
+     - 0.351 mA
+     - 0.000 mA
    * - ``delay``, largest / smallest step
      - 1.69 / 0.23 ps
      - 1.82 / 0.25 ps
@@ -784,10 +850,13 @@ blocks of this release.
      - 0 / 242 mV
      - 0 / 464 mV
 
-Every row holds at every crossing but one. ``offset`` at ff_large_rc stops at
-seed 19, whose operating point ngspice does not find (trouble at the preamp's
-self-biased gate node), so that crossing has no offset figure. It stays open.
-Two failures of the first crossed run were mended and are not in the table:
-the pulse bench's TX found no operating point at ss_cold and ss_small_rc
-until its supplies rise from zero, and the clock receiver found none at
-ss_small_rc until each stack's deck took node sets on every node.
+The ``pulse`` rows come from that bench run by hand at each crossing with the
+slot merge and the kick cancellers in place. Its shoot-through at ff_hot_low
+and ss_small_rc has no row, and the driver without the cancellers gave 0.29 and
+0.50 mA there. Every row holds at every crossing but one. ``offset`` at
+ff_large_rc stops at seed 19, whose operating point ngspice does not find
+(trouble at the preamp's self-biased gate node), so that crossing has no offset
+figure. It stays open. Two failures of the first crossed run were mended and
+are not in the table: the pulse bench's TX found no operating point at ss_cold
+and ss_small_rc until its supplies rise from zero, and the clock receiver found
+none at ss_small_rc until each stack's deck took node sets on every node.

@@ -117,6 +117,42 @@ TX operating point not unique at ss
    on ones: started on zeros, the marker's first bit was the first side-A
    pulse since power-up, which at ff comes about 12 ps late at 7.9 mA.
 
+Slots landed at different times
+   The strobe merged the four slot pulses in a NAND4, and the end of each
+   pulse came through a different position of its four-high stack. The
+   pulse bench's slot run put the coil-pulse centres 147.1, 149.4, 150.8
+   and 151.3 ps after their slot starts at tt (4.2 ps apart, in stack
+   order). The merge is now a tree of two-input gates, and each series pair
+   is built twice with its inputs in opposite order, so every slot passes
+   the same positions, and the spread is now 0.031 ps at tt, 0.029 ps at ss
+   and 0.022 ps at ff. The tree added two stages, so the centring load went
+   from 32 to 24 fins, which keeps the setup at the latch at tt (24.0 ps,
+   23.7 ps before). The 4:1 serialiser's own NAND4 makes its data edges
+   depend on the slot too (37 to 46 ps after the slot start at ss), but the
+   data settles at the latch at least 18 ps before the strobe rises at
+   every corner, and the pulse centres show no trace of it, so the
+   serialiser was left as it was.
+
+Driver kicked the coil ahead of each pulse
+   When a side fires, its low-side gates keep falling after the low sides
+   have let go, and their overlap charge pulls the floating terminal down
+   until the high side conducts. On isolated strobes the coil carried 0.33
+   mA (tt), 0.25 mA (ss) and 0.46 mA (ff) the wrong way ahead of each
+   pulse, the same at drive 15, 7 and 1. Each terminal now has a PMOS whose
+   source and drain sit on the terminal and whose gate rises as leg 3's
+   low-side gate falls. A first version driven by an LVT inverter on that
+   gate landed its charge about 3 ps late and left 0.11 mA at tt and 0.12
+   mA at ff (isolated strobes, 2 ps steps). An SLVT pull-up with a 1-fin
+   pull-down met the limit on isolated strobes, but in the slot run at ss
+   its gate still sat at 0.4 V 80 ps after the low side came back on, so
+   the same side firing again two UI later would have had under half the
+   swing. A pull-down pair of 8-fin RVT devices on the fire line and the
+   low-side gate, which lets go before the gate falls, took 70 ps. With
+   16-fin SLVT devices it resets within 35 ps at ss. The pulse bench now
+   gives 0.072 mA (tt), 0.058 mA (ss) and 0.079 mA (ff), the largest of
+   drive 15 on the long stack and drive 7 on the short one. What is left is
+   a dip of the first 3 to 5 ps, before the PMOS's charge lands.
+
 Receiver front end
 ------------------
 
@@ -447,6 +483,22 @@ Behavioural sources ran past their last point
    after the last word, so the TX sent ones and then zeros, and at ff the
    run stopped at ``txd_d0``. Every behavioural source now ends on a flat
    point 1 us after its last corner, and a test checks it.
+
+Kick run stopped at ff
+   The pulse bench's run of both drivers on isolated strobes stopped at ff
+   with "timestep too small" as a high side turned on, at some strobe
+   widths and not at others, with or without the kick cancellers and with
+   or without KLU. Gear runs through. At 2 ps gear read the pre-pulse
+   current 15 % low at tt, so the run takes 1 ps, which reads 0.071 mA
+   where 0.5 ps steps of either method read 0.075 mA.
+
+Pre-pulse current in the data stream read the previous pulse
+   At ss the previous pulse's trailing flyback swings the coil current to
+   -1.7 mA, and its ring fills most of the gap to the next pulse, so the
+   current between two pulses of a stream says more about the previous
+   pulse than about the kick. The pulse bench therefore takes the kick on
+   strobes three UI apart, from the UI before the firing side's high sides
+   start to conduct.
 
 Delay sweep stopped at ff once its breakpoints were gone
    Without breakpoints nothing restarted the trapezoidal rule, and the
