@@ -129,7 +129,7 @@ Slots landed at different times
    from 32 to 24 fins, which keeps the setup at the latch at tt (24.0 ps,
    23.7 ps before). The 4:1 serialiser's own NAND4 makes its data edges
    depend on the slot too (37 to 46 ps after the slot start at ss), but the
-   data settles at the latch at least 18 ps before the strobe rises at
+   data settles at the latch at least 15 ps before the strobe rises at
    every corner, and the pulse centres show no trace of it, so the
    serialiser was left as it was.
 
