@@ -182,8 +182,8 @@ def test_every_enable_switches_once_between_the_edges_at_its_stage():
     slots = delay.schedule()
     enables, _, checks = delay.switching(slots, taps, skew_nodes)
     for load in range(1, delay.LOADS + 1):
-        events = enables[f"e{load}"]
-        assert [level for _, level in events] == [0, 1]
+        events = enables[f"eb{load}"]
+        assert [level for _, level in events] == [1, 0]
         instant = events[1][0]
         index = next(i for i, slot in enumerate(slots) if slot["code"] >= load)
         stage = delay.stage_of(load)
@@ -192,7 +192,7 @@ def test_every_enable_switches_once_between_the_edges_at_its_stage():
         fall_here = delay.input_edges(index - 1)[1] + stage * per_stage + upstream + 1e-12
         rise_here = delay.input_edges(index)[0] + stage * per_stage + upstream
         assert fall_here + 30e-12 < instant < rise_here - 30e-12
-    assert len([check for check in checks if check[0].startswith("e")]) == delay.LOADS
+    assert len([check for check in checks if check[0].startswith("eb")]) == delay.LOADS
 
 
 def test_schedule_covers_every_code_and_skew_code_once():
@@ -265,7 +265,8 @@ def test_clock_crosses_mid_supply_on_the_schedule_with_the_ramp_rate():
 
 
 def test_no_parameter_name_past_the_hundredth_node_of_the_line_instance():
-    text = delay.deck(type("Ctx", (), {"header": "h", "netlist": "n"})(), "x", "t", "", "", 1e-9)
+    text = delay.deck(type("Ctx", (), {"header": "h", "netlist": "n", "values": {"process": "tt"}})(), "x", "t", "", "",
+                      1e-9)
     joined = text.replace("\n+ ", " ")
     words = next(line for line in joined.splitlines() if line.startswith("Xdl ")).split()
     assert len(words) > 100
@@ -273,6 +274,14 @@ def test_no_parameter_name_past_the_hundredth_node_of_the_line_instance():
 
 
 def test_deck_shunts_every_node_with_100_megohm():
-    text = delay.deck(type("Ctx", (), {"header": "h", "netlist": "n"})(), "x", "t", "", "", 1e-9)
+    text = delay.deck(type("Ctx", (), {"header": "h", "netlist": "n", "values": {"process": "tt"}})(), "x", "t", "", "",
+                      1e-9)
     options = [line for line in text.splitlines() if line.startswith(".options")]
     assert len(options) == 1 and "rshunt=1e8" in options[0].split()
+
+
+@pytest.mark.parametrize("process, step", [("tt", "2.5p"), ("ss", "2.5p"), ("ff", "2p")])
+def test_deck_step_by_process(process, step):
+    ctx = type("Ctx", (), {"header": "h", "netlist": "n", "values": {"process": process}})()
+    tran = [line for line in delay.deck(ctx, "x", "t", "", "", 1e-9).splitlines() if line.startswith(".tran")]
+    assert tran == [f".tran {step} 1.00000e-09"]
