@@ -3,27 +3,30 @@
 
 * input low-pass
 * The receive coil rings near its 26 GHz self-resonance after every lobe, 35 to 40 mV at the preamp
-* output at ff, and without this pole the faster stages below let the ring flip the limiter.
+* output at ff, and this pole keeps the ring off the stages. Each fF here also loads the preamp and
+* takes about 3 mV off the trailing lobe at ss, so it is no larger than the ring needs at ff.
 Rinp in_p fp {500*res_scale}
 Rinn in_n fn {500*res_scale}
-Cinp fp vss {3f*cap_scale}
-Cinn fn vss {3f*cap_scale}
+Cinp fp vss {1.25f*cap_scale}
+Cinn fn vss {1.25f*cap_scale}
 
 * gain stages
-* Four AC-coupled stages, each a 6-fin inverter loaded by a 2-fin diode-connected inverter, so a
-* stage's gain is the fin ratio and its output rests at its own trip point. 2 Mohm gives each input
-* a bias time constant of about 7 ns at ss, long against a period and short against any idle time.
-* The gain ahead of the comparator divides its offset (about 12 mV sigma) at the pins by 6 to 10.
+* Four AC-coupled stages, each a 6-fin LVT inverter loaded by a 2-fin diode-connected SLVT inverter, so a
+* stage's gain is set by the fins and its output rests at its own trip point. The LVT pair loses more
+* drive than the SLVT load at -40 C, so the gain falls at ff and the threshold at the pins rises with
+* the lobes instead of falling. 2 Mohm gives each input a bias time constant of a few ns, long
+* against a period and short against any idle time. The gain ahead of the comparator divides its
+* offset (about 12 mV sigma) at the pins by about 10.
 Cc1p fp x1p {10f*cap_scale}
 Cc1n fn x1n {10f*cap_scale}
 Rb1p y1p x1p {2meg*res_scale}
 Rb1n y1n x1n {2meg*res_scale}
-Npa1p y1p x1p vdd vdd pmos_slvt l=20n nfin=6 $ 6 fins against the 2-fin load: gain about 2.5 a stage
-Nna1p y1p x1p vss vss nmos_slvt l=20n nfin=6
+Npa1p y1p x1p vdd vdd pmos_lvt l=20n nfin=6 $ 6 fins against the 2-fin load: gain about 2 a stage
+Nna1p y1p x1p vss vss nmos_lvt l=20n nfin=6
 Npb1p y1p y1p vdd vdd pmos_slvt l=20n nfin=2 $ diode load, sets the gain with the 6-fin pair
 Nnb1p y1p y1p vss vss nmos_slvt l=20n nfin=2
-Npa1n y1n x1n vdd vdd pmos_slvt l=20n nfin=6
-Nna1n y1n x1n vss vss nmos_slvt l=20n nfin=6
+Npa1n y1n x1n vdd vdd pmos_lvt l=20n nfin=6
+Nna1n y1n x1n vss vss nmos_lvt l=20n nfin=6
 Npb1n y1n y1n vdd vdd pmos_slvt l=20n nfin=2
 Nnb1n y1n y1n vss vss nmos_slvt l=20n nfin=2
 
@@ -31,12 +34,12 @@ Cc2p y1p x2p {10f*cap_scale}
 Cc2n y1n x2n {10f*cap_scale}
 Rb2p y2p x2p {2meg*res_scale}
 Rb2n y2n x2n {2meg*res_scale}
-Npa2p y2p x2p vdd vdd pmos_slvt l=20n nfin=6
-Nna2p y2p x2p vss vss nmos_slvt l=20n nfin=6
+Npa2p y2p x2p vdd vdd pmos_lvt l=20n nfin=6
+Nna2p y2p x2p vss vss nmos_lvt l=20n nfin=6
 Npb2p y2p y2p vdd vdd pmos_slvt l=20n nfin=2
 Nnb2p y2p y2p vss vss nmos_slvt l=20n nfin=2
-Npa2n y2n x2n vdd vdd pmos_slvt l=20n nfin=6
-Nna2n y2n x2n vss vss nmos_slvt l=20n nfin=6
+Npa2n y2n x2n vdd vdd pmos_lvt l=20n nfin=6
+Nna2n y2n x2n vss vss nmos_lvt l=20n nfin=6
 Npb2n y2n y2n vdd vdd pmos_slvt l=20n nfin=2
 Nnb2n y2n y2n vss vss nmos_slvt l=20n nfin=2
 
@@ -44,12 +47,12 @@ Cc3p y2p x3p {10f*cap_scale}
 Cc3n y2n x3n {10f*cap_scale}
 Rb3p y3p x3p {2meg*res_scale}
 Rb3n y3n x3n {2meg*res_scale}
-Npa3p y3p x3p vdd vdd pmos_slvt l=20n nfin=6
-Nna3p y3p x3p vss vss nmos_slvt l=20n nfin=6
+Npa3p y3p x3p vdd vdd pmos_lvt l=20n nfin=6
+Nna3p y3p x3p vss vss nmos_lvt l=20n nfin=6
 Npb3p y3p y3p vdd vdd pmos_slvt l=20n nfin=2
 Nnb3p y3p y3p vss vss nmos_slvt l=20n nfin=2
-Npa3n y3n x3n vdd vdd pmos_slvt l=20n nfin=6
-Nna3n y3n x3n vss vss nmos_slvt l=20n nfin=6
+Npa3n y3n x3n vdd vdd pmos_lvt l=20n nfin=6
+Nna3n y3n x3n vss vss nmos_lvt l=20n nfin=6
 Npb3n y3n y3n vdd vdd pmos_slvt l=20n nfin=2
 Nnb3n y3n y3n vss vss nmos_slvt l=20n nfin=2
 
@@ -57,12 +60,12 @@ Cc4p y3p x4p {10f*cap_scale}
 Cc4n y3n x4n {10f*cap_scale}
 Rb4p y4p x4p {2meg*res_scale}
 Rb4n y4n x4n {2meg*res_scale}
-Npa4p y4p x4p vdd vdd pmos_slvt l=20n nfin=6
-Nna4p y4p x4p vss vss nmos_slvt l=20n nfin=6
+Npa4p y4p x4p vdd vdd pmos_lvt l=20n nfin=6
+Nna4p y4p x4p vss vss nmos_lvt l=20n nfin=6
 Npb4p y4p y4p vdd vdd pmos_slvt l=20n nfin=2
 Nnb4p y4p y4p vss vss nmos_slvt l=20n nfin=2
-Npa4n y4n x4n vdd vdd pmos_slvt l=20n nfin=6
-Nna4n y4n x4n vss vss nmos_slvt l=20n nfin=6
+Npa4n y4n x4n vdd vdd pmos_lvt l=20n nfin=6
+Nna4n y4n x4n vss vss nmos_lvt l=20n nfin=6
 Npb4n y4n y4n vdd vdd pmos_slvt l=20n nfin=2
 Nnb4n y4n y4n vss vss nmos_slvt l=20n nfin=2
 
@@ -70,24 +73,24 @@ Nnb4n y4n y4n vss vss nmos_slvt l=20n nfin=2
 * h0 and h1 hang a differential load on stage 4 and lower its gain, which raises the threshold at
 * the pins in proportion. The switches sit at the outputs' common mode, so 8 fins keep them small
 * against the resistors.
-Rh0p y4p g0p {2.5k*res_scale}
-Rh0n g0n y4n {2.5k*res_scale}
-Ns0 g0p h0 g0n vss nmos_slvt l=20n nfin=8 $ 8 fins: a few hundred ohm at mid-supply, small against 5 kOhm
-Rh1p y4p g1p {1.25k*res_scale}
-Rh1n g1n y4n {1.25k*res_scale}
+Rh0p y4p g0p {10k*res_scale}
+Rh0n g0n y4n {10k*res_scale}
+Ns0 g0p h0 g0n vss nmos_slvt l=20n nfin=8 $ 8 fins: a few hundred ohm at mid-supply, small against 20 kOhm
+Rh1p y4p g1p {5k*res_scale}
+Rh1n g1n y4n {5k*res_scale}
 Ns1 g1p h1 g1n vss nmos_slvt l=20n nfin=8 $ as Ns0
 
 * comparator with the hysteresis
-* DC coupled from stage 4, whose output rests at the same trip point. The 3-fin latch against the
+* DC coupled from stage 4, whose output rests at the same trip point. The 4-fin latch against the
 * 4-fin inverters sets the hysteresis at the comparator's input. y4p drives zn, so zp follows in_p.
-Npcp zp y4n vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: the latch ratio 3/4 sets the hysteresis
+Npcp zp y4n vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: the latch ratio 4/4 sets the hysteresis
 Nncp zp y4n vss vss nmos_slvt l=20n nfin=4
 Npcn zn y4p vdd vdd pmos_slvt l=20n nfin=4
 Nncn zn y4p vss vss nmos_slvt l=20n nfin=4
-Nplp zp zn vdd vdd pmos_slvt l=20n nfin=3 $ 3 fins: a stronger latch widens the hysteresis and slows the decision
-Nnlp zp zn vss vss nmos_slvt l=20n nfin=3
-Npln zn zp vdd vdd pmos_slvt l=20n nfin=3
-Nnln zn zp vss vss nmos_slvt l=20n nfin=3
+Nplp zp zn vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: a stronger latch widens the hysteresis and slows the decision
+Nnlp zp zn vss vss nmos_slvt l=20n nfin=4
+Npln zn zp vdd vdd pmos_slvt l=20n nfin=4
+Nnln zn zp vss vss nmos_slvt l=20n nfin=4
 
 * buffer and output drivers
 * The buffer keeps the drivers' gates off the latch, which decides faster with the light load.

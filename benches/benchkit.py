@@ -222,7 +222,7 @@ def skew_bits(value):
 
 
 # clock limiter threshold codes h0 h1 of each stack, the RX register's reset values
-HYSTERESIS_CODES = {"long": 1, "short": 2}
+HYSTERESIS_CODES = {"long": 0, "short": 1}
 
 
 def hysteresis_levels(prefix, nets, stack, supply):

@@ -85,13 +85,13 @@ package gelic_regmap_pkg;
   localparam logic [15:0] RX_RING_COUNT_RING_COUNT_RESET = 16'd0;
 
   localparam logic [7:0] RX_CLOCK_HYST_ADDR = 8'h09;
-  localparam logic [15:0] RX_CLOCK_HYST_RESET = 16'h0009;
+  localparam logic [15:0] RX_CLOCK_HYST_RESET = 16'h0004;
   localparam int RX_CLOCK_HYST_HYST_LONG_LSB = 0;
   localparam int RX_CLOCK_HYST_HYST_LONG_WIDTH = 2;
-  localparam logic [1:0] RX_CLOCK_HYST_HYST_LONG_RESET = 2'd1;
+  localparam logic [1:0] RX_CLOCK_HYST_HYST_LONG_RESET = 2'd0;
   localparam int RX_CLOCK_HYST_HYST_SHORT_LSB = 2;
   localparam int RX_CLOCK_HYST_HYST_SHORT_WIDTH = 2;
-  localparam logic [1:0] RX_CLOCK_HYST_HYST_SHORT_RESET = 2'd2;
+  localparam logic [1:0] RX_CLOCK_HYST_HYST_SHORT_RESET = 2'd1;
 
   localparam logic [7:0] RX_DELAY_OFFSET = 8'h00;
   localparam logic [15:0] RX_DELAY_RESET = 16'h0040;

@@ -29,8 +29,8 @@ Rag2 ag2 0 1
 * at ss, so every figure comes from the last 2 ns.
 Vrx vrx 0 PWL(0 0 50p {vdd})
 Xrx rx_a rx_b h0 h1 word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vrx 0 rx_clock
-* long-stack threshold code 1, as the register drives it through 1 kOhm
-Rh0 h0 vrx 1k
+* long-stack threshold code 0, as the register drives it through 1 kOhm
+Rh0 h0 0 1k
 Rh1 h1 0 1k
 Cword word_ck 0 {2f*cap_scale}
 Cwordb word_ckb 0 {2f*cap_scale}

@@ -9,7 +9,7 @@
 .param sign=1
 .param idle=100p
 .param preset=150m
-.param code=1
+.param code=0
 .param vcm=0.35
 
 * stimulus
@@ -27,7 +27,7 @@ Rsn sn in_n 1k
 * limiter with its real buffer, the wire shown as its lumped capacitance
 Vclk vclk 0 {vdd}
 Xlim in_p in_n h0 h1 ck ckb vclk 0 limiter
-* threshold code, 1 for the long stack, through 1 kOhm as the register drives it
+* threshold code, 0 for the long stack, through 1 kOhm as the register drives it
 Vh0 h0s 0 {vdd*(code-2*floor(code/2))}
 Vh1 h1s 0 {vdd*floor(code/2)}
 Rh0 h0s h0 1k

@@ -201,7 +201,7 @@ module tb_gelic_rx #(parameter int LANES = 8);
         $isunknown(reg_rdata))
       fail($sformatf("unknown outputs after reset: %b %b %b %b %b %b %h %h", $isunknown(delay_enable_b), $isunknown(skew_bits),
                      $isunknown(trim_even_bits), $isunknown(trim_odd_bits), cal_mute, rx_valid, rx_word, reg_rdata));
-    if (clock_hyst != 2'd1) fail($sformatf("clock_hyst %0d after reset, the long code 1 expected", clock_hyst));
+    if (clock_hyst != 2'd0) fail($sformatf("clock_hyst %0d after reset, the long code 0 expected", clock_hyst));
     if (name == "open") begin
       train("lane 2 coil open", ns);
       read_rx(8'h02, value);

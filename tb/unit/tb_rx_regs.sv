@@ -62,7 +62,7 @@ module tb_rx_regs;
     expect_read(8'h00, 16'h0004, "CTRL reset");
     expect_read(RX_CTRL_ADDR, RX_CTRL_RESET, "CTRL reset from the package");
     expect_read(8'h06, 16'd252, "TRACK_K reset");
-    expect_read(8'h09, 16'h0009, "CLOCK_HYST reset");
+    expect_read(8'h09, 16'h0004, "CLOCK_HYST reset");
     expect_read(RX_CLOCK_HYST_ADDR, RX_CLOCK_HYST_RESET, "CLOCK_HYST reset from the package");
     for (int lane = 0; lane < LANES; lane++) begin
       expect_read(lane_address(lane, 0), 16'd64, "DELAY reset");
@@ -70,7 +70,7 @@ module tb_rx_regs;
       for (int offset = 1; offset < 8; offset++) expect_read(lane_address(lane, 8'(offset)), 16'h0000, "lane register reset");
     end
     if (distance_mode !== 1'b0 || track_enable !== 1'b1 || track_k !== 9'd252 || delay_code[5] !== 7'd64
-        || hyst_long !== 2'd1 || hyst_short !== 2'd2) begin
+        || hyst_long !== 2'd0 || hyst_short !== 2'd1) begin
       failures++;
       $display("FAIL field ports after reset");
     end

@@ -40,7 +40,7 @@ def main():
         "noise_mv": [4.8], "clock_noise_mv": [1.5], "cal_residue_mv": [0.2], "ac_tau_ps": [1000.0],
         "trim_mv": 2.9 * np.arange(-31, 32),
         "aperture_even_ps": [12.0], "aperture_odd_ps": [12.5],
-        "limiter_code_long": [1], "limiter_code_short": [2],
+        "limiter_code_long": [0], "limiter_code_short": [1],
         "limiter_hyst_long_mv": [11.0], "limiter_hyst_short_mv": [20.0],
         "limiter_offset_long_mv": [0.5], "limiter_offset_short_mv": [0.5],
         "limiter_tau_long_ps": [12.0], "limiter_tau_short_ps": [12.0], "limiter_delay_ps": [15.0],
