@@ -70,15 +70,11 @@ Npb4n y4n y4n vdd vdd pmos_slvt l=20n nfin=2
 Nnb4n y4n y4n vss vss nmos_slvt l=20n nfin=2
 
 * threshold code
-* h0 and h1 hang a differential load on stage 4 and lower its gain, which raises the threshold at
-* the pins in proportion. The switches sit at the outputs' common mode, so 8 fins keep them small
-* against the resistors.
-Rh0p y4p g0p {10k*res_scale}
-Rh0n g0n y4n {10k*res_scale}
-Ns0 g0p h0 g0n vss nmos_slvt l=20n nfin=8 $ 8 fins: a few hundred ohm at mid-supply, small against 20 kOhm
-Rh1p y4p g1p {5k*res_scale}
-Rh1n g1n y4n {5k*res_scale}
-Ns1 g1p h1 g1n vss nmos_slvt l=20n nfin=8 $ as Ns0
+* h0 and h1 each turn on an RVT device across stage 4's outputs, whose channel lowers the stage's
+* gain and raises the threshold at the pins in proportion. At mid-supply an RVT channel conducts
+* relatively less at -40 C, so the step is larger at ff, as the lobes are.
+Ns0 y4p h0 y4n vss nmos_rvt l=20n nfin=1 $ 1 fin: code 1 is about 1.25 times code 0
+Ns1 y4p h1 y4n vss nmos_rvt l=20n nfin=2 $ 2 fins: code 2 is about 1.5 times code 0
 
 * comparator with the hysteresis
 * DC coupled from stage 4, whose output rests at the same trip point. The 4-fin latch against the
@@ -92,16 +88,23 @@ Nnlp zp zn vss vss nmos_slvt l=20n nfin=4
 Npln zn zp vdd vdd pmos_slvt l=20n nfin=4
 Nnln zn zp vss vss nmos_slvt l=20n nfin=4
 
+* operating point
+* At equal inputs the comparator's latch has no preferred state, and at ff ngspice found no operating
+* point for decks that hold it. These pull its nodes weakly apart, some nA against its uA.
+Rsetp zp vdd {100meg*res_scale}
+Rsetn zn vss {100meg*res_scale}
+
 * buffer and output drivers
-* The buffer keeps the drivers' gates off the latch, which decides faster with the light load.
+* The buffer keeps the drivers' gates off the latch, which decides faster with the light load. The
+* drivers' 2-fin gates against 10 fins give a fan-out of 5.
 Npbp bp zn vdd vdd pmos_lvt l=20n nfin=2
 Nnbp bp zn vss vss nmos_lvt l=20n nfin=2
 Npbn bn zp vdd vdd pmos_lvt l=20n nfin=2
 Nnbn bn zp vss vss nmos_lvt l=20n nfin=2
-Npo ck bn vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: FO4 into the 72-fin buffer input
-Nno ck bn vss vss nmos_lvt l=20n nfin=8 $ equal to the pmos, which best centres the duty cycle at ss
-Npob ckb bp vdd vdd pmos_lvt l=20n nfin=8 $ as Npo, equal loads on both sides
-Nnob ckb bp vss vss nmos_lvt l=20n nfin=8
+Npo ck bn vdd vdd pmos_lvt l=20n nfin=10 $ 10 fins: about FO7 into the 72-fin buffer input
+Nno ck bn vss vss nmos_lvt l=20n nfin=10 $ equal to the pmos, which best centres the duty cycle at ss
+Npob ckb bp vdd vdd pmos_lvt l=20n nfin=10 $ as Npo, equal loads on both sides
+Nnob ckb bp vss vss nmos_lvt l=20n nfin=10
 
 Cw_fp fp vss {cwire}
 Cw_fn fn vss {cwire}
@@ -121,10 +124,6 @@ Cw_x4p x4p vss {cwire}
 Cw_x4n x4n vss {cwire}
 Cw_y4p y4p vss {cwire}
 Cw_y4n y4n vss {cwire}
-Cw_g0p g0p vss {cwire}
-Cw_g0n g0n vss {cwire}
-Cw_g1p g1p vss {cwire}
-Cw_g1n g1n vss {cwire}
 Cw_zp zp vss {cwire}
 Cw_zn zn vss {cwire}
 Cw_bp bp vss {cwire}

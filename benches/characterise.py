@@ -110,14 +110,14 @@ RAMP_SPANS = (800e-12, 400e-12)
 LIMITER_STOP = RAMP_START + 860e-12
 # The limiter's own band, from the smallest short pulse that still switches it. The pulse is a
 # triangle of 20 ps base, about as wide as the dip between two lobes of one sign on the clock
-# input, and each round splits the bracket of the one before in eight. Two equal poles fitted
+# input, and each round splits the bracket of the one before in six. Two equal poles fitted
 # to it gave the height that switches it on a 40 ps triangle within 5 % at tt and ss, where one
 # pole was 11 % and 8 % short. At ff the long-stack code switches on a triangle 1.9 times its
 # threshold, so the bracket starts at 1.5.
 PULSE_START = 105e-12
 PULSE_BASE = 20e-12
 PULSE_STOP = PULSE_START + 200e-12
-PULSE_LEVELS = 8
+PULSE_LEVELS = 6
 PULSE_ROUNDS = 2
 PULSE_RANGE = (1.5, 5.0)
 

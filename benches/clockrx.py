@@ -88,7 +88,7 @@ THRESHOLD_DENSE = 0.4
 THRESHOLD_HOLD = 50e-12
 THRESHOLD_RETURN = 100e-12
 THRESHOLD_MAX_STEP = 500e-12
-THRESHOLD_POINT_STEP = 3e-12
+THRESHOLD_POINT_STEP = 4e-12
 # the preset lobe switches the nominal limiter about this long after the run starts
 PRESET_EDGE = 40e-12
 THRESHOLD_LIMITERS = (("ta", +1), ("tb", -1))
@@ -425,16 +425,16 @@ def receiver(prefix, stack, tx_a, tx_b, noise_pwl, streams=None, phase=0.0):
     return "\n".join(lines)
 
 
-def idle_receiver(noise_pwl, streams=None, phase=0.0):
-    """The long-stack front end, limiter and buffer with no clock on its TX coil, from its operating point.
+def idle_receiver(noise_pwl):
+    """The long-stack front end, limiter and buffer with no clock on its TX coil and quiet neighbours, from its operating point.
 
     The operating point stands for an unlimited idle time. The instances carry rx_clock's names
     behind an i, so a seed's device shifts reach them too.
     """
     return "\n".join([
-        "* idle receiver: no clock, the neighbours and noise only",
+        "* idle receiver: no clock, noise only",
         f"X{IDLE}coils 0 0 {IDLE}rx_a {IDLE}rx_b {IDLE}ag1_a {IDLE}ag1_b {IDLE}ag2_a {IDLE}ag2_b 0 channel_long",
-        *neighbours(IDLE, streams, phase),
+        *neighbours(IDLE, None, 0.0),
         f"B{IDLE}noise {IDLE}in_a {IDLE}rx_a V=pwl(time,{noise_pwl})",
         f"X{IDLE}preamp {IDLE}in_a {IDLE}rx_b {IDLE}pre_p {IDLE}pre_n vdd_crx 0 preamp",
         benchkit.hysteresis_levels(f"{IDLE}hyst", [f"{IDLE}h0", f"{IDLE}h1"], "long", "vdd_crx"),
@@ -533,6 +533,10 @@ def threshold_deck(ctx, seed, starts, end, stop, alters):
             parts.append(f"R{name}_{side} {name}_src_{side} {name}_{side} {characterise.drift.SOURCE_OHMS}")
         parts += [
             benchkit.hysteresis_levels(name, [f"{name}_h0", f"{name}_h1"], "long", "vdd_crx"),
+            # The register outputs' wire, as in the delay decks: a gate node behind 1 kOhm alone stopped
+            # this run at tt with "timestep too small" once the step grew on the idle stretch.
+            f"C{name}_h0 {name}_h0 0 {{3f*cap_scale}}",
+            f"C{name}_h1 {name}_h1 0 {{3f*cap_scale}}",
             f"X{name}lim {name}_p {name}_n {name}_h0 {name}_h1 {name}_ck {name}_ckb vdd_crx 0 limiter",
             f"X{name}buffer {name}_ck {name}_ckb {name}_out {name}_outb vdd_crx 0 clock_buffer",
             f"C{name}out {name}_out 0 {{100f*cap_scale}}",
@@ -613,7 +617,7 @@ def seed_deck(ctx, name, drive, noise, alters, stop, nodeset, streams=None, phas
                   replay_source(f"{p}drive_a", f"{p}tx_a", *drive[stack]["a"]),
                   replay_source(f"{p}drive_b", f"{p}tx_b", *drive[stack]["b"]),
                   receiver(p, stack, f"{p}tx_a", f"{p}tx_b", noise[stack], streams, phases[stack])]
-    parts += ["", idle_receiver(noise[IDLE], streams, phases["long"])]
+    parts += ["", idle_receiver(noise[IDLE])]
     if stop is None:
         control = ["run", "write op.raw all"]
     else:
