@@ -114,7 +114,8 @@ def run_case(binary, params_path, folder, name, stack_um, knobs, trace=None):
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-10:])
         raise benchkit.BenchError(f"model case {name} failed:\n{tail}")
-    return parse(result.stdout, mission="mission_us" in knobs, scan="scan_us" in knobs), cpu
+    return parse(result.stdout, mission="mission_us" in knobs, scan="scan_us" in knobs,
+                 timing=bool(knobs.get("timing"))), cpu
 
 
 def _words(line, count, name):
@@ -131,11 +132,11 @@ def _number(text, kind=float):
         raise benchkit.BenchError(f"garbled number {text!r} in the model output") from error
 
 
-def parse(text, mission=False, scan=False):
+def parse(text, mission=False, scan=False, timing=False):
     """Figures of one model case's printout; every expected line must be there and well formed."""
     if any(line.startswith("%Error") or "Assertion failed" in line for line in text.splitlines()):
         raise benchkit.BenchError("the model printed an error")
-    out = {"codes": {}, "margins": {}, "scans": {}}
+    out = {"codes": {}, "margins": {}, "scans": {}, "timings": {}}
     seen = set()
     for line in text.splitlines():
         key = line.split(" ", 1)[0] if line else ""
@@ -162,11 +163,23 @@ def parse(text, mission=False, scan=False):
             out["arrival"] = {"rise": _number(words[2]), "fall": _number(words[4]),
                               "edges": (_number(words[6], int), _number(words[7], int))}
         elif key == "margin":
-            words = _words(line, 11, key)
+            words = _words(line, 17, key)
+            if [words[i] for i in (2, 4, 6, 9, 11, 14)] != ["even", "odd", "samples", "delay", "early", "late"]:
+                raise benchkit.BenchError(f"garbled margin line: {line!r}")
             lane = _number(words[1], int)
             out["margins"][lane] = {"even": _number(words[3]), "odd": _number(words[5]),
                                     "samples": (_number(words[7], int), _number(words[8], int)),
-                                    "delay": _number(words[10], int)}
+                                    "delay": _number(words[10], int),
+                                    "even_early": _number(words[12]), "odd_early": _number(words[13]),
+                                    "even_late": _number(words[15]), "odd_late": _number(words[16])}
+        elif key == "timing":
+            words = _words(line, 12, key)
+            if [words[i] for i in (2, 4, 6, 9)] != ["even", "odd", "samples", "lost"]:
+                raise benchkit.BenchError(f"garbled timing line: {line!r}")
+            lane = _number(words[1], int)
+            out["timings"][lane] = {"even": _number(words[3]), "odd": _number(words[5]),
+                                    "samples": (_number(words[7], int), _number(words[8], int)),
+                                    "lost": (_number(words[10], int), _number(words[11], int))}
         elif key == "scan":
             words = _words(line, 4 + SCAN_POINTS, key)
             lane, odd, samples = (_number(word, int) for word in words[1:4])
@@ -181,6 +194,8 @@ def parse(text, mission=False, scan=False):
         needed |= {"mission", "margin", "arrival"}
     if scan:
         needed.add("scan")
+    if timing:
+        needed.add("timing")
     missing = needed - seen
     if missing:
         raise benchkit.BenchError(f"the model output lacks {', '.join(sorted(missing))}")
@@ -190,11 +205,19 @@ def parse(text, mission=False, scan=False):
         raise benchkit.BenchError("the model output lacks some lanes' margins")
     if scan and set(out["scans"]) != {(lane, odd) for lane in range(LANES) for odd in (0, 1)}:
         raise benchkit.BenchError("the model output lacks some slicers' scans")
+    if timing and set(out["timings"]) != set(range(LANES)):
+        raise benchkit.BenchError("the model output lacks some lanes' timing")
+    for lane, entry in out["timings"].items():
+        if not all(np.isfinite([entry["even"], entry["odd"]])):
+            raise benchkit.BenchError(f"lane {lane}'s timing is not a number")
     return out
 
 
-def sampling_margin(margins, lanes=None):
-    """Smallest data-signed slicer input over the chosen lanes' both slicers, in mV."""
+def sampling_margin(margins, lanes=None, slicers=("even", "odd"), when=""):
+    """Smallest data-signed slicer input over the chosen lanes and slicers, in mV.
+
+    when is "" for the aperture itself, "_early" or "_late" for 1 ps either side of it.
+    """
     lanes = sorted(margins) if lanes is None else lanes
     values = []
     for lane in lanes:
@@ -203,10 +226,19 @@ def sampling_margin(margins, lanes=None):
         entry = margins[lane]
         if min(entry["samples"]) <= 0:
             raise benchkit.BenchError(f"lane {lane} compared no samples")
-        values += [entry["even"], entry["odd"]]
+        values += [entry[f"{slicer}{when}"] for slicer in slicers]
     if not values:
         raise benchkit.BenchError("no margin to pick from")
     return float(min(values))
+
+
+def slicer_margins(margins, lanes=None):
+    """Each slicer's smallest margin at the aperture and 1 ps either side, as printed figures."""
+    figures = {}
+    for slicer in ("even", "odd"):
+        for when, label in (("", ""), ("_early", "_early"), ("_late", "_late")):
+            figures[f"margin_{slicer}{label}_mv"] = sampling_margin(margins, lanes, (slicer,), when)
+    return figures
 
 
 def q_function(x):
@@ -301,20 +333,31 @@ def model_folder(ctx):
     return folder
 
 
-def train(ctx, params_path, stack_um, binary=None):
-    """Trained codes of lane 0 at a stack, and its model margin over a short mission window."""
+def train(ctx, params_path, stack_um, lane=2, binary=None, delay=None, skew=None):
+    """Trained codes of one lane at a stack, and its margins and timing over a short mission window.
+
+    The default lane has a neighbour on either side, as the transistor lane's victim has, and
+    sends the same PRBS7 polynomial.
+    """
     folder = model_folder(ctx)
     if binary is None:
         binary, _ = build(folder)
-    result, _ = run_case(binary, params_path, folder, f"train_{stack_um:g}um", stack_um,
-                         {"mission_us": 0.5, "noise": 0})
-    if result["train_us"] is None or result["lane_timeout"] & 1 or result["status"] & 0x4:
-        raise benchkit.BenchError(f"lane 0 did not train at {stack_um} um")
-    codes = result["codes"][0]
+    knobs = {"mission_us": 0.5, "noise": 0, "timing": 1}
+    knobs.update({name: code for name, code in (("delay", delay), ("skew", skew)) if code is not None})
+    result, _ = run_case(binary, params_path, folder, f"train_{stack_um:g}um", stack_um, knobs)
+    if result["train_us"] is None or result["lane_timeout"] & (1 << lane) or result["status"] & 0x4:
+        raise benchkit.BenchError(f"lane {lane} did not train at {stack_um} um")
+    codes = dict(result["codes"][lane])
+    codes.update({name: code for name, code in (("delay", delay), ("skew", skew)) if code is not None})
+    timing = result["timings"][lane]
+    if min(timing["samples"]) <= 0 or max(timing["lost"]) > 0:
+        raise benchkit.BenchError(f"lane {lane}'s model timing lost {timing['lost']} of its samples")
     return {
         "delay": codes["delay"], "skew": codes["skew"], "trim_even": codes["trim_even"],
         "trim_odd": codes["trim_odd"], "drive": result["drive"]["current"], "width": result["drive"]["width"],
-        "model_margin_mv": sampling_margin(result["margins"], [0]),
+        "model_margin_mv": sampling_margin(result["margins"], [lane]),
+        "margins": slicer_margins(result["margins"], [lane]),
+        "timing_even_ps": timing["even"], "timing_odd_ps": timing["odd"],
     }
 
 
@@ -411,6 +454,7 @@ def main(argv=None):
                   + lost_or_failed(short, CASES_BY_NAME["short"]["mission_us"]),
         "bits": mission["bits"],
         "margin_mv": sampling_margin(long["margins"]),
+        **slicer_margins(long["margins"]),
         "timing_margin_ui": timing_margin_ui(long["scans"], read_param(params_path, "noise_mv")),
         "prbs_35um_errors": lost_or_failed(results["prbs_35um"], CASES_BY_NAME["prbs_35um"]["mission_us"]),
         "prbs_35um_lane_timeouts": bin(results["prbs_35um"]["lane_timeout"]).count("1"),

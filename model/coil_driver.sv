@@ -1,8 +1,10 @@
 `timescale 1ps/1fs
-// H-bridge current per bit: the characterised pulse of the selected driver codes
+// H-bridge current per bit: the characterised pulse of the selected driver codes, placed where
+// the bit's TX phase and polarity put it
 module coil_driver #(
   parameter int COIL = 0
 ) (
+  input  logic       ready,
   input  logic [3:0] current,
   input  logic [1:0] width
 );
@@ -23,17 +25,21 @@ module coil_driver #(
     return (COIL == gelic_channel::CLOCK) ? gelic_env::open_clock_coil : gelic_env::open_data_coil[COIL];
   endfunction
 
-  function automatic real current_ma(int shape, bit value, real age_ps);
-    string name;
-    name = {shape == LONG ? "driver_long_" : "driver_short_", value ? "one_ma" : "zero_ma"};
-    return gelic_params::on_grid(name, age_ps);
-  endfunction
+  // pulse centre of each phase and polarity against its table's, long and short codes
+  real shift_ps [2][2][4];
 
-  function automatic void pulse(bit value, real start_ps);
+  always @(posedge ready)
+    for (int phase = 0; phase < 4; phase++)
+      for (int value = 0; value < 2; value++) begin
+        shift_ps[LONG][value][phase] = gelic_params::at("tx_shift_long_ps", (value != 0 ? 0 : 4) + phase);
+        shift_ps[SHORT][value][phase] = gelic_params::at("tx_shift_short_ps", (value != 0 ? 0 : 4) + phase);
+      end
+
+  function automatic void pulse(bit value, real start_ps, int phase);
     int shape;
     shape = shape_of(current, width);
     if (shape == NONE && current != 4'd0) $error("coil_driver %0d: drive codes %0d/%0d were not characterised", COIL, current, width);
     if (open_coil()) shape = NONE;
-    gelic_channel::record(COIL, value, start_ps, shape);
+    gelic_channel::record(COIL, value, start_ps, shape == NONE ? 0.0 : shift_ps[shape][value][phase], shape);
   endfunction
 endmodule

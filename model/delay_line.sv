@@ -1,5 +1,6 @@
 `timescale 1ps/1fs
-// Per-lane delay line: delay_ps at the thermometer code, skew_ps on the odd clock
+// Per-lane delay line: the even clock rises delay_ps after the forwarded clock falls, the odd clock
+// delay_odd_ps plus skew_ps after it rises, as the line's 19 inversions give it
 module delay_line (
   input  logic         ready,
   input  logic         ck_in,
@@ -12,6 +13,8 @@ module delay_line (
   real odd_free = 0.0;
   real delay_table [128];
   real delay_now [128];
+  real odd_table [128];
+  real odd_now [128];
   real skew_table [16];
   real vdd_v = 0.0;
   real table_vdd_v = -1.0;
@@ -60,6 +63,7 @@ module delay_line (
       moved = 0.0;
       if (gelic_env::rx_vdd_v != 0.0) moved = path_ps(at_code, gelic_env::rx_vdd_v) - path_ps(at_code, vdd_v);
       delay_now[at_code] = delay_table[at_code] + moved;
+      odd_now[at_code] = odd_table[at_code] + moved;
     end
     table_vdd_v = gelic_env::rx_vdd_v;
   endfunction
@@ -67,6 +71,11 @@ module delay_line (
   function automatic real delay_ps();
     if (gelic_env::rx_vdd_v != table_vdd_v) moved_delays();
     return delay_now[now_code];
+  endfunction
+
+  function automatic real odd_delay_ps();
+    if (gelic_env::rx_vdd_v != table_vdd_v) moved_delays();
+    return odd_now[now_code];
   endfunction
 
   function automatic real skew_ps();
@@ -92,6 +101,7 @@ module delay_line (
 
   always @(posedge ready) begin
     for (int i = 0; i < 128; i++) delay_table[i] = gelic_params::at("delay_ps", i);
+    for (int i = 0; i < 128; i++) odd_table[i] = gelic_params::at("delay_odd_ps", i);
     for (int i = 0; i < 16; i++) skew_table[i] = gelic_params::at("skew_ps", i);
     vdd_v = gelic_params::value("vdd_v");
     drift_tables();
@@ -100,20 +110,19 @@ module delay_line (
 
   always @(enable) now_code = thermometer_code();
 
-  always @(posedge ck_in) begin
-    real delay, even_wait, odd_wait;
-    delay = delay_ps();
-    even_wait = even_at(delay);
-    odd_wait = odd_at(delay + skew_ps());
+  // Each clock's falling edge is taken with its rising edge's delay from the other input edge.
+  always @(negedge ck_in) begin
+    real even_wait, odd_wait;
+    even_wait = even_at(delay_ps());
+    odd_wait = odd_at(odd_delay_ps() + skew_ps());
     fork begin automatic real w = even_wait; #(w) ck = 1'b1; end join_none
     fork begin automatic real w = odd_wait; #(w) ckb = 1'b0; end join_none
   end
 
-  always @(negedge ck_in) begin
-    real delay, even_wait, odd_wait;
-    delay = delay_ps();
-    even_wait = even_at(delay);
-    odd_wait = odd_at(delay + skew_ps());
+  always @(posedge ck_in) begin
+    real even_wait, odd_wait;
+    even_wait = even_at(delay_ps());
+    odd_wait = odd_at(odd_delay_ps() + skew_ps());
     fork begin automatic real w = even_wait; #(w) ck = 1'b0; end join_none
     fork begin automatic real w = odd_wait; #(w) ckb = 1'b1; end join_none
   end

@@ -22,10 +22,11 @@ module gelic_analog #(
   logic forwarded;
 
   for (genvar lane = 0; lane < LANES; lane++) begin : tx
-    tx_lane #(.COIL(lane)) u_tx (.ck_tx(ck_tx), .bits(ser_bits[lane]), .current(drive_current), .width(drive_width));
+    tx_lane #(.COIL(lane)) u_tx (.ready(ready), .ck_tx(ck_tx), .bits(ser_bits[lane]), .current(drive_current),
+                                 .width(drive_width));
   end
-  tx_lane #(.COIL(gelic_channel::CLOCK)) u_clock_tx (.ck_tx(ck_tx), .bits(clock_bits), .current(drive_current),
-                                                     .width(drive_width));
+  tx_lane #(.COIL(gelic_channel::CLOCK)) u_clock_tx (.ready(ready), .ck_tx(ck_tx), .bits(clock_bits),
+                                                     .current(drive_current), .width(drive_width));
 
   coils u_coils (.ready(ready));
 

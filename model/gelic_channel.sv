@@ -10,9 +10,11 @@ package gelic_channel;
   localparam int DATA = 0;
   localparam int CLOCK_FRONT = 1;
 
-  // slot history, written by each lane's serialiser and driver
+  // slot history, written by each lane's serialiser and driver; a pulse sits slot_shift
+  // after its slot's own start, by its phase and polarity, and slot_start holds the sum
   bit      slot_bit [COILS][DEPTH];
   real     slot_start [COILS][DEPTH];
+  real     slot_shift [COILS][DEPTH];
   int      slot_shape [COILS][DEPTH];
   longint  slot_count [COILS];
 
@@ -31,9 +33,16 @@ package gelic_channel;
   localparam int SCAN = 51;
   localparam real SCAN_STEP_PS = 2.0;
   real     margin_mv [LANES][2];
+  real     margin_early_mv [LANES][2];
+  real     margin_late_mv [LANES][2];
   longint  margin_samples [LANES][2];
   real     scan_mv [LANES][2][SCAN];
   longint  scan_samples [LANES][2];
+
+  // each sampling instant less its data-signed lobe's rising zero crossing, summed over the window
+  real     timing_sum_ps [LANES][2];
+  longint  timing_samples [LANES][2];
+  longint  timing_lost [LANES][2];
 
   // Lanes 0 to 3, the clock lane and lanes 4 to 7 sit in a row at the 40 um pitch.
   function automatic int position(int coil);
@@ -46,11 +55,12 @@ package gelic_channel;
     return (place < 4) ? place : place - 1;
   endfunction
 
-  function automatic void record(int coil, bit value, real start_ps, int shape);
+  function automatic void record(int coil, bit value, real start_ps, real shift_ps, int shape);
     int slot;
     slot = int'(slot_count[coil]) & (DEPTH - 1);
     slot_bit[coil][slot] = value;
-    slot_start[coil][slot] = start_ps;
+    slot_start[coil][slot] = start_ps + shift_ps;
+    slot_shift[coil][slot] = shift_ps;
     slot_shape[coil][slot] = shape;
     slot_count[coil]++;
   endfunction
@@ -119,15 +129,29 @@ package gelic_channel;
     for (int lane = 0; lane < LANES; lane++)
       for (int odd = 0; odd < 2; odd++) begin
         margin_mv[lane][odd] = 1.0e9;
+        margin_early_mv[lane][odd] = 1.0e9;
+        margin_late_mv[lane][odd] = 1.0e9;
         margin_samples[lane][odd] = 0;
+        timing_sum_ps[lane][odd] = 0.0;
+        timing_samples[lane][odd] = 0;
+        timing_lost[lane][odd] = 0;
         for (int i = 0; i < SCAN; i++) scan_mv[lane][odd][i] = 1.0e9;
         scan_samples[lane][odd] = 0;
       end
   endfunction
 
-  function automatic void note_margin(int lane, int odd, real level);
+  function automatic void note_margin(int lane, int odd, real level, real early, real late);
     if (level < margin_mv[lane][odd]) margin_mv[lane][odd] = level;
+    if (early < margin_early_mv[lane][odd]) margin_early_mv[lane][odd] = early;
+    if (late < margin_late_mv[lane][odd]) margin_late_mv[lane][odd] = late;
     margin_samples[lane][odd]++;
+  endfunction
+
+  function automatic void note_timing(int lane, int odd, bit found, real offset_ps);
+    if (found) begin
+      timing_sum_ps[lane][odd] += offset_ps;
+      timing_samples[lane][odd]++;
+    end else timing_lost[lane][odd]++;
   endfunction
 
   function automatic void note_scan(int lane, int odd, int step, real level);

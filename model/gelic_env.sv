@@ -21,4 +21,5 @@ package gelic_env;
   // measurement windows the bench opens over its compared bits
   logic        margin_on = 1'b0;
   logic        scan_on = 1'b0;
+  logic        timing_on = 1'b0;
 endpackage

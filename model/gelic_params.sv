@@ -49,7 +49,7 @@ package gelic_params;
     string single [$] = '{"vdd_v", "temp_c", "coil_l_nh", "k_long", "k_short", "k_35um", "k_cross_long",
                           "k_cross_short", "k_cross_35um", "preamp_sat_mv", "noise_mv", "clock_noise_mv",
                           "cal_residue_mv", "ac_tau_ps", "aperture_even_ps", "aperture_odd_ps",
-                          "limiter_hyst_mv", "limiter_offset_mv", "limiter_delay_ps", "limiter_tau_ps", "clock_path_ps",
+                          "limiter_hyst_mv", "limiter_offset_mv", "limiter_delay_ps", "limiter_tau_ps",
                           "ring_mhz", "drift_ring_hi_mhz", "drift_ring_lo_mhz"};
     string shaped [$] = '{"driver_long_one_ma", "driver_long_zero_ma", "driver_short_one_ma",
                           "driver_short_zero_ma", "frontend_mv_per_mv", "clock_frontend_mv_per_mv"};
@@ -57,6 +57,10 @@ package gelic_params;
     foreach (shaped[i]) need(shaped[i], 0);
     need("trim_mv", 63);
     need("delay_ps", 128);
+    need("delay_odd_ps", 128);
+    need("clock_path_ps", 2);
+    need("tx_shift_long_ps", 8);
+    need("tx_shift_short_ps", 8);
     need("skew_ps", 16);
     need("drift_codes", 3);
     need("drift_path_hi_ps", 3);

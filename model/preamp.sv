@@ -8,8 +8,9 @@ module preamp #(
 );
   real sat_mv = 1.0;
 
-  // Pulse response per pH of coupling: emf[n] = M (i[n] - i[n-1]) on the 1 ps grid, then
-  // v[n] = sum_k h[k] emf[n - k]. The EMF sample past the table brings the current back to zero.
+  // Pulse response per pH of coupling: emf[n] = M (i[n+1] - i[n-1]) / 2 on the 1 ps grid, then
+  // v[n] = sum_k h[k] emf[n - k]. The current is zero either side of its table. The difference is
+  // centred on its sample because a backward one put every lobe half a picosecond late.
   function automatic void precompute();
     string front, name;
     int taps, pulse, length;
@@ -28,9 +29,10 @@ module preamp #(
         if (gelic_params::count(name) != pulse) $fatal(1, "preamp: %s is not %0d ps long", name, pulse);
         current = gelic_params::tables[name];
         current.push_back(0.0);
+        current.push_back(0.0);
         emf.delete();
-        emf.push_back(current[0]);
-        for (int n = 1; n <= pulse; n++) emf.push_back(current[n] - current[n - 1]);
+        emf.push_back(0.5 * current[1]);
+        for (int n = 1; n <= pulse; n++) emf.push_back(0.5 * (current[n + 1] - current[n - 1]));
         for (int n = 0; n < length; n++) begin
           real sum;
           sum = 0.0;

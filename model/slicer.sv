@@ -31,6 +31,35 @@ module slicer #(
     return u_ac.output_mv(u_preamp.output_mv(t_ps, cursor), cal);
   endfunction
 
+  // The lobe's time is its rising zero crossing, as the lane bench takes it on the transistors'
+  // waveform: the data-signed input is followed back from the instant in LOBE_STEP_PS steps to its
+  // first sample at or below zero, and the crossing lies on the straight line from there.
+  localparam real LOBE_STEP_PS = 0.5;
+  localparam real LOBE_REACH_PS = 50.0;
+
+  function automatic void note_lobe(real now, bit cursor, real level);
+    real at, here, back;
+    bit other;
+    if (level <= 0.0) begin
+      gelic_channel::note_timing(LANE, int'(ODD), 1'b0, 0.0);
+      return;
+    end
+    at = now;
+    here = level;
+    back = level;
+    while (back > 0.0 && now - at < LOBE_REACH_PS) begin
+      here = back;
+      at -= LOBE_STEP_PS;
+      back = input_mv(at, other);
+      if (!cursor) back = -back;
+    end
+    if (back > 0.0) begin
+      gelic_channel::note_timing(LANE, int'(ODD), 1'b0, 0.0);
+      return;
+    end
+    gelic_channel::note_timing(LANE, int'(ODD), 1'b1, now - (at + LOBE_STEP_PS * (0.0 - back) / (here - back)));
+  endfunction
+
   // Step -1 is the decision itself; the others are the phase scan, with the instant moved.
   function automatic void decide(real now);
     real threshold;
@@ -52,8 +81,17 @@ module slicer #(
           gelic_env::flip_bit[LANE] = 1'b0;
         end
         q = value;
-        // margin over the bench's window, data-signed by the main cursor, without noise
-        if (gelic_env::margin_on) gelic_channel::note_margin(LANE, int'(ODD), cursor ? level : -level);
+        // margin over the bench's window, data-signed by the main cursor, without noise, and 1 ps
+        // either side of the instant
+        if (gelic_env::margin_on) begin
+          bit other;
+          real early, late;
+          early = input_mv(now - 1.0, other);
+          late = input_mv(now + 1.0, other);
+          gelic_channel::note_margin(LANE, int'(ODD), cursor ? level : -level, cursor ? early : -early,
+                                     cursor ? late : -late);
+        end
+        if (gelic_env::timing_on) note_lobe(now, cursor, cursor ? level : -level);
       end else gelic_channel::note_scan(LANE, int'(ODD), step, cursor ? level - threshold : threshold - level);
     end
   endfunction

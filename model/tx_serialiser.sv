@@ -19,7 +19,8 @@ module tx_serialiser #(
       bit value;
       value = bits[k];
       if (COIL < gelic_channel::LANES && gelic_env::tx_force_zero[COIL]) value = 1'b0;
-      u_driver.pulse(value, $realtime + LATENCY_PS + k * ui_ps);
+      // bit k of the group leaves on phase k mod 4, as in the 8:4 and 4:1 serialisers
+      u_driver.pulse(value, $realtime + LATENCY_PS + k * ui_ps, k % 4);
     end
   end
 endmodule

@@ -16,8 +16,10 @@ import model  # noqa: E402
 HAND_PARAMS = ROOT / "tests" / "cases" / "model_params_hand.txt"
 
 
-def entry(even, odd, samples=100):
-    return {"even": even, "odd": odd, "samples": (samples, samples), "delay": 64}
+def entry(even, odd, samples=100, early=(0.0, 0.0), late=(0.0, 0.0)):
+    return {"even": even, "odd": odd, "samples": (samples, samples), "delay": 64,
+            "even_early": even + early[0], "odd_early": odd + early[1],
+            "even_late": even + late[0], "odd_late": odd + late[1]}
 
 
 def test_margin_picks_the_smallest_in_both_orders():
@@ -25,6 +27,17 @@ def test_margin_picks_the_smallest_in_both_orders():
     assert model.sampling_margin({0: entry(20.0, 40.0), 1: entry(30.0, 12.5)}) == 12.5
     assert model.sampling_margin({0: entry(-3.0, 40.0), 1: entry(30.0, 12.5)}) == -3.0
     assert model.sampling_margin({0: entry(30.0, 12.5), 1: entry(5.0, 40.0)}, lanes=[0]) == 12.5
+
+
+def test_slicer_margins_pick_each_slicers_smallest_in_both_orders():
+    first = {0: entry(30.0, 12.5, early=(-4.0, 2.0), late=(1.0, -3.0)), 1: entry(20.0, 40.0, early=(5.0, 0.0))}
+    found = model.slicer_margins(first)
+    assert found["margin_even_mv"] == 20.0 and found["margin_odd_mv"] == 12.5
+    assert found["margin_even_early_mv"] == 25.0 and found["margin_odd_early_mv"] == 14.5
+    assert found["margin_even_late_mv"] == 20.0 and found["margin_odd_late_mv"] == 9.5
+    second = {0: first[1], 1: first[0]}
+    assert model.slicer_margins(second) == found
+    assert model.slicer_margins(first, lanes=[0])["margin_even_early_mv"] == 26.0
 
 
 def test_margin_without_samples_fails():
@@ -70,7 +83,7 @@ def test_bathtub_rejects_a_garbled_scan():
         model.bathtub_width_ui([1.0, 2.0, 3.0], 2.0, 0.0)
 
 
-def output(mission=True, scan=True):
+def output(mission=True, scan=True, timing=False):
     lines = ["response_ps data 500 clock 600", "case stack_um 30.0", "train_us 7.2500", "status 0009", "lane_timeout 00", "height_clipped 00",
              "cal_fail 0000"]
     lines += [f"codes {lane} delay 60 skew -1 trim_even 2 trim_odd -3 height 12" for lane in range(8)]
@@ -78,7 +91,10 @@ def output(mission=True, scan=True):
     if mission:
         lines.append("arrival rise 165.250 fall 266.000 edges 5000 5000")
         lines.append("mission errors 0 bits 1024000 ones 516000 invalid_words 0")
-        lines += [f"margin {lane} even 41.5 odd {40 - lane} samples 5000 5000 delay 60" for lane in range(8)]
+        lines += [f"margin {lane} even 41.5 odd {40 - lane} samples 5000 5000 delay 60 early 40.0 {39 - lane}"
+                  f" late 42.0 {38 - lane}" for lane in range(8)]
+    if timing:
+        lines += [f"timing {lane} even {0.25 * lane:.4f} odd -1.5000 samples 2500 2500 lost 0 0" for lane in range(8)]
     if scan:
         lines += [f"scan {lane} {odd} 200 " + " ".join("10.0" for _ in range(51))
                   for lane in range(8) for odd in (0, 1)]
@@ -93,7 +109,11 @@ def test_parse_reads_every_line():
     assert result["codes"][3] == {"delay": 60, "skew": -1, "trim_even": 2, "trim_odd": -3, "height": 12}
     assert result["mission"]["bits"] == 1024000
     assert model.sampling_margin(result["margins"]) == 33.0
+    assert model.sampling_margin(result["margins"], when="_late") == 31.0
+    assert result["margins"][2]["odd_early"] == 37.0
     assert result["scans"][(7, 1)][1].size == 51
+    timed = model.parse(output(timing=True), mission=True, scan=True, timing=True)
+    assert timed["timings"][3] == {"even": 0.75, "odd": -1.5, "samples": (2500, 2500), "lost": (0, 0)}
 
 
 def test_parse_fails_on_missing_or_garbled_output():
@@ -110,6 +130,17 @@ def test_parse_fails_on_missing_or_garbled_output():
         model.parse("%Error: coil_driver.sv:33: Assertion failed\n" + text, mission=True, scan=True)
     with pytest.raises(benchkit.BenchError):
         model.parse("", mission=False, scan=False)
+    with pytest.raises(benchkit.BenchError):
+        model.parse(text.replace(" early 40.0 39", " early 40.0"), mission=True, scan=True)
+    with pytest.raises(benchkit.BenchError):
+        model.parse(text.replace(" late 42.0 38", " soon 42.0 38"), mission=True, scan=True)
+    timed = output(timing=True)
+    with pytest.raises(benchkit.BenchError):
+        model.parse(output(), mission=True, scan=True, timing=True)
+    with pytest.raises(benchkit.BenchError):
+        model.parse(timed.replace("timing 4 even 1.0000", "timing 4 even nan"), mission=True, scan=True, timing=True)
+    with pytest.raises(benchkit.BenchError):
+        model.parse(timed.replace("lost 0 0", "lost 0"), mission=True, scan=True, timing=True)
     assert model.parse(output(mission=False, scan=False))["train_us"] == 7.25
 
 
@@ -155,13 +186,17 @@ def test_pulse_response_composition(tmp_path):
     tables = {tuple(int(word) for word in line.split()[1:3]): np.array([float(word) for word in line.split()[3:]])
               for line in run.stdout.splitlines() if line.startswith("response ")}
     assert set(tables) == {(0, 0), (0, 1), (1, 0), (1, 1)}
-    # emf is +0.1 mV per pH over samples 1..10 and -0.1 over 11..20; v[n] = 0.5 emf[n] + 0.25 emf[n-1]
+    # the centred emf is 0.05 at sample 0, +0.1 mV per pH over 1..9, 0 at 10, -0.1 over 11..19 and -0.05
+    # at 20; v[n] = 0.5 emf[n] + 0.25 emf[n-1]
     expected = np.zeros(32)
-    expected[1] = 0.05
-    expected[2:11] = 0.075
-    expected[11] = -0.025
-    expected[12:21] = -0.075
-    expected[21] = -0.025
+    expected[0] = 0.025
+    expected[1] = 0.0625
+    expected[2:10] = 0.075
+    expected[10] = 0.025
+    expected[11] = -0.05
+    expected[12:20] = -0.075
+    expected[20] = -0.05
+    expected[21] = -0.0125
     one = tables[(0, 1)]
     assert one.size == 32
     np.testing.assert_allclose(one, expected, atol=1e-6)

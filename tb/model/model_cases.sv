@@ -107,10 +107,11 @@ module model_cases;
       start = -1.0;
       for (longint n = gelic_channel::slot_count[gelic_channel::CLOCK] - 1; n >= 0 && start < 0.0; n--) begin
         int slot;
+        real slot_begin;
         slot = int'(n) & (gelic_channel::DEPTH - 1);
-        if (gelic_channel::slot_start[gelic_channel::CLOCK][slot] <= $realtime &&
-            gelic_channel::slot_bit[gelic_channel::CLOCK][slot] == (edge_index == 0))
-          start = gelic_channel::slot_start[gelic_channel::CLOCK][slot];
+        slot_begin = gelic_channel::slot_start[gelic_channel::CLOCK][slot] - gelic_channel::slot_shift[gelic_channel::CLOCK][slot];
+        if (slot_begin <= $realtime && gelic_channel::slot_bit[gelic_channel::CLOCK][slot] == (edge_index == 0))
+          start = slot_begin;
       end
       if (start >= 0.0) begin
         arrival_sum[edge_index] += $realtime - start;
@@ -125,7 +126,7 @@ module model_cases;
   initial begin
     string trace_path;
     real stack_um, train_vdd, run_vdd, mission_us, settle_us, scan_us, limit_us, started, finished;
-    int noise, track, open_data, open_clock, track_k;
+    int noise, track, open_data, open_clock, track_k, timing, set_delay, set_skew;
     logic [15:0] status, word;
     bit short_stack;
 
@@ -141,6 +142,9 @@ module model_cases;
     open_data = 0;
     open_clock = 0;
     track_k = -1;
+    timing = 0;
+    set_delay = -1;
+    set_skew = 99;
     void'($value$plusargs("track_k=%d", track_k));
     void'($value$plusargs("stack=%f", stack_um));
     void'($value$plusargs("noise=%d", noise));
@@ -153,6 +157,9 @@ module model_cases;
     void'($value$plusargs("settle_us=%f", settle_us));
     void'($value$plusargs("scan_us=%f", scan_us));
     void'($value$plusargs("limit_us=%f", limit_us));
+    void'($value$plusargs("timing=%d", timing));
+    void'($value$plusargs("delay=%d", set_delay));
+    void'($value$plusargs("skew=%d", set_skew));
     if ($value$plusargs("trace=%s", trace_path)) begin
       trace = $fopen(trace_path, "w");
       if (trace == 0) $fatal(1, "model_cases: cannot write %s", trace_path);
@@ -202,6 +209,15 @@ module model_cases;
     end
     $display("drive current %0d width %0d", u_model.drive_current, u_model.drive_width);
 
+    // codes set by hand on every lane after training
+    if (set_delay >= 0 || set_skew != 99) begin
+      for (int lane = 0; lane < LANES; lane++) begin
+        if (set_delay >= 0) rx_write(8'(8'h10 + 8 * lane), 16'(set_delay));
+        if (set_skew != 99) rx_write(8'(8'h11 + 8 * lane), 16'(set_skew & 15));
+      end
+      $display("codes set delay %0d skew %0d", set_delay, set_skew);
+    end
+
     // mission: payload on, supply moved, then the compared window
     if (mission_us > 0.0) begin
       tx_write(8'h00, {14'd0, short_stack, 1'b1});
@@ -210,6 +226,7 @@ module model_cases;
       gelic_channel::clear_window();
       counting = 1'b1;
       gelic_env::margin_on = 1'b1;
+      gelic_env::timing_on = timing != 0;
       if (scan_us > 0.0) begin
         gelic_env::scan_on = 1'b1;
         #(scan_us * 1.0e6);
@@ -218,16 +235,26 @@ module model_cases;
       end else #(mission_us * 1.0e6);
       counting = 1'b0;
       gelic_env::margin_on = 1'b0;
+      gelic_env::timing_on = 1'b0;
       $display("arrival rise %0.3f fall %0.3f edges %0d %0d", arrival_sum[0] / arrival_count[0],
                arrival_sum[1] / arrival_count[1], arrival_count[0], arrival_count[1]);
       $display("mission errors %0d bits %0d ones %0d invalid_words %0d", failures, checked, ones, invalid_words);
       for (int lane = 0; lane < LANES; lane++) begin
         logic [15:0] delay;
         rx_read(8'h10 + 8 * lane, delay);
-        $display("margin %0d even %0.4f odd %0.4f samples %0d %0d delay %0d", lane,
-                 gelic_channel::margin_mv[lane][0], gelic_channel::margin_mv[lane][1],
-                 gelic_channel::margin_samples[lane][0], gelic_channel::margin_samples[lane][1], delay[6:0]);
+        $display("margin %0d even %0.4f odd %0.4f samples %0d %0d delay %0d early %0.4f %0.4f late %0.4f %0.4f",
+                 lane, gelic_channel::margin_mv[lane][0], gelic_channel::margin_mv[lane][1],
+                 gelic_channel::margin_samples[lane][0], gelic_channel::margin_samples[lane][1], delay[6:0],
+                 gelic_channel::margin_early_mv[lane][0], gelic_channel::margin_early_mv[lane][1],
+                 gelic_channel::margin_late_mv[lane][0], gelic_channel::margin_late_mv[lane][1]);
       end
+      if (timing != 0)
+        for (int lane = 0; lane < LANES; lane++)
+          $display("timing %0d even %0.4f odd %0.4f samples %0d %0d lost %0d %0d", lane,
+                   gelic_channel::timing_sum_ps[lane][0] / gelic_channel::timing_samples[lane][0],
+                   gelic_channel::timing_sum_ps[lane][1] / gelic_channel::timing_samples[lane][1],
+                   gelic_channel::timing_samples[lane][0], gelic_channel::timing_samples[lane][1],
+                   gelic_channel::timing_lost[lane][0], gelic_channel::timing_lost[lane][1]);
       if (scan_us > 0.0)
         for (int lane = 0; lane < LANES; lane++)
           for (int odd = 0; odd < 2; odd++) begin
