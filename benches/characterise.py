@@ -40,13 +40,14 @@ FIXED_COUNTS = {
     "coil_l_nh": 1, "coil_r_ohm": 1, "coil_c_ff": 1,
     "k_long": 1, "k_short": 1, "k_35um": 1,
     "k_cross_long": 1, "k_cross_short": 1, "k_cross_35um": 1,
+    "tx_shift_long_ps": 8, "tx_shift_short_ps": 8,
     "preamp_gain": 1, "preamp_bw_ghz": 1, "preamp_sat_mv": 1,
     "noise_mv": 1, "clock_noise_mv": 1, "cal_residue_mv": 1, "ac_tau_ps": 1,
     "trim_mv": 63,
     "aperture_even_ps": 1, "aperture_odd_ps": 1,
     "limiter_hyst_mv": 1, "limiter_offset_mv": 1, "limiter_delay_ps": 1, "limiter_tau_ps": 1,
-    "clock_path_ps": 1, "clock_arrival_ps": 2,
-    "delay_ps": 128, "skew_ps": 16, "duty_error_ps": 1,
+    "clock_path_ps": 2, "clock_arrival_ps": 2,
+    "delay_ps": 128, "delay_odd_ps": 128, "skew_ps": 16, "duty_error_ps": 1,
     "ring_mhz": 1, "drift_codes": 3,
     "drift_path_hi_ps": 3, "drift_path_lo_ps": 3,
     "drift_ring_hi_mhz": 1, "drift_ring_lo_mhz": 1,
@@ -54,7 +55,7 @@ FIXED_COUNTS = {
 }
 TABLES = ["driver_long_one_ma", "driver_long_zero_ma", "driver_short_one_ma", "driver_short_zero_ma",
           "frontend_mv_per_mv", "clock_frontend_mv_per_mv"]
-# file order: corner and coils, the tables, then the rest
+# file order: corner and coils, the tables and the TX shifts, then the rest
 ORDER = list(FIXED_COUNTS)[:11] + TABLES + list(FIXED_COUNTS)[11:]
 
 # driver current
@@ -65,8 +66,14 @@ COIL_CURRENT = "i(l.xcoils.ltx)"
 DRIVER_PS = 300
 SEARCH_PS = 260
 EDGE_FRACTION = 0.1
-TX_BITS = [0, 0, 0, 0, 0, 1, 0, 1, 0, 0, 0, 0]
-ONE_BIT, ZERO_BIT = 5, 6
+# Slot n leaves on phase n mod 4, and a pulse comes more than a UI after its slot's start, so the
+# search from one slot's start also sees the pulses of the slots either side. After four slots
+# that fire both sides of the bridge, every phase sends a one and a zero between two pulses of
+# the other sign. The tables are the ph0 one and the ph1 zero, and every other pulse enters the
+# model as its own centre's shift from these.
+TX_BITS = [1, 0, 1, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 1]
+TX_SLOTS = {(1, 0): 4, (0, 1): 5, (1, 2): 6, (0, 3): 7, (0, 2): 10, (1, 3): 11, (0, 0): 12, (1, 1): 13}
+ONE_BIT, ZERO_BIT = TX_SLOTS[(1, 0)], TX_SLOTS[(0, 1)]
 CODES = {"long": (txbench.LONG_DRIVE, txbench.LONG_WIDTH), "short": (txbench.SHORT_DRIVE, txbench.SHORT_WIDTH)}
 STACKS = {"long": 30.0, "short": 15.0, "35um": 35.0}
 
@@ -78,6 +85,12 @@ NOISE_BAND = frontnoise.NOISE_BAND
 SAT_SCALE = 6.0
 CHECK_PEAK = 0.1
 CHECK_TIME = 5e-12
+# A StrongARM that is clocked loads its inputs more than one held in reset, so the lane's slicers
+# see every lobe about half a picosecond later than the AC analysis, whose slicers are held. The
+# pulse run gives the front end a third copy whose slicers are clocked as in the lane.
+PULSE_APERTURE = 4e-12
+PULSE_CLOCK_EDGE = 10e-12
+PULSE_CLOCK_SHIFT = 3e-12
 FRAME_SETTLE_BITS = 16
 
 # clock front end in a transient
@@ -118,7 +131,17 @@ PULSE_RANGE = (2.0, 5.0)
 APERTURE_COARSE = np.arange(-4, 17, 4) * PS
 
 # delay line
-DELAY_CODES = list(range(0, 128, 8)) + [127]
+# Neighbouring codes load stages whose edges go opposite ways, so the steps alternate light and
+# heavy and each parity of the code is a smooth curve of its own, taken every 32 codes and
+# interpolated through the nearest four codes of its parity.
+DELAY_CODES = sorted({code + parity for code in range(0, 128, 32) for parity in (0, 1)} | {126, 127})
+PARITY_POINTS = 4
+# The lane divider loads ck by its state, so one even edge in four comes 0.28 ps late at tt.
+# Code 0 is held for one divider cycle and every even delay is put on the cycle's mean.
+PHASES = 4
+# Each skew code flips one trim bit from the one before, so the trim nodes take the smallest kick
+# there is.
+SKEW_ORDER = [1, 3, 2, 6, 7, 5, 4, -4, -3, -1, -2, -6, -5, -7, -8]
 DRIFT_SUPPLIES = {"hi": 0.735, "lo": 0.665}
 # The drift bench's runs end 415 ps after the timed lobe, for tt devices. At ss and 0.665 V the
 # line at code 127 takes about 400 ps on its own, so these runs go on for 545 ps.
@@ -132,8 +155,18 @@ COARSE_STEP = "3p"
 # The clock lane sends 1010, a one in every even slot. A far-end edge repeats every two UI, so
 # it is given to the slot whose pulse centre it follows by less than that: a rising edge to a
 # one and a falling edge to a zero, as the tt run showed from a run of zeros into 1010.
-CLOCK_SETTLE = 600e-12
+# The far end's edges settle to a few tenths of a ps within 600 ps, but the lane's own delay line
+# on the far tap is longer than a period and still carries the clock's start-up edges then (at ss
+# its first edges came 3 ps late), so everything is taken from 800 ps on. The run goes on until
+# the settled edges have passed the line at the slowest corner.
+CLOCK_SETTLE = 800e-12
 CLOCK_PERIODS = 2
+CLOCK_LINE_CODE = 64
+CLOCK_LINE_DRAIN = 400e-12
+# the model limiter's own decisions on the clock lane's 1010, after it has settled
+MODEL_CLOCK_SLOTS = 40
+MODEL_CLOCK_SETTLE = 16
+CLOCK_COMPOSITION = 3e-12
 # the ones go out on ph0 and ph2, whose strobe paths differ by a few ps, so both are averaged
 CLOCK_SPREAD = 10e-12
 
@@ -413,15 +446,36 @@ def trim_table(found, limit=TRIM_LINEAR_MV * 1e-3):
     return table, worst
 
 
-def interpolated_delays(measured, count=128):
-    """Delays at codes 0..count-1, linear between the measured codes, which must include both ends."""
+def parity_delays(measured, count=128, points=PARITY_POINTS):
+    """Delays at codes 0..count-1, each on the polynomial through the nearest measured codes of its parity.
+
+    Both parities need their first and last codes measured (0, 1, count - 2 and count - 1) and
+    at least points codes each.
+    """
     codes = sorted(measured)
-    if not codes or codes[0] != 0 or codes[-1] != count - 1:
-        raise lanemeas.MeasurementError(f"the delay needs codes 0 and {count - 1}")
-    values = np.array([measured[code] for code in codes], dtype=float)
-    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
-        raise lanemeas.MeasurementError("the measured delays do not rise with the code")
-    return np.interp(np.arange(count), codes, values)
+    if not {0, 1, count - 2, count - 1} <= set(codes) or not set(codes) <= set(range(count)):
+        raise lanemeas.MeasurementError(f"the delay needs codes 0, 1, {count - 2} and {count - 1}")
+    table = np.empty(count)
+    for parity in (0, 1):
+        known = [code for code in codes if code % 2 == parity]
+        values = np.array([measured[code] for code in known], dtype=float)
+        if len(known) < points:
+            raise lanemeas.MeasurementError(f"each parity needs {points} measured codes")
+        if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+            raise lanemeas.MeasurementError("the measured delays do not rise with the code")
+        for code in range(parity, count, 2):
+            nearest = sorted(sorted(range(len(known)), key=lambda index: abs(known[index] - code))[:points])
+            total = 0.0
+            for index in nearest:
+                weight = 1.0
+                for other in nearest:
+                    if other != index:
+                        weight *= (code - known[other]) / (known[index] - known[other])
+                total += weight * values[index]
+            table[code] = total
+    if np.any(np.diff(table) <= 0):
+        raise lanemeas.MeasurementError("the two parities' delays cross")
+    return table
 
 
 def ramp_threshold(t, diff, out, vdd, direction, begin):
@@ -532,10 +586,12 @@ def slot_start(bit):
 
 
 def serialiser_inputs(bits):
-    """q0..q3 of the 4:1 serialiser as sources, so bit n leaves in slot n.
+    """q0..q3 of the 4:1 serialiser as sources, so bit n leaves in slot n, for whole groups of four.
 
     q0 and q1 are taken on ph2 and q2 and q3 on ph0, so each changes half a group away from its sampling edge.
     """
+    if len(bits) % 4:
+        raise benchkit.BenchError("the 4:1 serialiser takes whole groups of four bits")
     lines = []
     for lane in range(4):
         change = -4 if lane < 2 else -2
@@ -569,7 +625,7 @@ def quiet_coils(prefix, ports):
 
 def tx_deck(ctx, stack, receiver=False):
     """The TX into the long coils; with receiver the RX coil feeds the data front end, else a quiet load."""
-    stop = slot_start(ZERO_BIT) + DRIVER_PS * PS
+    stop = slot_start(max(TX_SLOTS.values())) + DRIVER_PS * PS
     lines = deck_head(ctx, f"Gelic characterisation: TX current at {stack}-stack codes",
                       [ROOT / "build" / "channel_long.sp"])
     lines += [
@@ -609,16 +665,31 @@ def tx_deck(ctx, stack, receiver=False):
     return "\n".join(lines) + "\n", stop
 
 
+def tx_shift(params, stack, bit, phase):
+    """Shift in ps of a pulse on a phase from its polarity's table."""
+    return float(np.asarray(params[f"tx_shift_{stack}_ps"], dtype=float)[(0 if bit else 4) + phase])
+
+
+def placed(table, start_ps, length):
+    """A 1 ps table moved to start at start_ps on a 1 ps grid of the given length, zero outside."""
+    table = np.asarray(table, dtype=float)
+    grid = np.arange(length) - start_ps
+    return np.interp(grid, np.arange(table.size), table, left=0.0, right=0.0)
+
+
 def stream_current(params, stack, bits, length):
-    """The TX coil current of a bit stream on the 1 ps grid, from the one and zero tables at each slot start."""
+    """The TX coil current of a bit stream on the 1 ps grid from slot 0's start.
+
+    Each bit takes its polarity's table at its slot start, moved by its phase's shift (slot n
+    leaves on phase n mod 4).
+    """
     one = np.asarray(params[f"driver_{stack}_one_ma"], dtype=float)
     zero = np.asarray(params[f"driver_{stack}_zero_ma"], dtype=float)
-    step = int(round(UI / PS))
-    current = np.zeros(length + one.size + zero.size)
+    current = np.zeros(length)
     for index, bit in enumerate(bits):
-        table = one if bit else zero
-        current[index * step:index * step + table.size] += table
-    return current[:length]
+        start = index * UI / PS + tx_shift(params, stack, bit, index % 4)
+        current += placed(one if bit else zero, start, length)
+    return current
 
 
 def model_slicer(params, stack, bits, length):
@@ -690,14 +761,25 @@ def ac_deck(ctx):
     return "\n".join(lines) + "\n"
 
 
-def pulse_deck(ctx, emf_mv, scale):
-    """The data front end twice, from the EMF of one pulse and from the same EMF times scale."""
+def pulse_deck(ctx, emf_mv, scale, sample):
+    """The data front end three times: from the EMF of one pulse with its slicers held in reset, from
+    the same EMF times scale, and from the EMF again with the slicers clocked at 5 GHz, the even one
+    taking its sample at the instant given."""
     stop = (emf_mv.size + 200) * PS
     grid = np.arange(emf_mv.size) * PS
     lines = deck_head(ctx, "Gelic characterisation: one pulse's EMF into the data front end")
     text = (ROOT / "build" / "channel_long.sp").read_text()
-    lines += ["Vrx vdd_rx 0 {vdd}"]
-    for prefix, factor in (("a", 1.0), ("b", scale)):
+    rise = sample - PULSE_APERTURE - PULSE_CLOCK_EDGE / 2
+    rise -= np.ceil(rise / PERIOD) * PERIOD
+    lines += [
+        "Vrx vdd_rx 0 {vdd}",
+        "* slicer clocks, as the delay line's edges",
+        benchkit.pulse_source("ck", "ck", "0", "{vdd}", rise, PULSE_CLOCK_EDGE, PULSE_CLOCK_EDGE,
+                              PERIOD / 2 - PULSE_CLOCK_EDGE, PERIOD),
+        benchkit.pulse_source("ckb", "ckb", "0", "{vdd}", rise + PERIOD / 2, PULSE_CLOCK_EDGE, PULSE_CLOCK_EDGE,
+                              PERIOD / 2 - PULSE_CLOCK_EDGE, PERIOD),
+    ]
+    for prefix, factor, even, odd in (("a", 1.0, "0", "0"), ("b", scale, "0", "0"), ("c", 1.0, "ck", "ckb")):
         points = " ".join(f"{time:.4e} {value * factor * 1e-3:.6e}" for time, value in zip(grid[::2], emf_mv[::2]))
         coil = [line for line in rx_coil(text, prefix, f"emf_{prefix}") if not line.startswith(f"Vemf_{prefix}")]
         lines += [
@@ -706,19 +788,48 @@ def pulse_deck(ctx, emf_mv, scale):
                                                                                  f"{prefix}_e {prefix}_m"),
             f"X{prefix}pre {prefix}_a {prefix}_b {prefix}pre_p {prefix}pre_n vdd_rx 0 preamp",
             f"X{prefix}couple {prefix}pre_p {prefix}pre_n 0 {prefix}sl_p {prefix}sl_n vdd_rx 0 ac_couple",
-            f"X{prefix}even {prefix}sl_p {prefix}sl_n 0 0 0 0 0 0 0 {prefix}qe {prefix}qeb vdd_rx 0 slicer",
-            f"X{prefix}odd {prefix}sl_p {prefix}sl_n 0 0 0 0 0 0 0 {prefix}qo {prefix}qob vdd_rx 0 slicer",
+            f"X{prefix}even {prefix}sl_p {prefix}sl_n {even} 0 0 0 0 0 0 {prefix}qe {prefix}qeb vdd_rx 0 slicer",
+            f"X{prefix}odd {prefix}sl_p {prefix}sl_n {odd} 0 0 0 0 0 0 {prefix}qo {prefix}qob vdd_rx 0 slicer",
         ]
     lines += [
         benchkit.OPTIONS,
         f".tran 1p {stop:.4e}",
         ".control",
         "run",
-        "write pulse.raw v(asl_p) v(asl_n) v(bsl_p) v(bsl_n)",
+        "write pulse.raw v(asl_p) v(asl_n) v(bsl_p) v(bsl_n) v(csl_p) v(csl_n)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", stop
+
+
+def lobe_crossings(t, v):
+    """The zero crossings either side of the largest positive lobe, as (rising, falling)."""
+    t, v = lanemeas._check_trace(t, v)
+    peak = int(np.argmax(v))
+    if v[peak] <= 0:
+        raise lanemeas.MeasurementError("the trace holds no positive lobe")
+    before = lanemeas.crossings(t[:peak + 1], v[:peak + 1], 0.0, +1)
+    after = lanemeas.crossings(t[peak:], v[peak:], 0.0, -1)
+    if before.size == 0 or after.size == 0:
+        raise lanemeas.MeasurementError("the lobe does not cross zero on both sides")
+    return float(before[-1]), float(after[0])
+
+
+def clocked_delay(t, held, clocked):
+    """How much later the lobe reaches the slicer input while the slicers are clocked than while they
+    are held: the mean shift of the two zero crossings about the largest positive lobe."""
+    first, second = lobe_crossings(t, held), lobe_crossings(t, clocked)
+    shift = 0.5 * ((second[0] - first[0]) + (second[1] - first[1]))
+    if abs(shift) > PULSE_CLOCK_SHIFT:
+        raise lanemeas.MeasurementError(f"the clocked slicers move the lobe by {shift * 1e12:.2f} ps")
+    return shift
+
+
+def delayed(response, shift, dt=PS):
+    """A response on its grid moved later by shift, linear between its samples."""
+    response = np.asarray(response, dtype=float)
+    return np.interp(np.arange(response.size) - shift / dt, np.arange(response.size), response, left=0.0, right=0.0)
 
 
 def clock_front_deck(ctx, preset_mv):
@@ -843,7 +954,7 @@ def limiter_pulse_deck(ctx, heights, raw="limiter_pulse"):
 
 def clock_deck(ctx):
     """The clock lane end to end: TX sending 1010 into the long coils and the clock receive level."""
-    stop = CLOCK_SETTLE + (CLOCK_PERIODS + 1) * PERIOD
+    stop = CLOCK_SETTLE + CLOCK_PERIODS * PERIOD + CLOCK_LINE_DRAIN
     lines = deck_head(ctx, "Gelic characterisation: clock lane from the TX phases to the far end of the wire",
                       [ROOT / "build" / "channel_long.sp", ROOT / "analog" / "levels" / "rx_clock.sp"])
     lines += [
@@ -858,22 +969,47 @@ def clock_deck(ctx):
         "Xcoils tx_a tx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
         *quiet_coils("", ["ag1_a", "ag1_b", "ag2_a", "ag2_b"]),
         "Xclk rx_a rx_b word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd_rx 0 rx_clock",
-        "* delay-line input stages of the lanes",
+        "* delay-line input stages of the other lanes, each on its first node's 3 fF, as in the lane",
     ]
     for side in "lr":
         for index, tap in enumerate(drift.DUMMY_TAPS):
             lines.append(f"Xload_{side}{index} {side}{tap} load_{side}{index} vdd_rx 0 delay_input")
+            lines.append(f"Cload_{side}{index} load_{side}{index} 0 {{3f*cap_scale}}")
     lines += [
+        "",
+        *line_lines("lane", "r4", CLOCK_LINE_CODE),
+        "",
         "* gmin stepping failed at ss before source stepping found the operating point",
         OPERATING_OPTIONS,
         f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
         ".control",
         "run",
-        "write clock_lane.raw v(r4) v(xclk.pre_p) v(xclk.pre_n) v(xclk.ck)",
+        "write clock_lane.raw v(r4) v(xclk.pre_p) v(xclk.pre_n) v(xclk.ck) v(lane_ck) v(lane_ckb)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", stop
+
+
+def line_lines(name, tap, code):
+    """A lane's delay line on a tap at a static code and skew 0, loaded by its slicers, divider and demux clocks."""
+    enables = [f"{name}_e{k}" for k in range(1, 128)]
+    skew = [f"{name}_k{k}" for k in range(4)]
+    return [
+        f"* the lane's delay line at code {code}, with its own loads",
+        f"X{name} {tap} " + " ".join(enables + skew) + f" {name}_ck {name}_ckb vdd_rx 0 delay_line",
+        benchkit.static_levels(name, enables, benchkit.thermometer(code), "vdd_rx", drift.LEVEL_OHMS),
+        benchkit.static_levels(name, skew, benchkit.skew_bits(0), "vdd_rx", drift.LEVEL_OHMS),
+        f"V{name}_in_p {name}_in_p 0 {{0.65*vdd+0.02}}",
+        f"V{name}_in_n {name}_in_n 0 {{0.65*vdd-0.02}}",
+        f"X{name}_even {name}_in_p {name}_in_n {name}_ck 0 0 0 0 0 0 {name}_qe {name}_qeb vdd_rx 0 slicer",
+        f"X{name}_odd {name}_in_p {name}_in_n {name}_ckb 0 0 0 0 0 0 {name}_qo {name}_qob vdd_rx 0 slicer",
+        f"X{name}_divider {name}_ck {name}_ckb {name}_ck2 {name}_ck2b {name}_ck4 {name}_ck4b vdd_rx 0 rx_divider",
+        *[f"N{name}_mux{index}_{net}_n {name}_mux{index}_{net} {name}_{net} 0 0 nmos_rvt l=20n nfin=1\n"
+          f"N{name}_mux{index}_{net}_p {name}_mux{index}_{net} {name}_{net} vdd_rx vdd_rx pmos_rvt l=20n nfin=1\n"
+          f"C{name}_mux{index}_{net} {name}_mux{index}_{net} 0 {{cwire}}"
+          for index in (0, 1) for net in ("ck", "ckb")],
+    ]
 
 
 def clock_arrivals(rising, falling, centres, settle=CLOCK_SETTLE, periods=CLOCK_PERIODS):
@@ -908,9 +1044,23 @@ def run_tx(ctx, stack):
     if COIL_CURRENT not in wave:
         raise benchkit.BenchError(f"the {stack} TX run saved no {COIL_CURRENT}")
     current = wave[COIL_CURRENT] * 1e3
-    one, one_centre = slot_pulse(t, current, slot_start(ONE_BIT), +1)
-    zero, zero_centre = slot_pulse(t, current, slot_start(ZERO_BIT), -1)
-    return {"one": one, "zero": zero, "one_centre": one_centre, "zero_centre": zero_centre}
+    pulses = {key: slot_pulse(t, current, slot_start(slot), +1 if key[0] else -1) for key, slot in TX_SLOTS.items()}
+    one, one_centre = pulses[(1, 0)]
+    zero, zero_centre = pulses[(0, 1)]
+    centres = {key: centre for key, (_, centre) in pulses.items()}
+    return {"one": one, "zero": zero, "one_centre": one_centre, "zero_centre": zero_centre,
+            "centres": centres, "shift": tx_shifts(centres)}
+
+
+def tx_shifts(centres):
+    """Pulse centres after their slot starts, ps, as shifts from the ph0 one and the ph1 zero: ones on
+    ph0..ph3, then zeros on ph0..ph3."""
+    if set(centres) != {(bit, phase) for bit in (0, 1) for phase in range(4)}:
+        raise lanemeas.MeasurementError("the TX shifts need a one and a zero on every phase")
+    values = np.array([centres[(bit, phase)] for bit in (1, 0) for phase in range(4)], dtype=float)
+    if not np.all(np.isfinite(values)) or np.ptp(values) > UI / 4:
+        raise lanemeas.MeasurementError("the pulse centres are not finite or spread over more than a quarter UI")
+    return (values - np.repeat([centres[(1, 0)], centres[(0, 1)]], 4)) / PS
 
 
 def finished(wave, stop, name):
@@ -949,13 +1099,14 @@ def run_ac(ctx):
 
 
 def run_pulse(ctx, emf_mv, response):
-    text, stop = pulse_deck(ctx, emf_mv, SAT_SCALE)
-    wave = ctx.run_deck("pulse", text, ctx.workdir / "front")
-    t = finished(wave, stop, "the pulse run")
     grid = np.arange(emf_mv.size) * PS
     model = convolved(response, emf_mv) * 1e-3
+    text, stop = pulse_deck(ctx, emf_mv, SAT_SCALE, signed_peak(grid, np.maximum(model, 0))[1])
+    wave = ctx.run_deck("pulse", text, ctx.workdir / "front")
+    t = finished(wave, stop, "the pulse run")
     nominal = np.interp(grid, t, wave["v(asl_p)"] - wave["v(asl_n)"])
     large = np.interp(grid, t, wave["v(bsl_p)"] - wave["v(bsl_n)"])
+    clocked = clocked_delay(t, wave["v(asl_p)"] - wave["v(asl_n)"], wave["v(csl_p)"] - wave["v(csl_n)"])
     # a one's data sits in the positive trailing lobe; at ff the leading lobe is as large
     model_peak, model_time = signed_peak(grid, np.maximum(model, 0))
     circuit_peak, circuit_time = signed_peak(grid, np.maximum(nominal, 0))
@@ -969,6 +1120,7 @@ def run_pulse(ctx, emf_mv, response):
         "lead_circuit": lead_circuit, "lead_circuit_time": lead_circuit_time,
         "sat": saturation(SAT_SCALE * model_peak, large_peak),
         "large_linear": SAT_SCALE * model_peak, "large_peak": large_peak,
+        "clocked": clocked,
     }
 
 
@@ -1050,45 +1202,54 @@ def run_limiter_pulses(ctx, thresholds):
 
 
 def delay_schedule():
-    """Every eighth code and 127, each with one skew code, so one slot serves both.
+    """Slots of the sweep, one a period, each a delay code and a skew code and what it measures.
 
-    Skew 0 sits at codes 0, 64 and 127, where the odd clock's own offset is taken, and the
-    others climb with the code so that few bits change at a time; -8 gets a slot of its own.
+    Code 0 is held for one divider cycle, then the codes climb at skew 0 and the skew codes follow
+    SKEW_ORDER at the skew code's own delay code. Each is held for two slots and measured in the
+    second, because at ss a unit load or a trim load that switches just ahead of an edge has not
+    reached its full capacitance by then. Roles: ("phase", slot of the cycle), ("code", code) or
+    ("skew", skew); a slot without a role only settles.
     """
-    pairs = [(0, 0)] + [(code, code // 8 - 8) for code in range(8, 64, 8)] + [(64, 0)]
-    pairs += [(code, code // 8 - 8) for code in range(72, 127, 8)] + [(127, 0), (127, -8)]
     slots = [{"code": 0, "skew": 0, "role": None}]
-    for code, skew in pairs:
-        # Skew 0 follows a change of three or four trim bits, which at ss left the odd edge of
-        # the next slot late, so each reference waits a period.
-        if skew == 0 and code:
-            slots.append({"code": code, "skew": 0, "role": None})
-        slots.append({"code": code, "skew": skew, "role": (code, skew)})
+    slots += [{"code": 0, "skew": 0, "role": ("phase", index)} for index in range(PHASES)]
+    for code in DELAY_CODES[1:]:
+        held = [(0, ("code", code))]
+        if code == delay.SKEW_CODE:
+            held += [(skew, ("skew", skew)) for skew in SKEW_ORDER]
+        for skew, role in held:
+            slots.append({"code": code, "skew": skew, "role": None})
+            slots.append({"code": code, "skew": skew, "role": role})
     return slots
 
 
-def skew_table(slots, even, odd):
-    """Delay at every eighth code and 127 and the odd clock's extra delay at every skew code.
+def sweep_tables(slots, even, odd):
+    """Even and odd delay tables at skew 0 and the skew table from the sweep's delays, one pair a slot.
 
-    The odd clock's offset at skew 0 is taken at codes 0, 64 and 127 and is linear between them.
+    The even delays of the phase slots give each slot of the divider cycle its offset from the
+    cycle's mean, which comes off every even delay by its slot's place in the cycle. Each skew
+    code's extra delay is taken against the odd delay at skew 0 of the same code.
     """
-    roles = [slot["role"] for slot in slots if slot["role"] is not None]
-    if len(roles) != len(even) or len(roles) != len(odd):
-        raise lanemeas.MeasurementError("one even and one odd delay are needed for each measured slot")
-    delays, offsets, skewed = {}, {}, {}
-    for (code, skew), first, second in zip(roles, even, odd):
-        delays.setdefault(code, first)
-        if skew == 0:
-            offsets[code] = second - first
-        else:
-            skewed[skew] = (code, second - first)
-    if sorted(offsets) != [0, 64, 127] or sorted(skewed) != [s for s in delay.SKEW_VALUES if s]:
-        raise lanemeas.MeasurementError("the schedule needs skew 0 at codes 0, 64 and 127 and every other skew once")
-    codes = sorted(offsets)
-    skew = np.zeros(len(delay.SKEW_VALUES))
-    for value, (code, difference) in skewed.items():
-        skew[delay.SKEW_VALUES.index(value)] = difference - np.interp(code, codes, [offsets[c] for c in codes])
-    return delays, skew, offsets
+    if len(even) != len(slots) or len(odd) != len(slots):
+        raise lanemeas.MeasurementError("one even and one odd delay are needed for each slot")
+    roles = [slot["role"] or (None, None) for slot in slots]
+    cycle = [index for index, (kind, _) in enumerate(roles) if kind == "phase"]
+    if sorted(index % PHASES for index in cycle) != list(range(PHASES)):
+        raise lanemeas.MeasurementError("the sweep needs one slot on every step of the divider cycle")
+    mean = float(np.mean([even[index] for index in cycle]))
+    offsets = {index % PHASES: even[index] - mean for index in cycle}
+    evens = {cycle_code(slots, cycle): mean}
+    odds = {cycle_code(slots, cycle): float(np.mean([odd[index] for index in cycle]))}
+    skews = {}
+    for index, (kind, value) in enumerate(roles):
+        if kind == "code":
+            evens[value] = even[index] - offsets[index % PHASES]
+            odds[value] = odd[index]
+        elif kind == "skew":
+            skews[value] = odd[index]
+    if sorted(skews) != [value for value in delay.SKEW_VALUES if value] or delay.SKEW_CODE not in odds:
+        raise lanemeas.MeasurementError("the sweep needs every skew code once at the skew slots' own code")
+    skew = np.array([skews[value] - odds[delay.SKEW_CODE] if value else 0.0 for value in delay.SKEW_VALUES])
+    return parity_delays(evens), parity_delays(odds), skew, np.array([offsets[place] for place in range(PHASES)])
 
 
 def calibration_from_path(wave, lane, stop, vdd):
@@ -1120,19 +1281,25 @@ def path_saves(lanes):
 
 
 def clock_shape(waves, slot, vdd):
-    """One period of ck and ckb about a slot's even edge, as aperture.clock_period gives it."""
+    """One period of ck and ckb about the even edge that a slot launches, as aperture.clock_period gives it."""
     t = waves.t
-    rising = waves.up["ck"]
-    launch = delay.input_edges(slot)[0]
-    near = rising[(rising > launch) & (rising < launch + delay.PERIOD)]
-    if near.size != 1:
+    even = [edge["true"][-1] for edge in waves.edges(slot).values() if edge["true_dirs"][-1] > 0]
+    if len(even) != 1:
         raise benchkit.BenchError(f"slot {slot} has no single rising edge on ck")
-    begin = near[0] - PERIOD / 4
+    begin = even[0] - PERIOD / 4
     inside = (t >= begin) & (t <= begin + 2 * PERIOD)
     window = {"time": t[inside] - begin}
     for name in ("v(ck)", "v(ckb)"):
         window[name] = waves.wave[name][inside]
     return aperture.clock_period(window, vdd, stop=1.5 * PERIOD)
+
+
+def cycle_code(slots, cycle):
+    """The one delay code that the divider cycle's slots hold, at skew 0."""
+    held = {(slots[index]["code"], slots[index]["skew"]) for index in cycle}
+    if len(held) != 1 or next(iter(held))[1] != 0:
+        raise lanemeas.MeasurementError("the divider cycle's slots must hold one code at skew 0")
+    return next(iter(held))[0]
 
 
 def run_delay(ctx, calibration):
@@ -1141,22 +1308,17 @@ def run_delay(ctx, calibration):
     slots = delay_schedule()
     enable_events, skew_events, checks = delay.switching(slots, taps, skew_nodes)
     stop = delay.input_edges(len(slots) - 1)[1] + delay.DRAIN
-    text = delay.deck(ctx, "sweep", "every eighth delay code, each with a skew code",
+    text = delay.deck(ctx, "sweep", "both parities of every 32nd delay code and every skew code",
                       delay.sources("en", delay.ENABLES, [enable_events[net] for net in delay.ENABLES], ctx.vdd),
                       delay.sources("skew", delay.SKEW_BITS, [skew_events[net] for net in delay.SKEW_BITS], ctx.vdd),
                       stop)
     text = coarser_step(text, delay.STEP, ctx.values)
     waves = delay.Waves(ctx.run_deck("sweep", text, ctx.workdir / "sweep"), ctx.vdd, stop)
-    even, odd = [], []
-    reference = None
-    for index, slot in enumerate(slots[1:], start=1):
+    even, odd = [np.nan], [np.nan]
+    for index in range(1, len(slots)):
         even_delay, odd_delay, _ = delay.slot_delays(waves, index)
-        if slot["role"] is None:
-            continue
         even.append(even_delay)
         odd.append(odd_delay)
-        if slot["role"] == (delay.SKEW_CODE, 0):
-            reference = index
     for net, instant, nodes in checks:
         if net.startswith("k"):
             continue
@@ -1164,12 +1326,13 @@ def run_delay(ctx, calibration):
             margin = delaymeas.quiet_margin(instant, np.concatenate([waves.up[node], waves.down[node]]))
             if margin < delay.GUARD:
                 raise benchkit.BenchError(f"{net} switched {margin * 1e12:.1f} ps from an edge on {node}")
-    delays, skew, offsets = skew_table(slots, even, odd)
+    even_table, odd_table, skew, phases = sweep_tables(slots, even, odd)
+    reference = slots.index({"code": delay.SKEW_CODE, "skew": 0, "role": ("code", delay.SKEW_CODE)})
     return {
-        "delay": interpolated_delays(delays),
+        "even": even_table,
+        "odd": odd_table,
         "skew": skew,
-        "odd_offset": offsets[delay.SKEW_CODE],
-        "measured": sorted(delays),
+        "phases": phases,
         "shape": clock_shape(waves, reference, ctx.vdd),
     }
 
@@ -1220,14 +1383,39 @@ def run_path(ctx, key, vdd):
     paths = [drift.path_delay(t, diff, wave[f"v({lane}_ck)"], vdd) for lane in lanes]
     ring = drift.ring_frequency(t, wave[f"v({drift.RING_TAP})"], vdd, drift.RING_ENABLE) / drift.RING_DIVIDE
     result = {"paths": paths, "ring": ring, "wave": wave}
-    if key == "corner" or abs(vdd - ctx.vdd) < 1e-9:
-        result["calibration"] = {code: calibration_from_path(wave, lane, PATH_STOP, vdd)
-                                 for code, lane in zip(drift.CODES, lanes) if code in (0, delay.LOADS)}
+    result["calibration"] = {code: calibration_from_path(wave, lane, PATH_STOP, vdd)
+                             for code, lane in zip(drift.CODES, lanes) if code in (0, delay.LOADS)}
     return result
 
 
+def at_supply(low, high, vdd):
+    """Path results at a supply between the two drift supplies, linear in the supply.
+
+    The corner's own supply is one of the two at ss and ff, and midway at tt, where the paths,
+    the ring and the tap delays for the sweep's switching move by a few tenths of a percent off
+    a straight line.
+    """
+    fraction = (vdd - DRIFT_SUPPLIES["lo"]) / (DRIFT_SUPPLIES["hi"] - DRIFT_SUPPLIES["lo"])
+    if not -1e-9 <= fraction <= 1 + 1e-9:
+        raise benchkit.BenchError(f"the corner's {vdd} V lies outside the drift supplies")
+
+    def mix(a, b):
+        return np.asarray(a, dtype=float) * (1 - fraction) + np.asarray(b, dtype=float) * fraction
+
+    calibration = {}
+    for code in low["calibration"]:
+        taps = {kind: mix(low["calibration"][code][0][kind], high["calibration"][code][0][kind])
+                for kind in ("rise", "fall")}
+        nodes = {kind: mix(low["calibration"][code][1][kind], high["calibration"][code][1][kind])
+                 for kind in ("rise", "fall")}
+        calibration[code] = (taps, nodes)
+    return {"paths": list(mix(low["paths"], high["paths"])), "ring": float(mix(low["ring"], high["ring"])),
+            "calibration": calibration}
+
+
 def clock_timing(t, limiter_in, limiter_out, far_end, vdd, thresholds, tau=0.0, settle=CLOCK_SETTLE, dt=0.25e-12):
-    """Limiter delay and the buffer and wire to the far end, averaged over the settled edges.
+    """Limiter delay and the buffer and wire to the far end, each averaged over the settled edges of
+    one direction, as {+1: (delay, path), -1: (delay, path)}.
 
     Each limiter edge is timed from the last crossing of that direction's threshold before it by
     the input through the limiter's own pole, and each far-end edge from the limiter edge ahead
@@ -1236,8 +1424,9 @@ def clock_timing(t, limiter_in, limiter_out, far_end, vdd, thresholds, tau=0.0, 
     t, limiter_in = lanemeas._check_trace(t, limiter_in)
     grid = np.arange(t[0], t[-1], dt)
     seen = limiter_band(np.interp(grid, t, limiter_in), dt, tau)
-    delays, paths = [], []
+    found = {}
     for direction in (+1, -1):
+        delays, paths = [], []
         edges = lanemeas.crossings(t, limiter_out, vdd / 2, direction)
         far = lanemeas.crossings(t, far_end, vdd / 2, direction)
         crossings = lanemeas.crossings(grid, seen, thresholds[direction], direction)
@@ -1248,9 +1437,94 @@ def clock_timing(t, limiter_in, limiter_out, far_end, vdd, thresholds, tau=0.0, 
                 raise lanemeas.MeasurementError("a limiter edge has no threshold crossing or far-end edge of its own")
             delays.append(edge - before[-1])
             paths.append(after[0] - edge)
-    if len(delays) < 2:
-        raise lanemeas.MeasurementError("the clock lane gave no settled limiter edges")
-    return float(np.mean(delays)), float(np.mean(paths))
+        if not delays:
+            raise lanemeas.MeasurementError("the clock lane gave no settled limiter edge of one direction")
+        found[direction] = (float(np.mean(delays)), float(np.mean(paths)))
+    return found
+
+
+def model_clock_crossings(params, centres, slots=MODEL_CLOCK_SLOTS, dt=0.25e-12):
+    """The model limiter's decisions on the clock lane's 1010, each direction's mean after its own slot start.
+
+    The clock TX's pulses go through the clock front end and the limiter's two poles, take the
+    preamp's saturation and switch at the offset plus or minus the hysteresis, as model/limiter.sv
+    does without noise. A decision goes to its own bit's slot by the rule of clock_arrivals.
+    """
+    bits = [1 - index % 2 for index in range(slots)]
+    length = slots * int(round(UI / PS)) + DRIVER_PS
+    mutual = params["k_long"] * params["coil_l_nh"] * 1e-9
+    emf = emf_samples(stream_current(params, "long", bits, length), mutual)
+    level = convolved(params["clock_frontend_mv_per_mv"], emf)
+    level = limiter_band(level, PS, params["limiter_tau_ps"] * PS)
+    sat = params["preamp_sat_mv"]
+    grid = np.arange(0, (length - 1) * PS, dt)
+    level = sat * np.tanh(np.interp(grid, np.arange(length) * PS, level) / sat)
+    upper = params["limiter_offset_mv"] + params["limiter_hyst_mv"]
+    lower = params["limiter_offset_mv"] - params["limiter_hyst_mv"]
+    found = {+1: [], -1: []}
+    high = False
+    for index in range(1, grid.size):
+        threshold = lower if high else upper
+        if (level[index] < threshold) if high else (level[index] > threshold):
+            before, after = level[index - 1], level[index]
+            when = grid[index - 1] + dt * (threshold - before) / (after - before)
+            found[-1 if high else +1].append(when)
+            high = not high
+    arrivals = []
+    for direction, parity, centre in ((+1, 0, centres[0]), (-1, 1, centres[1])):
+        edges = np.array(found[direction])
+        edges = edges[edges > MODEL_CLOCK_SETTLE * UI]
+        if edges.size < 4:
+            raise lanemeas.MeasurementError("the model's limiter makes fewer than four settled decisions each way")
+        starts = np.floor((edges - centre - parity * UI) / PERIOD) * PERIOD + parity * UI
+        arrival = edges - starts
+        if np.ptp(arrival) > CLOCK_SPREAD:
+            raise lanemeas.MeasurementError("the model's limiter decisions do not keep one place in their slots")
+        arrivals.append(float(arrival.mean()))
+    return np.array(arrivals)
+
+
+def clock_paths(timing, arrival, crossings):
+    """The limiter's one delay and each direction's buffer and wire delay (rising, falling).
+
+    The limiter delay is the mean of the two directions' own. Each buffer and wire delay takes what
+    is left of its direction's far-end arrival after the model limiter's decision, so the model's
+    far-end edges land on the transistors' and any difference between the model's limiter input
+    and the transistors' is taken up here.
+    """
+    delay = 0.5 * (timing[+1][0] + timing[-1][0])
+    paths = np.asarray(arrival, dtype=float) - np.asarray(crossings, dtype=float) - delay
+    measured = np.array([timing[direction][1] + timing[direction][0] - delay for direction in (+1, -1)])
+    if np.any(np.abs(paths - measured) > CLOCK_COMPOSITION):
+        raise lanemeas.MeasurementError("the model's limiter decides more than"
+                                        f" {CLOCK_COMPOSITION * 1e12:.0f} ps away from the transistor limiter's")
+    return delay, paths
+
+
+def line_delays(t, far_end, ck, ckb, vdd, expected, settle=CLOCK_SETTLE):
+    """The lane's ck rise after each settled fall of its input and ckb's rise after each rise, averaged.
+
+    The line is longer than a period, so each output edge is the one nearest the input edge plus
+    the expected (even, odd) delay, within a quarter period.
+    """
+    found = []
+    for output, direction, guess in ((ck, -1, expected[0]), (ckb, +1, expected[1])):
+        inputs = lanemeas.crossings(t, far_end, vdd / 2, direction)
+        outputs = lanemeas.crossings(t, output, vdd / 2, +1)
+        delays = []
+        for edge in inputs[inputs > settle]:
+            if edge + guess + PERIOD / 4 > t[-1]:
+                break
+            near = outputs[np.abs(outputs - edge - guess) < PERIOD / 4]
+            if near.size != 1:
+                raise lanemeas.MeasurementError("the lane's clock has no single edge for an edge of its input")
+            delays.append(near[0] - edge)
+        if len(delays) < 2:
+            raise lanemeas.MeasurementError("the lane's line gave fewer than two settled edges")
+        if np.ptp(delays) > CLOCK_SPREAD:
+            raise lanemeas.MeasurementError("the lane's line delay wanders from edge to edge")
+        found.append(float(np.mean(delays)))
+    return tuple(found)
 
 
 def run_clock(ctx):
@@ -1260,7 +1534,8 @@ def run_clock(ctx):
     return {"rising": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, +1),
             "falling": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, -1),
             "time": t, "limiter_in": wave["v(xclk.pre_p)"] - wave["v(xclk.pre_n)"],
-            "limiter_out": wave["v(xclk.ck)"], "far_end": wave["v(r4)"]}
+            "limiter_out": wave["v(xclk.ck)"], "far_end": wave["v(r4)"],
+            "lane_ck": wave["v(lane_ck)"], "lane_ckb": wave["v(lane_ckb)"]}
 
 
 # the whole characterisation
@@ -1275,28 +1550,23 @@ def characterise(ctx, wire_scale=1):
     ctx.blocks(CELLS)
     cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
     spice.CPU_SECONDS.clear()
-    supplies = dict(DRIFT_SUPPLIES)
-    if all(abs(ctx.vdd - vdd) > 1e-9 for vdd in supplies.values()):
-        supplies["corner"] = ctx.vdd
-    corner_key = next(key for key, vdd in supplies.items() if abs(vdd - ctx.vdd) < 1e-9)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=JOBS) as pool:
-        jobs = {f"path_{key}": pool.submit(run_path, ctx, key, vdd) for key, vdd in supplies.items()
-                if key == corner_key}
+        # The sweep is the longest run and waits for the paths' tap delays, so they go first.
+        jobs = {f"path_{key}": pool.submit(run_path, ctx, key, vdd) for key, vdd in DRIFT_SUPPLIES.items()}
+
+        def corner_path():
+            return at_supply(jobs["path_lo"].result(), jobs["path_hi"].result(), ctx.vdd)
+
+        jobs["delay"] = pool.submit(lambda: run_delay(ctx, corner_path()["calibration"]))
         jobs.update({
             "clock": pool.submit(run_clock, ctx),
-            **{f"path_{key}": pool.submit(run_path, ctx, key, vdd) for key, vdd in supplies.items()
-               if key != corner_key},
             "tx_long": pool.submit(run_tx, ctx, "long"),
             "ac": pool.submit(run_ac, ctx),
             "tx_short": pool.submit(run_tx, ctx, "short"),
             "trim": pool.submit(run_trim, ctx),
             "limiter": pool.submit(run_limiter, ctx),
         })
-        calibration = jobs[f"path_{corner_key}"].result()["calibration"]
-        jobs["delay"] = pool.submit(run_delay, ctx, calibration)
-        shape = jobs["delay"].result()["shape"]
-        jobs["aperture"] = pool.submit(run_aperture, ctx, shape)
         coils = coil_figures(ctx.values, (ROOT / "build" / "channel_long.sp").read_text(),
                              (ROOT / "build" / "channel_short.sp").read_text())
         mutual_long = coils["k_long"] * coils["coil_l_nh"] * 1e-9
@@ -1305,50 +1575,52 @@ def characterise(ctx, wire_scale=1):
         zero_emf = emf_samples(jobs["tx_long"].result()["zero"], mutual_long)
         jobs["clock_front"] = pool.submit(run_clock_front, ctx, zero_emf)
         jobs["limiter_pulses"] = pool.submit(run_limiter_pulses, ctx, jobs["limiter"].result()["thresholds"])
+        jobs["aperture"] = pool.submit(run_aperture, ctx, jobs["delay"].result()["shape"])
         results = {name: job.result() for name, job in jobs.items()}
     pulse = results["pulse"]
 
     front = results["ac"]
     trim, trim_worst = trim_table(results["trim"])
     limiter = results["limiter"]
-    corner_path = results[f"path_{corner_key}"]
+    corner = corner_path()
     # The latch regenerates faster on the clock lobes than on a small test lobe, so the delay is
     # taken on the clock lane's own input.
     clock = results["clock"]
     limiter_tau = results["limiter_pulses"]["tau"]
-    limiter_delay, clock_path = clock_timing(clock["time"], clock["limiter_in"], clock["limiter_out"],
-                                             clock["far_end"], ctx.vdd, limiter["thresholds"], limiter_tau)
-    k_measured, _ = tracking.estimate_k(0, corner_path["paths"][0], 127, corner_path["paths"][2])
+    timing = clock_timing(clock["time"], clock["limiter_in"], clock["limiter_out"], clock["far_end"], ctx.vdd,
+                          limiter["thresholds"], limiter_tau)
+    k_measured, _ = tracking.estimate_k(0, corner["paths"][0], 127, corner["paths"][2])
 
-    # cal residue: the training frame's EMF through the front end with cal on
-    victim, _ = offset.frame_bits()
+    # The sweep's ideal clock and coarser step leave its delays a few tenths of a ps off the
+    # lane's, so each table is moved onto the lane's own line at the reference code.
+    sweep = results["delay"]
+    lane_even, lane_odd = line_delays(clock["time"], clock["far_end"], clock["lane_ck"], clock["lane_ckb"], ctx.vdd,
+                                      (sweep["even"][CLOCK_LINE_CODE], sweep["odd"][CLOCK_LINE_CODE]))
+    even_table = sweep["even"] + lane_even - sweep["even"][CLOCK_LINE_CODE]
+    odd_table = sweep["odd"] + lane_odd - sweep["odd"][CLOCK_LINE_CODE]
+
     tx = results["tx_long"]
-    stream = np.zeros(victim.size * 100 + DRIVER_PS)
-    for index, bit in enumerate(victim):
-        stream[index * 100:index * 100 + DRIVER_PS] += tx["one"] if bit else tx["zero"]
-    residue = convolved(front["frontend_cal"], emf_samples(stream, mutual_long))[FRAME_SETTLE_BITS * 100:]
-
-    delays = results["delay"]
-    arrival, duty = clock_arrivals(results["clock"]["rising"], results["clock"]["falling"],
-                                   (tx["one_centre"], tx["zero_centre"]))
+    arrival, duty = clock_arrivals(clock["rising"], clock["falling"], (tx["one_centre"], tx["zero_centre"]))
     params = {
         "vdd_v": ctx.vdd, "temp_c": float(ctx.values["temp"]), **coils,
         "driver_long_one_ma": results["tx_long"]["one"], "driver_long_zero_ma": results["tx_long"]["zero"],
         "driver_short_one_ma": results["tx_short"]["one"], "driver_short_zero_ma": results["tx_short"]["zero"],
-        "frontend_mv_per_mv": front["frontend"], "clock_frontend_mv_per_mv": results["clock_front"],
+        "tx_shift_long_ps": results["tx_long"]["shift"], "tx_shift_short_ps": results["tx_short"]["shift"],
+        "frontend_mv_per_mv": delayed(front["frontend"], pulse["clocked"]),
+        "clock_frontend_mv_per_mv": results["clock_front"],
         "preamp_gain": front["preamp_gain"], "preamp_bw_ghz": front["preamp_bw_ghz"],
         "preamp_sat_mv": pulse["sat"] * 1e3,
         "noise_mv": front["noise_mv"], "clock_noise_mv": front["clock_noise_mv"],
-        "cal_residue_mv": float(np.max(np.abs(residue))), "ac_tau_ps": front["ac_tau_ps"],
+        "cal_residue_mv": 0.0, "ac_tau_ps": front["ac_tau_ps"],
         "trim_mv": trim * 1e3,
         "aperture_even_ps": results["aperture"]["even"] * 1e12, "aperture_odd_ps": results["aperture"]["odd"] * 1e12,
         "limiter_hyst_mv": limiter["hyst"] * 1e3, "limiter_offset_mv": limiter["offset"] * 1e3,
-        "limiter_delay_ps": limiter_delay * 1e12, "limiter_tau_ps": limiter_tau * 1e12,
-        "clock_path_ps": clock_path * 1e12,
+        "limiter_delay_ps": 0.0, "limiter_tau_ps": limiter_tau * 1e12,
+        "clock_path_ps": np.zeros(2),
         "clock_arrival_ps": arrival * 1e12,
-        "delay_ps": delays["delay"] * 1e12, "skew_ps": delays["skew"] * 1e12,
+        "delay_ps": even_table * 1e12, "delay_odd_ps": odd_table * 1e12, "skew_ps": sweep["skew"] * 1e12,
         "duty_error_ps": duty * 1e12,
-        "ring_mhz": corner_path["ring"] / 1e6,
+        "ring_mhz": corner["ring"] / 1e6,
         "drift_codes": np.array(drift.CODES, dtype=float),
         "drift_path_hi_ps": np.array(results["path_hi"]["paths"]) * 1e12,
         "drift_path_lo_ps": np.array(results["path_lo"]["paths"]) * 1e12,
@@ -1356,13 +1628,24 @@ def characterise(ctx, wire_scale=1):
         "drift_ring_lo_mhz": results["path_lo"]["ring"] / 1e6,
         "track_k": k_measured,
     }
+
+    # cal residue: the training frame's EMF through the front end with cal on
+    victim, _ = offset.frame_bits()
+    stream = stream_current(params, "long", victim, victim.size * 100 + DRIVER_PS)
+    residue = convolved(front["frontend_cal"], emf_samples(stream, mutual_long))[FRAME_SETTLE_BITS * 100:]
+    params["cal_residue_mv"] = float(np.max(np.abs(residue)))
+    crossings = model_clock_crossings(params, (tx["one_centre"], tx["zero_centre"]))
+    limiter_delay, clock_path = clock_paths(timing, arrival, crossings)
+    params["limiter_delay_ps"] = limiter_delay * 1e12
+    params["clock_path_ps"] = clock_path * 1e12
     check_params(params)
 
     cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
     total = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
     per_deck = {pathlib.Path(deck).stem: seconds for deck, seconds in spice.CPU_SECONDS.items()}
     per_deck["trim session"] = total - sum(per_deck.values())
-    pulse_note = (f"frontend from a {FFT_POINTS}-point transform of the AC response to the EMF; one long-stack"
+    pulse_note = (f"frontend from a {FFT_POINTS}-point transform of the AC response to the EMF, moved"
+                  f" {pulse['clocked'] * 1e12:+.2f} ps to where the lobe reaches clocked slicers; one long-stack"
                   " pulse's EMF gives a trailing lobe of"
                   f" {pulse['model_peak'] * 1e3:.2f} mV at {pulse['model_time'] * 1e12:.0f} ps by convolution and"
                   f" {pulse['circuit_peak'] * 1e3:.2f} mV at {pulse['circuit_time'] * 1e12:.0f} ps in a transient,"
@@ -1378,16 +1661,27 @@ def characterise(ctx, wire_scale=1):
         f"trim_mv measured at codes {', '.join(str(code) for code in sorted(int(c) for c in results['trim'] if c != '-0'))}"
         f" and -0 (code 0 is +0), linear between them in each half; the curvature leaves up to"
         f" {trim_worst * 1e3:.2f} mV between measured codes",
-        f"delay_ps measured at codes {', '.join(map(str, delays['measured']))}, linear between them;"
-        f" skew_ps at delay code {delay.SKEW_CODE}",
+        "tx_shift_long_ps and tx_shift_short_ps: each phase's pulse centre after its slot start less the ph0 one's"
+        " (ones on ph0 to ph3) and the ph1 zero's (zeros on ph0 to ph3), from the same TX runs",
+        "delay_ps is the even clock's rise after the line's input falls and delay_odd_ps the odd clock's rise after"
+        f" it rises, at skew 0, from a sweep of codes {', '.join(map(str, DELAY_CODES))}, each code on the cubic"
+        " through the nearest four of its parity; the even clock's four divider states differ by"
+        f" {', '.join(f'{value * 1e12:+.2f}' for value in sweep['phases'])} ps and the table is their mean; both"
+        f" tables moved by {(lane_even - sweep['even'][CLOCK_LINE_CODE]) * 1e12:+.2f} and"
+        f" {(lane_odd - sweep['odd'][CLOCK_LINE_CODE]) * 1e12:+.2f} ps onto the lane's own line at code"
+        f" {CLOCK_LINE_CODE} on the clock lane's far tap; skew_ps at delay code {delay.SKEW_CODE}",
         f"cal_residue_mv from the cal-on AC response to the training frame's EMF; ac_tau_ps from the coupling's"
         " low -3 dB corner",
         f"the limiter switches up at {limiter['thresholds'][+1] * 1e3:.2f} mV and down at"
         f" {limiter['thresholds'][-1] * 1e3:.2f} mV (offset +- hyst), 100 ps after a fresh edge, from ramps of"
         " two slopes extrapolated to zero slope",
         f"clock_arrival_ps from the clock lane end to end on the long stack; the far end's edges after slot starts",
-        "limiter_delay_ps and clock_path_ps from the same run, from the threshold crossings of the limiter input"
-        " through the limiter's two poles",
+        "limiter_delay_ps from the same run with the lane's loads on the wire, from the threshold crossings of the"
+        f" limiter input through the limiter's two poles, the mean of {timing[+1][0] * 1e12:.2f} ps up and"
+        f" {timing[-1][0] * 1e12:.2f} ps down; clock_path_ps (rising, falling) is what is left of each direction's"
+        " arrival after the model limiter's own decision on the composed clock input, against"
+        f" {(timing[+1][1] + timing[+1][0] - limiter_delay) * 1e12:.2f} and"
+        f" {(timing[-1][1] + timing[-1][0] - limiter_delay) * 1e12:.2f} ps from the transistor limiter's edges",
         f"limiter_tau_ps, each of two equal poles, from the smallest {PULSE_BASE * 1e12:.0f} ps triangle that switches"
         f" the limiter,"
         f" {results['limiter_pulses']['heights'][+1] * 1e3:.1f} mV up and"
@@ -1397,7 +1691,9 @@ def characterise(ctx, wire_scale=1):
     ]
     check = {
         "pulse": pulse,
-        "odd_offset_ps": delays["odd_offset"] * 1e12,
+        "odd_offset_ps": (odd_table[delay.SKEW_CODE] - even_table[delay.SKEW_CODE]) * 1e12,
+        "ck_rise_ps": sweep["shape"][4]["v(ck)"] * 1e12,
+        "ckb_rise_ps": sweep["shape"][4]["v(ckb)"] * 1e12,
         "one_centre_ps": results["tx_long"]["one_centre"] * 1e12,
         "cpu": per_deck, "cpu_total": total,
     }

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Slicer input of the model's composition against a transistor run of the same TX pulses."""
+"""Slicer input of the model's composition against a transistor run of the same TX pulses, every phase and polarity."""
 import argparse
 import pathlib
 import sys
@@ -16,24 +16,25 @@ NAME = "composition"
 PS = characterise.PS
 UI = characterise.UI
 
-# the isolated one's positive trailing lobe, which carries the bit, from its slot start
+# each measured pulse's trailing lobe, which carries its bit, from its slot start
 WINDOW = (100e-12, 300e-12)
 
 
-def lobe(t, v, begin, end):
-    """Value and time of the largest positive value within [begin, end)."""
+def lobe(t, v, begin, end, sign=+1):
+    """Value and time of the largest data-signed value within [begin, end), for a bit of the given sign."""
     t = np.asarray(t, dtype=float)
     inside = (t >= begin) & (t < end)
     if np.count_nonzero(inside) < 3:
         raise benchkit.BenchError("the lobe window holds too few samples")
-    value, time = characterise.signed_peak(t[inside], np.maximum(np.asarray(v, dtype=float)[inside], 0))
+    value, time = characterise.signed_peak(t[inside], np.maximum(sign * np.asarray(v, dtype=float)[inside], 0))
     if value <= 0:
-        raise benchkit.BenchError("no positive lobe in the window")
+        raise benchkit.BenchError("no lobe of the bit's sign in the window")
     return value, time
 
 
 def compare(ctx, params):
-    """Peak and peak time of the isolated one's lobe in the model and in the transistor run."""
+    """Peak and peak time of every measured pulse's lobe, each phase and polarity, in the model and in
+    the transistor run, as {(bit, phase): {name: (value, time after the slot start)}}."""
     text, stop = characterise.tx_deck(ctx, "long", receiver=True)
     wave = ctx.run_deck("tx_long", text, ctx.workdir)
     t = characterise.finished(wave, stop, "the composition run")
@@ -48,12 +49,14 @@ def compare(ctx, params):
     current = np.interp(grid, t, wave[characterise.COIL_CURRENT]) * 1e3
     direct = characterise.convolved(params["frontend_mv_per_mv"], characterise.emf_samples(current, mutual)) * 1e-3
 
-    begin = characterise.slot_start(characterise.ONE_BIT) + WINDOW[0]
-    end = characterise.slot_start(characterise.ONE_BIT) + WINDOW[1]
-    found = {name: lobe(grid, trace, begin, end) for name, trace in
-             (("model", model), ("current", direct), ("transistors", circuit))}
-    slot = characterise.slot_start(characterise.ONE_BIT)
-    return {name: (value, time - slot) for name, (value, time) in found.items()}, spice.CPU_SECONDS
+    found = {}
+    for (bit, phase), slot in characterise.TX_SLOTS.items():
+        start = characterise.slot_start(slot)
+        found[(bit, phase)] = {}
+        for name, trace in (("model", model), ("current", direct), ("transistors", circuit)):
+            value, time = lobe(grid, trace, start + WINDOW[0], start + WINDOW[1], 1 if bit else -1)
+            found[(bit, phase)][name] = (value, time - start)
+    return found, spice.CPU_SECONDS
 
 
 def main(argv=None):
@@ -66,17 +69,20 @@ def main(argv=None):
     path = pathlib.Path(args.params) if args.params else benchkit.ROOT / "build" / "characterise" / ctx.corner / "model_params.txt"
     params = characterise.read_params(path)
     found, cpu = compare(ctx, params)
-    model, circuit = found["model"], found["transistors"]
-    print(f"# corner {ctx.corner}: isolated long-stack one, lobe from its slot start; ngspice "
-          f"{sum(cpu.values()):.1f} CPU-s")
-    for name, (value, time) in found.items():
-        print(f"{name}_peak_mv = {value * 1e3:.2f}")
-        print(f"{name}_peak_ps = {time * 1e12:.1f}")
-    benchkit.report("model minus transistors", {
-        "peak_difference_mv": (model[0] - circuit[0]) * 1e3,
-        "peak_difference_pct": (model[0] / circuit[0] - 1) * 100,
-        "time_difference_ps": (model[1] - circuit[1]) * 1e12,
-    })
+    print(f"# corner {ctx.corner}: every phase's one and zero in the long-stack TX run, each lobe from its slot start;"
+          f" ngspice {sum(cpu.values()):.1f} CPU-s")
+    worst = {"peak_difference_pct": 0.0, "time_difference_ps": 0.0}
+    for (bit, phase), lobes in sorted(found.items()):
+        for name, (value, time) in lobes.items():
+            print(f"{name}_ph{phase}_{'one' if bit else 'zero'}_peak_mv = {value * 1e3:.2f}")
+            print(f"{name}_ph{phase}_{'one' if bit else 'zero'}_peak_ps = {time * 1e12:.1f}")
+        model, circuit = lobes["model"], lobes["transistors"]
+        differences = {"peak_difference_pct": (model[0] / circuit[0] - 1) * 100,
+                       "time_difference_ps": (model[1] - circuit[1]) * 1e12}
+        for key, value in differences.items():
+            if abs(value) > abs(worst[key]):
+                worst[key] = value
+    benchkit.report("model minus transistors, the largest over the phases and polarities", worst)
     return 0
 
 

@@ -241,34 +241,78 @@ def test_trim_table_refuses_missing_ends_or_a_fall():
         characterise.trim_table(found)
 
 
-def test_interpolated_delays():
-    measured = {code: 50e-12 + code * 1e-12 for code in range(0, 128, 8)}
-    measured[127] = 177e-12
-    table = characterise.interpolated_delays(measured)
-    assert table.size == 128 and table[12] == pytest.approx(62e-12) and table[127] == pytest.approx(177e-12)
-    del measured[127]
+def test_parity_delays_follow_each_parity_on_its_own():
+    # light odd loads of 0.6 ps and heavy even loads of 1.4 ps, a little heavier up the line
+    truth = np.concatenate([[0.0], np.cumsum([(0.6 if code % 2 else 1.4) * (1 + code / 1270) for code in range(1, 128)])])
+    measured = {code: 50e-12 + truth[code] * 1e-12 for code in characterise.DELAY_CODES}
+    table = characterise.parity_delays(measured)
+    assert table.size == 128
+    assert np.abs(table - (50e-12 + truth * 1e-12)).max() < 0.03e-12
+    # across eight codes without the parities the odd codes would miss by about 0.4 ps
+    every_eighth = {code: 50e-12 + truth[code] * 1e-12 for code in range(0, 128, 8)}
+    assert abs(np.interp(67, list(every_eighth), list(every_eighth.values())) - table[67]) > 0.3e-12
+    # a straight line between the same codes would bow by about 0.1 ps in the middle of a gap
+    assert abs(np.interp(79, [65, 97], [measured[65], measured[97]]) - table[79]) > 0.05e-12
+
+
+def test_parity_delays_refuse_a_missing_end_or_a_fall():
+    measured = {code: 50e-12 + code * 1e-12 for code in characterise.DELAY_CODES}
+    for missing in (0, 1, 126, 127):
+        short = dict(measured)
+        del short[missing]
+        with pytest.raises(lanemeas.MeasurementError):
+            characterise.parity_delays(short)
+    fallen = dict(measured)
+    fallen[33], fallen[65] = fallen[65], fallen[33]
     with pytest.raises(lanemeas.MeasurementError):
-        characterise.interpolated_delays(measured)
+        characterise.parity_delays(fallen)
+    crossed = dict(measured)
+    crossed.update({code: value + 3e-12 for code, value in measured.items() if code % 2})
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.parity_delays(crossed)
 
 
-def test_skew_table_takes_the_offset_at_the_slot_code():
+def sweep_run(phase_late=0.28e-12, skew_step=1.5e-12):
+    """Delays of every slot: 1 ps a code, the odd clock 3 ps later, one divider state in four late on the even clock."""
+    slots = characterise.delay_schedule()
+    even, odd = [], []
+    for index, slot in enumerate(slots):
+        base = 200e-12 + slot["code"] * 1e-12
+        even.append(base + (phase_late if index % characterise.PHASES == 3 else 0.0))
+        odd.append(base + 3e-12 + skew_step * slot["skew"])
+    return slots, even, odd
+
+
+def test_sweep_tables_take_the_divider_cycles_mean_and_each_skew_at_its_code():
+    slots, even, odd = sweep_run()
+    even_table, odd_table, skew, phases = characterise.sweep_tables(slots, even, odd)
+    codes = np.arange(128)
+    assert even_table == pytest.approx(200e-12 + codes * 1e-12 + 0.07e-12, abs=1e-16)
+    assert odd_table == pytest.approx(203e-12 + codes * 1e-12, abs=1e-16)
+    assert skew == pytest.approx(1.5e-12 * np.arange(-8, 8), abs=1e-16)
+    assert phases == pytest.approx([-0.07e-12, -0.07e-12, -0.07e-12, 0.21e-12], abs=1e-16)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.sweep_tables(slots, even[:-1], odd[:-1])
+
+
+def test_schedule_holds_a_divider_cycle_then_every_code_and_skew_once():
     slots = characterise.delay_schedule()
     roles = [slot["role"] for slot in slots if slot["role"] is not None]
-    even = [40e-12 + code * 1e-12 for code, _ in roles]
-    # odd clock 3 ps late at code 0 and 5 ps at 127, and 1.5 ps a skew step
-    odd = [e + (3e-12 + 2e-12 * code / 127) + 1.5e-12 * skew for e, (code, skew) in zip(even, roles)]
-    delays, skew, offsets = characterise.skew_table(slots, even, odd)
-    assert sorted(delays) == list(range(0, 128, 8)) + [127]
-    assert skew == pytest.approx(1.5e-12 * np.arange(-8, 8), abs=1e-16)
-    assert offsets[127] == pytest.approx(5e-12)
-    with pytest.raises(lanemeas.MeasurementError):
-        characterise.skew_table(slots, even[:-1], odd[:-1])
-
-
-def test_schedule_covers_every_skew_once():
-    roles = [slot["role"] for slot in characterise.delay_schedule() if slot["role"] is not None]
-    assert sorted(skew for _, skew in roles if skew) == [s for s in delay.SKEW_VALUES if s]
-    assert {code for code, _ in roles} == set(range(0, 128, 8)) | {127}
+    cycle = [index for index, slot in enumerate(slots) if slot["role"] and slot["role"][0] == "phase"]
+    assert sorted(index % characterise.PHASES for index in cycle) == list(range(characterise.PHASES))
+    assert {value for kind, value in roles if kind == "code"} | {0} == set(characterise.DELAY_CODES)
+    assert sorted(value for kind, value in roles if kind == "skew") == [s for s in delay.SKEW_VALUES if s]
+    assert {0, 1, 126, 127} <= set(characterise.DELAY_CODES)
+    # every skew change flips one trim bit, and a changed code or skew is never measured at skew 0 right after a skew
+    for before, after in zip(slots, slots[1:]):
+        flipped = bin((before["skew"] & 15) ^ (after["skew"] & 15)).count("1")
+        assert flipped <= 1
+        # every code and skew is measured only in its second slot, after a slot with the same loads and trim
+        if after["role"] and after["role"][0] in ("code", "skew"):
+            assert (before["code"], before["skew"], before["role"]) == (after["code"], after["skew"], None)
+    assert all(slot["skew"] == 0 for slot in slots if slot["role"] and slot["role"][0] != "skew")
+    skews = [slot for slot in slots if slot["role"] and slot["role"][0] == "skew"]
+    assert {slot["code"] for slot in skews} == {delay.SKEW_CODE}
 
 
 # limiter and clock
@@ -382,22 +426,105 @@ def clock_lane_run(delay_up, delay_down, path, thresholds=(0.016, -0.018), vdd=0
 
 def test_clock_timing_takes_each_edge_from_its_own_threshold():
     t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(26e-12, 30e-12, 17.5e-12)
-    delay, path = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, settle=300e-12)
-    assert delay == pytest.approx(28e-12, abs=0.3e-12)
-    assert path == pytest.approx(17.5e-12, abs=0.3e-12)
-    # the other order of the two delays gives the same mean
+    timing = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, settle=300e-12)
+    assert timing[+1] == pytest.approx((26e-12, 17.5e-12), abs=0.3e-12)
+    assert timing[-1] == pytest.approx((30e-12, 17.5e-12), abs=0.3e-12)
+    # the other order of the two delays
     t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(30e-12, 26e-12, 17.5e-12)
-    delay, _ = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, settle=300e-12)
-    assert delay == pytest.approx(28e-12, abs=0.3e-12)
+    timing = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, settle=300e-12)
+    assert timing[+1][0] == pytest.approx(30e-12, abs=0.3e-12)
+    assert timing[-1][0] == pytest.approx(26e-12, abs=0.3e-12)
 
 
 def test_clock_timing_counts_the_pole_from_its_crossing():
     t, limiter_in, limiter_out, far_end, thresholds = clock_lane_run(26e-12, 30e-12, 17.5e-12)
     # through two poles the input crosses later by about both constants on a slow ramp, so less is left
-    delay, path = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, tau=5e-12,
-                                            settle=300e-12)
-    assert delay == pytest.approx(18e-12, abs=0.5e-12)
-    assert path == pytest.approx(17.5e-12, abs=0.3e-12)
+    timing = characterise.clock_timing(t, limiter_in, limiter_out, far_end, 0.7, thresholds, tau=5e-12,
+                                       settle=300e-12)
+    assert timing[+1][0] == pytest.approx(16e-12, abs=0.5e-12)
+    assert timing[-1][0] == pytest.approx(20e-12, abs=0.5e-12)
+    assert timing[+1][1] == pytest.approx(17.5e-12, abs=0.3e-12)
+
+
+
+def line_run(even, odd, start=610e-12, periods=4, vdd=0.7):
+    """A far-end clock rising at start every period, and a lane's ck and ckb rising even after each of its
+    falls and odd after each of its rises."""
+    t = np.arange(0, start + (periods + 3) * 200e-12, 0.25e-12)
+    rises = start + np.arange(-3, periods) * 200e-12
+    falls = rises + 100e-12
+
+    def square(up, down):
+        corners = [(0.0, 0.0)]
+        for edge, level in sorted([(edge, vdd) for edge in up] + [(edge, 0.0) for edge in down]):
+            corners += [(edge - 5e-12, vdd - level), (edge + 5e-12, level)]
+        times, values = zip(*corners)
+        return np.interp(t, times, values)
+
+    return t, square(rises, falls), square(falls + even, falls + even + 100e-12), square(rises + odd, rises + odd + 100e-12)
+
+
+def test_line_delays_take_each_clock_from_its_own_input_edge():
+    t, far, ck, ckb = line_run(262.3e-12, 265.1e-12)
+    even, odd = characterise.line_delays(t, far, ck, ckb, 0.7, (262e-12, 266e-12), settle=600e-12)
+    assert even == pytest.approx(262.3e-12, abs=0.05e-12)
+    assert odd == pytest.approx(265.1e-12, abs=0.05e-12)
+    # the other way round: the odd clock ahead of the even one
+    t, far, ck, ckb = line_run(265.1e-12, 262.3e-12)
+    even, odd = characterise.line_delays(t, far, ck, ckb, 0.7, (266e-12, 262e-12), settle=600e-12)
+    assert (even, odd) == pytest.approx((265.1e-12, 262.3e-12), abs=0.05e-12)
+
+
+def test_line_delays_refuse_a_dead_or_lost_clock():
+    t, far, ck, ckb = line_run(262.3e-12, 265.1e-12)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.line_delays(t, far, np.zeros_like(t), ckb, 0.7, (262e-12, 266e-12), settle=600e-12)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.line_delays(t, far, ck, ckb, 0.7, (362e-12, 266e-12), settle=600e-12)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.line_delays(t, far, ck, ckb, 0.7, (262e-12, 266e-12), settle=t[-1] - 100e-12)
+
+
+def test_at_supply_is_linear_between_the_drift_supplies():
+    def path(scale):
+        taps = {"rise": scale * np.array([10e-12, 20e-12]), "fall": scale * np.array([11e-12, 22e-12])}
+        nodes = {"rise": scale * np.array([1e-12, 2e-12]), "fall": scale * np.array([3e-12, 4e-12])}
+        return {"paths": [scale * 300e-12, scale * 360e-12, scale * 420e-12], "ring": 900e6 / scale,
+                "calibration": {0: (taps, nodes), 127: (taps, nodes)}}
+
+    low, high = path(1.1), path(1.0)
+    middle = characterise.at_supply(low, high, 0.70)
+    assert middle["paths"] == pytest.approx([315e-12, 378e-12, 441e-12])
+    assert middle["ring"] == pytest.approx(0.5 * (900e6 / 1.1 + 900e6))
+    assert middle["calibration"][127][0]["fall"] == pytest.approx([11.55e-12, 23.1e-12])
+    assert characterise.at_supply(low, high, 0.665)["paths"] == pytest.approx(low["paths"])
+    assert characterise.at_supply(low, high, 0.735)["calibration"][0][1]["rise"] == pytest.approx([1e-12, 2e-12])
+    with pytest.raises(benchkit.BenchError):
+        characterise.at_supply(low, high, 0.75)
+
+
+def test_tx_shifts_are_each_centre_against_its_polaritys_table():
+    centres = {(1, phase): 115e-12 + phase * 1e-12 for phase in range(4)}
+    centres.update({(0, phase): 116e-12 + phase * 0.5e-12 for phase in range(4)})
+    shifts = characterise.tx_shifts(centres)
+    assert shifts == pytest.approx([0.0, 1.0, 2.0, 3.0, -0.5, 0.0, 0.5, 1.0])
+    missing = dict(centres)
+    del missing[(0, 3)]
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.tx_shifts(missing)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.tx_shifts(dict(centres, **{}) | {(1, 2): float("nan")})
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.tx_shifts(centres | {(0, 2): 150e-12})
+
+
+def test_tx_slots_put_a_pulse_of_the_other_sign_either_side_of_each_measured_one():
+    assert set(characterise.TX_SLOTS) == {(bit, phase) for bit in (0, 1) for phase in range(4)}
+    for (bit, phase), slot in characterise.TX_SLOTS.items():
+        assert slot % 4 == phase and slot >= 4
+        assert characterise.TX_BITS[slot] == bit
+        assert characterise.TX_BITS[slot - 1] == characterise.TX_BITS[slot + 1] == 1 - bit
+    assert len(characterise.TX_BITS) % 4 == 0
 
 
 def test_clock_timing_refuses_a_dead_limiter_or_far_end():
@@ -433,15 +560,21 @@ def test_clock_arrivals_refuse_too_few_or_wandering_edges():
         characterise.clock_arrivals(wobbly, falling, (145e-12, 148e-12))
 
 
-def test_stream_current_places_each_bit_at_its_slot():
+def test_stream_current_places_each_bit_at_its_slot_and_phase():
     params = params_example()
     one = np.zeros(300)
     one[150] = 2.0
     params["driver_long_one_ma"] = one
     params["driver_long_zero_ma"] = -one
+    params["tx_shift_long_ps"] = np.zeros(8)
     current = characterise.stream_current(params, "long", [1, 0, 1], 600)
     assert current[150] == 2.0 and current[250] == -2.0 and current[350] == 2.0
     assert np.count_nonzero(current) == 3
+    # a one on ph2 two ps late, a zero on ph1 half a ps early
+    params["tx_shift_long_ps"] = np.array([0.0, 0.0, 2.0, 0.0, 0.0, -0.5, 0.0, 0.0])
+    current = characterise.stream_current(params, "long", [1, 0, 1], 600)
+    assert current[150] == 2.0 and current[352] == 2.0 and current[350] == 0.0
+    assert current[249] == pytest.approx(-1.0) and current[250] == pytest.approx(-1.0)
 
 
 def test_model_slicer_is_the_emf_through_the_front_end():
@@ -451,6 +584,7 @@ def test_model_slicer_is_the_emf_through_the_front_end():
     params["driver_long_one_ma"] = one
     params["driver_long_zero_ma"] = np.zeros(300)
     params["k_long"], params["coil_l_nh"] = 0.05, 0.8
+    params["tx_shift_long_ps"] = np.zeros(8)
     response = np.zeros(64)
     response[10] = -2.0
     params["frontend_mv_per_mv"] = response
@@ -486,3 +620,83 @@ def test_coarser_step_keeps_ff_at_its_own():
     assert characterise.coarser_step(text, "2.5p", {"process": "ff"}) == text
     with pytest.raises(benchkit.BenchError):
         characterise.coarser_step("* deck\n.tran 2p 1n\n", "2.5p", {"process": "tt"})
+
+
+def clock_params():
+    """A clock lane whose one is a 40 ps current pulse and whose front end passes the EMF as it is."""
+    params = params_example()
+    one = np.zeros(300)
+    one[120:160] = 8.0
+    params["driver_long_one_ma"], params["driver_long_zero_ma"] = one, -one
+    params["tx_shift_long_ps"] = np.zeros(8)
+    params["k_long"], params["coil_l_nh"] = 0.04, 0.7
+    response = np.zeros(64)
+    response[0] = -1.0
+    params["clock_frontend_mv_per_mv"] = response
+    params["limiter_tau_ps"], params["preamp_sat_mv"] = 1e-3, 1e6
+    params["limiter_offset_mv"], params["limiter_hyst_mv"] = 0.0, 20.0
+    return params
+
+
+def test_model_clock_crossings_switch_on_each_trailing_lobe():
+    # a one's current falls at 160 ps, where -M dI/dt (28 pH at 4 mA a ps on the centred samples 159 and
+    # 160, 112 mV) rises through the upper threshold of 20 mV from sample 158
+    params = clock_params()
+    rise, fall = characterise.model_clock_crossings(params, (140e-12, 140e-12))
+    assert rise == pytest.approx((158 + 20 / 112) * 1e-12, abs=0.05e-12)
+    assert fall == pytest.approx((158 + 20 / 112) * 1e-12, abs=0.05e-12)
+    # the zeros on ph1 and ph3 two picoseconds late move only the falling decisions
+    params["tx_shift_long_ps"] = np.array([0, 0, 0, 0, 0, 2.0, 0, 2.0])
+    rise, fall = characterise.model_clock_crossings(params, (140e-12, 140e-12))
+    assert rise == pytest.approx((158 + 20 / 112) * 1e-12, abs=0.05e-12)
+    assert fall == pytest.approx((160 + 20 / 112) * 1e-12, abs=0.05e-12)
+
+
+def test_model_clock_crossings_need_a_switching_limiter():
+    params = clock_params()
+    params["limiter_hyst_mv"] = 1e6
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.model_clock_crossings(params, (140e-12, 140e-12))
+
+
+def test_clock_paths_take_the_rest_of_each_arrival():
+    timing = {+1: (10e-12, 18e-12), -1: (8e-12, 17e-12)}
+    delay, paths = characterise.clock_paths(timing, [210e-12, 212e-12], [182e-12, 186e-12])
+    assert delay == pytest.approx(9e-12)
+    assert paths == pytest.approx([19e-12, 17e-12])
+    delay, paths = characterise.clock_paths({+1: timing[-1], -1: timing[+1]}, [212e-12, 210e-12], [186e-12, 182e-12])
+    assert paths == pytest.approx([17e-12, 19e-12])
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.clock_paths(timing, [210e-12, 212e-12], [172e-12, 186e-12])
+
+
+def doublet(t, centre):
+    """A one at the slicer: a negative leading lobe, the positive trailing lobe at centre and the ring after it."""
+    def lobe(height, at):
+        return height * np.exp(-0.5 * ((t - at) / 8e-12) ** 2)
+
+    return lobe(0.1, centre) + lobe(-0.08, centre - 28e-12) + lobe(-0.03, centre + 28e-12)
+
+
+@pytest.mark.parametrize("shift", [0.6e-12, -0.4e-12])
+def test_clocked_delay_is_the_lobes_shift_either_way(shift):
+    t = np.arange(0, 400e-12, 1e-12)
+    held, clocked = doublet(t, 200e-12), doublet(t, 200e-12 + shift)
+    assert characterise.clocked_delay(t, held, clocked) == pytest.approx(shift, abs=0.02e-12)
+
+
+def test_clocked_delay_refuses_a_lost_lobe_or_a_large_shift():
+    t = np.arange(0, 400e-12, 1e-12)
+    held = doublet(t, 200e-12)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.clocked_delay(t, held, -np.abs(held))
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.clocked_delay(t, held, doublet(t, 205e-12))
+
+
+def test_delayed_moves_a_response_later_by_a_fraction_of_a_sample():
+    response = np.zeros(20)
+    response[5] = 1.0
+    moved = characterise.delayed(response, 0.25e-12)
+    assert moved[5] == pytest.approx(0.75) and moved[6] == pytest.approx(0.25) and moved.sum() == pytest.approx(1.0)
+    assert characterise.delayed(response, -1e-12)[4] == pytest.approx(1.0)
