@@ -9,7 +9,6 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-import aperture  # noqa: E402
 import benchkit  # noqa: E402
 import characterise  # noqa: E402
 import lanemeas  # noqa: E402
@@ -216,20 +215,25 @@ def demux_stream(wave, vdd, start, words):
     }
 
 
-def sampling_instants(wave, vdd, start, stop, delay=0.0):
-    """Each slicer's clock edge at mid-supply, moved by that slicer's aperture.
+def sampling_instants(wave, vdd, start, stop, delay=0.0, slicers=False):
+    """Each slicer's clock edge at mid-supply, moved by that slicer's aperture, in time order.
 
     delay is one aperture for both slicers or a pair (even, odd); the even slicer fires on ck, the odd on ckb.
+    With slicers, a second array tells the odd slicer's instants (True) from the even one's.
     """
     even_delay, odd_delay = (delay, delay) if np.isscalar(delay) else delay
     t, vectors = traces(wave, ["v(xrx.ck)", "v(xrx.ckb)"])
     even = lanemeas.crossings(t, vectors["v(xrx.ck)"], vdd / 2, +1) + even_delay
     odd = lanemeas.crossings(t, vectors["v(xrx.ckb)"], vdd / 2, +1) + odd_delay
-    times = np.sort(np.concatenate([even, odd]))
-    times = times[(times >= start) & (times < stop)]
+    times = np.concatenate([even, odd])
+    is_odd = np.concatenate([np.zeros(even.size, dtype=bool), np.ones(odd.size, dtype=bool)])
+    order = np.argsort(times, kind="stable")
+    times, is_odd = times[order], is_odd[order]
+    inside = (times >= start) & (times < stop)
+    times, is_odd = times[inside], is_odd[inside]
     if times.size == 0:
         raise benchkit.BenchError("no slicer clock edge in the window")
-    return times
+    return (times, is_odd) if slicers else times
 
 
 def far_clock(t, far, vdd, window_start, bits):
@@ -291,16 +295,26 @@ def measure(wave, ctx, data_bits, stop, delay, compared_words=COMPARED_WORDS, ag
     diff = vectors["v(xrx.sl_p)"] - vectors["v(xrx.sl_n)"]
     window_start = txbench.START + SETTLE_WORDS * WORD
     window = (window_start, window_start + bits * UI)
-    instants = sampling_instants(wave, vdd, *window, (even_delay, odd_delay))
+    instants, is_odd = sampling_instants(wave, vdd, *window, (even_delay, odd_delay), slicers=True)
     decided = (np.interp(instants, t, diff) > 0).astype(int)
     _, _, lag = lanemeas.compare_bits(pattern, decided)
     expected = lanemeas.expected_bits(pattern, lag, instants.size)
     margins = {}
-    for name, move in (("margin_mv", 0.0), ("margin_early_mv", -APERTURE_MOVE), ("margin_late_mv", APERTURE_MOVE)):
+    for label, move in (("", 0.0), ("_early", -APERTURE_MOVE), ("_late", APERTURE_MOVE)):
         moved = sampling_instants(wave, vdd, window[0] + move, window[1] + move, (even_delay + move, odd_delay + move))
         if moved.size != instants.size:
             raise benchkit.BenchError("moving the sampling instants changed their count")
-        margins[name] = float(lanemeas.signed_samples(t, diff, moved, expected).min()) * 1e3
+        signed = lanemeas.signed_samples(t, diff, moved, expected) * 1e3
+        margins[f"margin{label}_mv"] = float(signed.min())
+        for slicer, mask in (("even", ~is_odd), ("odd", is_odd)):
+            if not mask.any():
+                raise benchkit.BenchError(f"the {slicer} slicer has no instant in the window")
+            margins[f"margin_{slicer}{label}_mv"] = float(signed[mask].min())
+
+    # each slicer's instant against the lobe it samples, from the lobe's rising zero crossing
+    offsets = lanemeas.lobe_offsets(t, diff, instants, expected)
+    timing = {f"timing_{slicer}_ps": float(offsets[mask].mean()) * 1e12
+              for slicer, mask in (("even", ~is_odd), ("odd", is_odd))}
 
     # trailing lobes at the sampling instants
     areas, widths = [], []
@@ -328,6 +342,7 @@ def measure(wave, ctx, data_bits, stop, delay, compared_words=COMPARED_WORDS, ag
         "bits": bits,
         "energy_pj_per_bit": data_energy + clock_energy / 8,
         **margins,
+        **timing,
         "data_lane_pj_per_bit": data_energy,
         "clock_lane_pj_per_bit": clock_energy,
         "sampled_bits": instants.size,
@@ -354,14 +369,17 @@ def measure(wave, ctx, data_bits, stop, delay, compared_words=COMPARED_WORDS, ag
     return figures, order
 
 
-def trained_codes(ctx):
-    """Lane 0's codes from the model trained at the corner, and the model's margin on them."""
-    params, notes, _ = characterise.characterise(ctx, wire_scale=1)
+def trained_codes(ctx, delay=None, skew=None):
+    """The model lane's codes from training at the corner, its margins and timing on them, and the params.
+
+    A delay or skew code given by hand replaces the trained one in the model's window as well.
+    """
+    params, notes, check = characterise.characterise(ctx, wire_scale=1)
     params_path = ctx.workdir / "model_params.txt"
     characterise.write_params(params_path, params, ctx.corner, notes)
-    trained = model.train(ctx, params_path, STACK_UM)
+    trained = model.train(ctx, params_path, STACK_UM, delay=delay, skew=skew)
     codes = {name: trained[name] for name in ("drive", "width", "trim_even", "trim_odd", "delay", "skew")}
-    return codes, trained["model_margin_mv"]
+    return codes, trained, params, check
 
 
 def agreement(margin_mv, model_margin_mv):
@@ -377,10 +395,26 @@ def agreement(margin_mv, model_margin_mv):
     }
 
 
+def timing_errors(transistors, model_lane):
+    """Model's sampling instants against their lobes' peaks less the transistors', per slicer, in ps."""
+    figures = {}
+    for slicer in ("even", "odd"):
+        name = f"timing_{slicer}_ps"
+        for source, values in (("transistor", transistors), ("model", model_lane)):
+            value = values.get(name) if isinstance(values, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value):
+                raise benchkit.BenchError(f"the {source} {name} is not a number: {value!r}")
+        figures[f"model_timing_{slicer}_ps"] = float(model_lane[name])
+        figures[f"timing_error_{slicer}_ps"] = float(model_lane[name] - transistors[name])
+    figures["timing_error_ps"] = max(abs(figures["timing_error_even_ps"]), abs(figures["timing_error_odd_ps"]))
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
-    parser.add_argument("--delay", type=int, default=None)
+    parser.add_argument("--delay", type=int, default=None, help="delay code instead of the trained one, by hand only")
+    parser.add_argument("--skew", type=int, default=None, help="skew code instead of the trained one, by hand only")
     parser.add_argument("--workdir", default=None, help="run folder, by hand only (default build/lane/CORNER)")
     parser.add_argument("--words", type=int, default=COMPARED_WORDS, help="compared words, by hand only")
     args = parser.parse_args(argv)
@@ -388,31 +422,30 @@ def main(argv=None):
     ctx.blocks(characterise.CELLS)
     for level in ("tx_lane", "rx_lane", "rx_clock"):
         benchkit.netcheck.check_level((ROOT / "analog" / "levels" / f"{level}.sp").read_text(), level)
-    codes, model_margin = trained_codes(ctx)
-    if args.delay is not None:
-        if os.environ.get("SIGNOFF_DIR"):
-            raise benchkit.BenchError("the delay code comes from training under signoff")
-        codes["delay"] = args.delay
+    if os.environ.get("SIGNOFF_DIR") and (args.delay is not None or args.skew is not None):
+        raise benchkit.BenchError("the delay and skew codes come from training under signoff")
+    codes, trained, params, check = trained_codes(ctx, args.delay, args.skew)
     if os.environ.get("SIGNOFF_DIR") and args.words != COMPARED_WORDS:
         raise benchkit.BenchError("the compared length is fixed under signoff")
     words = SETTLE_WORDS + PIPELINE_WORDS + args.words + 1
 
-    # victim timing and slicer aperture at the corner
+    # victim timing at the corner; the slicers' apertures are the characterisation's, which the model uses too
     phase, latency = txbench.victim_timing(ctx, codes)
-    slicers = aperture.measure(ctx)
-    delay = (slicers["even"], slicers["odd"])
+    delay = (params["aperture_even_ps"] * 1e-12, params["aperture_odd_ps"] * 1e-12)
     (ctx.workdir / "aperture_ps.txt").write_text(f"{delay[0] * 1e12:.3f} {delay[1] * 1e12:.3f}\n")
 
     text, data_bits, aggressors, stop = deck_text(ctx, codes, words, (phase, latency))
     wave = run_lane(ctx, text)
     figures, order = measure(wave, ctx, data_bits, stop, delay, args.words, (*aggressors, phase, latency))
-    figures.update(agreement(figures["margin_mv"], model_margin))
+    figures.update(agreement(figures["margin_mv"], trained["model_margin_mv"]))
+    figures.update({f"model_{name}": value for name, value in trained["margins"].items()})
+    figures.update(timing_errors(figures, trained))
     figures.update({f"{name}_code": value for name, value in codes.items()})
     figures.update({
         "victim_phase_ps": phase * 1e12,
         "victim_latency_bits": latency,
-        "slicer_clock_rise_ps": slicers["ck_rise"] * 1e12,
-        "slicer_clockb_rise_ps": slicers["ckb_rise"] * 1e12,
+        "slicer_clock_rise_ps": check["ck_rise_ps"],
+        "slicer_clockb_rise_ps": check["ckb_rise_ps"],
     })
     benchkit.report(f"corner {ctx.corner}, transistors, codes {codes}, demux word order {order}", figures)
     return 0

@@ -187,3 +187,31 @@ def lobe(t, v, centre, sign):
     if rise.size == 0 or fall.size == 0:
         raise MeasurementError("the lobe has no half-height crossings")
     return peak, area, float(fall[0] - rise[-1]), float(t[peak_index])
+
+
+def lobe_offsets(t, v, times, bits, polarity=1, reach=UI / 2):
+    """Each sampling instant less the rising zero crossing of the data-signed lobe it sits on.
+
+    The crossing is where the bit's own doublet turns from its leading lobe to the trailing lobe
+    that the slicer samples, 15 to 20 ps ahead of a trained instant. A slicer's kickback bends
+    the lobe's top around its own instant, so the top is no mark of the lobe's time; the
+    crossing ahead of it moves by about half a picosecond.
+    """
+    signed = signed_samples(t, v, times, bits, polarity)
+    t, v = _check_trace(t, v)
+    times = np.asarray(times, dtype=float)
+    sign = polarity * (2 * np.asarray(bits) - 1)
+    offsets = []
+    for when, level, factor in zip(times, signed, sign):
+        if level <= 0:
+            raise MeasurementError(f"the instant at {when * 1e12:.1f} ps sits on the other sign's lobe")
+        index = int(np.searchsorted(t, when, side="right")) - 1
+        while index > 0 and factor * v[index] > 0:
+            index -= 1
+        low, high = factor * v[index], factor * v[index + 1]
+        if low > 0 or when - t[index] > reach:
+            raise MeasurementError(f"the lobe under the instant at {when * 1e12:.1f} ps has no rising zero crossing"
+                                   f" within {reach * 1e12:.0f} ps")
+        crossing = t[index] + (0 - low) * (t[index + 1] - t[index]) / (high - low)
+        offsets.append(when - crossing)
+    return np.array(offsets)

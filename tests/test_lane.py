@@ -60,9 +60,10 @@ def instants_of(t_stop=STOP, even_delay=EVEN_DELAY, odd_delay=ODD_DELAY):
 
 
 def synthetic(order="even first", weak=None, weak_amplitude=0.025, far_duty=0.0, far_jitter=0.0, flip=None,
-              valid=None):
+              valid=None, odd_peak_after=PEAK_AFTER):
     t = np.arange(0, STOP + STEP / 2, STEP)
     even, odd, instants = instants_of()
+    odd_instants = set(np.round((odd + ODD_DELAY) * 1e15).astype(int))
     wave = {"time": t}
     wave["v(xrx.ck)"] = ramp_wave(t, even, even + UI, 10e-12)
     wave["v(xrx.ckb)"] = ramp_wave(t, odd, odd + UI, 10e-12)
@@ -73,7 +74,7 @@ def synthetic(order="even first", weak=None, weak_amplitude=0.025, far_duty=0.0,
         bit = PATTERN[(index + FIRST_BIT) % 127]
         sign = 2 * bit - 1
         amplitude = weak_amplitude if index == weak else AMPLITUDE
-        centre = when + PEAK_AFTER
+        centre = when + (odd_peak_after if int(round(when * 1e15)) in odd_instants else PEAK_AFTER)
         near = np.abs(t - centre) < 3 * LOBE_WIDTH
         diff[near] += sign * amplitude * (lobe_shape(t[near] - centre) - lobe_shape(t[near] - centre + 2 * LOBE_WIDTH))
     wave["v(xrx.sl_p)"] = 0.45 + diff / 2
@@ -285,12 +286,33 @@ def test_measure_known_answer(order):
     assert figures["far_clock_periods"] == 8 * COMPARED // 2 - 1
 
 
+def test_measure_times_each_slicer_against_its_lobe():
+    # each lobe rises from zero LOBE_WIDTH ahead of its peak, which lies PEAK_AFTER after the instant
+    figures, _ = run_measure(synthetic())
+    assert figures["timing_even_ps"] == pytest.approx((LOBE_WIDTH - PEAK_AFTER) * 1e12, abs=0.02)
+    assert figures["timing_odd_ps"] == pytest.approx((LOBE_WIDTH - PEAK_AFTER) * 1e12, abs=0.02)
+    moved, _ = run_measure(synthetic(odd_peak_after=-1.5e-12))
+    assert moved["timing_even_ps"] == pytest.approx((LOBE_WIDTH - PEAK_AFTER) * 1e12, abs=0.02)
+    assert moved["timing_odd_ps"] == pytest.approx((LOBE_WIDTH + 1.5e-12) * 1e12, abs=0.02)
+    # the odd slicer now samples 1.5 ps past its peak, the even one 2 ps ahead of its own
+    assert moved["margin_odd_mv"] == pytest.approx(AMPLITUDE * np.cos(np.pi * 1.5e-12 / (2 * LOBE_WIDTH)) ** 2 * 1e3,
+                                                   abs=0.05)
+    assert moved["margin_even_mv"] == pytest.approx(expected_sample(AMPLITUDE), abs=0.05)
+    assert moved["margin_odd_early_mv"] > moved["margin_odd_mv"] > moved["margin_odd_late_mv"]
+    assert moved["margin_even_early_mv"] < moved["margin_even_mv"] < moved["margin_even_late_mv"]
+    assert moved["margin_mv"] == min(moved["margin_even_mv"], moved["margin_odd_mv"])
+
+
 @pytest.mark.parametrize("offset", [10, 11])
 def test_measure_finds_the_weak_sample_on_either_slicer(offset):
     # consecutive instants belong to opposite slicers
     weak = int(window_instants()[offset])
     figures, _ = run_measure(synthetic(weak=weak, weak_amplitude=0.018))
     assert figures["margin_mv"] == pytest.approx(expected_sample(0.018), abs=0.05)
+    # consecutive instants in the window alternate even, odd from an even one
+    weak_slicer, other = ("even", "odd") if offset % 2 == 0 else ("odd", "even")
+    assert figures[f"margin_{weak_slicer}_mv"] == pytest.approx(expected_sample(0.018), abs=0.05)
+    assert figures[f"margin_{other}_mv"] == pytest.approx(expected_sample(AMPLITUDE), abs=0.05)
 
 
 def test_measure_with_swapped_apertures_reads_off_the_peak():
@@ -525,6 +547,26 @@ def test_run_lane_falls_back_to_klu_then_firmer_shunts_in_order():
 def test_run_lane_without_any_operating_point_fails():
     with pytest.raises(benchkit.BenchError):
         lane.run_lane(RecordingContext(failing=[shunt for shunt, _ in lane.OP_ATTEMPTS]), DECK)
+
+
+def test_timing_errors_known_answer_in_both_orders():
+    transistors = {"timing_even_ps": -0.4, "timing_odd_ps": 1.1}
+    found = lane.timing_errors(transistors, {"timing_even_ps": 0.3, "timing_odd_ps": 0.6})
+    assert found["timing_error_even_ps"] == pytest.approx(0.7)
+    assert found["timing_error_odd_ps"] == pytest.approx(-0.5)
+    assert found["timing_error_ps"] == pytest.approx(0.7)
+    assert found["model_timing_even_ps"] == 0.3
+    swapped = lane.timing_errors({"timing_even_ps": 1.1, "timing_odd_ps": -0.4},
+                                 {"timing_even_ps": 0.6, "timing_odd_ps": 0.3})
+    assert swapped["timing_error_ps"] == pytest.approx(0.7)
+    assert swapped["timing_error_even_ps"] == pytest.approx(-0.5)
+
+
+@pytest.mark.parametrize("model_lane", [{"timing_even_ps": 0.3}, {"timing_even_ps": 0.3, "timing_odd_ps": float("nan")},
+                                        {"timing_even_ps": True, "timing_odd_ps": 0.2}, None])
+def test_timing_errors_refuse_missing_or_garbled_values(model_lane):
+    with pytest.raises(benchkit.BenchError):
+        lane.timing_errors({"timing_even_ps": -0.4, "timing_odd_ps": 1.1}, model_lane)
 
 
 def test_agreement_known_answer_in_both_orders():

@@ -163,3 +163,64 @@ def test_lobe_rejects_wrong_sign():
     v = 0.03 * np.sin(2 * np.pi * t / 400e-12)
     with pytest.raises(m.MeasurementError):
         m.lobe(t, v, 100e-12, -1)
+
+
+# sampling instants against their lobes
+def lobe_train(peaks, bits, step=2e-12, width=9e-12):
+    """Doublets: a data-signed Gaussian trailing lobe with a leading lobe of the other sign 30 ps before
+    it, sampled every step, and each trailing lobe's rising zero crossing found on a 0.001 ps grid."""
+    def wave(t):
+        v = np.zeros_like(t)
+        for peak, bit in zip(peaks, bits):
+            sign = 2 * bit - 1
+            v += sign * 0.05 * np.exp(-0.5 * ((t - peak) / width) ** 2)
+            v -= sign * 0.04 * np.exp(-0.5 * ((t - peak + 30e-12) / width) ** 2)
+        return v
+
+    crossings = []
+    for peak, bit in zip(peaks, bits):
+        fine = peak + np.arange(-30e-12, 0, 1e-15)
+        signed = (2 * bit - 1) * wave(fine)
+        crossings.append(fine[np.nonzero(signed <= 0)[0][-1]])
+    t = np.arange(0, 1.2e-9, step)
+    return t, wave(t), np.array(crossings)
+
+
+def test_lobe_offsets_known_answer_off_the_grid():
+    peaks = np.array([201.3, 300.7, 400.0, 499.1, 601.9]) * 1e-12
+    bits = np.array([1, 0, 0, 1, 1])
+    moves = np.array([2.3, -1.7, 0.4, 4.0, -3.1]) * 1e-12
+    t, v, crossings = lobe_train(peaks, bits)
+    offsets = m.lobe_offsets(t, v, peaks + moves, bits)
+    assert offsets == pytest.approx(peaks + moves - crossings, abs=0.1e-12)
+    # the crossing sits 15 ps ahead of these lobes' peaks, so a factor of two or a swapped sign shows
+    assert offsets - moves == pytest.approx(np.full(5, 15.0e-12), abs=1.0e-12)
+
+
+def test_lobe_offsets_follow_the_instant_either_way():
+    peaks = np.array([300e-12, 700e-12])
+    bits = np.array([1, 0])
+    t, v, crossings = lobe_train(peaks, bits)
+    early = m.lobe_offsets(t, v, peaks - 3e-12, bits)
+    late = m.lobe_offsets(t, v, peaks + 3e-12, bits)
+    assert late - early == pytest.approx([6e-12, 6e-12], abs=1e-18)
+    assert early == pytest.approx(peaks - 3e-12 - crossings, abs=0.1e-12)
+    # the polarity turns every lobe over
+    assert m.lobe_offsets(t, -v, peaks + 3e-12, bits, polarity=-1) == pytest.approx(late, abs=1e-18)
+
+
+def test_lobe_offsets_reject_garbled_input():
+    peaks = np.array([300e-12, 700e-12])
+    bits = np.array([1, 0])
+    t, v, _ = lobe_train(peaks, bits)
+    with pytest.raises(m.MeasurementError):
+        m.lobe_offsets(t, v, peaks, 1 - bits)
+    with pytest.raises(m.MeasurementError):
+        m.lobe_offsets(t, v, [2e-9], [1])
+    with pytest.raises(m.MeasurementError):
+        m.lobe_offsets(t, np.where(t > 500e-12, np.nan, v), peaks, bits)
+    with pytest.raises(m.MeasurementError):
+        m.lobe_offsets(t, v, peaks, bits[:1])
+    # a level that never falls to zero has no crossing within reach
+    with pytest.raises(m.MeasurementError):
+        m.lobe_offsets(t, 0.01 + 1e8 * t, [300e-12], [1])
