@@ -993,12 +993,12 @@ def clock_deck(ctx):
 
 def line_lines(name, tap, code):
     """A lane's delay line on a tap at a static code and skew 0, loaded by its slicers, divider and demux clocks."""
-    enables = [f"{name}_e{k}" for k in range(1, 128)]
+    enables = [f"{name}_eb{k}" for k in range(1, 128)]
     skew = [f"{name}_k{k}" for k in range(4)]
     return [
         f"* the lane's delay line at code {code}, with its own loads",
         f"X{name} {tap} " + " ".join(enables + skew) + f" {name}_ck {name}_ckb vdd_rx 0 delay_line",
-        benchkit.static_levels(name, enables, benchkit.thermometer(code), "vdd_rx", drift.LEVEL_OHMS),
+        benchkit.static_levels(name, enables, benchkit.thermometer_b(code), "vdd_rx", drift.LEVEL_OHMS),
         benchkit.static_levels(name, skew, benchkit.skew_bits(0), "vdd_rx", drift.LEVEL_OHMS),
         f"V{name}_in_p {name}_in_p 0 {{0.65*vdd+0.02}}",
         f"V{name}_in_n {name}_in_n 0 {{0.65*vdd-0.02}}",
