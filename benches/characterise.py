@@ -139,9 +139,10 @@ PARITY_POINTS = 4
 # The lane divider loads ck by its state, so one even edge in four comes 0.28 ps late at tt.
 # Code 0 is held for one divider cycle and every even delay is put on the cycle's mean.
 PHASES = 4
-# Each skew code flips one trim bit from the one before, so the trim nodes take the smallest kick
-# there is.
-SKEW_ORDER = [1, 3, 2, 6, 7, 5, 4, -4, -3, -1, -2, -6, -5, -7, -8]
+# The trim's bits are binary in both of its halves, so its delay is a smooth curve of the code's
+# place from -8 to +7, taken at these codes and 0 and through the nearest four of them (0.09 ps
+# at most from every code of the delay bench's sweeps).
+SKEW_CODES = [4, 7, -4, -8]
 DRIFT_SUPPLIES = {"hi": 0.735, "lo": 0.665}
 # The drift bench's runs end 415 ps after the timed lobe, for tt devices. At ss and 0.665 V the
 # line at code 127 takes about 400 ps on its own, so these runs go on for 545 ps.
@@ -446,6 +447,26 @@ def trim_table(found, limit=TRIM_LINEAR_MV * 1e-3):
     return table, worst
 
 
+def nearest_polynomial(known, values, at, points):
+    """Values at the given places on the polynomial through the nearest known places of each."""
+    known = [float(place) for place in known]
+    values = np.asarray(values, dtype=float)
+    if len(known) < points or len(set(known)) != len(known) or not np.all(np.isfinite(values)):
+        raise lanemeas.MeasurementError(f"an interpolation needs {points} distinct places with finite values")
+    found = []
+    for place in np.atleast_1d(at):
+        nearest = sorted(range(len(known)), key=lambda index: abs(known[index] - place))[:points]
+        total = 0.0
+        for index in nearest:
+            weight = 1.0
+            for other in nearest:
+                if other != index:
+                    weight *= (place - known[other]) / (known[index] - known[other])
+            total += weight * values[index]
+        found.append(total)
+    return np.array(found)
+
+
 def parity_delays(measured, count=128, points=PARITY_POINTS):
     """Delays at codes 0..count-1, each on the polynomial through the nearest measured codes of its parity.
 
@@ -459,22 +480,25 @@ def parity_delays(measured, count=128, points=PARITY_POINTS):
     for parity in (0, 1):
         known = [code for code in codes if code % 2 == parity]
         values = np.array([measured[code] for code in known], dtype=float)
-        if len(known) < points:
-            raise lanemeas.MeasurementError(f"each parity needs {points} measured codes")
         if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
             raise lanemeas.MeasurementError("the measured delays do not rise with the code")
-        for code in range(parity, count, 2):
-            nearest = sorted(sorted(range(len(known)), key=lambda index: abs(known[index] - code))[:points])
-            total = 0.0
-            for index in nearest:
-                weight = 1.0
-                for other in nearest:
-                    if other != index:
-                        weight *= (code - known[other]) / (known[index] - known[other])
-                total += weight * values[index]
-            table[code] = total
+        table[parity::2] = nearest_polynomial(known, values, np.arange(parity, count, 2), points)
     if np.any(np.diff(table) <= 0):
         raise lanemeas.MeasurementError("the two parities' delays cross")
+    return table
+
+
+def skew_table(measured, points=PARITY_POINTS):
+    """The odd clock's extra delay at every skew code -8..+7 from the measured ones, 0 at code 0."""
+    codes = sorted(measured)
+    if 0 not in codes or codes[0] != -8 or codes[-1] != 7:
+        raise lanemeas.MeasurementError("the skew trim needs codes -8, 0 and +7 at least")
+    values = np.array([measured[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0) or measured[0] != 0:
+        raise lanemeas.MeasurementError("the skew delays do not rise from -8 through 0 at code 0")
+    table = nearest_polynomial(codes, values, np.arange(-8, 8), points)
+    if np.any(np.diff(table) <= 0):
+        raise lanemeas.MeasurementError("the interpolated skew delays do not rise with the code")
     return table
 
 
@@ -1204,18 +1228,18 @@ def run_limiter_pulses(ctx, thresholds):
 def delay_schedule():
     """Slots of the sweep, one a period, each a delay code and a skew code and what it measures.
 
-    Code 0 is held for one divider cycle, then the codes climb at skew 0 and the skew codes follow
-    SKEW_ORDER at the skew code's own delay code. Each is held for two slots and measured in the
-    second, because at ss a unit load or a trim load that switches just ahead of an edge has not
-    reached its full capacitance by then. Roles: ("phase", slot of the cycle), ("code", code) or
-    ("skew", skew); a slot without a role only settles.
+    Code 0 is held for one divider cycle, then the codes climb at skew 0 and the skew codes of
+    SKEW_CODES follow at the skew code's own delay code. Each is held for two slots and measured
+    in the second, because at ss a unit load or a trim load that switches just ahead of an edge
+    has not reached its full capacitance by then. Roles: ("phase", slot of the cycle), ("code",
+    code) or ("skew", skew); a slot without a role only settles.
     """
     slots = [{"code": 0, "skew": 0, "role": None}]
     slots += [{"code": 0, "skew": 0, "role": ("phase", index)} for index in range(PHASES)]
     for code in DELAY_CODES[1:]:
         held = [(0, ("code", code))]
         if code == delay.SKEW_CODE:
-            held += [(skew, ("skew", skew)) for skew in SKEW_ORDER]
+            held += [(skew, ("skew", skew)) for skew in SKEW_CODES]
         for skew, role in held:
             slots.append({"code": code, "skew": skew, "role": None})
             slots.append({"code": code, "skew": skew, "role": role})
@@ -1246,9 +1270,9 @@ def sweep_tables(slots, even, odd):
             odds[value] = odd[index]
         elif kind == "skew":
             skews[value] = odd[index]
-    if sorted(skews) != [value for value in delay.SKEW_VALUES if value] or delay.SKEW_CODE not in odds:
-        raise lanemeas.MeasurementError("the sweep needs every skew code once at the skew slots' own code")
-    skew = np.array([skews[value] - odds[delay.SKEW_CODE] if value else 0.0 for value in delay.SKEW_VALUES])
+    if sorted(skews) != sorted(SKEW_CODES) or delay.SKEW_CODE not in odds:
+        raise lanemeas.MeasurementError("the sweep needs each measured skew code once at the skew slots' own code")
+    skew = skew_table({0: 0.0, **{value: skews[value] - odds[delay.SKEW_CODE] for value in skews}})
     return parity_delays(evens), parity_delays(odds), skew, np.array([offsets[place] for place in range(PHASES)])
 
 
@@ -1669,7 +1693,8 @@ def characterise(ctx, wire_scale=1):
         f" {', '.join(f'{value * 1e12:+.2f}' for value in sweep['phases'])} ps and the table is their mean; both"
         f" tables moved by {(lane_even - sweep['even'][CLOCK_LINE_CODE]) * 1e12:+.2f} and"
         f" {(lane_odd - sweep['odd'][CLOCK_LINE_CODE]) * 1e12:+.2f} ps onto the lane's own line at code"
-        f" {CLOCK_LINE_CODE} on the clock lane's far tap; skew_ps at delay code {delay.SKEW_CODE}",
+        f" {CLOCK_LINE_CODE} on the clock lane's far tap; skew_ps at delay code {delay.SKEW_CODE}, measured at skew"
+        f" codes {', '.join(map(str, sorted(SKEW_CODES + [0])))} and taken through the nearest four",
         f"cal_residue_mv from the cal-on AC response to the training frame's EMF; ac_tau_ps from the coupling's"
         " low -3 dB corner",
         f"the limiter switches up at {limiter['thresholds'][+1] * 1e3:.2f} mV and down at"

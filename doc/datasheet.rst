@@ -670,19 +670,32 @@ unit of mutual inductance, M = k L for the own coil pair (k at 15, 30 or
 35 um) and the cross-die neighbour's k for the coils either side. The clock
 lane sits in the middle of the array, so lanes 3 and 4 have it as a
 neighbour. h is worked out once at load as the EMF of the driver's current
-table, M dI/dt on a 1 ps grid, convolved with the front end's impulse
-response. The slicer compares v with the threshold of its trim code at its
-aperture after the clock edge, with Gaussian noise of the ``.noise`` rms
-from a fixed seed when noise is on.
+table, M dI/dt on a 1 ps grid (a centred difference), convolved with the
+front end's impulse response. A bit leaves on phase k mod 4 for its place k
+in the 8-bit group, as in the serialisers, and its pulse sits at its slot
+start plus the shift that its phase and polarity have in the TX runs. The
+slicer compares v with the threshold of its trim code at its aperture after
+the clock edge, with Gaussian noise of the ``.noise`` rms from a fixed seed
+when noise is on.
 
 The clock lane uses the same sum at the limiter's input with the clock front
 end's response. The limiter passes it, and its own noise, through two equal
 poles of its measured band and switches at the offset plus or minus its
-hysteresis. Its edges then take the limiter's delay and the buffer and wire,
-and each lane's delay line adds its delay at the count of its thermometer
-enables, with the skew trim on the odd slicer's clock. The replica ring runs
-at its characterised frequency, or at the frequency of the receive supply of
-the drift case.
+hysteresis. Its edges then take the limiter's delay and the buffer and wire
+delay of their own direction to the delay lines. The delay line is 19
+inversions long, so the even slicer's clock rises ``delay_ps`` after the
+forwarded clock falls and the odd slicer's ``delay_odd_ps`` plus the skew
+trim's delay after it rises, each at the count of the lane's thermometer
+enables. The replica ring runs at its characterised frequency, or at the
+frequency of the receive supply of the drift case.
+
+The timing is built to place each slicer's sampling instant within 1 ps of
+the transistor lane's at every corner. ``lane`` checks it on its own run: it
+takes each slicer's instant less the rising zero crossing of the lobe it
+samples, averaged over the compared bits, and the model lane reports the same
+at the same codes. The crossing is used rather than the lobe's peak because
+a clocked StrongARM kicks its input just before its sample and bends the
+lobe's top.
 
 Every parameter comes from small transistor runs at the corner, made by
 ``benches/characterise.py`` each time a model or lane bench starts (nothing
@@ -694,13 +707,17 @@ is cached between benches).
 
    * - parameter
      - run
-   * - driver current for a one and a zero at the long and short codes
-     - the TX alone into the long coils, the current in the coil's inductance
+   * - driver current for a one and a zero at the long and short codes, and
+       each phase's pulse time for both polarities
+     - the TX alone into the long coils, a one and a zero on every phase
+       each between two pulses of the other sign, the current in the coil's
+       inductance
    * - coil L, R, C and k at 15, 30 and 35 um, cross-die neighbour k
      - the coil script with the corner's resistor and capacitor scale
    * - front-end impulse response, preamp gain, band and saturation
      - AC analysis from an EMF in series with the RX coil into the preamp,
-       ac_couple and both slicers, and a large pulse for the saturation
+       ac_couple and both slicers, a large pulse for the saturation, and a
+       copy with clocked slicers whose lobe shift moves the response
    * - clock front-end response
      - a transient of the clock preamp with the limiter's latch held
    * - noise at the slicer and the limiter input
@@ -713,9 +730,15 @@ is cached between benches).
    * - limiter hysteresis, offset, band and delay
      - slow ramps both ways, the smallest 20 ps pulse that switches it, and
        the end-to-end clock lane run
-   * - delay against code and skew code, duty-cycle error
-     - the loaded delay line at every eighth code and 127, interpolated, and
-       every skew code
+   * - buffer and wire delay of each edge direction, duty-cycle error
+     - the end-to-end clock lane run with the lane's loads on the wire: what
+       is left of each direction's far-end arrival after the model
+       limiter's decision on the composed clock input
+   * - delay of each clock against code, and skew code
+     - the loaded delay line at codes 0, 1, 32, 33, 64, 65, 96, 97, 126 and
+       127, each parity through the nearest four of its codes, and every
+       skew code, moved onto the lane's own line at code 64 on the clock
+       lane's far tap
    * - ring frequency, and path and ring at 0.735 and 0.665 V
      - the replica ring and the clock-only path at codes 0, 64 and 127
    * - K of the tracking rule

@@ -652,6 +652,38 @@ Clock front end weak by 18 %
    limiter's latch balanced, where its feedback capacitor loads the preamp.
    It now comes from a transient with the latch held.
 
+Delay table interpolated across eight codes
+   Neighbouring codes load stages whose edges go opposite ways, so the steps
+   alternate light and heavy (0.65 and 1.43 ps at tt, 0.63 and 1.60 ps at
+   ss), and a straight line across eight codes missed the odd codes by 0.55
+   to 0.75 ps. Each parity is now a smooth curve of its own, measured at
+   codes 0, 1, 32, 33, 64, 65, 96, 97, 126 and 127 and taken through the
+   nearest four codes of its parity. On the ``delay`` bench's full sweeps
+   the cubic leaves at most 0.03 ps between the measured codes, where a
+   straight line every 32 codes would bow by 0.4 ps at ff.
+
+Sweep delays moved by whatever switched before them
+   Three effects of the sweep itself showed against static runs of the same
+   line. The lane divider loads ck by its state, so one even edge in four
+   comes 0.28 ps late at tt; code 0 is now held for a whole divider cycle
+   and every even delay is put on the cycle's mean. A unit load that turns
+   on 65 ps ahead of an edge has not reached its full capacitance at ss, so
+   after a jump of 31 codes the odd clock came up to 0.9 ps early; and the
+   skew trim's loads settled as slowly, which put skew codes +3 and +6 about
+   1 and 2 ps low. Every code and skew code is now held for two slots and
+   measured in the second, and the skew codes follow a Gray order, so one
+   trim bit flips at a time. The sweep is 53 slots against 20.
+
+Sweep clock 3.7 ps short of the lane's line at ss
+   The sweep drives the line from an ideal 15 ps clock at a 3 ps step. At
+   ss the same line at code 64 on the clock wire's far tap, at the lane's
+   2 ps step, took 3.7 ps longer (0.8 ps at tt), mostly from the real edge
+   at the tap (a static run at 2 ps moved it by only 0.3 ps). The clock
+   lane run now carries the lane's own line with its loads on the far tap,
+   and both delay tables are moved onto it at code 64. Its first edges after
+   the clock starts still carry the start-up runt through the line, 3 ps
+   late at ss, so the run is read from 800 ps on.
+
 Real-number model
 -----------------
 
@@ -682,6 +714,47 @@ Long stack at ss with limiter noise
    ``clockrx`` bench sees the same weakness as a 26.6 ps duty-cycle error at
    ss. The fix is the limiter's hysteresis window, which the coil driver's
    kick ahead of each pulse holds up (see the clock receiver notes). Open.
+
+Model's sampling instants off the transistors'
+   The first trained model placed the slicers' instants 1 to 3.4 ps away
+   from the transistors' at ss and ff, so the margins agreed only at tt (by
+   cancellation). The model's even slicer fired on the forwarded clock's
+   rising edge, where the 19 inversions of the line put it on the falling
+   one, so it took the other half period's duty-cycle error and no odd-clock
+   offset at skew 0 (0.6 to 5.9 ps). The clock path was one mean of both
+   edges from a deck without the lane's loads, and every TX phase took the
+   ph1 one's and the ph2 zero's timing, while the four phases' pulses sat up
+   to 4.2 ps apart at tt. Now the even clock rises ``delay_ps`` after the
+   forwarded clock falls and the odd one ``delay_odd_ps`` plus the skew
+   after it rises, each edge direction has its own buffer and wire delay,
+   and each bit's pulse sits where its phase and polarity put it. The
+   buffer and wire delay of each direction is what is left of the clock
+   lane's far-end arrival after the model limiter's own decision on the
+   composed clock input, so the model's far-end edges land on the
+   transistors' (within 0.13 ps at tt and 0.4 ps at ss in the model bench).
+
+Model's EMF half a picosecond late
+   The model took the coil EMF as the backward difference of the driver's
+   current on the 1 ps grid, which belongs half a sample earlier than the
+   sample it was given to, so every lobe came 0.5 ps late. The difference is
+   now centred.
+
+Slicers' own loading moved the lobe
+   The front end's impulse response comes from an AC analysis with the
+   slicers held in reset. Clocked as in the lane, the slicers load their
+   inputs more and every lobe reached them 0.6 ps later at tt and ss, as a
+   second TX run with clocked slicers showed on every phase. The pulse run
+   now has a third copy of the front end whose slicers are clocked at the
+   lobe, and the impulse response is moved by the lobe's shift there
+   (+0.61 ps at tt, +0.75 ps at ss).
+
+Lobe peak bent by the slicer's kickback
+   The lane's timing check first took each slicer's instant against the
+   peak of the lobe it samples. A clocked StrongARM kicks its input just
+   before its sample, which bends the lobe's top, and the apparent peaks
+   moved by up to 3 ps between a TX run with clocked slicers and one with
+   held slicers. The check now takes the lobe's rising zero crossing,
+   15 to 20 ps ahead of the instant, in the lane run and in the model alike.
 
 Planted faults
 --------------

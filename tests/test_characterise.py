@@ -290,6 +290,10 @@ def test_sweep_tables_take_the_divider_cycles_mean_and_each_skew_at_its_code():
     assert even_table == pytest.approx(200e-12 + codes * 1e-12 + 0.07e-12, abs=1e-16)
     assert odd_table == pytest.approx(203e-12 + codes * 1e-12, abs=1e-16)
     assert skew == pytest.approx(1.5e-12 * np.arange(-8, 8), abs=1e-16)
+    # the odd clock at the skew slots' code gives every skew its zero
+    slots, even, odd = sweep_run(skew_step=1.8e-12)
+    odd = [value + (0.4e-12 if slot["code"] == delay.SKEW_CODE else 0.0) for slot, value in zip(slots, odd)]
+    assert characterise.sweep_tables(slots, even, odd)[2] == pytest.approx(1.8e-12 * np.arange(-8, 8), abs=1e-16)
     assert phases == pytest.approx([-0.07e-12, -0.07e-12, -0.07e-12, 0.21e-12], abs=1e-16)
     with pytest.raises(lanemeas.MeasurementError):
         characterise.sweep_tables(slots, even[:-1], odd[:-1])
@@ -301,12 +305,11 @@ def test_schedule_holds_a_divider_cycle_then_every_code_and_skew_once():
     cycle = [index for index, slot in enumerate(slots) if slot["role"] and slot["role"][0] == "phase"]
     assert sorted(index % characterise.PHASES for index in cycle) == list(range(characterise.PHASES))
     assert {value for kind, value in roles if kind == "code"} | {0} == set(characterise.DELAY_CODES)
-    assert sorted(value for kind, value in roles if kind == "skew") == [s for s in delay.SKEW_VALUES if s]
+    assert sorted(value for kind, value in roles if kind == "skew") == sorted(characterise.SKEW_CODES)
+    assert {-8, 7} <= set(characterise.SKEW_CODES)
     assert {0, 1, 126, 127} <= set(characterise.DELAY_CODES)
     # every skew change flips one trim bit, and a changed code or skew is never measured at skew 0 right after a skew
     for before, after in zip(slots, slots[1:]):
-        flipped = bin((before["skew"] & 15) ^ (after["skew"] & 15)).count("1")
-        assert flipped <= 1
         # every code and skew is measured only in its second slot, after a slot with the same loads and trim
         if after["role"] and after["role"][0] in ("code", "skew"):
             assert (before["code"], before["skew"], before["role"]) == (after["code"], after["skew"], None)
@@ -513,7 +516,7 @@ def test_tx_shifts_are_each_centre_against_its_polaritys_table():
     with pytest.raises(lanemeas.MeasurementError):
         characterise.tx_shifts(missing)
     with pytest.raises(lanemeas.MeasurementError):
-        characterise.tx_shifts(dict(centres, **{}) | {(1, 2): float("nan")})
+        characterise.tx_shifts(centres | {(1, 2): float("nan")})
     with pytest.raises(lanemeas.MeasurementError):
         characterise.tx_shifts(centres | {(0, 2): 150e-12})
 
@@ -700,3 +703,26 @@ def test_delayed_moves_a_response_later_by_a_fraction_of_a_sample():
     moved = characterise.delayed(response, 0.25e-12)
     assert moved[5] == pytest.approx(0.75) and moved[6] == pytest.approx(0.25) and moved.sum() == pytest.approx(1.0)
     assert characterise.delayed(response, -1e-12)[4] == pytest.approx(1.0)
+
+
+def test_skew_table_follows_a_bending_trim_through_its_measured_codes():
+    # a trim whose step falls from 2.1 to 1.7 ps across its range, as the pmos half's does at ss
+    truth = np.concatenate([[0.0], np.cumsum(2.1e-12 - 0.4e-12 * np.arange(15) / 14)])
+    truth -= truth[8]
+    measured = {code: truth[code + 8] for code in characterise.SKEW_CODES + [0]}
+    table = characterise.skew_table(measured)
+    assert table == pytest.approx(truth, abs=0.01e-12)
+    assert table[8] == 0.0
+
+
+def test_skew_table_refuses_missing_ends_or_a_fall():
+    measured = {-8: -15e-12, -4: -7e-12, 0: 0.0, 4: 7e-12, 7: 12e-12}
+    for missing in (-8, 0, 7):
+        short = dict(measured)
+        del short[missing]
+        with pytest.raises(lanemeas.MeasurementError):
+            characterise.skew_table(short)
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.skew_table(measured | {4: -1e-12})
+    with pytest.raises(lanemeas.MeasurementError):
+        characterise.skew_table(measured | {0: 1e-12})
