@@ -21,8 +21,9 @@ UI = lanemeas.UI
 WORD = 8 * UI
 
 # The codes come from training: the bench characterises the blocks at the corner, trains the
-# real-number model with the RTL on the long stack, and runs the transistor lane on lane 0's
-# trained trims, delay, skew and driver codes.
+# real-number model with the RTL on the long stack, and runs the transistor lane on the trims,
+# delay, skew and driver codes of model lane 2, which like the transistor victim has a
+# neighbour on either side and sends the victim's PRBS7 polynomial.
 STACK_UM = 30.0
 
 # long-stack driver codes and zero trims, for the phase scan by hand (lanecodes.py)
@@ -396,7 +397,8 @@ def agreement(margin_mv, model_margin_mv):
 
 
 def timing_errors(transistors, model_lane):
-    """Model's sampling instants against their lobes' peaks less the transistors', per slicer, in ps."""
+    """The model's instants after their lobes' zero crossings less the transistors', per slicer, in ps,
+    and the larger magnitude of the two."""
     figures = {}
     for slicer in ("even", "odd"):
         name = f"timing_{slicer}_ps"
@@ -429,7 +431,7 @@ def main(argv=None):
         raise benchkit.BenchError("the compared length is fixed under signoff")
     words = SETTLE_WORDS + PIPELINE_WORDS + args.words + 1
 
-    # victim timing at the corner; the slicers' apertures are the characterisation's, which the model uses too
+    # victim timing at the corner; the apertures are the characterisation's, which the model uses too
     phase, latency = txbench.victim_timing(ctx, codes)
     delay = (params["aperture_even_ps"] * 1e-12, params["aperture_odd_ps"] * 1e-12)
     (ctx.workdir / "aperture_ps.txt").write_text(f"{delay[0] * 1e12:.3f} {delay[1] * 1e12:.3f}\n")
