@@ -59,6 +59,16 @@ SAVED = ("i(Vtx) i(Vrx) i(Vctx) i(Vcrx) i(Vsense) v(xrx.sl_p) v(xrx.sl_n) v(xrx.
 APERTURE_MOVE = 1e-12
 
 
+# With the coil driver's kick cancellers the ff lane stopped with "timestep too small" at 2.9 ns at
+# the house's fast step of 1.5 ps, so the lane takes 1 ps at the fast process.
+FAST_STEP = "1p"
+
+
+def step_for(values):
+    """The lane's largest time step at a corner's process."""
+    return FAST_STEP if values["process"] == "ff" else benchkit.step_for(values)
+
+
 def nodesets(wave):
     """.nodeset lines for every node voltage of a run's first point."""
     lines = []
@@ -165,7 +175,7 @@ def deck_text(ctx, codes, words, timing):
         "* receiver latches",
         *(f".ic v({node})={{vdd}}" if high else f".ic v({node})=0" for node, high in LATCH_STATES.items()),
         OPTIONS,
-        f".tran {benchkit.step_for(ctx.values)} {stop:.4e}",
+        f".tran {step_for(ctx.values)} {stop:.4e}",
         ".control",
         f"save {SAVED}",
         "run",

@@ -584,3 +584,8 @@ def test_agreement_known_answer_in_both_orders():
 def test_agreement_refuses_bad_margins(margin, model_margin):
     with pytest.raises(benchkit.BenchError):
         lane.agreement(margin, model_margin)
+
+
+def test_lane_takes_a_finer_step_at_the_fast_process():
+    assert lane.step_for({"process": "ff"}) == "1p"
+    assert lane.step_for({"process": "ss"}) == benchkit.STEP == lane.step_for({"process": "tt"})
