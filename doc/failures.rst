@@ -425,6 +425,17 @@ Lane stopped at ff with "timestep too small"
    cap the step that meets that edge cannot recover. Decks that hold the
    driver run at a 1.5 ps cap at the fast process.
 
+Lane and victim timing at ff with the kick cancellers
+   Once the coil driver had its kick cancellers, the victim timing deck
+   found no operating point at ff (source stepping failed), and the lane
+   itself stopped with "timestep too small" at 2.9 ns at the 1.5 ps cap,
+   both at the word source ``txd_d0``. The timing deck now lets its TX
+   supply rise from zero as the other TX decks do (at tt it gives the same
+   phase within 0.05 ps and the same latency), and the lane takes a 1 ps
+   cap at ff.
+   A 4 ns piece ran through at 1 ps with the trapezoidal rule and at 1.5 ps
+   with gear; the trapezoidal rule is kept, as at the other corners.
+
 Margin below zero with no bit in error
    The first lane at ss read the slicer input where the slicer's clock
    crosses mid-supply and found -44 mV of margin while every bit came
