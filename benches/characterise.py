@@ -647,8 +647,25 @@ def quiet_coils(prefix, ports):
     return [f"R{prefix}{port} {prefix}{port} 0 {{15*res_scale}}" for port in ports]
 
 
-def tx_deck(ctx, stack, receiver=False):
-    """The TX into the long coils; with receiver the RX coil feeds the data front end, else a quiet load."""
+def slicer_clocks(instant):
+    """Slicer clocks at 5 GHz with the delay line's edges, the even one sampling at the given instant."""
+    rise = instant - PULSE_APERTURE - PULSE_CLOCK_EDGE / 2
+    rise -= np.ceil(rise / PERIOD) * PERIOD
+    return [
+        "* slicer clocks, as the delay line's edges",
+        benchkit.pulse_source("slck", "slck", "0", "{vdd}", rise, PULSE_CLOCK_EDGE, PULSE_CLOCK_EDGE,
+                              PERIOD / 2 - PULSE_CLOCK_EDGE, PERIOD),
+        benchkit.pulse_source("slckb", "slckb", "0", "{vdd}", rise + PERIOD / 2, PULSE_CLOCK_EDGE, PULSE_CLOCK_EDGE,
+                              PERIOD / 2 - PULSE_CLOCK_EDGE, PERIOD),
+    ]
+
+
+def tx_deck(ctx, stack, receiver=False, sample=None):
+    """The TX into the long coils; with receiver the RX coil feeds the data front end, else a quiet load.
+
+    With sample, the slicers are clocked so that every slot's bit is sampled that long after the
+    slot's start, the even slots' by the even slicer; without it they are held in reset.
+    """
     stop = slot_start(max(TX_SLOTS.values())) + DRIVER_PS * PS
     lines = deck_head(ctx, f"Gelic characterisation: TX current at {stack}-stack codes",
                       [ROOT / "build" / "channel_long.sp"])
@@ -664,12 +681,14 @@ def tx_deck(ctx, stack, receiver=False):
     ]
     saved = f"{COIL_BRANCH} v(strobe)"
     if receiver:
+        even, odd = ("0", "0") if sample is None else ("slck", "slckb")
         lines += [
             "Vrx vdd_rx 0 {vdd}",
+            *(slicer_clocks(slot_start(0) + sample) if sample is not None else []),
             "Xpre rx_a rx_b pre_p pre_n vdd_rx 0 preamp",
             "Xcouple pre_p pre_n 0 sl_p sl_n vdd_rx 0 ac_couple",
-            "Xeven sl_p sl_n 0 0 0 0 0 0 0 qe qeb vdd_rx 0 slicer",
-            "Xodd sl_p sl_n 0 0 0 0 0 0 0 qo qob vdd_rx 0 slicer",
+            f"Xeven sl_p sl_n {even} 0 0 0 0 0 0 qe qeb vdd_rx 0 slicer",
+            f"Xodd sl_p sl_n {odd} 0 0 0 0 0 0 qo qob vdd_rx 0 slicer",
         ]
         saved += " v(sl_p) v(sl_n)"
         stop += 100 * PS
@@ -793,17 +812,8 @@ def pulse_deck(ctx, emf_mv, scale, sample):
     grid = np.arange(emf_mv.size) * PS
     lines = deck_head(ctx, "Gelic characterisation: one pulse's EMF into the data front end")
     text = (ROOT / "build" / "channel_long.sp").read_text()
-    rise = sample - PULSE_APERTURE - PULSE_CLOCK_EDGE / 2
-    rise -= np.ceil(rise / PERIOD) * PERIOD
-    lines += [
-        "Vrx vdd_rx 0 {vdd}",
-        "* slicer clocks, as the delay line's edges",
-        benchkit.pulse_source("ck", "ck", "0", "{vdd}", rise, PULSE_CLOCK_EDGE, PULSE_CLOCK_EDGE,
-                              PERIOD / 2 - PULSE_CLOCK_EDGE, PERIOD),
-        benchkit.pulse_source("ckb", "ckb", "0", "{vdd}", rise + PERIOD / 2, PULSE_CLOCK_EDGE, PULSE_CLOCK_EDGE,
-                              PERIOD / 2 - PULSE_CLOCK_EDGE, PERIOD),
-    ]
-    for prefix, factor, even, odd in (("a", 1.0, "0", "0"), ("b", scale, "0", "0"), ("c", 1.0, "ck", "ckb")):
+    lines += ["Vrx vdd_rx 0 {vdd}", *slicer_clocks(sample)]
+    for prefix, factor, even, odd in (("a", 1.0, "0", "0"), ("b", scale, "0", "0"), ("c", 1.0, "slck", "slckb")):
         points = " ".join(f"{time:.4e} {value * factor * 1e-3:.6e}" for time, value in zip(grid[::2], emf_mv[::2]))
         coil = [line for line in rx_coil(text, prefix, f"emf_{prefix}") if not line.startswith(f"Vemf_{prefix}")]
         lines += [

@@ -10,6 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import benchkit  # noqa: E402
 import characterise  # noqa: E402
+import lanemeas  # noqa: E402
 import spice  # noqa: E402
 
 NAME = "composition"
@@ -33,29 +34,30 @@ def lobe(t, v, begin, end, sign=+1):
 
 
 def compare(ctx, params):
-    """Peak and peak time of every measured pulse's lobe, each phase and polarity, in the model and in
-    the transistor run, as {(bit, phase): {name: (value, time after the slot start)}}."""
-    text, stop = characterise.tx_deck(ctx, "long", receiver=True)
+    """Peak and rising zero crossing of every measured pulse's lobe, each phase and polarity, in the model
+    and in the transistor run, as {(bit, phase): {name: (peak, crossing after the slot start)}}.
+
+    The transistor run's slicers are clocked at the model's lobe peak, as in the lane, because a
+    clocked slicer loads its input more than one held in reset, and the model's response carries that.
+    """
+    first = characterise.slot_start(0)
+    one = characterise.model_slicer(params, "long", [1], 400)
+    text, stop = characterise.tx_deck(ctx, "long", receiver=True, sample=float(np.argmax(one)) * PS)
     wave = ctx.run_deck("tx_long", text, ctx.workdir)
     t = characterise.finished(wave, stop, "the composition run")
-    first = characterise.slot_start(0)
     length = int((stop - first) / PS)
     grid = first + np.arange(length) * PS
     model = characterise.model_slicer(params, "long", characterise.TX_BITS, length) * 1e-3
-    circuit = np.interp(grid, t, wave["v(sl_p)"] - wave["v(sl_n)"])
-
-    # the same composition from the transistor TX's own current, which leaves out the tables
-    mutual = params["k_long"] * params["coil_l_nh"] * 1e-9
-    current = np.interp(grid, t, wave[characterise.COIL_CURRENT]) * 1e3
-    direct = characterise.convolved(params["frontend_mv_per_mv"], characterise.emf_samples(current, mutual)) * 1e-3
+    circuit = wave["v(sl_p)"] - wave["v(sl_n)"]
 
     found = {}
     for (bit, phase), slot in characterise.TX_SLOTS.items():
         start = characterise.slot_start(slot)
         found[(bit, phase)] = {}
-        for name, trace in (("model", model), ("current", direct), ("transistors", circuit)):
-            value, time = lobe(grid, trace, start + WINDOW[0], start + WINDOW[1], 1 if bit else -1)
-            found[(bit, phase)][name] = (value, time - start)
+        for name, times, trace in (("model", grid, model), ("transistors", t, circuit)):
+            value, time = lobe(times, trace, start + WINDOW[0], start + WINDOW[1], 1 if bit else -1)
+            offset = lanemeas.lobe_offsets(times, trace, [time], [bit])[0]
+            found[(bit, phase)][name] = (value, time - offset - start)
     return found, spice.CPU_SECONDS
 
 
@@ -69,13 +71,13 @@ def main(argv=None):
     path = pathlib.Path(args.params) if args.params else benchkit.ROOT / "build" / "characterise" / ctx.corner / "model_params.txt"
     params = characterise.read_params(path)
     found, cpu = compare(ctx, params)
-    print(f"# corner {ctx.corner}: every phase's one and zero in the long-stack TX run, each lobe from its slot start;"
-          f" ngspice {sum(cpu.values()):.1f} CPU-s")
+    print(f"# corner {ctx.corner}: every phase's one and zero in the long-stack TX run with clocked slicers, each lobe's"
+          f" peak and rising zero crossing from its slot start; ngspice {sum(cpu.values()):.1f} CPU-s")
     worst = {"peak_difference_pct": 0.0, "time_difference_ps": 0.0}
     for (bit, phase), lobes in sorted(found.items()):
         for name, (value, time) in lobes.items():
             print(f"{name}_ph{phase}_{'one' if bit else 'zero'}_peak_mv = {value * 1e3:.2f}")
-            print(f"{name}_ph{phase}_{'one' if bit else 'zero'}_peak_ps = {time * 1e12:.1f}")
+            print(f"{name}_ph{phase}_{'one' if bit else 'zero'}_crossing_ps = {time * 1e12:.2f}")
         model, circuit = lobes["model"], lobes["transistors"]
         differences = {"peak_difference_pct": (model[0] / circuit[0] - 1) * 100,
                        "time_difference_ps": (model[1] - circuit[1]) * 1e12}
