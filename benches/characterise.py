@@ -74,6 +74,12 @@ EDGE_FRACTION = 0.1
 TX_BITS = [1, 0, 1, 0, 1, 0, 1, 0, 1, 1, 0, 1, 0, 1, 0, 1]
 TX_SLOTS = {(1, 0): 4, (0, 1): 5, (1, 2): 6, (0, 3): 7, (0, 2): 10, (1, 3): 11, (0, 0): 12, (1, 1): 13}
 ONE_BIT, ZERO_BIT = TX_SLOTS[(1, 0)], TX_SLOTS[(0, 1)]
+# The short stack's run takes only the tables, and its pulses take the long stack's shifts: the
+# phases' part comes from the strobe alone, and the polarities' part moved by at most 0.15 ps
+# between the two drive codes at tt when both were measured.
+SHORT_BITS = [1, 0, 0, 0, 1, 0, 1, 0, 0, 0, 0, 0]
+SHORT_SLOTS = {(1, 0): 4, (0, 1): 5}
+TX_PATTERNS = {"long": (TX_BITS, TX_SLOTS), "short": (SHORT_BITS, SHORT_SLOTS)}
 CODES = {"long": (txbench.LONG_DRIVE, txbench.LONG_WIDTH), "short": (txbench.SHORT_DRIVE, txbench.SHORT_WIDTH)}
 STACKS = {"long": 30.0, "short": 15.0, "35um": 35.0}
 
@@ -127,8 +133,9 @@ PULSE_LEVELS = 8
 PULSE_ROUNDS = 2
 PULSE_RANGE = (2.0, 5.0)
 
-# aperture: the aperture bench's coarse grid, cut to the instants seen at tt, ss and ff
-APERTURE_COARSE = np.arange(-4, 17, 4) * PS
+# aperture: the aperture bench's coarse grid, cut to the instants seen at tt, ss and ff (2.5 to
+# 5.4 ps); an instant outside it stops the scan
+APERTURE_COARSE = np.arange(0, 9, 4) * PS
 
 # delay line
 # Neighbouring codes load stages whose edges go opposite ways, so the steps alternate light and
@@ -666,14 +673,15 @@ def tx_deck(ctx, stack, receiver=False, sample=None):
     With sample, the slicers are clocked so that every slot's bit is sampled that long after the
     slot's start, the even slots' by the even slicer; without it they are held in reset.
     """
-    stop = slot_start(max(TX_SLOTS.values())) + DRIVER_PS * PS
+    bits, slots = TX_PATTERNS[stack]
+    stop = slot_start(max(slots.values())) + DRIVER_PS * PS
     lines = deck_head(ctx, f"Gelic characterisation: TX current at {stack}-stack codes",
                       [ROOT / "build" / "channel_long.sp"])
     lines += [
         "",
         benchkit.ramped_supply("tx", "vdd_tx"),
         *phase_sources(),
-        *serialiser_inputs(TX_BITS),
+        *serialiser_inputs(bits),
         *transmitter("", "vdd_tx", CODES[stack], "tx_a", "tx_b"),
         "Vsense tx_a tx_as 0",
         "Xcoils tx_as tx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_long",
@@ -1078,12 +1086,15 @@ def run_tx(ctx, stack):
     if COIL_CURRENT not in wave:
         raise benchkit.BenchError(f"the {stack} TX run saved no {COIL_CURRENT}")
     current = wave[COIL_CURRENT] * 1e3
-    pulses = {key: slot_pulse(t, current, slot_start(slot), +1 if key[0] else -1) for key, slot in TX_SLOTS.items()}
+    slots = TX_PATTERNS[stack][1]
+    pulses = {key: slot_pulse(t, current, slot_start(slot), +1 if key[0] else -1) for key, slot in slots.items()}
     one, one_centre = pulses[(1, 0)]
     zero, zero_centre = pulses[(0, 1)]
     centres = {key: centre for key, (_, centre) in pulses.items()}
-    return {"one": one, "zero": zero, "one_centre": one_centre, "zero_centre": zero_centre,
-            "centres": centres, "shift": tx_shifts(centres)}
+    found = {"one": one, "zero": zero, "one_centre": one_centre, "zero_centre": zero_centre, "centres": centres}
+    if len(centres) == 2 * 4:
+        found["shift"] = tx_shifts(centres)
+    return found
 
 
 def tx_shifts(centres):
@@ -1639,7 +1650,7 @@ def characterise(ctx, wire_scale=1):
         "vdd_v": ctx.vdd, "temp_c": float(ctx.values["temp"]), **coils,
         "driver_long_one_ma": results["tx_long"]["one"], "driver_long_zero_ma": results["tx_long"]["zero"],
         "driver_short_one_ma": results["tx_short"]["one"], "driver_short_zero_ma": results["tx_short"]["zero"],
-        "tx_shift_long_ps": results["tx_long"]["shift"], "tx_shift_short_ps": results["tx_short"]["shift"],
+        "tx_shift_long_ps": results["tx_long"]["shift"], "tx_shift_short_ps": results["tx_long"]["shift"],
         "frontend_mv_per_mv": delayed(front["frontend"], pulse["clocked"]),
         "clock_frontend_mv_per_mv": results["clock_front"],
         "preamp_gain": front["preamp_gain"], "preamp_bw_ghz": front["preamp_bw_ghz"],
@@ -1695,8 +1706,8 @@ def characterise(ctx, wire_scale=1):
         f"trim_mv measured at codes {', '.join(str(code) for code in sorted(int(c) for c in results['trim'] if c != '-0'))}"
         f" and -0 (code 0 is +0), linear between them in each half; the curvature leaves up to"
         f" {trim_worst * 1e3:.2f} mV between measured codes",
-        "tx_shift_long_ps and tx_shift_short_ps: each phase's pulse centre after its slot start less the ph0 one's"
-        " (ones on ph0 to ph3) and the ph1 zero's (zeros on ph0 to ph3), from the same TX runs",
+        "tx_shift_long_ps: each phase's pulse centre after its slot start less the ph0 one's (ones on ph0 to ph3)"
+        " and the ph1 zero's (zeros on ph0 to ph3), from the long stack's TX run; tx_shift_short_ps takes the same",
         "delay_ps is the even clock's rise after the line's input falls and delay_odd_ps the odd clock's rise after"
         f" it rises, at skew 0, from a sweep of codes {', '.join(map(str, DELAY_CODES))}, each code on the cubic"
         " through the nearest four of its parity; the even clock's four divider states differ by"

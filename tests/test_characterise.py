@@ -523,11 +523,15 @@ def test_tx_shifts_are_each_centre_against_its_polaritys_table():
 
 def test_tx_slots_put_a_pulse_of_the_other_sign_either_side_of_each_measured_one():
     assert set(characterise.TX_SLOTS) == {(bit, phase) for bit in (0, 1) for phase in range(4)}
-    for (bit, phase), slot in characterise.TX_SLOTS.items():
-        assert slot % 4 == phase and slot >= 4
-        assert characterise.TX_BITS[slot] == bit
-        assert characterise.TX_BITS[slot - 1] == characterise.TX_BITS[slot + 1] == 1 - bit
-    assert len(characterise.TX_BITS) % 4 == 0
+    assert set(characterise.SHORT_SLOTS) == {(1, 0), (0, 1)}
+    for bits, slots in characterise.TX_PATTERNS.values():
+        for (bit, phase), slot in slots.items():
+            assert slot % 4 == phase and slot >= 4
+            assert bits[slot] == bit
+            assert bits[slot - 1] == bits[slot + 1] == 1 - bit
+            # both sides of the bridge fire before the first measured pulse
+            assert {0, 1} <= set(bits[:slot - 1])
+        assert len(bits) % 4 == 0
 
 
 def test_clock_timing_refuses_a_dead_limiter_or_far_end():
