@@ -744,34 +744,42 @@ is cached between benches).
    * - K of the tracking rule
      - the path at codes 0 and 127
 
-``benches/composition.py`` checks the chain: an isolated long-stack pulse
-composed from the driver table, M and the impulse response against the same
-pulse through the transistor driver, coils and front end.
+``benches/composition.py`` checks the chain: a one and a zero on every TX
+phase, composed from the driver tables, the phase shifts, M and the impulse
+response, against the same pulses through the transistor driver, coils and
+front end, whose slicers are clocked at the lobe as in the lane. Each lobe is
+timed at its rising zero crossing, as the lane's timing check times it.
 
-.. list-table:: Composition check (isolated pulse, trailing lobe at the slicer input)
+.. list-table:: Composition check (the eight lobes of ``composition``, long stack)
    :header-rows: 1
 
    * - corner
-     - model
-     - transistors
-     - difference
+     - transistor zero crossings after the slot start
+     - model less transistors, crossing
+     - model less transistors, peak
    * - tt
-     - 162.0 mV at 178 ps
-     - 158.3 mV at 178 ps
-     - +2.3 %, 0 ps
+     - 164.31 to 165.00 ps
+     - -0.02 to +0.05 ps
+     - +7.8 to +13.9 mV (at most +9.3 %)
    * - ss
-     - 79.1 mV at 235 ps
-     - 78.5 mV at 235 ps
-     - +0.8 %, 0 ps
+     - 216.87 to 217.93 ps
+     - -0.03 to +0.11 ps
+     - +7.9 to +8.6 mV (at most +12.3 %)
    * - ff
-     - 231.1 mV at 139 ps
-     - 221.8 mV at 139 ps
-     - +4.2 %, 0 ps
+     - 127.89 to 128.42 ps
+     - +0.04 to +0.12 ps
+     - +5.9 to +8.9 mV (at most +4.2 %)
+
+The transistor peaks are the lower because each clocked slicer kicks its
+input just before its sample. With the slicers held in reset, the
+characterisation's own check of an isolated pulse puts the composed peak
+within 3.7 % (tt), 1.6 % (ss) and 5.1 % (ff) of the transient's, at the same
+1 ps sample.
 
 The model leaves out the coupling between the TX coils of one die, which
-changes the driver current by well under a percent, the nonlinearity of the
-delay line between measured codes, and any droop of the supply faster than
-the ring's 2 us window.
+changes the driver current by well under a percent, the slicers' kickback on
+their inputs, the divider's pull on each even edge (it takes the four states'
+mean), and any droop of the supply faster than the ring's 2 us window.
 
 Overload
 --------
