@@ -665,9 +665,9 @@ Clock front end weak by 18 %
 
 Delay table interpolated across eight codes
    Neighbouring codes load stages whose edges go opposite ways, so the steps
-   alternate light and heavy (0.65 and 1.43 ps at tt, 0.63 and 1.60 ps at
-   ss), and a straight line across eight codes missed the odd codes by 0.55
-   to 0.75 ps. Each parity is now a smooth curve of its own, measured at
+   alternate light and heavy (0.64 and 1.44 ps at tt, 0.57 and 1.73 ps at
+   ss on the line without hold inverters), and a straight line across eight
+   codes missed the odd codes by 0.55 to 0.75 ps. Each parity is now a smooth curve of its own, measured at
    codes 0, 1, 32, 33, 64, 65, 96, 97, 126 and 127 and taken through the
    nearest four codes of its parity. On the ``delay`` bench's full sweeps
    the cubic leaves at most 0.03 ps between the measured codes, where a
@@ -682,8 +682,10 @@ Sweep delays moved by whatever switched before them
    after a jump of 31 codes the odd clock came up to 0.9 ps early; and the
    skew trim's loads settled as slowly, which put skew codes +3 and +6 about
    1 and 2 ps low. Every code and skew code is now held for two slots and
-   measured in the second, and the skew codes follow a Gray order, so one
-   trim bit flips at a time. The sweep is 53 slots against 20.
+   measured in the second. The trim's bits are binary in both its halves,
+   so its delay is a smooth curve of the code: it is measured at -8, -4, 0,
+   4 and 7 and taken through the nearest four (0.09 ps at most from every
+   code of the ``delay`` bench's sweeps). The sweep is 31 slots against 20.
 
 Sweep clock 3.7 ps short of the lane's line at ss
    The sweep drives the line from an ideal 15 ps clock at a 3 ps step. At
