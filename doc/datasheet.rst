@@ -692,10 +692,38 @@ frequency of the receive supply of the drift case.
 The timing is built to place each slicer's sampling instant within 1 ps of
 the transistor lane's at every corner. ``lane`` checks it on its own run: it
 takes each slicer's instant less the rising zero crossing of the lobe it
-samples, averaged over the compared bits, and the model lane reports the same
-at the same codes. The crossing is used rather than the lobe's peak because
-a clocked StrongARM kicks its input just before its sample and bends the
-lobe's top.
+samples, averaged over the compared bits, and model lane 2 (a neighbour on
+either side, like the transistor victim) reports the same at the same codes.
+The crossing is used rather than the lobe's peak because a clocked StrongARM
+kicks its input just before its sample and bends the lobe's top.
+
+.. list-table:: Sampling instants and margins, model lane 2 against the transistor lane (``lane``, long stack, noise off while training)
+   :header-rows: 1
+
+   * - corner
+     - trained delay, skew
+     - instant after the lobe's crossing, even and odd (transistors)
+     - model less transistors
+     - margin, transistors and model
+   * - tt
+     - 54, -2
+     - 12.89, 12.20 ps
+     - -0.15, -0.18 ps
+     - 129.0 and 132.2 mV (2.5 %)
+   * - ss
+     - 55, -4
+     - 17.22, 16.75 ps
+     - -0.76, -0.01 ps
+     - 62.0 and 62.5 mV (0.8 %)
+   * - ff
+     - 14, 0
+     - 9.08, 9.80 ps
+     - +0.67, +0.59 ps
+     - 171.4 and 183.8 mV (7.2 %)
+
+At ff the lane runs at a 1 ps step and the clock lane and delay runs of the
+characterisation at 1.5 and 2 ps; the coarser steps put the far-end clock
+0.4 ps and the line 0.6 ps late, which is most of the ff difference.
 
 Every parameter comes from small transistor runs at the corner, made by
 ``benches/characterise.py`` each time a model or lane bench starts (nothing
