@@ -721,9 +721,10 @@ kicks its input just before its sample and bends the lobe's top.
      - +0.67, +0.59 ps
      - 171.4 and 183.8 mV (7.2 %)
 
-At ff the lane runs at a 1 ps step and the clock lane and delay runs of the
-characterisation at 1.5 and 2 ps; the coarser steps put the far-end clock
-0.4 ps and the line 0.6 ps late, which is most of the ff difference.
+At ff the model's far-end clock comes 0.4 ps and its line 0.6 ps later than
+the lane's, which is most of the ff difference. The lane runs at a 1 ps step
+there and the characterisation's clock lane and delay runs at 1.5 and 2 ps,
+and a static line at code 64 came 0.4 ps later at 2 ps than at 1 ps.
 
 Every parameter comes from small transistor runs at the corner, made by
 ``benches/characterise.py`` each time a model or lane bench starts (nothing
