@@ -687,11 +687,12 @@ Sweep delays moved by whatever switched before them
    4 and 7 and taken through the nearest four (0.09 ps at most from every
    code of the ``delay`` bench's sweeps). The sweep is 31 slots against 20.
 
-Sweep clock 3.7 ps short of the lane's line at ss
+Sweep clock up to 4.3 ps short of the lane's line at ss
    The sweep drives the line from an ideal 15 ps clock at a 3 ps step. At
    ss the same line at code 64 on the clock wire's far tap, at the lane's
-   2 ps step, took 3.7 ps longer (0.8 ps at tt), mostly from the real edge
-   at the tap (a static run at 2 ps moved it by only 0.3 ps). The clock
+   2 ps step, took 2.8 ps (even clock) and 4.3 ps (odd clock) longer, 1.0
+   and 1.2 ps at tt, mostly from the real edge at the tap (a static run at
+   2 ps moved it by only 0.3 ps at ss). The clock
    lane run now carries the lane's own line with its loads on the far tap,
    and both delay tables are moved onto it at code 64. Its first edges after
    the clock starts still carry the start-up runt through the line, 3 ps
@@ -745,6 +746,15 @@ Model's sampling instants off the transistors'
    lane's far-end arrival after the model limiter's own decision on the
    composed clock input, so the model's far-end edges land on the
    transistors' (within 0.13 ps at tt and 0.4 ps at ss in the model bench).
+
+Lane timing check over 1 ps at ss
+   The first lane at ss on the new timing (trained delay 69, skew -3, the
+   transmitter and delay line before their repairs) put the model's even
+   slicer 1.06 ps after the transistors' against its lobe and the odd one
+   0.78 ps before, with 62.5 mV of margin against the model's 63.6 mV. The
+   centred EMF, the slicers' loading and the model limiter's own decision
+   (see the notes on each) were then taken in; against the same run's
+   waveforms at the same codes the model was 0.30 and 0.55 ps early.
 
 Model's EMF half a picosecond late
    The model took the coil EMF as the backward difference of the driver's
