@@ -744,8 +744,8 @@ Model's sampling instants off the transistors'
    and each bit's pulse sits where its phase and polarity put it. The
    buffer and wire delay of each direction is what is left of the clock
    lane's far-end arrival after the model limiter's own decision on the
-   composed clock input, so the model's far-end edges land on the
-   transistors' (within 0.13 ps at tt and 0.4 ps at ss in the model bench).
+   composed clock input, so the model's far-end edges land on the clock
+   lane run's (within 0.17 ps at every corner in the lane's training runs).
 
 Lane timing check over 1 ps at ss
    The first lane at ss on the new timing (trained delay 69, skew -3, the
