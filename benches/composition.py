@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Slicer input of the model's composition against a transistor run of the same TX pulses."""
+"""Slicer input of the model's composition against a transistor run of the same TX pulses, every phase and polarity."""
 import argparse
 import pathlib
 import sys
@@ -10,50 +10,55 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import benchkit  # noqa: E402
 import characterise  # noqa: E402
+import lanemeas  # noqa: E402
 import spice  # noqa: E402
 
 NAME = "composition"
 PS = characterise.PS
 UI = characterise.UI
 
-# the isolated one's positive trailing lobe, which carries the bit, from its slot start
+# each measured pulse's trailing lobe, which carries its bit, from its slot start
 WINDOW = (100e-12, 300e-12)
 
 
-def lobe(t, v, begin, end):
-    """Value and time of the largest positive value within [begin, end)."""
+def lobe(t, v, begin, end, sign=+1):
+    """Value and time of the largest data-signed value within [begin, end), for a bit of the given sign."""
     t = np.asarray(t, dtype=float)
     inside = (t >= begin) & (t < end)
     if np.count_nonzero(inside) < 3:
         raise benchkit.BenchError("the lobe window holds too few samples")
-    value, time = characterise.signed_peak(t[inside], np.maximum(np.asarray(v, dtype=float)[inside], 0))
+    value, time = characterise.signed_peak(t[inside], np.maximum(sign * np.asarray(v, dtype=float)[inside], 0))
     if value <= 0:
-        raise benchkit.BenchError("no positive lobe in the window")
+        raise benchkit.BenchError("no lobe of the bit's sign in the window")
     return value, time
 
 
 def compare(ctx, params):
-    """Peak and peak time of the isolated one's lobe in the model and in the transistor run."""
-    text, stop = characterise.tx_deck(ctx, "long", receiver=True)
+    """Peak and rising zero crossing of every measured pulse's lobe, each phase and polarity, in the model
+    and in the transistor run, as {(bit, phase): {name: (peak, crossing after the slot start)}}.
+
+    The transistor run's slicers are clocked at the model's lobe peak, as in the lane, because a
+    clocked slicer loads its input more than one held in reset, and the model's response carries that.
+    """
+    first = characterise.slot_start(0)
+    one = characterise.model_slicer(params, "long", [1], 400)
+    text, stop = characterise.tx_deck(ctx, "long", receiver=True, sample=float(np.argmax(one)) * PS)
     wave = ctx.run_deck("tx_long", text, ctx.workdir)
     t = characterise.finished(wave, stop, "the composition run")
-    first = characterise.slot_start(0)
     length = int((stop - first) / PS)
     grid = first + np.arange(length) * PS
     model = characterise.model_slicer(params, "long", characterise.TX_BITS, length) * 1e-3
-    circuit = np.interp(grid, t, wave["v(sl_p)"] - wave["v(sl_n)"])
+    circuit = wave["v(sl_p)"] - wave["v(sl_n)"]
 
-    # the same composition from the transistor TX's own current, which leaves out the tables
-    mutual = params["k_long"] * params["coil_l_nh"] * 1e-9
-    current = np.interp(grid, t, wave[characterise.COIL_CURRENT]) * 1e3
-    direct = characterise.convolved(params["frontend_mv_per_mv"], characterise.emf_samples(current, mutual)) * 1e-3
-
-    begin = characterise.slot_start(characterise.ONE_BIT) + WINDOW[0]
-    end = characterise.slot_start(characterise.ONE_BIT) + WINDOW[1]
-    found = {name: lobe(grid, trace, begin, end) for name, trace in
-             (("model", model), ("current", direct), ("transistors", circuit))}
-    slot = characterise.slot_start(characterise.ONE_BIT)
-    return {name: (value, time - slot) for name, (value, time) in found.items()}, spice.CPU_SECONDS
+    found = {}
+    for (bit, phase), slot in characterise.TX_SLOTS.items():
+        start = characterise.slot_start(slot)
+        found[(bit, phase)] = {}
+        for name, times, trace in (("model", grid, model), ("transistors", t, circuit)):
+            value, time = lobe(times, trace, start + WINDOW[0], start + WINDOW[1], 1 if bit else -1)
+            offset = lanemeas.lobe_offsets(times, trace, [time], [bit])[0]
+            found[(bit, phase)][name] = (value, time - offset - start)
+    return found, spice.CPU_SECONDS
 
 
 def main(argv=None):
@@ -66,17 +71,20 @@ def main(argv=None):
     path = pathlib.Path(args.params) if args.params else benchkit.ROOT / "build" / "characterise" / ctx.corner / "model_params.txt"
     params = characterise.read_params(path)
     found, cpu = compare(ctx, params)
-    model, circuit = found["model"], found["transistors"]
-    print(f"# corner {ctx.corner}: isolated long-stack one, lobe from its slot start; ngspice "
-          f"{sum(cpu.values()):.1f} CPU-s")
-    for name, (value, time) in found.items():
-        print(f"{name}_peak_mv = {value * 1e3:.2f}")
-        print(f"{name}_peak_ps = {time * 1e12:.1f}")
-    benchkit.report("model minus transistors", {
-        "peak_difference_mv": (model[0] - circuit[0]) * 1e3,
-        "peak_difference_pct": (model[0] / circuit[0] - 1) * 100,
-        "time_difference_ps": (model[1] - circuit[1]) * 1e12,
-    })
+    print(f"# corner {ctx.corner}: every phase's one and zero in the long-stack TX run with clocked slicers, each lobe's"
+          f" peak and rising zero crossing from its slot start; ngspice {sum(cpu.values()):.1f} CPU-s")
+    worst = {"peak_difference_pct": 0.0, "time_difference_ps": 0.0}
+    for (bit, phase), lobes in sorted(found.items()):
+        for name, (value, time) in lobes.items():
+            print(f"{name}_ph{phase}_{'one' if bit else 'zero'}_peak_mv = {value * 1e3:.2f}")
+            print(f"{name}_ph{phase}_{'one' if bit else 'zero'}_crossing_ps = {time * 1e12:.2f}")
+        model, circuit = lobes["model"], lobes["transistors"]
+        differences = {"peak_difference_pct": (model[0] / circuit[0] - 1) * 100,
+                       "time_difference_ps": (model[1] - circuit[1]) * 1e12}
+        for key, value in differences.items():
+            if abs(value) > abs(worst[key]):
+                worst[key] = value
+    benchkit.report("model minus transistors, the largest over the phases and polarities", worst)
     return 0
 
 

@@ -51,7 +51,7 @@ package gelic_params;
                           "cal_residue_mv", "ac_tau_ps", "aperture_even_ps", "aperture_odd_ps",
                           "limiter_code_long", "limiter_code_short", "limiter_hyst_long_mv", "limiter_hyst_short_mv",
                           "limiter_offset_long_mv", "limiter_offset_short_mv", "limiter_tau_long_ps",
-                          "limiter_tau_short_ps", "limiter_delay_ps", "clock_path_ps",
+                          "limiter_tau_short_ps", "limiter_delay_ps",
                           "ring_mhz", "drift_ring_hi_mhz", "drift_ring_lo_mhz"};
     string shaped [$] = '{"driver_long_one_ma", "driver_long_zero_ma", "driver_short_one_ma",
                           "driver_short_zero_ma", "frontend_mv_per_mv", "clock_frontend_mv_per_mv"};
@@ -59,6 +59,10 @@ package gelic_params;
     foreach (shaped[i]) need(shaped[i], 0);
     need("trim_mv", 63);
     need("delay_ps", 128);
+    need("delay_odd_ps", 128);
+    need("clock_path_ps", 2);
+    need("tx_shift_long_ps", 8);
+    need("tx_shift_short_ps", 8);
     need("skew_ps", 16);
     need("drift_codes", 3);
     need("drift_path_hi_ps", 3);
