@@ -684,15 +684,21 @@ def run_thresholds(ctx, seed, starts, end, stop, alters, lags):
     """Each test's signed threshold of both limiters of a seed, by THRESHOLD_LIMITERS' name.
 
     KLU lost the operating point of some seeds' bistable limiters where the default solver
-    found it, so that solver is the fallback.
+    found it, so that solver is the first fallback. At ff seed 25 stopped 10 ps in with "timestep
+    too small" at the limiter's input under both solvers and ran through with the gear rule, the
+    second fallback. A seed that fails all three stops the bench.
     """
     text = threshold_deck(ctx, seed, starts, end, stop, alters)
     name = f"thresholds{seed}"
-    try:
-        wave = ctx.run_deck(name, text, ctx.workdir / "thresholds")
-    except spice.SimulationError:
-        wave = ctx.run_deck(name, text.replace(benchkit.OPTIONS, benchkit.OPTIONS.replace(" klu", "")),
-                            ctx.workdir / "thresholds")
+    plain = benchkit.OPTIONS.replace(" klu", "")
+    attempts = [benchkit.OPTIONS, plain, plain.replace("method=trap", "method=gear")]
+    for index, options in enumerate(attempts):
+        try:
+            wave = ctx.run_deck(name, text.replace(benchkit.OPTIONS, options), ctx.workdir / "thresholds")
+            break
+        except spice.SimulationError:
+            if index == len(attempts) - 1:
+                raise
     t = checked(wave, stop, name)["time"]
     found = {}
     for limiter, first in THRESHOLD_LIMITERS:

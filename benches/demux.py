@@ -33,8 +33,15 @@ TAIL = 0.4e-9
 # A 2.5 ps print step lets ngspice take steps of up to 2.5 ps between edges, which moved no
 # figure by more than 0.4 ps against the house 2 ps step. A 4 ps step cut the CPU time by about
 # 40 % at tt, but with the delay line's binary skew loads it stopped at tt with "timestep too
-# small" in the line's stages, as 3 and 4 ps had done at ff.
+# small" in the line's stages, as 3 and 4 ps had done at ff. On the line without hold inverters
+# 2.5 ps stopped the same way at ff, 40 ps into the first clock edge, and 2 ps ran through.
 STEP = "2.5p"
+FAST_STEP = "2p"
+
+
+def step_for(values):
+    """The bench's largest time step at a corner's process."""
+    return FAST_STEP if values["process"] == "ff" else STEP
 
 # The deck's supply is vdd_rx, never vdd. Past the hundredth word of an instance line ngspice
 # takes a word that names a parameter for that parameter, and the corner header defines vdd,
@@ -235,7 +242,7 @@ def deck_text(ctx, name, skew, points, stop, saves):
     parts += [
         "",
         benchkit.OPTIONS,
-        f".tran {STEP} {stop:.4e}",
+        f".tran {step_for(ctx.values)} {stop:.4e}",
         ".control",
         "run",
         f"write {name}.raw " + " ".join(f"v({net})" for net in saves),

@@ -512,9 +512,10 @@ def test_run_lane_tries_the_run_shunt_first():
 class RecordingContext:
     """Runs nothing: records each deck and fails the first-solve decks whose shunt is listed."""
 
-    def __init__(self, failing=()):
+    def __init__(self, failing=(), process="tt"):
         self.workdir = benchkit.ROOT / "build" / "unused"
         self.failing = failing
+        self.values = {"process": process}
         self.decks = []
 
     def run_deck(self, name, text, folder=None):
@@ -586,6 +587,17 @@ def test_agreement_refuses_bad_margins(margin, model_margin):
         lane.agreement(margin, model_margin)
 
 
-def test_lane_takes_a_finer_step_at_the_fast_process():
-    assert lane.step_for({"process": "ff"}) == "1p"
+def test_lane_takes_its_own_step_at_the_fast_process():
+    assert lane.step_for({"process": "ff"}) == "1.5p"
     assert lane.step_for({"process": "ss"}) == benchkit.STEP == lane.step_for({"process": "tt"})
+
+
+def test_run_lane_takes_firmer_shunts_in_the_run_at_the_fast_process_only():
+    ctx = RecordingContext(process="ff")
+    lane.run_lane(ctx, DECK)
+    (_, op_text), (_, run_text) = ctx.decks
+    assert "rshunt=1e9" in op_text
+    assert "rshunt=1e8" in run_text and "rshunt=1e9" not in run_text
+    ctx = RecordingContext(process="ss")
+    lane.run_lane(ctx, DECK)
+    assert "rshunt=1e9" in ctx.decks[-1][1] and "rshunt=1e8" not in ctx.decks[-1][1]
