@@ -78,11 +78,13 @@ Ns1 y4p h1 y4n vss nmos_rvt l=20n nfin=2 $ 2 fins: code 2 is about 1.5 times cod
 
 * comparator with the hysteresis
 * DC coupled from stage 4, whose output rests at the same trip point. The 4-fin latch against the
-* 4-fin inverters sets the hysteresis at the comparator's input. y4p drives zn, so zp follows in_p.
-Npcp zp y4n vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: the latch ratio 4/4 sets the hysteresis
-Nncp zp y4n vss vss nmos_slvt l=20n nfin=4
-Npcn zn y4p vdd vdd pmos_slvt l=20n nfin=4
-Nncn zn y4p vss vss nmos_slvt l=20n nfin=4
+* 5-fin inverters sets the hysteresis at the comparator's input. y4p drives zn, so zp follows in_p.
+* With the clock coil's termination the lobes at ss are smaller, and a ratio of 4/4 (17.7 mV at ss)
+* left them 8.3 mV over the threshold; 4/5 gives 13.2 mV at ss and 14.7 mV at ff.
+Npcp zp y4n vdd vdd pmos_slvt l=20n nfin=5 $ 5 fins: the latch ratio 4/5 sets the hysteresis
+Nncp zp y4n vss vss nmos_slvt l=20n nfin=5
+Npcn zn y4p vdd vdd pmos_slvt l=20n nfin=5
+Nncn zn y4p vss vss nmos_slvt l=20n nfin=5
 Nplp zp zn vdd vdd pmos_slvt l=20n nfin=4 $ 4 fins: a stronger latch widens the hysteresis and slows the decision
 Nnlp zp zn vss vss nmos_slvt l=20n nfin=4
 Npln zn zp vdd vdd pmos_slvt l=20n nfin=4

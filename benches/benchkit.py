@@ -16,7 +16,8 @@ import netcheck  # noqa: E402
 import spice  # noqa: E402
 
 LEAVES = ["ser8to4", "ser4to1", "pulse_gen", "coil_driver", "preamp", "ac_couple", "slicer",
-          "delay_line", "delay_input", "rx_divider", "demux1to4", "limiter", "clock_buffer", "clock_wire"]
+          "delay_line", "delay_input", "rx_divider", "demux1to4", "clock_term", "limiter", "clock_buffer",
+          "clock_wire"]
 
 
 # The print step also caps ngspice's internal step. At 2 ps with trapezoidal integration and

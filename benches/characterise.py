@@ -773,6 +773,7 @@ def front_circuits(ctx, emf_sources=None):
     lines += [
         "* clock front end into the limiter and its buffer",
         *rx_coil(text, "k", "emf_k"),
+        "Xkterm k_a k_b clock_term",
         "Xkpre k_a k_b kpre_p kpre_n vdd_rx 0 preamp",
         "Xklim kpre_p kpre_n kh0 kh1 kck kckb vdd_rx 0 limiter",
         benchkit.hysteresis_levels("k", ["kh0", "kh1"], "long", "vdd_rx"),
@@ -898,6 +899,7 @@ def clock_front_deck(ctx, preset_mv):
         lines += [
             *coil,
             f"Vemf_{prefix} {prefix}_e {prefix}_m PWL({source})",
+            f"X{prefix}term {prefix}_a {prefix}_b clock_term",
             f"X{prefix}pre {prefix}_a {prefix}_b {prefix}pre_p {prefix}pre_n vdd_rx 0 preamp",
             f"X{prefix}lim {prefix}pre_p {prefix}pre_n {prefix}h0 {prefix}h1 {prefix}ck {prefix}ckb vdd_rx 0 limiter",
             benchkit.hysteresis_levels(prefix, [f"{prefix}h0", f"{prefix}h1"], "long", "vdd_rx"),
@@ -1608,9 +1610,27 @@ def line_delays(t, far_end, ck, ckb, vdd, expected, settle=CLOCK_SETTLE):
     return tuple(found)
 
 
+# Options of the clock-lane run in the order tried. With the clock coil's termination and the 4/5
+# latch ratio, source stepping alone lost the limiter latch's operating point at tt, where gmin
+# stepping or the default solver found it; the first that runs through is used.
+CLOCK_OPTIONS = (OPERATING_OPTIONS, benchkit.OPTIONS, OPERATING_OPTIONS.replace(" klu", ""))
+
+
+def run_with_fallbacks(ctx, name, text, folder, options=CLOCK_OPTIONS):
+    """Run a deck with each options line in turn until one runs through; the last failure stops it."""
+    if text.count(options[0] + "\n") != 1:
+        raise lanemeas.MeasurementError(f"the {name} deck has no single options line")
+    for index, line in enumerate(options):
+        try:
+            return ctx.run_deck(name, text.replace(options[0] + "\n", line + "\n"), folder)
+        except spice.SimulationError:
+            if index == len(options) - 1:
+                raise
+
+
 def run_clock(ctx):
     text, stop = clock_deck(ctx)
-    wave = ctx.run_deck("clock_lane", text, ctx.workdir / "clock")
+    wave = run_with_fallbacks(ctx, "clock_lane", text, ctx.workdir / "clock")
     t = finished(wave, stop, "the clock-lane run")
     return {"rising": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, +1),
             "falling": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, -1),

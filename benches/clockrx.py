@@ -20,7 +20,7 @@ ROOT = benchkit.ROOT
 UI = lanemeas.UI
 PERIOD = 2 * UI
 TX_CELLS = ["ser8to4", "ser4to1", "pulse_gen", "coil_driver"]
-RX_CELLS = ["preamp", "limiter", "clock_buffer", "clock_wire", "rx_divider", "delay_input"]
+RX_CELLS = ["clock_term", "preamp", "limiter", "clock_buffer", "clock_wire", "rx_divider", "delay_input"]
 CELLS = TX_CELLS + RX_CELLS
 STACKS = ("long", "short")
 IDLE = "i"
@@ -436,6 +436,7 @@ def idle_receiver(noise_pwl):
         f"X{IDLE}coils 0 0 {IDLE}rx_a {IDLE}rx_b {IDLE}ag1_a {IDLE}ag1_b {IDLE}ag2_a {IDLE}ag2_b 0 channel_long",
         *neighbours(IDLE, None, 0.0),
         f"B{IDLE}noise {IDLE}in_a {IDLE}rx_a V=pwl(time,{noise_pwl})",
+        f"X{IDLE}term {IDLE}in_a {IDLE}rx_b clock_term",
         f"X{IDLE}preamp {IDLE}in_a {IDLE}rx_b {IDLE}pre_p {IDLE}pre_n vdd_crx 0 preamp",
         benchkit.hysteresis_levels(f"{IDLE}hyst", [f"{IDLE}h0", f"{IDLE}h1"], "long", "vdd_crx"),
         f"X{IDLE}limiter {IDLE}pre_p {IDLE}pre_n {IDLE}h0 {IDLE}h1 {IDLE}ck {IDLE}ckb vdd_crx 0 limiter",
@@ -499,6 +500,7 @@ def noise_deck(ctx, stack):
         f"Xcoils tx_a tx_b rx_a rx_b ag1_a ag1_b ag2_a ag2_b 0 channel_{stack}",
         *[f"R{port} {port} 0 {{15*res_scale}}" for port in ("ag1_a", "ag1_b", "ag2_a", "ag2_b")],
         "Vinject in_a rx_a DC 0 AC 1",
+        "Xterm in_a rx_b clock_term",
         "Xpreamp in_a rx_b pre_p pre_n vdd_crx 0 preamp",
         benchkit.hysteresis_levels("hyst", ["h0", "h1"], "long", "vdd_crx"),
         "Xlimiter pre_p pre_n h0 h1 ck ckb vdd_crx 0 limiter",

@@ -45,6 +45,10 @@ def subcircuits(text):
     return found
 
 
+# blocks made of resistors and capacitors only
+PASSIVE = ("clock_wire", "clock_term")
+
+
 def check_blocks(text, names):
     """Every named block is present and holds only transistors, resistors, capacitors and instances."""
     blocks = subcircuits(text)
@@ -64,7 +68,7 @@ def check_blocks(text, names):
                     raise NetlistError(f"{name}: control line inside a block: {line}")
             else:
                 raise NetlistError(f"{name}: element {line.split()[0]} is not a transistor, resistor or capacitor")
-        if name != "clock_wire" and devices == 0:
+        if name not in PASSIVE and devices == 0:
             raise NetlistError(f"block {name} holds no transistor")
     return blocks
 

@@ -408,6 +408,47 @@ Replica ring off by 16 % at code 0
    sits midway (-13.9 % and +13.6 %), and ``drift_tracked_ps`` fell from 3.83
    to 3.02 ps. Reaching 10 % needs the rule to scale K and the code apart.
 
+Capacitive hysteresis replaced by a ratio
+   The hysteresis of the first trained lane came from a 65 aF capacitor
+   and an 11.2 Mohm resistor, decayed after each edge and worked only
+   between about 10 and 12 mV. The limiter now has four AC-coupled
+   self-biased gain stages (a 6-fin LVT inverter on a 2-fin diode load,
+   2 Mohm biases) ahead of a DC-coupled latch comparator whose latch
+   against its input inverters sets the hysteresis. The threshold code
+   switches RVT channels across stage 4's outputs, which lower its gain.
+   The same threshold then reads within 1 mV at 100 ps, 3 ns and 100 ns
+   after an edge in every seed of ``clockrx``.
+
+Clock ring toggled the limiter at ff with the neighbours switching
+   With both neighbouring data lanes switching on the clock coil,
+   ``clockrx`` counted 359 extra edges over 28 seeds at ff on the ratio-set
+   limiter (4/4 latch, 20.3 mV at ff) and 6 at tt, and the model's long
+   stack at ff lost clock detect: its limiter toggled about 30 ps after
+   trailing lobes, and with the neighbours' coupling set to zero it kept
+   the clock and trained. The
+   receive coil rings at its 26 GHz self-resonance, and the ring's first
+   swing after a trailing lobe (53 mV at the preamp output at ff, 26 % of
+   the lobe) and the neighbours' share of it cleared the threshold after
+   the limiter's band. A threshold that clears that swing at ff is more
+   than the lobes allow at ss, where they are 2.6 times smaller, so the
+   clock lane has its own coil termination (``clock_term``). Over 10 seeds
+   at ff, 600 ohm left 2 extra edges and 400 ohm none, but 400 ohm took the
+   ss lobes' margin over the threshold from 13.2 to 8.3 mV; with the latch
+   ratio at 4/5 (13.2 mV of hysteresis at ss) 400 ohm left 2 extra edges at
+   ff, and 300 ohm none, with 11.6 mV of lobe over the threshold at ss.
+
+Hold-off latch without an operating point at ss
+   A hold-off was tried as the third way to keep the ring off: for a delay
+   after each decision, a series pair on each side of the latch reinforced
+   the new state, timed by an inverter chain or a resistor into an
+   inverter's gate. In a deck of opposite lobes 20 to 100 ps apart it
+   ignored a 100 mV lobe for 45 ps at ff and 60 ps at tt with a 30 kOhm
+   resistor, but ngspice found no operating point at ss for any version
+   with the resistor (gmin and source stepping failed, with or without
+   KLU and node sets inside the block), and with an inverter chain the
+   hold-off spread from 25 ps at ff to 85 ps at ss, past the next trailing
+   lobe. It is not in the design.
+
 Bench numerics
 --------------
 

@@ -2,6 +2,8 @@
 .subckt rx_clock in_p in_n h0 h1 word_ck word_ckb l1 l2 l3 l4 r1 r2 r3 r4 vdd vss
 
 * front end
+* The termination damps the coil's ring, which would otherwise toggle the limiter at ff.
+Xterm in_p in_n clock_term
 Xpreamp in_p in_n pre_p pre_n vdd vss preamp
 Xlimiter pre_p pre_n h0 h1 ck ckb vdd vss limiter
 
