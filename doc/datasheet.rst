@@ -314,14 +314,21 @@ offset runs.
 Receive clocking
 ----------------
 
-The limiter squares the forwarded clock after the clock lane's preamp. Its
-three stages are AC coupled and each is biased at its own trip point, so a
-device offset does not move the clock edges. A weak latch holds the state, and
-its complement returns to the first stage through 11.2 MOhm and 0.065 fF, which
-gives +-10.3 mV of hysteresis at tt and +-10.9 mV at ss and ff 3 ns after the
-last edge. The hysteresis decays with about 45 ns at ss, so it does not hold
-over long idle periods. A 500 Ohm and 3 fF low-pass ahead of the first stage
-takes out the coil's ringing near 70 GHz. The clock buffer drives the centre of the wire, and
+The clock lane's receive coil carries its own termination (``clock_term``,
+350 ohm across the coil beside the preamp's 500 ohm): the coil rings at its
+26 GHz self-resonance after every lobe, and at ff, with both neighbouring data
+lanes switching on the clock coil, the ring's first swing cleared the
+limiter's threshold. The limiter squares the forwarded clock after the clock
+lane's preamp. Four AC-coupled gain stages, each a 6-fin LVT inverter on a
+2-fin diode load biased at its own trip point through 2 MOhm, feed a
+DC-coupled latch comparator. The ratio of its latch (4 fins) to its input
+inverters (5 fins) sets the hysteresis, so the threshold is a ratio of device
+sizes: it reads the same 100 ps, 3 ns and 100 ns after an edge, and an idle
+receiver keeps it. The threshold code h0 h1 from the RX registers (from the
+distance mode: code 0 on the long stack, code 1 on the short one) switches RVT
+channels across stage 4's outputs, which lower its gain and raise the
+threshold at the pins. The gain ahead of the comparator divides its offset at
+the pins. The clock buffer drives the centre of the wire, and
 each half is a four-section RC ladder of 160 um. Its complement output clocks
 the word-clock dividers, whose clock gates are its load.
 
