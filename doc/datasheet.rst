@@ -315,7 +315,7 @@ Receive clocking
 ----------------
 
 The clock lane's receive coil carries its own termination (``clock_term``,
-350 ohm across the coil beside the preamp's 500 ohm): the coil rings at its
+250 ohm across the coil beside the preamp's 500 ohm): the coil rings at its
 26 GHz self-resonance after every lobe, and at ff, with both neighbouring data
 lanes switching on the clock coil, the ring's first swing cleared the
 limiter's threshold. The limiter squares the forwarded clock after the clock

@@ -433,9 +433,12 @@ Clock ring toggled the limiter at ff with the neighbours switching
    than the lobes allow at ss, where they are 2.6 times smaller, so the
    clock lane has its own coil termination (``clock_term``). Over 10 seeds
    at ff, 600 ohm left 2 extra edges and 400 ohm none, but 400 ohm took the
-   ss lobes' margin over the threshold from 13.2 to 8.3 mV; with the latch
-   ratio at 4/5 (13.2 mV of hysteresis at ss) 400 ohm left 2 extra edges at
-   ff, and 300 ohm none, with 11.6 mV of lobe over the threshold at ss.
+   ss lobes' margin over the threshold from 13.2 to 8.3 mV. With the latch
+   ratio at 4/5 (13.2 mV of hysteresis at ss instead of 17.7 mV) 400 ohm
+   left 2 extra edges at ff over 10 seeds. 350 ohm gave none over 10 seeds,
+   but over all 32 it left 10 at ff and 2 at tt (seed 4 on the long stack),
+   with 11.7 mV of lobe over the threshold at ss; 300 ohm still left seed 4
+   at tt with 2. The termination is 250 ohm.
 
 Hold-off latch without an operating point at ss
    A hold-off was tried as the third way to keep the ring off: for a delay
