@@ -424,8 +424,8 @@ showed these faults in the design and its benches.
        drive 7. The kick itself is not removed from the driver, so the
        hysteresis window is only about 10 to 12 mV wide.
      - ``clockrx`` at every corner and at the crossed corners.
-     - No extra edge at tt, ss, ff or any crossing. The window stays open
-       (pending list, ``clock_hysteresis_window``).
+     - Superseded: the kick is cancelled in the driver (T2) and the
+       limiter's threshold is set by a ratio (T4); see T3 and T5.
    * - C2
      - The TX's operating point is not unique: the serialiser's slave
        latches hold at the first point, and at ss neither gmin nor source
@@ -488,3 +488,213 @@ showed these faults in the design and its benches.
      - None yet (driver timing, or probing both sides near code 0).
      - ``logic`` cases ``cal_code_0``, ``_m16``, ``_m25`` and ``_m31``.
      - Open (pending list, ``logic_bench``).
+
+Review of the trained lane
+--------------------------
+
+The trained lane (netlists, model, logic, documents and the waveforms of a
+whole CI run on a clean clone) was read again, the model rerun on the
+committed parameters, one TX deck run at ff, the training logic run in
+scratch copies and the stock flow run on the TX logic. A second reading of
+the revised plan added T17 to T20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 22 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - state
+   * - T1
+     - Pulse centres after slot start at ff: 115.4, 116.5, 117.5 and
+       118.4 ps (3.0 ps spread), 6.8 ps at ss, in the order of the merge's
+       four-high stack.
+     - major
+     - One merge path for every slot.
+     - ``pulse`` at every corner (``phase_spread_ps``, project row
+       ``tx_phase_spread``, at most 0.5 ps).
+     - Met: ``phase_spread_ps`` {T1} (tt, ss, ff), ``pulse``, transistors.
+   * - T2
+     - -30 to -50 mV on the firing terminal and -0.3 to -0.5 mA in the coil
+       8 to 22 ps before each pulse at tt and ff, at every code: the low-side
+       gates' overlap charge lands on the floating terminal in the dead time.
+     - major
+     - A 288-fin PMOS with source and drain on each coil terminal takes the
+       opposite charge from a gate that rises as leg 3's low-side gate falls;
+       interlock and data latch kept (``coil_driver``).
+     - ``pulse`` at every corner (``prepulse_ma``, project row
+       ``tx_prepulse_current``, at most 0.1 mA).
+     - Met: ``prepulse_ma`` {T2} (tt, ss, ff), ``pulse``, transistors.
+   * - T3
+     - At ss on the long stack the clock lobes cleared the limiter's
+       thresholds by 4.2 and 5.8 mV after its band (2.7 sigma of 1.53 mV),
+       so the model did not train there with noise on.
+     - blocking
+     - Ratio-set limiter (T4) with the long-stack threshold at code 0
+       (13.2 mV at ss), and a clock-coil termination against the ring that
+       the neighbours brought out at ff (``clock_term``).
+     - ``clockrx`` (``lobe_margin_mv`` at ss, project row); ``model`` rows
+       at ss.
+     - Open: {T3} mV of lobe over the threshold at ss over 32 seeds
+       (pending list, ``clock_lobe_margin``); the model trains the long
+       stack at ss with noise on ({T3b} us).
+   * - T4
+     - The hysteresis was dynamic and rested on a 65 aF capacitor: 17 mV
+       100 ps after an edge, 10.3 to 10.9 mV after 3 ns, still falling over
+       45 ns, with a working window of +-6 aF.
+     - major
+     - Four AC-coupled self-biased gain stages ahead of a DC-coupled latch
+       comparator whose latch-to-input ratio (4/5 fins) sets the hysteresis;
+       h0 h1 switch RVT channels across stage 4 for the code, which the RX
+       registers drive from the distance mode.
+     - ``clockrx`` thresholds at 100 ps, 3 ns and 100 ns for every seed;
+       one run at doubled wire loads.
+     - The threshold moves by at most {T4} mV between 100 ps and 100 ns
+       after an edge in every seed at ss. The doubled-wire run waits for
+       the lane2x and model2x benches.
+   * - T5
+     - ``lane`` and ``clockrx`` terminated the clock coil's aggressors.
+     - major
+     - Both neighbouring data lanes switch on the clock coil in ``clockrx``.
+     - ``clockrx``, 32 seeds, both stacks, every corner.
+     - {T5}
+   * - T6
+     - The model's delay line fired the even slicer on the forwarded
+       clock's rising edge where the transistors' (19 inversions) fire it on
+       the falling edge, and it dropped the odd clock's offset at skew 0 and
+       the duty-cycle error; instants off by up to +3.4 ps at ss.
+     - blocking
+     - The model's even clock rises ``delay_ps`` after the forwarded clock
+       falls and the odd one ``delay_odd_ps`` plus the skew after it rises.
+     - ``lane`` (``timing_error_ps``, project row, at most 1 ps).
+     - Met: the sampling instants differ by {T6} ps (tt, ss, ff), ``lane``, model against transistors.
+   * - T7
+     - The clock path was the mean of rise and fall, on a deck without the
+       lane's loads; arrival errors -1.40 and +1.25 ps at ss.
+     - major
+     - Each edge direction has its own buffer and wire delay, taken from the
+       clock lane run with the lane's loads on the wire.
+     - As T6.
+     - As T6.
+   * - T8
+     - The model treated the four TX phases alike; at ff the odd slicer's
+       bits came from pulses -2.4 to +4.0 ps off the model's.
+     - major
+     - Each bit's pulse sits where its phase and polarity put it
+       (``tx_shift_long_ps``, ``tx_shift_short_ps``).
+     - As T6.
+     - As T6.
+   * - T9
+     - Model lane 0 has one neighbour where the transistor victim has two,
+       and only the smaller slicer's margin was printed.
+     - minor
+     - Model lane 2, with a neighbour on either side, is compared; both
+       benches print each slicer's margin at the aperture and 1 ps either
+       side.
+     - ``lane`` and ``model`` (even and odd margins at the aperture and
+       1 ps either side; ``margin_error_pct``).
+     - Met: margins agree within {T9} % (tt, ss, ff), ``lane``.
+   * - T10
+     - A distance-mode write 10 ns into a margin check ends in lane_timeout
+       with the old codes, because the search reads start only when idle.
+     - major
+     - A start aborts any phase of a search.
+     - Logic case (not written yet).
+     - Open. Not repaired yet.
+   * - T11
+     - A lane clock whose write edge moves 12 ps across the read edge and
+       back makes one read repeat a word, and the lane stays a word late
+       with lanes_valid high.
+     - major
+     - Read pointer fixed after alignment; a slip detector drops
+       lanes_valid and counts the slip.
+     - Unit sweep of +-50 ps through the read edge (not written yet).
+     - Open. Not repaired yet.
+   * - T12
+     - A software delay write of 90 while the tracker steps the same lane
+       ends at 72, and the reference takes 72.
+     - moderate
+     - A software write wins over the tracker's step.
+     - Unit case (not written yet).
+     - Open. Not repaired yet.
+   * - T13
+     - A lane held at zeros from alignment marks every lane invalid on a
+       first training; a retrain ends with train_done, no flag and
+       lanes_valid low.
+     - moderate
+     - Flag the lanes that deskew has not seen; lanes_valid needs a deskew
+       in the current training.
+     - Logic cases (not written yet).
+     - Open. Not repaired yet.
+   * - T14
+     - The RX logic releases its asynchronous reset unsynchronised.
+     - minor
+     - Reset synchronised once per clock domain.
+     - The flow's timing reports (flow not built yet).
+     - Open. Not repaired yet.
+   * - T15
+     - A clean-clone ``.ci/run`` took 60.6 minutes and 253 CPU-minutes on
+       8 cores, before the flow, lane2x, model2x and two more faults.
+     - major
+     - The lane's deck lost the delay line's hold inverters (1960 to 1706
+       devices), the ff lane runs at a 1.5 ps step with 100 Mohm shunts
+       instead of 1 ps, and ``.ci/run`` prints its wall and CPU time.
+     - ``.ci/run`` prints its wall and CPU time; the README's CPU table.
+     - {T15}
+   * - T16
+     - The lane plots showed the hand-coded lane of the first landing, and
+       eight figures differed between README, datasheet, review table and
+       pending list.
+     - minor
+     - One table of record, plots from the release's run.
+     - README and datasheet against the last whole run.
+     - The README's table and the datasheet's figures come from the whole CI run of this release.
+   * - T17
+     - The caps summed to at least 235 CPU-minutes with the faults, beyond a
+       220 CPU-minute budget.
+     - blocking
+     - Wall time of at most 90 minutes on 8 cores is the gate and CPU is
+       printed; the timing check comes from the lane's own run.
+     - ``.ci/run`` prints its wall and CPU time.
+     - As T15.
+   * - T18
+     - A self-biased stage forgets a held trip shift with its bias time
+       constant, and a DC-coupled hysteretic stage brings about 17 mV sigma
+       of its own offset.
+     - blocking
+     - The hysteretic stage sits behind four stages of offset-free
+       AC-coupled gain, so its offset reaches the pins divided by that
+       gain; the threshold holds from 100 ps to 100 ns after an edge.
+     - ``clockrx`` thresholds per seed and its idle case with the clock
+       input quiet; the model's open clock coil case.
+     - No toggle of the idle receiver over 32 seeds at every corner
+       (``clockrx``), and the open clock coil flags ``clock_timeout`` at
+       every corner (``model``).
+   * - T19
+     - A delay table at every eighth code is 0.55 to 0.75 ps off at the odd
+       codes where training lands (steps alternate 0.4 and 1.5 ps at tt).
+     - major
+     - Both parities of the line are measured (codes 0, 1, 32, 33, 64, 65, 96,
+       97, 126, 127), each code on the cubic through the nearest four of its
+       parity.
+     - ``lane`` timing difference per slicer at every corner.
+     - As T6.
+   * - T20
+     - A hold device alone leaves 0.15 to 0.24 mA before the pulse, because
+       it must let go before the high side conducts.
+     - major
+     - Charge cancellation (T2) rather than a hold device alone.
+     - ``pulse`` pre-pulse current at every corner.
+     - As T2.
+   * - T21
+     - The stock flow on the RX logic: 52,700 cells and 7,338 flops, setup
+       273 ps short at the slow corner after CTS, still in global route
+       after 75 minutes on 4 threads.
+     - blocking
+     - A register stage or a capture into ref on each failing path; a
+       smaller RX logic.
+     - A flow trial of both dies (not built yet).
+     - Open. Not repaired yet.

@@ -455,6 +455,24 @@ Hold-off latch without an operating point at ss
 Bench numerics
 --------------
 
+Demux bench stopped at ff on the line without hold inverters
+   With the delay line's loads driven straight from the register outputs,
+   ``demux`` at ff stopped 40 ps into the first clock edge with "timestep
+   too small" at stage 11 of the line, at its 2.5 ps print step. It runs at
+   2 ps at ff (73 CPU-seconds) and keeps 2.5 ps at tt and ss.
+
+Limiter threshold run stopped at ff
+   ``clockrx`` at ff stopped 10 ps into the threshold run of seed 25 under
+   KLU and under the default solver alike. The same deck runs through with
+   the gear rule, which is the threshold runs' last fallback; a seed that
+   fails all three stops the bench.
+
+Clock-lane run lost its operating point at tt
+   With the clock coil's termination and the 4/5 latch ratio, the
+   characterisation's clock-lane deck stopped at tt with source stepping
+   alone ("trouble with node xclk.xlimiter.zp"). Gmin stepping, or the
+   default solver, found the point, so the deck tries those in turn.
+
 An instance line past its 100th word lost its supply
    ngspice turns a word that is also a parameter name (``vdd``) into that
    parameter once an instance line passes its 100th word, and the net is
@@ -475,10 +493,11 @@ Lane and victim timing at ff with the kick cancellers
    itself stopped with "timestep too small" at 2.9 ns at the 1.5 ps cap,
    both at the word source ``txd_d0``. The timing deck now lets its TX
    supply rise from zero as the other TX decks do (at tt it gives the same
-   phase within 0.05 ps and the same latency), and the lane takes a 1 ps
-   cap at ff.
-   A 4 ns piece ran through at 1 ps with the trapezoidal rule and at 1.5 ps
-   with gear; the trapezoidal rule is kept, as at the other corners.
+   phase within 0.05 ps and the same latency), and the lane first took a
+   1 ps cap at ff, which cost about 35 CPU-minutes. With 100 Mohm node
+   shunts in the run (1 Gohm stays for its operating point) the 1.5 ps cap
+   runs through at ff. The limiter's stages are biased through 2 Mohm, so
+   the shunts move both inputs of a stage alike by about 2 % of their level.
 
 Margin below zero with no bit in error
    The first lane at ss read the slicer input where the slicer's clock
