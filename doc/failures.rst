@@ -656,6 +656,43 @@ Search kept the code far from 64
    ``tracking_low_end``). Runs are now compared by their edge nearer code
    64, and a tie is settled by a fine sweep of both lobes.
 
+Coarse sweep split a run at its first code
+   The coarse sweep started at the marker's code and wrapped round, so a
+   clipped plateau with coarse codes on both sides of that start (56 and 64)
+   came out as two runs, and the fine sweep, which reaches 7 codes past the
+   best run, missed the plateau's lower part. At 0.735 V lane 0 trained at 60
+   on a plateau of 57 to 64, where the whole plateau ran from 52 to 64
+   (logic bench, model on the tt parameters). The coarse sweep now probes the
+   marker's code first, for the height that cuts the other probes short, and
+   then runs from code 0 up with that height reused, so no run is split and
+   no dwell is added. The unit bench holds a plateau across the first code.
+
+Tracking end cases trained off their target
+   ``tracking_low_end`` and ``tracking_high_end`` move the lobe by the
+   table's delay from a base code to a target. The low end's base was the
+   code of the split run above, two codes off the plateau's centre, so the
+   lobe landed at 16, where the plateau a UI away (106 to 119) reached as
+   near 64 as its own (10 to 22), and the lane trained at 112. The high
+   end's base was the tracked code at 0.665 V (40), which carries the
+   tracker's own error against the code trained there (35), so the lane
+   trained at 105 for 111. The high end now trains at 0.665 V for its base.
+   The target was 64 less or more half a UI of mean steps; it is now the
+   first code from each end whose lobe a UI away lies at least two codes
+   further from 64 in the even clock's delay table (17 and 111 at tt). A
+   wider margin would not do at the low end, because the supply range moves
+   a code there by about 17 and only a code of 16 or less clips at 0.
+
+Ring move case one ring edge from its rule
+   With the split run fixed, lane 0 trains at 58 at 0.735 V, and the rule
+   gives (252 + 58) 1354 / 1445 - 252 = 38.48 from the counts that
+   ``tracking_ring_move`` reads, where one ring edge in either count moves
+   it by 0.21 codes. The tracker set 39 (logic bench, model on the tt
+   parameters). Each lane takes its own f0 at the end of the first window
+   after its last code write, while the case reads one count for all lanes,
+   so its expectation can be one edge off the lane's own reference. Open:
+   the case needs each lane's own f0, or a check that does not sit on a
+   rounding boundary.
+
 Probe misses the other polarity's peak
    The driver's one pulse leads its zero pulse by 1.6 ps (characterisation
    at tt and ff), so the ones' and zeros' lobes peak 1.6 to 1.8 ps apart.

@@ -76,6 +76,8 @@ module peak_search (
 
   logic [6:0] chosen_delay;
   logic [6:0] hunt_start;
+  logic       leading;
+  logic [6:0] sweep_start;
   logic [15:0][5:0] coarse_height;
   logic [15:0]      coarse_clipped;
   logic [6:0] margin_centre;
@@ -161,7 +163,8 @@ module peak_search (
   assign sweeping       = phase == COARSE || phase == FINE || phase == SKEW_COARSE || phase == SKEW_FINE;
   assign beaten         = !passed && {1'b0, result | ((5'd1 << bit_index) - 5'd1)} < highest;
   assign interior       = span_clipped && position > span_first && position < span_last;
-  assign known          = phase == FINE && (position[2:0] == 3'd0 || interior);
+  assign known          = phase == FINE && (position[2:0] == 3'd0 || interior) ||
+                          phase == COARSE && !leading && position == sweep_start;
   assign sample_ready   = state == STORED || (state == WAIT && dwell_done && sweeping && (bit_index == 3'd0 || beaten));
   assign sample_height  = state == STORED ? (interior ? span_height : coarse_height[position[6:3]]) :
                           bit_index != 3'd0 ? 6'd0 : measured;
@@ -205,6 +208,8 @@ module peak_search (
       span_last <= '0;
       chosen_delay <= 7'd64;
       hunt_start <= '0;
+      leading <= 1'b0;
+      sweep_start <= '0;
       highest <= '0;
       coarse_height <= '0;
       coarse_clipped <= '0;
@@ -293,11 +298,15 @@ module peak_search (
         WAIT:
           if (dwell_done) begin
             case (phase)
-              // the coarse sweep starts where the marker was found and wraps round
+              // The coarse sweep probes the marker's code first, so that its height cuts the other probes
+              // short, and then runs from code 0 up. A sweep that wrapped round from the marker's code split
+              // a run there, and the fine sweep missed the lower part of it.
               HUNT:
                 if (marker_seen) begin
                   phase         <= COARSE;
-                  last_position <= position - 7'd8;
+                  leading       <= 1'b1;
+                  sweep_start   <= position;
+                  last_position <= 7'd120;
                   highest       <= '0;
                   stride        <= 7'd8;
                   centre_target <= 7'd64;
@@ -435,7 +444,16 @@ module peak_search (
       endcase
 
       // runs of equal height along the sweep
-      if (enable && sample_ready) begin
+      if (enable && sample_ready && leading) begin
+        coarse_height[position[6:3]]  <= sample_height;
+        coarse_clipped[position[6:3]] <= sample_clipped;
+        highest   <= sample_height;
+        leading   <= 1'b0;
+        result    <= '0;
+        bit_index <= 3'd4;
+        position  <= '0;
+        state     <= SET;
+      end else if (enable && sample_ready) begin
         if (phase == COARSE) begin
           coarse_height[position[6:3]]  <= sample_height;
           coarse_clipped[position[6:3]] <= sample_clipped;

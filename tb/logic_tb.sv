@@ -629,9 +629,9 @@ module logic_tb;
   //--------------------------------------------------------------------------------------------------------
   // cases
 
-  // long-stack code of lane 0 at the corner's own supply, and the codes at the two supplies
+  // long-stack codes of lane 0 trained at the corner's own supply and at 0.735 V
   int long_delay = -1;
-  int supply_delay [2] = '{-1, -1};
+  int fast_supply_delay = -1;
 
   task automatic case_train(input bit short_stack);
     snapshot_t state;
@@ -1094,11 +1094,8 @@ module logic_tb;
       expected = rule_code(c0[lane], f0, f1, k[8:0], c0[lane]);
       rx_read(lane_reg(lane, LANE_DELAY), value);
       if (int'(value) != expected) fail($sformatf("lane %0d code %0d from %0d, rule %0d", lane, value, c0[lane], expected));
-      if (lane == 0 && reason == "") begin
-        supply_delay[0] = c0[0];
-        supply_delay[1] = value;
-      end
     end
+    fast_supply_delay = c0[0];
   endtask
 
   // code = round((K + c0) f1 / f0 - K) from current, a half away from current, saturated
@@ -1112,15 +1109,32 @@ module logic_tb;
     return code < 0 ? 0 : code > 127 ? 127 : code;
   endfunction
 
-  // Trained near one end of the range, the supply then pushes the code past it. The search keeps the
-  // code nearer 64 of two a UI apart, so the nearest code to an end that training gives is about half a
-  // UI from 64. The code before the shift comes from the ring-move case when it has one.
+  // The search keeps the code nearer 64 of two a UI apart, so the code nearest an end that training can
+  // give is about half a UI from 64. We take the first code from the end whose lobe a UI away lies at
+  // least END_MARGIN codes further from 64, counted in the even clock's table, because the steps
+  // alternate light and heavy and the search probes the even slicer. A wider margin would leave the low
+  // end's code above the tracker's move over the supply range, and nothing would clip.
+  localparam int END_MARGIN = 2;
+
+  function automatic int end_target(input bit high);
+    for (int step = 1; step < 64; step++) begin
+      int code, partner;
+      code = high ? 127 - step : step;
+      partner = code_at(params_delay_ps[code] + (high ? -100.0 : 100.0));
+      if (high ? code + partner <= 128 - END_MARGIN : code + partner >= 128 + END_MARGIN) return code;
+    end
+    return -1;
+  endfunction
+
+  // Trained near one end of the range, the supply then pushes the code past it. The lobe is moved by the
+  // table's delay between a code trained at the same supply and the target. A tracked code would not do,
+  // because it carries the tracker's own error of a few codes.
   task automatic case_tracking_end(input bit high);
     snapshot_t state;
-    int base, target, ui_codes;
+    int base, target;
     begin_case();
     rx_vdd_v = high ? 0.665 : 0.735;
-    base = supply_delay[high ? 1 : 0];
+    base = high ? -1 : fast_supply_delay;
     if (base < 0) begin
       train(1'b0, state);
       expect_trained(state, "baseline");
@@ -1128,10 +1142,11 @@ module logic_tb;
       base = state.delay[0];
       reset_both();
     end
-    ui_codes = int'(100.0 / step_ps());
-    target = high ? 64 + ui_codes / 2 - 1 : 64 - ui_codes / 2 + 2;
-    if (target < 1) target = 1;
-    if (target > 126) target = 126;
+    target = end_target(high);
+    if (target < 0) begin
+      fail("no code near the end has its lobe a UI away further from 64");
+      return;
+    end
     clock_path_extra_ps = extra_ps(params_delay_ps[base] - params_delay_ps[target]);
     train_and_check(1'b0, "shifted", state);
     if (reason != "") return;

@@ -111,7 +111,7 @@ def test_offset_cal_on_the_shared_steps(tmp_path):
 
 def test_peak_search(tmp_path):
     lines = simulate("tb_peak_search", tmp_path)
-    assert sum(line.startswith("lane ") for line in lines) == 14
+    assert sum(line.startswith("lane ") for line in lines) == 15
 
 
 def _tracking_cases(path):

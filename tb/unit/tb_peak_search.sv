@@ -204,12 +204,14 @@ module tb_peak_search;
     // the odd slicer misses the marker at skew 0
     setup_lane(6, 3, -2, 50, 200, 20, 6);
     lanes[6].stub.skew_slope = 40;
+    // a plateau from 52 to 66 across the sweep's first code
+    setup_lane(7, 0, 0, 59, 450, 20, 0);
     repeat (3) @(posedge ref_clk);
     rst_n = 1;
     repeat (3) @(posedge ref_clk);
     started = cycle;
     fork
-      run_search(8'b0111_1111, SEARCH_CYCLES);
+      run_search('1, SEARCH_CYCLES);
       begin
         repeat (1875) @(posedge ref_clk);
         lanes[3].stub.frame_on = 1;
@@ -221,6 +223,7 @@ module tb_peak_search;
     check_lane(4, 90, 0, 450, 0, -6, 6, started);
     check_lane(5, 18, 0, 200, 0, 9, 0, started);
     check_lane(6, 50, 0, 200, 6, 3, -2, started);
+    check_lane(7, 59, 0, 450, 0, 0, 0, started);
     if (locked[2] || !busy[2]) fail("lane 2: locked or stopped without a frame");
     if (hunted[2] != '1) fail($sformatf("lane 2: hunt visited %b of the sixteen codes", hunted[2]));
     if (lanes[2].stub.dwells < 100) fail($sformatf("lane 2: only %0d hunt dwells in 14 us", lanes[2].stub.dwells));
