@@ -682,16 +682,17 @@ Tracking end cases trained off their target
    wider margin would not do at the low end, because the supply range moves
    a code there by about 17 and only a code of 16 or less clips at 0.
 
-Ring move case one ring edge from its rule
-   With the split run fixed, lane 0 trains at 58 at 0.735 V, and the rule
-   gives (252 + 58) 1354 / 1445 - 252 = 38.48 from the counts that
-   ``tracking_ring_move`` reads, where one ring edge in either count moves
-   it by 0.21 codes. The tracker set 39 (logic bench, model on the tt
-   parameters). Each lane takes its own f0 at the end of the first window
-   after its last code write, while the case reads one count for all lanes,
-   so its expectation can be one edge off the lane's own reference. Open:
-   the case needs each lane's own f0, or a check that does not sit on a
-   rounding boundary.
+Ring move case read a later count than the lane's reference
+   With the split run fixed, lane 0 trains at 58 at 0.735 V, and the case
+   ``tracking_ring_move`` expected 38 from (252 + 58) 1354 / 1445 - 252 =
+   38.48, where the tracker set 39 (logic bench, model on the tt
+   parameters). Lane 0's tracker had taken f0 = 1444 from the window that
+   ended just before ``train_done``, and the rule gives 38.68 from that, so
+   39 is right. The case read the ring count more than 2 us after
+   training, when the next window (1445) had already replaced the
+   reference, and one ring edge moves the rule by 0.21 codes. Run on its
+   own, lane 0 took 1445 and the case passed. The case now takes each
+   lane's own f0 from the tracker, so the check stays exact.
 
 Probe misses the other polarity's peak
    The driver's one pulse leads its zero pulse by 1.6 ps (characterisation

@@ -1072,28 +1072,32 @@ module logic_tb;
   task automatic case_tracking_ring_move;
     snapshot_t state;
     logic [15:0] k, f0, f1, value;
-    int c0 [LANES];
+    int c0 [LANES], reference [LANES];
     begin_case();
     rx_vdd_v = 0.735;
     train_and_check(1'b0, "0.735 V", state);
     if (reason != "") return;
     for (int lane = 0; lane < LANES; lane++) c0[lane] = state.delay[lane];
-    // The reference is the first count after the last code write, and a later one at the same supply can
-    // differ from it by one edge, so f0 is read while the reference is still the last count.
     wait_updates(0);
+    // Each lane takes f0 from the first count after its own last code write, and a later count at the
+    // same supply can be one edge off it, which moves the rule by 0.2 codes. The rule therefore uses
+    // the lane's own f0 from the tracker.
+    for (int lane = 0; lane < LANES; lane++) reference[lane] = int'(model.u_rx.sequencer.tracking.f0[lane]);
     rx_read(RX_RING_COUNT, f0);
     rx_read(RX_TRACK_K, k);
     #2us;
     rx_vdd_v = 0.665;
     wait_updates(1);
     rx_read(RX_RING_COUNT, f1);
-    $display("# ring count %0d at 0.735 V, %0d at 0.665 V, K %0d", f0, f1, k);
+    $display("# ring count %0d at 0.735 V, %0d at 0.665 V, K %0d, lane 0 reference %0d", f0, f1, k, reference[0]);
     if (f1 >= f0) fail($sformatf("ring count %0d at 0.665 V, %0d at 0.735 V", f1, f0));
     for (int lane = 0; lane < LANES; lane++) begin
       int expected;
-      expected = rule_code(c0[lane], f0, f1, k[8:0], c0[lane]);
+      expected = rule_code(c0[lane], reference[lane], f1, k[8:0], c0[lane]);
       rx_read(lane_reg(lane, LANE_DELAY), value);
-      if (int'(value) != expected) fail($sformatf("lane %0d code %0d from %0d, rule %0d", lane, value, c0[lane], expected));
+      if (int'(value) != expected)
+        fail($sformatf("lane %0d code %0d from %0d, reference %0d, rule %0d", lane, value, c0[lane], reference[lane],
+                       expected));
     end
     fast_supply_delay = c0[0];
   endtask
