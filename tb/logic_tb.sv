@@ -629,9 +629,9 @@ module logic_tb;
   //--------------------------------------------------------------------------------------------------------
   // cases
 
-  // long-stack code of lane 0 at the corner's own supply, and the codes at the two supplies
+  // long-stack codes of lane 0 trained at the corner's own supply and at 0.735 V
   int long_delay = -1;
-  int supply_delay [2] = '{-1, -1};
+  int fast_supply_delay = -1;
 
   task automatic case_train(input bit short_stack);
     snapshot_t state;
@@ -1072,33 +1072,34 @@ module logic_tb;
   task automatic case_tracking_ring_move;
     snapshot_t state;
     logic [15:0] k, f0, f1, value;
-    int c0 [LANES];
+    int c0 [LANES], reference [LANES];
     begin_case();
     rx_vdd_v = 0.735;
     train_and_check(1'b0, "0.735 V", state);
     if (reason != "") return;
     for (int lane = 0; lane < LANES; lane++) c0[lane] = state.delay[lane];
-    // The reference is the first count after the last code write, and a later one at the same supply can
-    // differ from it by one edge, so f0 is read while the reference is still the last count.
     wait_updates(0);
+    // Each lane takes f0 from the first count after its own last code write, and a later count at the
+    // same supply can be one edge off it, which moves the rule by 0.2 codes. The rule therefore uses
+    // the lane's own f0 from the tracker.
+    for (int lane = 0; lane < LANES; lane++) reference[lane] = int'(model.u_rx.sequencer.tracking.f0[lane]);
     rx_read(RX_RING_COUNT, f0);
     rx_read(RX_TRACK_K, k);
     #2us;
     rx_vdd_v = 0.665;
     wait_updates(1);
     rx_read(RX_RING_COUNT, f1);
-    $display("# ring count %0d at 0.735 V, %0d at 0.665 V, K %0d", f0, f1, k);
+    $display("# ring count %0d at 0.735 V, %0d at 0.665 V, K %0d, lane 0 reference %0d", f0, f1, k, reference[0]);
     if (f1 >= f0) fail($sformatf("ring count %0d at 0.665 V, %0d at 0.735 V", f1, f0));
     for (int lane = 0; lane < LANES; lane++) begin
       int expected;
-      expected = rule_code(c0[lane], f0, f1, k[8:0], c0[lane]);
+      expected = rule_code(c0[lane], reference[lane], f1, k[8:0], c0[lane]);
       rx_read(lane_reg(lane, LANE_DELAY), value);
-      if (int'(value) != expected) fail($sformatf("lane %0d code %0d from %0d, rule %0d", lane, value, c0[lane], expected));
-      if (lane == 0 && reason == "") begin
-        supply_delay[0] = c0[0];
-        supply_delay[1] = value;
-      end
+      if (int'(value) != expected)
+        fail($sformatf("lane %0d code %0d from %0d, reference %0d, rule %0d", lane, value, c0[lane], reference[lane],
+                       expected));
     end
+    fast_supply_delay = c0[0];
   endtask
 
   // code = round((K + c0) f1 / f0 - K) from current, a half away from current, saturated
@@ -1112,15 +1113,32 @@ module logic_tb;
     return code < 0 ? 0 : code > 127 ? 127 : code;
   endfunction
 
-  // Trained near one end of the range, the supply then pushes the code past it. The search keeps the
-  // code nearer 64 of two a UI apart, so the nearest code to an end that training gives is about half a
-  // UI from 64. The code before the shift comes from the ring-move case when it has one.
+  // The search keeps the code nearer 64 of two a UI apart, so the code nearest an end that training can
+  // give is about half a UI from 64. We take the first code from the end whose lobe a UI away lies at
+  // least END_MARGIN codes further from 64, counted in the even clock's table, because the steps
+  // alternate light and heavy and the search probes the even slicer. A wider margin would leave the low
+  // end's code above the tracker's move over the supply range, and nothing would clip.
+  localparam int END_MARGIN = 2;
+
+  function automatic int end_target(input bit high);
+    for (int step = 1; step < 64; step++) begin
+      int code, partner;
+      code = high ? 127 - step : step;
+      partner = code_at(params_delay_ps[code] + (high ? -100.0 : 100.0));
+      if (high ? code + partner <= 128 - END_MARGIN : code + partner >= 128 + END_MARGIN) return code;
+    end
+    return -1;
+  endfunction
+
+  // Trained near one end of the range, the supply then pushes the code past it. The lobe is moved by the
+  // table's delay between a code trained at the same supply and the target. A tracked code would not do,
+  // because it carries the tracker's own error of a few codes.
   task automatic case_tracking_end(input bit high);
     snapshot_t state;
-    int base, target, ui_codes;
+    int base, target;
     begin_case();
     rx_vdd_v = high ? 0.665 : 0.735;
-    base = supply_delay[high ? 1 : 0];
+    base = high ? -1 : fast_supply_delay;
     if (base < 0) begin
       train(1'b0, state);
       expect_trained(state, "baseline");
@@ -1128,10 +1146,11 @@ module logic_tb;
       base = state.delay[0];
       reset_both();
     end
-    ui_codes = int'(100.0 / step_ps());
-    target = high ? 64 + ui_codes / 2 - 1 : 64 - ui_codes / 2 + 2;
-    if (target < 1) target = 1;
-    if (target > 126) target = 126;
+    target = end_target(high);
+    if (target < 0) begin
+      fail("no code near the end has its lobe a UI away further from 64");
+      return;
+    end
     clock_path_extra_ps = extra_ps(params_delay_ps[base] - params_delay_ps[target]);
     train_and_check(1'b0, "shifted", state);
     if (reason != "") return;
