@@ -722,9 +722,11 @@ Probe misses the other polarity's peak
    Where the zeros' lobe is the smaller and the probe works on the ones'
    side, the phase lands 0.9 to 1.9 ps from the eye's peak at ff, against
    one step of about 0.9 ps (logic cases ``cal_code_0``, ``cal_code_m16``,
-   ``cal_code_m25`` and ``cal_code_m31``). Not fixed: the driver's two sides need the same
-   timing, or the probe both sides near code 0 at the cost of training
-   time.
+   ``cal_code_m25`` and ``cal_code_m31``). With one merge path for every
+   TX slot and the kick cancellers in the driver, a one now leads a zero by
+   0.6 to 0.8 ps (``pulse``, every corner), and on the parameters that the
+   characterisation gives for that transmitter all seven calibrated-code
+   cases pass at ff (``logic``). The probe itself is unchanged.
 
 Characterisation
 ----------------
