@@ -5,5 +5,5 @@
 * against the limiter's 20 mV threshold after its band, and the limiter toggled on it. The preamp's
 * own 500 ohm across the coil leaves that ring; this resistor in parallel damps it further. The data
 * lanes keep the preamp's damping only, because their slicers sample the lobe's peak, not the ring.
-Rdamp in_p in_n {250*res_scale} $ 167 ohm with the preamp's 500: 300 and 350 ohm still left extra edges at tt and ff over 32 seeds
+Rdamp in_p in_n {200*res_scale} $ 143 ohm with the preamp's 500: 350 to 250 ohm still left extra edges at tt or ff over 32 seeds
 .ends clock_term

@@ -41,6 +41,21 @@ class BenchError(RuntimeError):
     pass
 
 
+def run_with_fallbacks(ctx, name, text, options, folder=None):
+    """Run a deck with each options line in turn until one runs through; the last failure stops it.
+
+    The deck must hold the first line of options exactly once.
+    """
+    if text.count(options[0] + "\n") != 1:
+        raise BenchError(f"the {name} deck has no single options line")
+    for index, line in enumerate(options):
+        try:
+            return ctx.run_deck(name, text.replace(options[0] + "\n", line + "\n"), folder)
+        except spice.SimulationError:
+            if index == len(options) - 1:
+                raise
+
+
 class Context:
     """Files of one bench run, from signoff's environment or, by hand, from build/."""
 

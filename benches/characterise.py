@@ -1616,21 +1616,9 @@ def line_delays(t, far_end, ck, ckb, vdd, expected, settle=CLOCK_SETTLE):
 CLOCK_OPTIONS = (OPERATING_OPTIONS, benchkit.OPTIONS, OPERATING_OPTIONS.replace(" klu", ""))
 
 
-def run_with_fallbacks(ctx, name, text, folder, options=CLOCK_OPTIONS):
-    """Run a deck with each options line in turn until one runs through; the last failure stops it."""
-    if text.count(options[0] + "\n") != 1:
-        raise lanemeas.MeasurementError(f"the {name} deck has no single options line")
-    for index, line in enumerate(options):
-        try:
-            return ctx.run_deck(name, text.replace(options[0] + "\n", line + "\n"), folder)
-        except spice.SimulationError:
-            if index == len(options) - 1:
-                raise
-
-
 def run_clock(ctx):
     text, stop = clock_deck(ctx)
-    wave = run_with_fallbacks(ctx, "clock_lane", text, ctx.workdir / "clock")
+    wave = benchkit.run_with_fallbacks(ctx, "clock_lane", text, CLOCK_OPTIONS, ctx.workdir / "clock")
     t = finished(wave, stop, "the clock-lane run")
     return {"rising": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, +1),
             "falling": lanemeas.crossings(t, wave["v(r4)"], ctx.vdd / 2, -1),

@@ -291,12 +291,17 @@ def finished(wave, stop):
 
 # runs
 
+# At 125 C the limiter's latch lost its operating point under KLU, where the default solver
+# found it, so a point's run tries both.
+POINT_OPTIONS = (benchkit.OPTIONS, benchkit.OPTIONS.replace(" klu", ""))
+
+
 def run_point(ctx, point):
     """Paths at the three codes and the ring's frequency at one supply and temperature."""
     vdd = POINTS[point][0]
     name = f"point_{point}"
     text, lanes = path_deck(name, header_file(ctx, point), ctx.netlist, CODES, vdd)
-    wave = ctx.run_deck(name, text)
+    wave = benchkit.run_with_fallbacks(ctx, name, text, POINT_OPTIONS)
     t = finished(wave, PATH_STOP)
     diff = wave["v(pre_p)"] - wave["v(pre_n)"]
     paths = {}

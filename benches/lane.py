@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import resource
 import sys
 
 import numpy as np
@@ -58,22 +59,15 @@ APERTURE_MOVE = 1e-12
 
 
 # With the coil driver's kick cancellers the ff lane stopped with "timestep too small" at 2.9 ns at
-# the house's fast step of 1.5 ps with 1 Gohm shunts, and at 3.6 ns with the gear rule. A 1 ps step
-# ran through but took about 35 CPU-minutes. With 100 Mohm shunts in the run itself the 1.5 ps step
-# runs through: the limiter's stages are biased through 2 Mohm, so a shunt moves both inputs of a
-# stage alike by about 2 % of their level and leaves the difference that the stage amplifies.
-FAST_STEP = "1.5p"
-FAST_SHUNT = "1e8"
+# the house's fast step of 1.5 ps, and at 3.6 ns with the gear rule. With 100 Mohm shunts in the run
+# it went further but stopped at 2.3 ns in the serialiser of the whole CI run, so the lane takes a
+# 1 ps step at the fast process, which ran through every time.
+FAST_STEP = "1p"
 
 
 def step_for(values):
     """The lane's largest time step at a corner's process."""
     return FAST_STEP if values["process"] == "ff" else benchkit.step_for(values)
-
-
-def run_options(values):
-    """The run's options line at a corner's process (the operating point keeps its own attempts)."""
-    return OPTIONS.replace("rshunt=1e9", f"rshunt={FAST_SHUNT}") if values["process"] == "ff" else OPTIONS
 
 
 def nodesets(wave):
@@ -106,7 +100,7 @@ def run_lane(ctx, text, name="lane"):
         except spice.SimulationError as error:
             failures.append(f"{shunt} ohm, {solver} solver: {error}")
             continue
-        text = head.replace(OPTIONS, run_options(ctx.values) + "\n" + nodesets(start)) + "\n.tran " + tail
+        text = head.replace(OPTIONS, OPTIONS + "\n" + nodesets(start)) + "\n.tran " + tail
         return ctx.run_deck(name, text)
     raise benchkit.BenchError("no operating point with any shunt: " + "; ".join(failures))
 
@@ -430,6 +424,14 @@ def timing_errors(transistors, model_lane):
     return figures
 
 
+def cpu_figures(deck_seconds, children):
+    """CPU seconds of the lane's own ngspice run and of every child process of the bench."""
+    lane_runs = [seconds for deck, seconds in deck_seconds.items() if pathlib.Path(deck).stem == "lane"]
+    if len(lane_runs) != 1:
+        raise benchkit.BenchError(f"{len(lane_runs)} timed lane runs, not one")
+    return {"cpu_lane_run_s": float(lane_runs[0]), "cpu_total_s": float(children.ru_utime + children.ru_stime)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=None)
@@ -467,6 +469,7 @@ def main(argv=None):
         "slicer_clock_rise_ps": check["ck_rise_ps"],
         "slicer_clockb_rise_ps": check["ckb_rise_ps"],
     })
+    figures.update(cpu_figures(spice.CPU_SECONDS, resource.getrusage(resource.RUSAGE_CHILDREN)))
     benchkit.report(f"corner {ctx.corner}, transistors, codes {codes}, demux word order {order}", figures)
     return 0
 

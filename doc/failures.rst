@@ -438,7 +438,11 @@ Clock ring toggled the limiter at ff with the neighbours switching
    left 2 extra edges at ff over 10 seeds. 350 ohm gave none over 10 seeds,
    but over all 32 it left 10 at ff and 2 at tt (seed 4 on the long stack),
    with 11.7 mV of lobe over the threshold at ss; 300 ohm still left seed 4
-   at tt with 2. The termination is 250 ohm.
+   at tt with 2. 250 ohm left one glitch at ff (seed 12, in the first
+   period after the replayed drive starts) with 9.6 mV at ss. The
+   termination is 200 ohm, which gave no extra edge over 32 seeds at ff in
+   a trial and 8.0 mV of lobe over the threshold at ss (``clockrx``,
+   transistors), so the lobe margin at ss stays open.
 
 Hold-off latch without an operating point at ss
    A hold-off was tried as the third way to keep the ring off: for a delay
@@ -493,11 +497,10 @@ Lane and victim timing at ff with the kick cancellers
    itself stopped with "timestep too small" at 2.9 ns at the 1.5 ps cap,
    both at the word source ``txd_d0``. The timing deck now lets its TX
    supply rise from zero as the other TX decks do (at tt it gives the same
-   phase within 0.05 ps and the same latency), and the lane first took a
-   1 ps cap at ff, which cost about 35 CPU-minutes. With 100 Mohm node
-   shunts in the run (1 Gohm stays for its operating point) the 1.5 ps cap
-   runs through at ff. The limiter's stages are biased through 2 Mohm, so
-   the shunts move both inputs of a stage alike by about 2 % of their level.
+   phase within 0.05 ps and the same latency), and the lane takes a 1 ps
+   cap at ff, about 35 CPU-minutes. A 1.5 ps cap with 100 Mohm node shunts
+   in the run ran through a 6 ns piece, but the whole lane stopped with it
+   at 2.3 ns in the serialiser, so the 1 ps cap stays.
 
 Margin below zero with no bit in error
    The first lane at ss read the slicer input where the slicer's clock
@@ -703,6 +706,12 @@ Tracking end cases trained off their target
    further from 64 in the even clock's delay table (17 and 111 at tt). A
    wider margin would not do at the low end, because the supply range moves
    a code there by about 17 and only a code of 16 or less clips at 0.
+   On the parameters of the 200 ohm clock termination the lanes trained at
+   16 to 18 for 17, and only the three at 16 clipped (``TRACK_CLIPPED``
+   91). The case now holds every lane to the rule with its own f0: a lane
+   whose rule passes the end by half a step must sit at the end with its
+   clipped bit set, every other lane must sit on the rule's code with the
+   bit clear, and at least one lane must clip.
 
 Ring move case read a later count than the lane's reference
    With the split run fixed, lane 0 trains at 58 at 0.735 V, and the case
@@ -887,15 +896,20 @@ Planted faults
 
 Circuit fault for the model's rows
    A circuit slip that the characterisation carries into the model and that
-   a model row then catches was tried four ways, each with the model bench
-   at one corner. The weight-8 leg of one bridge side left out takes about
-   a fifth off that polarity's current, and the margins at tt and ff (over
-   100 mV against 4.8 mV of noise) stay far from an error. The limiter's
-   feedback caps at a tenth give 6.3 mV of hysteresis (tt), and the model
-   still trains and counts no error at tt. The high-side fire line of one
-   bridge side left unconnected, or its buffer at a quarter of its fins,
-   leaves no pulse for a one at ss, and the characterisation stops with its
-   own error ("no pulse of sign +1") before the model runs. The AC
-   coupling's bias at 50 ohm instead of 50 kOhm stops the characterisation
-   the same way. The fault stays open in the pending list.
+   a model row then catches was first tried four ways on the earlier
+   limiter, each with the model bench at one corner. The weight-8 leg of one
+   bridge side left out takes about a fifth off that polarity's current, and
+   the margins at tt and ff stay far from an error. The limiter's feedback
+   caps at a tenth gave 6.3 mV of hysteresis (tt), and the model still
+   trained. The high-side fire line of one bridge side left unconnected, or
+   its buffer at a quarter of its fins, and the AC coupling's bias at 50 ohm
+   stopped the characterisation with its own error before the model ran.
+   On the ratio-set limiter, a latch of one fin a device also stopped the
+   characterisation (the model limiter's decisions on the composed clock
+   input did not keep one place in their slots). A latch of two fins
+   (``limiter_latch_small``) gives 5.6 mV of hysteresis at tt, and with the
+   200 ohm clock termination the model's payload then fails (10730 errors
+   at tt, 100700 at ff, ``model``), so ``model_prbs`` catches it. With the
+   250 ohm termination the long stack still trained within 20 us at tt
+   (13.6 us), so ``train_long`` alone did not catch it.
 

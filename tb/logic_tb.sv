@@ -1136,6 +1136,8 @@ module logic_tb;
   task automatic case_tracking_end(input bit high);
     snapshot_t state;
     int base, target;
+    int c0 [LANES], reference [LANES];
+    logic [15:0] k, f1;
     begin_case();
     rx_vdd_v = high ? 0.665 : 0.735;
     base = high ? -1 : fast_supply_delay;
@@ -1161,12 +1163,33 @@ module logic_tb;
         fail($sformatf("lane %0d trained at %0d, not at %0d", lane, state.delay[lane], target));
     if (reason != "") return;
     wait_updates(1);
+    for (int lane = 0; lane < LANES; lane++) begin
+      c0[lane] = state.delay[lane];
+      reference[lane] = int'(model.u_rx.sequencer.tracking.f0[lane]);
+    end
+    rx_read(RX_TRACK_K, k);
     rx_vdd_v = high ? 0.735 : 0.665;
     wait_updates(2);
+    rx_read(RX_RING_COUNT, f1);
     read_state(state);
-    if (state.track_clipped != 8'hff) fail($sformatf("TRACK_CLIPPED %h", state.track_clipped));
-    for (int lane = 0; lane < LANES; lane++)
-      if (state.delay[lane] != (high ? 7'd127 : 7'd0)) fail($sformatf("lane %0d code %0d", lane, state.delay[lane]));
+
+    // A lane clips once the rule asks for half a step past the end; a lane trained a code further
+    // from the end than the supply move reaches stops short of it, on the rule's code.
+    for (int lane = 0; lane < LANES; lane++) begin
+      longint past;
+      bit clips;
+      past = high ? longint'(k[8:0] + c0[lane]) * f1 - longint'(k[8:0] + 127) * reference[lane]
+                  : longint'(k[8:0]) * reference[lane] - longint'(k[8:0] + c0[lane]) * f1;
+      clips = 2 * past >= reference[lane];
+      if (clips && (state.delay[lane] != (high ? 7'd127 : 7'd0) || !state.track_clipped[lane]))
+        fail($sformatf("lane %0d code %0d, TRACK_CLIPPED %h, where the rule passes the end", lane,
+                       state.delay[lane], state.track_clipped));
+      if (!clips && (int'(state.delay[lane]) != rule_code(c0[lane], reference[lane], f1, k[8:0], c0[lane])
+                     || state.track_clipped[lane]))
+        fail($sformatf("lane %0d code %0d, TRACK_CLIPPED %h, where the rule gives %0d", lane, state.delay[lane],
+                       state.track_clipped, rule_code(c0[lane], reference[lane], f1, k[8:0], c0[lane])));
+    end
+    if (state.track_clipped == '0) fail("no lane reached the end of the line");
   endtask
 
   // After a code write by a margin check or a retrain, the next tracking updates must leave the code be.

@@ -276,3 +276,50 @@ def test_threshold_levels_put_h0_first():
 def test_threshold_levels_refuse_an_unknown_stack():
     with pytest.raises(benchkit.BenchError):
         benchkit.hysteresis_levels("k", ["h0", "h1"], "35um", "vdd")
+
+
+class FallbackContext:
+    """Records each deck's options line and fails the runs whose options line is listed."""
+
+    def __init__(self, failing):
+        self.failing = failing
+        self.tried = []
+
+    def run_deck(self, name, text, folder=None):
+        line = next(line for line in text.splitlines() if line.startswith(".options"))
+        self.tried.append(line)
+        if line in self.failing:
+            raise benchkit.spice.SimulationError("timestep too small")
+        return {"time": [0.0, 1e-12]}
+
+
+FALLBACKS = (".options method=trap klu gminsteps=0", ".options method=trap klu", ".options method=trap")
+FALLBACK_DECK = f"* deck\n{FALLBACKS[0]}\n.tran 2p 1n\n.end\n"
+
+
+def test_fallbacks_run_in_order_and_stop_at_the_first_that_runs():
+    ctx = FallbackContext(failing={FALLBACKS[0]})
+    benchkit.run_with_fallbacks(ctx, "deck", FALLBACK_DECK, FALLBACKS)
+    assert ctx.tried == list(FALLBACKS[:2])
+    ctx = FallbackContext(failing={FALLBACKS[0], FALLBACKS[1]})
+    benchkit.run_with_fallbacks(ctx, "deck", FALLBACK_DECK, FALLBACKS)
+    assert ctx.tried == list(FALLBACKS)
+    ctx = FallbackContext(failing=set())
+    benchkit.run_with_fallbacks(ctx, "deck", FALLBACK_DECK, FALLBACKS)
+    assert ctx.tried == [FALLBACKS[0]]
+
+
+def test_fallbacks_fail_when_every_run_fails_or_the_deck_has_no_options_line():
+    with pytest.raises(benchkit.spice.SimulationError):
+        benchkit.run_with_fallbacks(FallbackContext(failing=set(FALLBACKS)), "deck", FALLBACK_DECK, FALLBACKS)
+    with pytest.raises(benchkit.BenchError):
+        benchkit.run_with_fallbacks(FallbackContext(failing=set()), "deck", "* no options\n.end\n", FALLBACKS)
+    with pytest.raises(benchkit.BenchError):
+        benchkit.run_with_fallbacks(FallbackContext(failing=set()), "deck", FALLBACK_DECK + FALLBACK_DECK, FALLBACKS)
+
+
+def test_clock_lane_and_drift_fallbacks_start_with_their_own_options():
+    import characterise
+    import drift
+    assert characterise.CLOCK_OPTIONS[0] == characterise.OPERATING_OPTIONS
+    assert drift.POINT_OPTIONS == (benchkit.OPTIONS, benchkit.OPTIONS.replace(" klu", ""))

@@ -731,35 +731,3 @@ def test_skew_table_refuses_missing_ends_or_a_fall():
     with pytest.raises(lanemeas.MeasurementError):
         characterise.skew_table(measured | {0: 1e-12})
 
-
-class FallbackContext:
-    """Records each deck text and fails the runs whose options line is listed."""
-
-    def __init__(self, failing):
-        self.failing = failing
-        self.tried = []
-
-    def run_deck(self, name, text, folder=None):
-        line = next(line for line in text.splitlines() if line.startswith(".options"))
-        self.tried.append(line)
-        if line in self.failing:
-            raise characterise.spice.SimulationError("timestep too small")
-        return {"time": np.array([0.0, 1e-12])}
-
-
-def test_clock_run_falls_back_in_order_and_stops_at_the_first_that_runs():
-    deck = f"* deck\n{characterise.OPERATING_OPTIONS}\n.tran 2p 1n\n.end\n"
-    ctx = FallbackContext(failing={characterise.CLOCK_OPTIONS[0]})
-    characterise.run_with_fallbacks(ctx, "clock_lane", deck, None)
-    assert ctx.tried == list(characterise.CLOCK_OPTIONS[:2])
-    ctx = FallbackContext(failing=set())
-    characterise.run_with_fallbacks(ctx, "clock_lane", deck, None)
-    assert ctx.tried == [characterise.CLOCK_OPTIONS[0]]
-
-
-def test_clock_run_fails_when_every_option_fails_or_the_deck_has_no_options():
-    deck = f"* deck\n{characterise.OPERATING_OPTIONS}\n.tran 2p 1n\n.end\n"
-    with pytest.raises(characterise.spice.SimulationError):
-        characterise.run_with_fallbacks(FallbackContext(failing=set(characterise.CLOCK_OPTIONS)), "clock_lane", deck, None)
-    with pytest.raises(lanemeas.MeasurementError):
-        characterise.run_with_fallbacks(FallbackContext(failing=set()), "clock_lane", "* no options\n.end\n", None)

@@ -587,17 +587,23 @@ def test_agreement_refuses_bad_margins(margin, model_margin):
         lane.agreement(margin, model_margin)
 
 
-def test_lane_takes_its_own_step_at_the_fast_process():
-    assert lane.step_for({"process": "ff"}) == "1.5p"
+def test_lane_takes_a_finer_step_at_the_fast_process():
+    assert lane.step_for({"process": "ff"}) == "1p"
     assert lane.step_for({"process": "ss"}) == benchkit.STEP == lane.step_for({"process": "tt"})
 
 
-def test_run_lane_takes_firmer_shunts_in_the_run_at_the_fast_process_only():
-    ctx = RecordingContext(process="ff")
-    lane.run_lane(ctx, DECK)
-    (_, op_text), (_, run_text) = ctx.decks
-    assert "rshunt=1e9" in op_text
-    assert "rshunt=1e8" in run_text and "rshunt=1e9" not in run_text
-    ctx = RecordingContext(process="ss")
-    lane.run_lane(ctx, DECK)
-    assert "rshunt=1e9" in ctx.decks[-1][1] and "rshunt=1e8" not in ctx.decks[-1][1]
+class Usage:
+    def __init__(self, user, system):
+        self.ru_utime, self.ru_stime = user, system
+
+
+def test_cpu_figures_take_the_lane_run_and_every_child():
+    found = lane.cpu_figures({"build/lane/tt/op_1e9_default/op.sp": 3.0, "build/lane/tt/lane.sp": 1500.0},
+                             Usage(1700.0, 20.0))
+    assert found == {"cpu_lane_run_s": 1500.0, "cpu_total_s": 1720.0}
+
+
+@pytest.mark.parametrize("decks", [{}, {"a/op.sp": 3.0}, {"a/lane.sp": 1.0, "b/lane.sp": 2.0}])
+def test_cpu_figures_need_exactly_one_lane_run(decks):
+    with pytest.raises(benchkit.BenchError):
+        lane.cpu_figures(decks, Usage(1.0, 0.0))

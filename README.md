@@ -16,7 +16,7 @@ This release holds every analog block on transistors, the SystemVerilog logic of
  RX die                                                                     | RX coil
    preamp -> ac_couple (cal mute) -> slicer even (ck)  -> demux1to4 -> even0..3 (1.25 Gb/s)
                                   -> slicer odd  (ckb) -> demux1to4 -> odd0..3
- clock lane: TX sending 1010 -> coils -> preamp -> limiter (hysteresis) -> clock_buffer
+ clock lane: TX sending 1010 -> coils -> clock_term -> preamp -> limiter (hysteresis) -> clock_buffer
    -> centre-fed wire, two 160 um halves -> delay_input -> delay_line (eb1..eb127, k0..k3)
    -> ck, ckb -> rx_divider -> ck4 to the demuxes
    clock_buffer outb -> rx_divider x2 -> word clock (625 MHz)
@@ -117,7 +117,7 @@ The project needs these tools on the machine:
 
 Before the lane it measures each slicer's aperture at the corner (`benches/aperture.py`). The slicer clock comes from a delay_input and delay_line at code 64 with the lane's own loads, so the slicers see the lane's clock edge, and input steps through `ac_couple` at known offsets from that edge show how long after its mid-supply crossing each slicer takes its sample, on a 0.5 ps grid near the flip. The bench then compares the demultiplexer outputs with PRBS7 over 32 words (256 bits) after five words of settling and pipeline, at the best of every bit offset and of the two even/odd word orders, which stand in for the RX word alignment. It reads the slicer input at each sampling instant, signed by the bit it should give, for the margin (also printed at the aperture plus and minus 1 ps), and integrates the four supply currents over the compared window for the energy (data lane plus one eighth of the clock lane). The operating point comes from a short first run at the lane's own 1 Gohm node shunts (the default solver, then KLU, then firmer shunts), with the slicers' output latches started in a stated state, and its node voltages enter the run as `.nodeset` lines.
 
-The lane runs on the codes that training finds. The bench first characterises the blocks at its corner (`benches/characterise.py`), builds the model with the RTL, trains it on the long stack with noise off, and takes lane 0's delay, skew, trims and driver codes. It prints them with the model's margin at those codes (`model_margin_mv`) and its error against the transistor margin (`margin_error_pct`). `benches/lanecodes.py` still scans the phase of a short lane run by hand, as a check on the trained codes: it gave delay and skew 65 and -1 at tt, 71 and -3 at ss and 23 and -1 at ff, where training gives 67 and -2, 73 and -2, and 22 and -2.
+The lane runs on the codes that training finds. The bench first characterises the blocks at its corner (`benches/characterise.py`), builds the model with the RTL, trains it on the long stack with noise off, and takes lane 0's delay, skew, trims and driver codes. It prints them with the model's margin at those codes (`model_margin_mv`) and its error against the transistor margin (`margin_error_pct`), each slicer's margin at the aperture and 1 ps either side, and each slicer's sampling instant after the rising zero crossing of the lobe it samples, against model lane 2's at the same codes (`timing_error_ps`). `benches/lanecodes.py` scans the phase of a short lane run by hand, as a check on the trained codes; it was not rerun on this release.
 
 ## Model and logic benches
 
@@ -127,7 +127,7 @@ The lane runs on the codes that training finds. The bench first characterises th
 
 ## Crossed corners
 
-`make crossed` runs the block benches (`pulse`, `delay`, `offset`, `clockrx`, `demux`, `overload`) by hand at four crossings of the specification's ranges that the locked corners leave out: ss devices at 0.665 V and -40 C (`ss_cold`), ff devices at 0.665 V and 125 C (`ff_hot_low`), ss devices with passives x0.8 (`ss_small_rc`) and ff devices with passives x1.2 (`ff_large_rc`). It holds each figure to the rows of its bench and writes `build/crossed/results.md`. On this release every row holds at every crossing except `offset` at `ff_large_rc`, where seed 19 finds no operating point; the figures are in `doc/datasheet.rst`.
+`make crossed` runs the block benches (`pulse`, `delay`, `offset`, `clockrx`, `demux`, `overload`) by hand at four crossings of the specification's ranges that the locked corners leave out: ss devices at 0.665 V and -40 C (`ss_cold`), ff devices at 0.665 V and 125 C (`ff_hot_low`), ss devices with passives x0.8 (`ss_small_rc`) and ff devices with passives x1.2 (`ff_large_rc`). It holds each figure to the rows of its bench and writes `build/crossed/results.md`. It was not rerun on this release. On the release before, every row held at every crossing except `offset` at `ff_large_rc`, where seed 19 finds no operating point; those figures are in `doc/datasheet.rst`.
 
 ## Repository
 
