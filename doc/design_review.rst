@@ -45,9 +45,8 @@ First review of the plan
      - ``clockrx`` over 32 seeds and both stacks: no missing or extra edge at
        tt, ss and ff, nor at the four crossed corners. ``lane``: no far-end
        edge fault at any corner. Logic case passes; the model flags the open
-       clock coil on both stacks at tt, ss and ff. In the model the long
-       stack's clock at ss still moves an edge to the next lobe now and then
-       with the limiter's noise (open, see C6).
+       clock coil on both stacks at tt, ss and ff. With the ratio-set limiter
+       the model's long stack trains at ss with noise on (C6, T3).
    * - R3
      - A synchroniser samples a 625 MHz word clock once per 625 MHz ref
        cycle and sees the same level every time, so every good link flags
@@ -80,10 +79,8 @@ First review of the plan
        height_clipped, phase at the centre of a clipped plateau.
      - Logic cases ``cal_code_0``, ``_p16``, ``_m16``, ``_p25``, ``_m25``,
        ``_p31`` and ``_m31`` on the ff parameters.
-     - The positive codes pass. ``cal_code_0``, ``_m16``, ``_m25`` and
-       ``_m31`` land 1.6, 0.9, 1.9 and 0.9 ps off the model's peak against
-       one step (0.9 ps), because the driver's one pulse leads its zero pulse
-       by 1.6 ps and the probe sees only the ones' lobe (open, C8).
+     - Every calibrated-code case passes on the ff parameters of this
+       release (C8).
    * - R6
      - A cal switch behind the 20 fF caps leaves 8 to 25 mV of data on the
        slicers, so the SAR follows the data.
@@ -171,8 +168,8 @@ simulation. Each case was then run where a built part could show it.
      - The tracker and the margin check are built: logic cases
        ``margin_check_tracking`` and ``mode_change_tracking`` pass, and the
        model's drift case (trained at 0.735 V, run at 0.665 V) has no error
-       in 80000 bits at tt and ff with tracking on (all lost with it off).
-       At ss the drift case does not train (C6).
+       in 80000 bits at tt, ss and ff with tracking on (all lost with it
+       off).
    * - S2
      - Short stack, open TX coil between two data lanes that send the same
        frame: the cross-die neighbours couple about 4.4 pH each (coil
@@ -185,7 +182,7 @@ simulation. Each case was then run where a built part could show it.
      - Logic case ``open_coil_neighbour_short``; model bench open data coil
        on both stacks.
      - The logic case passes, and the model flags each open data coil on
-       its own lane only at tt and ff (ss: C6).
+       its own lane only at tt, ss and ff.
    * - S3
      - With a large limiter offset one polarity stops switching and clock
        edges go missing, but a count of edges beyond one per 200 ps reads
@@ -465,29 +462,29 @@ showed these faults in the design and its benches.
        moves an occasional edge to the next lobe, so lane 0's search times
        out and the payload fails.
      - major
-     - None yet. It is the same narrow hysteresis window as C1, which the
-       coil driver's kick ahead of each pulse holds up.
+     - The kick is cancelled in the driver (T2) and the limiter's threshold
+       is a ratio (T4).
      - ``model`` at ss (``train_long_us``, ``errors``).
-     - Open (pending list). Without the limiter's noise the same case trains
-       in 7.8 us with no error in 1.024 million bits.
+     - Done with T3 and T4: the long stack trains at ss with noise on and
+       the payload has no error in 1.024 million bits.
    * - C7
      - The model against the transistor lane at the trained codes: 5.5 % at
        tt, 47.5 % at ss and 21.1 % at ff on the sampling margin. At ss the
        model samples about 3 ps late on a lobe that falls 5 mV a ps.
      - major
-     - None yet. The delay table is measured at every eighth code and
-       interpolated, and the clock arrival still differs by -1.2 and
-       +2.7 ps at ss.
+     - The model's timing repairs T6 to T9 and T19.
      - ``lane`` (``margin_error_pct``).
-     - Open (pending list, ``margin_agreement``).
+     - Met, see T9.
    * - C8
      - The driver's one pulse leads its zero pulse by 1.6 ps, so the ones'
        and zeros' lobes peak apart and a probe on one side misses the
        other's peak by up to 1.9 ps at ff.
      - minor
-     - None yet (driver timing, or probing both sides near code 0).
+     - One merge path for every TX slot (T1) and the kick cancellers (T2)
+       leave a one 0.6 to 0.8 ps ahead of a zero.
      - ``logic`` cases ``cal_code_0``, ``_m16``, ``_m25`` and ``_m31``.
-     - Open (pending list, ``logic_bench``).
+     - Every calibrated-code case passes on the ff parameters of this
+       release.
 
 Review of the trained lane
 --------------------------
@@ -516,7 +513,7 @@ the revised plan added T17 to T20.
      - One merge path for every slot.
      - ``pulse`` at every corner (``phase_spread_ps``, project row
        ``tx_phase_spread``, at most 0.5 ps).
-     - Met: ``phase_spread_ps`` {T1} (tt, ss, ff), ``pulse``, transistors.
+     - Met: ``phase_spread_ps`` 0.031, 0.029 and 0.022 ps (tt, ss, ff), ``pulse``, transistors.
    * - T2
      - -30 to -50 mV on the firing terminal and -0.3 to -0.5 mA in the coil
        8 to 22 ps before each pulse at tt and ff, at every code: the low-side
@@ -527,7 +524,7 @@ the revised plan added T17 to T20.
        interlock and data latch kept (``coil_driver``).
      - ``pulse`` at every corner (``prepulse_ma``, project row
        ``tx_prepulse_current``, at most 0.1 mA).
-     - Met: ``prepulse_ma`` {T2} (tt, ss, ff), ``pulse``, transistors.
+     - Met: ``prepulse_ma`` 0.072, 0.058 and 0.079 mA (tt, ss, ff), ``pulse``, transistors.
    * - T3
      - At ss on the long stack the clock lobes cleared the limiter's
        thresholds by 4.2 and 5.8 mV after its band (2.7 sigma of 1.53 mV),
