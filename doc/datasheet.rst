@@ -333,43 +333,58 @@ each half is a four-section RC ladder of 160 um. Its complement output clocks
 the word-clock dividers, whose clock gates are its load.
 
 ``clockrx`` runs the clock lane's TX (its own driver codes for each stack)
-into both coil models, the preamp, limiter, clock buffer and the loaded wire,
-over 32 mismatch seeds of 12 mV a device with seeded noise at the preamp
-input sized from a ``.noise`` run, and counts every missing or extra edge in
-each 200 ps period at the far end of the wire, from half a UI before the
-first rising edge. The seeds replay the TX coil drive as a Fourier series at
-the bench's input, ahead of the coils. The long stack runs on drive 15 and
-width 01, the short stack on drive 7 and width 01.
+into both coil models, the termination, preamp, limiter, clock buffer and the
+loaded wire, with both neighbouring data lanes switching their own seeded data
+on the clock coil's aggressors. It covers 32 mismatch seeds of 12 mV a device
+with seeded noise at the preamp input sized from a ``.noise`` run, and counts
+every missing or extra edge in each 200 ps period at the far end of the wire,
+from half a UI before the first rising edge. The seeds replay the TX coil
+drive as a Fourier series at the bench's input, ahead of the coils. The long
+stack runs on drive 15 and width 01, the short stack on drive 7 and width 01.
+For every seed it also ramps two copies of the limiter across the long
+stack's threshold 100 ps, 3 ns and 100 ns after an edge, and an idle receiver
+with its clock coil quiet must never toggle.
 
-.. list-table:: Forwarded clock at the far end of the wire, 32 seeds and both stacks, ``clockrx``
+.. list-table:: Forwarded clock at the far end of the wire, 32 seeds and both stacks, ``clockrx`` in the whole CI run, transistors
    :header-rows: 1
 
    * - corner
      - missing or extra edges
      - largest duty-cycle error
+     - long-stack threshold 100 ps after an edge, over the seeds
+     - long-stack lobe over the threshold
      - preamp output peak, long / short stack
    * - tt
      - 0
-     - 3.4 ps
-     - 122 / 266 mV
+     - 5.6 ps
+     - 10.3 to 19.1 mV
+     - 33.0 mV
+     - 95 / 215 mV
    * - ss
      - 0
-     - 26.6 ps
-     - 58 / 131 mV
+     - 10.0 ps
+     - 3.6 to 18.1 mV
+     - 8.0 mV
+     - 52 / 112 mV
    * - ff
      - 0
-     - 1.8 ps
-     - 183 / 407 mV
+     - 2.5 ps
+     - 10.2 to 19.6 mV
+     - 53.3 mV
+     - 111 / 309 mV
 
-The hysteresis window is narrow. At ff the coil driver puts a kick of about
-40 mV and the other sign on the coil terminal just ahead of each pulse, and
-on the short stack its lobe lands between two same-sign lobes with the sign of
-the coming decision. Below about 10 mV of hysteresis it flipped the limiter
-(12 extra edges at ff with the earlier 4 mV), and above about 12 mV the long
-stack's weaker lobes at ss are missed. The short stack runs on drive 7 so its
-trailing lobes at ss clear the hysteresis in every half period. At ss the
-long stack's duty-cycle error reaches 26.6 ps (seed 20), more than the odd
-slicer's skew trim can take out.
+The threshold reads within 2.2 mV at 100 ps, 3 ns and 100 ns after an edge
+in every seed at tt and ff, and at ss in every seed but one: seed 9's upper
+threshold is 3.6 mV 100 ps after an edge and 9.9 mV 3 ns after it, which is
+not traced yet. No seed's idle receiver toggled. The threshold is a
+compromise between the corners. After each trailing lobe the coil rings at
+its self-resonance, and at ff, where the lobes are 2.6 times those at ss, the
+ring's first swing with the neighbours' share cleared the threshold until the
+termination took it down. The termination also takes lobe off at ss, so the
+long stack's lobes clear the threshold there by 8.0 mV in the worst seed
+against the 12 mV asked for; the failure notes list the terminations and latch
+ratios that were tried. The model still trains the long stack at ss with
+noise on.
 
 The delay line is sixteen SLVT inverter stages (2-fin nmos, 3-fin pmos), the
 first of them the ``delay_input`` block that every lane also hangs on the
@@ -453,9 +468,9 @@ driver) 58.1 ps. The predriver's balance loads make its p-to-n step alone
 22.9 ps.
 
 The replica ring is eleven stages of the delay line's own cell (an enable
-NAND and ten stage inverters), each stage node loaded by eight unit loads
-with their hold inverters, three on at odd stages and four at even ones. Two
-TSPC toggles divide it by four for the ring counter. ``drift`` (tt devices)
+NAND and ten stage inverters), each stage node loaded by unit loads on the
+rails, three on at odd stages and four at even ones. Two TSPC toggles divide
+it by four for the ring counter. ``drift`` (tt devices, in the whole CI run)
 gives these frequencies at ring_out.
 
 .. list-table:: Replica ring, ``drift``, tt devices
@@ -464,21 +479,21 @@ gives these frequencies at ring_out.
    * - supply, temperature
      - ring_out
    * - 0.735 V, 25 C
-     - 942.2 MHz
+     - 883.06 MHz
    * - 0.70 V, 25 C
-     - 912.5 MHz
+     - 857.03 MHz
    * - 0.665 V, 25 C
-     - 879.0 MHz
+     - 827.24 MHz
    * - 0.70 V, 125 C
-     - 848.4 MHz
+     - 797.56 MHz
 
-In mission mode the delay code follows c1 = (K + c0) f1/f0 - K with K = 252
+In mission mode the delay code follows c1 = (K + c0) f1/f0 - K with K = 242
 steps, measured from the path at codes 0 and 127. ``drift`` times the
 clock-only path (limiter input to the even slicer's clock, with the buffer,
 one wire half and its dummy inputs, and three lanes at codes 0, 64 and 127 on
 its far tap) at both ends of each move and applies the rule to the ring's
-frequencies. The path at 0.70 V and 25 C is 250.6 ps at code 0, 312.9 ps at
-code 64 and 377.1 ps at code 127, against the 250 ps that the plan budgeted
+frequencies. The path at 0.70 V and 25 C is 251.7 ps at code 0, 318.3 ps at
+code 64 and 384.0 ps at code 127, against the 250 ps that the plan budgeted
 at code 64.
 
 .. list-table:: Sampling-point move, ``drift``, tt devices (untracked / tracked, ps, code after tracking)
@@ -489,32 +504,33 @@ at code 64.
      - code 64
      - code 127
    * - 0.735 to 0.665 V, 25 C
-     - +19.76 / clipped
-     - +21.66 / +0.60 (43)
-     - +22.96 / -3.10 (102)
+     - +23.02 / clipped
+     - +24.33 / +4.34 (45)
+     - +25.39 / +1.17 (104)
    * - 0.665 to 0.735 V, 25 C
-     - -19.76 / -2.81 (18)
-     - -21.66 / +1.20 (87)
-     - -22.96 / clipped
+     - -23.02 / -6.55 (16)
+     - -24.33 / -2.61 (85)
+     - -25.39 / clipped
    * - 25 to 125 C, 0.70 V
-     - +19.08 / clipped
-     - +23.36 / +0.15 (42)
-     - +27.57 / -2.08 (100)
+     - +20.08 / clipped
+     - +24.49 / +1.18 (43)
+     - +28.85 / -0.10 (101)
    * - 125 to 25 C, 0.70 V
-     - -19.08 / -0.89 (19)
-     - -23.36 / +0.75 (88)
-     - -27.57 / clipped
+     - -20.08 / -1.38 (18)
+     - -24.49 / -0.52 (87)
+     - -28.85 / clipped
 
-The tracked move stays within 3.1 ps, against 27.6 ps untracked. A code at
-the end of the range saturates and sets ``track_clipped`` when the path moves
-away from it, which asks for a retrain. The path's supply sensitivity falls
-with the code (8.4 % at code 0, 6.3 % at code 127 over the 70 mV step),
-because the switched loads move less with the supply than the stages. The
-rule scales K plus the code by one ratio, so one ring can only sit between
-the two ends. With three loads on at odd stages and four at even ones it
-tracks within about 14 % at both ends (the plan asked for 10 %). A fast
-supply droop still moves the sampling point by the path's sensitivity, about 0.3 ps per mV at code 64
-(21.7 ps over 70 mV).
+The tracked move reaches 6.55 ps at code 0 when the supply rises, over the
+6 ps row, against 28.8 ps untracked; the pending list carries it. The path at
+code 0 moves 8.7 % over the 70 mV step and the ring 6.7 %. It was 3.0 ps
+with the earlier limiter, so the likely cause is the new limiter's LVT gain
+stages, whose delay the ring's SLVT stages do not copy; the path has not yet
+been timed stage by stage to show it. A code at the end of the range saturates and sets
+``track_clipped`` when the path moves away from it, which asks for a
+retrain. The rule scales K plus the code by one ratio, so one ring can only
+sit between the two ends of the line. A fast supply droop still moves the
+sampling point by the path's sensitivity, about 0.35 ps per mV at code 64
+(24.3 ps over 70 mV).
 
 The demultiplexer retimes each slicer's output on the phase opposite its
 clock, using local copies of ck and ckb delayed by about 40 ps at tt. It
@@ -701,7 +717,7 @@ either side, like the transistor victim) reports the same at the same codes.
 The crossing is used rather than the lobe's peak because a clocked StrongARM
 kicks its input just before its sample and bends the lobe's top.
 
-.. list-table:: Sampling instants and margins, model lane 2 against the transistor lane (``lane``, long stack, noise off while training)
+.. list-table:: Sampling instants and margins, model lane 2 against the transistor lane (``lane`` in the whole CI run, long stack, noise off while training)
    :header-rows: 1
 
    * - corner
@@ -710,25 +726,22 @@ kicks its input just before its sample and bends the lobe's top.
      - model less transistors
      - margin, transistors and model
    * - tt
-     - 54, -2
-     - 12.89, 12.20 ps
-     - -0.15, -0.18 ps
-     - 129.0 and 132.2 mV (2.5 %)
+     - 45, -1
+     - 11.79, 12.12 ps
+     - -0.08, -0.14 ps
+     - 127.1 and 130.3 mV (2.5 %)
    * - ss
-     - 55, -4
-     - 17.22, 16.75 ps
-     - -0.76, -0.01 ps
-     - 62.0 and 62.5 mV (0.8 %)
+     - 50, -1
+     - 17.47, 17.55 ps
+     - -0.22, -0.38 ps
+     - 62.3 and 66.5 mV (6.7 %)
    * - ff
-     - 14, 0
-     - 9.08, 9.80 ps
-     - +0.67, +0.59 ps
-     - 171.4 and 183.8 mV (7.2 %)
+     - 106, 1
+     - 10.19, 12.10 ps
+     - -0.00, -0.01 ps
+     - 160.2 and 182.4 mV (13.8 %)
 
-At ff the model's far-end clock comes 0.4 ps and its line 0.6 ps later than
-the lane's, which is most of the ff difference. The lane runs at a 1 ps step
-there and the characterisation's clock lane and delay runs at 1.5 and 2 ps,
-and a static line at code 64 came 0.4 ps later at 2 ps than at 1 ps.
+The lane runs at a 1 ps step at ff and at 2 ps at tt and ss.
 
 Every parameter comes from small transistor runs at the corner, made by
 ``benches/characterise.py`` each time a model or lane bench starts (nothing

@@ -535,9 +535,9 @@ the revised plan added T17 to T20.
        the neighbours brought out at ff (``clock_term``).
      - ``clockrx`` (``lobe_margin_mv`` at ss, project row); ``model`` rows
        at ss.
-     - Open: {T3} mV of lobe over the threshold at ss over 32 seeds
+     - Open: 8.0 mV of lobe over the threshold at ss over 32 seeds
        (pending list, ``clock_lobe_margin``); the model trains the long
-       stack at ss with noise on ({T3b} us).
+       stack at ss with noise on (9.0 us).
    * - T4
      - The hysteresis was dynamic and rested on a 65 aF capacitor: 17 mV
        100 ps after an edge, 10.3 to 10.9 mV after 3 ns, still falling over
@@ -549,15 +549,16 @@ the revised plan added T17 to T20.
        registers drive from the distance mode.
      - ``clockrx`` thresholds at 100 ps, 3 ns and 100 ns for every seed;
        one run at doubled wire loads.
-     - The threshold moves by at most {T4} mV between 100 ps and 100 ns
-       after an edge in every seed at ss. The doubled-wire run waits for
-       the lane2x and model2x benches.
+     - The threshold moves by at most 2.2 mV between 100 ps and 100 ns
+       after an edge in every seed at tt and ff, and at ss in every seed
+       but seed 9 (3.6 mV at 100 ps, 9.9 mV at 3 ns; not traced yet). The
+       doubled-wire run waits for the lane2x and model2x benches.
    * - T5
      - ``lane`` and ``clockrx`` terminated the clock coil's aggressors.
      - major
      - Both neighbouring data lanes switch on the clock coil in ``clockrx``.
      - ``clockrx``, 32 seeds, both stacks, every corner.
-     - {T5}
+     - No missing or extra edge at tt, ss or ff over 32 seeds and both stacks with both neighbours switching (``clockrx``).
    * - T6
      - The model's delay line fired the even slicer on the forwarded
        clock's rising edge where the transistors' (19 inversions) fire it on
@@ -567,7 +568,7 @@ the revised plan added T17 to T20.
      - The model's even clock rises ``delay_ps`` after the forwarded clock
        falls and the odd one ``delay_odd_ps`` plus the skew after it rises.
      - ``lane`` (``timing_error_ps``, project row, at most 1 ps).
-     - Met: the sampling instants differ by {T6} ps (tt, ss, ff), ``lane``, model against transistors.
+     - Met: the sampling instants differ by 0.14, 0.38, 0.01 ps (tt, ss, ff), ``lane``, model against transistors.
    * - T7
      - The clock path was the mean of rise and fall, on a deck without the
        lane's loads; arrival errors -1.40 and +1.25 ps at ss.
@@ -593,7 +594,7 @@ the revised plan added T17 to T20.
        side.
      - ``lane`` and ``model`` (even and odd margins at the aperture and
        1 ps either side; ``margin_error_pct``).
-     - Met: margins agree within {T9} % (tt, ss, ff), ``lane``.
+     - Met: margins agree within 2.5, 6.7, 13.8 % (tt, ss, ff), ``lane``.
    * - T10
      - A distance-mode write 10 ns into a margin check ends in lane_timeout
        with the old codes, because the search reads start only when idle.
@@ -640,7 +641,7 @@ the revised plan added T17 to T20.
        devices), the ff lane runs at a 1.5 ps step with 100 Mohm shunts
        instead of 1 ps, and ``.ci/run`` prints its wall and CPU time.
      - ``.ci/run`` prints its wall and CPU time; the README's CPU table.
-     - {T15}
+     - The whole ``.ci/run`` on a clean clone: WALLMIN minutes of wall time and CPUMIN CPU-minutes on 8 cores.
    * - T16
      - The lane plots showed the hand-coded lane of the first landing, and
        eight figures differed between README, datasheet, review table and

@@ -461,9 +461,10 @@ Tracked drift over 6 ps with the ratio-set limiter
    rises from 0.665 to 0.735 V, against 3.0 ps with the earlier limiter. The
    clock-only path at code 0 moves 23.0 ps (8.7 %) there while the replica
    ring moves 6.7 %, so the rule corrects about three quarters of the move.
-   The limiter's gain stages are LVT, whose delay moves more with the supply
-   than the delay line's SLVT stages that the ring copies. The limiter's
-   latch at 4/4 instead of 4/5 gave the same 6.55 ps. Not repaired yet.
+   The likely cause is the limiter's LVT gain stages, whose delay the ring's
+   SLVT stages do not copy, but the path has not been timed stage by stage
+   to show it. The limiter's latch at 4/4 instead of 4/5 gave the same
+   6.55 ps. Not repaired yet.
 
 Bench numerics
 --------------

@@ -20,7 +20,7 @@ This release holds every analog block on transistors, the SystemVerilog logic of
    -> centre-fed wire, two 160 um halves -> delay_input -> delay_line (eb1..eb127, k0..k3)
    -> ck, ckb -> rx_divider -> ck4 to the demuxes
    clock_buffer outb -> rx_divider x2 -> word clock (625 MHz)
-   replica_ring (delay-line stage cells) -> ring_out (912 MHz at tt) -> tracking counter
+   replica_ring (delay-line stage cells) -> ring_out (857 MHz at tt) -> tracking counter
  RX logic (gelic_rx, on ref at 625 MHz): per lane 8:16 with bit slip, PRBS7 checker and
    lane FIFO into the word clock; deskew; registers; clock detect, offset SAR, pulse-peak
    search, word alignment; tracker; active-low thermometer enables eb1..eb127 to each delay line
@@ -28,62 +28,66 @@ This release holds every analog block on transistors, the SystemVerilog logic of
 
 ## Results
 
-Every figure comes from the whole `signoff run` of the CI run described below. The run column names the bench and corner and says whether the figure is from transistors (schematic, ideal passives, 0.15 fF on each local net, no layout) or from the real-number model. The pulse rows are judged at ss and the overload rows at ff, so those benches run at that corner only. The lane runs on the codes that training found on the model at its corner (lane 0, long stack, noise off while training).
+Every figure comes from the whole `signoff run` of the last CI run of this release (`.ci/run` on a clean clone with an empty HOME, described below). The run column names the bench and corner and says whether the figure is from transistors (schematic, ideal passives, 0.15 fF on each local net, no layout) or from the real-number model. The pulse bench runs at every corner (its stream and noise runs at ss, where the pulse rows are judged), and the overload bench at ff only. The lane runs on the codes that training found on the model at its corner (lane 0, long stack, noise off while training).
 
 | row | figure | limit | run | state |
 |---|---|---|---|---|
-| `prbs_typical`, `prbs_bits` at tt | 0 errors in 256 PRBS7 bits; 119.7 mV margin (118.1 mV 1 ps early, 110.7 mV 1 ps late); far-end clock 0 edge faults in 127 periods | 0 errors, at least 254 bits | `lane`, tt, transistors, trained delay 67, skew -2, trims 0 and 0 | met |
-| `prbs_corners`, `prbs_bits` at ss | 0 errors in 256 PRBS7 bits; 43.6 mV margin (48.9 mV 1 ps early, 38.5 mV 1 ps late); 0.340 pJ/bit | 0 errors, at least 254 bits | `lane`, ss, transistors, trained delay 73, skew -2 | met |
-| `prbs_corners`, `prbs_bits` at ff | 0 errors in 256 PRBS7 bits; 99.1 mV margin (78.0 mV 1 ps early, 125.1 mV 1 ps late); 0.379 pJ/bit | 0 errors, at least 254 bits | `lane`, ff, transistors, trained delay 22, skew -2 | met |
-| `energy_typical` | 0.352 pJ/bit (data lane 0.310, clock lane 0.331 / 8) | at most 1.2 pJ/bit | `lane`, tt, transistors | met |
-| `margin_agreement` | 5.5 % at tt (model 126.3 mV), 47.5 % at ss (64.3 mV), 63.7 % at ff (162.2 mV) | within 20 % | `lane`, each corner, model against transistors at the trained codes | open at ss and ff |
-| `train_short` | 8.70 us (tt), 8.66 us (ss), 8.55 us (ff) | at most 20 us | `model`, each corner, model | met |
-| `train_long` | 7.41 us (tt), 9.16 us (ff); not trained at ss with noise on (the bench prints its own 30 us limit) | at most 20 us | `model`, each corner, model | open at ss |
-| `open_data_coil`, `open_clock_coil` | each open data coil flags its own lane only, on both stacks, and the open clock coil with noise flags `clock_timeout` (tt, ff); at ss the clock coil case is met and the data coil case is not | flagged | `model`, each corner, model | data coil open at ss |
-| `model_prbs`, `model_bits` | 0 errors in 1.024 million PRBS7 bits of eight lanes (tt, ff); 103700 errors at ss | 0 errors, at least 1e6 bits | `model`, each corner, model, noise on | open at ss |
-| `model_drift_tracked` (project row) | trained at 0.735 V and run at 0.665 V: 0 errors in 80000 bits with tracking on at tt and ff (79997 and 37067 with it off); 15658 errors at ss | 0 errors | `model`, each corner, model | open at ss |
-| `margin_model` (stretch) | 109.1 mV (tt), 140.3 mV (ff) smallest data-signed slicer input over the payload of eight lanes, noise off | | `model`, each corner, model | printed |
-| `timing_margin` (stretch) | 0.095 UI (tt), 0.08 UI (ff), 0 (ss) at an estimated 1e-12, with the `.noise` rms (4.8 mV at tt) and 1 ps rms of random jitter, on the worst pattern at each phase | 0.25 UI | `model`, each corner, model | printed |
-| `prbs_35um` (stretch) | 0 errors at tt and ff; 80000 at ss | 0 errors | `model`, each corner, model | printed |
-| `logic_bench`, `logic_cases` | 4 failures in 42 cases (`cal_code_0`, `_m16`, `_m25`, `_m31` at ff: trained 0.9 to 1.9 ps off the model's peak) | 0 failures, at least 14 cases | `logic`, model on the committed tt and ff parameters | 42 cases met; failures open |
+| `prbs_typical`, `prbs_bits` at tt | 0 errors in 256 PRBS7 bits; 127.1 mV margin (even 127.1, odd 127.1; 125.7 mV 1 ps early, 130.7 mV 1 ps late); 0.350 pJ/bit; far-end clock 0 edge faults in 127 periods | 0 errors, at least 254 bits | `lane`, tt, transistors, trained delay 45, skew -1, trims 0 and 0 | met |
+| `prbs_corners`, `prbs_bits` at ss | 0 errors in 256 PRBS7 bits; 62.3 mV margin (even 64.6, odd 62.3; 61.9 mV 1 ps early, 63.2 mV 1 ps late); 0.328 pJ/bit; far-end clock 0 edge faults in 127 periods | 0 errors, at least 254 bits | `lane`, ss, transistors, trained delay 50, skew -1, trims 0 and 0 | met |
+| `prbs_corners`, `prbs_bits` at ff | 0 errors in 256 PRBS7 bits; 160.2 mV margin (even 177.5, odd 160.2; 178.2 mV 1 ps early, 154.3 mV 1 ps late); 0.392 pJ/bit; far-end clock 0 edge faults in 127 periods | 0 errors, at least 254 bits | `lane`, ff, transistors, trained delay 106, skew 1, trims 0 and 0 | met |
+| `energy_typical` | 0.350 pJ/bit (data lane 0.306, clock lane 0.355 / 8) | at most 1.2 pJ/bit | `lane`, tt, transistors | met |
+| `margin_agreement` | 2.5 % at tt (model 130.3 mV), 6.7 % at ss (model 66.5 mV), 13.8 % at ff (model 182.4 mV) | within 20 % | `lane`, each corner, model lane 2 against transistors at the trained codes | met |
+| `lane_timing` (project row) | 0.14 ps at tt (even -0.08, odd -0.14), 0.38 ps at ss (even -0.22, odd -0.38), 0.01 ps at ff (even -0.00, odd -0.01) | at most 1 ps | `lane`, each corner, model against transistors | met |
+| `train_short` | 9.08 us (tt), 10.11 us (ss), 9.21 us (ff) | at most 20 us | `model`, each corner, model | met |
+| `train_long` | 9.71 us (tt), 9.00 us (ss), 8.48 us (ff) | at most 20 us | `model`, each corner, model | met |
+| `open_data_coil`, `open_clock_coil` | each open data coil flags its own lane only, on both stacks, and the open clock coil with noise flags `clock_timeout`, at tt, ss and ff | flagged | `model`, each corner, model | met |
+| `model_prbs`, `model_bits` | 0 errors in 1.024 million PRBS7 bits of eight lanes at tt, ss and ff | 0 errors, at least 1e6 bits | `model`, each corner, model, noise on | met |
+| `model_drift_tracked` (project row) | trained at 0.735 V and run at 0.665 V: 0 errors in 80000 bits with tracking on at tt, ss and ff (80000, 79979, 80000 with it off) | 0 errors | `model`, each corner, model | met |
+| `margin_model` (stretch) | 114.8 mV (tt), 45.7 mV (ss), 181.6 mV (ff) smallest data-signed slicer input over the payload of eight lanes, noise off |  | `model`, each corner, model | printed |
+| `timing_margin` (stretch) | 0.0975 UI (tt), 0.055 UI (ss), 0.0825 UI (ff) at an estimated 1e-12, with the `.noise` rms and 1 ps rms of random jitter | 0.25 UI | `model`, each corner, model | printed |
+| `prbs_35um` (stretch) | 0 errors (tt), 80000 errors (ss), 0 errors (ff) | 0 errors | `model`, each corner, model | printed |
+| `logic_bench`, `logic_cases` | 0 failures in 42 cases | 0 failures, at least 14 cases | `logic`, model on the committed tt and ff parameters | met |
 | `reset_unknowns` | 0 unknown output bits after reset | 0 | `logic`, Icarus, RTL | met |
-| `pulse_peak_slow` | 71.3 mV smallest trailing-lobe peak (lobe 1477 mV ps, 21.1 ps wide) | at least 20 mV | `pulse`, ss, transistors | met |
+| `pulse_peak_slow` | 72.2 mV smallest trailing-lobe peak (lobe 1472 mV ps, 20.6 ps wide) | at least 20 mV | `pulse`, ss, transistors | met |
+| `tx_phase_spread` (project row) | 0.031 ps (tt), 0.029 ps (ss), 0.022 ps (ff) | at most 0.5 ps | `pulse`, each corner, transistors | met |
+| `tx_prepulse_current` (project row) | 0.072 mA (tt), 0.058 mA (ss), 0.079 mA (ff) | at most 0.1 mA | `pulse`, each corner, transistors | met |
 | `offset_residual` | 6.2 mV (tt), 4.7 mV (ss), 6.2 mV (ff) largest residual over 32 seeds and both slicers | at most 8 mV | `offset`, each corner, transistors | met |
 | `offset_seeds`, `offset_untrimmed` | 32 seeds; untrimmed sigma 18.8 mV (tt), 18.9 mV (ss), 18.8 mV (ff) | at least 32; at least 6 mV | `offset`, each corner, transistors | met |
-| `clock_extra_edges`, `clock_seeds` | 0 missing or extra edges at tt, ss and ff over 32 seeds and both stacks | 0 edges; 32 seeds | `clockrx`, each corner, transistors | met |
-| `clock_duty_error` (printed) | 3.4 ps (tt), 26.6 ps (ss), 1.8 ps (ff) | | `clockrx`, each corner, transistors | printed |
+| `clock_extra_edges`, `clock_seeds` | 0 (tt), 0 (ss), 0 (ff) missing or extra edges over 32 seeds and both stacks, both neighbouring data lanes switching | 0 edges; 32 seeds | `clockrx`, each corner, transistors | met |
+| `clock_lobe_margin` (project row) | 8.0 mV of long-stack lobe over the threshold at ss, worst of 32 seeds (33.0 at tt, 53.3 at ff) | at least 12 mV at ss | `clockrx`, each corner, transistors | open |
+| `clock_duty_error` (printed) | 5.6 ps (tt), 10.0 ps (ss), 2.5 ps (ff) |  | `clockrx`, each corner, transistors | printed |
+| clock threshold (printed) | 10.3 to 19.1 mV at 100 ps, 11.7 to 20.4 mV at 100 ns (tt), 3.6 to 18.1 mV at 100 ps, 10.7 to 19.0 mV at 100 ns (ss), 10.2 to 19.6 mV at 100 ps, 12.4 to 21.7 mV at 100 ns (ff); idle toggles 0, 0, 0 |  | `clockrx`, each corner, transistors, 32 seeds | printed |
 | `demux_window` | 40.0 ps (tt), 37.8 ps (ss), 38.0 ps (ff) | at least 20 ps | `demux`, each corner, transistors | met |
-| `delay_step_slow` | 1.81 ps largest step over 128 codes | at most 4 ps | `delay`, ss, transistors | met |
-| `delay_range_fast` | 121.1 ps | at least 110 ps | `delay`, ff, transistors | met |
-| `delay_monotonic` | smallest step 0.23 ps (tt), 0.31 ps (ss), 0.14 ps (ff) | at least 0 | `delay`, each corner, transistors | met |
-| `overload_fast`, `overload_bits` | 0 errors in 256 bits, 496 mV at the slicer input | 0 errors, at least 254 bits | `overload`, ff, transistors | met |
-| `drift_tracked` (project row) | 3.1 ps worst tracked move (27.6 ps untracked) | at most 6 ps | `drift`, tt devices at 0.665 to 0.735 V and 25 to 125 C, transistors | met |
-| noise at the slicer input | 5.1 mV rms, 0.1 to 100 GHz | | `pulse`, ss, transistors | printed |
-| hold at the driver's latch | 28.7 ps | | `pulse`, ss, transistors | printed |
-| coils | k 0.136 (15 um), 0.0386 (30 um); 0.718 nH; 41.2 ohm; self-resonance 25.7 GHz | | `coils`, coil script (Neumann integral) | printed |
+| `delay_step_slow` | 1.83 ps largest step over 128 codes | at most 4 ps | `delay`, ss, transistors | met |
+| `delay_range_fast` | 127.8 ps | at least 110 ps | `delay`, ff, transistors | met |
+| `delay_monotonic` | smallest step 0.35 ps (tt), 0.37 ps (ss), 0.29 ps (ff) | at least 0 | `delay`, each corner, transistors | met |
+| `overload_fast`, `overload_bits` | 0 errors in 256 bits, 499 mV at the slicer input | 0 errors, at least 254 bits | `overload`, ff, transistors | met |
+| `drift_tracked` (project row) | 6.55 ps worst tracked move, at code 0 when the supply rises (28.8 ps untracked) | at most 6 ps | `drift`, tt devices at 0.665 to 0.735 V and 25 to 125 C, transistors | open |
+| noise at the slicer input | 5.1 mV rms, 0.1 to 100 GHz |  | `pulse`, ss, transistors | printed |
+| coils | k 0.136 (15 um), 0.0386 (30 um); 0.718 nH; 41.2 ohm; self-resonance 25.7 GHz |  | `coils`, coil script (Neumann integral) | printed |
 
-The logic's flow and the doubled-wire rows have no bench yet and stand in `signoff/pending` with their reasons.
+The logic's flow and the doubled-wire rows have no bench yet. They stand in `signoff/pending` with their reasons, as do the open rows above (`clock_lobe_margin` and `drift_tracked`).
 
 The block figures in more detail are in `doc/datasheet.rst`, the design review in `doc/design_review.rst` and the design failures in `doc/failures.rst`.
 
 ### CPU time of each bench
 
-The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8, the lane at 15, the model bench with its characterisation at 5, and the logic bench and the flow at 20 together. These are the CPU times of the first of the two whole CI runs below (the lane's main run from the second), on this 8-core machine with up to eleven benches side by side, which made every bench about 1.3 to 1.5 times slower than when run alone (the block benches print their ngspice time, the model and logic benches the time of each part; the lane's main run was read from the process table). Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest measured time.
+The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8, the lane at 15, the model bench with its characterisation at 5, and the logic bench and the flow at 20 together. These are the CPU times of the whole CI run of this release, on this 8-core machine with up to eleven benches side by side (each bench prints its own: the block benches their ngspice time, the model and logic benches the time of each part, the lane its ngspice run and all its child processes). Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest time.
 
 | bench | tt | ss | ff | cap | `minutes` |
 |---|---|---|---|---|---|
-| `lane` (main run only; characterisation and training add about 4 min) | 24.5 min | 22.5 min | 31.8 min (1.5 ps step) | 15 min | 120 |
-| `model` (characterisation, build and cases) | 303 s | 355 s | 402 s | 300 s | 30 |
-| `logic` (one run: build 116 s, testbench 328 s, reset test 7 s) | 451 s | | | 20 min with the flow | 30 |
-| `pulse` (with the front-end noise and seed runs; rows at ss only) | | 128 s | | 180 s | 20 |
-| `delay` | 305 s | 240 s | 320 s | 180 s | 18 |
-| `offset` (32 seeds) | 341 s | 344 s | 378 s | 480 s | 20 |
-| `clockrx` (32 seeds, both stacks) | 398 s | 331 s | 361 s | 480 s | 25 |
-| `demux` | 115 s | 116 s | 107 s | 180 s | 6 |
-| `overload` (rows at ff only) | | | 498 s | 180 s | 30 |
-| `drift` (one run, tt devices) | 157 s | | | 180 s | 10 |
+| `lane` (ngspice run; with characterisation, training and the victim timing run) | 22.1 min (28.8) | 19.7 min (26.2) | 37.9 min (44.8), at a 1 ps step | 15 min | 120 |
+| `model` (characterisation, build and cases) | 430 s | 387 s | 472 s | 300 s | 30 |
+| `logic` (one run: build, testbench and reset test) | 508 s | | | 20 min with the flow | 30 |
+| `pulse` (stream and noise runs at ss only) | 75 s | 163 s | 95 s | 180 s | 20 |
+| `delay` | 182 s | 143 s | 209 s | 180 s | 18 |
+| `offset` (32 seeds) | 316 s | 295 s | 351 s | 480 s | 20 |
+| `clockrx` (32 seeds, both stacks, neighbours switching, thresholds at three waits) | 901 s | 613 s | 990 s | 480 s | 40 |
+| `demux` | 60 s | 65 s | 83 s | 180 s | 6 |
+| `overload` (rows at ff only) | | | 427 s | 180 s | 30 |
+| `drift` (one run, tt devices) | 180 s | | | 180 s | 10 |
 
-The lane, model, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1706 devices against the cap of 2000 (1960 in the CI runs above, before the delay line's unit loads moved onto the register outputs). Its sources are breakpoint-free, so it runs at its 2 ps step cap (1.5 ps at ff) over 30 ns, and nine tenths of its time is device evaluation at about 20 ms a Newton iteration. A larger step stopped the run, so the 15-minute cap is out of reach on this deck (failure notes, "Lane over its CPU cap"). The model bench spends about half its time in the characterisation's small transistor runs, a fifth in building the model, and the rest in its cases. The delay bench holds each of its 128 codes for a whole clock period so that both sampling edges see every code. The overload bench's demuxes and divider are about half of its time. The whole CI run (`.ci/run` on a clean clone with an empty HOME) took 52 minutes the first time and 49 minutes (2957 s) the second, on this 8-core machine and ended SIGNOFF FAIL the first time, only because the logic fault was not yet listed, and SIGNOFF OPEN the second: every failing row, and the logic fault, which cannot be told apart while the logic bench fails on the clean design, are on the pending list, and the planted demux fault was caught.
+The lane, model, clockrx, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1706 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its step cap over 30 ns (2 ps, and 1 ps at ff, where coarser steps stopped in the transmitter), and nine tenths of its time is device evaluation. The model bench spends about half its time in the characterisation's small transistor runs. The clockrx bench's threshold runs hold each seed's limiters for 100 ns. The whole CI run (`.ci/run` on a clean clone with an empty HOME) prints its wall time and the CPU time of everything it ran; the README's figures come from that run.
 
 ## Setting up and running
 
