@@ -638,10 +638,11 @@ the revised plan added T17 to T20.
        8 cores, before the flow, lane2x, model2x and two more faults.
      - major
      - The lane's deck lost the delay line's hold inverters (1960 to 1706
-       devices), the ff lane runs at a 1.5 ps step with 100 Mohm shunts
-       instead of 1 ps, and ``.ci/run`` prints its wall and CPU time.
+       devices), and ``.ci/run`` prints its wall and CPU time. The ff lane
+       keeps a 1 ps step, because 1.5 ps with firmer shunts still stopped
+       in the whole run.
      - ``.ci/run`` prints its wall and CPU time; the README's CPU table.
-     - The whole ``.ci/run`` on a clean clone: WALLMIN minutes of wall time and CPUMIN CPU-minutes on 8 cores.
+     - The whole ``.ci/run`` on a clean clone took 63.2 minutes of wall time and 251.7 CPU-minutes on 8 cores, with its last half hour sharing the machine with a second run; the faults ran after the spec checks in 14 minutes.
    * - T16
      - The lane plots showed the hand-coded lane of the first landing, and
        eight figures differed between README, datasheet, review table and

@@ -87,7 +87,7 @@ The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-see
 | `overload` (rows at ff only) | | | 427 s | 180 s | 30 |
 | `drift` (one run, tt devices) | 180 s | | | 180 s | 10 |
 
-The lane, model, clockrx, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1706 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its step cap over 30 ns (2 ps, and 1 ps at ff, where coarser steps stopped in the transmitter), and nine tenths of its time is device evaluation. The model bench spends about half its time in the characterisation's small transistor runs. The clockrx bench's threshold runs hold each seed's limiters for 100 ns. The whole CI run (`.ci/run` on a clean clone with an empty HOME) prints its wall time and the CPU time of everything it ran; the README's figures come from that run.
+The lane, model, clockrx, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1706 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its step cap over 30 ns (2 ps, and 1 ps at ff, where coarser steps stopped in the transmitter), and nine tenths of its time is device evaluation. The model bench spends about half its time in the characterisation's small transistor runs. The clockrx bench's threshold runs hold each seed's limiters for 100 ns. The whole CI run (`.ci/run` on a clean clone with an empty HOME) prints its wall time and the CPU time of everything it ran. The run behind these figures took 63.2 minutes of wall time (3792 s) and 251.7 CPU-minutes, with its last half hour sharing the 8 cores with the next run; its spec checks took 46.6 minutes and its three faults 14.1 minutes after them. It ended SIGNOFF FAIL only because `drift_tracked` was not yet on the pending list; with it listed, every failing row and part is on that list.
 
 ## Setting up and running
 
@@ -98,7 +98,7 @@ Two commands do everything on a fresh machine with the tools below installed:
 | `make lane` | builds the Python environment, the corner headers and the coil channels, then characterises the blocks at tt, trains the model with the RTL and runs the transistor lane on the trained codes, and prints errors, bits, energy, the margin and the model's margin |
 | `make test` | the same build, then the script tests (pytest) and the whole `signoff run signoff/gelic.toml` |
 
-`.ci/run` installs the Debian packages it uses, prints `signoff/pending` and calls `make test`. `make model` runs the model bench (and redraws the training trace), `make logic` the logic bench, `make pulse` the pulse bench at ss, `CORNER=ss make lane` runs the lane at another corner, and `make crossed` runs the block benches at the crossed corners (below).
+`.ci/run` installs the Debian packages it uses, prints `signoff/pending`, calls `make test`, and prints its wall time and the CPU time of everything it ran. `make model` runs the model bench (and redraws the training trace), `make logic` the logic bench, `make pulse` the pulse bench at ss, `CORNER=ss make lane` runs the lane at another corner, and `make crossed` runs the block benches at the crossed corners (below).
 
 The project needs these tools on the machine:
 
