@@ -87,7 +87,7 @@ The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-see
 | `overload` (rows at ff only) | | | 427 s | 180 s | 30 |
 | `drift` (one run, tt devices) | 180 s | | | 180 s | 10 |
 
-The lane, model, clockrx, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1706 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its step cap over 30 ns (2 ps, and 1 ps at ff, where coarser steps stopped in the transmitter), and nine tenths of its time is device evaluation. The model bench spends about half its time in the characterisation's small transistor runs. The clockrx bench's threshold runs hold each seed's limiters for 100 ns. The whole CI run (`.ci/run` on a clean clone with an empty HOME) prints its wall time and the CPU time of everything it ran. The run behind these figures took 63.2 minutes of wall time (3792 s) and 251.7 CPU-minutes, with its last half hour sharing the 8 cores with the next run; its spec checks took 46.6 minutes and its three faults 14.1 minutes after them. It ended SIGNOFF FAIL only because `drift_tracked` was not yet on the pending list; with it listed, every failing row and part is on that list.
+The lane, model, clockrx, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1706 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its step cap over 30 ns (2 ps, and 1 ps at ff, where coarser steps stopped in the transmitter), and nine tenths of its time is device evaluation. The model bench spends about half its time in the characterisation's small transistor runs. The clockrx bench's threshold runs hold each seed's limiters for 100 ns. The whole CI run (`.ci/run` on a clean clone with an empty HOME) prints its wall time and the CPU time of everything it ran. The run behind these figures took 63.2 minutes of wall time (3792 s) and 251.7 CPU-minutes, with its last half hour sharing the 8 cores with the next run; its spec checks took 46.6 minutes and its three faults 14.1 minutes after them. It ended SIGNOFF FAIL only because `drift_tracked` was not yet on the pending list. The next whole run, with it listed and the same figures, ended SIGNOFF OPEN (exit 0) in 59.8 minutes of wall time and 239.1 CPU-minutes, its first half sharing the machine with the run before; its three faults were caught in 9.2 minutes.
 
 ## Setting up and running
 
