@@ -92,6 +92,8 @@ THRESHOLD_POINT_STEP = 4e-12
 # the preset lobe switches the nominal limiter about this long after the run starts
 PRESET_EDGE = 40e-12
 THRESHOLD_LIMITERS = (("ta", +1), ("tb", -1))
+THRESHOLD_OPTIONS = (benchkit.OPTIONS, benchkit.OPTIONS.replace(" klu", ""),
+                     benchkit.OPTIONS.replace(" klu", "").replace("method=trap", "method=gear"))
 
 # lobe margin: the trailing lobe that switched the limiter lies within this window about its edge
 LOBE_BEFORE = 60e-12
@@ -692,15 +694,7 @@ def run_thresholds(ctx, seed, starts, end, stop, alters, lags):
     """
     text = threshold_deck(ctx, seed, starts, end, stop, alters)
     name = f"thresholds{seed}"
-    plain = benchkit.OPTIONS.replace(" klu", "")
-    attempts = [benchkit.OPTIONS, plain, plain.replace("method=trap", "method=gear")]
-    for index, options in enumerate(attempts):
-        try:
-            wave = ctx.run_deck(name, text.replace(benchkit.OPTIONS, options), ctx.workdir / "thresholds")
-            break
-        except spice.SimulationError:
-            if index == len(attempts) - 1:
-                raise
+    wave = benchkit.run_with_fallbacks(ctx, name, text, THRESHOLD_OPTIONS, ctx.workdir / "thresholds")
     t = checked(wave, stop, name)["time"]
     found = {}
     for limiter, first in THRESHOLD_LIMITERS:

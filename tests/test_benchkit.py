@@ -323,3 +323,6 @@ def test_clock_lane_and_drift_fallbacks_start_with_their_own_options():
     import drift
     assert characterise.CLOCK_OPTIONS[0] == characterise.OPERATING_OPTIONS
     assert drift.POINT_OPTIONS == (benchkit.OPTIONS, benchkit.OPTIONS.replace(" klu", ""))
+    import clockrx
+    assert clockrx.THRESHOLD_OPTIONS[0] == benchkit.OPTIONS
+    assert "klu" not in clockrx.THRESHOLD_OPTIONS[1] and "method=gear" in clockrx.THRESHOLD_OPTIONS[2]
