@@ -95,6 +95,14 @@ only once its high side's gate is back near vdd. The high sides take their
 fire line two stages after the low sides, so the coil pulse keeps the
 strobe's width. Both low sides are on between pulses.
 
+Clock inputs: ``ph0`` to ``ph3`` run at 2.5 GHz, each rising one UI after the
+one before, and ``ck`` at 1.25 GHz must rise 50 ps after a rising edge of
+``ph0``, with ``ckb`` its complement, as every bench that runs the serialiser
+has it (all through 100 ohm with 15 ps edges). No other phase of ``ck`` has
+been characterised, and transistor runs of ``tx_lane`` at tt sent wrong bits
+with ``ck`` rising 150 ps after ``ph0`` and with ``ck`` rising 100 ps before
+it.
+
 In the dead time the firing terminal floats, and the low-side gates, still
 falling after the low sides let go, would pull it down through their overlap
 capacitance (about 7 fF) and drive a wrong-way current into the
