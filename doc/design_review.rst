@@ -260,7 +260,9 @@ arithmetic (L15 to L19).
        (open, in the pending list, with the attempts in the failure notes).
        Once the register outputs drove the unit loads directly, the line
        has 199 devices and the lane deck 1706, and a run by hand at tt took
-       19.0 CPU-minutes in its main run.
+       19.0 CPU-minutes in its main run. In a whole CI run with the 8 cores
+       to itself the main run took 11.2 (tt), 10.1 (ss) and 19.6 (ff, 1 ps
+       step) CPU-minutes, so only ff is over the cap.
    * - L4
      - The even and odd slicers sat 8 ps apart on their lobes, and a 3 sigma
        offset in the limiter's DC-coupled stage moved the duty cycle by 8 to
@@ -642,7 +644,7 @@ the revised plan added T17 to T20.
        keeps a 1 ps step, because 1.5 ps with firmer shunts still stopped
        in the whole run.
      - ``.ci/run`` prints its wall and CPU time; the README's CPU table.
-     - The whole ``.ci/run`` on a clean clone took 63.2 minutes of wall time and 251.7 CPU-minutes on 8 cores, with its last half hour sharing the machine with a second run; the faults ran after the spec checks in 14 minutes.
+     - A whole ``.ci/run`` on a clean clone with the 8 cores to itself took 30.1 minutes of wall time and 128.7 CPU-minutes; the faults ran after the spec checks in 5.5 minutes. Two earlier runs that shared the machine with each other took 63.2 and 59.8 minutes. The lane at ff and the overload bench are still over their CPU caps (pending).
    * - T16
      - The lane plots showed the hand-coded lane of the first landing, and
        eight figures differed between README, datasheet, review table and

@@ -72,22 +72,22 @@ The block figures in more detail are in `doc/datasheet.rst`, the design review i
 
 ### CPU time of each bench
 
-The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8, the lane at 15, the model bench with its characterisation at 5, and the logic bench and the flow at 20 together. These are the CPU times of the whole CI run of this release, on this 8-core machine with up to eleven benches side by side (each bench prints its own: the block benches their ngspice time, the model and logic benches the time of each part, the lane its ngspice run and all its child processes). Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest time.
+The architecture caps each block bench at 3 CPU-minutes a corner, the two 32-seed benches at 8, the lane at 15, the model bench with its characterisation at 5, and the logic bench and the flow at 20 together. These are the CPU times of a whole CI run of this release (`.ci/run` on a clean clone with an empty HOME) that had the 8 cores to itself, with signoff's benches side by side; each bench prints its own: the block benches their ngspice time, the model and logic benches the time of each part, the lane its ngspice run and all its child processes. Each bench's `minutes` in `signoff/gelic.toml` is at least twice its largest time.
 
 | bench | tt | ss | ff | cap | `minutes` |
 |---|---|---|---|---|---|
-| `lane` (ngspice run; with characterisation, training and the victim timing run) | 22.1 min (28.8) | 19.7 min (26.2) | 37.9 min (44.8), at a 1 ps step | 15 min | 120 |
-| `model` (characterisation, build and cases) | 430 s | 387 s | 472 s | 300 s | 30 |
-| `logic` (one run: build, testbench and reset test) | 508 s | | | 20 min with the flow | 30 |
-| `pulse` (stream and noise runs at ss only) | 75 s | 163 s | 95 s | 180 s | 20 |
-| `delay` | 182 s | 143 s | 209 s | 180 s | 18 |
-| `offset` (32 seeds) | 316 s | 295 s | 351 s | 480 s | 20 |
-| `clockrx` (32 seeds, both stacks, neighbours switching, thresholds at three waits) | 901 s | 613 s | 990 s | 480 s | 40 |
-| `demux` | 60 s | 65 s | 83 s | 180 s | 6 |
-| `overload` (rows at ff only) | | | 427 s | 180 s | 30 |
-| `drift` (one run, tt devices) | 180 s | | | 180 s | 10 |
+| `lane` (ngspice run; with characterisation, training and the victim timing run) | 11.2 min (15.1) | 10.1 min (13.7) | 19.6 min (23.5), at a 1 ps step | 15 min | 120 |
+| `model` (characterisation, build and cases) | 227 s | 215 s | 240 s | 300 s | 30 |
+| `logic` (one run: build, testbench and reset test) | 272 s | | | 20 min with the flow | 30 |
+| `pulse` (stream and noise runs at ss only) | 32 s | 92 s | 34 s | 180 s | 20 |
+| `delay` | 63 s | 59 s | 82 s | 180 s | 18 |
+| `offset` (32 seeds) | 155 s | 152 s | 171 s | 480 s | 20 |
+| `clockrx` (32 seeds, both stacks, neighbours switching, thresholds at three waits) | 420 s | 288 s | 451 s | 480 s | 40 |
+| `demux` | 30 s | 28 s | 35 s | 180 s | 6 |
+| `overload` (rows at ff only) | | | 222 s | 180 s | 30 |
+| `drift` (one run, tt devices) | 85 s | | | 180 s | 10 |
 
-The lane, model, clockrx, delay and overload benches are over their caps, and the pending list says so. The lane's deck holds 1706 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its step cap over 30 ns (2 ps, and 1 ps at ff, where coarser steps stopped in the transmitter), and nine tenths of its time is device evaluation. The model bench spends about half its time in the characterisation's small transistor runs. The clockrx bench's threshold runs hold each seed's limiters for 100 ns. The whole CI run (`.ci/run` on a clean clone with an empty HOME) prints its wall time and the CPU time of everything it ran. The run behind these figures took 63.2 minutes of wall time (3792 s) and 251.7 CPU-minutes, with its last half hour sharing the 8 cores with the next run; its spec checks took 46.6 minutes and its three faults 14.1 minutes after them. It ended SIGNOFF FAIL only because `drift_tracked` was not yet on the pending list. The next whole run, with it listed and the same figures, ended SIGNOFF OPEN (exit 0) in 59.8 minutes of wall time and 239.1 CPU-minutes, its first half sharing the machine with the run before; its three faults were caught in 9.2 minutes.
+The lane at ff and the overload bench are over their caps, and the pending list says so. The lane's deck holds 1706 devices against the cap of 2000. Its sources are breakpoint-free, so it runs at its step cap over 30 ns (2 ps, and 1 ps at ff, where coarser steps stopped in the transmitter), and nine tenths of its time is device evaluation. The model bench spends more than half its time in the characterisation's small transistor runs. The clockrx bench's threshold runs hold each seed's limiters for 100 ns. The whole CI run prints its wall time and the CPU time of everything it ran. The run behind these figures took 30.1 minutes of wall time (1808 s) and 128.7 CPU-minutes, and ended SIGNOFF OPEN (exit 0); its spec checks took 23.3 minutes and its three faults, all caught, 5.5 minutes after them. Two earlier whole runs of the same circuits, which shared the 8 cores with each other for about half an hour, took 63.2 and 59.8 minutes of wall time and 251.7 and 239.1 CPU-minutes, and each bench took up to twice the CPU time above (the lane 19.7 to 37.9 CPU-minutes of ngspice, clockrx 613 to 990 s), so these times depend on the machine's load.
 
 ## Setting up and running
 
